@@ -1,0 +1,45 @@
+# corduo build and checks
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch
+
+.PHONY: all gmid results check test signoff pending offcap clean
+
+all: gmid results
+
+# gm/ID tables that the sizes come from
+gmid: build/gmid/nmos_l0.13u_tt.csv
+
+build/gmid/nmos_l0.13u_tt.csv: scripts/gmid.py
+	$(PYTHON) scripts/gmid.py --out build/gmid
+
+# every bench once at the typical corner, as a table
+results: gmid
+	$(PYTHON) scripts/results.py --corner tt $(BENCHES)
+
+# the test command
+check: test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: gmid
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config -v || exit 1; \
+	done
+
+pending:
+	@echo "Open items in signoff/pending:"
+	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(none)"
+
+# off-state capacitance of one switch unit against its width
+offcap:
+	mkdir -p build/offcap
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/offcap/
+	cd build/offcap && PDK=ihp-sg13g2 ngspice -b ../../benches/unit_offcap.sp | grep ' = '
+
+clean:
+	rm -rf build

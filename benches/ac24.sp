@@ -1,0 +1,21 @@
+corduo gain, isolation and input match, 2.4 GHz state
+
+.include ../spice/corduo.sp
+.include fixture.sp
+
+* supply, reference, balun and band
+Vdd vdd 0 {vdd}
+Iref vdd iref 100u
+Vsource_p emf_p 0 dc 0 ac 0.5
+Vsource_n emf_n 0 dc 0 ac 0.5 180
+Vband band_drive 0 dc 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save out_p out_n rf_p rf_n
+ac lin 601 1e9 7e9
+wrdata ac.txt v(out_p) v(out_n) v(rf_p) v(rf_n)
+.endc
+.end

@@ -1,0 +1,28 @@
+corduo whole circuit through both band states
+
+.include ../spice/corduo.sp
+.include fixture.sp
+
+* ramp the supply and reference
+Vdd vdd 0 pwl(0 0 10n {vdd})
+Iref vdd iref pwl(0 0 10n 100u)
+
+* two tones at -40 dBm each, 100 ohm differential
+* Each side carries half of the 8.944 mV peak EMF of each tone, the two sides in anti-phase.
+Vsource_p emf_p tone_p sin(0 4.472m 2.44e9 0 0 0)
+Vtone_p tone_p 0 sin(0 4.472m 5.25e9 0 0 0)
+Vsource_n emf_n tone_n sin(0 4.472m 2.44e9 0 0 180)
+Vtone_n tone_n 0 sin(0 4.472m 5.25e9 0 0 180)
+
+* select 2.4 GHz, then 5.2 GHz at 100 ns
+Vband band_drive 0 pulse(0 {vdd} 100n 100p 100p 1 2)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save emf_p emf_n out_p out_n
+tran 5p 180n 0 5p
+wrdata tones.txt v(emf_p) v(emf_n) v(out_p) v(out_n)
+.endc
+.end

@@ -1,0 +1,40 @@
+"""Gain, isolation and input match from an AC sweep"""
+
+import os
+import sys
+from pathlib import Path
+
+from measure import MeasureError, gain, ngspice
+
+# bands and the other band's centre, Hz
+BANDS = {
+    "24": ((2.40e9, 2.48e9), 5.25e9),
+    "52": ((5.15e9, 5.35e9), 2.44e9),
+}
+
+
+def main():
+    state = sys.argv[1]
+    (low, high), other = BANDS[state]
+    scale, vectors = ngspice.read_table(Path(os.environ["SIGNOFF_DIR"], "ac.txt"), ["v(out_p)", "v(out_n)", "v(rf_p)", "v(rf_n)"])
+
+    # The balun's two sources give 1 V of differential EMF.
+    output = vectors["v(out_p)"] - vectors["v(out_n)"]
+    differential_input = vectors["v(rf_p)"] - vectors["v(rf_n)"]
+    gain_curve = gain.gain_db(output, 1.0)
+    s11_curve = gain.s11_db(differential_input, 1.0)
+
+    # pick the worst of each band
+    least_gain = gain.band_min(scale, gain_curve, low, high)
+    isolation = least_gain - gain.at_frequency(scale, gain_curve, other)
+    worst_s11 = gain.band_max(scale, s11_curve, low, high)
+    print(f"gain_db = {least_gain:.4f}")
+    print(f"isolation_db = {isolation:.4f}")
+    print(f"s11_db = {worst_s11:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"post_ac: {error}")

@@ -1,0 +1,47 @@
+"""Selected-band gain and isolation from the two-tone transient"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError, ngspice, tones
+
+TONES = [2.44e9, 5.25e9]
+
+# settled window of each state, s
+WINDOWS = {"2.4 GHz": (60e-9, 100e-9), "5.2 GHz": (140e-9, 180e-9)}
+
+# the specification's limits: selected-band gain, and isolation in both states
+GAIN_LIMITS = {"2.4 GHz": 16.0, "5.2 GHz": 14.0}
+ISOLATION_LIMIT = 10.0
+
+
+def main():
+    time, vectors = ngspice.read_table(Path(os.environ["SIGNOFF_DIR"], "tones.txt"),
+                                       ["v(emf_p)", "v(emf_n)", "v(out_p)", "v(out_n)"])
+    emf = vectors["v(emf_p)"] - vectors["v(emf_n)"]
+    output = vectors["v(out_p)"] - vectors["v(out_n)"]
+
+    margins = []
+    for index, (state, (start, stop)) in enumerate(WINDOWS.items()):
+        source = tones.fit_tones(time, emf, TONES, start, stop)
+        response = tones.fit_tones(time, output, TONES, start, stop)
+        tones.check_residual(response)
+
+        # gain of each tone over its own EMF
+        gains = [20 * np.log10(response.amplitudes[i] / source.amplitudes[i]) for i in range(len(TONES))]
+        selected, other = gains[index], gains[1 - index]
+        print(f"bandswitch: {state} state: selected gain {selected:.2f} dB, other band {other:.2f} dB, "
+              f"residual {20 * np.log10(response.residual_rms / min(response.amplitudes) * np.sqrt(2)):.1f} dB under the smaller tone")
+        margins += [selected - GAIN_LIMITS[state], selected - other - ISOLATION_LIMIT]
+
+    print(f"margin_db = {min(margins):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"post_bandswitch: {error}")

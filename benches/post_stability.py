@@ -1,0 +1,89 @@
+"""Mixed-mode K and delta from four-port AC, and ring-down after kicks"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError, ngspice, ringdown, sparams, stability
+
+PORT_NODES = ["v(rf_p)", "v(rf_n)", "v(out_p)", "v(out_n)"]
+PORT_SOURCES = ["i(Vsource_p)", "i(Vsource_n)", "i(Vport_p)", "i(Vport_n)"]
+VARIANTS = {"0": "Q-10 inductors", "1": "low-loss inductors"}
+STATES = {"0": "2.4 GHz state", "1": "5.2 GHz state"}
+
+# kick times and the mode that each kick drives
+KICKS = {"differential": 20e-9, "common": 70e-9, "supply": 120e-9}
+
+
+def two_ports(folder, variant, state):
+    """The differential and common-mode two-ports of one case."""
+    voltages, currents, scale = [], [], None
+    for port in range(1, 5):
+        scale, vectors = ngspice.read_table(folder / f"ports_{variant}_{state}_{port}.txt", PORT_NODES + PORT_SOURCES)
+        voltages.append([vectors[name] for name in PORT_NODES])
+        # a source's current runs from its + node through it, so the port takes the opposite
+        currents.append([-vectors[name] for name in PORT_SOURCES])
+    network = sparams.four_port(scale, np.array(voltages), np.array(currents), z0=50)
+    sparams.write_touchstone(network, folder / f"corduo_{variant}_{state}.s4p")
+    return scale, sparams.mixed_mode(network)
+
+
+def modes(vectors):
+    """The responses that every kick is judged on."""
+    return {
+        "differential": vectors["v(out_p)"] - vectors["v(out_n)"],
+        "common": (vectors["v(out_p)"] + vectors["v(out_n)"]) / 2,
+        "supply": vectors["v(xdut.vdd_chip)"],
+        "vcas": vectors["v(xdut.vcas)"],
+        "vg1": vectors["v(xdut.vg1)"],
+    }
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    least_k, largest_delta = np.inf, 0.0
+
+    # K and delta of both modes, every case
+    for variant, variant_name in VARIANTS.items():
+        for state, state_name in STATES.items():
+            scale, (differential, common) = two_ports(folder, variant, state)
+            sparams.check_forward(differential, (2.40e9, 5.35e9))
+            for mode, network in (("differential", differential), ("common", common)):
+                k = stability.rollett_k(network.s)
+                delta = stability.delta(network.s)
+                worst = int(np.argmin(k))
+                print(f"stability: {variant_name}, {state_name}, {mode}: least K {k[worst]:.3f} at {scale[worst] / 1e9:.2f} GHz, "
+                      f"largest delta {np.max(delta):.3f}")
+                least_k = min(least_k, float(np.min(k)))
+                largest_delta = max(largest_delta, float(np.max(delta)))
+
+    # ring-down of every kick, every mode
+    least_drop = np.inf
+    for state, state_name in STATES.items():
+        time, vectors = ngspice.read_table(folder / f"ringdown_{state}.txt",
+                                           ["v(out_p)", "v(out_n)", "v(xdut.vdd_chip)", "v(xdut.vcas)", "v(xdut.vg1)"])
+        responses = modes(vectors)
+        for kick, start in KICKS.items():
+            for mode, signal in responses.items():
+                peaks = ringdown.window_peaks(time, signal, start)
+                floor = ringdown.floor_of(peaks)
+                ringdown.check_quiet(time, signal, start, floor)
+                ringdown.check_settling(peaks, floor)
+                if mode == kick:
+                    drop = ringdown.ringdown_db(peaks)
+                    print(f"ringdown: {state_name}, {kick} kick: peaks " + ", ".join(f"{peak * 1e3:.4g}" for peak in peaks)
+                          + f" mV, drop {drop:.1f} dB")
+                    least_drop = min(least_drop, drop)
+
+    print(f"k_min = {least_k:.4f}")
+    print(f"delta_max = {largest_delta:.4f}")
+    print(f"ringdown_db = {least_drop:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"post_stability: {error}")

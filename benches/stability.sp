@@ -1,0 +1,90 @@
+corduo stability: mixed-mode K and delta, and ring-down
+
+.include ../spice/corduo.sp
+.include fixture.sp
+
+* supply with a kick at 120 ns
+Vdd vdd 0 dc {vdd} pulse({vdd} {vdd + 0.05} 120n 50p 50p 100p 1)
+Iref vdd iref 100u
+
+* input ports 1 and 2 through the balun resistors
+Vsource_p emf_p 0 dc 0 ac 0
+Vsource_n emf_n 0 dc 0 ac 0
+
+* output ports 3 and 4, AC coupled
+* The 1 F blocks keep the 50 ohm ports off the DC bias. The ports are lifted for the ring-down.
+Vport_p port_p 0 dc 0 ac 0
+Vport_n port_n 0 dc 0 ac 0
+Rport_p port_p block_p 50
+Rport_n port_n block_n 50
+Cblock_p block_p out_p 1
+Cblock_n block_n out_n 1
+
+* output kicks, differential at 20 ns and common at 70 ns
+Ikick_p out_p 0 dc 0 pulse(0 1m 20n 20p 20p 100p 1)
+Ikick_n out_n 0 dc 0 pulse(0 -1m 20n 20p 20p 100p 1)
+Ikick_common_p out_p 0 dc 0 pulse(0 1m 70n 20p 20p 100p 1)
+Ikick_common_n out_n 0 dc 0 pulse(0 1m 70n 20p 20p 100p 1)
+
+Vband band_drive 0 dc 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* find the supply for band_sel
+op
+let supply = v(vdd)
+set supply_volts = "$&supply"
+destroy
+
+* sweep both inductor models and both band states
+foreach variant 0 1
+  alterparam inductor_variant = $variant
+  reset
+  foreach state 0 1
+    if $state = 1
+      alter Vband dc = $supply_volts
+    else
+      alter Vband dc = 0
+    end
+    foreach port 1 2 3 4
+      alter Vsource_p acmag = 0
+      alter Vsource_n acmag = 0
+      alter Vport_p acmag = 0
+      alter Vport_n acmag = 0
+      if $port = 1
+        alter Vsource_p acmag = 1
+      end
+      if $port = 2
+        alter Vsource_n acmag = 1
+      end
+      if $port = 3
+        alter Vport_p acmag = 1
+      end
+      if $port = 4
+        alter Vport_n acmag = 1
+      end
+      ac dec 40 0.1e9 20e9
+      wrdata ports_{$variant}_{$state}_{$port}.txt v(rf_p) v(rf_n) v(out_p) v(out_n) i(Vsource_p) i(Vsource_n) i(Vport_p) i(Vport_n)
+      destroy
+    end
+  end
+end
+
+* ring down in both band states, low-loss inductors
+alter Rport_p = 1e12
+alter Rport_n = 1e12
+foreach state 0 1
+  if $state = 1
+    alter Vband dc = $supply_volts
+  else
+    alter Vband dc = 0
+  end
+  tran 5p 170n 0 5p
+  wrdata ringdown_{$state}.txt v(out_p) v(out_n) v(vdd) v(xdut.vdd_chip) v(xdut.vcas) v(xdut.vg1)
+  destroy
+end
+.endc
+.end

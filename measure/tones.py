@@ -1,0 +1,97 @@
+"""Fit of known tones in a transient"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from measure import MeasureError, checks
+
+POINTS_PER_PERIOD = 20
+
+
+@dataclass
+class ToneFit:
+    frequencies: np.ndarray
+    amplitudes: np.ndarray
+    phases: np.ndarray
+    offset: float
+    residual_rms: float
+
+
+def fit_tones(time, signal, frequencies, start, stop, points_per_period=POINTS_PER_PERIOD):
+    """Least-squares fit of a constant and A cos(2 pi f t + phase) at each known f over [start, stop].
+
+    The signal is resampled uniformly at points_per_period (20 or more) points per period of the
+    highest tone, so the simulator's uneven steps weigh nothing. Amplitudes are peak values and
+    phases are in radians at absolute time.
+    """
+    time = checks.scale(time, "time")
+    signal = checks.matching(time, checks.vector(signal, "signal", allow_complex=False), "signal")
+    frequencies = checks.vector(frequencies, "frequencies", allow_complex=False)
+    if np.any(frequencies <= 0) or np.unique(frequencies).size != frequencies.size:
+        raise MeasureError("tone frequencies must be positive and distinct")
+    start = checks.number(start, "start")
+    stop = checks.number(stop, "stop")
+    if not start < stop:
+        raise MeasureError("window start must precede its stop")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window ({start:.4g}, {stop:.4g}) s lies outside the run")
+    if checks.number(points_per_period, "points_per_period") < POINTS_PER_PERIOD:
+        raise MeasureError(f"points_per_period must be {POINTS_PER_PERIOD} or more")
+
+    # refuse a window shorter than one beat of the closest tones
+    spacing = np.min(np.diff(np.concatenate([[0.0], np.sort(frequencies)])))
+    if (stop - start) * spacing < 1:
+        raise MeasureError("window too short to separate the tones: it must span a beat of the closest pair")
+
+    # refuse steps too coarse for the resampling
+    period = 1 / frequencies.max()
+    first = np.searchsorted(time, start, side="right") - 1
+    last = np.searchsorted(time, stop, side="left")
+    step = np.max(np.diff(time[first:last + 1]))
+    if step > period / POINTS_PER_PERIOD * (1 + 1e-6):
+        raise MeasureError(f"simulator step {step:.3g} s exceeds 1/{POINTS_PER_PERIOD} of a period")
+
+    # resample uniformly
+    count = int(np.ceil((stop - start) / period * points_per_period)) + 1
+    uniform = np.linspace(start, stop, count)
+    samples = np.interp(uniform, time, signal)
+
+    # solve constant, cosine and sine columns
+    phase = 2 * np.pi * np.outer(uniform, frequencies)
+    basis = np.column_stack([np.ones(count), np.cos(phase), np.sin(phase)])
+    if np.linalg.cond(basis) > 1e6:
+        raise MeasureError("tones cannot be separated: the fit is ill-conditioned")
+    solution, _, _, _ = np.linalg.lstsq(basis, samples, rcond=None)
+    residual = samples - basis @ solution
+    tones = frequencies.size
+    cosine, sine = solution[1:1 + tones], solution[1 + tones:]
+    return ToneFit(
+        frequencies=frequencies,
+        amplitudes=np.hypot(cosine, sine),
+        phases=np.arctan2(-sine, cosine),
+        offset=float(solution[0]),
+        residual_rms=float(np.sqrt(np.mean(residual ** 2))),
+    )
+
+
+def check_residual(fit, margin_db=20.0):
+    """Raise when the residual comes within margin_db of the smaller tone; return the margin in dB.
+
+    A residual that large means the circuit is not only amplifying, so the run is void.
+    """
+    if not isinstance(fit, ToneFit):
+        raise MeasureError("expected the result of fit_tones")
+    margin_db = checks.number(margin_db, "margin_db")
+    smaller = float(np.min(fit.amplitudes)) / np.sqrt(2)
+    if smaller == 0:
+        raise MeasureError("a fitted tone is zero")
+    if fit.residual_rms == 0:
+        return float("inf")
+    margin = 20 * np.log10(smaller / fit.residual_rms)
+    if margin < margin_db:
+        raise MeasureError(
+            f"residual {fit.residual_rms:.3g} RMS is {margin:.1f} dB below the smaller tone, "
+            f"under {margin_db} dB: run void"
+        )
+    return float(margin)

@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Typical-corner results table"""
+
+import argparse
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+# the figures of each bench that the table shows, with their units
+FIGURES = {
+    "ac24": [("gain_db", "dB"), ("isolation_db", "dB"), ("s11_db", "dB")],
+    "ac52": [("gain_db", "dB"), ("isolation_db", "dB"), ("s11_db", "dB")],
+    "noise24": [("nf_db", "dB")],
+    "noise52": [("nf_db", "dB")],
+    "power": [("supply_mw", "mW")],
+    "stability": [("k_min", ""), ("delta_max", ""), ("ringdown_db", "dB")],
+    "bandswitch": [("margin_db", "dB")],
+}
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan)\s*$")
+
+
+def simulate(bench, corner):
+    """One bench at one corner through signoff sim; its figures by name."""
+    print(f"results: running {bench} at {corner}", flush=True)
+    done = subprocess.run(["signoff", "sim", "signoff/corduo.toml", bench, "--corner", corner],
+                          capture_output=True, text=True)
+    values = {}
+    for line in done.stdout.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match[1].lower()] = float(match[2])
+    print(f"results: {bench} finished with exit code {done.returncode}", flush=True)
+    return bench, done.returncode, values, done.stdout + done.stderr
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("benches", nargs="+")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--jobs", type=int, default=4)
+    options = parser.parse_args()
+
+    with ThreadPoolExecutor(options.jobs) as pool:
+        outcomes = list(pool.map(lambda bench: simulate(bench, options.corner), options.benches))
+
+    failed = False
+    print(f"\ncorduo at {options.corner}, schematic, from signoff sim\n")
+    print(f"| bench | figure | value |\n|---|---|---|")
+    for bench, code, values, log in outcomes:
+        for name, unit in FIGURES.get(bench, []):
+            if code != 0 or name not in values:
+                failed = True
+                print(f"| {bench} | {name} | not measured |")
+            else:
+                print(f"| {bench} | {name} | {values[name]:.2f} {unit} |")
+    if failed:
+        for bench, code, values, log in outcomes:
+            if code != 0:
+                print(f"\n{bench} failed; the end of its output:\n{log[-1500:]}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

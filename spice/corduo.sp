@@ -1,0 +1,30 @@
+* corduo top level
+
+.subckt corduo rf_p rf_n out_p out_n band_sel iref vdd vss
+* package wires
+Xwire_vdd vdd vdd_chip ind_q10 l=1n
+Xwire_vss vss vss_chip ind_q10 l=1n
+
+* input match, one a side
+Xmatch_p rf_p gate_p vg1 vss_chip input_match
+Xmatch_n rf_n gate_n vg1 vss_chip input_match
+
+* source degeneration
+Xdegeneration_p source_p vss_chip ind_q10 l=0.5n
+Xdegeneration_n source_n vss_chip ind_q10 l=0.5n
+
+* core and tank
+Xcore gate_p gate_n source_p source_n out_p out_n vcas sw_gate sw_bias vss_chip lna_core
+Xtank out_p vdd_chip out_n tank_q10 l=2.5n k=0.5
+
+* band switching and bias
+Xdriver band_sel sw_gate sw_bias vdd_chip vss_chip switch_driver
+Xbias iref vg1 vcas vdd_chip vss_chip bias_mirror
+
+* supply decoupling
+* The two 1 nH wires and the plain cmim resonate near 0.8 GHz. The second cmim, in series
+* with an rppd of about sqrt(L/C), damps that resonance to a Q near 1.
+XCsupply vdd_chip vss_chip cap_cmim w=70u l=70u          ; 7.3 pF, holds vdd_chip at RF
+XCdamp vdd_chip damp cap_cmim w=70u l=70u                ; 7.3 pF damping branch
+XRdamp damp vss_chip vss_chip rppd w=16u l=0.8u b=0       ; about 17 ohm, sqrt(2 nH / 7.3 pF)
+.ends
