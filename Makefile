@@ -1,6 +1,7 @@
 # corduo build and checks
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch
@@ -39,7 +40,8 @@ pending:
 offcap:
 	mkdir -p build/offcap
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/offcap/
-	cd build/offcap && PDK=ihp-sg13g2 ngspice -b ../../benches/unit_offcap.sp | grep ' = '
+	sed 's|/opt/pdk|$(PDK_ROOT)|' benches/unit_offcap.sp > build/offcap/unit_offcap.sp
+	cd build/offcap && PDK=ihp-sg13g2 ngspice -b unit_offcap.sp | grep -E '^[a-z_0-9]+ = ' | tee offcap.txt
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * sweep the band and its edges
-noise v(out_p, out_n) Vsource_p lin 41 2.36e9 2.52e9
+noise v(out_p, out_n) Vsource_p lin 41 2.36e9 2.52e9 1
 setplot noise1
 wrdata noise.txt onoise_spectrum onoise_rsource_p onoise_rsource_n
 .endc

@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from measure import MeasureError, gain, ngspice
 
 # bands and the other band's centre, Hz
@@ -21,8 +23,9 @@ def main():
     # The balun's two sources give 1 V of differential EMF.
     output = vectors["v(out_p)"] - vectors["v(out_n)"]
     differential_input = vectors["v(rf_p)"] - vectors["v(rf_n)"]
-    gain_curve = gain.gain_db(output, 1.0)
-    s11_curve = gain.s11_db(differential_input, 1.0)
+    emf = np.ones(scale.size)
+    gain_curve = gain.gain_db(output, emf)
+    s11_curve = gain.s11_db(differential_input, emf)
 
     # pick the worst of each band
     least_gain = gain.band_min(scale, gain_curve, low, high)

@@ -60,26 +60,33 @@ def main():
                 largest_delta = max(largest_delta, float(np.max(delta)))
 
     # ring-down of every kick, every mode
+    # A response that is still growing, or that was not quiet before its kick, voids the
+    # ring-down figure and is counted, because a first-to-last drop alone can pass it.
     least_drop = np.inf
+    unsettled = 0
     for state, state_name in STATES.items():
         time, vectors = ngspice.read_table(folder / f"ringdown_{state}.txt",
                                            ["v(out_p)", "v(out_n)", "v(xdut.vdd_chip)", "v(xdut.vcas)", "v(xdut.vg1)"])
         responses = modes(vectors)
         for kick, start in KICKS.items():
             for mode, signal in responses.items():
-                peaks = ringdown.window_peaks(time, signal, start)
-                floor = ringdown.floor_of(peaks)
-                ringdown.check_quiet(time, signal, start, floor)
-                ringdown.check_settling(peaks, floor)
+                try:
+                    peaks = ringdown.check_response(time, signal, start, kicked=(mode == kick))
+                except MeasureError as error:
+                    print(f"ringdown: {state_name}, {kick} kick, {mode} response: {error}")
+                    unsettled += 1
+                    continue
                 if mode == kick:
-                    drop = ringdown.ringdown_db(peaks)
+                    drop = ringdown.ringdown_db(peaks, ringdown.settling_floor(peaks))
                     print(f"ringdown: {state_name}, {kick} kick: peaks " + ", ".join(f"{peak * 1e3:.4g}" for peak in peaks)
                           + f" mV, drop {drop:.1f} dB")
                     least_drop = min(least_drop, drop)
 
     print(f"k_min = {least_k:.4f}")
     print(f"delta_max = {largest_delta:.4f}")
-    print(f"ringdown_db = {least_drop:.2f}")
+    print(f"unsettled_responses = {unsettled}")
+    if unsettled == 0:
+        print(f"ringdown_db = {least_drop:.2f}")
 
 
 if __name__ == "__main__":

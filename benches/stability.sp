@@ -12,7 +12,8 @@ Vsource_p emf_p 0 dc 0 ac 0
 Vsource_n emf_n 0 dc 0 ac 0
 
 * output ports 3 and 4, AC coupled
-* The 1 F blocks keep the 50 ohm ports off the DC bias. The ports are lifted for the ring-down.
+* The 1 F blocks keep the 50 ohm ports off the DC bias. For the ring-down they drop to 1 aF, which
+* lifts the ports without leaving a 1 F node for the transient to integrate.
 Vport_p port_p 0 dc 0 ac 0
 Vport_n port_n 0 dc 0 ac 0
 Rport_p port_p block_p 50
@@ -74,9 +75,12 @@ foreach variant 0 1
 end
 
 * ring down in both band states, low-loss inductors
-alter Rport_p = 1e12
-alter Rport_n = 1e12
+* Reset before each state, because an operating point started from the last transient's end
+* fails to converge and ngspice then quietly starts from a transient one.
 foreach state 0 1
+  reset
+  alter Cblock_p = 1e-18
+  alter Cblock_n = 1e-18
   if $state = 1
     alter Vband dc = $supply_volts
   else

@@ -74,14 +74,21 @@ def settling_floor(peaks):
     return max(RELATIVE_FLOOR * peaks[0], ABSOLUTE_FLOOR)
 
 
-def ringdown_db(peaks):
-    """20 log10(first peak / last peak)."""
+def ringdown_db(peaks, floor=None):
+    """20 log10(first peak / last peak).
+
+    With a floor, a last peak under it counts at the floor, so a response that dies into the
+    simulator's rounding reads a finite drop of at least 20 log10(first peak / floor).
+    """
     peaks = checks.vector(peaks, "peaks", allow_complex=False)
     if peaks.size < 2:
         raise MeasureError("need at least two window peaks")
-    if peaks[0] <= 0 or peaks[-1] <= 0:
+    last = peaks[-1]
+    if floor is not None:
+        last = max(last, checks.number(floor, "floor", positive=True))
+    if peaks[0] <= 0 or last <= 0:
         raise MeasureError("a zero peak has no ring-down in dB")
-    return float(20 * np.log10(peaks[0] / peaks[-1]))
+    return float(20 * np.log10(peaks[0] / last))
 
 
 def check_settling(peaks, floor):
@@ -113,3 +120,20 @@ def check_quiet(before_peak, floor):
     floor = checks.number(floor, "floor", positive=True)
     if before_peak > floor:
         raise MeasureError(f"not quiet before the kick: {before_peak:.3g} above the floor {floor:.3g}")
+
+
+def check_response(time, signal, t0, kicked, window=10e-9, count=4):
+    """Run every ring-down check on one response to a kick at t0 and return its window peaks.
+
+    The response must be quiet before t0. A kicked response must settle as check_settling asks.
+    A response that the kick left under the floor must stay under it, so a mode that starts
+    from nothing and grows is still caught.
+    """
+    peaks = window_peaks(time, signal, t0, window, count)
+    floor = settling_floor(peaks)
+    check_quiet(quiet_before(time, signal, t0, window), floor)
+    if kicked or peaks[0] > floor:
+        check_settling(peaks, floor)
+    elif np.any(peaks > floor):
+        raise MeasureError(f"not settling: a response that started under the floor {floor:.3g} rose to {peaks.max():.3g}")
+    return peaks

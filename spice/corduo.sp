@@ -10,12 +10,15 @@ Xmatch_p rf_p gate_p vg1 vss_chip input_match
 Xmatch_n rf_n gate_n vg1 vss_chip input_match
 
 * source degeneration
-Xdegeneration_p source_p vss_chip ind_q10 l=0.5n
-Xdegeneration_n source_n vss_chip ind_q10 l=0.5n
+Xdegeneration_p source_p vss_chip ind_q10 l=0.33n      ; sets the 50 ohm real part with the pair's fT
+Xdegeneration_n source_n vss_chip ind_q10 l=0.33n      ; as Xdegeneration_p
 
 * core and tank
 Xcore gate_p gate_n source_p source_n out_p out_n vcas sw_gate sw_bias vss_chip lna_core
-Xtank out_p vdd_chip out_n tank_q10 l=2.5n k=0.5
+Xtank out_p tap out_n tank_q10 l=2.5n k=0.5
+* The centre tap carries no differential current, so its resistor damps the common mode alone.
+* It brought the common-mode K above 1 with the low-loss inductors, for a 40 mV drop at 8 mA.
+XRtap tap vdd_chip vss_chip rppd w=55u l=0.8u b=0                 ; 5 ohm
 
 * band switching and bias
 Xdriver band_sel sw_gate sw_bias vdd_chip vss_chip switch_driver

@@ -74,3 +74,25 @@ def test_kick_that_never_arrived_and_short_run_are_refused():
         ringdown.window_peaks(TIME, decay(), 5e-9)
     with pytest.raises(MeasureError):
         ringdown.ringdown_db(np.array([0.1, 0.0]))
+
+
+def test_untouched_response_must_stay_under_the_floor():
+    quiet = np.zeros(TIME.size)
+    assert ringdown.check_response(TIME, quiet + 1e-7 * np.where(AFTER, 1, 0), 0.0, kicked=False).max() < 1e-5
+    creeping = np.where(AFTER, 1e-6 * np.exp(TIME / 8e-9) * np.sin(2 * np.pi * 1e9 * TIME), 0.0)
+    with pytest.raises(MeasureError, match="rose to"):
+        ringdown.check_response(TIME, creeping, 0.0, kicked=False)
+
+
+def test_kicked_response_runs_every_check():
+    assert ringdown.check_response(TIME, decay(), 0.0, kicked=True)[0] == pytest.approx(0.1, rel=1e-3)
+    growing = np.where(AFTER, 1e-3 * np.exp(TIME / 10e-9) * np.sin(2 * np.pi * 0.9e9 * TIME), 0.0)
+    with pytest.raises(MeasureError, match="not settling"):
+        ringdown.check_response(TIME, decay() + growing, 0.0, kicked=True)
+
+
+def test_drop_into_rounding_counts_at_the_floor():
+    peaks = np.array([0.1, 1e-9, 0.0, 0.0])
+    assert ringdown.ringdown_db(peaks, ringdown.settling_floor(peaks)) == pytest.approx(60.0)
+    with pytest.raises(MeasureError, match="zero peak"):
+        ringdown.ringdown_db(peaks)

@@ -1,0 +1,47 @@
+* LNA core with the switched tank bank
+
+.subckt lna_core gate_p gate_n source_p source_n out_p out_n vcas sw_gate sw_bias vss
+* input pair
+XM1A drain_p gate_p source_p vss sg13_lv_nmos w=320u l=0.13u ng=80 ad=60.8p as=62p pd=350.4u ps=359u   ; gm/ID 11.5 at 4 mA, fT near 15 GHz, Cgs sets 50 ohm with Ls
+XM1B drain_n gate_n source_n vss sg13_lv_nmos w=320u l=0.13u ng=80 ad=60.8p as=62p pd=350.4u ps=359u   ; as XM1A
+
+* cascodes
+XM2A out_p vcas drain_p vss sg13_lv_nmos w=104u l=0.13u ng=40 ad=19.76p as=20.54p pd=119.2u ps=125u  ; gm/ID 8.5, drain load held to the 70 fF of the tank budget
+XM2B out_n vcas drain_n vss sg13_lv_nmos w=104u l=0.13u ng=40 ad=19.76p as=20.54p pd=119.2u ps=125u  ; as XM2A
+
+* switched bank, 8 units
+Xunit1 out_p out_n sw_gate sw_bias vss switch_unit
+Xunit2 out_p out_n sw_gate sw_bias vss switch_unit
+Xunit3 out_p out_n sw_gate sw_bias vss switch_unit
+Xunit4 out_p out_n sw_gate sw_bias vss switch_unit
+Xunit5 out_p out_n sw_gate sw_bias vss switch_unit
+Xunit6 out_p out_n sw_gate sw_bias vss switch_unit
+Xunit7 out_p out_n sw_gate sw_bias vss switch_unit
+Xunit8 out_p out_n sw_gate sw_bias vss switch_unit
+
+* trim
+XCtrim_p out_p vss cap_cmim w=2u l=2u            ; 6.3 fF, centres the 5.25 GHz state
+XCtrim_n out_n vss cap_cmim w=2u l=2u            ; as XCtrim_p
+
+* wiring and winding
+Cwire_p out_p vss 40f                            ; estimated wire load, not a device
+Cwire_n out_n vss 40f                            ; as Cwire_p
+.ends
+
+.subckt switch_unit out_p out_n sw_gate sw_bias vss
+* series capacitors
+XCa out_p node_a cap_cmim w=10.85u l=10.85u      ; 179 fF, eight units give 1.43 pF a side
+XCb out_n node_b cap_cmim w=10.85u l=10.85u      ; as XCa
+
+* switch at the virtual ground
+* Six 3.53 um fingers gave the best on-state Q for each fF of node capacitance in the one-unit sweep.
+XM node_a gate node_b vss sg13_lv_nmos w=15.60u l=0.13u ng=6 ad=2.964p as=3.744p pd=17.88u ps=23.68u  ; Ron 40 ohm, on-state Q 18, off capacitance held to what the 5.25 GHz tank leaves
+
+* bias resistors
+XRgate sw_gate gate vss rhigh w=0.5u l=11u b=0         ; 36 kohm, 19 times the gate reactance at 2.44 GHz
+* In the off state each node follows the tank through its cmim, so these resistors load the tank
+* directly. At 100 kohm the eight of a side cost about 0.4 dB, and after power-up or a band change
+* the nodes settle with a 19 ns time constant, during which Ron is high and the 2.4 GHz gain low.
+XRa sw_bias node_a vss rhigh w=0.5u l=31u b=0          ; 100 kohm
+XRb sw_bias node_b vss rhigh w=0.5u l=62u b=0          ; as XRa
+.ends
