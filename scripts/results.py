@@ -14,10 +14,10 @@ FIGURES = {
     "noise24": [("nf_db", "dB")],
     "noise52": [("nf_db", "dB")],
     "power": [("supply_mw", "mW")],
-    "stability": [("k_min", ""), ("delta_max", ""), ("ringdown_db", "dB")],
+    "stability": [("k_min", ""), ("delta_max", ""), ("ringdown_db", "dB"), ("unsettled_responses", "")],
     "bandswitch": [("margin_db", "dB")],
 }
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan)\s*$")
+PAIR = re.compile(r"(\w+)=([-+0-9.eE]+|nan|inf)")
 
 
 def simulate(bench, corner):
@@ -25,11 +25,11 @@ def simulate(bench, corner):
     print(f"results: running {bench} at {corner}", flush=True)
     done = subprocess.run(["signoff", "sim", "signoff/corduo.toml", bench, "--corner", corner],
                           capture_output=True, text=True)
+    # read the run's line, "BENCH CORNER: name=value, ..."
     values = {}
     for line in done.stdout.splitlines():
-        match = VALUE.match(line)
-        if match:
-            values[match[1].lower()] = float(match[2])
+        if line.startswith(f"{bench} {corner}:"):
+            values = {name.lower(): float(value) for name, value in PAIR.findall(line.split(":", 1)[1])}
     print(f"results: {bench} finished with exit code {done.returncode}", flush=True)
     return bench, done.returncode, values, done.stdout + done.stderr
 

@@ -12,7 +12,7 @@ XRfilter iref vg1 vss rppd w=1u l=10u b=0          ; 2.6 kohm
 XCfilter filter vss cap_cmim w=36u l=36u           ; 1.9 pF, 32 MHz pole, 20 MHz with both M1 gates, settles in 50 ns
 * The two Lg2 currents cancel at vg1 in differential mode and add in common mode, so a resistor in
 * series with the filter cap damps the common mode alone. Without it the common-mode K fell below 1.
-XRfilter_damp vg1 filter vss rppd w=4.6u l=0.8u b=0  ; 60 ohm
+XRfilter_damp vg1 filter vss rppd w=2.3u l=0.8u b=0  ; 120 ohm, the best common-mode K of 60 to 185 ohm at ff, 1.32 V, -40 C
 
 * copy the reference into a pmos mirror
 * The copy's drain drops 0.3 V in an rppd, so its Vds sits near the replica's.

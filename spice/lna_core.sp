@@ -2,11 +2,11 @@
 
 .subckt lna_core gate_p gate_n source_p source_n out_p out_n vcas sw_gate sw_bias vss
 * input pair
-XM1A drain_p gate_p source_p vss sg13_lv_nmos w=320u l=0.13u ng=80 ad=60.8p as=62p pd=350.4u ps=359u   ; gm/ID 11.5 at 4 mA, fT near 15 GHz, Cgs sets 50 ohm with Ls
+XM1A drain_p gate_p source_p vss sg13_lv_nmos w=320u l=0.13u ng=80 ad=60.8p as=62p pd=350.4u ps=359u   ; gm/ID 12 at 3.8 mA, fT near 17 GHz, sets the 50 ohm real part with Ls
 XM1B drain_n gate_n source_n vss sg13_lv_nmos w=320u l=0.13u ng=80 ad=60.8p as=62p pd=350.4u ps=359u   ; as XM1A
 
 * cascodes
-XM2A out_p vcas drain_p vss sg13_lv_nmos w=104u l=0.13u ng=40 ad=19.76p as=20.54p pd=119.2u ps=125u  ; gm/ID 8.5, drain load held to the 70 fF of the tank budget
+XM2A out_p vcas drain_p vss sg13_lv_nmos w=104u l=0.13u ng=40 ad=19.76p as=20.54p pd=119.2u ps=125u  ; gm/ID 8.5, no wider, because its drain capacitance is part of the 5.25 GHz tank
 XM2B out_n vcas drain_n vss sg13_lv_nmos w=104u l=0.13u ng=40 ad=19.76p as=20.54p pd=119.2u ps=125u  ; as XM2A
 
 * switched bank, 8 units
@@ -30,8 +30,8 @@ Cwire_n out_n vss 40f                            ; as Cwire_p
 
 .subckt switch_unit out_p out_n sw_gate sw_bias vss
 * series capacitors
-XCa out_p node_a cap_cmim w=10.85u l=10.85u      ; 179 fF, eight units give 1.43 pF a side
-XCb out_n node_b cap_cmim w=10.85u l=10.85u      ; as XCa
+XCa out_p node_a cap_cmim w=10.75u l=10.75u      ; 175 fF, eight give 1.40 pF a side, the 2.4 GHz band centred between the cap corners
+XCb out_n node_b cap_cmim w=10.75u l=10.75u      ; as XCa
 
 * switch at the virtual ground
 * Six 3.53 um fingers gave the best on-state Q for each fF of node capacitance in the one-unit sweep.
