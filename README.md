@@ -1,0 +1,101 @@
+# corduo
+
+corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN bands on IHP SG13G2, with sg13_lv devices at 1.2 V. It is a differential cascode with inductive source degeneration and one tuned tank. A bank of cap_cmim capacitors, switched by sg13_lv NMOS devices, moves the tank between the two bands, so only the selected band is amplified and a strong signal in the other band sees no gain. The input match is dual-tuned and fixed at 100 ohm differential.
+
+```
+              corduo
+ rf_p --wire--pad--Lg1--Cg--+----------- M1A gate        vdd --wire-- vdd_chip --5 ohm-- tank centre tap
+                            Lg2 to vg1                                       |                |
+ rf_n --wire--pad--Lg1--Cg--+----------- M1B gate                  out_p ---tank half    tank half--- out_n
+                                                                     |                              |
+   lna_core: M1A/M1B with Ls to vss_chip, cascodes M2A/M2B at vcas, eight switch units and a trim cmim
+ band_sel --> switch_driver --> sw_gate (not band_sel), sw_bias (0 V or half the supply)
+ iref ------> bias_mirror ----> vg1 (replica of M1), vcas (replica of M2 over an rppd)
+ vss --wire-- vss_chip, with damped decoupling to vdd_chip
+```
+
+## Results
+
+The figures below are from `signoff run signoff/corduo.toml`, on the schematic (every block as transistors, inductors as lumped Q-10 models, estimated pad and wire loads). The worst column names the corner that gave it. The typical column is the tt corner (1.2 V, 27 C) of the same run.
+
+| figure | limit | typical | worst | worst corner |
+|---|---|---|---|---|
+| gain, 2.40 to 2.48 GHz | at least 16 dB | 19.65 dB | 16.52 dB | ss_hot |
+| gain, 5.15 to 5.35 GHz | at least 14 dB | 21.69 dB | 21.02 dB | ff_hot |
+| noise figure, 2.4 GHz band | at most 5.0 dB | 2.50 dB | 3.25 dB | ff_hot |
+| noise figure, 5.2 GHz band | at most 5.0 dB | 2.24 dB | 2.72 dB | ss_hot |
+| isolation, 2.4 GHz state | at least 10 dB | 23.23 dB | 20.69 dB | ff_hot |
+| isolation, 5.2 GHz state | at least 10 dB | 14.82 dB | 14.48 dB | ff_cold |
+| S11, 2.4 GHz band | at most -6 dB | -18.36 dB | -12.80 dB | ss_hot |
+| S11, 5.2 GHz band | at most -6 dB | -16.19 dB | -14.85 dB | ff_hot |
+| supply power | at most 14 mW | 9.40 mW | | tt only |
+| bandswitch margin | at least 0 dB | 3.90 dB | 1.02 dB | ss_hot |
+| least Rollett K | at least 1 | 1.26 | 1.10 | ff_cold |
+| largest delta | at most 1 | 0.996 | 0.996 | every corner |
+| ring-down drop | at least 0 dB | 60 dB | 60 dB | every corner |
+| unsettled ring-down responses | 0 | 0 | 0 | every corner |
+| 2.4 GHz gain, 12 mismatch samples | at least 16 dB | | 18.77 dB | tt |
+| 5.2 GHz gain, 12 mismatch samples | at least 14 dB | | 20.97 dB | tt |
+| input P1dB at 2.44 GHz | at least -22 dBm | not built | | |
+| model against transistors | at most 1 dB | not built | | |
+
+The input P1dB row and the model agreement row need the Verilog-A model, which is not built yet. They stand in `signoff/pending` with the other open items: the drawn core, its analog configuration, the datasheet, the three planted faults and the corner crossings. The stretch goal of 15 dB isolation in the 5.2 GHz state is missed, at 14.48 dB worst and 14.82 dB typical. The ring-down drop reads 60 dB wherever the response falls under its floor of 1e-3 of the first peak.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| rf_p, rf_n | input | RF input at the package pins, 100 ohm differential, AC coupled inside |
+| out_p, out_n | output | tank nodes on chip, wired straight to the mixer input (150 fF and 2 kohm a side), DC near vdd |
+| band_sel | input | CMOS level, 0 selects 2.4 GHz and 1 selects 5.2 GHz |
+| iref | input | 100 uA reference current into the bias mirror, drawn from vdd |
+| vdd | supply | 1.08 V to 1.32 V at the package pin |
+| vss | ground | package ground |
+
+The bond wires of the RF inputs, supply and ground are inside `corduo`, so you connect benches to package pins. The pad capacitance is an estimate of 50 fF a side, because the kit's bondpad model has none. No ESD device is modelled.
+
+## Blocks
+
+| block | file | contents |
+|---|---|---|
+| `lna_core` | spice/lna_core.sp | input pair, cascodes, eight differential switch units with their rhigh gate and node resistors, trim cmim, estimated wire load |
+| `switch_driver` | spice/switch_driver.sp | inverter onto the switch gates, mid-supply rhigh divider and the sw_bias inverter |
+| `bias_mirror` | spice/bias_mirror.sp | replica of M1 for vg1, replica of M2 over an rppd for vcas, filter caps with common-mode damping |
+| `input_match` | spice/input_match.sp | bond wire, pad, series Lg1 and Cg, shunt Lg2 to vg1, one side |
+| `ind_q10`, `tank_q10` | spice/ind_q10.sp | lumped inductor with Q of 10 at both band centres, its low-loss variant, and the coupled tank |
+| `corduo` | spice/corduo.sp | top level: tank, degeneration, package wires, supply decoupling |
+
+Every device is sized from gm/ID tables that `scripts/gmid.py` builds from ngspice sweeps of the kit's sg13_lv devices (`make gmid` writes them into build/gmid). The reason for each size is beside the device.
+
+## Running it
+
+You need the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice, Python 3 and `signoff`, the project's sign-off tool. On a fresh machine these two commands install the Python packages, run the tests and sign off:
+
+```
+python3 -m pip install -r requirements.txt
+make check
+```
+
+`make check` is the test command. It runs pytest on the measurement package, then `signoff run` on each configuration in signoff/, then prints `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the verdict is SIGNOFF OPEN. `.ci/run` does the same with the installs that CI needs.
+
+`make` builds the gm/ID tables and prints the typical-corner results table from `signoff sim` of each bench. `make offcap` runs the one-unit sweep of the switch's off-state capacitance.
+
+## Benches
+
+Every bench drives rf_p and rf_n from two anti-phase 50 ohm sources (a bench balun) whose resistors are held at 290 K, loads each output with 150 fF and 2 kohm to vdd, draws iref from vdd, and drives band_sel through 50 ohm. The measurements from ngspice output (mixed-mode S-parameters with scikit-rf, gain, Rollett K and delta, noise figure, worst picks, ring-down and the tone fit) are in the `measure` package, with tests in tests/.
+
+| bench | figures | CPU time at tt |
+|---|---|---|
+| ac24, ac52 | gain_db, isolation_db, s11_db | 1.6 s, 1.5 s |
+| noise24, noise52 | nf_db | 1.5 s, 1.6 s |
+| power | supply_mw, the larger of the two states | 2.8 s |
+| stability | k_min, delta_max, ringdown_db, unsettled_responses | 24 s |
+| bandswitch | margin_db, from two tones at -40 dBm through a supply ramp and one band change | 28 s |
+
+The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner tt --samples 0` on this machine, one run at a time.
+
+The bandswitch run is void when the residual of its tone fit comes within 20 dB of the smaller tone. The stability run voids its ring-down figure and counts the response when any response to a kick was not quiet before the kick, or does not fall over each of the last two 10 ns windows while above its floor.
+
+## Documents
+
+`doc/design_review.rst` keeps the review of the plan, each failing case with its fix and the run that shows it. `doc/design_notes.rst` keeps each design failure met on the way, with its cause and fix.
