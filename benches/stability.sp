@@ -3,8 +3,8 @@ corduo stability: mixed-mode K and delta, and ring-down
 .include ../spice/corduo.sp
 .include fixture.sp
 
-* supply with a kick at 120 ns
-Vdd vdd 0 dc {vdd} pulse({vdd} {vdd + 0.05} 120n 50p 50p 100p 1)
+* supply and reference
+Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 
 * input ports 1 and 2 through the balun resistors
@@ -21,11 +21,13 @@ Rport_n port_n block_n 50
 Cblock_p block_p out_p 1
 Cblock_n block_n out_n 1
 
-* output kicks, differential at 20 ns and common at 70 ns
+* current kicks, differential at 20 ns, common at 70 ns, supply at 120 ns
+* The supply kick goes into the on-chip supply, because the bench's source holds the pin.
 Ikick_p out_p 0 dc 0 pulse(0 1m 20n 20p 20p 100p 1)
 Ikick_n out_n 0 dc 0 pulse(0 -1m 20n 20p 20p 100p 1)
 Ikick_common_p out_p 0 dc 0 pulse(0 1m 70n 20p 20p 100p 1)
 Ikick_common_n out_n 0 dc 0 pulse(0 1m 70n 20p 20p 100p 1)
+Ikick_supply 0 xdut.vdd_chip dc 0 pulse(0 2m 120n 20p 20p 100p 1)
 
 Vband band_drive 0 dc 0
 

@@ -53,7 +53,7 @@ def main():
                 failed = True
                 print(f"| {bench} | {name} | not measured |")
             else:
-                print(f"| {bench} | {name} | {values[name]:.2f} {unit} |")
+                print(f"| {bench} | {name} | {values[name]:.4g} {unit} |".replace("  |", " |"))
     if failed:
         for bench, code, values, log in outcomes:
             if code != 0:

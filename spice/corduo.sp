@@ -25,8 +25,8 @@ Xdriver band_sel sw_gate sw_bias vdd_chip vss_chip switch_driver
 Xbias iref vg1 vcas vdd_chip vss_chip bias_mirror
 
 * supply decoupling
-* The two 1 nH wires and the plain cmim resonate near 0.8 GHz. The second cmim, in series
-* with an rppd of about sqrt(L/C), damps that resonance to a Q near 1.
+* The two 1 nH wires and the decoupling resonate near 1 GHz. The second cmim, in series
+* with an rppd of about sqrt(L/C), damps that resonance.
 XCsupply vdd_chip vss_chip cap_cmim w=70u l=70u          ; 7.3 pF, holds vdd_chip at RF
 XCdamp vdd_chip damp cap_cmim w=70u l=70u                ; 7.3 pF damping branch
 XRdamp damp vss_chip vss_chip rppd w=16u l=0.8u b=0       ; about 17 ohm, sqrt(2 nH / 7.3 pF)
