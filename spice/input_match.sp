@@ -8,6 +8,8 @@ Xwire rf pad ind_q10 l=1n                        ; 1 nH bond wire
 Cpad pad vss 50f                                 ; estimated pad load, not a device
 
 * series resonance with the gate
+* The network is the dual-band match of Danson, Plett and Tait, "Using MEMS Capacitive Switches
+* in Tunable RF Amplifiers", Section 3.1, with the series and shunt branches fixed.
 Xlg1 pad series ind_q10 l=2.33n                  ; with Cg, tunes the 2.44 GHz match
 XCg series gate cap_cmim w=17.85u l=17.85u       ; 480 fF, also the DC block
 

@@ -1,6 +1,6 @@
 # corduo
 
-corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN bands on IHP SG13G2, with sg13_lv devices at 1.2 V. It is a differential cascode with inductive source degeneration and one tuned tank. A bank of cap_cmim capacitors, switched by sg13_lv NMOS devices, moves the tank between the two bands, so only the selected band is amplified and a strong signal in the other band sees no gain. The input match is dual-tuned and fixed at 100 ohm differential.
+corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN bands on IHP SG13G2, with sg13_lv devices at 1.2 V. It is a differential cascode with inductive source degeneration and one tuned tank. A bank of cap_cmim capacitors, switched by sg13_lv NMOS devices, moves the tank between the two bands, so only the selected band is amplified and a strong signal in the other band sees no gain. The input match is dual-tuned and fixed at 100 ohm differential, after the dual-band LNA of Danson, Plett and Tait, "Using MEMS Capacitive Switches in Tunable RF Amplifiers", Section 3.1.
 
 ```
               corduo
@@ -98,4 +98,4 @@ The bandswitch run is void when the residual of its tone fit comes within 20 dB 
 
 ## Documents
 
-`doc/design_review.rst` keeps the review of the plan, each failing case with its fix and the run that shows it. `doc/design_notes.rst` keeps each design failure met on the way, with its cause and fix.
+The design review, under doc/, keeps the review of the plan, each failing case with its fix and the run that shows it. The design notes, beside it, keep each design failure met on the way, with its cause and fix.
