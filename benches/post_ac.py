@@ -1,12 +1,10 @@
 """Gain, isolation and input match from an AC sweep"""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, gain, ngspice
+from measure import gain, ngspice, post
 
 # bands and the other band's centre, Hz
 BANDS = {
@@ -18,7 +16,7 @@ BANDS = {
 def main():
     state = sys.argv[1]
     (low, high), other = BANDS[state]
-    scale, vectors = ngspice.read_table(Path(os.environ["SIGNOFF_DIR"], "ac.txt"), ["v(out_p)", "v(out_n)", "v(rf_p)", "v(rf_n)"])
+    scale, vectors = ngspice.read_table(post.folder() / "ac.txt", ["v(out_p)", "v(out_n)", "v(rf_p)", "v(rf_n)"])
 
     # The balun's two sources give 1 V of differential EMF.
     output = vectors["v(out_p)"] - vectors["v(out_n)"]
@@ -37,7 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"post_ac: {error}")
+    post.run(main, "post_ac")

@@ -1,12 +1,9 @@
 """Selected-band gain and isolation from the two-tone transient"""
 
-import os
-import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, ngspice, tones
+from measure import ngspice, post, tones
 
 TONES = [2.44e9, 5.25e9]
 
@@ -19,7 +16,7 @@ ISOLATION_LIMIT = 10.0
 
 
 def main():
-    time, vectors = ngspice.read_table(Path(os.environ["SIGNOFF_DIR"], "tones.txt"),
+    time, vectors = ngspice.read_table(post.folder() / "tones.txt",
                                        ["v(emf_p)", "v(emf_n)", "v(out_p)", "v(out_n)"])
     emf = vectors["v(emf_p)"] - vectors["v(emf_n)"]
     output = vectors["v(out_p)"] - vectors["v(out_n)"]
@@ -41,7 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"post_bandswitch: {error}")
+    post.run(main, "post_bandswitch")

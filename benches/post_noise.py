@@ -1,10 +1,8 @@
 """Noise figure over a band from .noise"""
 
-import os
 import sys
-from pathlib import Path
 
-from measure import MeasureError, gain, ngspice, noise
+from measure import gain, ngspice, noise, post
 
 BANDS = {"24": (2.40e9, 2.48e9), "52": (5.15e9, 5.35e9)}
 
@@ -12,7 +10,7 @@ BANDS = {"24": (2.40e9, 2.48e9), "52": (5.15e9, 5.35e9)}
 def main():
     low, high = BANDS[sys.argv[1]]
     names = ["onoise_spectrum", "onoise_rsource_p", "onoise_rsource_n"]
-    scale, vectors = ngspice.read_table(Path(os.environ["SIGNOFF_DIR"], "noise.txt"), names)
+    scale, vectors = ngspice.read_table(post.folder() / "noise.txt", names)
 
     # both balun resistors are the source, at 290 K
     figure = noise.noise_figure_db(vectors["onoise_spectrum"], [vectors["onoise_rsource_p"], vectors["onoise_rsource_n"]])
@@ -20,7 +18,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"post_noise: {error}")
+    post.run(main, "post_noise")

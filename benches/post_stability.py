@@ -1,12 +1,9 @@
 """Mixed-mode K and delta from four-port AC, and ring-down after kicks"""
 
-import os
-import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, ngspice, ringdown, sparams, stability
+from measure import ngspice, post, ringdown, sparams, stability
 
 PORT_NODES = ["v(rf_p)", "v(rf_n)", "v(out_p)", "v(out_n)"]
 PORT_SOURCES = ["i(Vsource_p)", "i(Vsource_n)", "i(Vport_p)", "i(Vport_n)"]
@@ -42,7 +39,7 @@ def modes(vectors):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = post.folder()
     least_k, largest_delta = np.inf, 0.0
 
     # K and delta of both modes, every case
@@ -61,7 +58,8 @@ def main():
 
     # ring-down of every kick, every mode
     # A response that is still growing, or that was not quiet before its kick, voids the
-    # ring-down figure and is counted, because a first-to-last drop alone can pass it.
+    # ring-down figure and is counted, because a first-to-last drop alone can pass it. Any other
+    # failure, such as a run too short for its windows, voids the whole run.
     least_drop = np.inf
     unsettled = 0
     for state, state_name in STATES.items():
@@ -72,7 +70,7 @@ def main():
             for mode, signal in responses.items():
                 try:
                     peaks = ringdown.check_response(time, signal, start, kicked=(mode == kick))
-                except MeasureError as error:
+                except ringdown.NotSettled as error:
                     print(f"ringdown: {state_name}, {kick} kick, {mode} response: {error}")
                     unsettled += 1
                     continue
@@ -90,7 +88,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"post_stability: {error}")
+    post.run(main, "post_stability")

@@ -22,7 +22,7 @@ signoff/corduo.toml`` on the schematic unless another is named.
        virtual ground the overlap counts too, and a switch twice too wide put 420 fF in the
        5.2 GHz state, which tuned to 4.91 GHz with about 9.3 dB of isolation.
      - Differential switch units of half the width, off-capacitance of junctions and overlap.
-       The one-unit sweep found 0.61 fF/um rather than 0.5, so the units are narrower than the
+       The one-unit sweep (``make offcap``, tt) found 0.61 fF/um rather than 0.5, so the units are narrower than the
        plan's and the bank's on-state Q is near 18 at tt (see the design notes).
      - ac52 ``gain_db`` and ``isolation_db`` at every corner (least isolation 14.5 dB at
        ff_cold). ``make offcap`` runs the one-unit sweep, whose result is in the design notes.
@@ -38,7 +38,7 @@ signoff/corduo.toml`` on the schematic unless another is named.
      - The Q-10 fit falls to about 3 away from the bands, so a stability pass could draw its
        damping from the inductor model.
      - The stability bench runs again with a low-loss variant whose Q stays between 11 and 28 from
-       0.3 to 20 GHz, and the rows take the worse run. That run found a common-mode K of -0.38,
+       0.3 to 20 GHz, and the rows take the worse run. Its first run (signoff sim, tt, in the design notes) found a common-mode K of -0.38,
        which the common-mode damping now fixes.
      - stability ``k_min`` and ``delta_max``, both variants, at every corner.
    * - B1
@@ -56,7 +56,8 @@ signoff/corduo.toml`` on the schematic unless another is named.
      - vcas from a divider off vdd leaves M1's drain where one corner put it. At ff, 1.08 V,
        85 C M2 leaves saturation at 0.28 V of swing, less than the 0.36 V of -22 dBm.
      - vcas from a replica of M2 over an rppd segment, and ff, 1.08 V, 85 C is a corner. The
-       replica holds M1's drain at 0.22 V to 0.30 V over the five corners.
+       replica holds M1's drain at 0.22 V to 0.30 V over the five corners (operating
+       points of the ac24 netlists of that run).
      - The model's P1dB at ff_hot and the recorded transistor P1dB check come with the model,
        which is not built yet and is listed in ``signoff/pending``.
    * - B4, C2

@@ -1,5 +1,7 @@
 """Input checks shared by the measurements"""
 
+from pathlib import Path
+
 import numpy as np
 
 from measure import MeasureError
@@ -62,3 +64,14 @@ def decibels(magnitude, name):
     if np.any(magnitude == 0):
         raise MeasureError(f"{name}: zero magnitude has no value in dB")
     return 20 * np.log10(magnitude)
+
+
+def text(path, what="file"):
+    """Return the text of a file that must exist and be readable."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such {what}")
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None

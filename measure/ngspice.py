@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, checks
 
 
 def _columns(header):
@@ -27,12 +27,7 @@ def read_table(path, names):
     if isinstance(names, str) or not names:
         raise MeasureError("read_table: give a non-empty list of vector names")
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such table")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from None
+    text = checks.text(path, "table")
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines:
         raise MeasureError(f"{path}: empty table")

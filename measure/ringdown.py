@@ -13,6 +13,10 @@ ABSOLUTE_FLOOR = 10e-6
 FALL_RATIO = 0.9
 
 
+class NotSettled(MeasureError):
+    """A response that was not quiet before its kick, or did not die away after it."""
+
+
 def _run(time, signal, t0, window, span):
     time = checks.scale(time, "time")
     signal = checks.matching(time, checks.vector(signal, "signal", allow_complex=False), "signal")
@@ -108,7 +112,7 @@ def check_settling(peaks, floor):
         earlier, later = peaks[index - 1], peaks[index]
         if later < floor or later < FALL_RATIO * earlier:
             continue
-        raise MeasureError(
+        raise NotSettled(
             f"not settling: window {index + 1} peak {later:.3g} against {earlier:.3g} before it "
             f"(floor {floor:.3g})"
         )
@@ -119,7 +123,7 @@ def check_quiet(before_peak, floor):
     before_peak = checks.number(before_peak, "before_peak")
     floor = checks.number(floor, "floor", positive=True)
     if before_peak > floor:
-        raise MeasureError(f"not quiet before the kick: {before_peak:.3g} above the floor {floor:.3g}")
+        raise NotSettled(f"not quiet before the kick: {before_peak:.3g} above the floor {floor:.3g}")
 
 
 def check_response(time, signal, t0, kicked, window=10e-9, count=4):
@@ -135,5 +139,5 @@ def check_response(time, signal, t0, kicked, window=10e-9, count=4):
     if kicked or peaks[0] > floor:
         check_settling(peaks, floor)
     elif np.any(peaks > floor):
-        raise MeasureError(f"not settling: a response that started under the floor {floor:.3g} rose to {peaks.max():.3g}")
+        raise NotSettled(f"not settling: a response that started under the floor {floor:.3g} rose to {peaks.max():.3g}")
     return peaks

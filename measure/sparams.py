@@ -153,12 +153,7 @@ def read_touchstone(path, ports):
     if not isinstance(ports, int) or ports < 1:
         raise MeasureError(f"ports must be a positive integer, got {ports!r}")
     _ports_from_name(path, ports)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from None
+    text = checks.text(path)
 
     # split option line and data
     option = None

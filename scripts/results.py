@@ -23,7 +23,7 @@ PAIR = re.compile(r"(\w+)=([-+0-9.eE]+|nan|inf)")
 def simulate(bench, corner):
     """One bench at one corner through signoff sim; its figures by name."""
     print(f"results: running {bench} at {corner}", flush=True)
-    done = subprocess.run(["signoff", "sim", "signoff/corduo.toml", bench, "--corner", corner],
+    done = subprocess.run(["signoff", "sim", "signoff/corduo.toml", bench, "--corner", corner, "--samples", "0"],
                           capture_output=True, text=True)
     # read the run's line, "BENCH CORNER: name=value, ..."
     values = {}
@@ -53,7 +53,7 @@ def main():
                 failed = True
                 print(f"| {bench} | {name} | not measured |")
             else:
-                print(f"| {bench} | {name} | {values[name]:.4g} {unit} |".replace("  |", " |"))
+                print(f"| {bench} | {name} | {values[name]:.4g} {unit} |")
     if failed:
         for bench, code, values, log in outcomes:
             if code != 0:

@@ -96,3 +96,12 @@ def test_drop_into_rounding_counts_at_the_floor():
     assert ringdown.ringdown_db(peaks, ringdown.settling_floor(peaks)) == pytest.approx(60.0)
     with pytest.raises(MeasureError, match="zero peak"):
         ringdown.ringdown_db(peaks)
+
+
+def test_settling_failures_are_told_apart_from_bad_input():
+    growing = np.where(AFTER, 1e-3 * np.exp(TIME / 10e-9) * np.sin(2 * np.pi * 0.9e9 * TIME), 0.0)
+    with pytest.raises(ringdown.NotSettled):
+        ringdown.check_response(TIME, decay() + growing, 0.0, kicked=True)
+    with pytest.raises(MeasureError) as short_run:
+        ringdown.check_response(TIME, decay(), 5e-9, kicked=True)
+    assert not isinstance(short_run.value, ringdown.NotSettled)
