@@ -34,7 +34,7 @@ XCa out_p node_a cap_cmim w=10.75u l=10.75u      ; 175 fF, eight give 1.40 pF a 
 XCb out_n node_b cap_cmim w=10.75u l=10.75u      ; as XCa
 
 * switch at the virtual ground
-* Six 3.53 um fingers gave the best on-state Q for each fF of node capacitance in the one-unit sweep.
+* Six 2.6 um fingers gave the best on-state Q for each fF of node capacitance in the one-unit sweep.
 XM node_a gate node_b vss sg13_lv_nmos w=15.60u l=0.13u ng=6 ad=2.964p as=3.744p pd=17.88u ps=23.68u  ; Ron 40 ohm, on-state Q 18, off capacitance held to what the 5.25 GHz tank leaves
 
 * bias resistors
@@ -43,5 +43,5 @@ XRgate sw_gate gate vss rhigh w=0.5u l=11u b=0         ; 36 kohm, 19 times the g
 * directly. At 100 kohm the eight of a side cost about 0.4 dB, and after power-up or a band change
 * the nodes settle with a 19 ns time constant, during which Ron is high and the 2.4 GHz gain low.
 XRa sw_bias node_a vss rhigh w=0.5u l=31u b=0          ; 100 kohm
-XRb sw_bias node_b vss rhigh w=0.5u l=62u b=0          ; as XRa
+XRb sw_bias node_b vss rhigh w=0.5u l=31u b=0          ; as XRa
 .ends
