@@ -4,9 +4,10 @@
 Rband band_drive band_sel 50
 
 * bench balun
-* Each side is 50 ohm held at 290 K, the source temperature of the noise figure.
-Rsource_p emf_p rf_p 50 temp=16.85
-Rsource_n emf_n rf_n 50 temp=16.85
+* The 50 ohm of each side is noiseless. ngspice puts a resistor given temp=T at T + 300.15 K in
+* .noise, so the noise post adds the source's 290 K part from the gain instead.
+Rsource_p emf_p rf_p 50 noisy=0
+Rsource_n emf_n rf_n 50 noisy=0
 
 * mixer inputs
 * The 2 kohm is noiseless, because its noise belongs to the mixer's own figure.
