@@ -14,8 +14,8 @@ Vband band_drive 0 dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save out_p out_n rf_p rf_n
+save out_p out_n rf_p rf_n emf_p emf_n
 ac lin 601 1e9 7e9
-wrdata ac.txt v(out_p) v(out_n) v(rf_p) v(rf_n)
+wrdata ac.txt v(out_p) v(out_n) v(rf_p) v(rf_n) v(emf_p) v(emf_n)
 .endc
 .end

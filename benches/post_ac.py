@@ -2,8 +2,6 @@
 
 import sys
 
-import numpy as np
-
 from measure import gain, ngspice, post
 
 # bands and the other band's centre, Hz
@@ -16,12 +14,13 @@ BANDS = {
 def main():
     state = sys.argv[1]
     (low, high), other = BANDS[state]
-    scale, vectors = ngspice.read_table(post.folder() / "ac.txt", ["v(out_p)", "v(out_n)", "v(rf_p)", "v(rf_n)"])
+    names = ["v(out_p)", "v(out_n)", "v(rf_p)", "v(rf_n)", "v(emf_p)", "v(emf_n)"]
+    scale, vectors = ngspice.read_table(post.folder() / "ac.txt", names)
 
-    # The balun's two sources give 1 V of differential EMF.
+    # take the differential EMF from the run
     output = vectors["v(out_p)"] - vectors["v(out_n)"]
     differential_input = vectors["v(rf_p)"] - vectors["v(rf_n)"]
-    emf = np.ones(scale.size)
+    emf = vectors["v(emf_p)"] - vectors["v(emf_n)"]
     gain_curve = gain.gain_db(output, emf)
     s11_curve = gain.s11_db(differential_input, emf)
 

@@ -1,0 +1,55 @@
+"""AC post against a run whose EMF is not 1 V"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).parent.parent
+
+
+def write_run(folder, emf_volts, gain, load_ohm):
+    """An ac.txt table as ac24 writes it: a flat gain and a resistive input of load_ohm differential."""
+    frequency = np.linspace(1e9, 7e9, 61)
+    emf_p, emf_n = emf_volts / 2, -emf_volts / 2
+    # 100 ohm differential source into the load
+    input_volts = emf_volts * load_ohm / (load_ohm + 100)
+    columns = {
+        "v(out_p)": gain * emf_volts / 2, "v(out_n)": -gain * emf_volts / 2,
+        "v(rf_p)": input_volts / 2, "v(rf_n)": -input_volts / 2,
+        "v(emf_p)": emf_p, "v(emf_n)": emf_n,
+    }
+    header = "frequency " + " ".join(f"{name} {name}" for name in columns)
+    rows = [f"{f:.9e} " + " ".join(f"{value:.9e} 0" for value in columns.values()) for f in frequency]
+    (folder / "ac.txt").write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def run_post(folder, state):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post_ac.py"), state],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    return done.returncode, dict((name, float(value)) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)), done
+
+
+@pytest.mark.parametrize("emf_volts", [0.5, 2.0])
+def test_gain_and_match_follow_the_emf_of_the_run(tmp_path, emf_volts):
+    print(f"post_ac on a run with {emf_volts} V of EMF")
+    write_run(tmp_path, emf_volts, gain=10.0, load_ohm=300.0)
+    code, figures, done = run_post(tmp_path, "24")
+    assert code == 0, done.stderr
+    assert figures["gain_db"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["isolation_db"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["s11_db"] == pytest.approx(20 * np.log10(200 / 400), abs=1e-6)
+
+
+def test_run_without_its_emf_fails(tmp_path):
+    write_run(tmp_path, 1.0, gain=10.0, load_ohm=300.0)
+    text = (tmp_path / "ac.txt").read_text().replace("v(emf_n) v(emf_n)", "v(other) v(other)")
+    (tmp_path / "ac.txt").write_text(text)
+    code, figures, done = run_post(tmp_path, "24")
+    assert code != 0 and "v(emf_n)" in done.stderr
+    assert not figures
