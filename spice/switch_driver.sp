@@ -1,23 +1,36 @@
 * Switch driver
 
 .subckt switch_driver band_sel sw_gate sw_bias vdd vss
-* invert band_sel onto the switch gates
-XMN1 sw_gate band_sel vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; loads are the rhigh gate resistors and XMP2
-XMP1 sw_gate band_sel vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  ; drives the eight gate resistors and the gates of the sw_bias inverter
+* invert band_sel for the bias pull-down and the delay
+XMN0 band_bar band_sel vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; loads are XMN2, XMP6 and the delay resistor
+XMP0 band_bar band_sel vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; turns XMN2 and XMP6 within a nanosecond
 
-* divide the supply to mid-supply
-XRT vdd mid vss rhigh w=1u l=75u b=0  ; 111 kohm, 5.4 uA at tt and under 10 uA at ff, 1.32 V, 85 C
-XRL mid vss vss rhigh w=1u l=75u b=0  ; as XRT
+* delay the turn-off of the switches
+* Into the 5.2 GHz state the nodes must reach mid-supply before the switches open, because an
+* open switch on a node near 0 V lets the tank swing forward-bias its junctions. The rhigh and
+* cmim set a delay near 80 ns, three time constants of the node charging, and track the rhigh
+* node resistors over the corners. XMP5 resets the delay at once, so that a change into the
+* 5.2 GHz state soon after power-up or after a change into 2.4 GHz still gets the whole delay.
+XRdelay band_bar slow vss rhigh w=0.5u l=39u b=0  ; 116 kohm
+XCdelay slow vss cap_cmim w=25.8u l=25.8u  ; 1 pF, 0.69 RC = 80 ns at tt
+XMP5 slow band_sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; charges XCdelay within a few ns
+XMN3 band_late slow vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; small, its input ramps slowly
+XMP3 band_late slow vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; as XMN3
 
-* hold mid-supply
-* The bank's 200 kohm node resistors draw their charge over about 40 ns, so 7.5 pF holds mid
-* within a few percent while the divider catches up.
-XCmid1 mid vss cap_cmim w=50u l=50u  ; 3.75 pF
-XCmid2 mid vss cap_cmim w=50u l=50u  ; as XCmid1
+* drive the switch gates, not (band_sel and its delayed copy)
+* The gates rise at once into the 2.4 GHz state and fall after the delay into the 5.2 GHz state.
+XMN1 sw_gate band_sel series vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; two in series match the 4 um pull-down of one
+XMN4 series band_late vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; as XMN1
+XMP1 sw_gate band_sel vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  ; drives the eight gate resistors on a change into 2.4 GHz
+XMP4 sw_gate band_late vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; holds the gates high through the delay, no speed needed
 
-* bias the bank nodes, 0 or mid-supply
-XMN2 sw_bias sw_gate vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u  ; full gate drive into the 12.5 kohm bank load
-* XMP2 sees only half the supply as gate drive, near threshold at ss and -40 C. Its n-well sits at
-* mid, so it has no body effect, and its load is the slow bank nodes alone.
-XMP2 sw_bias sw_gate mid mid sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=8.6p pd=43.04u ps=50.76u  ; 5 um fingers, a few hundred ohm against the 12.5 kohm bank load
+* divide the supply to mid-supply on sw_bias, or pull it to vss
+* The divider drives the bank nodes itself, because a pass device from a mid-supply node has only
+* half the supply as gate drive and charged the nodes over about 150 ns at ss and -40 C. 2.5 kohm
+* from sw_bias keeps the node charging near a 26 ns time constant at tt. XMP6 cuts the divider's
+* current in the 2.4 GHz state.
+XMP6 top band_bar vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; about 200 ohm at full gate drive
+XRT top sw_bias vss rhigh w=1u l=3.4u b=0  ; 5 kohm, 120 uA at tt in the 5.2 GHz state
+XRL sw_bias vss vss rhigh w=1u l=3.4u b=0  ; as XRT
+XMN2 sw_bias band_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; discharges the bank nodes through their 100 kohm
 .ends

@@ -1,0 +1,64 @@
+corduo off-state bias of the switch nodes
+
+.include ../spice/corduo.sp
+.include fixture.sp
+
+* supply and reference from a ramp
+* The dc values serve the operating point, which gives the settled 5.2 GHz state.
+Vdd vdd 0 dc {vdd} pwl(0 0 10n {vdd})
+Iref vdd iref dc 100u pwl(0 0 10n 100u)
+
+* balun, tone off in the settling run
+* -22 dBm into 100 ohm is 71.0 mV peak of EMF, half of it a side, in anti-phase.
+Vsource_p emf_p 0 dc 0 sin(0 0 5.25e9 0 0 0)
+Vsource_n emf_n 0 dc 0 sin(0 0 5.25e9 0 0 180)
+
+* power up at 5.2 GHz, 2.4 GHz at 400 ns, 5.2 GHz again at 500 ns
+Vband band_drive 0 dc {vdd} pwl(0 0 10n {vdd} 400n {vdd} 400.1n 0 500n 0 500.1n {vdd})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* settled 5.2 GHz state
+op
+let supply = v(vdd)
+let mid_final = v(xdut.sw_bias) - v(xdut.vss_chip)
+let node_final = v(xdut.xcore.xunit1.node_a) - v(xdut.vss_chip)
+set supply_volts = "$&supply"
+set mid_volts = "$&mid_final"
+set node_volts = "$&node_final"
+echo "offbias: settled 5.2 GHz state, mid $mid_volts V, node $node_volts V"
+destroy
+
+* settle after power-up and the change back, no tone
+save xdut.vss_chip xdut.sw_bias xdut.xcore.xunit1.node_a xdut.xcore.xunit1.node_b xdut.xcore.xunit8.node_a
+tran 0.2n 900n
+let mid = v(xdut.sw_bias) - v(xdut.vss_chip)
+let node_a = v(xdut.xcore.xunit1.node_a) - v(xdut.vss_chip)
+let node_b = v(xdut.xcore.xunit1.node_b) - v(xdut.vss_chip)
+let node_far = v(xdut.xcore.xunit8.node_a) - v(xdut.vss_chip)
+let mid_final = 0*mid + $mid_volts
+let node_final = 0*mid + $node_volts
+wrdata settle.txt mid node_a node_b node_far mid_final node_final
+destroy
+
+* tone of -22 dBm at 5.25 GHz, up in the 2.4 GHz state, into 5.2 GHz at 150 ns
+* The tone starts at 100 ns, once the 2.4 GHz state has settled. Steps of 10 ps put 19 points
+* in each period, so a peak is read within 1.4%.
+reset
+alter @Vsource_p[sin] = [ 0 35.5m 5.25e9 100n 0 0 ]
+alter @Vsource_n[sin] = [ 0 35.5m 5.25e9 100n 0 180 ]
+alter @Vband[pwl] = [ 0 0 150n 0 150.1n $supply_volts ]
+save xdut.vss_chip xdut.xcore.xunit1.node_a xdut.xcore.xunit1.node_b xdut.xcore.xunit1.gate out_p out_n
+tran 10p 300n 0 10p
+let node_a = v(xdut.xcore.xunit1.node_a) - v(xdut.vss_chip)
+let node_b = v(xdut.xcore.xunit1.node_b) - v(xdut.vss_chip)
+let gate = v(xdut.xcore.xunit1.gate) - v(xdut.vss_chip)
+let gate_drain = v(xdut.xcore.xunit1.gate) - v(xdut.xcore.xunit1.node_a)
+let gate_source = v(xdut.xcore.xunit1.gate) - v(xdut.xcore.xunit1.node_b)
+let output = v(out_p) - v(out_n)
+wrdata tone.txt node_a node_b gate gate_drain gate_source output
+.endc
+.end
