@@ -14,17 +14,18 @@ Vtone_p tone_p 0 sin(0 4.472m 5.25e9 0 0 0)
 Vsource_n emf_n tone_n sin(0 4.472m 2.44e9 0 0 180)
 Vtone_n tone_n 0 sin(0 4.472m 5.25e9 0 0 180)
 
-* select 2.4 GHz, then 5.2 GHz at 200 ns
-* The bank nodes and bias filters settle with time constants near 20 ns after the ramp, so each
-* state is fitted over its last 40 ns.
-Vband band_drive 0 pulse(0 {vdd} 200n 100p 100p 1 2)
+* select 2.4 GHz, 5.2 GHz at 220 ns, and 2.4 GHz again at 440 ns
+* Each state lasts 220 ns, so that a settling time of up to 200 ns is seen before a settled last
+* 20 ns to fit.
+Vband band_drive 0 pwl(0 0 220n 0 220.1n {vdd} 440n {vdd} 440.1n 0)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save emf_p emf_n out_p out_n
-tran 5p 300n 0 5p
+* Steps of 9.5 ps keep 20 points in each period of the upper tone, as the fit needs.
+tran 9.5p 660n 0 9.5p
 wrdata tones.txt v(emf_p) v(emf_n) v(out_p) v(out_n)
 .endc
 .end

@@ -1,18 +1,50 @@
-"""Selected-band gain and isolation from the two-tone transient"""
-
+"""Selected-band gain, isolation and settling from the two-tone transient"""
 
 import numpy as np
 
-from measure import ngspice, post, tones
+from measure import MeasureError, ngspice, post, settling, tones
 
 TONES = [2.44e9, 5.25e9]
 
-# settled window of each state, s
-WINDOWS = {"2.4 GHz": (160e-9, 200e-9), "5.2 GHz": (260e-9, 300e-9)}
+# states in order: name, settling figure, selected tone, start and stop, s
+# Power-up counts from the start of the supply ramp.
+STATES = [
+    ("2.4 GHz", "settle_powerup_ns", 0, 0.0, 220e-9),
+    ("5.2 GHz", "settle_to52_ns", 1, 220e-9, 440e-9),
+    ("2.4 GHz", "settle_to24_ns", 0, 440e-9, 660e-9),
+]
+
+# settled window at the end of each state, and the short windows of the settling fit, s
+SETTLED = 20e-9
+SHORT = 2e-9
+
+# settled within 0.5 dB; a state whose settled window drifts more than 0.1 dB is not settled
+SETTLE_DB = 0.5
+DRIFT_DB = 0.1
 
 # the specification's limits: selected-band gain, and isolation in both states
 GAIN_LIMITS = {"2.4 GHz": 16.0, "5.2 GHz": 14.0}
 ISOLATION_LIMIT = 10.0
+
+
+def tone_gains(time, emf, output, start, stop):
+    """Gain of each tone over its own EMF in dB, and the output fit."""
+    source = tones.fit_tones(time, emf, TONES, start, stop)
+    response = tones.fit_tones(time, output, TONES, start, stop)
+    if np.any(source.amplitudes == 0):
+        raise MeasureError(f"a tone of the EMF is zero over ({start:.4g}, {stop:.4g}) s")
+    return 20 * np.log10(response.amplitudes / source.amplitudes), response
+
+
+def settle_ns(time, emf, output, selected, start, stop, settled_gain, label):
+    """Time from start until the selected gain of 2 ns fits stays within SETTLE_DB of settled."""
+    ends = np.arange(start + SHORT, stop + SHORT / 2, SHORT)
+    gains = np.array([tone_gains(time, emf, output, end - SHORT, end)[0][selected] for end in ends])
+    seconds, settled = settling.settling_time(np.concatenate([[start], ends]),
+                                              np.concatenate([[gains[0]], gains]), start, settled_gain, SETTLE_DB)
+    if not settled:
+        print(f"bandswitch: {label}: gain still outside {SETTLE_DB} dB at the end of the state, so the figure is a lower bound")
+    return seconds * 1e9
 
 
 def main():
@@ -21,20 +53,29 @@ def main():
     emf = vectors["v(emf_p)"] - vectors["v(emf_n)"]
     output = vectors["v(out_p)"] - vectors["v(out_n)"]
 
-    margins = []
-    for index, (state, (start, stop)) in enumerate(WINDOWS.items()):
-        source = tones.fit_tones(time, emf, TONES, start, stop)
-        response = tones.fit_tones(time, output, TONES, start, stop)
+    margins, figures = [], {}
+    for state, figure, selected, start, stop in STATES:
+        # settled gains, with the void rule on the residual
+        gains, response = tone_gains(time, emf, output, stop - SETTLED, stop)
         residual_margin = tones.check_residual(response)
-
-        # gain of each tone over its own EMF
-        gains = [20 * np.log10(response.amplitudes[i] / source.amplitudes[i]) for i in range(len(TONES))]
-        selected, other = gains[index], gains[1 - index]
-        print(f"bandswitch: {state} state: selected gain {selected:.2f} dB, other band {other:.2f} dB, "
+        chosen, other = gains[selected], gains[1 - selected]
+        print(f"bandswitch: {state} state from {start * 1e9:.0f} ns: selected gain {chosen:.2f} dB, other band {other:.2f} dB, "
               f"residual {residual_margin:.1f} dB under the smaller tone")
-        margins += [selected - GAIN_LIMITS[state], selected - other - ISOLATION_LIMIT]
+        margins += [chosen - GAIN_LIMITS[state], chosen - other - ISOLATION_LIMIT]
+
+        # settling, unless the settled window still drifts
+        first = tone_gains(time, emf, output, stop - SETTLED, stop - SETTLED / 2)[0][selected]
+        last = tone_gains(time, emf, output, stop - SETTLED / 2, stop)[0][selected]
+        if abs(last - first) > DRIFT_DB:
+            print(f"bandswitch: {figure}: selected gain drifts {last - first:+.2f} dB over the settled window, "
+                  f"so the figure is the state's length, a lower bound")
+            figures[figure] = (stop - start) * 1e9
+        else:
+            figures[figure] = settle_ns(time, emf, output, selected, start, stop, chosen, figure)
 
     print(f"margin_db = {min(margins):.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
 
 
 if __name__ == "__main__":
