@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch
 
-.PHONY: all gmid results check test signoff pending offcap clean
+.PHONY: all gmid results check test signoff pending offcap crossings clean
 
 all: gmid results
 
@@ -42,6 +42,10 @@ offcap:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/offcap/
 	sed 's|/opt/pdk|$(PDK_ROOT)|' benches/unit_offcap.sp > build/offcap/unit_offcap.sp
 	cd build/offcap && PDK=ihp-sg13g2 ngspice -b unit_offcap.sp | grep -E '^[a-z_0-9]+ = ' | tee offcap.txt
+
+# the benches of the whole circuit at the corner crossings, into doc/crossings.rst
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build
