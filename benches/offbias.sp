@@ -22,6 +22,7 @@ set wr_singlescale
 set wr_vecnames
 
 * settled 5.2 GHz state
+* sw_bias is the mid-supply tap of the driver's divider, here called mid.
 op
 let supply = v(vdd)
 let mid_final = v(xdut.sw_bias) - v(xdut.vss_chip)
