@@ -1,25 +1,48 @@
 * Bias mirror
 
 .subckt bias_mirror iref vg1 vcas vdd vss
-* set vg1 from a replica of M1
-* The drain sits 0.24 V below the gate, near M1's 0.29 V drain: at l=0.13u a plain diode
-* at 0.55 V carries about 15% more per um than M1, and the core would run 15% low.
-XMreplica1 drain_replica1 iref vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; two of M1's 4 um fingers, 100 uA at 12.5 uA/um
-XRshift iref drain_replica1 vss rppd w=1u l=9.1u b=0 ; 2.4 kohm, 0.24 V drain shift
+* take the reference into long nmos mirrors
+* Each copy's drain sits at the pmos diode, which moves with the supply. At l=4u the copies
+* move by about 5% from 1.08 V to 1.32 V, against 10% at l=2u.
+XMreference iref iref vss vss sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u   ; 100 uA, 80 um2 so that threshold spread stays near 0.4 mV
+XMsink pgate iref vss vss sg13_lv_nmos w=10u l=4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u       ; half of XMreference, 50 uA
+XMsink_cascode pgate_cascode iref vss vss sg13_lv_nmos w=10u l=4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; as XMsink, for the vcas branch
+
+* copy the reference into the replica stack
+XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u  ; one 50 uA unit, long for matching
+XMfeed1 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode
+XMfeed2 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode
+XMfeed3 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode
+XMfeed4 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode
+XMfeed5 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode
+XMfeed6 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode
+XMfeed7 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode
+XMfeed8 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode
+XMfeed9 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode, nine give 450 uA, a tenth of one core side
+
+* replica of one core side at a tenth of its width
+* M1's copy sits under a copy of M2 with its gate at vcas, so it sees M1's drain voltage at every
+* corner and vcas no longer sets the core current. It is four devices, because the kit draws one
+* length error for each device whatever its area, and four draws halve that error.
+XMreplica1a drain_replica top vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; two of M1's 4 um fingers
+XMreplica1b drain_replica top vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; as XMreplica1a
+XMreplica1c drain_replica top vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; as XMreplica1a
+XMreplica1d drain_replica top vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; as XMreplica1a, 32 um at M1's 14 uA/um
+XMreplica_cascode top vcas drain_replica vss sg13_lv_nmos w=10.4u l=0.13u ng=4 ad=1.976p as=2.756p pd=11.92u ps=17.72u ; four of M2's 2.6 um fingers, M2's 43 uA/um
 
 * filter the gate to vg1
-XRfilter iref vg1 vss rppd w=1u l=10u b=0          ; 2.6 kohm
+XRfilter top vg1 vss rppd w=1u l=10u b=0           ; 2.6 kohm
 XCfilter filter vss cap_cmim w=36u l=36u           ; 1.9 pF, 32 MHz pole, 20 MHz with both M1 gates, settles in 50 ns
 * The two Lg2 currents cancel at vg1 in differential mode and add in common mode, so a resistor in
 * series with the filter cap damps the common mode alone. Without it the common-mode K fell below 1.
 XRfilter_damp vg1 filter vss rppd w=2.3u l=0.8u b=0  ; 120 ohm, the best common-mode K of 60 to 185 ohm at ff, 1.32 V, -40 C
 
-* copy the reference into a pmos mirror
-* The copy's drain drops 0.3 V in an rppd, so its Vds sits near the replica's.
-XMcopy drain_copy iref vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; one of XMreplica1's fingers, 50 uA
-XRcopy pgate drain_copy vss rppd w=1u l=23u b=0    ; 6 kohm, 0.3 V drain shift
-XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10 ad=19p as=22p pd=103.8u ps=124.4u ; 0.5 uA/um, weak inversion
-XMpsource vcas pgate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20 ad=38p as=41p pd=207.6u ps=228.2u ; twice XMpdiode, 100 uA, saturated above 0.15 V
+* feed the vcas branch from a weak-inversion pmos
+* At ss, 1.08 V this pmos has about 0.11 V across it, so it runs far into weak inversion, where
+* its saturation voltage is least. It has its own diode, because the replica stack's long pmos
+* units run denser.
+XMpdiode_cascode pgate_cascode pgate_cascode vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u ; 50 uA at 0.25 uA/um
+XMfeed_cascode vcas pgate_cascode vdd vdd sg13_lv_pmos w=400u l=0.5u ng=80 ad=76p as=77.5p pd=430.4u ps=441u ; twice XMpdiode_cascode, 100 uA
 
 * stack a replica of M2 on the drain segment
 XMreplica2 vcas vcas drain_replica2 vss sg13_lv_nmos w=2.6u l=0.13u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u ; one of M2's 40 fingers, 100 uA at 38 uA/um

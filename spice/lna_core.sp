@@ -2,11 +2,11 @@
 
 .subckt lna_core gate_p gate_n source_p source_n out_p out_n vcas sw_gate sw_bias vss
 * input pair
-XM1A drain_p gate_p source_p vss sg13_lv_nmos w=320u l=0.13u ng=80 ad=60.8p as=62p pd=350.4u ps=359u   ; gm/ID 12 at 3.8 mA, fT near 17 GHz, sets the 50 ohm real part with Ls
+XM1A drain_p gate_p source_p vss sg13_lv_nmos w=320u l=0.13u ng=80 ad=60.8p as=62p pd=350.4u ps=359u   ; gm/ID 11.6 at 4.7 mA, sets the 50 ohm real part with Ls; ten times the bias replica
 XM1B drain_n gate_n source_n vss sg13_lv_nmos w=320u l=0.13u ng=80 ad=60.8p as=62p pd=350.4u ps=359u   ; as XM1A
 
 * cascodes
-XM2A out_p vcas drain_p vss sg13_lv_nmos w=104u l=0.13u ng=40 ad=19.76p as=20.54p pd=119.2u ps=125u  ; gm/ID 8.5, no wider, because its drain capacitance is part of the 5.25 GHz tank
+XM2A out_p vcas drain_p vss sg13_lv_nmos w=104u l=0.13u ng=40 ad=19.76p as=20.54p pd=119.2u ps=125u  ; gm/ID 7.7 at 4.7 mA, no wider, because its drain capacitance is part of the 5.25 GHz tank
 XM2B out_n vcas drain_n vss sg13_lv_nmos w=104u l=0.13u ng=40 ad=19.76p as=20.54p pd=119.2u ps=125u  ; as XM2A
 
 * switched bank, 8 units
@@ -19,9 +19,14 @@ Xunit6 out_p out_n sw_gate sw_bias vss switch_unit
 Xunit7 out_p out_n sw_gate sw_bias vss switch_unit
 Xunit8 out_p out_n sw_gate sw_bias vss switch_unit
 
-* trim
-XCtrim_p out_p vss cap_cmim w=2u l=2u            ; 6.3 fF, centres the 5.25 GHz state
-XCtrim_n out_n vss cap_cmim w=2u l=2u            ; as XCtrim_p
+* lossy trim
+* The rppd in series makes the trim a loss that grows with frequency, about 5 kohm a side at
+* 5.25 GHz and 15 kohm at 2.44 GHz. It takes 0.5 dB off the 5.2 GHz state and 0.1 dB off the
+* 2.4 GHz state, so the core can run more current under the 23 dB that compression allows.
+XCtrim_p out_p trim_p cap_cmim w=2.75u l=2.75u   ; 12 fF, with XRtrim_p 6.3 fF at 5.25 GHz, centres the 5.25 GHz state
+XRtrim_p trim_p vss vss rppd w=1u l=9.2u b=0     ; 2.4 kohm, near the cap's reactance at 5.25 GHz
+XCtrim_n out_n trim_n cap_cmim w=2.75u l=2.75u   ; as XCtrim_p
+XRtrim_n trim_n vss vss rppd w=1u l=9.2u b=0     ; as XRtrim_p
 
 * wiring and winding
 Cwire_p out_p vss 40f                            ; estimated wire load, not a device
