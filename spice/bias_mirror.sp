@@ -3,22 +3,24 @@
 .subckt bias_mirror iref vg1 vcas vdd vss
 * take the reference into long nmos mirrors
 * Each copy's drain sits at the pmos diode, which moves with the supply. At l=4u the copies
-* move by about 5% from 1.08 V to 1.32 V, against 10% at l=2u.
+* move by about 6% from ss, 1.08 V to ff, 1.32 V, against 9% at l=2u.
 XMreference iref iref vss vss sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u   ; 100 uA, 80 um2 so that threshold spread stays near 0.4 mV
-XMsink pgate iref vss vss sg13_lv_nmos w=10u l=4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u       ; half of XMreference, 50 uA
-XMsink_cascode pgate_cascode iref vss vss sg13_lv_nmos w=10u l=4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; as XMsink, for the vcas branch
+XMsink pgate iref vss vss sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u        ; as XMreference, 100 uA
+XMsink_cascode pgate_cascode iref vss vss sg13_lv_nmos w=10u l=4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; half of XMreference, 50 uA for the vcas branch
 
 * copy the reference into the replica stack
-XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u  ; one 50 uA unit, long for matching
-XMfeed1 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode
-XMfeed2 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode
-XMfeed3 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode
-XMfeed4 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode
-XMfeed5 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode
-XMfeed6 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode
-XMfeed7 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode
-XMfeed8 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode
-XMfeed9 top pgate vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u     ; as XMpdiode, nine give 450 uA, a tenth of one core side
+* The units are 1 um long, not longer, so that the 100 uA of XMsink slews their gates within
+* about 20 ns of power-up. At l=2u the gates took over 150 ns and the bandswitch fit suffered.
+XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=100u l=1u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u  ; two 50 uA units
+XMfeed1 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; one unit, 50 uA
+XMfeed2 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; as XMfeed1
+XMfeed3 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; as XMfeed1
+XMfeed4 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; as XMfeed1
+XMfeed5 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; as XMfeed1
+XMfeed6 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; as XMfeed1
+XMfeed7 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; as XMfeed1
+XMfeed8 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; as XMfeed1
+XMfeed9 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; one unit, nine give 450 uA, a tenth of one core side
 
 * replica of one core side at a tenth of its width
 * M1's copy sits under a copy of M2 with its gate at vcas, so it sees M1's drain voltage at every
@@ -39,7 +41,7 @@ XRfilter_damp vg1 filter vss rppd w=2.3u l=0.8u b=0  ; 120 ohm, the best common-
 
 * feed the vcas branch from a weak-inversion pmos
 * At ss, 1.08 V this pmos has about 0.11 V across it, so it runs far into weak inversion, where
-* its saturation voltage is least. It has its own diode, because the replica stack's long pmos
+* its saturation voltage is least. It has its own diode, because the replica stack's pmos
 * units run denser.
 XMpdiode_cascode pgate_cascode pgate_cascode vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u ; 50 uA at 0.25 uA/um
 XMfeed_cascode vcas pgate_cascode vdd vdd sg13_lv_pmos w=400u l=0.5u ng=80 ad=76p as=77.5p pd=430.4u ps=441u ; twice XMpdiode_cascode, 100 uA
