@@ -10,7 +10,7 @@ Cpad pad vss 50f                                 ; estimated pad load, not a dev
 * series resonance with the gate
 * The network is the dual-band match of Danson, Plett and Tait, "Using MEMS Capacitive Switches
 * in Tunable RF Amplifiers", Section 3.1, with the series and shunt branches fixed.
-Xlg1 pad series ind_q10 l=2.2n                   ; with Cg, tunes the 2.44 GHz match, a little high for the upper band edge at ss
+Xlg1 pad series ind_q10 l=1.9n                   ; with Cg, tunes the 2.44 GHz match high, so the upper band edge holds at ss, 85 C
 XCg series gate cap_cmim w=17.85u l=17.85u       ; 480 fF, also the DC block
 
 * shunt resonance and gate bias
