@@ -30,7 +30,7 @@ XMreplica1a drain_replica top vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as
 XMreplica1b drain_replica top vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; as XMreplica1a
 XMreplica1c drain_replica top vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; as XMreplica1a
 XMreplica1d drain_replica top vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; as XMreplica1a, 32 um at M1's 14 uA/um
-XMreplica_cascode top vcas drain_replica vss sg13_lv_nmos w=10.4u l=0.13u ng=4 ad=1.976p as=2.756p pd=11.92u ps=17.72u ; four of M2's 2.6 um fingers, M2's 43 uA/um
+XMreplica_cascode top vcas drain_replica vss sg13_lv_nmos w=10.4u l=0.13u ng=4 ad=1.976p as=2.756p pd=11.92u ps=17.72u ; four of M2's 2.6 um fingers, M2's 45 uA/um
 
 * filter the gate to vg1
 XRfilter top vg1 vss rppd w=1u l=10u b=0           ; 2.6 kohm

@@ -10,7 +10,7 @@ Xmatch_p rf_p gate_p vg1 vss_chip input_match
 Xmatch_n rf_n gate_n vg1 vss_chip input_match
 
 * source degeneration
-Xdegeneration_p source_p vss_chip ind_q10 l=0.28n      ; sets the 50 ohm real part with the pair's fT at 4.5 mA
+Xdegeneration_p source_p vss_chip ind_q10 l=0.28n      ; sets the 50 ohm real part with the pair's fT at 4.7 mA
 Xdegeneration_n source_n vss_chip ind_q10 l=0.28n      ; as Xdegeneration_p
 
 * core and tank
@@ -18,7 +18,7 @@ Xcore gate_p gate_n source_p source_n out_p out_n vcas sw_gate sw_bias vss_chip 
 Xtank out_p tap out_n tank_q10 l=2.5n k=0.5
 * The centre tap carries no differential current, so its resistor damps the common mode alone.
 * It keeps the common-mode K near 4.5 GHz above 1.2 with the low-loss inductors, for a 70 mV drop at 9.3 mA.
-XRtap tap vdd_chip vss_chip rppd w=36.7u l=0.8u b=0               ; 7.5 ohm, K 1.25 at ff, 1.32 V, -40 C against 1.16 with 5 ohm
+XRtap tap vdd_chip vss_chip rppd w=36.7u l=0.8u b=0               ; 7.5 ohm, K 1.24 at ff, 1.32 V, -40 C against 1.15 with 5 ohm
 
 * band switching and bias
 Xdriver band_sel sw_gate sw_bias vdd_chip vss_chip switch_driver
@@ -28,6 +28,6 @@ Xbias iref vg1 vcas vdd_chip vss_chip bias_mirror
 * The two 1 nH wires and the decoupling resonate near 1.3 GHz, where the common-mode K was
 * least. The second cmim, in series with an rppd, damps that resonance.
 XCsupply vdd_chip vss_chip cap_cmim w=70u l=70u          ; 7.3 pF, holds vdd_chip at RF
-XCdamp vdd_chip damp cap_cmim w=99u l=99u                ; 14.6 pF damping branch, twice XCsupply, so the damping holds over more of the band
+XCdamp vdd_chip damp cap_cmim w=99u l=99u                ; 14.6 pF damping branch, twice XCsupply, which moved the least K off 1.3 GHz
 XRdamp damp vss_chip vss_chip rppd w=22u l=0.8u b=0       ; about 12 ohm, the best K of 12 and 17 ohm at ff, 1.32 V, -40 C
 .ends

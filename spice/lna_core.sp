@@ -21,9 +21,9 @@ Xunit8 out_p out_n sw_gate sw_bias vss switch_unit
 
 * lossy trim
 * The rppd in series makes the trim a loss that grows with frequency, about 5 kohm a side at
-* 5.25 GHz and 15 kohm at 2.44 GHz. It takes 0.5 dB off the 5.2 GHz state and 0.1 dB off the
+* 5.25 GHz and 15 kohm at 2.44 GHz. It takes 0.6 dB off the 5.2 GHz state and 0.1 dB off the
 * 2.4 GHz state, so the core can run more current under the 23 dB that compression allows.
-XCtrim_p out_p trim_p cap_cmim w=2.75u l=2.75u   ; 12 fF, with XRtrim_p 6.3 fF at 5.25 GHz, centres the 5.25 GHz state
+XCtrim_p out_p trim_p cap_cmim w=2.75u l=2.75u   ; 11.6 fF, with XRtrim_p 6.3 fF at 5.25 GHz, centres the 5.25 GHz state
 XRtrim_p trim_p vss vss rppd w=1u l=9.2u b=0     ; 2.4 kohm, near the cap's reactance at 5.25 GHz
 XCtrim_n out_n trim_n cap_cmim w=2.75u l=2.75u   ; as XCtrim_p
 XRtrim_n trim_n vss vss rppd w=1u l=9.2u b=0     ; as XRtrim_p
