@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch
 
-.PHONY: all gmid results check test signoff pending offcap clean
+.PHONY: all gmid results check test signoff pending offcap layout layout-png clean
 
 all: gmid results
 
@@ -26,11 +26,23 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gmid
+signoff: gmid layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config -v || exit 1; \
 	done
+
+# drawn core, from the kit's PCells
+layout: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.py
+	$(PYTHON) layout/lna_core.py --out $@
+
+# picture of the drawn core for the datasheet
+layout-png: doc/lna_core_layout.png
+
+doc/lna_core_layout.png: layout/plot.py build/gds/lna_core.gds
+	$(PYTHON) layout/plot.py build/gds/lna_core.gds $@
 
 pending:
 	@echo "Open items in signoff/pending:"

@@ -19,13 +19,14 @@ Xunit6 out_p out_n sw_gate sw_bias vss switch_unit
 Xunit7 out_p out_n sw_gate sw_bias vss switch_unit
 Xunit8 out_p out_n sw_gate sw_bias vss switch_unit
 
+* dummy units at the ends of the bank
+* Every port is tied to vss, so they carry no signal and only give the end units drawn neighbours.
+Xdummy_low vss vss vss vss vss switch_unit
+Xdummy_high vss vss vss vss vss switch_unit
+
 * trim
 XCtrim_p out_p vss cap_cmim w=2u l=2u            ; 6.3 fF, centres the 5.25 GHz state
 XCtrim_n out_n vss cap_cmim w=2u l=2u            ; as XCtrim_p
-
-* wiring and winding
-Cwire_p out_p vss 40f                            ; estimated wire load, not a device
-Cwire_n out_n vss 40f                            ; as Cwire_p
 .ends
 
 .subckt switch_unit out_p out_n sw_gate sw_bias vss

@@ -1,0 +1,388 @@
+"""LNA core layout"""
+
+import argparse
+import math
+import os
+import sys
+import tempfile
+
+import gdstk
+
+# device sizes, as in the schematic
+LENGTH = 0.13
+INPUT_WIDTH, INPUT_FINGERS = 320, 80        # XM1A, XM1B
+CASCODE_WIDTH, CASCODE_FINGERS = 104, 40    # XM2A, XM2B
+SWITCH_WIDTH, SWITCH_FINGERS = 15.6, 6      # XM of each unit
+BANK_CAP = 10.75                            # XCa, XCb side
+TRIM_CAP = 2.0                              # XCtrim_p, XCtrim_n side
+GATE_RESISTOR = (0.5, 11)                   # XRgate width, length
+NODE_RESISTOR = (0.5, 31)                   # XRa, XRb width, length
+UNITS = 8
+
+# floor plan, in um; the p half lies at x < 0 and the n half mirrors it
+ROW_PITCH = 20.0          # one switch unit a row, with a dummy row at each end
+ROW_BAND = (0.2, 1.2)     # vss Metal1 band with its tap, at each row's foot
+SWITCH_Y = 2.0            # foot of the switch Activ in its row
+CAP_X, CAP_Y = 4.0, 1.8   # inner edge and foot of the bank MIM
+NODE_RESISTOR_X, NODE_RESISTOR_Y = 3.3, 14.0
+GATE_RESISTOR_Y = 6.56    # lower end of the Rgate body
+SW_BIAS_X = (34.2, 35.0)  # sw_bias Metal3 column
+VSS_X = (46.5, 48.0)      # vss Metal2 column
+OUT_X = (4.3, 23.0)       # out_p TopMetal2 column over the bank
+RISER_X = (16.5, 22.5)    # TopMetal1 from the cascode drains to the bank
+TRIM_X, TRIM_Y = 18.5, -5.0
+CASCODE_X, CASCODE_Y = 12.7, -14.6   # inner edge and foot of the cascode Activ
+INPUT_X = 2.5                        # inner edge of the input pair Activ
+
+# layers
+ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
+METAL1, METAL2, METAL3, METAL4, METAL5 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)
+VIA1, VIA2, VIA3, VIA4 = (19, 0), (29, 0), (49, 0), (66, 0)
+TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (125, 0), (126, 0), (133, 0), (134, 0)
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
+VIAS = {  # cut, size, space, enclosure
+    METAL1: (VIA1, 0.19, 0.30, 0.06),
+    METAL2: (VIA2, 0.19, 0.30, 0.06),
+    METAL3: (VIA3, 0.19, 0.30, 0.06),
+    METAL4: (VIA4, 0.19, 0.30, 0.06),
+    METAL5: (TOPVIA1, 0.42, 0.42, 0.42),
+    TOPMETAL1: (TOPVIA2, 0.9, 1.06, 0.5),
+}
+
+
+def kit_cell(library, name, params, cell_name):
+    """One of the kit's PCells, made by KLayout and read back as a plain cell."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    base = f"{pdk}/ihp-sg13g2/libs.tech/klayout/python"
+    sys.path[:0] = [base, f"{base}/pycell4klayout-api/source/python"]
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    pcell = layout.create_cell(name, "SG13_dev", params)
+    top = layout.create_cell(cell_name)
+    top.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
+    top.flatten(True)
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "cell.gds")
+        options = db.SaveLayoutOptions()
+        options.add_cell(top.cell_index())
+        layout.write(path, options)
+        cell = gdstk.read_gds(path).cells
+    cell = next(c for c in cell if c.name == cell_name)
+    library.add(cell)
+    return cell
+
+
+def boxes(cell, layer):
+    found = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
+    return sorted(found, key=lambda b: (b[0][0], b[0][1]))
+
+
+class Drawing:
+    """Rectangles of one half, x mirrored by side (-1 for p, +1 for n)."""
+
+    def __init__(self, cell, side=1):
+        self.cell, self.side = cell, side
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((self.side * x0, self.side * x1))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def vias(self, lower, x0, y0, x1, y1):
+        """Fill a box with the cuts from one metal to the next."""
+        cut, size, space, enclosure = VIAS[lower]
+        x0, x1, y0, y1 = x0 + enclosure, x1 - enclosure, y0 + enclosure, y1 - enclosure
+        columns = max(1, int((x1 - x0 + space) // (size + space)))
+        rows = max(1, int((y1 - y0 + space) // (size + space)))
+        left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
+        bottom = (y0 + y1 - rows * size - (rows - 1) * space) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x = left + i * (size + space)
+                y = bottom + j * (size + space)
+                self.rect(cut, x, y, x + size, y + size)
+
+    def stack(self, lower, upper, x0, y0, x1, y1):
+        """Metal on every level from lower to upper over one box, with cuts between."""
+        first, last = METALS.index(lower), METALS.index(upper)
+        for level in range(first, last + 1):
+            self.rect(METALS[level], x0, y0, x1, y1)
+            if level < last:
+                self.vias(METALS[level], x0, y0, x1, y1)
+
+
+def label(top, name, layer, x, y, half=0.2):
+    """A port: text and pin shape on one metal of the top cell."""
+    top.add(gdstk.rectangle((x - half, y - half), (x + half, y + half), layer=layer[0], datatype=2))
+    top.add(gdstk.Label(name, (x, y), layer=layer[0], texttype=25))
+
+
+def place(top, cell, origin, side, rotation=0.0):
+    """Place a kit cell, mirrored in x on the n side."""
+    x, y = origin
+    if side > 0:
+        top.add(gdstk.Reference(cell, (-x, y), rotation=math.pi - rotation, x_reflection=True))
+    else:
+        top.add(gdstk.Reference(cell, (x, y), rotation=rotation))
+
+
+def transistor_strips(cell):
+    """Source and drain Metal1 strips of a multi-finger nmos, left to right."""
+    return [b for b in boxes(cell, METAL1)]
+
+
+def draw_gm_half(top, d, cells, side):
+    """Input device and cascode of one side, drawn at x < 0 and mirrored."""
+    s = side
+    # input device, gate bar on top, source bar below
+    device = cells["input"]
+    strips = transistor_strips(device)
+    width = strips[-1][1][0] + 0.07
+    finger = strips[0][1][1]
+    x_left = -(INPUT_X + width)
+    y_foot = CASCODE_Y - 4.1 - finger
+    place(top, device, (x_left, y_foot), s)
+    top_edge = y_foot + finger
+    _gate_bar(d, device, x_left, top_edge, 1.2)
+    drain_top = CASCODE_Y - 0.5
+    drain_bottom = CASCODE_Y - 2.3
+    _drain_columns(d, strips, x_left, y_foot, finger, drain_bottom + 0.3)
+    _source_bar(d, strips, x_left, y_foot, 2.0)
+    # drain_p bar in Metal2 and Metal3
+    d.stack(METAL2, METAL3, x_left, drain_bottom, -INPUT_X, drain_top)
+    input_box = (x_left, y_foot, -INPUT_X)
+    names = "pn"[side > 0]
+    middle = -side * (x_left + width / 2)
+    label(top, f"gate_{names}", METAL1, middle, top_edge + 0.91, 0.5)
+    label(top, f"source_{names}", METAL3, middle, y_foot - 1.6, 0.8)
+
+    # cascode, source bar onto drain_p, gate bar (vcas) on top, drain bar (out) above
+    device = cells["cascode"]
+    strips = transistor_strips(device)
+    width = strips[-1][1][0] + 0.07
+    finger = strips[0][1][1]
+    x_left = -(CASCODE_X + width)
+    place(top, device, (x_left, CASCODE_Y), s)
+    for (x0, _), (x1, _) in strips[0::2]:
+        d.rect(METAL1, x_left + x0, CASCODE_Y - 1.0, x_left + x1, CASCODE_Y)
+    d.rect(METAL1, x_left, drain_bottom, x_left + width, drain_top)
+    d.vias(METAL1, x_left, drain_bottom, x_left + width, drain_top)
+    top_edge = CASCODE_Y + finger
+    _gate_bar(d, device, x_left, top_edge, 0.8)
+    out_bottom = top_edge + 1.6
+    out_top = top_edge + 4.0
+    _drain_columns(d, strips, x_left, CASCODE_Y, finger, out_bottom + 0.3)
+    d.stack(METAL2, TOPMETAL1, x_left, out_bottom, x_left + width, out_top)
+    # vcas joins across the axis
+    d.rect(METAL1, x_left + width - 0.5, top_edge + 0.31, 0, top_edge + 1.11)
+    if side > 0:
+        label(top, "vcas", METAL1, 0, top_edge + 0.71, 0.3)
+    return input_box, (x_left, top_edge, out_bottom, out_top)
+
+
+def _gate_bar(d, device, x_left, top_edge, height):
+    """Join the poly fingers above the Activ and contact them to a Metal1 bar."""
+    fingers = boxes(device, GATPOLY)
+    x0 = x_left + fingers[0][0][0]
+    x1 = x_left + fingers[-1][1][0]
+    d.rect(GATPOLY, x0 - 0.1, top_edge + 0.12, x1 + 0.1, top_edge + 0.62)
+    for (fx0, _), (fx1, _) in fingers:
+        centre = x_left + (fx0 + fx1) / 2
+        d.rect(CONT, centre - 0.08, top_edge + 0.36, centre + 0.08, top_edge + 0.52)
+    d.rect(METAL1, x0 - 0.05, top_edge + 0.31, x1 + 0.05, top_edge + 0.31 + height)
+
+
+def _drain_columns(d, strips, x_left, y_foot, finger, top):
+    """Odd strips carry the drain up in Metal2 over the gate bar."""
+    for (x0, _), (x1, _) in strips[1::2]:
+        centre = x_left + (x0 + x1) / 2
+        d.rect(METAL1, centre - 0.105, y_foot, centre + 0.105, y_foot + finger)
+        rows = int((finger - 0.1 + 0.3) // 0.49)
+        bottom = y_foot + (finger - rows * 0.19 - (rows - 1) * 0.3) / 2
+        for j in range(rows):
+            y = bottom + j * 0.49
+            d.rect(VIA1, centre - 0.095, y, centre + 0.095, y + 0.19)
+        d.rect(METAL2, centre - 0.145, y_foot, centre + 0.145, top)
+
+
+def _source_bar(d, strips, x_left, y_foot, height):
+    """Even strips run down to a source bar in Metal1 to Metal3."""
+    for (x0, _), (x1, _) in strips[0::2]:
+        d.rect(METAL1, x_left + x0, y_foot - 0.6, x_left + x1, y_foot)
+    x1 = x_left + strips[-1][1][0] + 0.07
+    d.stack(METAL1, METAL3, x_left, y_foot - 0.6 - height, x1, y_foot - 0.6)
+
+
+def draw_switch(top, cells, y_row):
+    """Switch transistor on the axis, fingers across, node_a strips left and node_b right."""
+    device = cells["switch"]
+    # rotated a quarter turn, so the PCell's x becomes y
+    strips = transistor_strips(device)
+    finger = strips[0][1][1]
+    top.add(gdstk.Reference(device, (finger / 2, y_row + SWITCH_Y), rotation=math.pi / 2))
+    d = Drawing(top)
+    y0 = y_row + SWITCH_Y
+    for k, ((x0, _), (x1, _)) in enumerate(strips):
+        # node_a takes the odd strips on the left, node_b the even ones on the right
+        lo, hi = y0 + x0, y0 + x1
+        centre = (lo + hi) / 2
+        xs = (-finger / 2 + 0.1, -finger / 2 + 0.59) if k % 2 else (finger / 2 - 0.78, finger / 2 - 0.29)
+        d.rect(METAL1, xs[0] - 0.06, centre - 0.105, xs[1] + 0.25, centre + 0.105)
+        for x in xs:
+            d.rect(VIA1, x, centre - 0.095, x + 0.19, centre + 0.095)
+    # gate bar on the right
+    fingers = boxes(device, GATPOLY)
+    g0 = y0 + fingers[0][0][0] - 0.09
+    g1 = y0 + fingers[-1][1][0] + 0.09
+    d.rect(GATPOLY, finger / 2 + 0.12, g0, finger / 2 + 0.56, g1)
+    for (fy0, _), (fy1, _) in fingers:
+        centre = y0 + (fy0 + fy1) / 2
+        d.rect(CONT, finger / 2 + 0.26, centre - 0.08, finger / 2 + 0.42, centre + 0.08)
+    d.rect(METAL1, finger / 2 + 0.21, g0 + 0.025, finger / 2 + 0.47, g1 - 0.025)
+    # gate to the lower end of Rgate
+    d.rect(METAL1, finger / 2 + 0.21, g1 - 0.1, finger / 2 + 0.47, y_row + GATE_RESISTOR_Y - 0.15)
+    d.rect(METAL1, -0.25, y_row + GATE_RESISTOR_Y - 0.56, finger / 2 + 0.47, y_row + GATE_RESISTOR_Y - 0.15)
+    return finger
+
+
+def draw_bank_row(top, cells, row, dummy, finger):
+    y = row * ROW_PITCH
+    centre = Drawing(top)
+    # row band and tap
+    centre.rect(METAL1, -VSS_X[1], y + ROW_BAND[0], VSS_X[1], y + ROW_BAND[1])
+    top.add(gdstk.Reference(cells["tap"], (-0.5, y + ROW_BAND[0])))
+    for side in (-1, 1):
+        d = Drawing(top, side)
+        d.vias(METAL1, -VSS_X[1], y + ROW_BAND[0], -VSS_X[0], y + ROW_BAND[1])
+
+    # Rgate on the axis
+    top.add(gdstk.Reference(cells["gate_resistor"], (-0.25, y + GATE_RESISTOR_Y)))
+    pad = y + GATE_RESISTOR_Y + GATE_RESISTOR[1] + 0.15
+    if dummy:
+        centre.rect(METAL1, -0.23, pad - 0.05, 0.23, y + ROW_PITCH + ROW_BAND[1])
+    else:
+        centre.rect(METAL1, -0.23, pad - 0.05, 0.23, pad + 0.36)
+        centre.rect(VIA1, -0.095, pad + 0.04, 0.095, pad + 0.23)
+        centre.rect(METAL2, -0.3, pad - 0.1, 0.3, pad + 0.41)
+        centre.rect(VIA2, -0.095, pad + 0.04, 0.095, pad + 0.23)
+
+    draw_switch(top, cells, y)
+    for side in (-1, 1):
+        d = Drawing(top, side)
+        # node bar and stack to the bottom plate
+        d.rect(METAL2, -(CAP_X - 0.7), y + SWITCH_Y, -0.45, y + SWITCH_Y + 3.36)
+        d.stack(METAL2, METAL4, -(CAP_X - 0.7), y + SWITCH_Y + 0.3, -(finger / 2 + 0.2), y + SWITCH_Y + 3.06)
+        d.vias(METAL4, -(CAP_X - 0.7), y + SWITCH_Y + 0.3, -(finger / 2 + 0.2), y + SWITCH_Y + 3.06)
+        d.rect(METAL5, -(CAP_X - 0.5), y + SWITCH_Y + 0.3, -(finger / 2 + 0.2), y + SWITCH_Y + 3.06)
+
+        # bank capacitor
+        cap_left = -(CAP_X + BANK_CAP)
+        place(top, cells["bank_cap"], (cap_left, y + CAP_Y), side)
+        plate = (cap_left + 0.335, y + CAP_Y + 0.335, -CAP_X - 0.335, y + CAP_Y + BANK_CAP - 0.335)
+        d.vias(TOPMETAL1, *plate)
+
+        # Ra or Rb, from the node to sw_bias
+        ry = y + NODE_RESISTOR_Y
+        place(top, cells["node_resistor"], (-NODE_RESISTOR_X, ry), side, rotation=math.pi / 2)
+        near = -NODE_RESISTOR_X + 0.28
+        d.rect(METAL1, near - 0.15, ry + 0.1, near + 0.15, ry + 0.4)
+        d.rect(VIA1, near - 0.095, ry + 0.155, near + 0.095, ry + 0.345)
+        d.rect(METAL2, -(CAP_X - 0.7), y + SWITCH_Y + 3.0, near + 0.3, ry + 0.5)
+        far = -NODE_RESISTOR_X - NODE_RESISTOR[1] - 0.28
+        if dummy:
+            d.rect(METAL1, -VSS_X[1], ry + 0.1, far + 0.15, ry + 0.4)
+            d.vias(METAL1, -VSS_X[1], ry + 0.0, -VSS_X[0], ry + 0.5)
+            d.rect(METAL2, -VSS_X[1], ry + 0.0, -VSS_X[0], ry + 0.5)
+        else:
+            d.rect(METAL1, far - 0.15, ry + 0.1, far + 0.15, ry + 0.4)
+            d.rect(VIA1, far - 0.095, ry + 0.155, far + 0.095, ry + 0.345)
+            d.rect(METAL2, -SW_BIAS_X[1], ry - 0.07, -SW_BIAS_X[0], ry + 0.57)
+            d.rect(VIA2, far - 0.095, ry + 0.155, far + 0.095, ry + 0.345)
+
+        if dummy:
+            # tie the dummy top plates to vss through a drop beside the row
+            d.rect(TOPMETAL2, -31.0, y + ROW_BAND[1], OUT_X[0] * -1, y + CAP_Y + BANK_CAP + 0.2)
+            d.vias(TOPMETAL1, -31.0, y + ROW_BAND[1], -28.5, y + ROW_BAND[1] + 2.5)
+            d.stack(METAL1, TOPMETAL1, -31.0, y + ROW_BAND[1] - 0.2, -28.5, y + ROW_BAND[1] + 2.5)
+            d.rect(METAL1, -31.0, y + ROW_BAND[0], -28.5, y + ROW_BAND[1] + 2.5)
+
+
+def build(path):
+    library = gdstk.Library("lna_core")
+    top = library.new_cell("lna_core")
+    um = lambda value: f"{value:g}u"
+    cells = {
+        "input": kit_cell(library, "nmos", {"w": um(INPUT_WIDTH), "l": um(LENGTH), "ng": str(INPUT_FINGERS)}, "input_device"),
+        "cascode": kit_cell(library, "nmos", {"w": um(CASCODE_WIDTH), "l": um(LENGTH), "ng": str(CASCODE_FINGERS)}, "cascode_device"),
+        "switch": kit_cell(library, "nmos", {"w": um(SWITCH_WIDTH), "l": um(LENGTH), "ng": str(SWITCH_FINGERS)}, "switch_device"),
+        "bank_cap": kit_cell(library, "cmim", {"w": um(BANK_CAP), "l": um(BANK_CAP)}, "bank_cap"),
+        "trim_cap": kit_cell(library, "cmim", {"w": um(TRIM_CAP), "l": um(TRIM_CAP)}, "trim_cap"),
+        "gate_resistor": kit_cell(library, "rhigh", {"w": um(GATE_RESISTOR[0]), "l": um(GATE_RESISTOR[1]), "b": "0"}, "gate_resistor"),
+        "node_resistor": kit_cell(library, "rhigh", {"w": um(NODE_RESISTOR[0]), "l": um(NODE_RESISTOR[1]), "b": "0"}, "node_resistor"),
+        "tap": kit_cell(library, "ptap1", {"w": "1u", "l": "1u"}, "tap"),
+        "long_tap": kit_cell(library, "ptap1", {"w": "40u", "l": "1u"}, "long_tap"),
+    }
+    rows = UNITS + 2
+    for row in range(rows):
+        draw_bank_row(top, cells, row, row in (0, rows - 1), SWITCH_WIDTH / SWITCH_FINGERS)
+    # closing band above the last dummy
+    y = rows * ROW_PITCH
+    centre = Drawing(top)
+    centre.rect(METAL1, -VSS_X[1], y + ROW_BAND[0], VSS_X[1], y + ROW_BAND[1])
+    top.add(gdstk.Reference(cells["tap"], (-0.5, y + ROW_BAND[0])))
+
+    # sw_gate column on the axis, sw_bias columns joined over the last unit
+    first, last = ROW_PITCH, UNITS * ROW_PITCH
+    pad = GATE_RESISTOR_Y + GATE_RESISTOR[1] + 0.15
+    centre.rect(METAL3, -0.4, first + pad - 0.1, 0.4, last + pad + 0.41)
+    join = last + NODE_RESISTOR_Y + 2.0
+    for side in (-1, 1):
+        d = Drawing(top, side)
+        d.rect(METAL3, -SW_BIAS_X[1], first + NODE_RESISTOR_Y - 0.07, -SW_BIAS_X[0], join + 0.8)
+        d.vias(METAL3, -SW_BIAS_X[1], join, -SW_BIAS_X[0], join + 0.8)
+        d.rect(METAL2, -VSS_X[1], -30.0, -VSS_X[0], rows * ROW_PITCH + ROW_BAND[1])
+        d.vias(METAL1, -VSS_X[1], y + ROW_BAND[0], -VSS_X[0], y + ROW_BAND[1])
+    centre.rect(METAL4, -SW_BIAS_X[1], join, SW_BIAS_X[1], join + 0.8)
+    label(top, "sw_gate", METAL3, 0, (first + last) / 2 + pad, 0.3)
+    label(top, "sw_bias", METAL4, 0, join + 0.4, 0.3)
+    label(top, "vss", METAL2, -sum(VSS_X) / 2, ROW_BAND[0] - 2.0, 0.6)
+
+    # out_p and out_n over the bank, fed by TopMetal1 risers from the cascodes
+    gm = {}
+    for side in (-1, 1):
+        d = Drawing(top, side)
+        gm[side] = draw_gm_half(top, d, cells, side)
+        _, _, out_bottom, _ = gm[side][1]
+        d.rect(TOPMETAL2, -OUT_X[1], first + CAP_Y, -OUT_X[0], last + CAP_Y + BANK_CAP)
+        label(top, "out_" + "pn"[side > 0], TOPMETAL2, side * sum(OUT_X) / 2, (first + last) / 2, 1.5)
+        d.rect(TOPMETAL1, -RISER_X[1], out_bottom, -RISER_X[0], first + CAP_Y + BANK_CAP)
+        d.vias(TOPMETAL1, -RISER_X[1], first + CAP_Y, -RISER_X[0], first + CAP_Y + BANK_CAP)
+        # trim capacitor under the riser, bottom plate to the dummy drop
+        place(top, cells["trim_cap"], (-(TRIM_X + TRIM_CAP), TRIM_Y), side)
+        d.rect(METAL5, -31.0, TRIM_Y - 0.6, -(TRIM_X + TRIM_CAP), TRIM_Y + 1.0)
+        d.rect(METAL5, -31.0, TRIM_Y - 0.6, -28.5, ROW_BAND[1] + 0.5)
+        # tap under the input device, tied to vss
+        x_left, y_foot, _ = gm[side][0]
+        tap_y = y_foot - 0.6 - 2.0 - 1.4
+        place(top, cells["long_tap"], (x_left + 0.5, tap_y), side)
+        d.rect(METAL1, -VSS_X[1], tap_y, x_left + 0.5, tap_y + 1.0)
+        d.vias(METAL1, -VSS_X[1], tap_y, -VSS_X[0], tap_y + 1.0)
+
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    library.write_gds(path)
+    return library
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gds/lna_core.gds")
+    args = parser.parse_args()
+    print(f"layout: drawing lna_core into {args.out}")
+    build(args.out)
+    print("layout: done")
+
+
+if __name__ == "__main__":
+    main()
