@@ -28,8 +28,8 @@ NODE_RESISTOR_X, NODE_RESISTOR_Y = 3.3, 14.0
 GATE_RESISTOR_Y = 6.56    # lower end of the Rgate body
 SW_BIAS_X = (34.2, 35.0)  # sw_bias Metal3 column
 VSS_X = (46.5, 48.0)      # vss Metal2 column
-OUT_X = (4.3, 23.0)       # out_p TopMetal2 column over the bank
-RISER_X = (16.5, 22.5)    # TopMetal1 from the cascode drains to the bank
+OUT_X = (4.3, 14.45)      # out_p TopMetal2 column, no wider than the cap plates
+RISER_X = (17.0, 21.0)    # TopMetal1 from the cascode drains to the bank
 TRIM_X, TRIM_Y = 18.5, -5.0
 CASCODE_X, CASCODE_Y = 12.7, -14.6   # inner edge and foot of the cascode Activ
 INPUT_X = 2.5                        # inner edge of the input pair Activ
@@ -174,7 +174,10 @@ def draw_gm_half(top, d, cells, side):
     out_bottom = top_edge + 1.6
     out_top = top_edge + 4.0
     _drain_columns(d, strips, x_left, CASCODE_Y, finger, out_bottom + 0.3)
-    d.stack(METAL2, TOPMETAL1, x_left, out_bottom, x_left + width, out_top)
+    # out bar in Metal2 and Metal3, stacked up to TopMetal1 under the riser only
+    d.stack(METAL2, METAL3, x_left, out_bottom, x_left + width, out_top)
+    d.vias(METAL3, -RISER_X[1], out_bottom, -RISER_X[0], out_top)
+    d.stack(METAL4, TOPMETAL1, -RISER_X[1], out_bottom, -RISER_X[0], out_top)
     # vcas joins across the axis
     d.rect(METAL1, x_left + width - 0.5, top_edge + 0.31, 0, top_edge + 1.11)
     if side > 0:
@@ -289,7 +292,7 @@ def draw_bank_row(top, cells, row, dummy, finger):
         near = -NODE_RESISTOR_X + 0.28
         d.rect(METAL1, near - 0.15, ry + 0.1, near + 0.15, ry + 0.4)
         d.rect(VIA1, near - 0.095, ry + 0.155, near + 0.095, ry + 0.345)
-        d.rect(METAL2, -(CAP_X - 0.7), y + SWITCH_Y + 3.0, near + 0.3, ry + 0.5)
+        d.rect(METAL2, near - 0.15, y + SWITCH_Y + 3.0, near + 0.15, ry + 0.4)
         far = -NODE_RESISTOR_X - NODE_RESISTOR[1] - 0.28
         if dummy:
             d.rect(METAL1, -VSS_X[1], ry + 0.1, far + 0.15, ry + 0.4)
@@ -357,8 +360,10 @@ def build(path):
         _, _, out_bottom, _ = gm[side][1]
         d.rect(TOPMETAL2, -OUT_X[1], first + CAP_Y, -OUT_X[0], last + CAP_Y + BANK_CAP)
         label(top, "out_" + "pn"[side > 0], TOPMETAL2, side * sum(OUT_X) / 2, (first + last) / 2, 1.5)
-        d.rect(TOPMETAL1, -RISER_X[1], out_bottom, -RISER_X[0], first + CAP_Y + BANK_CAP)
-        d.vias(TOPMETAL1, -RISER_X[1], first + CAP_Y, -RISER_X[0], first + CAP_Y + BANK_CAP)
+        d.rect(TOPMETAL1, -RISER_X[1], out_bottom, -RISER_X[0], first + CAP_Y + 6.0)
+        tab = (-RISER_X[1], first + CAP_Y, -OUT_X[1], first + CAP_Y + 6.0)
+        d.rect(TOPMETAL2, *tab)
+        d.vias(TOPMETAL1, -RISER_X[1], tab[1], -RISER_X[0], tab[3])
         # trim capacitor under the riser, bottom plate to the dummy drop
         place(top, cells["trim_cap"], (-(TRIM_X + TRIM_CAP), TRIM_Y), side)
         d.rect(METAL5, -31.0, TRIM_Y - 0.6, -(TRIM_X + TRIM_CAP), TRIM_Y + 1.0)
