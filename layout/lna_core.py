@@ -135,45 +135,46 @@ def transistor_strips(cell):
 
 def draw_gm_half(top, d, cells, side):
     """Input device and cascode of one side, drawn at x < 0 and mirrored."""
-    s = side
-    # input device, gate bar on top, source bar below
+    names = "pn"[side > 0]
+
+    # input device: gate and source below, drain straight up in Metal1
+    # The source crosses the gate bar rather than the drain, so the bar adds to Cgs and not to Cgd.
     device = cells["input"]
     strips = transistor_strips(device)
     width = strips[-1][1][0] + 0.07
     finger = strips[0][1][1]
     x_left = -(INPUT_X + width)
-    y_foot = CASCODE_Y - 4.1 - finger
-    place(top, device, (x_left, y_foot), s)
-    top_edge = y_foot + finger
-    _gate_bar(d, device, x_left, top_edge, 1.2)
-    drain_top = CASCODE_Y - 0.5
-    drain_bottom = CASCODE_Y - 2.3
-    _drain_columns(d, strips, x_left, y_foot, finger, drain_bottom + 0.3)
-    _source_bar(d, strips, x_left, y_foot, 2.0)
-    # drain_p bar in Metal2 and Metal3
-    d.stack(METAL2, METAL3, x_left, drain_bottom, -INPUT_X, drain_top)
-    input_box = (x_left, y_foot, -INPUT_X)
-    names = "pn"[side > 0]
+    y_foot = CASCODE_Y - 3.0 - finger
+    place(top, device, (x_left, y_foot), side)
+    _gate_bar(d, device, x_left, y_foot, 1.2, below=True)
+    source_top = y_foot - 1.81
+    source_bottom = source_top - 2.0
+    _metal2_columns(d, strips[0::2], x_left, y_foot, y_foot + 1.0, source_bottom + 0.3)
+    d.stack(METAL2, METAL3, x_left, source_bottom, -INPUT_X, source_top)
+    drain_bottom = y_foot + finger + 0.6
+    drain_top = CASCODE_Y - 0.6
+    for (x0, _), (x1, _) in strips[1::2]:
+        d.rect(METAL1, x_left + x0, y_foot + finger, x_left + x1, drain_bottom)
+    d.stack(METAL1, METAL3, x_left, drain_bottom, -INPUT_X, drain_top)
     middle = -side * (x_left + width / 2)
-    label(top, f"gate_{names}", METAL1, middle, top_edge + 0.91, 0.5)
-    label(top, f"source_{names}", METAL3, middle, y_foot - 1.6, 0.8)
+    label(top, f"gate_{names}", METAL1, middle, y_foot - 0.91, 0.5)
+    label(top, f"source_{names}", METAL3, middle, source_bottom + 1.0, 0.8)
+    input_box = (x_left, source_bottom, -INPUT_X)
 
-    # cascode, source bar onto drain_p, gate bar (vcas) on top, drain bar (out) above
+    # cascode: sources down onto drain_p, gate (vcas) on top, drain up in Metal2 over the gate bar
     device = cells["cascode"]
     strips = transistor_strips(device)
     width = strips[-1][1][0] + 0.07
     finger = strips[0][1][1]
     x_left = -(CASCODE_X + width)
-    place(top, device, (x_left, CASCODE_Y), s)
+    place(top, device, (x_left, CASCODE_Y), side)
     for (x0, _), (x1, _) in strips[0::2]:
-        d.rect(METAL1, x_left + x0, CASCODE_Y - 1.0, x_left + x1, CASCODE_Y)
-    d.rect(METAL1, x_left, drain_bottom, x_left + width, drain_top)
-    d.vias(METAL1, x_left, drain_bottom, x_left + width, drain_top)
+        d.rect(METAL1, x_left + x0, drain_top - 0.1, x_left + x1, CASCODE_Y)
     top_edge = CASCODE_Y + finger
     _gate_bar(d, device, x_left, top_edge, 0.8)
     out_bottom = top_edge + 1.6
     out_top = top_edge + 4.0
-    _drain_columns(d, strips, x_left, CASCODE_Y, finger, out_bottom + 0.3)
+    _metal2_columns(d, strips[1::2], x_left, top_edge - 1.0, top_edge, out_top - 0.3)
     # out bar in Metal2 and Metal3, stacked up to TopMetal1 under the riser only
     d.stack(METAL2, METAL3, x_left, out_bottom, x_left + width, out_top)
     d.vias(METAL3, -RISER_X[1], out_bottom, -RISER_X[0], out_top)
@@ -185,37 +186,37 @@ def draw_gm_half(top, d, cells, side):
     return input_box, (x_left, top_edge, out_bottom, out_top)
 
 
-def _gate_bar(d, device, x_left, top_edge, height):
-    """Join the poly fingers above the Activ and contact them to a Metal1 bar."""
+def _gate_bar(d, device, x_left, edge, height, below=False):
+    """Join the poly fingers beyond one Activ edge and contact them to a Metal1 bar."""
     fingers = boxes(device, GATPOLY)
     x0 = x_left + fingers[0][0][0]
     x1 = x_left + fingers[-1][1][0]
-    d.rect(GATPOLY, x0 - 0.1, top_edge + 0.12, x1 + 0.1, top_edge + 0.62)
+    sign = -1 if below else 1
+
+    def span(near, far):
+        return sorted((edge + sign * near, edge + sign * far))
+
+    y0, y1 = span(0.12, 0.62)
+    d.rect(GATPOLY, x0 - 0.1, y0, x1 + 0.1, y1)
+    y0, y1 = span(0.36, 0.52)
     for (fx0, _), (fx1, _) in fingers:
         centre = x_left + (fx0 + fx1) / 2
-        d.rect(CONT, centre - 0.08, top_edge + 0.36, centre + 0.08, top_edge + 0.52)
-    d.rect(METAL1, x0 - 0.05, top_edge + 0.31, x1 + 0.05, top_edge + 0.31 + height)
+        d.rect(CONT, centre - 0.08, y0, centre + 0.08, y1)
+    y0, y1 = span(0.31, 0.31 + height)
+    d.rect(METAL1, x0 - 0.05, y0, x1 + 0.05, y1)
 
 
-def _drain_columns(d, strips, x_left, y_foot, finger, top):
-    """Odd strips carry the drain up in Metal2 over the gate bar."""
-    for (x0, _), (x1, _) in strips[1::2]:
+def _metal2_columns(d, strips, x_left, cut_bottom, cut_top, end):
+    """Widen strips over a short stretch, cut Via1 there, and run Metal2 from it to end."""
+    for (x0, _), (x1, _) in strips:
         centre = x_left + (x0 + x1) / 2
-        d.rect(METAL1, centre - 0.105, y_foot, centre + 0.105, y_foot + finger)
-        rows = int((finger - 0.1 + 0.3) // 0.49)
-        bottom = y_foot + (finger - rows * 0.19 - (rows - 1) * 0.3) / 2
+        d.rect(METAL1, centre - 0.105, cut_bottom, centre + 0.105, cut_top)
+        rows = int((cut_top - cut_bottom - 0.1 + 0.3) // 0.49)
+        bottom = cut_bottom + (cut_top - cut_bottom - rows * 0.19 - (rows - 1) * 0.3) / 2
         for j in range(rows):
             y = bottom + j * 0.49
             d.rect(VIA1, centre - 0.095, y, centre + 0.095, y + 0.19)
-        d.rect(METAL2, centre - 0.145, y_foot, centre + 0.145, top)
-
-
-def _source_bar(d, strips, x_left, y_foot, height):
-    """Even strips run down to a source bar in Metal1 to Metal3."""
-    for (x0, _), (x1, _) in strips[0::2]:
-        d.rect(METAL1, x_left + x0, y_foot - 0.6, x_left + x1, y_foot)
-    x1 = x_left + strips[-1][1][0] + 0.07
-    d.stack(METAL1, METAL3, x_left, y_foot - 0.6 - height, x1, y_foot - 0.6)
+        d.rect(METAL2, centre - 0.145, min(cut_bottom, end), centre + 0.145, max(cut_top, end))
 
 
 def draw_switch(top, cells, y_row):
@@ -369,8 +370,8 @@ def build(path):
         d.rect(METAL5, -31.0, TRIM_Y - 0.6, -(TRIM_X + TRIM_CAP), TRIM_Y + 1.0)
         d.rect(METAL5, -31.0, TRIM_Y - 0.6, -28.5, ROW_BAND[1] + 0.5)
         # tap under the input device, tied to vss
-        x_left, y_foot, _ = gm[side][0]
-        tap_y = y_foot - 0.6 - 2.0 - 1.4
+        x_left, source_bottom, _ = gm[side][0]
+        tap_y = source_bottom - 1.4
         place(top, cells["long_tap"], (x_left + 0.5, tap_y), side)
         d.rect(METAL1, -VSS_X[1], tap_y, x_left + 0.5, tap_y + 1.0)
         d.vias(METAL1, -VSS_X[1], tap_y, -VSS_X[0], tap_y + 1.0)
