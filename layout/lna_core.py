@@ -24,11 +24,11 @@ ROW_PITCH = 20.0          # one switch unit a row, with a dummy row at each end
 ROW_BAND = (0.2, 1.2)     # vss Metal1 band with its tap, at each row's foot
 SWITCH_Y = 2.0            # foot of the switch Activ in its row
 CAP_X, CAP_Y = 4.0, 1.8   # inner edge and foot of the bank MIM
-NODE_RESISTOR_X, NODE_RESISTOR_Y = 3.3, 14.0
+NODE_RESISTOR_X, NODE_RESISTOR_Y = 3.3, 6.0   # under the cap, near end beside the switch
 GATE_RESISTOR_Y = 6.56    # lower end of the Rgate body
 SW_BIAS_X = (34.2, 35.0)  # sw_bias Metal3 column
 VSS_X = (46.5, 48.0)      # vss Metal2 column
-OUT_X = (4.3, 14.45)      # out_p TopMetal2 column, no wider than the cap plates
+OUT_X = (7.375, 11.375)   # out_p TopMetal2 column down the middle of the cap plates
 RISER_X = (17.0, 21.0)    # TopMetal1 from the cascode drains to the bank
 TRIM_X, TRIM_Y = 18.5, -5.0
 CASCODE_X, CASCODE_Y = 12.7, -14.6   # inner edge and foot of the cascode Activ
@@ -277,15 +277,16 @@ def draw_bank_row(top, cells, row, dummy, finger):
         d = Drawing(top, side)
         # node bar and stack to the bottom plate
         d.rect(METAL2, -(CAP_X - 0.7), y + SWITCH_Y, -0.45, y + SWITCH_Y + 3.36)
-        d.stack(METAL2, METAL4, -(CAP_X - 0.7), y + SWITCH_Y + 0.3, -(finger / 2 + 0.2), y + SWITCH_Y + 3.06)
-        d.vias(METAL4, -(CAP_X - 0.7), y + SWITCH_Y + 0.3, -(finger / 2 + 0.2), y + SWITCH_Y + 3.06)
-        d.rect(METAL5, -(CAP_X - 0.5), y + SWITCH_Y + 0.3, -(finger / 2 + 0.2), y + SWITCH_Y + 3.06)
+        stack = (-(CAP_X - 0.7), y + SWITCH_Y + 0.9, -(finger / 2 + 0.2), y + SWITCH_Y + 2.46)
+        d.stack(METAL2, METAL4, *stack)
+        d.vias(METAL4, *stack)
+        d.rect(METAL5, -(CAP_X - 0.5), *stack[1:])
 
         # bank capacitor
         cap_left = -(CAP_X + BANK_CAP)
         place(top, cells["bank_cap"], (cap_left, y + CAP_Y), side)
         plate = (cap_left + 0.335, y + CAP_Y + 0.335, -CAP_X - 0.335, y + CAP_Y + BANK_CAP - 0.335)
-        d.vias(TOPMETAL1, *plate)
+        d.vias(TOPMETAL1, -OUT_X[1], plate[1], -OUT_X[0], plate[3])
 
         # Ra or Rb, from the node to sw_bias
         ry = y + NODE_RESISTOR_Y
@@ -340,8 +341,8 @@ def build(path):
     # sw_gate column on the axis, sw_bias columns joined over the last unit
     first, last = ROW_PITCH, UNITS * ROW_PITCH
     pad = GATE_RESISTOR_Y + GATE_RESISTOR[1] + 0.15
-    centre.rect(METAL3, -0.4, first + pad - 0.1, 0.4, last + pad + 0.41)
-    join = last + NODE_RESISTOR_Y + 2.0
+    centre.rect(METAL3, -0.2, first + pad - 0.1, 0.2, last + pad + 0.41)
+    join = last + CAP_Y + BANK_CAP + 3.0
     for side in (-1, 1):
         d = Drawing(top, side)
         d.rect(METAL3, -SW_BIAS_X[1], first + NODE_RESISTOR_Y - 0.07, -SW_BIAS_X[0], join + 0.8)
@@ -349,7 +350,7 @@ def build(path):
         d.rect(METAL2, -VSS_X[1], -30.0, -VSS_X[0], rows * ROW_PITCH + ROW_BAND[1])
         d.vias(METAL1, -VSS_X[1], y + ROW_BAND[0], -VSS_X[0], y + ROW_BAND[1])
     centre.rect(METAL4, -SW_BIAS_X[1], join, SW_BIAS_X[1], join + 0.8)
-    label(top, "sw_gate", METAL3, 0, (first + last) / 2 + pad, 0.3)
+    label(top, "sw_gate", METAL3, 0, (first + last) / 2 + pad, 0.15)
     label(top, "sw_bias", METAL4, 0, join + 0.4, 0.3)
     label(top, "vss", METAL2, -sum(VSS_X) / 2, ROW_BAND[0] - 2.0, 0.6)
 
