@@ -13,7 +13,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=520)
     args = parser.parse_args()
     print(f"plot: reading {args.gds}")
 
@@ -33,8 +33,9 @@ def main():
     view.zoom_fit()
 
     # keep the picture's aspect that of the cell
-    box = view.box()
+    box = view.active_cellview().cell.dbbox()
     height = int(args.width * box.height() / box.width())
+    view.zoom_box(box.enlarged(2.0, 2.0))
     view.save_image(args.png, args.width, height)
     print(f"plot: wrote {args.png} ({os.path.getsize(args.png) // 1024} kB)")
 
