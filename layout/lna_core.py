@@ -31,11 +31,12 @@ VSS_X = (46.5, 48.0)      # vss Metal2 column
 OUT_X = (7.375, 11.375)   # out_p TopMetal2 column down the middle of the cap plates
 RISER_X = (17.0, 21.0)    # TopMetal1 from the cascode drains to the bank
 TRIM_X, TRIM_Y = 18.5, -5.0
+DROP_X = (28.5, 31.0)     # stack from the dummy top plates and the trim bottom plates to vss
 CASCODE_X, CASCODE_Y = 12.7, -14.6   # inner edge and foot of the cascode Activ
 INPUT_X = 2.5                        # inner edge of the input pair Activ
 
 # layers
-ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
+ACTIV, GATPOLY, CONT, NSD, EXTBLOCK = (1, 0), (5, 0), (6, 0), (7, 0), (111, 0)
 METAL1, METAL2, METAL3, METAL4, METAL5 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)
 VIA1, VIA2, VIA3, VIA4 = (19, 0), (29, 0), (49, 0), (66, 0)
 TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (125, 0), (126, 0), (133, 0), (134, 0)
@@ -50,20 +51,28 @@ VIAS = {  # cut, size, space, enclosure
 }
 
 
-def kit_cell(library, name, params, cell_name):
-    """One of the kit's PCells, made by KLayout and read back as a plain cell."""
+def kit_library():
+    """KLayout's database with the kit's SG13_dev PCells registered."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     base = f"{pdk}/ihp-sg13g2/libs.tech/klayout/python"
     sys.path[:0] = [base, f"{base}/pycell4klayout-api/source/python"]
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+    import sg13g2_pycell_lib  # noqa: F401
 
+    return db
+
+
+def kit_cell(db, library, name, params, cell_name):
+    """One of the kit's PCells, made by KLayout and read back as a plain cell."""
+    # make one PCell at a time
     layout = db.Layout()
     layout.dbu = 0.001
     pcell = layout.create_cell(name, "SG13_dev", params)
     top = layout.create_cell(cell_name)
     top.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
     top.flatten(True)
+
+    # hand it over through a GDS file
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "cell.gds")
         options = db.SaveLayoutOptions()
@@ -76,6 +85,7 @@ def kit_cell(library, name, params, cell_name):
 
 
 def boxes(cell, layer):
+    """Bounding boxes of one layer's shapes, left to right."""
     found = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
     return sorted(found, key=lambda b: (b[0][0], b[0][1]))
 
@@ -130,7 +140,7 @@ def place(top, cell, origin, side, rotation=0.0):
 
 def transistor_strips(cell):
     """Source and drain Metal1 strips of a multi-finger nmos, left to right."""
-    return [b for b in boxes(cell, METAL1)]
+    return boxes(cell, METAL1)
 
 
 def draw_gm_half(top, d, cells, side):
@@ -236,7 +246,7 @@ def draw_switch(top, cells, y_row):
         d.rect(METAL1, xs[0] - 0.06, centre - 0.105, xs[1] + 0.25, centre + 0.105)
         for x in xs:
             d.rect(VIA1, x, centre - 0.095, x + 0.19, centre + 0.095)
-    # gate bar on the right
+    # contact the gates on the right
     fingers = boxes(device, GATPOLY)
     g0 = y0 + fingers[0][0][0] - 0.09
     g1 = y0 + fingers[-1][1][0] + 0.09
@@ -245,23 +255,25 @@ def draw_switch(top, cells, y_row):
         centre = y0 + (fy0 + fy1) / 2
         d.rect(CONT, finger / 2 + 0.26, centre - 0.08, finger / 2 + 0.42, centre + 0.08)
     d.rect(METAL1, finger / 2 + 0.21, g0 + 0.025, finger / 2 + 0.47, g1 - 0.025)
-    # gate to the lower end of Rgate
+    # run the gate to Rgate
     d.rect(METAL1, finger / 2 + 0.21, g1 - 0.1, finger / 2 + 0.47, y_row + GATE_RESISTOR_Y - 0.15)
     d.rect(METAL1, -0.25, y_row + GATE_RESISTOR_Y - 0.56, finger / 2 + 0.47, y_row + GATE_RESISTOR_Y - 0.15)
-    return finger
 
 
 def draw_bank_row(top, cells, row, dummy, finger):
+    """One switch unit, or a dummy whose every port is vss."""
     y = row * ROW_PITCH
     centre = Drawing(top)
-    # row band and tap
+
+    # lay the vss band and tap
+    # A tap in every row keeps each switch within 20 um of one (LU.b).
     centre.rect(METAL1, -VSS_X[1], y + ROW_BAND[0], VSS_X[1], y + ROW_BAND[1])
     top.add(gdstk.Reference(cells["tap"], (-0.5, y + ROW_BAND[0])))
     for side in (-1, 1):
         d = Drawing(top, side)
         d.vias(METAL1, -VSS_X[1], y + ROW_BAND[0], -VSS_X[0], y + ROW_BAND[1])
 
-    # Rgate on the axis
+    # place Rgate on the axis
     top.add(gdstk.Reference(cells["gate_resistor"], (-0.25, y + GATE_RESISTOR_Y)))
     pad = y + GATE_RESISTOR_Y + GATE_RESISTOR[1] + 0.15
     if dummy:
@@ -275,20 +287,20 @@ def draw_bank_row(top, cells, row, dummy, finger):
     draw_switch(top, cells, y)
     for side in (-1, 1):
         d = Drawing(top, side)
-        # node bar and stack to the bottom plate
+        # join the node strips to the bottom plate
         d.rect(METAL2, -(CAP_X - 0.7), y + SWITCH_Y, -0.45, y + SWITCH_Y + 3.36)
         stack = (-(CAP_X - 0.7), y + SWITCH_Y + 0.9, -(finger / 2 + 0.2), y + SWITCH_Y + 2.46)
         d.stack(METAL2, METAL4, *stack)
         d.vias(METAL4, *stack)
         d.rect(METAL5, -(CAP_X - 0.5), *stack[1:])
 
-        # bank capacitor
+        # place the bank capacitor
         cap_left = -(CAP_X + BANK_CAP)
         place(top, cells["bank_cap"], (cap_left, y + CAP_Y), side)
         plate = (cap_left + 0.335, y + CAP_Y + 0.335, -CAP_X - 0.335, y + CAP_Y + BANK_CAP - 0.335)
         d.vias(TOPMETAL1, -OUT_X[1], plate[1], -OUT_X[0], plate[3])
 
-        # Ra or Rb, from the node to sw_bias
+        # place Ra or Rb under the capacitor
         ry = y + NODE_RESISTOR_Y
         place(top, cells["node_resistor"], (-NODE_RESISTOR_X, ry), side, rotation=math.pi / 2)
         near = -NODE_RESISTOR_X + 0.28
@@ -307,38 +319,57 @@ def draw_bank_row(top, cells, row, dummy, finger):
             d.rect(VIA2, far - 0.095, ry + 0.155, far + 0.095, ry + 0.345)
 
         if dummy:
-            # tie the dummy top plates to vss through a drop beside the row
-            d.rect(TOPMETAL2, -31.0, y + ROW_BAND[1], OUT_X[0] * -1, y + CAP_Y + BANK_CAP + 0.2)
-            d.vias(TOPMETAL1, -31.0, y + ROW_BAND[1], -28.5, y + ROW_BAND[1] + 2.5)
-            d.stack(METAL1, TOPMETAL1, -31.0, y + ROW_BAND[1] - 0.2, -28.5, y + ROW_BAND[1] + 2.5)
-            d.rect(METAL1, -31.0, y + ROW_BAND[0], -28.5, y + ROW_BAND[1] + 2.5)
+            # tie the dummy top plates to vss
+            d.rect(TOPMETAL2, -DROP_X[1], y + ROW_BAND[1], -OUT_X[0], y + CAP_Y + BANK_CAP + 0.2)
+            d.vias(TOPMETAL1, -DROP_X[1], y + ROW_BAND[1], -DROP_X[0], y + ROW_BAND[1] + 2.5)
+            d.stack(METAL1, TOPMETAL1, -DROP_X[1], y + ROW_BAND[1] - 0.2, -DROP_X[0], y + ROW_BAND[1] + 2.5)
+            d.rect(METAL1, -DROP_X[1], y + ROW_BAND[0], -DROP_X[0], y + ROW_BAND[1] + 2.5)
+
+
+def check_resistor(cell):
+    """Stop if the kit's rhigh lacks the layers that Magic needs to see it."""
+    for layer in (EXTBLOCK, NSD):
+        if not boxes(cell, layer):
+            raise SystemExit(f"layout: {cell.name} has no shape on {layer[0]}/{layer[1]}")
 
 
 def build(path):
+    """Draw lna_core and write it as GDS."""
     library = gdstk.Library("lna_core")
     top = library.new_cell("lna_core")
-    um = lambda value: f"{value:g}u"
+    db = kit_library()
+
+    # make the devices
+    def um(value):
+        return f"{value:g}u"
+
+    def kit(name, params, cell_name):
+        return kit_cell(db, library, name, params, cell_name)
+
     cells = {
-        "input": kit_cell(library, "nmos", {"w": um(INPUT_WIDTH), "l": um(LENGTH), "ng": str(INPUT_FINGERS)}, "input_device"),
-        "cascode": kit_cell(library, "nmos", {"w": um(CASCODE_WIDTH), "l": um(LENGTH), "ng": str(CASCODE_FINGERS)}, "cascode_device"),
-        "switch": kit_cell(library, "nmos", {"w": um(SWITCH_WIDTH), "l": um(LENGTH), "ng": str(SWITCH_FINGERS)}, "switch_device"),
-        "bank_cap": kit_cell(library, "cmim", {"w": um(BANK_CAP), "l": um(BANK_CAP)}, "bank_cap"),
-        "trim_cap": kit_cell(library, "cmim", {"w": um(TRIM_CAP), "l": um(TRIM_CAP)}, "trim_cap"),
-        "gate_resistor": kit_cell(library, "rhigh", {"w": um(GATE_RESISTOR[0]), "l": um(GATE_RESISTOR[1]), "b": "0"}, "gate_resistor"),
-        "node_resistor": kit_cell(library, "rhigh", {"w": um(NODE_RESISTOR[0]), "l": um(NODE_RESISTOR[1]), "b": "0"}, "node_resistor"),
-        "tap": kit_cell(library, "ptap1", {"w": "1u", "l": "1u"}, "tap"),
-        "long_tap": kit_cell(library, "ptap1", {"w": "40u", "l": "1u"}, "long_tap"),
+        "input": kit("nmos", {"w": um(INPUT_WIDTH), "l": um(LENGTH), "ng": str(INPUT_FINGERS)}, "input_device"),
+        "cascode": kit("nmos", {"w": um(CASCODE_WIDTH), "l": um(LENGTH), "ng": str(CASCODE_FINGERS)}, "cascode_device"),
+        "switch": kit("nmos", {"w": um(SWITCH_WIDTH), "l": um(LENGTH), "ng": str(SWITCH_FINGERS)}, "switch_device"),
+        "bank_cap": kit("cmim", {"w": um(BANK_CAP), "l": um(BANK_CAP)}, "bank_cap"),
+        "trim_cap": kit("cmim", {"w": um(TRIM_CAP), "l": um(TRIM_CAP)}, "trim_cap"),
+        "gate_resistor": kit("rhigh", {"w": um(GATE_RESISTOR[0]), "l": um(GATE_RESISTOR[1]), "b": "0"}, "gate_resistor"),
+        "node_resistor": kit("rhigh", {"w": um(NODE_RESISTOR[0]), "l": um(NODE_RESISTOR[1]), "b": "0"}, "node_resistor"),
+        "tap": kit("ptap1", {"w": "1u", "l": "1u"}, "tap"),
+        "long_tap": kit("ptap1", {"w": "40u", "l": "1u"}, "long_tap"),
     }
+    check_resistor(cells["gate_resistor"])
+    check_resistor(cells["node_resistor"])
+    # draw the bank, a dummy row at each end
     rows = UNITS + 2
     for row in range(rows):
         draw_bank_row(top, cells, row, row in (0, rows - 1), SWITCH_WIDTH / SWITCH_FINGERS)
-    # closing band above the last dummy
+    # close the bank with a last band
     y = rows * ROW_PITCH
     centre = Drawing(top)
     centre.rect(METAL1, -VSS_X[1], y + ROW_BAND[0], VSS_X[1], y + ROW_BAND[1])
     top.add(gdstk.Reference(cells["tap"], (-0.5, y + ROW_BAND[0])))
 
-    # sw_gate column on the axis, sw_bias columns joined over the last unit
+    # run sw_gate up the axis and join the sw_bias columns
     first, last = ROW_PITCH, UNITS * ROW_PITCH
     pad = GATE_RESISTOR_Y + GATE_RESISTOR[1] + 0.15
     centre.rect(METAL3, -0.2, first + pad - 0.1, 0.2, last + pad + 0.41)
@@ -354,7 +385,7 @@ def build(path):
     label(top, "sw_bias", METAL4, 0, join + 0.4, 0.3)
     label(top, "vss", METAL2, -sum(VSS_X) / 2, ROW_BAND[0] - 2.0, 0.6)
 
-    # out_p and out_n over the bank, fed by TopMetal1 risers from the cascodes
+    # draw the gm stage and feed the out columns from it
     gm = {}
     for side in (-1, 1):
         d = Drawing(top, side)
@@ -366,11 +397,12 @@ def build(path):
         tab = (-RISER_X[1], first + CAP_Y, -OUT_X[1], first + CAP_Y + 6.0)
         d.rect(TOPMETAL2, *tab)
         d.vias(TOPMETAL1, -RISER_X[1], tab[1], -RISER_X[0], tab[3])
-        # trim capacitor under the riser, bottom plate to the dummy drop
+        # place the trim under the riser
         place(top, cells["trim_cap"], (-(TRIM_X + TRIM_CAP), TRIM_Y), side)
-        d.rect(METAL5, -31.0, TRIM_Y - 0.6, -(TRIM_X + TRIM_CAP), TRIM_Y + 1.0)
-        d.rect(METAL5, -31.0, TRIM_Y - 0.6, -28.5, ROW_BAND[1] + 0.5)
-        # tap under the input device, tied to vss
+        d.rect(METAL5, -DROP_X[1], TRIM_Y - 0.6, -(TRIM_X + TRIM_CAP), TRIM_Y + 1.0)
+        d.rect(METAL5, -DROP_X[1], TRIM_Y - 0.6, -DROP_X[0], ROW_BAND[1] + 0.5)
+
+        # tie a tap under the input device to vss
         x_left, source_bottom, _ = gm[side][0]
         tap_y = source_bottom - 1.4
         place(top, cells["long_tap"], (x_left + 0.5, tap_y), side)
@@ -379,7 +411,6 @@ def build(path):
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     library.write_gds(path)
-    return library
 
 
 def main():
