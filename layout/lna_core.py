@@ -156,6 +156,7 @@ def draw_gm_half(top, d, cells, side):
     x_left = -(INPUT_X + width)
     y_foot = CASCODE_Y - 3.0 - finger
     place(top, device, (x_left, y_foot), side)
+    _dummy_poly(d, x_left, width, y_foot, finger)
     _gate_bar(d, device, x_left, y_foot, 1.2, below=True)
     source_top = y_foot - 1.81
     source_bottom = source_top - 2.0
@@ -178,6 +179,7 @@ def draw_gm_half(top, d, cells, side):
     finger = strips[0][1][1]
     x_left = -(CASCODE_X + width)
     place(top, device, (x_left, CASCODE_Y), side)
+    _dummy_poly(d, x_left, width, CASCODE_Y, finger)
     for (x0, _), (x1, _) in strips[0::2]:
         d.rect(METAL1, x_left + x0, drain_top - 0.1, x_left + x1, CASCODE_Y)
     top_edge = CASCODE_Y + finger
@@ -194,6 +196,12 @@ def draw_gm_half(top, d, cells, side):
     if side > 0:
         label(top, "vcas", METAL1, 0, top_edge + 0.71, 0.3)
     return input_box, (x_left, top_edge, out_bottom, out_top)
+
+
+def _dummy_poly(d, x_left, width, y_foot, finger):
+    """Give the end fingers a poly neighbour, as the inner ones have."""
+    for x in (x_left - 0.25, x_left + width + 0.12):
+        d.rect(GATPOLY, x, y_foot - 0.18, x + 0.13, y_foot + finger + 0.18)
 
 
 def _gate_bar(d, device, x_left, edge, height, below=False):
