@@ -19,6 +19,11 @@ Xunit6 out_p out_n sw_gate sw_bias vss switch_unit
 Xunit7 out_p out_n sw_gate sw_bias vss switch_unit
 Xunit8 out_p out_n sw_gate sw_bias vss switch_unit
 
+* dummy units at the ends of the bank
+* Every port is tied to vss, so they carry no signal and only give the end units drawn neighbours.
+Xdummy_low vss vss vss vss vss switch_unit
+Xdummy_high vss vss vss vss vss switch_unit
+
 * lossy trim
 * The rppd in series makes the trim a loss that grows with frequency, about 5 kohm a side at
 * 5.25 GHz and 15 kohm at 2.44 GHz. It takes 0.6 dB off the 5.2 GHz state and 0.1 dB off the
@@ -27,10 +32,6 @@ XCtrim_p out_p trim_p cap_cmim w=2.75u l=2.75u   ; 11.6 fF, with XRtrim_p 6.3 fF
 XRtrim_p trim_p vss vss rppd w=1u l=9.2u b=0     ; 2.4 kohm, near the cap's reactance at 5.25 GHz
 XCtrim_n out_n trim_n cap_cmim w=2.75u l=2.75u   ; as XCtrim_p
 XRtrim_n trim_n vss vss rppd w=1u l=9.2u b=0     ; as XRtrim_p
-
-* wiring and winding
-Cwire_p out_p vss 40f                            ; estimated wire load, not a device
-Cwire_n out_n vss 40f                            ; as Cwire_p
 .ends
 
 .subckt switch_unit out_p out_n sw_gate sw_bias vss

@@ -1,0 +1,434 @@
+"""LNA core layout"""
+
+import argparse
+import math
+import os
+import sys
+import tempfile
+
+import gdstk
+
+# device sizes, as in the schematic
+LENGTH = 0.13
+INPUT_WIDTH, INPUT_FINGERS = 320, 80        # XM1A, XM1B
+CASCODE_WIDTH, CASCODE_FINGERS = 104, 40    # XM2A, XM2B
+SWITCH_WIDTH, SWITCH_FINGERS = 15.6, 6      # XM of each unit
+BANK_CAP = 10.75                            # XCa, XCb side
+TRIM_CAP = 2.0                              # XCtrim_p, XCtrim_n side
+GATE_RESISTOR = (0.5, 11)                   # XRgate width, length
+NODE_RESISTOR = (0.5, 31)                   # XRa, XRb width, length
+UNITS = 8
+
+# floor plan, in um; the p half lies at x < 0 and the n half mirrors it
+ROW_PITCH = 20.0          # one switch unit a row, with a dummy row at each end
+ROW_BAND = (0.2, 1.2)     # vss Metal1 band with its tap, at each row's foot
+SWITCH_Y = 2.0            # foot of the switch Activ in its row
+CAP_X, CAP_Y = 4.0, 1.8   # inner edge and foot of the bank MIM
+NODE_RESISTOR_X, NODE_RESISTOR_Y = 3.3, 6.0   # under the cap, near end beside the switch
+GATE_RESISTOR_Y = 6.56    # lower end of the Rgate body
+SW_BIAS_X = (34.2, 35.0)  # sw_bias Metal3 column
+VSS_X = (46.5, 48.0)      # vss Metal2 column
+OUT_X = (7.375, 11.375)   # out_p TopMetal2 column down the middle of the cap plates
+RISER_X = (17.0, 21.0)    # TopMetal1 from the cascode drains to the bank
+TRIM_X, TRIM_Y = 18.5, -5.0
+DROP_X = (28.5, 31.0)     # stack from the dummy top plates and the trim bottom plates to vss
+CASCODE_X, CASCODE_Y = 12.7, -14.6   # inner edge and foot of the cascode Activ
+INPUT_X = 2.5                        # inner edge of the input pair Activ
+
+# layers
+ACTIV, GATPOLY, CONT, NSD, EXTBLOCK = (1, 0), (5, 0), (6, 0), (7, 0), (111, 0)
+METAL1, METAL2, METAL3, METAL4, METAL5 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)
+VIA1, VIA2, VIA3, VIA4 = (19, 0), (29, 0), (49, 0), (66, 0)
+TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (125, 0), (126, 0), (133, 0), (134, 0)
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
+VIAS = {  # cut, size, space, enclosure
+    METAL1: (VIA1, 0.19, 0.30, 0.06),
+    METAL2: (VIA2, 0.19, 0.30, 0.06),
+    METAL3: (VIA3, 0.19, 0.30, 0.06),
+    METAL4: (VIA4, 0.19, 0.30, 0.06),
+    METAL5: (TOPVIA1, 0.42, 0.42, 0.42),
+    TOPMETAL1: (TOPVIA2, 0.9, 1.06, 0.5),
+}
+
+
+def kit_library():
+    """KLayout's database with the kit's SG13_dev PCells registered."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    base = f"{pdk}/ihp-sg13g2/libs.tech/klayout/python"
+    sys.path[:0] = [base, f"{base}/pycell4klayout-api/source/python"]
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401
+
+    return db
+
+
+def kit_cell(db, library, name, params, cell_name):
+    """One of the kit's PCells, made by KLayout and read back as a plain cell."""
+    # make one PCell at a time
+    layout = db.Layout()
+    layout.dbu = 0.001
+    pcell = layout.create_cell(name, "SG13_dev", params)
+    top = layout.create_cell(cell_name)
+    top.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
+    top.flatten(True)
+
+    # hand it over through a GDS file
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "cell.gds")
+        options = db.SaveLayoutOptions()
+        options.add_cell(top.cell_index())
+        layout.write(path, options)
+        cell = gdstk.read_gds(path).cells
+    cell = next(c for c in cell if c.name == cell_name)
+    library.add(cell)
+    return cell
+
+
+def boxes(cell, layer):
+    """Bounding boxes of one layer's shapes, left to right."""
+    found = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
+    return sorted(found, key=lambda b: (b[0][0], b[0][1]))
+
+
+class Drawing:
+    """Rectangles of one half, x mirrored by side (-1 for p, +1 for n)."""
+
+    def __init__(self, cell, side=1):
+        self.cell, self.side = cell, side
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((self.side * x0, self.side * x1))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def vias(self, lower, x0, y0, x1, y1):
+        """Fill a box with the cuts from one metal to the next."""
+        cut, size, space, enclosure = VIAS[lower]
+        x0, x1, y0, y1 = x0 + enclosure, x1 - enclosure, y0 + enclosure, y1 - enclosure
+        columns = max(1, int((x1 - x0 + space) // (size + space)))
+        rows = max(1, int((y1 - y0 + space) // (size + space)))
+        left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
+        bottom = (y0 + y1 - rows * size - (rows - 1) * space) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x = left + i * (size + space)
+                y = bottom + j * (size + space)
+                self.rect(cut, x, y, x + size, y + size)
+
+    def stack(self, lower, upper, x0, y0, x1, y1):
+        """Metal on every level from lower to upper over one box, with cuts between."""
+        first, last = METALS.index(lower), METALS.index(upper)
+        for level in range(first, last + 1):
+            self.rect(METALS[level], x0, y0, x1, y1)
+            if level < last:
+                self.vias(METALS[level], x0, y0, x1, y1)
+
+
+def label(top, name, layer, x, y, half=0.2):
+    """A port: text and pin shape on one metal of the top cell."""
+    top.add(gdstk.rectangle((x - half, y - half), (x + half, y + half), layer=layer[0], datatype=2))
+    top.add(gdstk.Label(name, (x, y), layer=layer[0], texttype=25))
+
+
+def place(top, cell, origin, side, rotation=0.0):
+    """Place a kit cell, mirrored in x on the n side."""
+    x, y = origin
+    if side > 0:
+        top.add(gdstk.Reference(cell, (-x, y), rotation=math.pi - rotation, x_reflection=True))
+    else:
+        top.add(gdstk.Reference(cell, (x, y), rotation=rotation))
+
+
+def transistor_strips(cell):
+    """Source and drain Metal1 strips of a multi-finger nmos, left to right."""
+    return boxes(cell, METAL1)
+
+
+def draw_gm_half(top, d, cells, side):
+    """Input device and cascode of one side, drawn at x < 0 and mirrored."""
+    names = "pn"[side > 0]
+
+    # input device: gate and source below, drain straight up in Metal1
+    # The source crosses the gate bar rather than the drain, so the bar adds to Cgs and not to Cgd.
+    device = cells["input"]
+    strips = transistor_strips(device)
+    width = strips[-1][1][0] + 0.07
+    finger = strips[0][1][1]
+    x_left = -(INPUT_X + width)
+    y_foot = CASCODE_Y - 3.0 - finger
+    place(top, device, (x_left, y_foot), side)
+    _dummy_poly(d, x_left, width, y_foot, finger)
+    _gate_bar(d, device, x_left, y_foot, 1.2, below=True)
+    source_top = y_foot - 1.81
+    source_bottom = source_top - 2.0
+    _metal2_columns(d, strips[0::2], x_left, y_foot, y_foot + 1.0, source_bottom + 0.3)
+    d.stack(METAL2, METAL3, x_left, source_bottom, -INPUT_X, source_top)
+    drain_bottom = y_foot + finger + 0.6
+    drain_top = CASCODE_Y - 0.6
+    for (x0, _), (x1, _) in strips[1::2]:
+        d.rect(METAL1, x_left + x0, y_foot + finger, x_left + x1, drain_bottom)
+    d.stack(METAL1, METAL3, x_left, drain_bottom, -INPUT_X, drain_top)
+    middle = -side * (x_left + width / 2)
+    label(top, f"gate_{names}", METAL1, middle, y_foot - 0.91, 0.5)
+    label(top, f"source_{names}", METAL3, middle, source_bottom + 1.0, 0.8)
+    input_box = (x_left, source_bottom, -INPUT_X)
+
+    # cascode: sources down onto drain_p, gate (vcas) on top, drain up in Metal2 over the gate bar
+    device = cells["cascode"]
+    strips = transistor_strips(device)
+    width = strips[-1][1][0] + 0.07
+    finger = strips[0][1][1]
+    x_left = -(CASCODE_X + width)
+    place(top, device, (x_left, CASCODE_Y), side)
+    _dummy_poly(d, x_left, width, CASCODE_Y, finger)
+    for (x0, _), (x1, _) in strips[0::2]:
+        d.rect(METAL1, x_left + x0, drain_top - 0.1, x_left + x1, CASCODE_Y)
+    top_edge = CASCODE_Y + finger
+    _gate_bar(d, device, x_left, top_edge, 0.8)
+    out_bottom = top_edge + 1.6
+    out_top = top_edge + 4.0
+    _metal2_columns(d, strips[1::2], x_left, top_edge - 1.0, top_edge, out_top - 0.3)
+    # out bar in Metal2 and Metal3, stacked up to TopMetal1 under the riser only
+    d.stack(METAL2, METAL3, x_left, out_bottom, x_left + width, out_top)
+    d.vias(METAL3, -RISER_X[1], out_bottom, -RISER_X[0], out_top)
+    d.stack(METAL4, TOPMETAL1, -RISER_X[1], out_bottom, -RISER_X[0], out_top)
+    # vcas joins across the axis
+    d.rect(METAL1, x_left + width - 0.5, top_edge + 0.31, 0, top_edge + 1.11)
+    if side > 0:
+        label(top, "vcas", METAL1, 0, top_edge + 0.71, 0.3)
+    return input_box, (x_left, top_edge, out_bottom, out_top)
+
+
+def _dummy_poly(d, x_left, width, y_foot, finger):
+    """Give the end fingers a poly neighbour, as the inner ones have."""
+    for x in (x_left - 0.25, x_left + width + 0.12):
+        d.rect(GATPOLY, x, y_foot - 0.18, x + 0.13, y_foot + finger + 0.18)
+
+
+def _gate_bar(d, device, x_left, edge, height, below=False):
+    """Join the poly fingers beyond one Activ edge and contact them to a Metal1 bar."""
+    fingers = boxes(device, GATPOLY)
+    x0 = x_left + fingers[0][0][0]
+    x1 = x_left + fingers[-1][1][0]
+    sign = -1 if below else 1
+
+    def span(near, far):
+        return sorted((edge + sign * near, edge + sign * far))
+
+    y0, y1 = span(0.12, 0.62)
+    d.rect(GATPOLY, x0 - 0.1, y0, x1 + 0.1, y1)
+    y0, y1 = span(0.36, 0.52)
+    for (fx0, _), (fx1, _) in fingers:
+        centre = x_left + (fx0 + fx1) / 2
+        d.rect(CONT, centre - 0.08, y0, centre + 0.08, y1)
+    y0, y1 = span(0.31, 0.31 + height)
+    d.rect(METAL1, x0 - 0.05, y0, x1 + 0.05, y1)
+
+
+def _metal2_columns(d, strips, x_left, cut_bottom, cut_top, end):
+    """Widen strips over a short stretch, cut Via1 there, and run Metal2 from it to end."""
+    for (x0, _), (x1, _) in strips:
+        centre = x_left + (x0 + x1) / 2
+        d.rect(METAL1, centre - 0.105, cut_bottom, centre + 0.105, cut_top)
+        rows = int((cut_top - cut_bottom - 0.1 + 0.3) // 0.49)
+        bottom = cut_bottom + (cut_top - cut_bottom - rows * 0.19 - (rows - 1) * 0.3) / 2
+        for j in range(rows):
+            y = bottom + j * 0.49
+            d.rect(VIA1, centre - 0.095, y, centre + 0.095, y + 0.19)
+        d.rect(METAL2, centre - 0.145, min(cut_bottom, end), centre + 0.145, max(cut_top, end))
+
+
+def draw_switch(top, cells, y_row):
+    """Switch transistor on the axis, fingers across, node_a strips left and node_b right."""
+    device = cells["switch"]
+    # rotated a quarter turn, so the PCell's x becomes y
+    strips = transistor_strips(device)
+    finger = strips[0][1][1]
+    top.add(gdstk.Reference(device, (finger / 2, y_row + SWITCH_Y), rotation=math.pi / 2))
+    d = Drawing(top)
+    y0 = y_row + SWITCH_Y
+    for k, ((x0, _), (x1, _)) in enumerate(strips):
+        # node_a takes the odd strips on the left, node_b the even ones on the right
+        lo, hi = y0 + x0, y0 + x1
+        centre = (lo + hi) / 2
+        xs = (-finger / 2 + 0.1, -finger / 2 + 0.59) if k % 2 else (finger / 2 - 0.78, finger / 2 - 0.29)
+        d.rect(METAL1, xs[0] - 0.06, centre - 0.105, xs[1] + 0.25, centre + 0.105)
+        for x in xs:
+            d.rect(VIA1, x, centre - 0.095, x + 0.19, centre + 0.095)
+    # contact the gates on the right
+    fingers = boxes(device, GATPOLY)
+    g0 = y0 + fingers[0][0][0] - 0.09
+    g1 = y0 + fingers[-1][1][0] + 0.09
+    d.rect(GATPOLY, finger / 2 + 0.12, g0, finger / 2 + 0.56, g1)
+    for (fy0, _), (fy1, _) in fingers:
+        centre = y0 + (fy0 + fy1) / 2
+        d.rect(CONT, finger / 2 + 0.26, centre - 0.08, finger / 2 + 0.42, centre + 0.08)
+    d.rect(METAL1, finger / 2 + 0.21, g0 + 0.025, finger / 2 + 0.47, g1 - 0.025)
+    # run the gate to Rgate
+    d.rect(METAL1, finger / 2 + 0.21, g1 - 0.1, finger / 2 + 0.47, y_row + GATE_RESISTOR_Y - 0.15)
+    d.rect(METAL1, -0.25, y_row + GATE_RESISTOR_Y - 0.56, finger / 2 + 0.47, y_row + GATE_RESISTOR_Y - 0.15)
+
+
+def draw_bank_row(top, cells, row, dummy, finger):
+    """One switch unit, or a dummy whose every port is vss."""
+    y = row * ROW_PITCH
+    centre = Drawing(top)
+
+    # lay the vss band and tap
+    # A tap in every row keeps each switch within 20 um of one (LU.b).
+    centre.rect(METAL1, -VSS_X[1], y + ROW_BAND[0], VSS_X[1], y + ROW_BAND[1])
+    top.add(gdstk.Reference(cells["tap"], (-0.5, y + ROW_BAND[0])))
+    for side in (-1, 1):
+        d = Drawing(top, side)
+        d.vias(METAL1, -VSS_X[1], y + ROW_BAND[0], -VSS_X[0], y + ROW_BAND[1])
+
+    # place Rgate on the axis
+    top.add(gdstk.Reference(cells["gate_resistor"], (-0.25, y + GATE_RESISTOR_Y)))
+    pad = y + GATE_RESISTOR_Y + GATE_RESISTOR[1] + 0.15
+    if dummy:
+        centre.rect(METAL1, -0.23, pad - 0.05, 0.23, y + ROW_PITCH + ROW_BAND[1])
+    else:
+        centre.rect(METAL1, -0.23, pad - 0.05, 0.23, pad + 0.36)
+        centre.rect(VIA1, -0.095, pad + 0.04, 0.095, pad + 0.23)
+        centre.rect(METAL2, -0.3, pad - 0.1, 0.3, pad + 0.41)
+        centre.rect(VIA2, -0.095, pad + 0.04, 0.095, pad + 0.23)
+
+    draw_switch(top, cells, y)
+    for side in (-1, 1):
+        d = Drawing(top, side)
+        # join the node strips to the bottom plate
+        d.rect(METAL2, -(CAP_X - 0.7), y + SWITCH_Y, -0.45, y + SWITCH_Y + 3.36)
+        stack = (-(CAP_X - 0.7), y + SWITCH_Y + 0.9, -(finger / 2 + 0.2), y + SWITCH_Y + 2.46)
+        d.stack(METAL2, METAL4, *stack)
+        d.vias(METAL4, *stack)
+        d.rect(METAL5, -(CAP_X - 0.5), *stack[1:])
+
+        # place the bank capacitor
+        cap_left = -(CAP_X + BANK_CAP)
+        place(top, cells["bank_cap"], (cap_left, y + CAP_Y), side)
+        plate = (cap_left + 0.335, y + CAP_Y + 0.335, -CAP_X - 0.335, y + CAP_Y + BANK_CAP - 0.335)
+        d.vias(TOPMETAL1, -OUT_X[1], plate[1], -OUT_X[0], plate[3])
+
+        # place Ra or Rb under the capacitor
+        ry = y + NODE_RESISTOR_Y
+        place(top, cells["node_resistor"], (-NODE_RESISTOR_X, ry), side, rotation=math.pi / 2)
+        near = -NODE_RESISTOR_X + 0.28
+        d.rect(METAL1, near - 0.15, ry + 0.1, near + 0.15, ry + 0.4)
+        d.rect(VIA1, near - 0.095, ry + 0.155, near + 0.095, ry + 0.345)
+        d.rect(METAL2, near - 0.15, y + SWITCH_Y + 3.0, near + 0.15, ry + 0.4)
+        far = -NODE_RESISTOR_X - NODE_RESISTOR[1] - 0.28
+        if dummy:
+            d.rect(METAL1, -VSS_X[1], ry + 0.1, far + 0.15, ry + 0.4)
+            d.vias(METAL1, -VSS_X[1], ry + 0.0, -VSS_X[0], ry + 0.5)
+            d.rect(METAL2, -VSS_X[1], ry + 0.0, -VSS_X[0], ry + 0.5)
+        else:
+            d.rect(METAL1, far - 0.15, ry + 0.1, far + 0.15, ry + 0.4)
+            d.rect(VIA1, far - 0.095, ry + 0.155, far + 0.095, ry + 0.345)
+            d.rect(METAL2, -SW_BIAS_X[1], ry - 0.07, -SW_BIAS_X[0], ry + 0.57)
+            d.rect(VIA2, far - 0.095, ry + 0.155, far + 0.095, ry + 0.345)
+
+        if dummy:
+            # tie the dummy top plates to vss
+            d.rect(TOPMETAL2, -DROP_X[1], y + ROW_BAND[1], -OUT_X[0], y + CAP_Y + BANK_CAP + 0.2)
+            d.vias(TOPMETAL1, -DROP_X[1], y + ROW_BAND[1], -DROP_X[0], y + ROW_BAND[1] + 2.5)
+            d.stack(METAL1, TOPMETAL1, -DROP_X[1], y + ROW_BAND[1] - 0.2, -DROP_X[0], y + ROW_BAND[1] + 2.5)
+            d.rect(METAL1, -DROP_X[1], y + ROW_BAND[0], -DROP_X[0], y + ROW_BAND[1] + 2.5)
+
+
+def check_resistor(cell):
+    """Stop if the kit's rhigh lacks the layers that Magic needs to see it."""
+    for layer in (EXTBLOCK, NSD):
+        if not boxes(cell, layer):
+            raise SystemExit(f"layout: {cell.name} has no shape on {layer[0]}/{layer[1]}")
+
+
+def build(path):
+    """Draw lna_core and write it as GDS."""
+    library = gdstk.Library("lna_core")
+    top = library.new_cell("lna_core")
+    db = kit_library()
+
+    # make the devices
+    def um(value):
+        return f"{value:g}u"
+
+    def kit(name, params, cell_name):
+        return kit_cell(db, library, name, params, cell_name)
+
+    cells = {
+        "input": kit("nmos", {"w": um(INPUT_WIDTH), "l": um(LENGTH), "ng": str(INPUT_FINGERS)}, "input_device"),
+        "cascode": kit("nmos", {"w": um(CASCODE_WIDTH), "l": um(LENGTH), "ng": str(CASCODE_FINGERS)}, "cascode_device"),
+        "switch": kit("nmos", {"w": um(SWITCH_WIDTH), "l": um(LENGTH), "ng": str(SWITCH_FINGERS)}, "switch_device"),
+        "bank_cap": kit("cmim", {"w": um(BANK_CAP), "l": um(BANK_CAP)}, "bank_cap"),
+        "trim_cap": kit("cmim", {"w": um(TRIM_CAP), "l": um(TRIM_CAP)}, "trim_cap"),
+        "gate_resistor": kit("rhigh", {"w": um(GATE_RESISTOR[0]), "l": um(GATE_RESISTOR[1]), "b": "0"}, "gate_resistor"),
+        "node_resistor": kit("rhigh", {"w": um(NODE_RESISTOR[0]), "l": um(NODE_RESISTOR[1]), "b": "0"}, "node_resistor"),
+        "tap": kit("ptap1", {"w": "1u", "l": "1u"}, "tap"),
+        "long_tap": kit("ptap1", {"w": "40u", "l": "1u"}, "long_tap"),
+    }
+    check_resistor(cells["gate_resistor"])
+    check_resistor(cells["node_resistor"])
+    # draw the bank, a dummy row at each end
+    rows = UNITS + 2
+    for row in range(rows):
+        draw_bank_row(top, cells, row, row in (0, rows - 1), SWITCH_WIDTH / SWITCH_FINGERS)
+    # close the bank with a last band
+    y = rows * ROW_PITCH
+    centre = Drawing(top)
+    centre.rect(METAL1, -VSS_X[1], y + ROW_BAND[0], VSS_X[1], y + ROW_BAND[1])
+    top.add(gdstk.Reference(cells["tap"], (-0.5, y + ROW_BAND[0])))
+
+    # run sw_gate up the axis and join the sw_bias columns
+    first, last = ROW_PITCH, UNITS * ROW_PITCH
+    pad = GATE_RESISTOR_Y + GATE_RESISTOR[1] + 0.15
+    centre.rect(METAL3, -0.2, first + pad - 0.1, 0.2, last + pad + 0.41)
+    join = last + CAP_Y + BANK_CAP + 3.0
+    for side in (-1, 1):
+        d = Drawing(top, side)
+        d.rect(METAL3, -SW_BIAS_X[1], first + NODE_RESISTOR_Y - 0.07, -SW_BIAS_X[0], join + 0.8)
+        d.vias(METAL3, -SW_BIAS_X[1], join, -SW_BIAS_X[0], join + 0.8)
+        d.rect(METAL2, -VSS_X[1], -30.0, -VSS_X[0], rows * ROW_PITCH + ROW_BAND[1])
+        d.vias(METAL1, -VSS_X[1], y + ROW_BAND[0], -VSS_X[0], y + ROW_BAND[1])
+    centre.rect(METAL4, -SW_BIAS_X[1], join, SW_BIAS_X[1], join + 0.8)
+    label(top, "sw_gate", METAL3, 0, (first + last) / 2 + pad, 0.15)
+    label(top, "sw_bias", METAL4, 0, join + 0.4, 0.3)
+    label(top, "vss", METAL2, -sum(VSS_X) / 2, ROW_BAND[0] - 2.0, 0.6)
+
+    # draw the gm stage and feed the out columns from it
+    gm = {}
+    for side in (-1, 1):
+        d = Drawing(top, side)
+        gm[side] = draw_gm_half(top, d, cells, side)
+        _, _, out_bottom, _ = gm[side][1]
+        d.rect(TOPMETAL2, -OUT_X[1], first + CAP_Y, -OUT_X[0], last + CAP_Y + BANK_CAP)
+        label(top, "out_" + "pn"[side > 0], TOPMETAL2, side * sum(OUT_X) / 2, (first + last) / 2, 1.5)
+        d.rect(TOPMETAL1, -RISER_X[1], out_bottom, -RISER_X[0], first + CAP_Y + 6.0)
+        tab = (-RISER_X[1], first + CAP_Y, -OUT_X[1], first + CAP_Y + 6.0)
+        d.rect(TOPMETAL2, *tab)
+        d.vias(TOPMETAL1, -RISER_X[1], tab[1], -RISER_X[0], tab[3])
+        # place the trim under the riser
+        place(top, cells["trim_cap"], (-(TRIM_X + TRIM_CAP), TRIM_Y), side)
+        d.rect(METAL5, -DROP_X[1], TRIM_Y - 0.6, -(TRIM_X + TRIM_CAP), TRIM_Y + 1.0)
+        d.rect(METAL5, -DROP_X[1], TRIM_Y - 0.6, -DROP_X[0], ROW_BAND[1] + 0.5)
+
+        # tie a tap under the input device to vss
+        x_left, source_bottom, _ = gm[side][0]
+        tap_y = source_bottom - 1.4
+        place(top, cells["long_tap"], (x_left + 0.5, tap_y), side)
+        d.rect(METAL1, -VSS_X[1], tap_y, x_left + 0.5, tap_y + 1.0)
+        d.vias(METAL1, -VSS_X[1], tap_y, -VSS_X[0], tap_y + 1.0)
+
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    library.write_gds(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gds/lna_core.gds")
+    args = parser.parse_args()
+    print(f"layout: drawing lna_core into {args.out}")
+    build(args.out)
+    print("layout: done")
+
+
+if __name__ == "__main__":
+    main()
