@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Each note below is a failure met while building the first transistor version of corduo, with its
-cause and its fix. Figures name the run that made them. "signoff sim" means ``signoff sim
-signoff/corduo.toml BENCH --corner CORNER`` on the schematic. A "scratch copy" is a copy of the
+Each note below is a failure met while building corduo, with its cause and its fix. The first
+part covers the first transistor version, the second the closing of the corners and the drawn
+core. Figures name the run that made them. "signoff sim" means ``signoff sim
+signoff/corduo.toml BENCH --corner CORNER --samples 0`` on the schematic, unless the note says the
+core was extracted. A "scratch copy" is a copy of the
 project with one change, run the same way and not kept. A "block bench" is a short ngspice deck of
 one block at one corner, run while the block was designed and not kept in the project.
 
@@ -150,3 +152,153 @@ The stability post first counted every failed ring-down check as an unsettled re
 fault such as a run too short for its windows would have read as a circuit that does not settle.
 Settling failures now raise their own error, which the post counts, and any other error voids the
 run.
+
+Closing the corners and drawing the core
+========================================
+
+The notes below come from the work that holds every row with margin over corners and mismatch,
+repairs the benches, and draws ``lna_core``.
+
+Core current under mismatch
+---------------------------
+
+The core current came from one 8 um replica of M1 carrying 100 uA, against 320 um and 3.8 mA
+a side, so a few millivolts of mismatch between the replica and the pair moved the whole core.
+Twelve tt samples of the power bench gave 7.96 to 10.31 mW, a supply current of 6.63 to
+8.59 mA with a sigma of 9% (``signoff sim signoff/corduo.toml power --corner tt --samples 12`` on
+the first circuit), and two of twelve ss_hot samples of ac24 fell under 16 dB. The bias now copies
+the reference through long NMOS mirrors (l = 4 um) into PMOS units of 50 uA, and nine units feed
+a replica of one core side at a tenth of its width, 450 uA, stacked under its own copy of M2 with
+its gate at vcas, so the replica sees M1's drain voltage at every corner. The kit draws one length
+error for each device whatever its area, so the replica is four separate 8 um devices rather
+than one. Twelve tt samples now give 9.74 to 10.62 mA, a sigma of 2.6%, and the twelve ss_hot
+samples of ac24 give 17.47 to 17.62 dB (schematic).
+
+Mirror tracked the supply
+-------------------------
+
+With l = 2 um weak-inversion copies, the sink that feeds the replica carried 9% more at ff_cold
+than at ss_cold, and the core current ran 7.96 to 9.21 mA over the corners (operating points of
+the ac24 netlist at each corner, schematic). At l = 4 um the spread is 6%, and the core runs 8.72
+to 9.77 mA.
+
+Bias slow to settle
+-------------------
+
+The first PMOS units were 2 um long, so 50 uA slewed 16 pF of gate. vg1 was still 4 mV short at
+160 ns, and the bandswitch residual rose to 24.2 dB under the smaller tone (bandswitch, signoff
+sim, tt). Units of l = 1 um and a 100 uA sink settle within 80 ns, and the residual is 49.0 dB
+under the smaller tone again.
+
+Common-mode K after the current change
+--------------------------------------
+
+With the core at 4.7 mA a side and 0.28 nH of degeneration, the common-mode K fell to 1.09 at
+1.34 GHz at ff_cold with the low-loss inductors (stability, signoff sim, ff_cold). The supply and
+ground wires (2 nH) resonate there with the 7.3 pF decoupling. These scratch copies did not help.
+
+========================== =======
+change                      least K
+========================== =======
+vg1 damping 80 ohm          1.084
+vg1 damping 180 ohm         0.978
+vcas damping 60 ohm         1.067
+vcas damping 15 ohm         1.104
+vcas damping 7.5 ohm        1.111
+vcas cap doubled            1.072
+supply damping 25 ohm       1.085
+========================== =======
+
+A damping branch of 14.6 pF and 12 ohm, twice the decoupling, with a 7.5 ohm centre tap brought
+the least K to 1.244 at ff_cold. The same damper with the old 5 ohm tap gave 1.154.
+
+Gain at ss_hot bought by current
+--------------------------------
+
+Raising the core from 8.21 to 8.96 mA gave only 0.18 dB more 2.4 GHz gain at ss_hot (ac24, signoff
+sim, ss_hot). The rest of the shortfall is the 2.4 GHz state peaking near 2.36 GHz there, where
+the wcs cap puts it, so the least in-band gain sits 1.0 dB under the peak at the upper edge.
+Shortening Lg1 from 2.33 nH to 1.9 nH moved the input match up, and the least ss_hot gain rose to
+17.54 dB.
+
+5.2 GHz gain near the ceiling
+-----------------------------
+
+With more current the 5.2 GHz state peaked at 22.91 dB at ff_cold, and without a change it would
+have reached 23.42 dB (scratch copy, ac52, ff_cold), close to the 24 dB at which the compression
+row fails. The trim now has an rppd in series, a loss that grows with frequency. It takes 0.6 dB
+off the 5.2 GHz state and 0.1 dB off the 2.4 GHz state.
+
+vcas headroom not raised
+------------------------
+
+The PMOS that feeds the cascode replica still has less than its saturation voltage across it at
+ss_hot: 108 mV against 138 mV, where the first circuit had 121 mV against 149 mV (operating
+point of ac24, signoff sim, ss_hot). At 1.07 V on chip the PMOS, M2's gate-source voltage and M1's
+drain voltage share one budget, and lowering vcas by 30 mV would leave M1's drain at its saturation
+voltage at ff_hot, where its margin is 29 mV. The margin was therefore left, and it now matters
+less, because vcas no longer sets the core current: changing the replica's drain resistor by 10%
+either way, about 25 mV on vcas, moved the ss_hot 2.4 GHz gain by 0.07 dB (scratch copies).
+
+Switch driver too slow
+----------------------
+
+The off-state bias reached the switch nodes from a rhigh divider of 111 kohm a side and 7.5 pF,
+with a time constant near 450 ns. A first redesign put a PMOS from that node to sw_bias. It had
+only half the supply as gate drive, and at ss_cold the nodes took 354 ns to settle after a change
+into 5.2 GHz (offbias, signoff sim, ss_cold, on that driver, which was not kept). The divider, now
+5 kohm a side, drives sw_bias itself, and a PMOS cuts its 0.12 mA in the 2.4 GHz state.
+
+Switches opened on discharged nodes
+-----------------------------------
+
+With the switches opening as soon as band_sel rose, the nodes sat near 0 V when the switch opened,
+and the -22 dBm tone pulled them to -0.40 V, which forward-biases their junctions (offbias,
+signoff sim, ff_cold, on the old and the intermediate driver). The driver now delays the turn-off
+with a 116 kohm rhigh into a 1 pF cmim, so the nodes reach half the supply before the switches
+open. A change into 2.4 GHz still turns the switches on at once.
+
+Delay cut short after power-up
+------------------------------
+
+When the change into 5.2 GHz came 150 ns after power-up, the delay cap had not finished charging,
+and at ss_cold the switches opened after 26 ns with a node at -0.254 V (offbias, signoff sim,
+ss_cold, intermediate driver). A PMOS now charges the delay cap within a few nanoseconds whenever
+band_sel is low, so every change gets the whole delay.
+
+Oxide figure counted the on state
+---------------------------------
+
+The offbias oxide figure first read 1.306 V at ff_cold, which is the supply across a switch that
+is on. The figure and the junction figure now start once the gate is under 10% of its level.
+
+Noise source at 317 K
+---------------------
+
+``dtemp={16.85-temper}`` on the balun's resistors was tried first to put the source at 290 K. In
+this ngspice the resistor then read 0 K in ``.noise``, and its operating-point parameters could
+no longer be found. The balun's resistors are now noiseless, and the noise post adds the source's
+290 K part from the gain of each side.
+
+Bandswitch CPU time
+-------------------
+
+Three states at 9 ps steps took 61 s of CPU at tt on the schematic. Steps of 9.5 ps, still twenty
+points a period of 5.25 GHz, and 220 ns states bring it to 55.7 s.
+
+Core gain lost to the drawn gate wiring
+---------------------------------------
+
+On the first drawing core_gain_2g4 read 15.9957 dB at ss_hot (``signoff run
+signoff/lna_core.toml --only spec``, on the bias of the first circuit). The input pair's drain
+Metal2 crossed its gate bar, 12.3 fF of gate to drain, and drain_p carried 74 fF. The gate bar now
+runs under the source, and Via1 is cut only near the strip ends, which gave 16.106 dB on the same
+bias.
+
+Extracted runs are slow
+-----------------------
+
+Magic extracts every finger as its own transistor, about 300 against the schematic's 30, so each
+bench takes about ten times as long on the extracted core. Extracted stability took 5 min 21 s
+at ff_cold against 33 s on the schematic, and bandswitch 5 min 34 s at ss_hot. The
+``minutes`` of those benches in ``signoff/corduo.toml`` were raised to fit.

@@ -3,9 +3,11 @@ Design review
 
 The plan of corduo was reviewed before any circuit work by reviewers who saw only the
 specification and the plan, each working concrete failing cases through it by hand. A second
-review read the plan and the specification again and added case D1. The table keeps each case, its
-severity, what was done, and the run or test that shows it now. Runs are ``signoff run
-signoff/corduo.toml`` on the schematic unless another is named.
+review read the plan and the specification again and added case D1. A review of the first
+circuit, made by reading its netlists and waveforms and running its benches again, added cases E1
+to E6. The table keeps each case, its severity, what was done, and the run or test that shows it
+now. A run named without its view is ``signoff run signoff/corduo.toml``, which simulates the drawn
+core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +99,67 @@ signoff/corduo.toml`` on the schematic unless another is named.
        that fails voids the ring-down figure and is counted.
      - The project's row ``stability_settling`` at every corner, and the tests in
        ``tests/test_ringdown.py``, which use the case's own numbers.
+   * - E1
+     - medium
+     - The balun's 50 ohm resistors were given ``temp=16.85`` to sit at 290 K. This ngspice makes
+       such a resistor's noise at T + 300.15 K whatever the circuit's temperature, so the source
+       sat at 317 K and every noise figure read low: noise24 gave 2.50 dB at tt where the source
+       at 290 K gives 2.67 dB, and 3.25 dB at ff_hot against 3.46 dB.
+     - The balun's resistors are noiseless, and the noise post adds the source's 290 K part from
+       the gain of each side, which the deck takes from one noise run driven from each side.
+       ``dtemp`` with the circuit's temperature was tried first and left the resistor silent.
+     - ``tests/test_source_temperature.py`` runs ngspice on matched 10 dB pads held 100 K above
+       the circuit, at -40 C and 85 C, through the noise post. Its answers, 10.546 dB and
+       11.824 dB, move when the source is put at any temperature other than 290 K. nf_2g4 and
+       nf_5g2 at every corner.
+   * - E2
+     - high
+     - The core current came from one 8 um replica of M1. Twelve tt samples gave 6.63 to 8.59 mA,
+       and two of twelve ss_hot samples of ac24 fell under 16 dB (15.79 dB least), where the
+       nominal gain was 16.52 dB.
+     - A replica of one core side at a tenth of its width, four 8 um devices under their own
+       cascode copy, fed 450 uA from long mirrors, sets vg1. The core runs 4.7 mA a side, with
+       0.28 nH of degeneration and a 1.9 nH Lg1. Twelve tt samples now give 9.74 to 10.62 mA
+       (``signoff sim signoff/corduo.toml power --corner tt --samples 12``, schematic).
+     - The project's rows ``gain_2g4_mismatch_hot`` and ``gain_5g2_mismatch_hot``, 12 samples at
+       ss_hot and ff_hot, and the locked tt mismatch rows.
+   * - E3
+     - low
+     - The switch unit's node resistors differed, 100.7 kohm on node a and 201 kohm on node b,
+       though the comment said they were equal, so the two nodes settled at different rates and
+       loaded the tank halves unequally. The switch's finger comment gave 3.53 um where 2.6 um is
+       drawn.
+     - Both node resistors are rhigh of 0.5 by 31 um, 100 kohm, and the comment gives the drawn
+       finger. The 5.2 GHz gain fell by 0.25 dB at tt with the lower resistor on node b.
+     - LVS of the drawn core, which compares both resistors with the schematic, and ac52 at every
+       corner.
+   * - E4
+     - medium
+     - ``benches/post_ac.py`` took the EMF as 1 V instead of reading it, so a change of a deck's
+       sources would have shifted every gain and S11 without an error.
+     - ac24 and ac52 write the differential EMF, and the post divides by it.
+     - ``tests/test_post_ac.py`` runs the post on tables with 0.5 V and 2 V of EMF and on one
+       without it, which must fail.
+   * - E5
+     - medium
+     - bandswitch changed band one way only, from 2.4 to 5.2 GHz, so the change back, in which the
+       switch nodes discharge from half the supply, and the settling times were never measured.
+     - bandswitch goes from 2.4 to 5.2 and back to 2.4 GHz, fits the gain of each settled state,
+       and prints the settling time of power-up and of each change, to within 0.5 dB of the
+       settled gain, from 2 ns tone fits.
+     - The project's rows ``settle_powerup``, ``settle_to_5g2`` and ``settle_to_2g4`` (at most
+       200 ns) and ``function`` at every corner, and ``tests/test_post_bandswitch.py``.
+   * - E6
+     - high
+     - In the 5.2 GHz state the switch nodes followed a rhigh divider and 7.5 pF with a time
+       constant near 450 ns. At ff_cold, powered up in the 5.2 GHz state with -22 dBm at
+       5.25 GHz, a switch node fell to -0.035 V in the first 100 ns, near forward bias of its
+       junction, and with the final bench the old driver let the nodes reach -0.41 V.
+     - The driver's divider, 5 kohm a side, drives sw_bias directly and is cut off in the 2.4 GHz
+       state. The switches open about 80 ns after band_sel rises, through a rhigh and cmim delay
+       that a PMOS resets at once, so the nodes reach half the supply first.
+     - The offbias bench at every corner and the project's rows ``offbias_mid_powerup``,
+       ``offbias_nodes_powerup``, ``offbias_mid_change`` and ``offbias_nodes_change`` (at most
+       200 ns to within 5% of final), ``offbias_junction`` (least node voltage at least 0 V) and
+       ``offbias_oxide`` (at most 1.32 V across the off switch's oxide), taken with -22 dBm at
+       5.25 GHz right after the change into 5.2 GHz.
