@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch
+BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch offbias driver
 
 .PHONY: all gmid results check test signoff pending offcap crossings layout layout-png clean
 
@@ -17,7 +17,7 @@ build/gmid/nmos_l0.13u_tt.csv: scripts/gmid.py
 	$(PYTHON) scripts/gmid.py --out build/gmid
 
 # every bench once at the typical corner, as a table
-results: gmid
+results: gmid layout
 	$(PYTHON) scripts/results.py --corner tt $(BENCHES)
 
 # the test command

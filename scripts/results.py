@@ -15,7 +15,10 @@ FIGURES = {
     "noise52": [("nf_db", "dB")],
     "power": [("supply_mw", "mW")],
     "stability": [("k_min", ""), ("delta_max", ""), ("ringdown_db", "dB"), ("unsettled_responses", "")],
-    "bandswitch": [("margin_db", "dB")],
+    "bandswitch": [("margin_db", "dB"), ("settle_powerup_ns", "ns"), ("settle_to52_ns", "ns"), ("settle_to24_ns", "ns")],
+    "offbias": [("mid_settle_powerup_ns", "ns"), ("node_settle_powerup_ns", "ns"), ("mid_settle_to52_ns", "ns"),
+                ("node_settle_to52_ns", "ns"), ("node_min_v", "V"), ("gate_node_max_v", "V")],
+    "driver": [("static_ma", "mA")],
 }
 PAIR = re.compile(r"(\w+)=([-+0-9.eE]+|nan|inf)")
 
@@ -45,7 +48,7 @@ def main():
         outcomes = list(pool.map(lambda bench: simulate(bench, options.corner), options.benches))
 
     failed = False
-    print(f"\ncorduo at {options.corner}, schematic, from signoff sim\n")
+    print(f"\ncorduo at {options.corner}, lna_core extracted, from signoff sim\n")
     print(f"| bench | figure | value |\n|---|---|---|")
     for bench, code, values, log in outcomes:
         for name, unit in FIGURES.get(bench, []):
