@@ -11,7 +11,7 @@ import gdstk
 # device sizes, as in the schematic
 LENGTH = 0.13
 INPUT_WIDTH, INPUT_FINGERS = 320, 80        # XM1A, XM1B
-CASCODE_WIDTH, CASCODE_FINGERS = 104, 40    # XM2A, XM2B
+CASCODE_WIDTH, CASCODE_FINGERS = 78, 30     # XM2A, XM2B
 SWITCH_WIDTH, SWITCH_FINGERS = 15.6, 6      # XM of each unit
 BANK_CAP = 10.75                            # XCa, XCb side
 TRIM_CAP = 2.75                             # XCtrim_p, XCtrim_n side

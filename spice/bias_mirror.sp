@@ -30,7 +30,7 @@ XMreplica1a drain_replica top vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as
 XMreplica1b drain_replica top vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; as XMreplica1a
 XMreplica1c drain_replica top vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; as XMreplica1a
 XMreplica1d drain_replica top vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; as XMreplica1a, 32 um at M1's 14 uA/um
-XMreplica_cascode top vcas drain_replica vss sg13_lv_nmos w=10.4u l=0.13u ng=4 ad=1.976p as=2.756p pd=11.92u ps=17.72u ; four of M2's 2.6 um fingers, M2's 45 uA/um
+XMreplica_cascode top vcas drain_replica vss sg13_lv_nmos w=7.8u l=0.13u ng=3 ad=1.872p as=1.872p pd=11.84u ps=11.84u ; three of M2's 2.6 um fingers, M2's 60 uA/um
 
 * filter the gate to vg1
 XRfilter top vg1 vss rppd w=1u l=10u b=0           ; 2.6 kohm
@@ -47,7 +47,7 @@ XMpdiode_cascode pgate_cascode pgate_cascode vdd vdd sg13_lv_pmos w=200u l=0.5u 
 XMfeed_cascode vcas pgate_cascode vdd vdd sg13_lv_pmos w=400u l=0.5u ng=80 ad=76p as=77.5p pd=430.4u ps=441u ; twice XMpdiode_cascode, 100 uA
 
 * stack a replica of M2 on the drain segment
-XMreplica2 vcas vcas drain_replica2 vss sg13_lv_nmos w=2.6u l=0.13u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u ; one of M2's 40 fingers, 100 uA at 38 uA/um
+XMreplica2 vcas vcas drain_replica2 vss sg13_lv_nmos w=1.7u l=0.13u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u ; 100 uA at 59 uA/um, M2's density, which keeps M1's drain at 0.22 V at ss, 1.08 V, 85 C
 XRdrain drain_replica2 vss vss rppd w=1u l=9.3u b=0 ; 2.45 kohm, 0.27 V; M2's lower Vgs at high Vds adds 0.02 V
 XCcascode cascode_damp vss cap_cmim w=33u l=33u    ; 1.6 pF, holds the cascode gates, settles in 70 ns
 XRcascode_damp vcas cascode_damp vss rppd w=9.25u l=0.8u b=0  ; 30 ohm, common-mode damping as at vg1

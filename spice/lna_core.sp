@@ -6,8 +6,8 @@ XM1A drain_p gate_p source_p vss sg13_lv_nmos w=320u l=0.13u ng=80 ad=60.8p as=6
 XM1B drain_n gate_n source_n vss sg13_lv_nmos w=320u l=0.13u ng=80 ad=60.8p as=62p pd=350.4u ps=359u   ; as XM1A
 
 * cascodes
-XM2A out_p vcas drain_p vss sg13_lv_nmos w=104u l=0.13u ng=40 ad=19.76p as=20.54p pd=119.2u ps=125u  ; gm/ID 7.7 at 4.7 mA, no wider, because its drain capacitance is part of the 5.25 GHz tank
-XM2B out_n vcas drain_n vss sg13_lv_nmos w=104u l=0.13u ng=40 ad=19.76p as=20.54p pd=119.2u ps=125u  ; as XM2A
+XM2A out_p vcas drain_p vss sg13_lv_nmos w=78u l=0.13u ng=30 ad=14.82p as=15.6p pd=89.4u ps=95.2u  ; 60 uA/um at 4.7 mA; cut from 104 um, because its drain and strips load the 5.25 GHz tank
+XM2B out_n vcas drain_n vss sg13_lv_nmos w=78u l=0.13u ng=30 ad=14.82p as=15.6p pd=89.4u ps=95.2u  ; as XM2A
 
 * switched bank, 8 units
 Xunit1 out_p out_n sw_gate sw_bias vss switch_unit
