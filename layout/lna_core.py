@@ -12,7 +12,7 @@ import gdstk
 LENGTH = 0.13
 INPUT_WIDTH, INPUT_FINGERS = 320, 80        # XM1A, XM1B
 CASCODE_WIDTH, CASCODE_FINGERS = 78, 30     # XM2A, XM2B
-SWITCH_WIDTH, SWITCH_FINGERS = 15.6, 6      # XM of each unit
+SWITCH_WIDTH, SWITCH_FINGERS = 13, 5        # XM of each unit
 BANK_CAP = 10.75                            # XCa, XCb side
 TRIM_CAP = 2.75                             # XCtrim_p, XCtrim_n side
 TRIM_RESISTOR = (1.0, 9.2)                  # XRtrim_p, XRtrim_n width, length
@@ -29,7 +29,8 @@ NODE_RESISTOR_X, NODE_RESISTOR_Y = 3.3, 6.0   # under the cap, near end beside t
 GATE_RESISTOR_Y = 6.56    # lower end of the Rgate body
 SW_BIAS_X = (34.2, 35.0)  # sw_bias Metal3 column
 VSS_X = (46.5, 48.0)      # vss Metal2 column
-OUT_X = (7.375, 11.375)   # out_p TopMetal2 column down the middle of the cap plates
+OUT_X = (8.125, 10.625)   # out_p TopMetal2 column down the middle of the cap plates
+PLATE_STRIP = (4.115, 6.635)  # TopMetal1 kept on each bank cap, under the out column, in the cap's own um
 RISER_X = (17.0, 21.0)    # TopMetal1 from the cascode drains to the bank
 TRIM_X, TRIM_Y = 18.5, -5.0
 TRIM_RESISTOR_X, TRIM_RESISTOR_Y = 23.0, -4.0  # near end of the rppd, left of the trim
@@ -41,6 +42,7 @@ INPUT_X = 2.5                        # inner edge of the input pair Activ
 ACTIV, GATPOLY, CONT, NSD, EXTBLOCK = (1, 0), (5, 0), (6, 0), (7, 0), (111, 0)
 METAL1, METAL2, METAL3, METAL4, METAL5 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)
 VIA1, VIA2, VIA3, VIA4 = (19, 0), (29, 0), (49, 0), (66, 0)
+VMIM = (129, 0)
 TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (125, 0), (126, 0), (133, 0), (134, 0)
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
 VIAS = {  # cut, size, space, enclosure
@@ -248,14 +250,19 @@ def draw_switch(top, cells, y_row):
     top.add(gdstk.Reference(device, (finger / 2, y_row + SWITCH_Y), rotation=math.pi / 2))
     d = Drawing(top)
     y0 = y_row + SWITCH_Y
+    # node_a takes the odd strips at their left ends, node_b the even ones at their right ends
+    # One cut at the outer end of each strip keeps each node's Metal2 spine off most of the
+    # other node's strips, which it would otherwise couple to.
+    spans = {0: [], 1: []}
     for k, ((x0, _), (x1, _)) in enumerate(strips):
-        # node_a takes the odd strips on the left, node_b the even ones on the right
-        lo, hi = y0 + x0, y0 + x1
-        centre = (lo + hi) / 2
-        xs = (-finger / 2 + 0.1, -finger / 2 + 0.59) if k % 2 else (finger / 2 - 0.78, finger / 2 - 0.29)
-        d.rect(METAL1, xs[0] - 0.06, centre - 0.105, xs[1] + 0.25, centre + 0.105)
-        for x in xs:
-            d.rect(VIA1, x, centre - 0.095, x + 0.19, centre + 0.095)
+        centre = y0 + (x0 + x1) / 2
+        x = -finger / 2 + 0.1 if k % 2 else finger / 2 - 0.29
+        d.rect(METAL1, x - 0.06, centre - 0.105, x + 0.25, centre + 0.105)
+        d.rect(VIA1, x, centre - 0.095, x + 0.19, centre + 0.095)
+        spans[k % 2].append(centre)
+    for odd, centres in spans.items():
+        x = -finger / 2 + 0.1 if odd else finger / 2 - 0.29
+        d.rect(METAL2, x - 0.06, min(centres) - 0.155, x + 0.25, max(centres) + 0.155)
     # contact the gates on the right
     fingers = boxes(device, GATPOLY)
     g0 = y0 + fingers[0][0][0] - 0.09
@@ -297,9 +304,9 @@ def draw_bank_row(top, cells, row, dummy, finger):
     draw_switch(top, cells, y)
     for side in (-1, 1):
         d = Drawing(top, side)
-        # join the node strips to the bottom plate
-        d.rect(METAL2, -(CAP_X - 0.7), y + SWITCH_Y, -0.45, y + SWITCH_Y + 3.36)
+        # join the node spine to the bottom plate
         stack = (-(CAP_X - 0.7), y + SWITCH_Y + 0.9, -(finger / 2 + 0.2), y + SWITCH_Y + 2.46)
+        d.rect(METAL2, stack[0], stack[1], -(finger / 2 - 0.1), stack[3])
         d.stack(METAL2, METAL4, *stack)
         d.vias(METAL4, *stack)
         d.rect(METAL5, -(CAP_X - 0.5), *stack[1:])
@@ -316,7 +323,7 @@ def draw_bank_row(top, cells, row, dummy, finger):
         near = -NODE_RESISTOR_X + 0.28
         d.rect(METAL1, near - 0.15, ry + 0.1, near + 0.15, ry + 0.4)
         d.rect(VIA1, near - 0.095, ry + 0.155, near + 0.095, ry + 0.345)
-        d.rect(METAL2, near - 0.15, y + SWITCH_Y + 3.0, near + 0.15, ry + 0.4)
+        d.rect(METAL2, near - 0.15, y + SWITCH_Y + 2.0, near + 0.15, ry + 0.4)
         far = -NODE_RESISTOR_X - NODE_RESISTOR[1] - 0.28
         if dummy:
             d.rect(METAL1, -VSS_X[1], ry + 0.1, far + 0.15, ry + 0.4)
@@ -352,6 +359,23 @@ def draw_trim_resistor(top, d, cell, side):
     d.vias(METAL1, -VSS_X[1], y0 + 0.02, -VSS_X[0], y1 - 0.02)
 
 
+def narrow_top_plate(cell):
+    """Keep the cap's TopMetal1 and Vmim cuts only in a strip under the out column."""
+    # The kit draws TopMetal1 over the whole plate, and its edges near the edge of the Metal5
+    # bottom plate fringe to the substrate. A strip in the middle fringes to the bottom plate,
+    # which only adds to the cap. Fewer Vmim cuts leave some spreading resistance in the top plate.
+    x0, x1 = PLATE_STRIP
+    drop = [p for p in cell.polygons if (p.layer, p.datatype) == TOPMETAL1]
+    for p in cell.polygons:
+        if (p.layer, p.datatype) == VMIM:
+            (left, _), (right, _) = p.bounding_box()
+            if left < x0 + 0.42 or right > x1 - 0.42:
+                drop.append(p)
+    (_, bottom), (_, top) = drop[0].bounding_box()
+    cell.remove(*drop)
+    cell.add(gdstk.rectangle((x0, bottom), (x1, top), layer=TOPMETAL1[0], datatype=TOPMETAL1[1]))
+
+
 def check_resistor(cell, layers=(EXTBLOCK, NSD)):
     """Stop if a kit resistor lacks the layers that Magic needs to see it."""
     for layer in layers:
@@ -384,6 +408,7 @@ def build(path):
         "tap": kit("ptap1", {"w": "1u", "l": "1u"}, "tap"),
         "long_tap": kit("ptap1", {"w": "40u", "l": "1u"}, "long_tap"),
     }
+    narrow_top_plate(cells["bank_cap"])
     check_resistor(cells["gate_resistor"])
     check_resistor(cells["node_resistor"])
     check_resistor(cells["trim_resistor"], (EXTBLOCK,))
@@ -420,7 +445,7 @@ def build(path):
         gm[side] = draw_gm_half(top, d, cells, side)
         _, _, out_bottom, _ = gm[side][1]
         d.rect(TOPMETAL2, -OUT_X[1], first + CAP_Y, -OUT_X[0], last + CAP_Y + BANK_CAP)
-        label(top, "out_" + "pn"[side > 0], TOPMETAL2, side * sum(OUT_X) / 2, (first + last) / 2, 1.5)
+        label(top, "out_" + "pn"[side > 0], TOPMETAL2, side * sum(OUT_X) / 2, (first + last) / 2, 1.0)
         d.rect(TOPMETAL1, -RISER_X[1], out_bottom, -RISER_X[0], first + CAP_Y + 6.0)
         tab = (-RISER_X[1], first + CAP_Y, -OUT_X[1], first + CAP_Y + 6.0)
         d.rect(TOPMETAL2, *tab)

@@ -41,7 +41,7 @@ XCb out_n node_b cap_cmim w=10.75u l=10.75u      ; as XCa
 
 * switch at the virtual ground
 * Six 2.6 um fingers gave the best on-state Q for each fF of node capacitance in the one-unit sweep.
-XM node_a gate node_b vss sg13_lv_nmos w=15.60u l=0.13u ng=6 ad=2.964p as=3.744p pd=17.88u ps=23.68u  ; Ron 40 ohm, on-state Q 18, off capacitance held to what the 5.25 GHz tank leaves
+XM node_a gate node_b vss sg13_lv_nmos w=13u l=0.13u ng=5 ad=2.86p as=2.86p pd=17.8u ps=17.8u  ; Ron 50 ohm, on-state Q 15, off capacitance held to what the 5.25 GHz tank leaves
 
 * bias resistors
 XRgate sw_gate gate vss rhigh w=0.5u l=11u b=0         ; 36 kohm, 19 times the gate reactance at 2.44 GHz
