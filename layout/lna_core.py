@@ -14,10 +14,8 @@ INPUT_WIDTH, INPUT_FINGERS = 320, 80        # XM1A, XM1B
 CASCODE_WIDTH, CASCODE_FINGERS = 78, 30     # XM2A, XM2B
 SWITCH_WIDTH, SWITCH_FINGERS = 13, 5        # XM of each unit
 BANK_CAP = 10.75                            # XCa, XCb side
-TRIM_CAP = 2.75                             # XCtrim_p, XCtrim_n side
-TRIM_RESISTOR = (1.0, 9.2)                  # XRtrim_p, XRtrim_n width, length
 GATE_RESISTOR = (0.5, 11)                   # XRgate width, length
-NODE_RESISTOR = (0.5, 31)                   # XRa, XRb width, length
+NODE_RESISTOR = (0.5, 12.2)                 # XRa, XRb width, length
 UNITS = 8
 
 # floor plan, in um; the p half lies at x < 0 and the n half mirrors it
@@ -27,13 +25,11 @@ SWITCH_Y = 2.0            # foot of the switch Activ in its row
 CAP_X, CAP_Y = 4.0, 1.8   # inner edge and foot of the bank MIM
 NODE_RESISTOR_X, NODE_RESISTOR_Y = 3.3, 6.0   # under the cap, near end beside the switch
 GATE_RESISTOR_Y = 6.56    # lower end of the Rgate body
-SW_BIAS_X = (34.2, 35.0)  # sw_bias Metal3 column
+SW_BIAS_X = (22.0, 22.8)  # sw_bias Metal3 column, clear of the cap plates and the riser
 VSS_X = (46.5, 48.0)      # vss Metal2 column
 OUT_X = (8.125, 10.625)   # out_p TopMetal2 column down the middle of the cap plates
 PLATE_STRIP = (4.115, 6.635)  # TopMetal1 kept on each bank cap, under the out column, in the cap's own um
 RISER_X = (17.0, 21.0)    # TopMetal1 from the cascode drains to the bank
-TRIM_X, TRIM_Y = 18.5, -5.0
-TRIM_RESISTOR_X, TRIM_RESISTOR_Y = 23.0, -4.0  # near end of the rppd, left of the trim
 DROP_X = (28.5, 31.0)     # stack from the dummy top plates to vss
 CASCODE_X, CASCODE_Y = 12.7, -14.6   # inner edge and foot of the cascode Activ
 INPUT_X = 2.5                        # inner edge of the input pair Activ
@@ -330,10 +326,11 @@ def draw_bank_row(top, cells, row, dummy, finger):
             d.vias(METAL1, -VSS_X[1], ry + 0.0, -VSS_X[0], ry + 0.5)
             d.rect(METAL2, -VSS_X[1], ry + 0.0, -VSS_X[0], ry + 0.5)
         else:
-            d.rect(METAL1, far - 0.15, ry + 0.1, far + 0.15, ry + 0.4)
-            d.rect(VIA1, far - 0.095, ry + 0.155, far + 0.095, ry + 0.345)
+            column = -sum(SW_BIAS_X) / 2
+            d.rect(METAL1, column - 0.15, ry + 0.1, far + 0.15, ry + 0.4)
+            d.rect(VIA1, column - 0.095, ry + 0.155, column + 0.095, ry + 0.345)
             d.rect(METAL2, -SW_BIAS_X[1], ry - 0.07, -SW_BIAS_X[0], ry + 0.57)
-            d.rect(VIA2, far - 0.095, ry + 0.155, far + 0.095, ry + 0.345)
+            d.rect(VIA2, column - 0.095, ry + 0.155, column + 0.095, ry + 0.345)
 
         if dummy:
             # tie the dummy top plates to vss
@@ -341,22 +338,6 @@ def draw_bank_row(top, cells, row, dummy, finger):
             d.vias(TOPMETAL1, -DROP_X[1], y + ROW_BAND[1], -DROP_X[0], y + ROW_BAND[1] + 2.5)
             d.stack(METAL1, TOPMETAL1, -DROP_X[1], y + ROW_BAND[1] - 0.2, -DROP_X[0], y + ROW_BAND[1] + 2.5)
             d.rect(METAL1, -DROP_X[1], y + ROW_BAND[0], -DROP_X[0], y + ROW_BAND[1] + 2.5)
-
-
-def draw_trim_resistor(top, d, cell, side):
-    """The rppd from the trim's bottom plate to the vss column, left of the trim."""
-    near, y0 = -TRIM_RESISTOR_X, TRIM_RESISTOR_Y
-    y1 = y0 + TRIM_RESISTOR[0]
-    place(top, cell, (near, y0), side, rotation=math.pi / 2)
-
-    # stack the near head up to the bottom plate
-    d.stack(METAL1, METAL5, near + 0.05, y0, near + 0.7, y1)
-    d.rect(METAL5, near + 0.05, y0, -(TRIM_X + TRIM_CAP) + 0.3, y1)
-
-    # run the far head to vss
-    far = near - TRIM_RESISTOR[1] - 0.13
-    d.rect(METAL1, -VSS_X[1], y0 + 0.02, far, y1 - 0.02)
-    d.vias(METAL1, -VSS_X[1], y0 + 0.02, -VSS_X[0], y1 - 0.02)
 
 
 def narrow_top_plate(cell):
@@ -376,9 +357,9 @@ def narrow_top_plate(cell):
     cell.add(gdstk.rectangle((x0, bottom), (x1, top), layer=TOPMETAL1[0], datatype=TOPMETAL1[1]))
 
 
-def check_resistor(cell, layers=(EXTBLOCK, NSD)):
-    """Stop if a kit resistor lacks the layers that Magic needs to see it."""
-    for layer in layers:
+def check_resistor(cell):
+    """Stop if the kit's rhigh lacks the layers that Magic needs to see it."""
+    for layer in (EXTBLOCK, NSD):
         if not boxes(cell, layer):
             raise SystemExit(f"layout: {cell.name} has no shape on {layer[0]}/{layer[1]}")
 
@@ -401,8 +382,6 @@ def build(path):
         "cascode": kit("nmos", {"w": um(CASCODE_WIDTH), "l": um(LENGTH), "ng": str(CASCODE_FINGERS)}, "cascode_device"),
         "switch": kit("nmos", {"w": um(SWITCH_WIDTH), "l": um(LENGTH), "ng": str(SWITCH_FINGERS)}, "switch_device"),
         "bank_cap": kit("cmim", {"w": um(BANK_CAP), "l": um(BANK_CAP)}, "bank_cap"),
-        "trim_cap": kit("cmim", {"w": um(TRIM_CAP), "l": um(TRIM_CAP)}, "trim_cap"),
-        "trim_resistor": kit("rppd", {"w": um(TRIM_RESISTOR[0]), "l": um(TRIM_RESISTOR[1]), "b": "0"}, "trim_resistor"),
         "gate_resistor": kit("rhigh", {"w": um(GATE_RESISTOR[0]), "l": um(GATE_RESISTOR[1]), "b": "0"}, "gate_resistor"),
         "node_resistor": kit("rhigh", {"w": um(NODE_RESISTOR[0]), "l": um(NODE_RESISTOR[1]), "b": "0"}, "node_resistor"),
         "tap": kit("ptap1", {"w": "1u", "l": "1u"}, "tap"),
@@ -411,7 +390,6 @@ def build(path):
     narrow_top_plate(cells["bank_cap"])
     check_resistor(cells["gate_resistor"])
     check_resistor(cells["node_resistor"])
-    check_resistor(cells["trim_resistor"], (EXTBLOCK,))
     # draw the bank, a dummy row at each end
     rows = UNITS + 2
     for row in range(rows):
@@ -450,9 +428,6 @@ def build(path):
         tab = (-RISER_X[1], first + CAP_Y, -OUT_X[1], first + CAP_Y + 6.0)
         d.rect(TOPMETAL2, *tab)
         d.vias(TOPMETAL1, -RISER_X[1], tab[1], -RISER_X[0], tab[3])
-        # place the trim under the riser
-        place(top, cells["trim_cap"], (-(TRIM_X + TRIM_CAP), TRIM_Y), side)
-        draw_trim_resistor(top, d, cells["trim_resistor"], side)
 
         # tie a tap under the input device to vss
         x_left, source_bottom, _ = gm[side][0]

@@ -23,15 +23,6 @@ Xunit8 out_p out_n sw_gate sw_bias vss switch_unit
 * Every port is tied to vss, so they carry no signal and only give the end units drawn neighbours.
 Xdummy_low vss vss vss vss vss switch_unit
 Xdummy_high vss vss vss vss vss switch_unit
-
-* lossy trim
-* The rppd in series makes the trim a loss that grows with frequency, about 5 kohm a side at
-* 5.25 GHz and 15 kohm at 2.44 GHz. It takes 0.6 dB off the 5.2 GHz state and 0.1 dB off the
-* 2.4 GHz state, so the core can run more current under the 23 dB that compression allows.
-XCtrim_p out_p trim_p cap_cmim w=2.75u l=2.75u   ; 11.6 fF, with XRtrim_p 6.3 fF at 5.25 GHz, centres the 5.25 GHz state
-XRtrim_p trim_p vss vss rppd w=1u l=9.2u b=0     ; 2.4 kohm, near the cap's reactance at 5.25 GHz
-XCtrim_n out_n trim_n cap_cmim w=2.75u l=2.75u   ; as XCtrim_p
-XRtrim_n trim_n vss vss rppd w=1u l=9.2u b=0     ; as XRtrim_p
 .ends
 
 .subckt switch_unit out_p out_n sw_gate sw_bias vss
@@ -40,14 +31,16 @@ XCa out_p node_a cap_cmim w=10.75u l=10.75u      ; 175 fF, eight give 1.40 pF a 
 XCb out_n node_b cap_cmim w=10.75u l=10.75u      ; as XCa
 
 * switch at the virtual ground
-* Six 2.6 um fingers gave the best on-state Q for each fF of node capacitance in the one-unit sweep.
+* Five 2.6 um fingers. Six gave the best on-state Q for each fF of node capacitance in the
+* one-unit sweep, but held the extracted 5.25 GHz state 80 MHz low.
 XM node_a gate node_b vss sg13_lv_nmos w=13u l=0.13u ng=5 ad=2.86p as=2.86p pd=17.8u ps=17.8u  ; Ron 50 ohm, on-state Q 15, off capacitance held to what the 5.25 GHz tank leaves
 
 * bias resistors
 XRgate sw_gate gate vss rhigh w=0.5u l=11u b=0         ; 36 kohm, 19 times the gate reactance at 2.44 GHz
 * In the off state each node follows the tank through its cmim, so these resistors load the tank
-* directly. At 100 kohm the eight of a side cost about 0.4 dB, and after power-up or a band change
-* the nodes settle with a 19 ns time constant, during which Ron is high and the 2.4 GHz gain low.
-XRa sw_bias node_a vss rhigh w=0.5u l=31u b=0          ; 100 kohm
-XRb sw_bias node_b vss rhigh w=0.5u l=31u b=0          ; as XRa
+* directly, and their loss holds the 5.2 GHz band-centre gain under the 23 dB that compression
+* allows. In the 2.4 GHz state the nodes sit at the virtual ground and the resistors cost nothing.
+* They replace a lossy trim cmim, whose capacitance held the extracted 5.25 GHz state low.
+XRa sw_bias node_a vss rhigh w=0.5u l=12.2u b=0        ; 40 kohm
+XRb sw_bias node_b vss rhigh w=0.5u l=12.2u b=0        ; as XRa
 .ends
