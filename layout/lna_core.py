@@ -13,7 +13,7 @@ LENGTH = 0.13
 INPUT_WIDTH, INPUT_FINGERS = 320, 80        # XM1A, XM1B
 CASCODE_WIDTH, CASCODE_FINGERS = 78, 30     # XM2A, XM2B
 SWITCH_WIDTH, SWITCH_FINGERS = 13, 5        # XM of each unit
-BANK_CAP = 10.75                            # XCa, XCb side
+BANK_CAP = 10.65                            # XCa, XCb side
 GATE_RESISTOR = (0.5, 11)                   # XRgate width, length
 NODE_RESISTOR = (0.5, 12.2)                 # XRa, XRb width, length
 UNITS = 8
@@ -27,8 +27,8 @@ NODE_RESISTOR_X, NODE_RESISTOR_Y = 3.3, 6.0   # under the cap, near end beside t
 GATE_RESISTOR_Y = 6.56    # lower end of the Rgate body
 SW_BIAS_X = (22.0, 22.8)  # sw_bias Metal3 column, clear of the cap plates and the riser
 VSS_X = (46.5, 48.0)      # vss Metal2 column
-OUT_X = (8.125, 10.625)   # out_p TopMetal2 column down the middle of the cap plates
-PLATE_STRIP = (4.115, 6.635)  # TopMetal1 kept on each bank cap, under the out column, in the cap's own um
+OUT_WIDTH = 2.5           # out_p TopMetal2 column down the middle of the cap plates
+OUT_X = (CAP_X + (BANK_CAP - OUT_WIDTH) / 2, CAP_X + (BANK_CAP + OUT_WIDTH) / 2)
 RISER_X = (17.0, 21.0)    # TopMetal1 from the cascode drains to the bank
 DROP_X = (28.5, 31.0)     # stack from the dummy top plates to vss
 CASCODE_X, CASCODE_Y = 12.7, -14.6   # inner edge and foot of the cascode Activ
@@ -345,12 +345,15 @@ def narrow_top_plate(cell):
     # The kit draws TopMetal1 over the whole plate, and its edges near the edge of the Metal5
     # bottom plate fringe to the substrate. A strip in the middle fringes to the bottom plate,
     # which only adds to the cap. Fewer Vmim cuts leave some spreading resistance in the top plate.
-    x0, x1 = PLATE_STRIP
+    # keep the two columns of cuts nearest the middle
+    cuts = boxes(cell, VMIM)
+    columns = sorted({round(box[0][0], 3) for box in cuts}, key=lambda x: abs(x + 0.21 - BANK_CAP / 2))[:2]
+    x0, x1 = min(columns) - 0.42, max(columns) + 0.42 + 0.42
     drop = [p for p in cell.polygons if (p.layer, p.datatype) == TOPMETAL1]
     for p in cell.polygons:
         if (p.layer, p.datatype) == VMIM:
             (left, _), (right, _) = p.bounding_box()
-            if left < x0 + 0.42 or right > x1 - 0.42:
+            if left < x0 + 0.42 - 1e-6 or right > x1 - 0.42 + 1e-6:
                 drop.append(p)
     (_, bottom), (_, top) = drop[0].bounding_box()
     cell.remove(*drop)

@@ -27,8 +27,8 @@ Xdummy_high vss vss vss vss vss switch_unit
 
 .subckt switch_unit out_p out_n sw_gate sw_bias vss
 * series capacitors
-XCa out_p node_a cap_cmim w=10.75u l=10.75u      ; 175 fF, eight give 1.40 pF a side, the 2.4 GHz band centred between the cap corners
-XCb out_n node_b cap_cmim w=10.75u l=10.75u      ; as XCa
+XCa out_p node_a cap_cmim w=10.65u l=10.65u      ; 172 fF, eight give 1.37 pF a side, the 2.4 GHz state a little high, where ss, 85 C gains most
+XCb out_n node_b cap_cmim w=10.65u l=10.65u      ; as XCa
 
 * switch at the virtual ground
 * Five 2.6 um fingers. Six gave the best on-state Q for each fF of node capacitance in the
