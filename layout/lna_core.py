@@ -29,7 +29,7 @@ SW_BIAS_X = (22.0, 22.8)  # sw_bias Metal3 column, clear of the cap plates and t
 VSS_X = (46.5, 48.0)      # vss Metal2 column
 OUT_WIDTH = 2.5           # out_p TopMetal2 column down the middle of the cap plates
 OUT_X = (CAP_X + (BANK_CAP - OUT_WIDTH) / 2, CAP_X + (BANK_CAP + OUT_WIDTH) / 2)
-RISER_X = (17.0, 21.0)    # TopMetal1 from the cascode drains to the bank
+RISER_X = (18.25, 20.75)  # TopMetal1 from the cascode drains to the bank
 DROP_X = (28.5, 31.0)     # stack from the dummy top plates to vss
 CASCODE_X, CASCODE_Y = 12.7, -14.6   # inner edge and foot of the cascode Activ
 INPUT_X = 2.5                        # inner edge of the input pair Activ
@@ -427,8 +427,8 @@ def build(path):
         _, _, out_bottom, _ = gm[side][1]
         d.rect(TOPMETAL2, -OUT_X[1], first + CAP_Y, -OUT_X[0], last + CAP_Y + BANK_CAP)
         label(top, "out_" + "pn"[side > 0], TOPMETAL2, side * sum(OUT_X) / 2, (first + last) / 2, 1.0)
-        d.rect(TOPMETAL1, -RISER_X[1], out_bottom, -RISER_X[0], first + CAP_Y + 6.0)
-        tab = (-RISER_X[1], first + CAP_Y, -OUT_X[1], first + CAP_Y + 6.0)
+        d.rect(TOPMETAL1, -RISER_X[1], out_bottom, -RISER_X[0], first + CAP_Y + 2.5)
+        tab = (-RISER_X[1], first + CAP_Y, -OUT_X[1], first + CAP_Y + 2.5)
         d.rect(TOPMETAL2, *tab)
         d.vias(TOPMETAL1, -RISER_X[1], tab[1], -RISER_X[0], tab[3])
 
