@@ -47,7 +47,7 @@ XMpdiode_cascode pgate_cascode pgate_cascode vdd vdd sg13_lv_pmos w=200u l=0.5u 
 XMfeed_cascode vcas pgate_cascode vdd vdd sg13_lv_pmos w=400u l=0.5u ng=80 ad=76p as=77.5p pd=430.4u ps=441u ; twice XMpdiode_cascode, 100 uA
 
 * stack a replica of M2 on the drain segment
-XMreplica2 vcas vcas drain_replica2 vss sg13_lv_nmos w=1.7u l=0.13u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u ; 100 uA at 59 uA/um, M2's density, which keeps M1's drain at 0.22 V at ss, 1.08 V, 85 C
+XMreplica2 vcas vcas drain_replica2 vss sg13_lv_nmos w=1.7u l=0.13u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u ; 100 uA at M2's 59 uA/um, so M1 keeps 0.21 V across it at ss, 1.08 V, 85 C
 XRdrain drain_replica2 vss vss rppd w=1u l=9.3u b=0 ; 2.45 kohm, 0.27 V; M2's lower Vgs at high Vds adds 0.02 V
 XCcascode cascode_damp vss cap_cmim w=33u l=33u    ; 1.6 pF, holds the cascode gates, settles in 70 ns
 XRcascode_damp vcas cascode_damp vss rppd w=9.25u l=0.8u b=0  ; 30 ohm, common-mode damping as at vg1

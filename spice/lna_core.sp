@@ -36,7 +36,7 @@ XCb out_n node_b cap_cmim w=10.65u l=10.65u      ; as XCa
 XM node_a gate node_b vss sg13_lv_nmos w=13u l=0.13u ng=5 ad=2.86p as=2.86p pd=17.8u ps=17.8u  ; Ron 50 ohm, on-state Q 15, off capacitance held to what the 5.25 GHz tank leaves
 
 * bias resistors
-XRgate sw_gate gate vss rhigh w=0.5u l=11u b=0         ; 36 kohm, 19 times the gate reactance at 2.44 GHz
+XRgate sw_gate gate vss rhigh w=0.5u l=11u b=0         ; 36 kohm, 23 times the gate reactance at 2.44 GHz
 * In the off state each node follows the tank through its cmim, so these resistors load the tank
 * directly, and their loss holds the 5.2 GHz band-centre gain under the 23 dB that compression
 * allows. In the 2.4 GHz state the nodes sit at the virtual ground and the resistors cost nothing.
