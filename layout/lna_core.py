@@ -11,12 +11,11 @@ import gdstk
 # device sizes, as in the schematic
 LENGTH = 0.13
 INPUT_WIDTH, INPUT_FINGERS = 320, 80        # XM1A, XM1B
-CASCODE_WIDTH, CASCODE_FINGERS = 104, 40    # XM2A, XM2B
-SWITCH_WIDTH, SWITCH_FINGERS = 15.6, 6      # XM of each unit
-BANK_CAP = 10.75                            # XCa, XCb side
-TRIM_CAP = 2.0                              # XCtrim_p, XCtrim_n side
+CASCODE_WIDTH, CASCODE_FINGERS = 78, 30     # XM2A, XM2B
+SWITCH_WIDTH, SWITCH_FINGERS = 13, 5        # XM of each unit
+BANK_CAP = 10.65                            # XCa, XCb side
 GATE_RESISTOR = (0.5, 11)                   # XRgate width, length
-NODE_RESISTOR = (0.5, 31)                   # XRa, XRb width, length
+NODE_RESISTOR = (0.5, 12.2)                 # XRa, XRb width, length
 UNITS = 8
 
 # floor plan, in um; the p half lies at x < 0 and the n half mirrors it
@@ -26,12 +25,12 @@ SWITCH_Y = 2.0            # foot of the switch Activ in its row
 CAP_X, CAP_Y = 4.0, 1.8   # inner edge and foot of the bank MIM
 NODE_RESISTOR_X, NODE_RESISTOR_Y = 3.3, 6.0   # under the cap, near end beside the switch
 GATE_RESISTOR_Y = 6.56    # lower end of the Rgate body
-SW_BIAS_X = (34.2, 35.0)  # sw_bias Metal3 column
+SW_BIAS_X = (22.0, 22.8)  # sw_bias Metal3 column, clear of the cap plates and the riser
 VSS_X = (46.5, 48.0)      # vss Metal2 column
-OUT_X = (7.375, 11.375)   # out_p TopMetal2 column down the middle of the cap plates
-RISER_X = (17.0, 21.0)    # TopMetal1 from the cascode drains to the bank
-TRIM_X, TRIM_Y = 18.5, -5.0
-DROP_X = (28.5, 31.0)     # stack from the dummy top plates and the trim bottom plates to vss
+OUT_WIDTH = 2.5           # out_p TopMetal2 column down the middle of the cap plates
+OUT_X = (CAP_X + (BANK_CAP - OUT_WIDTH) / 2, CAP_X + (BANK_CAP + OUT_WIDTH) / 2)
+RISER_X = (18.25, 20.75)  # TopMetal1 from the cascode drains to the bank
+DROP_X = (28.5, 31.0)     # stack from the dummy top plates to vss
 CASCODE_X, CASCODE_Y = 12.7, -14.6   # inner edge and foot of the cascode Activ
 INPUT_X = 2.5                        # inner edge of the input pair Activ
 
@@ -39,6 +38,7 @@ INPUT_X = 2.5                        # inner edge of the input pair Activ
 ACTIV, GATPOLY, CONT, NSD, EXTBLOCK = (1, 0), (5, 0), (6, 0), (7, 0), (111, 0)
 METAL1, METAL2, METAL3, METAL4, METAL5 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)
 VIA1, VIA2, VIA3, VIA4 = (19, 0), (29, 0), (49, 0), (66, 0)
+VMIM = (129, 0)
 TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (125, 0), (126, 0), (133, 0), (134, 0)
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
 VIAS = {  # cut, size, space, enclosure
@@ -246,14 +246,19 @@ def draw_switch(top, cells, y_row):
     top.add(gdstk.Reference(device, (finger / 2, y_row + SWITCH_Y), rotation=math.pi / 2))
     d = Drawing(top)
     y0 = y_row + SWITCH_Y
+    # node_a takes the odd strips at their left ends, node_b the even ones at their right ends
+    # One cut at the outer end of each strip keeps each node's Metal2 spine off most of the
+    # other node's strips, which it would otherwise couple to.
+    spans = {0: [], 1: []}
     for k, ((x0, _), (x1, _)) in enumerate(strips):
-        # node_a takes the odd strips on the left, node_b the even ones on the right
-        lo, hi = y0 + x0, y0 + x1
-        centre = (lo + hi) / 2
-        xs = (-finger / 2 + 0.1, -finger / 2 + 0.59) if k % 2 else (finger / 2 - 0.78, finger / 2 - 0.29)
-        d.rect(METAL1, xs[0] - 0.06, centre - 0.105, xs[1] + 0.25, centre + 0.105)
-        for x in xs:
-            d.rect(VIA1, x, centre - 0.095, x + 0.19, centre + 0.095)
+        centre = y0 + (x0 + x1) / 2
+        x = -finger / 2 + 0.1 if k % 2 else finger / 2 - 0.29
+        d.rect(METAL1, x - 0.06, centre - 0.105, x + 0.25, centre + 0.105)
+        d.rect(VIA1, x, centre - 0.095, x + 0.19, centre + 0.095)
+        spans[k % 2].append(centre)
+    for odd, centres in spans.items():
+        x = -finger / 2 + 0.1 if odd else finger / 2 - 0.29
+        d.rect(METAL2, x - 0.06, min(centres) - 0.155, x + 0.25, max(centres) + 0.155)
     # contact the gates on the right
     fingers = boxes(device, GATPOLY)
     g0 = y0 + fingers[0][0][0] - 0.09
@@ -295,9 +300,9 @@ def draw_bank_row(top, cells, row, dummy, finger):
     draw_switch(top, cells, y)
     for side in (-1, 1):
         d = Drawing(top, side)
-        # join the node strips to the bottom plate
-        d.rect(METAL2, -(CAP_X - 0.7), y + SWITCH_Y, -0.45, y + SWITCH_Y + 3.36)
+        # join the node spine to the bottom plate
         stack = (-(CAP_X - 0.7), y + SWITCH_Y + 0.9, -(finger / 2 + 0.2), y + SWITCH_Y + 2.46)
+        d.rect(METAL2, stack[0], stack[1], -(finger / 2 - 0.1), stack[3])
         d.stack(METAL2, METAL4, *stack)
         d.vias(METAL4, *stack)
         d.rect(METAL5, -(CAP_X - 0.5), *stack[1:])
@@ -314,17 +319,18 @@ def draw_bank_row(top, cells, row, dummy, finger):
         near = -NODE_RESISTOR_X + 0.28
         d.rect(METAL1, near - 0.15, ry + 0.1, near + 0.15, ry + 0.4)
         d.rect(VIA1, near - 0.095, ry + 0.155, near + 0.095, ry + 0.345)
-        d.rect(METAL2, near - 0.15, y + SWITCH_Y + 3.0, near + 0.15, ry + 0.4)
+        d.rect(METAL2, near - 0.15, y + SWITCH_Y + 2.0, near + 0.15, ry + 0.4)
         far = -NODE_RESISTOR_X - NODE_RESISTOR[1] - 0.28
         if dummy:
             d.rect(METAL1, -VSS_X[1], ry + 0.1, far + 0.15, ry + 0.4)
             d.vias(METAL1, -VSS_X[1], ry + 0.0, -VSS_X[0], ry + 0.5)
             d.rect(METAL2, -VSS_X[1], ry + 0.0, -VSS_X[0], ry + 0.5)
         else:
-            d.rect(METAL1, far - 0.15, ry + 0.1, far + 0.15, ry + 0.4)
-            d.rect(VIA1, far - 0.095, ry + 0.155, far + 0.095, ry + 0.345)
+            column = -sum(SW_BIAS_X) / 2
+            d.rect(METAL1, column - 0.15, ry + 0.1, far + 0.15, ry + 0.4)
+            d.rect(VIA1, column - 0.095, ry + 0.155, column + 0.095, ry + 0.345)
             d.rect(METAL2, -SW_BIAS_X[1], ry - 0.07, -SW_BIAS_X[0], ry + 0.57)
-            d.rect(VIA2, far - 0.095, ry + 0.155, far + 0.095, ry + 0.345)
+            d.rect(VIA2, column - 0.095, ry + 0.155, column + 0.095, ry + 0.345)
 
         if dummy:
             # tie the dummy top plates to vss
@@ -332,6 +338,26 @@ def draw_bank_row(top, cells, row, dummy, finger):
             d.vias(TOPMETAL1, -DROP_X[1], y + ROW_BAND[1], -DROP_X[0], y + ROW_BAND[1] + 2.5)
             d.stack(METAL1, TOPMETAL1, -DROP_X[1], y + ROW_BAND[1] - 0.2, -DROP_X[0], y + ROW_BAND[1] + 2.5)
             d.rect(METAL1, -DROP_X[1], y + ROW_BAND[0], -DROP_X[0], y + ROW_BAND[1] + 2.5)
+
+
+def narrow_top_plate(cell):
+    """Keep the cap's TopMetal1 and Vmim cuts only in a strip under the out column."""
+    # The kit draws TopMetal1 over the whole plate, and its edges near the edge of the Metal5
+    # bottom plate fringe to the substrate. A strip in the middle fringes to the bottom plate,
+    # which only adds to the cap. Fewer Vmim cuts leave some spreading resistance in the top plate.
+    # keep the two columns of cuts nearest the middle
+    cuts = boxes(cell, VMIM)
+    columns = sorted({round(box[0][0], 3) for box in cuts}, key=lambda x: abs(x + 0.21 - BANK_CAP / 2))[:2]
+    x0, x1 = min(columns) - 0.42, max(columns) + 0.42 + 0.42
+    drop = [p for p in cell.polygons if (p.layer, p.datatype) == TOPMETAL1]
+    for p in cell.polygons:
+        if (p.layer, p.datatype) == VMIM:
+            (left, _), (right, _) = p.bounding_box()
+            if left < x0 + 0.42 - 1e-6 or right > x1 - 0.42 + 1e-6:
+                drop.append(p)
+    (_, bottom), (_, top) = drop[0].bounding_box()
+    cell.remove(*drop)
+    cell.add(gdstk.rectangle((x0, bottom), (x1, top), layer=TOPMETAL1[0], datatype=TOPMETAL1[1]))
 
 
 def check_resistor(cell):
@@ -359,12 +385,12 @@ def build(path):
         "cascode": kit("nmos", {"w": um(CASCODE_WIDTH), "l": um(LENGTH), "ng": str(CASCODE_FINGERS)}, "cascode_device"),
         "switch": kit("nmos", {"w": um(SWITCH_WIDTH), "l": um(LENGTH), "ng": str(SWITCH_FINGERS)}, "switch_device"),
         "bank_cap": kit("cmim", {"w": um(BANK_CAP), "l": um(BANK_CAP)}, "bank_cap"),
-        "trim_cap": kit("cmim", {"w": um(TRIM_CAP), "l": um(TRIM_CAP)}, "trim_cap"),
         "gate_resistor": kit("rhigh", {"w": um(GATE_RESISTOR[0]), "l": um(GATE_RESISTOR[1]), "b": "0"}, "gate_resistor"),
         "node_resistor": kit("rhigh", {"w": um(NODE_RESISTOR[0]), "l": um(NODE_RESISTOR[1]), "b": "0"}, "node_resistor"),
         "tap": kit("ptap1", {"w": "1u", "l": "1u"}, "tap"),
         "long_tap": kit("ptap1", {"w": "40u", "l": "1u"}, "long_tap"),
     }
+    narrow_top_plate(cells["bank_cap"])
     check_resistor(cells["gate_resistor"])
     check_resistor(cells["node_resistor"])
     # draw the bank, a dummy row at each end
@@ -400,15 +426,11 @@ def build(path):
         gm[side] = draw_gm_half(top, d, cells, side)
         _, _, out_bottom, _ = gm[side][1]
         d.rect(TOPMETAL2, -OUT_X[1], first + CAP_Y, -OUT_X[0], last + CAP_Y + BANK_CAP)
-        label(top, "out_" + "pn"[side > 0], TOPMETAL2, side * sum(OUT_X) / 2, (first + last) / 2, 1.5)
-        d.rect(TOPMETAL1, -RISER_X[1], out_bottom, -RISER_X[0], first + CAP_Y + 6.0)
-        tab = (-RISER_X[1], first + CAP_Y, -OUT_X[1], first + CAP_Y + 6.0)
+        label(top, "out_" + "pn"[side > 0], TOPMETAL2, side * sum(OUT_X) / 2, (first + last) / 2, 1.0)
+        d.rect(TOPMETAL1, -RISER_X[1], out_bottom, -RISER_X[0], first + CAP_Y + 2.5)
+        tab = (-RISER_X[1], first + CAP_Y, -OUT_X[1], first + CAP_Y + 2.5)
         d.rect(TOPMETAL2, *tab)
         d.vias(TOPMETAL1, -RISER_X[1], tab[1], -RISER_X[0], tab[3])
-        # place the trim under the riser
-        place(top, cells["trim_cap"], (-(TRIM_X + TRIM_CAP), TRIM_Y), side)
-        d.rect(METAL5, -DROP_X[1], TRIM_Y - 0.6, -(TRIM_X + TRIM_CAP), TRIM_Y + 1.0)
-        d.rect(METAL5, -DROP_X[1], TRIM_Y - 0.6, -DROP_X[0], ROW_BAND[1] + 0.5)
 
         # tie a tap under the input device to vss
         x_left, source_bottom, _ = gm[side][0]

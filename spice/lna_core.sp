@@ -6,8 +6,8 @@ XM1A drain_p gate_p source_p vss sg13_lv_nmos w=320u l=0.13u ng=80 ad=60.8p as=6
 XM1B drain_n gate_n source_n vss sg13_lv_nmos w=320u l=0.13u ng=80 ad=60.8p as=62p pd=350.4u ps=359u   ; as XM1A
 
 * cascodes
-XM2A out_p vcas drain_p vss sg13_lv_nmos w=104u l=0.13u ng=40 ad=19.76p as=20.54p pd=119.2u ps=125u  ; gm/ID 7.7 at 4.7 mA, no wider, because its drain capacitance is part of the 5.25 GHz tank
-XM2B out_n vcas drain_n vss sg13_lv_nmos w=104u l=0.13u ng=40 ad=19.76p as=20.54p pd=119.2u ps=125u  ; as XM2A
+XM2A out_p vcas drain_p vss sg13_lv_nmos w=78u l=0.13u ng=30 ad=14.82p as=15.6p pd=89.4u ps=95.2u  ; 60 uA/um at 4.7 mA; cut from 104 um, because its drain and strips load the 5.25 GHz tank
+XM2B out_n vcas drain_n vss sg13_lv_nmos w=78u l=0.13u ng=30 ad=14.82p as=15.6p pd=89.4u ps=95.2u  ; as XM2A
 
 * switched bank, 8 units
 Xunit1 out_p out_n sw_gate sw_bias vss switch_unit
@@ -23,31 +23,24 @@ Xunit8 out_p out_n sw_gate sw_bias vss switch_unit
 * Every port is tied to vss, so they carry no signal and only give the end units drawn neighbours.
 Xdummy_low vss vss vss vss vss switch_unit
 Xdummy_high vss vss vss vss vss switch_unit
-
-* lossy trim
-* The rppd in series makes the trim a loss that grows with frequency, about 5 kohm a side at
-* 5.25 GHz and 15 kohm at 2.44 GHz. It takes 0.6 dB off the 5.2 GHz state and 0.1 dB off the
-* 2.4 GHz state, so the core can run more current under the 23 dB that compression allows.
-XCtrim_p out_p trim_p cap_cmim w=2.75u l=2.75u   ; 11.6 fF, with XRtrim_p 6.3 fF at 5.25 GHz, centres the 5.25 GHz state
-XRtrim_p trim_p vss vss rppd w=1u l=9.2u b=0     ; 2.4 kohm, near the cap's reactance at 5.25 GHz
-XCtrim_n out_n trim_n cap_cmim w=2.75u l=2.75u   ; as XCtrim_p
-XRtrim_n trim_n vss vss rppd w=1u l=9.2u b=0     ; as XRtrim_p
 .ends
 
 .subckt switch_unit out_p out_n sw_gate sw_bias vss
 * series capacitors
-XCa out_p node_a cap_cmim w=10.75u l=10.75u      ; 175 fF, eight give 1.40 pF a side, the 2.4 GHz band centred between the cap corners
-XCb out_n node_b cap_cmim w=10.75u l=10.75u      ; as XCa
+XCa out_p node_a cap_cmim w=10.65u l=10.65u      ; 172 fF, eight give 1.37 pF a side, the 2.4 GHz state a little high, where ss, 85 C gains most
+XCb out_n node_b cap_cmim w=10.65u l=10.65u      ; as XCa
 
 * switch at the virtual ground
-* Six 2.6 um fingers gave the best on-state Q for each fF of node capacitance in the one-unit sweep.
-XM node_a gate node_b vss sg13_lv_nmos w=15.60u l=0.13u ng=6 ad=2.964p as=3.744p pd=17.88u ps=23.68u  ; Ron 40 ohm, on-state Q 18, off capacitance held to what the 5.25 GHz tank leaves
+* Five 2.6 um fingers. Six gave the best on-state Q for each fF of node capacitance in the
+* one-unit sweep, but held the extracted 5.25 GHz state 80 MHz low.
+XM node_a gate node_b vss sg13_lv_nmos w=13u l=0.13u ng=5 ad=2.86p as=2.86p pd=17.8u ps=17.8u  ; Ron 50 ohm, on-state Q 15, off capacitance held to what the 5.25 GHz tank leaves
 
 * bias resistors
-XRgate sw_gate gate vss rhigh w=0.5u l=11u b=0         ; 36 kohm, 19 times the gate reactance at 2.44 GHz
+XRgate sw_gate gate vss rhigh w=0.5u l=11u b=0         ; 36 kohm, 23 times the gate reactance at 2.44 GHz
 * In the off state each node follows the tank through its cmim, so these resistors load the tank
-* directly. At 100 kohm the eight of a side cost about 0.4 dB, and after power-up or a band change
-* the nodes settle with a 19 ns time constant, during which Ron is high and the 2.4 GHz gain low.
-XRa sw_bias node_a vss rhigh w=0.5u l=31u b=0          ; 100 kohm
-XRb sw_bias node_b vss rhigh w=0.5u l=31u b=0          ; as XRa
+* directly, and their loss holds the 5.2 GHz band-centre gain under the 23 dB that compression
+* allows. In the 2.4 GHz state the nodes sit at the virtual ground and the resistors cost nothing.
+* They replace a lossy trim cmim, whose capacitance held the extracted 5.25 GHz state low.
+XRa sw_bias node_a vss rhigh w=0.5u l=12.2u b=0        ; 40 kohm
+XRb sw_bias node_b vss rhigh w=0.5u l=12.2u b=0        ; as XRa
 .ends
