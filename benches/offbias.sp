@@ -26,7 +26,7 @@ set wr_vecnames
 op
 let supply = v(vdd)
 let mid_final = v(xdut.sw_bias) - v(xdut.vss_chip)
-let node_final = v(xdut.xcore.xunit1.node_a) - v(xdut.vss_chip)
+let node_final = v(xdut.xcore.unit1_node_a) - v(xdut.vss_chip)
 set supply_volts = "$&supply"
 set mid_volts = "$&mid_final"
 set node_volts = "$&node_final"
@@ -34,12 +34,12 @@ echo "offbias: settled 5.2 GHz state, mid $mid_volts V, node $node_volts V"
 destroy
 
 * settle after power-up and the change back, no tone
-save xdut.vss_chip xdut.sw_bias xdut.xcore.xunit1.node_a xdut.xcore.xunit1.node_b xdut.xcore.xunit8.node_a
+save xdut.vss_chip xdut.sw_bias xdut.xcore.unit1_node_a xdut.xcore.unit1_node_b xdut.xcore.unit8_node_a
 tran 0.2n 900n
 let mid = v(xdut.sw_bias) - v(xdut.vss_chip)
-let node_a = v(xdut.xcore.xunit1.node_a) - v(xdut.vss_chip)
-let node_b = v(xdut.xcore.xunit1.node_b) - v(xdut.vss_chip)
-let node_far = v(xdut.xcore.xunit8.node_a) - v(xdut.vss_chip)
+let node_a = v(xdut.xcore.unit1_node_a) - v(xdut.vss_chip)
+let node_b = v(xdut.xcore.unit1_node_b) - v(xdut.vss_chip)
+let node_far = v(xdut.xcore.unit8_node_a) - v(xdut.vss_chip)
 let mid_final = 0*mid + $mid_volts
 let node_final = 0*mid + $node_volts
 wrdata settle.txt mid node_a node_b node_far mid_final node_final
@@ -52,13 +52,13 @@ reset
 alter @Vsource_p[sin] = [ 0 35.5m 5.25e9 100n 0 0 ]
 alter @Vsource_n[sin] = [ 0 35.5m 5.25e9 100n 0 180 ]
 alter @Vband[pwl] = [ 0 0 150n 0 150.1n $supply_volts ]
-save xdut.vss_chip xdut.xcore.xunit1.node_a xdut.xcore.xunit1.node_b xdut.xcore.xunit1.gate out_p out_n
+save xdut.vss_chip xdut.xcore.unit1_node_a xdut.xcore.unit1_node_b xdut.xcore.unit1_gate out_p out_n
 tran 10p 300n 0 10p
-let node_a = v(xdut.xcore.xunit1.node_a) - v(xdut.vss_chip)
-let node_b = v(xdut.xcore.xunit1.node_b) - v(xdut.vss_chip)
-let gate = v(xdut.xcore.xunit1.gate) - v(xdut.vss_chip)
-let gate_drain = v(xdut.xcore.xunit1.gate) - v(xdut.xcore.xunit1.node_a)
-let gate_source = v(xdut.xcore.xunit1.gate) - v(xdut.xcore.xunit1.node_b)
+let node_a = v(xdut.xcore.unit1_node_a) - v(xdut.vss_chip)
+let node_b = v(xdut.xcore.unit1_node_b) - v(xdut.vss_chip)
+let gate = v(xdut.xcore.unit1_gate) - v(xdut.vss_chip)
+let gate_drain = v(xdut.xcore.unit1_gate) - v(xdut.xcore.unit1_node_a)
+let gate_source = v(xdut.xcore.unit1_gate) - v(xdut.xcore.unit1_node_b)
 let output = v(out_p) - v(out_n)
 wrdata tone.txt node_a node_b gate gate_drain gate_source output
 .endc

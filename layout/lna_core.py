@@ -129,6 +129,11 @@ def label(top, name, layer, x, y, half=0.2):
     top.add(gdstk.Label(name, (x, y), layer=layer[0], texttype=25))
 
 
+def net_name(top, name, layer, x, y):
+    """A net name on one metal of the top cell, with no pin, so it adds no port."""
+    top.add(gdstk.Label(name, (x, y), layer=layer[0], texttype=25))
+
+
 def place(top, cell, origin, side, rotation=0.0):
     """Place a kit cell, mirrored in x on the n side."""
     x, y = origin
@@ -338,6 +343,14 @@ def draw_bank_row(top, cells, row, dummy, finger):
             d.vias(TOPMETAL1, -DROP_X[1], y + ROW_BAND[1], -DROP_X[0], y + ROW_BAND[1] + 2.5)
             d.stack(METAL1, TOPMETAL1, -DROP_X[1], y + ROW_BAND[1] - 0.2, -DROP_X[0], y + ROW_BAND[1] + 2.5)
             d.rect(METAL1, -DROP_X[1], y + ROW_BAND[0], -DROP_X[0], y + ROW_BAND[1] + 2.5)
+
+    # name the unit's nodes and gate as the schematic does
+    # Benches probe these nets, and the extracted netlist keeps a named net's name.
+    if not dummy:
+        left, right = -(CAP_X - 0.7), -(finger / 2 - 0.1)
+        net_name(top, f"unit{row}_node_a", METAL2, (left + right) / 2, y + SWITCH_Y + 1.68)
+        net_name(top, f"unit{row}_node_b", METAL2, -(left + right) / 2, y + SWITCH_Y + 1.68)
+        net_name(top, f"unit{row}_gate", METAL1, 0.5, y + GATE_RESISTOR_Y - 0.35)
 
 
 def narrow_top_plate(cell):

@@ -10,22 +10,22 @@ XM2A out_p vcas drain_p vss sg13_lv_nmos w=78u l=0.13u ng=30 ad=14.82p as=15.6p 
 XM2B out_n vcas drain_n vss sg13_lv_nmos w=78u l=0.13u ng=30 ad=14.82p as=15.6p pd=89.4u ps=95.2u  ; as XM2A
 
 * switched bank, 8 units
-Xunit1 out_p out_n sw_gate sw_bias vss switch_unit
-Xunit2 out_p out_n sw_gate sw_bias vss switch_unit
-Xunit3 out_p out_n sw_gate sw_bias vss switch_unit
-Xunit4 out_p out_n sw_gate sw_bias vss switch_unit
-Xunit5 out_p out_n sw_gate sw_bias vss switch_unit
-Xunit6 out_p out_n sw_gate sw_bias vss switch_unit
-Xunit7 out_p out_n sw_gate sw_bias vss switch_unit
-Xunit8 out_p out_n sw_gate sw_bias vss switch_unit
+Xunit1 out_p out_n unit1_node_a unit1_node_b unit1_gate sw_gate sw_bias vss switch_unit
+Xunit2 out_p out_n unit2_node_a unit2_node_b unit2_gate sw_gate sw_bias vss switch_unit
+Xunit3 out_p out_n unit3_node_a unit3_node_b unit3_gate sw_gate sw_bias vss switch_unit
+Xunit4 out_p out_n unit4_node_a unit4_node_b unit4_gate sw_gate sw_bias vss switch_unit
+Xunit5 out_p out_n unit5_node_a unit5_node_b unit5_gate sw_gate sw_bias vss switch_unit
+Xunit6 out_p out_n unit6_node_a unit6_node_b unit6_gate sw_gate sw_bias vss switch_unit
+Xunit7 out_p out_n unit7_node_a unit7_node_b unit7_gate sw_gate sw_bias vss switch_unit
+Xunit8 out_p out_n unit8_node_a unit8_node_b unit8_gate sw_gate sw_bias vss switch_unit
 
 * dummy units at the ends of the bank
 * Every port is tied to vss, so they carry no signal and only give the end units drawn neighbours.
-Xdummy_low vss vss vss vss vss switch_unit
-Xdummy_high vss vss vss vss vss switch_unit
+Xdummy_low vss vss dummy_low_node_a dummy_low_node_b dummy_low_gate vss vss vss switch_unit
+Xdummy_high vss vss dummy_high_node_a dummy_high_node_b dummy_high_gate vss vss vss switch_unit
 .ends
 
-.subckt switch_unit out_p out_n sw_gate sw_bias vss
+.subckt switch_unit out_p out_n node_a node_b gate sw_gate sw_bias vss
 * series capacitors
 XCa out_p node_a cap_cmim w=10.65u l=10.65u      ; 172 fF, eight give 1.37 pF a side, the 2.4 GHz state a little high, where ss, 85 C gains most
 XCb out_n node_b cap_cmim w=10.65u l=10.65u      ; as XCa

@@ -8,7 +8,7 @@ XMP0 band_bar band_sel vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p 
 * delay the turn-off of the switches
 * Into the 5.2 GHz state the nodes must reach mid-supply before the switches open, because an
 * open switch on a node near 0 V lets the tank swing forward-bias its junctions. The rhigh and
-* cmim set a delay near 80 ns, three time constants of the node charging, and track the rhigh
+* cmim set a delay near 80 ns, many time constants of the node charging, and track the rhigh
 * node resistors over the corners. XMP5 resets the delay at once, so that a change into the
 * 5.2 GHz state soon after power-up or after a change into 2.4 GHz still gets the whole delay.
 XRdelay band_bar slow vss rhigh w=0.5u l=39u b=0  ; 116 kohm
@@ -26,11 +26,11 @@ XMP4 sw_gate band_late vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p 
 
 * divide the supply to mid-supply on sw_bias, or pull it to vss
 * The divider drives the bank nodes itself, because a pass device from a mid-supply node has only
-* half the supply as gate drive and charged the nodes over about 150 ns at ss and -40 C. 2.5 kohm
-* from sw_bias keeps the node charging near a 26 ns time constant at tt. XMP6 cuts the divider's
-* current in the 2.4 GHz state.
+* half the supply as gate drive and charged the nodes over about 150 ns at ss and -40 C. The
+* divider's 2.5 kohm and the 40 kohm node resistors charge the nodes with a time constant near
+* 8 ns. XMP6 cuts the divider's current in the 2.4 GHz state.
 XMP6 top band_bar vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; about 200 ohm at full gate drive
 XRT top sw_bias vss rhigh w=1u l=3.4u b=0  ; 5 kohm, 120 uA at tt in the 5.2 GHz state
 XRL sw_bias vss vss rhigh w=1u l=3.4u b=0  ; as XRT
-XMN2 sw_bias band_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; discharges the bank nodes through their 100 kohm
+XMN2 sw_bias band_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; discharges the bank nodes through their 40 kohm
 .ends
