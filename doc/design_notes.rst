@@ -225,9 +225,12 @@ Shortening Lg1 from 2.33 nH to 1.9 nH moved the input match up, and the least ss
 -----------------------------
 
 With more current the 5.2 GHz state peaked at 22.91 dB at ff_cold, and without a change it would
-have reached 23.42 dB (scratch copy, ac52, ff_cold), close to the 24 dB at which the compression
-row fails. The trim now has an rppd in series, a loss that grows with frequency. It takes 0.6 dB
-off the 5.2 GHz state and 0.1 dB off the 2.4 GHz state.
+have reached 23.42 dB (scratch copy, ac52, ff_cold, schematic), close to the 24 dB at which the
+compression row fails. The trim first got an rppd in series, a loss that grows with frequency,
+which took 0.6 dB off the 5.2 GHz state and 0.1 dB off the 2.4 GHz state. When the core was drawn
+that trim was removed (see "5.2 GHz state detuned on the drawn core"), and the switch nodes' own
+resistors, 40 kohm where they were 100 kohm, now give the loss. They load the tank only in the
+5.2 GHz state, when the switches are off, and add no capacitance.
 
 vcas headroom not raised
 ------------------------
@@ -299,6 +302,76 @@ Extracted runs are slow
 -----------------------
 
 Magic extracts every finger as its own transistor, about 300 against the schematic's 30, so each
-bench takes about ten times as long on the extracted core. Extracted stability took 5 min 21 s
-at ff_cold against 33 s on the schematic, and bandswitch 5 min 34 s at ss_hot. The
-``minutes`` of those benches in ``signoff/corduo.toml`` were raised to fit.
+bench takes about ten times as long on the extracted core. Extracted stability took 6 min 32 s
+of CPU at ff_cold against 33 s on the schematic, bandswitch 6 min 56 s at ss_hot, and offbias
+more than its 4 minutes at tt, so each ran into its time-out. The ``minutes`` of stability,
+bandswitch and offbias in ``signoff/corduo.toml`` are now 15, 20 and 15.
+
+5.2 GHz state detuned on the drawn core
+---------------------------------------
+
+On the first drawing the 5.2 GHz state peaked at 4.78 GHz at tt and isolation_5g2 read 9.87 dB,
+under its limit (ac52, signoff sim, tt, core extracted). Extraction found 67 fF on each output
+where the schematic had estimated 40 fF, and 8.3 to 8.8 fF on each switch node, for which it had
+estimated nothing. A narrower out column and shorter node wiring gave 4.87 GHz. Scratch copies of
+the extracted netlist then showed where the rest came from: with the switch-node wiring removed
+the peak moved to 5.24 GHz, with the out wiring removed to 5.10 GHz, and with a quarter of the
+cascode fingers removed to 4.99 GHz. The state was re-centred in these steps, each peak from
+ac52 at tt with the core extracted.
+
+============================================================ ========
+step                                                          peak, GHz
+============================================================ ========
+lossy trim drawn                                              4.88
+cascodes cut from 104 to 78 um                                5.00
+switches cut from six fingers to five                         5.08
+cap plates' TopMetal1 as a strip under a 2.5 um out column    5.11
+one Via1 at the outer end of each switch strip                5.14
+trim removed, node resistors 40 kohm                          5.22
+bank cmim 10.65 um square                                     5.23
+riser 2.5 um wide                                             5.24
+============================================================ ========
+
+Each output now carries 37.8 fF of wiring and each switch node 5.6 to 5.9 fF. The switch-node
+wiring is still about as large as the switch's own capacitance, because 2.3 fF of it is the
+cmim's Metal5 bottom plate over the substrate.
+
+Cascode cut starved M1's drain
+------------------------------
+
+With the cascodes cut to 78 um, M1's drain-source voltage at ss_hot fell from 0.225 V to 0.187 V
+and gain_2g4 there from 17.14 dB to 16.77 dB (ac24, signoff sim, ss_hot, core extracted, and an
+operating point of its deck). The vcas replica was still sized for the 104 um cascode, so it ran
+below the new cascode's current density. It is now 1.7 um, at M2's density, which restored
+0.215 V and 17.01 dB. The replica stack's own cascode copy stays at exactly a tenth of M2.
+
+Five-finger switches cost gain at ss_hot
+----------------------------------------
+
+Cutting the switches to five fingers raised their on resistance and took gain_2g4 at ss_hot from
+17.01 dB to 16.54 dB (same run). Removing the trim and shrinking the bank cmim to 10.65 um moved
+the ss_hot state from 2.36 GHz to 2.38 GHz, nearer the band, and gave 17.13 dB. ff_hot fell from
+17.89 dB to 17.65 dB in exchange.
+
+Out pin wider than its column
+-----------------------------
+
+After the out column was narrowed to 2.5 um, its 3 um pin shape broke the kit's rule Pin.h
+(``signoff run signoff/lna_core.toml --only drc``). The pin is now 2 um wide.
+
+Planted fault stopped applying
+------------------------------
+
+The planted layout fault is a patch to the layout script, and once the trim's lines moved it no
+longer applied, so the fault run could not plant it. The patch was made again against the new
+lines, and LVS still catches it.
+
+Off-state bias probes lost on the extracted core
+------------------------------------------------
+
+The offbias bench probed the switch nodes as ``xdut.xcore.xunit1.node_a``. Magic names an
+unlabelled net by its place, and signoff names a labelled one by its label, so the extracted core
+had no such net and every offbias figure was missing (offbias, signoff sim, tt, core extracted).
+A label with the schematic's path cannot help, because a hierarchical name becomes one flat name.
+The switch unit now takes its nodes and gate as ports, the core names them ``unit1_node_a`` and so
+on, and the layout puts the same names on those nets, so the bench probes one name in both views.

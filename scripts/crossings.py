@@ -141,7 +141,9 @@ def revision():
 
 def document_text(document, left_out, found, values, command, seconds):
     corners = [corner["name"] for corner in CORNERS]
-    netlists = sorted({netlist for _, _, netlist in values.values()}) or ["unknown"]
+    drawn = [cell["name"] for cell in document.get("cell", []) if cell.get("layout")]
+    # signoff's values name the top level's view, so the drawn cells are read from the configuration
+    view = (" and ".join(drawn) + " drawn and extracted, the other blocks from their schematics") if drawn else "every block from its schematic"
     lines = [
         "Corner crossings",
         "================",
@@ -150,7 +152,7 @@ def document_text(document, left_out, found, values, command, seconds):
         "",
         "corduo is run here at four corners that cross process against passives, which the five corners of",
         "the specification's lock leave out. The benches are " + ", ".join(f"``{name}``" for name in BENCHES) + ",",
-        f"simulated from the {' and '.join(netlists)} netlist, and signoff judges every row of theirs at these",
+        f"simulated with {view}, and signoff judges every row of theirs at these",
         f"corners against the specification's limits. This file was written by ``make crossings`` on {revision()},",
         f"{datetime.date.today().isoformat()}, from ``{' '.join(command)}``, which took {seconds:.0f} s.",
         "",
