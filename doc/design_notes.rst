@@ -375,3 +375,7 @@ had no such net and every offbias figure was missing (offbias, signoff sim, tt, 
 A label with the schematic's path cannot help, because a hierarchical name becomes one flat name.
 The switch unit now takes its nodes and gate as ports, the core names them ``unit1_node_a`` and so
 on, and the layout puts the same names on those nets, so the bench probes one name in both views.
+
+.. The crossings table below is generated. Run make crossings to write it again.
+
+.. include:: crossings.rst

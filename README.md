@@ -1,16 +1,16 @@
 # corduo
 
-corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN bands on IHP SG13G2, with sg13_lv devices at 1.2 V. It is a differential cascode with inductive source degeneration and one tuned tank. A bank of cap_cmim capacitors, switched by sg13_lv NMOS devices, moves the tank between the two bands, so only the selected band is amplified and a strong signal in the other band sees no gain. The input match is dual-tuned and fixed at 100 ohm differential, after the dual-band LNA of Danson, Plett and Tait, "Using MEMS Capacitive Switches in Tunable RF Amplifiers", Section 3.1.
+corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN bands on IHP SG13G2, with sg13_lv devices at 1.2 V. It is a differential cascode with inductive source degeneration and one tuned tank. A bank of cap_cmim capacitors, switched by sg13_lv NMOS devices, moves the tank between the two bands, so only the selected band is amplified and a strong signal in the other band sees no gain. The input match is dual-tuned and fixed at 100 ohm differential, after the dual-band LNA of Danson, Plett and Tait, "Using MEMS Capacitive Switches in Tunable RF Amplifiers", Section 3.1. The core (input pair, cascodes and switch bank) is drawn, DRC and LVS clean, and every figure below is simulated with it extracted.
 
 ```
               corduo
- rf_p --wire--pad--Lg1--Cg--+----------- M1A gate        vdd --wire-- vdd_chip --5 ohm-- tank centre tap
-                            Lg2 to vg1                                       |                |
- rf_n --wire--pad--Lg1--Cg--+----------- M1B gate                  out_p ---tank half    tank half--- out_n
-                                                                     |                              |
-   lna_core: M1A/M1B with Ls to vss_chip, cascodes M2A/M2B at vcas, eight switch units and a trim cmim
- band_sel --> switch_driver --> sw_gate (not band_sel), sw_bias (0 V or half the supply)
- iref ------> bias_mirror ----> vg1 (replica of M1), vcas (replica of M2 over an rppd)
+ rf_p --wire--pad--Lg1--Cg--+----------- M1A gate        vdd --wire-- vdd_chip --7.5 ohm-- tank centre tap
+                            Lg2 to vg1                                       |                  |
+ rf_n --wire--pad--Lg1--Cg--+----------- M1B gate                  out_p ---tank half      tank half--- out_n
+                                                                     |                                |
+   lna_core (drawn): M1A/M1B with Ls to vss_chip, cascodes M2A/M2B at vcas, eight switch units
+ band_sel --> switch_driver --> sw_gate (not band_sel, turn-off delayed), sw_bias (0 V or half the supply)
+ iref ------> bias_mirror ----> vg1 (replica of one core side at a tenth), vcas (replica of M2 over an rppd)
  vss --wire-- vss_chip, with damped decoupling to vdd_chip
 ```
 
@@ -56,46 +56,71 @@ The bond wires of the RF inputs, supply and ground are inside `corduo`, so you c
 
 ## Blocks
 
-| block | file | contents |
-|---|---|---|
-| `lna_core` | spice/lna_core.sp | input pair, cascodes, eight differential switch units with their rhigh gate and node resistors, trim cmim, estimated wire load |
-| `switch_driver` | spice/switch_driver.sp | inverter onto the switch gates, mid-supply rhigh divider and the sw_bias inverter |
-| `bias_mirror` | spice/bias_mirror.sp | replica of M1 for vg1, replica of M2 over an rppd for vcas, filter caps with common-mode damping |
-| `input_match` | spice/input_match.sp | bond wire, pad, series Lg1 and Cg, shunt Lg2 to vg1, one side |
-| `ind_q10`, `tank_q10` | spice/ind_q10.sp | lumped inductor with Q of 10 at both band centres, its low-loss variant, and the coupled tank |
-| `corduo` | spice/corduo.sp | top level: tank, degeneration, package wires, supply decoupling |
+| block | file | contents | view in sign-off |
+|---|---|---|---|
+| `lna_core` | spice/lna_core.sp | input pair, cascodes, eight differential switch units with their rhigh gate and node resistors, a dummy unit at each end of the bank | drawn by layout/lna_core.py, extracted |
+| `switch_driver` | spice/switch_driver.sp | inverters from band_sel, a delayed turn-off of the switch gates, and a switched mid-supply rhigh divider onto sw_bias | schematic |
+| `bias_mirror` | spice/bias_mirror.sp | long NMOS and PMOS mirrors of iref, a cascoded replica of one core side at a tenth of its width for vg1, a weak-inversion feed and replica of M2 over an rppd for vcas, filter caps with common-mode damping | schematic |
+| `input_match` | spice/input_match.sp | bond wire, pad, series Lg1 and Cg, shunt Lg2 to vg1, one side | schematic |
+| `ind_q10`, `tank_q10` | spice/ind_q10.sp | lumped inductor with Q of 10 at both band centres, its low-loss variant, and the coupled tank | model |
+| `corduo` | spice/corduo.sp | top level: tank, degeneration, package wires, supply decoupling | schematic |
 
 Every device is sized from gm/ID tables that `scripts/gmid.py` builds from ngspice sweeps of the kit's sg13_lv devices (`make gmid` writes them into build/gmid). The reason for each size is beside the device.
 
+In the 5.2 GHz state the switches are off and their nodes sit at half the supply, which keeps the node junctions reverse biased under the tank's swing. On a change into that state the driver charges the nodes first and opens the switches about 80 ns later, so a strong 5.2 GHz signal cannot pull a node below vss. Each unit's nodes and gate are named at the core level (`unit1_node_a`, `unit1_node_b`, `unit1_gate` and so on) in the schematic and in the layout, so you probe the same net in either view.
+
+## Drawn core
+
+`layout/lna_core.py` draws `lna_core` with gdstk from the kit's PCells, placed one at a time. The core is 96 um by 231 um, mirrored about one vertical axis. The bank is one column of ten rows, a dummy unit at each end and the eight units between, each row with its cmim pair, the switch on the axis, the rhigh resistors and a substrate tap. The input pair and cascodes sit below the bank, each pair side by side across the axis with dummy poly at its ends, and a TopMetal1 riser on each side carries the cascode drains up to a TopMetal2 column over the bank's plates. Every port is labelled on metal in the top cell.
+
+![lna_core layout](doc/lna_core_layout.png)
+
+| check | result | run |
+|---|---|---|
+| DRC, the kit's KLayout deck | no violation | `signoff run signoff/lna_core.toml` |
+| LVS, Magic and Netgen | match | `signoff run signoff/lna_core.toml` |
+| core_gain_2g4, lna_core extracted | @CORE@ | `signoff run signoff/lna_core.toml` |
+| planted layout fault | caught by LVS | `signoff run signoff/lna_core.toml`, faults |
+
+The schematic had estimated 40 fF of wiring on each output and none on the switch nodes. Extraction with capacitance only (`signoff extract signoff/lna_core.toml lna_core`) finds 37.8 fF on each output (23.5 fF to vss, 9.3 fF to the cascode's source node, 2.75 fF to vcas, 2.0 fF to the switch nodes) and 5.6 to 5.9 fF on each switch node, of which 2.3 fF is the cmim's bottom plate over the substrate. The first drawing carried 67 fF on each output and 8.8 fF on each node, which put the 5.2 GHz state at 4.78 GHz. The design notes give the steps that re-centred it at 5.24 GHz. The layout fault is `tests/faults/riser_without_vias.patch`, a riser drawn without its TopVia2 cuts.
+
 ## Running it
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice, Python 3 and `signoff`, the project's sign-off tool. On a fresh machine these two commands install the Python packages, run the tests and sign off:
+You need the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice, Magic, Netgen, KLayout with its Python module, Python 3 and `signoff`, the project's sign-off tool. On a fresh machine these two commands install the Python packages, run the tests and sign off:
 
 ```
 python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` is the test command. It runs pytest on the measurement package, then `signoff run` on each configuration in signoff/, then prints `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the verdict is SIGNOFF OPEN. `.ci/run` does the same with the installs that CI needs.
+`make check` is the test command. It runs pytest on the measurement package, draws the core, then runs `signoff run` on each configuration in signoff/, then prints `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the verdict is SIGNOFF OPEN. `.ci/run` does the same with the installs that CI needs.
 
-`make` builds the gm/ID tables and prints the typical-corner results table from `signoff sim` of each bench. `make offcap` runs the one-unit sweep of the switch's off-state capacitance.
+| target | what it does |
+|---|---|
+| `make` | builds the gm/ID tables, draws the core and prints the tt results table from `signoff sim` of each bench |
+| `make layout` | draws lna_core into build/gds/lna_core.gds |
+| `make layout-png` | writes the layout picture doc/lna_core_layout.png |
+| `make crossings` | runs ac24, ac52, noise24, noise52 and stability at four process-against-passives crossings and writes doc/crossings.rst |
+| `make offcap` | runs the one-unit sweep of the switch's off-state capacitance |
 
 ## Benches
 
-Every bench drives rf_p and rf_n from two anti-phase 50 ohm sources (a bench balun) whose resistors are held at 290 K, loads each output with 150 fF and 2 kohm to vdd, draws iref from vdd, and drives band_sel through 50 ohm. The measurements from ngspice output (mixed-mode S-parameters with scikit-rf, gain, Rollett K and delta, noise figure, worst picks, ring-down and the tone fit) are in the `measure` package, with tests in tests/.
+Every bench drives rf_p and rf_n from two anti-phase 50 ohm sources (a bench balun), loads each output with 150 fF and 2 kohm to vdd, draws iref from vdd, and drives band_sel through 50 ohm. The balun's resistors are noiseless in the noise benches, and the noise post adds the source's part at 290 K from the gain of each side, because this ngspice puts a resistor given its own temperature 300 K too hot. The measurements from ngspice output (mixed-mode S-parameters with scikit-rf, gain, Rollett K and delta, noise figure, worst picks, ring-down, tone fits and settling times) are in the `measure` package, with tests in tests/.
 
-| bench | figures | CPU time at tt |
+| bench | figures | CPU time at tt, core extracted |
 |---|---|---|
-| ac24, ac52 | gain_db, isolation_db, s11_db | 1.6 s, 1.5 s |
-| noise24, noise52 | nf_db | 1.5 s, 1.6 s |
-| power | supply_mw, the larger of the two states | 2.8 s |
-| stability | k_min, delta_max, ringdown_db, unsettled_responses | 24 s |
-| bandswitch | margin_db, from two tones at -40 dBm through a supply ramp and one band change | 28 s |
+| ac24, ac52 | gain_db, isolation_db, s11_db | 3.3 s, 2.6 s |
+| noise24, noise52 | nf_db, from one noise run driven from each side | 2.7 s, 2.8 s |
+| power | supply_mw, the larger of the two states | 17 s |
+| driver | static_ma, the switch driver's own current | 1.0 s |
+| stability | k_min, delta_max, ringdown_db, unsettled_responses | 5 min 10 s |
+| bandswitch | margin_db, settle_powerup_ns, settle_to52_ns, settle_to24_ns, from two tones at -40 dBm through a supply ramp and a change of band each way | 5 min 52 s |
+| offbias | settling of sw_bias and of the switch nodes after power-up and after a change into 5.2 GHz, and the least node voltage and largest gate voltage of the off switch under -22 dBm at 5.25 GHz | 4 min 9 s |
 
-The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner tt --samples 0` on this machine, one run at a time.
+The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner tt --samples 0` on this machine. Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic.
 
-The bandswitch run is void when the residual of its tone fit comes within 20 dB of the smaller tone. The stability run voids its ring-down figure and counts the response when any response to a kick was not quiet before the kick, or does not fall over each of the last two 10 ns windows while above its floor.
+The bandswitch run is void when the residual of its tone fit comes within 20 dB of the smaller tone, and a state still drifting by more than 0.1 dB reads its whole length as its settling time. The stability run voids its ring-down figure and counts the response when any response to a kick was not quiet before the kick, or does not fall over each of the last two 10 ns windows while above its floor.
 
 ## Documents
 
-The design review, under doc/, keeps the review of the plan, each failing case with its fix and the run that shows it. The design notes, beside it, keep each design failure met on the way, with its cause and fix.
+The design review, under doc/, keeps the review of the plan and of the first circuit, each failing case with its fix and the run or test that shows it. The design notes, beside it, keep each design failure met on the way, with its cause and fix, and the crossings table of doc/crossings.rst.
