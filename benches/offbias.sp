@@ -53,7 +53,8 @@ alter @Vsource_p[sin] = [ 0 35.5m 5.25e9 100n 0 0 ]
 alter @Vsource_n[sin] = [ 0 35.5m 5.25e9 100n 0 180 ]
 alter @Vband[pwl] = [ 0 0 150n 0 150.1n $supply_volts ]
 save xdut.vss_chip xdut.xcore.unit1_node_a xdut.xcore.unit1_node_b xdut.xcore.unit1_gate out_p out_n
-tran 10p 300n 0 10p
+* run 200 ns past the change, the time that the band change is allowed
+tran 10p 350n 0 10p
 let node_a = v(xdut.xcore.unit1_node_a) - v(xdut.vss_chip)
 let node_b = v(xdut.xcore.unit1_node_b) - v(xdut.vss_chip)
 let gate = v(xdut.xcore.unit1_gate) - v(xdut.vss_chip)

@@ -16,6 +16,9 @@ TONE_CHANGE = 150e-9
 # the switch counts as off once its gate is under this share of its level at the change
 GATE_OFF = 0.1
 
+# least tone run left after the switch opens, s
+OPEN_WINDOW = 50e-9
+
 # settled within 5% of the final value
 TOLERANCE = 0.05
 
@@ -64,6 +67,9 @@ def main():
         raise MeasureError(f"the switch gate never fell under {GATE_OFF} of its {level:.3f} V after the band change")
     opened = time[off[0]]
     print(f"offbias: the switch opened {1e9 * (opened - TONE_CHANGE):.1f} ns after the band change")
+    if time[-1] - opened < OPEN_WINDOW:
+        raise MeasureError(f"the tone run ends {1e9 * (time[-1] - opened):.1f} ns after the switch opened, "
+                           f"under the {1e9 * OPEN_WINDOW:.0f} ns the figures need")
     window = time >= opened
     least_node = min(float(np.min(vectors[name][window])) for name in ("node_a", "node_b"))
     largest_gate = max(float(np.max(np.abs(vectors[name][window]))) for name in ("gate_drain", "gate_source"))

@@ -258,8 +258,8 @@ Switches opened on discharged nodes
 With the switches opening as soon as band_sel rose, the nodes sat near 0 V when the switch opened,
 and the -22 dBm tone pulled them to -0.40 V, which forward-biases their junctions (offbias,
 signoff sim, ff_cold, on the old and the intermediate driver). The driver now delays the turn-off
-with a 116 kohm rhigh into a 1 pF cmim, so the nodes reach half the supply before the switches
-open. A change into 2.4 GHz still turns the switches on at once.
+with a rhigh into a 1 pF cmim, so the nodes reach half the supply before the switches open. A
+change into 2.4 GHz still turns the switches on at once.
 
 Delay cut short after power-up
 ------------------------------
@@ -375,6 +375,20 @@ had no such net and every offbias figure was missing (offbias, signoff sim, tt, 
 A label with the schematic's path cannot help, because a hierarchical name becomes one flat name.
 The switch unit now takes its nodes and gate as ports, the core names them ``unit1_node_a`` and so
 on, and the layout puts the same names on those nets, so the bench probes one name in both views.
+
+Turn-off delay outlasted the tone run
+-------------------------------------
+
+The first delay used 116 kohm, about 80 ns at tt, sized against the node charging of the 100 kohm
+node resistors. In the first whole run with the core extracted, the switch gate at ss_cold fell
+only 150 ns after the change, at the very end of the offbias tone run, so the post found no open
+switch and every offbias figure at that corner was void (``signoff run signoff/corduo.toml`` on a
+clean clone). Two things were wrong. The node resistors had since gone to 40 kohm, so the nodes
+charge with a time constant near 8 ns and the delay was far longer than it needed to be, and the
+tone run stopped 150 ns after the change, short of the 200 ns that the band change is allowed. The
+delay rhigh is now 58 kohm, about 40 ns at tt, the tone run goes on 200 ns past the change, and the
+post refuses a run that ends less than 50 ns after the switch opens
+(``tests/test_post_offbias.py``).
 
 .. The crossings table below is generated. Run make crossings to write it again.
 

@@ -156,7 +156,7 @@ core extracted.
        5.25 GHz, a switch node fell to -0.035 V in the first 100 ns, near forward bias of its
        junction, and with the final bench the old driver let the nodes reach -0.41 V.
      - The driver's divider, 5 kohm a side, drives sw_bias directly and is cut off in the 2.4 GHz
-       state. The switches open about 80 ns after band_sel rises, through a rhigh and cmim delay
+       state. The switches open about 40 ns after band_sel rises, through a rhigh and cmim delay
        that a PMOS resets at once, so the nodes reach half the supply first.
      - The offbias bench at every corner and the project's rows ``offbias_mid_powerup``,
        ``offbias_nodes_powerup``, ``offbias_mid_change`` and ``offbias_nodes_change`` (at most

@@ -8,11 +8,11 @@ XMP0 band_bar band_sel vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p 
 * delay the turn-off of the switches
 * Into the 5.2 GHz state the nodes must reach mid-supply before the switches open, because an
 * open switch on a node near 0 V lets the tank swing forward-bias its junctions. The rhigh and
-* cmim set a delay near 80 ns, many time constants of the node charging, and track the rhigh
+* cmim set a delay near 40 ns, five time constants of the node charging, and track the rhigh
 * node resistors over the corners. XMP5 resets the delay at once, so that a change into the
 * 5.2 GHz state soon after power-up or after a change into 2.4 GHz still gets the whole delay.
-XRdelay band_bar slow vss rhigh w=0.5u l=39u b=0  ; 116 kohm
-XCdelay slow vss cap_cmim w=25.8u l=25.8u  ; 1 pF, 0.69 RC = 80 ns at tt
+XRdelay band_bar slow vss rhigh w=0.5u l=19.5u b=0  ; 58 kohm, half the first 116 kohm, whose 150 ns at ss, -40 C outlasted the node charging
+XCdelay slow vss cap_cmim w=25.8u l=25.8u  ; 1 pF, 0.69 RC = 40 ns at tt
 XMP5 slow band_sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; charges XCdelay within a few ns
 XMN3 band_late slow vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; small, its input ramps slowly
 XMP3 band_late slow vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; as XMN3

@@ -1,0 +1,96 @@
+"""Off-state bias post on runs with known settling and switch voltages"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).parent.parent
+MID = 0.6
+TIME_CONSTANT = 10e-9
+TONE_CHANGE = 150e-9
+SWING = 0.4
+
+
+def write_settle(folder):
+    """Bias and nodes rise from power-up, fall at 400 ns and rise again at 500 ns, each with one time constant."""
+    time = np.linspace(0, 900e-9, 9001)
+    values = np.zeros_like(time)
+    rise = time < 400e-9
+    values[rise] = MID * (1 - np.exp(-time[rise] / TIME_CONSTANT))
+    low = (time >= 400e-9) & (time < 500e-9)
+    values[low] = MID * np.exp(-(time[low] - 400e-9) / TIME_CONSTANT)
+    back = time >= 500e-9
+    values[back] = MID * (1 - np.exp(-(time[back] - 500e-9) / TIME_CONSTANT))
+    final = np.full_like(time, MID)
+    rows = np.column_stack([time, values, values, values, values, final, final])
+    np.savetxt(folder / "settle.txt", rows, fmt="%.9e", header="time mid node_a node_b node_far mid_final node_final",
+               comments="")
+
+
+def write_tone(folder, opens_after, stop=350e-9):
+    """Switch gate falls opens_after the change; nodes swing about MID in anti-phase once it is off."""
+    time = np.linspace(0, stop, int(stop / 10e-12) + 1)
+    opened = TONE_CHANGE + opens_after
+    gate = np.where(time < opened, 1.2, 0.0)
+    carrier = SWING * np.sin(2 * np.pi * 5.25e9 * time)
+    on = time < opened
+    node_a = np.where(on, 0.0, MID + carrier)
+    node_b = np.where(on, 0.0, MID - carrier)
+    output = 4 * carrier
+    rows = np.column_stack([time, node_a, node_b, gate, gate - node_a, gate - node_b, output])
+    np.savetxt(folder / "tone.txt", rows, fmt="%.9e",
+               header="time node_a node_b gate gate_drain gate_source output", comments="")
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
+    print(f"running post_offbias on {folder}")
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post_offbias.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def figures(output):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
+
+
+def test_known_settling_and_switch_voltages(tmp_path):
+    write_settle(tmp_path)
+    write_tone(tmp_path, opens_after=40e-9)
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = figures(done.stdout)
+
+    # 5% of final is three time constants
+    for name in ("mid_settle_powerup_ns", "node_settle_powerup_ns", "mid_settle_to52_ns", "node_settle_to52_ns"):
+        assert found[name] == pytest.approx(3 * TIME_CONSTANT * 1e9, abs=0.3)
+
+    # least node MID - SWING, largest gate-to-node MID + SWING once off
+    assert found["node_min_v"] == pytest.approx(MID - SWING, abs=0.01)
+    assert found["gate_node_max_v"] == pytest.approx(MID + SWING, abs=0.01)
+
+
+def test_gate_that_never_falls_fails(tmp_path):
+    write_settle(tmp_path)
+    write_tone(tmp_path, opens_after=400e-9)
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "never fell" in done.stdout + done.stderr
+
+
+def test_switch_opening_at_the_end_of_the_run_fails(tmp_path):
+    write_settle(tmp_path)
+    write_tone(tmp_path, opens_after=180e-9)
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "after the switch opened" in done.stdout + done.stderr
+
+
+def test_missing_tone_run_fails(tmp_path):
+    write_settle(tmp_path)
+    done = run_post(tmp_path)
+    assert done.returncode != 0

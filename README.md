@@ -67,7 +67,7 @@ The bond wires of the RF inputs, supply and ground are inside `corduo`, so you c
 
 Every device is sized from gm/ID tables that `scripts/gmid.py` builds from ngspice sweeps of the kit's sg13_lv devices (`make gmid` writes them into build/gmid). The reason for each size is beside the device.
 
-In the 5.2 GHz state the switches are off and their nodes sit at half the supply, which keeps the node junctions reverse biased under the tank's swing. On a change into that state the driver charges the nodes first and opens the switches about 80 ns later, so a strong 5.2 GHz signal cannot pull a node below vss. Each unit's nodes and gate are named at the core level (`unit1_node_a`, `unit1_node_b`, `unit1_gate` and so on) in the schematic and in the layout, so you probe the same net in either view.
+In the 5.2 GHz state the switches are off and their nodes sit at half the supply, which keeps the node junctions reverse biased under the tank's swing. On a change into that state the driver charges the nodes first and opens the switches about 40 ns later, so a strong 5.2 GHz signal cannot pull a node below vss. Each unit's nodes and gate are named at the core level (`unit1_node_a`, `unit1_node_b`, `unit1_gate` and so on) in the schematic and in the layout, so you probe the same net in either view.
 
 ## Drawn core
 
