@@ -25,9 +25,10 @@ core extracted.
        5.2 GHz state, which tuned to 4.91 GHz with about 9.3 dB of isolation.
      - Differential switch units of half the width, off-capacitance of junctions and overlap.
        The one-unit sweep (``make offcap``, tt) found 0.61 fF/um rather than 0.5, so the units are narrower than the
-       plan's and the bank's on-state Q is near 18 at tt (see the design notes).
-     - ac52 ``gain_db`` and ``isolation_db`` at every corner (least isolation 14.5 dB at
-       ff_cold). ``make offcap`` runs the one-unit sweep, whose result is in the design notes.
+       plan's. The drawn core's node wiring then took them to five fingers, and the bank's on-state Q is
+       near 15 at tt (see the design notes).
+     - ac52 ``gain_db`` and ``isolation_db`` at every corner (least isolation 13.30 dB at
+       ff_hot, core extracted). ``make offcap`` runs the one-unit sweep, whose result is in the design notes.
    * - A2
      - medium
      - Output pads and bond wires made the 150 fF mixer look larger and detuned the 5.2 GHz
@@ -68,21 +69,26 @@ core extracted.
        near 15.4 dB.
      - The bank is sized with its ss loss in the gain budget, and the 2.4 GHz band is centred
        between the cap corners.
-     - ac24 ``gain_db`` at ss_hot, 16.5 dB against 16 dB. The margin is small.
+     - ac24 ``gain_db`` at ss_hot, 17.13 dB against 16 dB with the core extracted, and the
+       project's 12-sample row at ss_hot and ff_hot, 16.97 dB least.
    * - B5
      - medium
      - With nodes a and b at vdd in the 5.2 GHz state, -22 dBm at ff cold put 1.6 V across the gate
        oxide of the off switch.
      - Nodes a and b sit at half the supply in the 5.2 GHz state, from the divider that feeds the
        sw_bias inverter.
-     - The peak device voltage print comes with the transistor P1dB transient, a later part.
+     - The project's rows ``offbias_oxide`` (1.078 V largest, at ff_cold) and ``offbias_junction``
+       (0.044 V least, at ss_cold), taken with -22 dBm at 5.25 GHz right after a change into
+       5.2 GHz. The peak voltage across every device at the compression point comes with the
+       transistor P1dB transient, a later part.
    * - C1
      - not a fault as computed
      - The report's drain-noise term was four times too large. With the right term the noise figure
        at 5.25 GHz is about 2.5 dB.
      - Kept from it: the noise budget per band, the mixer load noiseless in the noise benches,
        and the compression ceiling on gain.
-     - noise24 and noise52 at every corner (highest 3.25 dB at ff_hot).
+     - noise24 and noise52 at every corner (highest 3.48 dB at ff_hot, with the source at
+       290 K as case E1 puts it).
    * - C3
      - closed
      - The CPU budget was recomputed at about 79 CPU minutes.

@@ -16,30 +16,49 @@ corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN b
 
 ## Results
 
-The figures below are from `signoff run signoff/corduo.toml`, on the schematic (every block as transistors, inductors as lumped Q-10 models, estimated pad and wire loads). The worst column names the corner that gave it. The typical column is the tt corner (1.2 V, 27 C) of the same run.
+The figures below are from `signoff run signoff/corduo.toml` in `.ci/run` on a clean clone of the commit that last changed a circuit or bench, with `lna_core` drawn and extracted (capacitance only) and the other blocks as transistor schematics, inductors as lumped Q-10 models and estimated pad loads. The typical column is the tt corner (1.2 V, 27 C), the worst column names the corner that gave it, and the margin is the worst figure's distance from the specification's limit. signoff's own tables for this configuration label every figure "schematic", which is not the view that was simulated (see `signoff/pending`).
+
+| figure | limit | typical | worst | worst corner | margin |
+|---|---|---|---|---|---|
+| gain, 2.40 to 2.48 GHz | at least 16 dB | 19.92 dB | 17.13 dB | ss_hot | 1.13 dB |
+| gain, 5.15 to 5.35 GHz | at least 14 dB | 21.85 dB | 20.60 dB | ff_hot | 6.60 dB |
+| noise figure, 2.4 GHz band | at most 5.0 dB | 2.65 dB | 3.48 dB | ff_hot | 1.52 dB |
+| noise figure, 5.2 GHz band | at most 5.0 dB | 2.26 dB | 2.79 dB | ss_hot | 2.21 dB |
+| isolation, 2.4 GHz state | at least 10 dB | 22.70 dB | 20.08 dB | ff_hot | 10.08 dB |
+| isolation, 5.2 GHz state | at least 10 dB | 13.92 dB | 13.30 dB | ff_hot | 3.30 dB |
+| S11, 2.4 GHz band | at most -6 dB | -15.46 dB | -13.20 dB | ss_cold | 7.20 dB |
+| S11, 5.2 GHz band | at most -6 dB | -14.20 dB | -11.58 dB | ff_hot | 5.58 dB |
+| supply power | at most 14 mW | 12.31 mW | | tt only | 12% |
+| bandswitch margin (function) | at least 0 dB | 4.09 dB | 1.50 dB | ss_hot | 1.50 dB |
+| least Rollett K | at least 1 | 1.30 | 1.25 | ff_cold | 25% |
+| largest delta | at most 1 | 0.996 | 0.996 | every corner | |
+| ring-down drop | at least 0 dB | 60 dB | 60 dB | every corner | |
+| unsettled ring-down responses | 0 | 0 | 0 | every corner | |
+| 2.4 GHz gain, 12 mismatch samples | at least 16 dB | | 19.67 dB | tt | 3.67 dB |
+| 5.2 GHz gain, 12 mismatch samples | at least 14 dB | | 21.68 dB | tt | 7.68 dB |
+| input P1dB at 2.44 GHz | at least -22 dBm | not built | | | |
+| model against transistors | at most 1 dB | not built | | | |
+
+The project adds rows of its own, held at every corner unless the table says otherwise.
 
 | figure | limit | typical | worst | worst corner |
 |---|---|---|---|---|
-| gain, 2.40 to 2.48 GHz | at least 16 dB | 19.65 dB | 16.52 dB | ss_hot |
-| gain, 5.15 to 5.35 GHz | at least 14 dB | 21.69 dB | 21.02 dB | ff_hot |
-| noise figure, 2.4 GHz band | at most 5.0 dB | 2.50 dB | 3.25 dB | ff_hot |
-| noise figure, 5.2 GHz band | at most 5.0 dB | 2.24 dB | 2.72 dB | ss_hot |
-| isolation, 2.4 GHz state | at least 10 dB | 23.23 dB | 20.69 dB | ff_hot |
-| isolation, 5.2 GHz state | at least 10 dB | 14.82 dB | 14.48 dB | ff_cold |
-| S11, 2.4 GHz band | at most -6 dB | -18.36 dB | -12.80 dB | ss_hot |
-| S11, 5.2 GHz band | at most -6 dB | -16.19 dB | -14.85 dB | ff_hot |
-| supply power | at most 14 mW | 9.40 mW | | tt only |
-| bandswitch margin | at least 0 dB | 3.90 dB | 1.02 dB | ss_hot |
-| least Rollett K | at least 1 | 1.26 | 1.10 | ff_cold |
-| largest delta | at most 1 | 0.996 | 0.996 | every corner |
-| ring-down drop | at least 0 dB | 60 dB | 60 dB | every corner |
-| unsettled ring-down responses | 0 | 0 | 0 | every corner |
-| 2.4 GHz gain, 12 mismatch samples | at least 16 dB | | 18.77 dB | tt |
-| 5.2 GHz gain, 12 mismatch samples | at least 14 dB | | 20.97 dB | tt |
-| input P1dB at 2.44 GHz | at least -22 dBm | not built | | |
-| model against transistors | at most 1 dB | not built | | |
+| 2.4 GHz gain, 12 mismatch samples at ss_hot and ff_hot | at least 16 dB | | 16.97 dB | ss_hot |
+| 5.2 GHz gain, 12 mismatch samples at ss_hot and ff_hot | at least 14 dB | | 20.47 dB | ff_hot |
+| settling of power-up, to within 0.5 dB | at most 200 ns | 43 ns | 53 ns | ss_cold |
+| settling of a change into 5.2 GHz | at most 200 ns | 47 ns | 78 ns | ss_cold |
+| settling of a change into 2.4 GHz | at most 200 ns | 17 ns | 31 ns | ss_cold |
+| sw_bias settling after power-up, to within 5% | at most 200 ns | 29 ns | 36 ns | ss_cold |
+| switch-node settling after power-up | at most 200 ns | 31 ns | 39 ns | ss_cold |
+| sw_bias settling after a change into 5.2 GHz | at most 200 ns | 50 ns | 80 ns | ss_cold |
+| switch-node settling after a change into 5.2 GHz | at most 200 ns | 60 ns | 96 ns | ss_cold |
+| least switch-node voltage under -22 dBm at 5.25 GHz | at least 0 V | 0.108 V | 0.044 V | ss_cold |
+| largest voltage across the off switch's oxide, same tone | at most 1.32 V | 0.985 V | 1.078 V | ff_cold |
+| switch driver static current | at most 0.15 mA | 0.113 mA | | tt only |
 
-The input P1dB row and the model agreement row need the Verilog-A model, which is not built yet. They stand in `signoff/pending` with the other open items: the drawn core, its analog configuration, the datasheet, the three planted faults and the corner crossings. The stretch goal of 15 dB isolation in the 5.2 GHz state is missed, at 14.48 dB worst and 14.82 dB typical. The ring-down drop reads 60 dB wherever the response falls under its floor of 1e-3 of the first peak.
+`signoff run signoff/lna_core.toml` in the same run judges `core_gain_2g4` on the drawn core alone (labelled layout there): 19.92 dB at tt and 17.13 dB at ss_hot, the same figures as gain_2g4 above. On the schematic of the same design, with no wiring estimate, the least 2.4 GHz gain is 17.16 dB, at ff_hot (`signoff sim signoff/corduo.toml ac24 --corner CORNER --samples 0 --schematic` at each corner).
+
+The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at tt is 2.65 dB against the 3.5 dB goal, and the 2.4 GHz state's isolation is 20.08 dB at worst against 15 dB. The 5.2 GHz state's isolation misses its 15 dB goal, at 13.30 dB worst and 13.92 dB at tt, because gm at 2.44 GHz is about twice that at 5.25 GHz. The input P1dB row and the model agreement row need the Verilog-A model, which is not built yet, and stand in `signoff/pending` with the datasheet, the two circuit faults and the power-down mode. The ring-down drop reads 60 dB wherever the response falls under its floor of 1e-3 of the first peak. At the four crossings of process against passives every binding row holds too (doc/crossings.rst).
 
 ## Ports
 
@@ -79,7 +98,7 @@ In the 5.2 GHz state the switches are off and their nodes sit at half the supply
 |---|---|---|
 | DRC, the kit's KLayout deck | no violation | `signoff run signoff/lna_core.toml` |
 | LVS, Magic and Netgen | match | `signoff run signoff/lna_core.toml` |
-| core_gain_2g4, lna_core extracted | @CORE@ | `signoff run signoff/lna_core.toml` |
+| core_gain_2g4, lna_core extracted | 17.13 dB at ss_hot, 19.92 dB at tt | `signoff run signoff/lna_core.toml` |
 | planted layout fault | caught by LVS | `signoff run signoff/lna_core.toml`, faults |
 
 The schematic had estimated 40 fF of wiring on each output and none on the switch nodes. Extraction with capacitance only (`signoff extract signoff/lna_core.toml lna_core`) finds 37.8 fF on each output (23.5 fF to vss, 9.3 fF to the cascode's source node, 2.75 fF to vcas, 2.0 fF to the switch nodes) and 5.6 to 5.9 fF on each switch node, of which 2.3 fF is the cmim's bottom plate over the substrate. The first drawing carried 67 fF on each output and 8.8 fF on each node, which put the 5.2 GHz state at 4.78 GHz. The design notes give the steps that re-centred it at 5.24 GHz. The layout fault is `tests/faults/riser_without_vias.patch`, a riser drawn without its TopVia2 cuts.
