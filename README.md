@@ -134,7 +134,7 @@ Every bench drives rf_p and rf_n from two anti-phase 50 ohm sources (a bench bal
 | driver | static_ma, the switch driver's own current | 1.0 s |
 | stability | k_min, delta_max, ringdown_db, unsettled_responses | 5 min 10 s |
 | bandswitch | margin_db, settle_powerup_ns, settle_to52_ns, settle_to24_ns, from two tones at -40 dBm through a supply ramp and a change of band each way | 5 min 52 s |
-| offbias | settling of sw_bias and of the switch nodes after power-up and after a change into 5.2 GHz, and the least node voltage and largest gate voltage of the off switch under -22 dBm at 5.25 GHz | 4 min 9 s |
+| offbias | settling of sw_bias and of the switch nodes after power-up and after a change into 5.2 GHz, and the least node voltage and largest gate voltage of the off switch under -22 dBm at 5.25 GHz | 4 min 5 s |
 
 The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner tt --samples 0` on this machine. Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic.
 
