@@ -74,20 +74,14 @@ def test_known_settling_and_switch_voltages(tmp_path):
     assert found["gate_node_max_v"] == pytest.approx(MID + SWING, abs=0.01)
 
 
-def test_gate_that_never_falls_fails(tmp_path):
+# a gate that never falls, and one that falls 20 ns before the run ends
+@pytest.mark.parametrize("opens_after, message", [(400e-9, "never fell"), (180e-9, "after the switch opened")])
+def test_tone_run_without_an_open_switch_window_fails(tmp_path, opens_after, message):
     write_settle(tmp_path)
-    write_tone(tmp_path, opens_after=400e-9)
+    write_tone(tmp_path, opens_after=opens_after)
     done = run_post(tmp_path)
     assert done.returncode != 0
-    assert "never fell" in done.stdout + done.stderr
-
-
-def test_switch_opening_at_the_end_of_the_run_fails(tmp_path):
-    write_settle(tmp_path)
-    write_tone(tmp_path, opens_after=180e-9)
-    done = run_post(tmp_path)
-    assert done.returncode != 0
-    assert "after the switch opened" in done.stdout + done.stderr
+    assert message in done.stdout + done.stderr
 
 
 def test_missing_tone_run_fails(tmp_path):
