@@ -6,9 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch offbias driver
 
-.PHONY: all gmid results check test signoff pending offcap crossings layout layout-png clean
+.PHONY: all gmid model results check test signoff pending offcap crossings layout layout-png clean
 
-all: gmid results
+all: gmid model results
 
 # gm/ID tables that the sizes come from
 gmid: build/gmid/nmos_l0.13u_tt.csv
@@ -26,11 +26,18 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gmid layout
+signoff: gmid layout model
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config -v || exit 1; \
 	done
+
+# behavioural model, compiled for ngspice
+model: build/model/corduo.osdi
+
+build/model/corduo.osdi: model/corduo.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # drawn core, from the kit's PCells
 layout: build/gds/lna_core.gds

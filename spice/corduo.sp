@@ -1,5 +1,9 @@
 * corduo top level
 
+* lumped inductors outside the core
+* The model bench reads these two values too.
+.param degeneration_l=0.28n tank_l=2.5n tank_k=0.5
+
 .subckt corduo rf_p rf_n out_p out_n band_sel iref vdd vss
 * package wires
 Xwire_vdd vdd vdd_chip ind_q10 l=1n
@@ -10,12 +14,12 @@ Xmatch_p rf_p gate_p vg1 vss_chip input_match
 Xmatch_n rf_n gate_n vg1 vss_chip input_match
 
 * source degeneration
-Xdegeneration_p source_p vss_chip ind_q10 l=0.28n      ; sets the 50 ohm real part with the pair's fT at 4.7 mA
-Xdegeneration_n source_n vss_chip ind_q10 l=0.28n      ; as Xdegeneration_p
+Xdegeneration_p source_p vss_chip ind_q10 l={degeneration_l}  ; 0.28 nH, sets the 50 ohm real part with the pair's fT at 4.7 mA
+Xdegeneration_n source_n vss_chip ind_q10 l={degeneration_l}  ; as Xdegeneration_p
 
 * core and tank
 Xcore gate_p gate_n source_p source_n out_p out_n vcas sw_gate sw_bias vss_chip lna_core
-Xtank out_p tap out_n tank_q10 l=2.5n k=0.5
+Xtank out_p tap out_n tank_q10 l={tank_l} k={tank_k}
 * The centre tap carries no differential current, so its resistor damps the common mode alone.
 * It keeps the common-mode K near 4.5 GHz above 1.2 with the low-loss inductors, for a 70 mV drop at 9.3 mA.
 XRtap tap vdd_chip vss_chip rppd w=36.7u l=0.8u b=0               ; 7.5 ohm, K 1.24 at ff, 1.32 V, -40 C against 1.15 with 5 ohm

@@ -1,0 +1,1 @@
+"""The corduo behavioural model and its fit"""

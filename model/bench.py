@@ -1,0 +1,306 @@
+"""Model bench: fit the Verilog-A model to the blocks at one corner and compare it with the transistors"""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError, compression, gain, ngspice, tones
+from model import fit
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+OSDI = ROOT / "build" / "model" / "corduo.osdi"
+
+# band centres, Hz
+CENTRE_LOW = 2.44e9
+CENTRE_HIGH = 5.25e9
+
+# fitted ranges of the DC sweep
+SWING_LIMIT = 0.15
+OUT_FLOOR = 0.1
+
+# worst fit error allowed before the model is refused, relative
+FIT_TOLERANCE = {"gm stage": 0.05, "input match": 0.02, "drain current": 0.05}
+
+# compression sweep of the model: a small-signal step, then 0.5 dB steps
+SMALL_SIGNAL_DBM = -40.0
+SWEEP_DBM = np.arange(-32.0, -9.99, 0.5)
+STEP_SECONDS = 12e-9
+WINDOW_SECONDS = 4e-9
+POINTS_PER_PERIOD = 24
+
+
+def log(message):
+    print(f"model: {message}", flush=True)
+
+
+def run_deck(folder, deck, outputs):
+    """Run one ngspice deck in folder; fail unless it exits cleanly and writes its outputs."""
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    with open(folder / f"{Path(deck).stem}.log", "w") as stream:
+        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = (folder / f"{Path(deck).stem}.log").read_text(errors="replace")
+    if status.returncode != 0:
+        raise MeasureError(f"{deck}: ngspice exited with {status.returncode}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation interrupted" in lowered or "timestep too small" in lowered:
+            raise MeasureError(f"{deck}: {line.strip()}")
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise MeasureError(f"{deck}: wrote no {name}")
+
+
+def prepare(folder):
+    """Copy the decks, the top level, the fixture and the compiled model into the run folder."""
+    for name in ("header.spice", "cells.spice"):
+        if not (folder / name).is_file():
+            raise MeasureError(f"run folder has no {name} from signoff")
+    if not OSDI.is_file():
+        raise MeasureError(f"{OSDI} is missing: run make model")
+    for deck in DECKS.glob("*.sp"):
+        shutil.copy(deck, folder / deck.name)
+    shutil.copy(ROOT / "spice" / "corduo.sp", folder / "corduo.sp")
+    shutil.copy(ROOT / "benches" / "fixture.sp", folder / "fixture.sp")
+    shutil.copy(OSDI, folder / "corduo.osdi")
+
+    # load the kit's compact models and the corduo model
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    libraries = sorted(kit.glob("*.osdi"))
+    if not libraries:
+        raise MeasureError(f"no compiled device models under {kit}")
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {library}" for library in libraries]
+    lines += [f"osdi {folder / 'corduo.osdi'}"]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def read_printed(path, names):
+    """Values that ngspice's print wrote as 'name = value'."""
+    values = {}
+    for line in path.read_text().splitlines():
+        if "=" in line:
+            key, _, value = line.partition("=")
+            try:
+                values[key.strip().lower()] = float(value.split()[0])
+            except (ValueError, IndexError):
+                raise MeasureError(f"{path}: unparsed line '{line.strip()}'") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def gains(path):
+    """Differential gain in dB and S11 in dB against frequency from an AC table."""
+    names = ["v(out_p)", "v(out_n)", "v(rf_p)", "v(rf_n)", "v(emf_p)", "v(emf_n)"]
+    frequency, vectors = ngspice.read_table(path, names)
+    emf = vectors["v(emf_p)"] - vectors["v(emf_n)"]
+    gain_curve = gain.gain_db(vectors["v(out_p)"] - vectors["v(out_n)"], emf)
+    s11_curve = gain.s11_db(vectors["v(rf_p)"] - vectors["v(rf_n)"], emf)
+    return frequency, gain_curve, s11_curve
+
+
+def admittances(folder):
+    """Per-side admittance matrices of the gm stage in each state, ports (gate, source, out)."""
+    names = ["i(vgate_p)", "i(vsource_p)", "i(vout_p)"]
+    measured = {}
+    frequency = None
+    for state in fit.STATES:
+        columns = []
+        for port in fit.PORTS:
+            scale, vectors = ngspice.read_table(folder / f"{port}_{state}.txt", names)
+            if frequency is None:
+                frequency = scale
+            elif scale.shape != frequency.shape or not np.allclose(scale, frequency):
+                raise MeasureError(f"{port}_{state}.txt: frequencies differ from the other runs")
+            # a source's current flows out of the circuit at its plus node; each side sees 0.5 V
+            columns.append([-vectors[name] / 0.5 for name in names])
+        measured[state] = np.array(columns).transpose(2, 1, 0)
+    return frequency, measured
+
+
+def match_admittances(folder):
+    names = ["i(vrf)", "i(vgate)"]
+    frequency, rf_drive = ngspice.read_table(folder / "match_rf.txt", names)
+    scale, gate_drive = ngspice.read_table(folder / "match_gate.txt", names)
+    if not np.allclose(scale, frequency):
+        raise MeasureError("input match runs differ in frequency")
+    columns = [[-rf_drive[name] for name in names], [-gate_drive[name] for name in names]]
+    return frequency, np.array(columns).transpose(2, 1, 0)
+
+
+def drain_sweep(folder, gate_source):
+    """The DC sweep as (swing, out, current) from the dc_*.txt tables."""
+    rows = []
+    for path in sorted(folder.glob("dc_*.txt")):
+        scale, vectors = ngspice.read_table(path, ["i(vout_p)", "v(out_p)"])
+        out = vectors["v(out_p)"]
+        if np.ptp(out) > 1e-6:
+            raise MeasureError(f"{path.name}: output voltage moves within its sweep")
+        rows.append((float(out[0]), scale, -vectors["i(vout_p)"]))
+    if len(rows) < 5:
+        raise MeasureError(f"DC sweep holds {len(rows)} output voltages, expected at least 5")
+    rows.sort(key=lambda row: row[0])
+    swing = rows[0][1]
+    for _, scale, _ in rows:
+        if scale.shape != swing.shape or not np.allclose(scale, swing):
+            raise MeasureError("DC sweeps differ in gate voltage")
+    out = np.array([row[0] for row in rows])
+    current = np.array([row[2] for row in rows])
+    return swing, out, current
+
+
+def write_parameters(folder, values):
+    lines = [".model corduo_fitted corduo"]
+    lines += [f"+ {name}={value:.9g}" for name, value in values.items()]
+    (folder / "parameters.spice").write_text("\n".join(lines) + "\n")
+
+
+def write_drive(folder, powers):
+    """Stepped tone amplitude: one step per power, each held STEP_SECONDS."""
+    points = [(0.0, compression.peak_emf(powers[0]))]
+    for index, power in enumerate(powers):
+        start = index * STEP_SECONDS
+        amplitude = compression.peak_emf(power)
+        if index:
+            points.append((start + 10e-12, amplitude))
+        points.append((start + STEP_SECONDS, amplitude))
+    pwl = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    step = 1 / (CENTRE_LOW * POINTS_PER_PERIOD)
+    lines = [
+        f".param tone_frequency={CENTRE_LOW:.6g} step_time={step:.6g} stop_time={len(powers) * STEP_SECONDS:.6g}",
+        f"Vamplitude amplitude 0 pwl({pwl})",
+    ]
+    (folder / "drive.spice").write_text("\n".join(lines) + "\n")
+
+
+def compression_curve(folder, powers):
+    """Gain of the fundamental at each step of the sweep."""
+    names = ["v(out_p)", "v(out_n)", "v(emf_p)", "v(emf_n)"]
+    time, vectors = ngspice.read_table(folder / "sweep.txt", names)
+    output = vectors["v(out_p)"] - vectors["v(out_n)"]
+    emf = vectors["v(emf_p)"] - vectors["v(emf_n)"]
+    curve = []
+    for index, _ in enumerate(powers):
+        stop = (index + 1) * STEP_SECONDS
+        start = stop - WINDOW_SECONDS
+        if time[-1] < stop * (1 - 1e-9):
+            raise MeasureError(f"the sweep ends at {time[-1]:.4g} s, before step {index + 1}")
+        out_fit = tones.fit_tones(time, output, [CENTRE_LOW], start, stop)
+        emf_fit = tones.fit_tones(time, emf, [CENTRE_LOW], start, stop)
+        curve.append(20 * np.log10(out_fit.amplitudes[0] / emf_fit.amplitudes[0]))
+    return np.array(curve)
+
+
+def gain_error_db(transistor, model):
+    """The larger difference of model and transistor gain over the bands, dB."""
+    if set(transistor) != set(model) or not transistor:
+        raise MeasureError("model and transistor gains name different bands")
+    return max(abs(model[band] - transistor[band]) for band in transistor)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not folder.is_dir():
+        raise MeasureError("SIGNOFF_DIR does not name a run folder")
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan")) + 273.15
+    if not np.isfinite(temperature):
+        raise MeasureError("SIGNOFF_TEMP is not set")
+    prepare(folder)
+
+    # transistors: quiescent point and band-centre gains
+    log("running the transistor circuit")
+    run_deck(folder, "circuit.sp", ["quiescent.txt", "ac_low.txt", "ac_high.txt"])
+    quiescent = read_printed(folder / "quiescent.txt",
+                             ["out_quiescent", "gate_source", "supply_current", "reference_voltage",
+                              "degeneration_l", "tank_l"])
+    (folder / "quiescent.spice").write_text(f".param out_quiescent={quiescent['out_quiescent']:.6g}\n")
+
+    # blocks
+    log("running the gm stage, its noise and the input match")
+    run_deck(folder, "gm_stage.sp", [f"{p}_{s}.txt" for p in fit.PORTS for s in fit.STATES])
+    run_deck(folder, "gm_noise.sp", ["noise.txt"])
+    run_deck(folder, "input_match.sp", ["match_rf.txt", "match_gate.txt"])
+
+    # fit
+    swing, out, current = drain_sweep(folder, quiescent["gate_source"])
+    drain, drain_error = fit.fit_drain(swing, out, current, quiescent["out_quiescent"], SWING_LIMIT, OUT_FLOOR)
+    frequency, measured = admittances(folder)
+    device, device_error = fit.fit_device(frequency, measured, drain.g1, drain.output_g())
+    match_frequency, match_measured = match_admittances(folder)
+    match, match_error = fit.fit_match(match_frequency, match_measured)
+    errors = {"gm stage": device_error, "input match": match_error, "drain current": drain_error}
+    for name, error in errors.items():
+        log(f"{name} fitted within {100 * error:.2f}%")
+        print(f"fit_error_{name.replace(' ', '_')}_pct = {100 * error:.3f}")
+        if error > FIT_TOLERANCE[name]:
+            raise MeasureError(f"{name} fit misses by {100 * error:.2f}%, more than {100 * FIT_TOLERANCE[name]:.0f}%")
+    noise_frequency, noise = ngspice.read_table(folder / "noise.txt", ["onoise_spectrum"])
+    centres = [np.argmin(np.abs(noise_frequency - centre)) for centre in (CENTRE_LOW, CENTRE_HIGH)]
+    # the noise is that of v(out_p, out_n) over 1 ohm, two sides
+    density = noise["onoise_spectrum"][centres] ** 2 / 2
+    transfer = np.abs(np.interp(noise_frequency[centres], frequency, np.abs(measured["low"][:, 2, 0])))
+    drain_noise = fit.drain_noise(noise_frequency[centres], density, device.gate_r, transfer, temperature)
+
+    # the model's parameters
+    values = dict(match)
+    values.update(
+        gate_r=device.gate_r, gate_source_c=device.gate_source_c, gate_drain_c=device.gate_drain_c,
+        cascode_tau=device.cascode_tau, feedback_c=device.feedback_c, body_gm=device.body_gm,
+        degeneration_l=quiescent["degeneration_l"],
+        quiescent_current=drain.quiescent_current, g1=drain.g1, g2=drain.g2, g3=drain.g3,
+        out_quiescent=drain.out_quiescent, out_slope=drain.out_slope, knee_offset=drain.knee_offset,
+        knee_per_amp=drain.knee_per_amp, knee_width=drain.knee_width, drain_noise=drain_noise,
+        low_shunt_g=device.shunt_g["low"], low_bank_r=device.bank_r["low"], low_bank_c=device.bank_c["low"],
+        high_shunt_g=device.shunt_g["high"], high_bank_r=device.bank_r["high"], high_bank_c=device.bank_c["high"],
+        tank_l=quiescent["tank_l"],
+        supply_current=quiescent["supply_current"],
+        reference_r=quiescent["reference_voltage"] / 100e-6,
+    )
+    write_parameters(folder, values)
+    for name, value in values.items():
+        print(f"parameter_{name} = {value:.6g}")
+
+    # model against transistors at the band centres
+    log("running the model's AC sweep")
+    run_deck(folder, "model_ac.sp", ["model_low.txt", "model_high.txt"])
+    transistor_gains, model_gains = {}, {}
+    for state, centre in (("low", CENTRE_LOW), ("high", CENTRE_HIGH)):
+        frequency, transistor_gain, transistor_s11 = gains(folder / f"ac_{state}.txt")
+        model_frequency, model_gain, model_s11 = gains(folder / f"model_{state}.txt")
+        if not np.allclose(frequency, model_frequency):
+            raise MeasureError("model and transistor sweeps differ in frequency")
+        transistor = gain.at_frequency(frequency, transistor_gain, centre)
+        modelled = gain.at_frequency(frequency, model_gain, centre)
+        band = "2g4" if state == "low" else "5g2"
+        print(f"transistor_gain_{band}_db = {transistor:.4f}")
+        print(f"model_gain_{band}_db = {modelled:.4f}")
+        print(f"transistor_s11_{band}_db = {gain.at_frequency(frequency, transistor_s11, centre):.4f}")
+        print(f"model_s11_{band}_db = {gain.at_frequency(frequency, model_s11, centre):.4f}")
+        transistor_gains[band], model_gains[band] = transistor, modelled
+    print(f"gain_error_db = {gain_error_db(transistor_gains, model_gains):.4f}")
+
+    # compression of the model
+    log("running the model's power sweep at 2.44 GHz")
+    powers = np.concatenate([[SMALL_SIGNAL_DBM], SWEEP_DBM])
+    write_drive(folder, powers)
+    run_deck(folder, "model_p1db.sp", ["sweep.txt"])
+    curve = compression_curve(folder, powers)
+    np.savetxt(folder / "compression.txt", np.column_stack([powers, curve]), fmt="%.4f",
+               header="model input power (dBm) and gain (dB) at 2.44 GHz, 2.4 GHz state")
+    p1db = compression.input_p1db(powers, curve)
+    print(f"small_signal_gain_db = {curve[0]:.4f}")
+    print(f"p1db_dbm = {p1db:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"model: {error}")

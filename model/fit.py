@@ -1,0 +1,299 @@
+"""Fit of the model's parameters to the block simulations"""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from measure import MeasureError, checks
+
+BOLTZMANN = 1.380649e-23
+
+# inductor loss of Q 10 at both band centres, as in the inductor models
+BAND_LOW = 2.44e9
+BAND_HIGH = 5.25e9
+QUALITY = 10
+SERIES_PER_HENRY = 2 * np.pi * BAND_LOW * BAND_HIGH / (QUALITY * (BAND_LOW + BAND_HIGH))
+SHUNT_PER_HENRY = 2 * np.pi * QUALITY * (BAND_LOW + BAND_HIGH)
+
+# ports of one side of the gm stage
+PORTS = ("gate", "source", "out")
+STATES = ("low", "high")
+
+
+def lossy_inductor(omega, inductance):
+    """Admittance of the Q-10 inductor: L with its series loss, in parallel with its shunt loss."""
+    series = inductance * SERIES_PER_HENRY + 1j * omega * inductance
+    return 1 / series + 1 / (inductance * SHUNT_PER_HENRY)
+
+
+def reduce(nodal, external):
+    """Admittance matrix at the external nodes, the others eliminated."""
+    size = nodal.shape[-1]
+    internal = [node for node in range(size) if node not in external]
+    outer = np.ix_(external, external)
+    if not internal:
+        return nodal[..., outer[0], outer[1]]
+    cross = nodal[..., external, :][..., internal]
+    back = nodal[..., internal, :][..., external]
+    inner = nodal[..., internal, :][..., internal]
+    return nodal[..., external, :][..., external] - cross @ np.linalg.solve(inner, back)
+
+
+def _admit(matrix, a, b, admittance):
+    """Stamp a two-terminal admittance between nodes a and b (None is ground)."""
+    for node in (a, b):
+        if node is not None:
+            matrix[..., node, node] += admittance
+    if a is not None and b is not None:
+        matrix[..., a, b] -= admittance
+        matrix[..., b, a] -= admittance
+
+
+def _transconductance(matrix, out, into, plus, minus, gain):
+    """Stamp a current gain * (v(plus) - v(minus)) flowing from node out to node into."""
+    for node, sign in ((out, 1), (into, -1)):
+        if node is None:
+            continue
+        if plus is not None:
+            matrix[..., node, plus] += sign * gain
+        if minus is not None:
+            matrix[..., node, minus] -= sign * gain
+
+
+# gm stage
+
+@dataclass
+class Device:
+    gate_r: float
+    gate_source_c: float
+    gate_drain_c: float
+    cascode_tau: float
+    feedback_c: float
+    body_gm: float
+    shunt_g: dict
+    bank_r: dict
+    bank_c: dict
+
+
+def gm_stage(frequency, g1, output_g, device, state):
+    """Admittance matrix (gate, source, out) of one side of the model's gm stage.
+
+    g1 is the small-signal transconductance and output_g the output conductance that the
+    headroom term gives at the quiescent point; both come from the DC fit.
+    """
+    omega = 2 * np.pi * np.asarray(frequency, float)
+    gate, source, out, inner, mid, bank = range(6)
+    nodal = np.zeros(omega.shape + (6, 6), complex)
+    cascode_g = g1
+    mid_c = max(device.cascode_tau * cascode_g - device.gate_drain_c, 1e-18)
+    _admit(nodal, gate, inner, 1 / device.gate_r)
+    _admit(nodal, inner, source, 1j * omega * device.gate_source_c)
+    _admit(nodal, inner, mid, 1j * omega * device.gate_drain_c)
+    _admit(nodal, out, gate, 1j * omega * device.feedback_c)
+    _admit(nodal, mid, None, 1j * omega * mid_c)
+    _transconductance(nodal, mid, source, inner, source, g1)
+    _transconductance(nodal, mid, source, None, source, device.body_gm)
+    _transconductance(nodal, mid, source, out, None, output_g)
+    _transconductance(nodal, out, mid, None, mid, cascode_g)
+    _admit(nodal, out, None, device.shunt_g[state])
+    _admit(nodal, out, bank, 1 / max(device.bank_r[state], 1e-3))
+    _admit(nodal, bank, None, 1j * omega * device.bank_c[state])
+    return reduce(nodal, [gate, source, out])
+
+
+_DEVICE_START = [6.0, 560.0, 60.0, 6.0, 5.0, 5.0]
+_DEVICE_SCALE = [1.0, 1e-15, 1e-15, 1e-12, 1e-15, 1e-3]
+_OUTPUT_START = {"low": [0.2, 3.0, 1400.0], "high": [0.2, 0.5, 200.0]}
+_OUTPUT_SCALE = [1e-3, 1.0, 1e-15]
+
+
+def _device_from(vector):
+    values = [v * s for v, s in zip(vector[:6], _DEVICE_SCALE)]
+    output = {}
+    for index, state in enumerate(STATES):
+        part = vector[6 + 3 * index:9 + 3 * index]
+        output[state] = [v * s for v, s in zip(part, _OUTPUT_SCALE)]
+    return Device(*values, shunt_g={s: output[s][0] for s in STATES},
+                  bank_r={s: output[s][1] for s in STATES}, bank_c={s: output[s][2] for s in STATES})
+
+
+def fit_device(frequency, measured, g1, output_g):
+    """Fit the gm stage's capacitances, gate resistance, delay, body gm and output per state.
+
+    measured[state] has shape (frequency, 3, 3), ports (gate, source, out), in S.
+    Returns the Device and the largest error of any entry, relative to the scale of its row and column.
+    """
+    frequency = checks.scale(frequency, "frequency")
+    for state in STATES:
+        if state not in measured or np.shape(measured[state]) != (frequency.size, 3, 3):
+            raise MeasureError(f"admittances of the {state} state: expected shape ({frequency.size}, 3, 3)")
+        if not np.all(np.isfinite(measured[state])):
+            raise MeasureError(f"admittances of the {state} state hold NaN or infinity")
+    # weigh each entry by the scale of its row and column, so small couplings count for little
+    weights = {}
+    for state in STATES:
+        size = np.abs(measured[state]).max(axis=0)
+        rows, columns = size.max(axis=1), size.max(axis=0)
+        weights[state] = np.sqrt(np.outer(rows, columns))
+
+    def residual(vector):
+        device = _device_from(vector)
+        parts = []
+        for state in STATES:
+            error = (gm_stage(frequency, g1, output_g, device, state) - measured[state]) / weights[state]
+            parts += [error.real.ravel(), error.imag.ravel()]
+        return np.concatenate(parts)
+
+    start = _DEVICE_START + _OUTPUT_START["low"] + _OUTPUT_START["high"]
+    lower = [0.01, 1.0, 0.0, 0.01, 0.0, -100.0] + [0.0, 0.0, 1.0] * 2
+    upper = [1e3, 1e5, 1e4, 1e3, 1e3, 1e3] + [1e3, 1e3, 1e5] * 2
+    result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac")
+    if not result.success:
+        raise MeasureError(f"gm stage fit did not converge: {result.message}")
+    return _device_from(result.x), float(np.abs(residual(result.x)).max())
+
+
+# input match
+
+MATCH_NAMES = ("bond_l", "pad_c", "series_l", "series_c", "shunt_l")
+_MATCH_SCALE = [1e-9, 1e-15, 1e-9, 1e-15, 1e-9]
+_MATCH_START = [1.0, 40.0, 2.0, 400.0, 3.0]
+
+
+def input_match(frequency, values):
+    """Admittance matrix (rf, gate) of the model's input network, shunt inductor to ground."""
+    bond_l, pad_c, series_l, series_c, shunt_l = values
+    omega = 2 * np.pi * np.asarray(frequency, float)
+    rf, gate, pad, series = range(4)
+    nodal = np.zeros(omega.shape + (4, 4), complex)
+    _admit(nodal, rf, pad, lossy_inductor(omega, bond_l))
+    _admit(nodal, pad, None, 1j * omega * pad_c)
+    _admit(nodal, pad, series, lossy_inductor(omega, series_l))
+    _admit(nodal, series, gate, 1j * omega * series_c)
+    _admit(nodal, gate, None, lossy_inductor(omega, shunt_l))
+    return reduce(nodal, [rf, gate])
+
+
+def fit_match(frequency, measured):
+    """Fit the five elements of the input network; returns a dict and the largest relative error."""
+    frequency = checks.scale(frequency, "frequency")
+    if np.shape(measured) != (frequency.size, 2, 2) or not np.all(np.isfinite(measured)):
+        raise MeasureError(f"input match admittances: expected finite values of shape ({frequency.size}, 2, 2)")
+    weight = np.abs(measured).max(axis=(1, 2))[:, None, None]
+
+    def residual(vector):
+        values = [v * s for v, s in zip(vector, _MATCH_SCALE)]
+        error = (input_match(frequency, values) - measured) / weight
+        return np.concatenate([error.real.ravel(), error.imag.ravel()])
+
+    result = least_squares(residual, _MATCH_START, bounds=([0.01] * 5, [1e4] * 5), x_scale="jac")
+    if not result.success:
+        raise MeasureError(f"input match fit did not converge: {result.message}")
+    values = {name: v * s for name, v, s in zip(MATCH_NAMES, result.x, _MATCH_SCALE)}
+    return values, float(np.abs(residual(result.x)).max())
+
+
+# drain current
+
+@dataclass
+class Drain:
+    quiescent_current: float
+    g1: float
+    g2: float
+    g3: float
+    out_quiescent: float
+    out_slope: float
+    knee_offset: float
+    knee_per_amp: float
+    knee_width: float
+
+    def current(self, swing, out):
+        """Drain current of one side at gate-source swing u and output voltage out."""
+        polynomial = self.quiescent_current + self.g1 * swing + self.g2 * swing ** 2 + self.g3 * swing ** 3
+        return polynomial * headroom(out, self.knee_offset + self.knee_per_amp * polynomial,
+                                     self.out_slope, self.out_quiescent, self.knee_width)
+
+    def signal_current(self, swing, out):
+        """The model's drain current about the quiescent point.
+
+        The slope of the headroom term at the quiescent point is taken out, because the output
+        conductance at the band centres comes from the fit of the core's output admittance.
+        """
+        linear = self.quiescent_current * (1 + self.out_slope * (out - self.out_quiescent))
+        return self.current(swing, out) - linear
+
+    def output_g(self):
+        """d(signal_current)/d(out) at the quiescent point, what is left of the knee."""
+        step = 1e-4
+        high = self.signal_current(0.0, self.out_quiescent + step)
+        low = self.signal_current(0.0, self.out_quiescent - step)
+        return float((high - low) / (2 * step))
+
+
+def headroom(out, knee, slope, out_quiescent, width):
+    """Share of the drain current left at output voltage out, one at the quiescent point."""
+    return (1 + slope * (out - out_quiescent)) * np.tanh((out - knee) / width) / np.tanh((out_quiescent - knee) / width)
+
+
+def fit_drain(swing, out, current, out_quiescent, swing_limit, out_floor):
+    """Fit the cubic and the headroom term to a DC sweep of one side.
+
+    swing: gate-source swing about the quiescent point, one value per column of current.
+    out: output voltage, one value per row of current. current: drain current, A.
+    The cubic is fitted at out_quiescent within |swing| <= swing_limit, and the headroom term over
+    the rows at or above out_floor. Returns the Drain and the largest error relative to the
+    largest current fitted.
+    """
+    swing = checks.scale(swing, "swing")
+    out = checks.scale(out, "output voltage")
+    current = np.asarray(current, float)
+    if current.shape != (out.size, swing.size) or not np.all(np.isfinite(current)):
+        raise MeasureError(f"drain current: expected finite values of shape ({out.size}, {swing.size})")
+    if not out[0] <= out_quiescent <= out[-1]:
+        raise MeasureError(f"quiescent output {out_quiescent:.3f} V lies outside the sweep")
+    columns = np.abs(swing) <= swing_limit + 1e-12
+    rows = out >= out_floor - 1e-12
+    if np.count_nonzero(columns) < 7 or np.count_nonzero(rows) < 5:
+        raise MeasureError("DC sweep holds too few points inside the fitted ranges")
+    at_quiescent = np.array([np.interp(out_quiescent, out, current[:, column]) for column in range(swing.size)])
+    if not np.any(np.isclose(swing, 0.0, atol=1e-9)):
+        raise MeasureError("DC sweep has no point at the quiescent gate voltage")
+    quiescent_current = float(np.interp(0.0, swing, at_quiescent))
+    if quiescent_current <= 0:
+        raise MeasureError("no drain current at the quiescent point")
+    cubic = np.polynomial.polynomial.polyfit(swing[columns], at_quiescent[columns] - quiescent_current, 3)
+    if cubic[1] <= 0:
+        raise MeasureError("fitted transconductance is not positive")
+
+    # headroom over the grid
+    grid_out, grid_swing = np.meshgrid(out[rows], swing[columns], indexing="ij")
+    measured = current[np.ix_(rows, columns)]
+    scale = np.abs(measured).max()
+
+    def drain_from(vector):
+        return Drain(quiescent_current, cubic[1], cubic[2], cubic[3], out_quiescent, *vector)
+
+    def residual(vector):
+        return ((drain_from(vector).current(grid_swing, grid_out) - measured) / scale).ravel()
+
+    result = least_squares(residual, [0.02, -0.2, 20.0, 0.3],
+                           bounds=([-1.0, -1.0, 0.0, 0.05], [1.0, out_floor, 1e3, 1.0]))
+    if not result.success:
+        raise MeasureError(f"headroom fit did not converge: {result.message}")
+    return drain_from(result.x), float(np.abs(residual(result.x)).max())
+
+
+def drain_noise(frequency, density, gate_r, transfer, temperature):
+    """White drain noise current of one side, A^2/Hz, that leaves the gate resistance's share out.
+
+    density: output current noise of one side, A^2/Hz; transfer: |output current / gate voltage|.
+    The figure is the mean over the given frequencies, and must be positive.
+    """
+    density = checks.vector(density, "noise density", allow_complex=False)
+    transfer = checks.matching(density, checks.vector(transfer, "transfer", allow_complex=False), "transfer")
+    kelvin = checks.number(temperature, "temperature", positive=True)
+    drain = density - 4 * BOLTZMANN * kelvin * gate_r * transfer ** 2
+    if np.any(drain <= 0):
+        raise MeasureError("the gate resistance alone gives more noise than the stage")
+    return float(np.mean(drain))
