@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch offbias driver
 
-.PHONY: all gmid results check test signoff pending offcap crossings layout layout-png clean
+.PHONY: all gmid results check test signoff pending offcap crossings layout layout-png datasheet clean
 
 all: gmid results
 
@@ -58,6 +58,15 @@ offcap:
 # the benches of the whole circuit at the corner crossings, into doc/crossings.rst
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# datasheet plots from a signoff run folder, or several single-bench folders
+# Set RECORDS=required once the compression and blocker records are made, so a missing one fails.
+DATASHEET_RUN ?= build/signoff/corduo
+RECORDS ?= optional
+
+datasheet:
+	$(if $(filter-out optional required,$(RECORDS)),$(error RECORDS is optional or required, not $(RECORDS)))
+	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUN) --out doc $(if $(filter required,$(RECORDS)),--expect-records)
 
 clean:
 	rm -rf build
