@@ -1,0 +1,501 @@
+corduo datasheet
+================
+
+corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN bands on IHP
+SG13G2, built from sg13_lv devices at 1.2 V. It is a differential cascode with inductive source
+degeneration and one tuned tank. A bank of cap_cmim capacitors, switched by sg13_lv NMOS
+devices, moves the tank between the two bands, so only the selected band is amplified and a
+strong signal in the other band sees no gain. The input match is dual-tuned and fixed at 100 ohm
+differential, so you need no matching network of your own.
+
+::
+
+                 corduo
+    rf_p --wire--pad--Lg1--Cg--+----------- M1A gate        vdd --wire-- vdd_chip --7.5 ohm-- tank centre tap
+                               Lg2 to vg1                                       |                  |
+    rf_n --wire--pad--Lg1--Cg--+----------- M1B gate                  out_p ---tank half      tank half--- out_n
+                                                                        |                                |
+      lna_core (drawn): M1A/M1B with Ls to vss_chip, cascodes M2A/M2B at vcas, eight switch units
+    band_sel --> switch_driver --> sw_gate (not band_sel, turn-off delayed), sw_bias (0 V or half the supply)
+    iref ------> bias_mirror ----> vg1 (replica of one core side at a tenth), vcas (replica of M2 over an rppd)
+    vss --wire-- vss_chip, with damped decoupling to vdd_chip
+
+The core (input pair, cascodes and switch bank) is drawn, DRC and LVS clean, and every transistor
+figure in this datasheet is simulated with it extracted.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rf_p, rf_n
+     - input
+     - RF input at the package pins, 100 ohm differential, AC coupled inside
+   * - out_p, out_n
+     - output
+     - tank nodes on chip, wired straight to the mixer input, DC near vdd
+   * - band_sel
+     - input
+     - CMOS level, 0 selects the 2.4 GHz band and 1 selects the 5.2 GHz band
+   * - iref
+     - input
+     - 100 uA reference current into the bias mirror, drawn from vdd
+   * - vdd
+     - supply
+     - supply at the package pin
+   * - vss
+     - ground
+     - package ground
+
+Operating conditions
+--------------------
+
+Every figure below holds over these conditions. The benches connect to the package pins, because
+the bond wires of the RF inputs, supply and ground are inside ``corduo``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply at vdd
+     - 1.08 V to 1.32 V, 1.2 V typical
+   * - Temperature
+     - -40 C to 85 C, 27 C typical
+   * - Reference current
+     - 100 uA into iref, drawn from vdd
+   * - band_sel
+     - 0 V selects 2.4 GHz and vdd selects 5.2 GHz, driven through 50 ohm with a 100 ps edge in the benches
+   * - RF source
+     - 100 ohm differential, two anti-phase 50 ohm sources (a bench balun)
+   * - Load
+     - the mixer input, 150 fF and 2 kohm to vdd on each output
+   * - Inductors
+     - lumped models with a Q of 10 at 2.44 GHz and 5.25 GHz, outside the drawn core: the tank (2.5 nH a side, halves coupled with k = 0.5), the degeneration (0.28 nH a side), Lg1 (1.9 nH) and Lg2 (3.67 nH)
+   * - Bond wires
+     - 1 nH with a Q of 10 on each RF input, on vdd and on vss
+   * - Pads
+     - an estimated 50 fF to vss on each RF input, because the kit's bondpad model carries no capacitance
+   * - ESD
+     - none modelled
+
+The corners are those of the specification's lock. The slow corners take the kit's worst-case
+resistors and capacitors and the fast corners its best-case ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+   * - ss_hot
+     - ss
+     - 1.08 V
+     - 85 C
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -40 C
+   * - ff_cold
+     - ff
+     - 1.32 V
+     - -40 C
+   * - ff_hot
+     - ff
+     - 1.08 V
+     - 85 C
+
+Results
+-------
+
+The figures come from ``signoff run signoff/corduo.toml`` in ``.ci/run`` on a clean clone of the
+commit that last changed a circuit or bench, the run whose results the README gives. The typical
+column is the tt corner and the worst column names the corner that gave it. A row held at tt
+alone has no worst figure. Every row holds at every corner unless the table says otherwise.
+
+The view says what was simulated. "Extracted core" means ``lna_core`` drawn by
+``layout/lna_core.py`` and extracted by Magic with capacitance only, the other blocks as
+transistor schematics, the inductors as the lumped models and the pads as the estimate above.
+signoff's own tables for ``signoff/corduo.toml`` label every figure "schematic", which is not the
+view that was simulated. That label is listed in ``signoff/pending`` as a fault of the tool.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Typical
+     - Worst
+     - Worst corner
+     - View
+     - Run
+   * - gain_2g4
+     - gain over 2.40 to 2.48 GHz
+     - at least 16 dB
+     - 19.92 dB
+     - 17.13 dB
+     - ss_hot
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - gain_5g2
+     - gain over 5.15 to 5.35 GHz
+     - at least 14 dB
+     - 21.85 dB
+     - 20.60 dB
+     - ff_hot
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - nf_2g4
+     - noise figure over 2.40 to 2.48 GHz
+     - at most 5.0 dB
+     - 2.65 dB
+     - 3.48 dB
+     - ff_hot
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - nf_5g2
+     - noise figure over 5.15 to 5.35 GHz
+     - at most 5.0 dB
+     - 2.26 dB
+     - 2.79 dB
+     - ss_hot
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - isolation_2g4
+     - 2.4 GHz state, in-band gain less gain at 5.25 GHz
+     - at least 10 dB
+     - 22.70 dB
+     - 20.08 dB
+     - ff_hot
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - isolation_5g2
+     - 5.2 GHz state, in-band gain less gain at 2.44 GHz
+     - at least 10 dB
+     - 13.92 dB
+     - 13.30 dB
+     - ff_hot
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - s11_2g4
+     - S11 over 2.40 to 2.48 GHz
+     - at most -6 dB
+     - -15.46 dB
+     - -13.20 dB
+     - ss_cold
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - s11_5g2
+     - S11 over 5.15 to 5.35 GHz
+     - at most -6 dB
+     - -14.20 dB
+     - -11.58 dB
+     - ff_hot
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - p1db_2g4
+     - input 1 dB compression at 2.44 GHz
+     - at least -22 dBm
+     - not built
+     - not built
+     -
+     - model
+     - none yet
+   * - supply_power
+     - idle supply power, the larger of the two states
+     - at most 14 mW
+     - 12.31 mW
+     -
+     - tt only
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - function_typical
+     - bandswitch margin of gain and isolation over their limits
+     - at least 0 dB
+     - 4.09 dB
+     -
+     - tt only
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - function
+     - the same margin at every corner
+     - at least 0 dB
+     - 4.09 dB
+     - 1.50 dB
+     - ss_hot
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - stability_k
+     - least Rollett K, 0.1 to 20 GHz
+     - at least 1
+     - 1.30
+     - 1.25
+     - ff_cold
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - stability_delta
+     - largest delta, 0.1 to 20 GHz
+     - at most 1
+     - 0.996
+     - 0.996
+     - every corner
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - stability_ringdown
+     - ring-down drop after current kicks
+     - at least 0 dB
+     - 60 dB
+     - 60 dB
+     - every corner
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - stability_settling
+     - ring-down responses that did not settle
+     - at most 0
+     - 0
+     - 0
+     - every corner
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - gain_2g4_mismatch
+     - 2.4 GHz gain, 12 mismatch samples
+     - at least 16 dB
+     -
+     - 19.67 dB
+     - tt only
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - gain_5g2_mismatch
+     - 5.2 GHz gain, 12 mismatch samples
+     - at least 14 dB
+     -
+     - 21.68 dB
+     - tt only
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - gain_2g4_mismatch_hot
+     - 2.4 GHz gain, 12 mismatch samples at ss_hot and ff_hot
+     - at least 16 dB
+     -
+     - 16.97 dB
+     - ss_hot
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - gain_5g2_mismatch_hot
+     - 5.2 GHz gain, 12 mismatch samples at ss_hot and ff_hot
+     - at least 14 dB
+     -
+     - 20.47 dB
+     - ff_hot
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - settle_powerup
+     - power-up until the 2.4 GHz gain is within 0.5 dB
+     - at most 200 ns
+     - 43 ns
+     - 53 ns
+     - ss_cold
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - settle_to_5g2
+     - band change until the 5.2 GHz gain is within 0.5 dB
+     - at most 200 ns
+     - 47 ns
+     - 78 ns
+     - ss_cold
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - settle_to_2g4
+     - band change until the 2.4 GHz gain is within 0.5 dB
+     - at most 200 ns
+     - 17 ns
+     - 31 ns
+     - ss_cold
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - offbias_mid_powerup
+     - sw_bias within 5% after power-up
+     - at most 200 ns
+     - 29 ns
+     - 36 ns
+     - ss_cold
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - offbias_nodes_powerup
+     - switch nodes within 5% after power-up
+     - at most 200 ns
+     - 31 ns
+     - 39 ns
+     - ss_cold
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - offbias_mid_change
+     - sw_bias within 5% after a change into 5.2 GHz
+     - at most 200 ns
+     - 50 ns
+     - 80 ns
+     - ss_cold
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - offbias_nodes_change
+     - switch nodes within 5% after a change into 5.2 GHz
+     - at most 200 ns
+     - 60 ns
+     - 96 ns
+     - ss_cold
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - offbias_junction
+     - least switch-node voltage under -22 dBm at 5.25 GHz
+     - at least 0 V
+     - 0.108 V
+     - 0.044 V
+     - ss_cold
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - offbias_oxide
+     - largest voltage across the off switch's oxide, same tone
+     - at most 1.32 V
+     - 0.985 V
+     - 1.078 V
+     - ff_cold
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - driver_current
+     - static current of switch_driver
+     - at most 0.15 mA
+     - 0.113 mA
+     -
+     - tt only
+     - schematic, switch_driver alone
+     - ``signoff run signoff/corduo.toml``
+   * - model_agreement
+     - model against transistors, band-centre gain
+     - at most 1 dB
+     - not built
+     - not built
+     -
+     - model and extracted core
+     - none yet
+   * - core_gain_2g4
+     - gain over 2.40 to 2.48 GHz, the drawn core's own configuration
+     - at least 16 dB
+     - 19.92 dB
+     - 17.13 dB
+     - ss_hot
+     - extracted core
+     - ``signoff run signoff/lna_core.toml``
+
+The stretch goals are printed and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Goal
+     - Typical
+     - Worst
+     - Worst corner
+     - Met
+   * - nf_2g4_stretch
+     - noise figure at most 3.5 dB, tt only
+     - 2.65 dB
+     -
+     - tt only
+     - yes
+   * - isolation_2g4_stretch
+     - isolation at least 15 dB
+     - 22.70 dB
+     - 20.08 dB
+     - ff_hot
+     - yes
+   * - isolation_5g2_stretch
+     - isolation at least 15 dB
+     - 13.92 dB
+     - 13.30 dB
+     - ff_hot
+     - no
+
+The 5.2 GHz state misses its isolation goal because gm at 2.44 GHz is about twice that at
+5.25 GHz.
+
+Curves
+------
+
+``scripts/datasheet.py`` draws these plots from the output of the runs themselves, through the
+project's ``measure`` package, and checks each in-band figure that it computes against the one
+that signoff wrote in the run's ``spec/values.csv``. The plots below were drawn from ``signoff
+sim`` runs of the extracted core, one a bench and corner, made with this command for each of
+ac24, ac52, noise24 and noise52 at each of the five corners::
+
+    signoff sim signoff/corduo.toml BENCH --corner CORNER --samples 0 --out build/ds/BENCH_CORNER
+    make datasheet DATASHEET_RUN="build/ds/*_*"
+
+Their in-band figures equal those of the results table to the digits given there. ``make
+datasheet`` with no folder draws from the whole run that ``make signoff`` leaves in
+build/signoff/corduo. Each plot names the run folders and the view at its foot. The solid curves
+are at tt, and the dashed ones at the corner that is worst for that state's figure, chosen by the
+script from the five corners. The dotted lines are the specification's limits over each band.
+
+.. image:: datasheet_gain.png
+   :alt: gain against frequency in both band states
+
+The gain is the differential output voltage over the source EMF. At ss_hot the 2.4 GHz state loses
+most gain, and at ff_hot the 5.2 GHz state does.
+
+.. image:: datasheet_noise.png
+   :alt: noise figure against frequency in both band states
+
+The noise benches sweep each band with a margin either side, so the noise figure is shown over
+that sweep alone. The source is at 290 K and the mixer load's own noise is left to the mixer.
+
+.. image:: datasheet_s11.png
+   :alt: input match in both band states
+
+Because the match is fixed, S11 shows both resonances in either state.
+
+Compression
+-----------
+
+This section is not written yet. The input P1dB row (p1db_2g4) and the compression curve come
+from the Verilog-A model and its transistor record, which are not built, so the row stands open
+in ``signoff/pending``. When the records exist, ``make datasheet RECORDS=required`` draws
+datasheet_compression.png from build/records/compression_model.txt and
+build/records/compression_transistors.txt, each a two-column text file of input power in dBm and
+gain in dB.
+
+Blocker desensitisation
+-----------------------
+
+This section is not written yet. The sweep of a 5.2 GHz blocker in the 2.4 GHz state comes with
+the model and is not built. When its record exists, ``make datasheet RECORDS=required`` draws
+datasheet_blocker.png from build/records/blocker.txt, a two-column text file of blocker power in
+dBm and drop of the 2.4 GHz gain in dB.
+
+Notes
+-----
+
+The pad capacitance is an estimate, because the kit's bondpad model has none. No ESD device is
+modelled, so you must add the capacitance of your own protection to the pad's and check the
+match again.
+
+Every inductor, including the tank, the degeneration and the bond wires, is a lumped model with
+a Q of 10 in both bands. Magic extracts no inductance, so the drawn core holds no inductor. A real
+winding with another Q moves the gain and noise figure.
+
+After power-up and after each change of band, allow the settling times of the results table
+before you trust the gain. A -22 dBm signal at 5.25 GHz may be present through a change into the
+5.2 GHz state, because the driver charges the switch nodes to half the supply before it opens the
+switches. The rows offbias_junction and offbias_oxide hold under that tone.
+
+corduo has no power-down mode in this release.
