@@ -135,7 +135,7 @@ def match_admittances(folder):
     return frequency, np.array(columns).transpose(2, 1, 0)
 
 
-def drain_sweep(folder, gate_source):
+def drain_sweep(folder):
     """The DC sweep as (swing, out, current) from the dc_*.txt tables."""
     rows = []
     for path in sorted(folder.glob("dc_*.txt")):
@@ -205,10 +205,11 @@ def gain_error_db(transistor, model):
     return max(abs(model[band] - transistor[band]) for band in transistor)
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not folder.is_dir():
-        raise MeasureError("SIGNOFF_DIR does not name a run folder")
+def fit_corner(folder):
+    """Simulate the blocks at this run's corner, fit the model and write parameters.spice.
+
+    Also runs the transistor circuit, whose AC tables the comparison reads. Returns the values.
+    """
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan")) + 273.15
     if not np.isfinite(temperature):
         raise MeasureError("SIGNOFF_TEMP is not set")
@@ -229,7 +230,7 @@ def main():
     run_deck(folder, "input_match.sp", ["match_rf.txt", "match_gate.txt"])
 
     # fit
-    swing, out, current = drain_sweep(folder, quiescent["gate_source"])
+    swing, out, current = drain_sweep(folder)
     drain, drain_error = fit.fit_drain(swing, out, current, quiescent["out_quiescent"], SWING_LIMIT, OUT_FLOOR)
     frequency, measured = admittances(folder)
     device, device_error = fit.fit_device(frequency, measured, drain.g1, drain.output_g())
@@ -266,6 +267,20 @@ def main():
     write_parameters(folder, values)
     for name, value in values.items():
         print(f"parameter_{name} = {value:.6g}")
+    return values
+
+
+def run_folder():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not folder.is_dir():
+        raise MeasureError("SIGNOFF_DIR does not name a run folder")
+    return folder
+
+
+def main():
+    folder = run_folder()
+    fit_corner(folder)
+
 
     # model against transistors at the band centres
     log("running the model's AC sweep")

@@ -21,7 +21,7 @@ Vband band_drive 0 dc 0
 Bsource_p emf_p 0 v = 0.5 * v(amplitude) * sin(2 * pi * tone_frequency * time)
 Bsource_n emf_n 0 v = -0.5 * v(amplitude) * sin(2 * pi * tone_frequency * time)
 
-.options method=gear
+
 .tran {step_time} {stop_time} 0 {step_time}
 
 .control
