@@ -28,7 +28,9 @@ SMALL_SIGNAL_DBM = -40.0
 SWEEP_DBM = np.arange(-32.0, -9.99, 0.5)
 STEP_SECONDS = 12e-9
 WINDOW_SECONDS = 4e-9
-POINTS_PER_PERIOD = 24
+# The model's inductors integrate with a first-order error: at 24 points a period the small-signal
+# gain read 0.33 dB under the AC sweep's and P1dB 0.5 dB high. 192 points agree within 0.01 dB.
+POINTS_PER_PERIOD = 192
 
 
 def log(message):
