@@ -253,6 +253,7 @@ def fit_corner(folder):
     values.update(
         gate_r=device.gate_r, gate_source_c=device.gate_source_c, gate_drain_c=device.gate_drain_c,
         cascode_tau=device.cascode_tau, feedback_c=device.feedback_c, body_gm=device.body_gm,
+        stack_g=device.stack_g, stack_c=device.stack_c, source_c=device.source_c, feedback_r=device.feedback_r,
         degeneration_l=quiescent["degeneration_l"],
         quiescent_current=drain.quiescent_current, g1=drain.g1, g2=drain.g2, g3=drain.g3,
         out_quiescent=drain.out_quiescent, out_slope=drain.out_slope, knee_offset=drain.knee_offset,

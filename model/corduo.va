@@ -20,7 +20,7 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, iref, vdd, vss);
   electrical pad_p, pad_n, series_p, series_n, gate_p, gate_n;
   electrical inner_p, inner_n, source_p, source_n, mid_p, mid_n, bank_p, bank_n;
   electrical bond_x_p, bond_x_n, lg1_x_p, lg1_x_n, lg2_x_p, lg2_x_n;
-  electrical ls_x_p, ls_x_n, tank_x_p, tank_x_n;
+  electrical ls_x_p, ls_x_n, tank_x_p, tank_x_n, feedback_x_p, feedback_x_n;
 
   // inductor loss, Q of 10 at both band centres
   parameter real band_low = 2.44e9;
@@ -40,7 +40,11 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, iref, vdd, vss);
   parameter real gate_drain_c = 66e-15 from [0:inf);
   parameter real cascode_tau = 6.5e-12 from (0:inf);
   parameter real feedback_c = 0 from [0:inf);
+  parameter real feedback_r = 0 from [0:inf);
+  parameter real source_c = 0 from [0:inf);
   parameter real body_gm = 0;
+  parameter real stack_g = 0 from [0:inf);
+  parameter real stack_c = 0 from [0:inf);
   parameter real degeneration_l = 0.28e-9 from (0:inf);
 
   // drain current of one side, fitted to the gm stage's DC sweep
@@ -121,10 +125,14 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, iref, vdd, vss);
     I(inner_n, mid_n) <+ gate_drain_c * ddt(V(inner_n, mid_n));
 
     // reverse coupling from the output to the gate
-    I(out_p, gate_p) <+ feedback_c * ddt(V(out_p, gate_p));
-    I(out_n, gate_n) <+ feedback_c * ddt(V(out_n, gate_n));
+    `resistor(out_p, feedback_x_p, max(feedback_r, 1e-3))
+    `resistor(out_n, feedback_x_n, max(feedback_r, 1e-3))
+    I(feedback_x_p, gate_p) <+ feedback_c * ddt(V(feedback_x_p, gate_p));
+    I(feedback_x_n, gate_n) <+ feedback_c * ddt(V(feedback_x_n, gate_n));
 
-    // source degeneration
+    // source degeneration, with the source's own capacitance
+    I(source_p, vss) <+ source_c * ddt(V(source_p, vss));
+    I(source_n, vss) <+ source_c * ddt(V(source_n, vss));
     `lossy_inductor(source_p, ls_x_p, vss, degeneration_l)
     `lossy_inductor(source_n, ls_x_n, vss, degeneration_l)
 
@@ -146,6 +154,10 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, iref, vdd, vss);
     I(mid_n, source_n) <+ -body_gm * V(source_n, vss);
     I(mid_p, source_p) <+ white_noise(drain_noise, "drain");
     I(mid_n, source_n) <+ white_noise(drain_noise, "drain");
+
+    // output admittance of the stack, noiseless because drain_noise holds the stack's noise
+    I(out_p, source_p) <+ stack_g * (V(out_p, vdd) - V(source_p, vss)) + stack_c * ddt(V(out_p, source_p));
+    I(out_n, source_n) <+ stack_g * (V(out_n, vdd) - V(source_n, vss)) + stack_c * ddt(V(out_n, source_n));
 
     // cascode
     I(out_p, mid_p) <+ -cascode_g * V(mid_p, vss);

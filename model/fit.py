@@ -71,6 +71,10 @@ class Device:
     cascode_tau: float
     feedback_c: float
     body_gm: float
+    stack_g: float
+    stack_c: float
+    source_c: float
+    feedback_r: float
     shunt_g: dict
     bank_r: dict
     bank_c: dict
@@ -90,7 +94,9 @@ def gm_stage(frequency, g1, output_g, device, state):
     _admit(nodal, gate, inner, 1 / device.gate_r)
     _admit(nodal, inner, source, 1j * omega * device.gate_source_c)
     _admit(nodal, inner, mid, 1j * omega * device.gate_drain_c)
-    _admit(nodal, out, gate, 1j * omega * device.feedback_c)
+    _admit(nodal, out, gate, 1 / (device.feedback_r + 1 / (1j * omega * device.feedback_c)))
+    _admit(nodal, source, None, 1j * omega * device.source_c)
+    _admit(nodal, out, source, device.stack_g + 1j * omega * device.stack_c)
     _admit(nodal, mid, None, 1j * omega * mid_c)
     _transconductance(nodal, mid, source, inner, source, g1)
     _transconductance(nodal, mid, source, None, source, device.body_gm)
@@ -102,27 +108,29 @@ def gm_stage(frequency, g1, output_g, device, state):
     return reduce(nodal, [gate, source, out])
 
 
-_DEVICE_START = [6.0, 560.0, 60.0, 6.0, 5.0, 5.0]
-_DEVICE_SCALE = [1.0, 1e-15, 1e-15, 1e-12, 1e-15, 1e-3]
+_DEVICE_START = [6.0, 560.0, 60.0, 6.0, 5.0, 5.0, 0.1, 1.0, 50.0, 100.0]
+_DEVICE_SCALE = [1.0, 1e-15, 1e-15, 1e-12, 1e-15, 1e-3, 1e-3, 1e-15, 1e-15, 1.0]
+_DEVICE_COUNT = len(_DEVICE_START)
 _OUTPUT_START = {"low": [0.2, 3.0, 1400.0], "high": [0.2, 0.5, 200.0]}
 _OUTPUT_SCALE = [1e-3, 1.0, 1e-15]
 
 
 def _device_from(vector):
-    values = [v * s for v, s in zip(vector[:6], _DEVICE_SCALE)]
+    values = [v * s for v, s in zip(vector[:_DEVICE_COUNT], _DEVICE_SCALE)]
     output = {}
     for index, state in enumerate(STATES):
-        part = vector[6 + 3 * index:9 + 3 * index]
+        part = vector[_DEVICE_COUNT + 3 * index:_DEVICE_COUNT + 3 + 3 * index]
         output[state] = [v * s for v, s in zip(part, _OUTPUT_SCALE)]
     return Device(*values, shunt_g={s: output[s][0] for s in STATES},
                   bank_r={s: output[s][1] for s in STATES}, bank_c={s: output[s][2] for s in STATES})
 
 
 def fit_device(frequency, measured, g1, output_g):
-    """Fit the gm stage's capacitances, gate resistance, delay, body gm and output per state.
+    """Fit the gm stage's capacitances, gate resistance, delay, body gm, the stack's
+    conductance and capacitance, the source's capacitance and the output per state.
 
     measured[state] has shape (frequency, 3, 3), ports (gate, source, out), in S.
-    Returns the Device and the largest error of any entry, relative to the scale of its row and column.
+    Returns the Device and the largest error of any entry, relative to that entry's largest value.
     """
     frequency = checks.scale(frequency, "frequency")
     for state in STATES:
@@ -130,12 +138,8 @@ def fit_device(frequency, measured, g1, output_g):
             raise MeasureError(f"admittances of the {state} state: expected shape ({frequency.size}, 3, 3)")
         if not np.all(np.isfinite(measured[state])):
             raise MeasureError(f"admittances of the {state} state hold NaN or infinity")
-    # weigh each entry by the scale of its row and column, so small couplings count for little
-    weights = {}
-    for state in STATES:
-        size = np.abs(measured[state]).max(axis=0)
-        rows, columns = size.max(axis=1), size.max(axis=0)
-        weights[state] = np.sqrt(np.outer(rows, columns))
+    # weigh each entry by its own largest value, so the small reverse coupling counts in full
+    weights = {state: np.abs(measured[state]).max(axis=0) for state in STATES}
 
     def residual(vector):
         device = _device_from(vector)
@@ -146,8 +150,8 @@ def fit_device(frequency, measured, g1, output_g):
         return np.concatenate(parts)
 
     start = _DEVICE_START + _OUTPUT_START["low"] + _OUTPUT_START["high"]
-    lower = [0.01, 1.0, 0.0, 0.01, 0.0, -100.0] + [0.0, 0.0, 1.0] * 2
-    upper = [1e3, 1e5, 1e4, 1e3, 1e3, 1e3] + [1e3, 1e3, 1e5] * 2
+    lower = [0.01, 1.0, 0.0, 0.01, 0.0, -100.0, 0.0, 0.0, 0.0, 0.0] + [0.0, 0.0, 1.0] * 2
+    upper = [1e3, 1e5, 1e4, 1e3, 1e3, 1e3, 1e3, 1e3, 1e4, 1e4] + [1e3, 1e3, 1e5] * 2
     result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac")
     if not result.success:
         raise MeasureError(f"gm stage fit did not converge: {result.message}")

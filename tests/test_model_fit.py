@@ -11,7 +11,8 @@ FREQUENCY = np.linspace(1e9, 7e9, 31)
 
 def known_device():
     return fit.Device(gate_r=3.0, gate_source_c=420e-15, gate_drain_c=90e-15, cascode_tau=7e-12,
-                      feedback_c=6e-15, body_gm=9e-3,
+                      feedback_c=6e-15, body_gm=9e-3, stack_g=0.15e-3, stack_c=1.1e-15,
+                      source_c=80e-15, feedback_r=300.0,
                       shunt_g={"low": 0.1e-3, "high": 0.3e-3}, bank_r={"low": 2.8, "high": 0.5},
                       bank_c={"low": 1.45e-12, "high": 0.2e-12})
 
@@ -50,6 +51,10 @@ def test_gm_stage_fit_recovers_the_device():
     assert found.gate_drain_c == pytest.approx(device.gate_drain_c, rel=1e-3)
     assert found.feedback_c == pytest.approx(device.feedback_c, rel=1e-3)
     assert found.body_gm == pytest.approx(device.body_gm, rel=1e-3)
+    assert found.stack_g == pytest.approx(device.stack_g, rel=1e-3)
+    assert found.stack_c == pytest.approx(device.stack_c, rel=1e-2)
+    assert found.source_c == pytest.approx(device.source_c, rel=1e-3)
+    assert found.feedback_r == pytest.approx(device.feedback_r, rel=1e-2)
     for state in fit.STATES:
         assert found.bank_c[state] == pytest.approx(device.bank_c[state], rel=1e-3)
         assert found.bank_r[state] == pytest.approx(device.bank_r[state], rel=1e-2)
