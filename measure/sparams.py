@@ -9,7 +9,6 @@ import skrf
 from measure import MeasureError, checks
 
 PORTS = ("in_p", "in_n", "out_p", "out_n")
-UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
 
 
 def _network(frequency, s, z0):
@@ -115,50 +114,34 @@ def _ports_from_name(path, ports):
         raise MeasureError(f"{path}: name says {match.group(1)} ports, expected {ports}")
 
 
-def _order(ports):
-    """Index pairs in Touchstone order, where a two-port alone is written column by column."""
-    if ports == 2:
-        return [(0, 0), (1, 0), (0, 1), (1, 1)]
-    return [(row, column) for row in range(ports) for column in range(ports)]
-
-
-def write_touchstone(network, path):
-    """Write a Touchstone 1.0 file in real and imaginary parts, frequency in Hz."""
+def write_touchstone(network, path, comments=()):
+    """Write a Touchstone 1.0 file through scikit-rf, in real and imaginary parts, frequency in Hz."""
     path = Path(path)
     if not isinstance(network, skrf.Network):
         raise MeasureError("expected an skrf.Network")
     ports = network.nports
-    z0 = _reference(network, ports)
+    _reference(network, ports)
     _ports_from_name(path, ports)
     if not np.all(np.isfinite(network.s)):
         raise MeasureError("S holds NaN or infinity")
-    lines = [f"# HZ S RI R {z0:.12g}"]
-    for frequency, s in zip(network.frequency.f, network.s):
-        pairs = [f"{s[i, j].real:.12e} {s[i, j].imag:.12e}" for i, j in _order(ports)]
-        if ports <= 2:
-            lines.append(f"{frequency:.12e} " + " ".join(pairs))
-            continue
-        # a matrix row per line, at most four pairs to a line
-        for row in range(ports):
-            chunk = pairs[row * ports:(row + 1) * ports]
-            for start in range(0, ports, 4):
-                lead = f"{frequency:.12e}" if row == 0 and start == 0 else " " * 18
-                lines.append(lead + " " + " ".join(chunk[start:start + 4]))
-    path.write_text("\n".join(lines) + "\n")
+
+    # write in Hz with the given comment lines
+    copy = _network(network.frequency.f, network.s, network.z0)
+    copy.comments = "\n".join(" " + line for line in comments)
+    copy.write_touchstone(filename=path.name, dir=path.parent, form="ri")
 
 
-def read_touchstone(path, ports):
-    """Read a Touchstone 1.0 file of S-parameters strictly and return an skrf.Network."""
-    path = Path(path)
-    if not isinstance(ports, int) or ports < 1:
-        raise MeasureError(f"ports must be a positive integer, got {ports!r}")
-    _ports_from_name(path, ports)
-    text = checks.text(path)
+def _points(path, ports):
+    """Count the points of a Touchstone 1.0 file, refusing what scikit-rf would read silently.
 
-    # split option line and data
+    scikit-rf takes a missing option line as GHz, MA and 50 ohm, takes NaN as data, and reads
+    some truncated files without error: a single point cut down to one pair fills the whole
+    matrix with that pair, and in a two-port a cut that brings a lower number to the front of a
+    point starts its noise block, which drops the points after it.
+    """
     option = None
-    tokens = []
-    for number, line in enumerate(text.splitlines(), 1):
+    values = 0
+    for number, line in enumerate(checks.text(path).splitlines(), 1):
         line = line.split("!", 1)[0].strip()
         if not line:
             continue
@@ -167,7 +150,7 @@ def read_touchstone(path, ports):
         if line.startswith("#"):
             if option is not None:
                 raise MeasureError(f"{path}:{number}: second option line")
-            if tokens:
+            if values:
                 raise MeasureError(f"{path}:{number}: option line after data")
             option = line[1:].lower().split()
             continue
@@ -175,51 +158,60 @@ def read_touchstone(path, ports):
             raise MeasureError(f"{path}:{number}: data before the option line")
         for token in line.split():
             try:
-                tokens.append(float(token))
+                value = float(token)
             except ValueError:
                 raise MeasureError(f"{path}:{number}: non-numeric value '{token}'") from None
+            if not np.isfinite(value):
+                raise MeasureError(f"{path}:{number}: NaN or infinite value '{token}'")
+            values += 1
     if option is None:
         raise MeasureError(f"{path}: no option line")
-    if not tokens:
+    if not values:
         raise MeasureError(f"{path}: no data")
 
-    # parse option line
-    unit, parameter, form, z0 = "ghz", "s", "ma", 50.0
-    words = iter(option)
-    for word in words:
-        if word in UNITS:
-            unit = word
-        elif word in ("s", "y", "z", "g", "h"):
-            parameter = word
-        elif word in ("ri", "ma", "db"):
-            form = word
-        elif word == "r":
-            z0 = checks.number(next(words, "missing"), f"{path}: reference")
-        else:
-            raise MeasureError(f"{path}: unknown option '{word}'")
-    if parameter != "s":
-        raise MeasureError(f"{path}: holds {parameter.upper()}-parameters, not S")
-    if z0 <= 0:
-        raise MeasureError(f"{path}: reference must be positive")
+    # check the reference
+    # scikit-rf takes every number after R as one port's reference, and R with no number as 50 ohm.
+    if "r" in option:
+        given = option[option.index("r") + 1:]
+        if len(given) != 1 or checks.number(given[0], f"{path}: reference") <= 0:
+            raise MeasureError(f"{path}: the reference impedance must be one positive real value, got {given}")
 
-    # reshape data
-    values = np.array(tokens)
-    if not np.all(np.isfinite(values)):
-        raise MeasureError(f"{path}: NaN or infinite value")
+    # count whole points
     width = 1 + 2 * ports ** 2
-    if values.size % width:
-        raise MeasureError(f"{path}: truncated, {values.size} values do not make whole points of {width}")
-    block = values.reshape(-1, width)
-    frequency = block[:, 0] * UNITS[unit]
-    if np.any(np.diff(frequency) <= 0) or frequency[0] < 0:
-        raise MeasureError(f"{path}: frequencies not strictly increasing (truncated or misaligned)")
-    first, second = block[:, 1::2], block[:, 2::2]
-    if form == "ri":
-        pairs = first + 1j * second
-    else:
-        magnitude = first if form == "ma" else 10 ** (first / 20)
-        pairs = magnitude * np.exp(1j * np.deg2rad(second))
-    s = np.empty((frequency.size, ports, ports), complex)
-    for index, (i, j) in enumerate(_order(ports)):
-        s[:, i, j] = pairs[:, index]
-    return _network(frequency, s, z0)
+    if values % width:
+        raise MeasureError(f"{path}: truncated, {values} values do not make whole points of {width}")
+    return values // width
+
+
+def read_touchstone(path, ports):
+    """Read a Touchstone 1.0 file of S-parameters through scikit-rf and return an skrf.Network."""
+    path = Path(path)
+    if not isinstance(ports, int) or ports < 1:
+        raise MeasureError(f"ports must be a positive integer, got {ports!r}")
+    _ports_from_name(path, ports)
+    points = _points(path, ports)
+
+    # read with scikit-rf
+    try:
+        touchstone = skrf.io.touchstone.Touchstone(str(path))
+    except Exception as error:
+        raise MeasureError(f"{path}: scikit-rf cannot read it ({type(error).__name__}: {error})") from None
+
+    # check what scikit-rf read
+    if touchstone.parameter != "s":
+        raise MeasureError(f"{path}: holds {touchstone.parameter.upper()}-parameters, not S")
+    resistance = touchstone.resistance
+    if not np.isscalar(resistance) or np.imag(resistance) != 0 or np.real(resistance) <= 0:
+        raise MeasureError(f"{path}: the reference impedance must be one positive real value, got {resistance}")
+    frequency, s = touchstone.get_sparameter_arrays()
+    if touchstone.rank != ports or s.shape[1:] != (ports, ports):
+        raise MeasureError(f"{path}: scikit-rf read {touchstone.rank} ports, expected {ports}")
+    if touchstone.noise is not None or frequency.size != points or np.any(np.diff(frequency) <= 0) or frequency[0] < 0:
+        raise MeasureError(f"{path}: frequencies not strictly increasing (truncated, misaligned or followed by noise data)")
+    network = _network(frequency, s, touchstone.z0)
+    if _reference(network, ports) != np.real(resistance):
+        raise MeasureError(f"{path}: port impedances in the comments differ from the option line's reference")
+    if not np.all(np.isfinite(network.s)):
+        raise MeasureError(f"{path}: S holds NaN or infinity")
+    network.comments = touchstone.comments
+    return network

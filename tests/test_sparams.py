@@ -216,3 +216,154 @@ def test_touchstone_missing_file_or_wrong_port_count_fails(tmp_path):
         sparams.read_touchstone(tmp_path / "absent.s4p", 4)
     with pytest.raises(MeasureError, match="ports"):
         sparams.read_touchstone(CASES / "truncated.s2p", 4)
+
+
+def data_values(path):
+    """Every number after the option line, in file order."""
+    values = []
+    for line in path.read_text().splitlines():
+        line = line.split("!", 1)[0].strip()
+        if line and not line.startswith("#"):
+            values.extend(float(token) for token in line.split())
+    return values
+
+
+def test_touchstone_files_keep_the_standard_order(tmp_path):
+    # a two-port is written S11 S21 S12 S22, larger ones row by row, so S21 and S12 stay apart
+    two = network([[0.1 + 0.2j, 0.03 - 0.04j], [4.0 + 0.5j, -0.6 + 0.7j]], frequency=(1e9,))
+    sparams.write_touchstone(two, tmp_path / "stage.s2p")
+    assert data_values(tmp_path / "stage.s2p") == pytest.approx([1e9, 0.1, 0.2, 4.0, 0.5, 0.03, -0.04, -0.6, 0.7])
+
+    s = np.arange(16).reshape(4, 4) * (0.01 + 0.002j) + 0.001
+    sparams.write_touchstone(network(s, frequency=(1e9,)), tmp_path / "amplifier.s4p")
+    values = data_values(tmp_path / "amplifier.s4p")
+    assert values[0] == pytest.approx(1e9)
+    assert np.array(values[1::2]) + 1j * np.array(values[2::2]) == pytest.approx(s.ravel())
+
+
+def test_touchstone_round_trip_keeps_unequal_values_and_header(tmp_path):
+    rng = np.random.default_rng(11)
+    for ports, z0 in ((2, 50.0), (4, 100.0)):
+        frequency = skrf.Frequency.from_f([1e9, 2e9, 3e9], unit="hz")
+        known = skrf.Network(frequency=frequency, s=rng.normal(size=(3, ports, ports, 2)) @ [1, 1j], z0=z0)
+        path = tmp_path / f"known.s{ports}p"
+        sparams.write_touchstone(known, path, comments=["corduo test network"])
+        back = sparams.read_touchstone(path, ports)
+        assert back.s == pytest.approx(known.s, abs=1e-15)
+        assert back.f == pytest.approx(known.f)
+        assert np.all(back.z0 == z0)
+        assert "corduo test network" in back.comments
+        assert back.s[:, 1, 0] != pytest.approx(back.s[:, 0, 1])
+
+
+def formatted(s, frequency, form, unit):
+    """A Touchstone 1.0 text of s in one form and unit, with four pairs at most to a line."""
+    scale = {"HZ": 1.0, "MHZ": 1e6, "GHZ": 1e9}[unit]
+    ports = s.shape[-1]
+    order = [(0, 0), (1, 0), (0, 1), (1, 1)] if ports == 2 else [(i, j) for i in range(ports) for j in range(ports)]
+    lines = [f"! written in {form} by a test", f"# {unit} S {form} R 50"]
+    for f, matrix in zip(frequency, s):
+        pairs = []
+        for i, j in order:
+            value = matrix[i, j]
+            if form == "RI":
+                pairs.append(f"{value.real:.15g} {value.imag:.15g}")
+            else:
+                magnitude = abs(value) if form == "MA" else 20 * np.log10(abs(value))
+                pairs.append(f"{magnitude:.15g} {np.degrees(np.angle(value)):.15g}")
+        chunks = [pairs[start:start + 4] for start in range(0, len(pairs), 4)]
+        lines.append(f"{f / scale:.15g} " + " ".join(chunks[0]))
+        lines.extend("  " + " ".join(chunk) for chunk in chunks[1:])
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("ports", [2, 4])
+@pytest.mark.parametrize("form", ["RI", "MA", "DB"])
+@pytest.mark.parametrize("unit", ["HZ", "MHZ", "GHZ"])
+def test_touchstone_from_another_writer_is_read(tmp_path, ports, form, unit):
+    frequency = np.array([2.44e9, 5.25e9])
+    s = np.random.default_rng(ports).normal(size=(2, ports, ports, 2)) @ [0.5, 0.5j]
+    path = tmp_path / f"other.s{ports}p"
+    path.write_text(formatted(s, frequency, form, unit))
+    result = sparams.read_touchstone(path, ports)
+    assert result.f == pytest.approx(frequency)
+    assert result.s == pytest.approx(s, abs=1e-12)
+
+
+@pytest.mark.parametrize(
+    "case, ports, message",
+    [
+        ("truncated.s2p", 2, "truncated"),
+        ("one_pair.s2p", 2, "truncated"),
+        ("last_frequency_lost.s2p", 2, "truncated"),
+        ("truncated.s4p", 4, "truncated"),
+    ],
+    ids=["last point cut short", "only point cut to one pair", "last point without its frequency", "four-port point without a row"],
+)
+def test_truncated_cases_fail(case, ports, message):
+    with pytest.raises(MeasureError, match=message):
+        sparams.read_touchstone(CASES / case, ports)
+
+
+GOOD_POINT = "1.0e9 0.1 0 0.5 0 0.01 0 0.2 0\n"
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("# HZ S RI R 50\n" + GOOD_POINT + "2.0e9\n", "truncated"),
+        ("# HZ S RI R 50\n1.0e9 0.1 0 0.5 0\n2.0e9 0.1 0 0.5 0 0.01 0 0.2 0\n3.0e9 0.1 0 0.5 0 0.01 0 0.2 0\n", "truncated"),
+        ("# HZ S RI R 50\n1.0e9 0.1 0 0.5 0 0.01 0 nan 0\n", "NaN"),
+        ("# HZ S RI R 50\n1.0e9 0.1 0 0.5 0 0.01 0 inf 0\n", "NaN"),
+        ("# HZ Z RI R 50\n" + GOOD_POINT, "not S"),
+        ("# HZ G RI R 50\n" + GOOD_POINT, "not S"),
+        ("# HZ S RI R 50 75\n" + GOOD_POINT, "one positive real value"),
+        ("# HZ S RI R\n" + GOOD_POINT, "one positive real value"),
+        ("# HZ S RI R -50\n" + GOOD_POINT, "one positive real value"),
+        ("# HZ S RI R 0\n" + GOOD_POINT, "one positive real value"),
+        ("# HZ S RI R 50+10j\n" + GOOD_POINT, "not a real number"),
+        ("! Port Impedance 75 0 75 0\n# HZ S RI R 50\n" + GOOD_POINT, "differ"),
+        ("! Port Impedance 75 0 50 0\n# HZ S RI R 50\n" + GOOD_POINT, "one real reference"),
+        ("[Version] 2.0\n# HZ S RI R 50\n[Number of Ports] 2\n[Network Data]\n" + GOOD_POINT + "[End]\n", "Touchstone 2"),
+        ("# HZ S RI R 50\n# HZ Y RI R 50\n" + GOOD_POINT, "second option line"),
+        ("# HZ S XX R 50\n" + GOOD_POINT, "scikit-rf cannot read"),
+    ],
+    ids=["last point only a frequency", "first point cut short", "nan", "infinity", "z-parameters", "g-parameters",
+         "two references", "reference missing", "negative reference", "zero reference", "complex reference",
+         "port impedance comment", "unequal port impedance comments", "touchstone 2", "two option lines",
+         "unknown format"],
+)
+def test_strict_touchstone_checks(tmp_path, text, message):
+    path = tmp_path / "bad.s2p"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        sparams.read_touchstone(path, 2)
+
+
+def test_touchstone_name_must_give_the_port_count(tmp_path):
+    four = network(amplifier(), frequency=(1e9, 2e9))
+    sparams.write_touchstone(four, tmp_path / "amplifier.s4p")
+    for name in ("amplifier.txt", "amplifier.z4p", "amplifier.s4"):
+        (tmp_path / name).write_text((tmp_path / "amplifier.s4p").read_text())
+        with pytest.raises(MeasureError, match=r"ends in \.s4p"):
+            sparams.read_touchstone(tmp_path / name, 4)
+
+    # a four-port's data under a two-port's name does not make whole two-port points
+    (tmp_path / "amplifier.s2p").write_text((tmp_path / "amplifier.s4p").read_text())
+    with pytest.raises(MeasureError, match="truncated"):
+        sparams.read_touchstone(tmp_path / "amplifier.s2p", 2)
+    with pytest.raises(MeasureError, match="name says 2 ports"):
+        sparams.read_touchstone(tmp_path / "amplifier.s2p", 4)
+
+
+def test_touchstone_writer_refuses_what_it_cannot_write(tmp_path):
+    with pytest.raises(MeasureError, match="name says 2 ports"):
+        sparams.write_touchstone(network(amplifier()), tmp_path / "amplifier.s2p")
+    bad = network(amplifier())
+    bad.s[0, 0, 0] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        sparams.write_touchstone(bad, tmp_path / "amplifier.s4p")
+    mixed_references = network(amplifier())
+    mixed_references.z0 = [50, 50, 100, 100]
+    with pytest.raises(MeasureError, match="one real reference"):
+        sparams.write_touchstone(mixed_references, tmp_path / "amplifier.s4p")
