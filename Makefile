@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch offbias driver
 
-.PHONY: all gmid results check test signoff pending offcap crossings layout layout-png clean
+.PHONY: all gmid results check test signoff pending offcap crossings layout layout-png sparams clean
 
 all: gmid results
 
@@ -58,6 +58,11 @@ offcap:
 # the benches of the whole circuit at the corner crossings, into doc/crossings.rst
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# S-parameter files of the Q-10 variant in both states, at tt with the core extracted
+sparams: layout
+	signoff sim signoff/corduo.toml stability --corner tt --samples 0 --out build/sparams/run
+	PYTHONPATH=. $(PYTHON) scripts/sparams.py --run build/sparams/run --corner tt --out build/sparams
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 """Mixed-mode K and delta from four-port AC, and ring-down after kicks"""
 
+import os
 
 import numpy as np
 
@@ -23,7 +24,12 @@ def two_ports(folder, variant, state):
         # a source's current runs from its + node through it, so the port takes the opposite
         currents.append([-vectors[name] for name in PORT_SOURCES])
     network = sparams.four_port(scale, np.array(voltages), np.array(currents), z0=50)
-    sparams.write_touchstone(network, folder / f"corduo_{variant}_{state}.s4p")
+    sparams.write_touchstone(network, folder / f"corduo_{variant}_{state}.s4p", comments=[
+        f"corduo single-ended four-port, {STATES[state]}, {VARIANTS[variant]}",
+        f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}: {os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C",
+        "ports 1 rf_p and 2 rf_n at the package pins, 3 out_p and 4 out_n at the tank nodes, 50 ohm each",
+        "inside the device: the mixer load of 150 fF and 2 kohm from each output to vdd, and the bond wires",
+    ])
     return scale, sparams.mixed_mode(network)
 
 
