@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch offbias driver
 
-.PHONY: all gmid model results check test signoff pending offcap crossings layout layout-png datasheet clean
+.PHONY: all gmid model results check test signoff pending offcap crossings layout layout-png datasheet sparams clean
 
 all: gmid model results
 
@@ -74,6 +74,11 @@ RECORDS ?= optional
 datasheet:
 	$(if $(filter-out optional required,$(RECORDS)),$(error RECORDS is optional or required, not $(RECORDS)))
 	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUN) --out doc $(if $(filter required,$(RECORDS)),--expect-records)
+
+# S-parameter files of the Q-10 variant in both states, at tt with the core extracted
+sparams: layout model
+	signoff sim signoff/corduo.toml stability --corner tt --samples 0 --out build/sparams/run
+	PYTHONPATH=. $(PYTHON) scripts/sparams.py --run build/sparams/run --corner tt --out build/sparams
 
 clean:
 	rm -rf build
