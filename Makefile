@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch offbias driver
 
-.PHONY: all gmid results check test signoff pending offcap crossings layout layout-png clean
+.PHONY: all gmid results check test signoff pending offcap crossings layout layout-png p1db-record clean
 
 all: gmid results
 
@@ -58,6 +58,26 @@ offcap:
 # the benches of the whole circuit at the corner crossings, into doc/crossings.rst
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# transistor power sweeps at tt and ff_hot, outside CI, into build/records/p1db.txt
+# Both corners run side by side, one ngspice thread each. The operating point bench gives the
+# saturation voltages from the schematic, because the extracted devices lose their names.
+P1DB_CORNERS := tt ff_hot
+
+p1db-record: layout
+	mkdir -p build/records
+	@for corner in $(P1DB_CORNERS); do \
+	  echo "p1db-record: signoff sim records/corduo_records.toml p1db --corner $$corner --samples 0"; \
+	  ( /usr/bin/time -f "%U s user CPU, %e s wall" -o build/records/p1db_$$corner.time \
+	      signoff sim records/corduo_records.toml p1db --corner $$corner --samples 0 --out build/records/p1db_$$corner \
+	      > build/records/p1db_$$corner.log 2>&1; \
+	    echo $$? > build/records/p1db_$$corner.status; \
+	    /usr/bin/time -f "%U s user CPU, %e s wall" -o build/records/operating_point_$$corner.time \
+	      signoff sim records/corduo_records.toml operating_point --corner $$corner --samples 0 --schematic \
+	      --out build/records/operating_point_$$corner > build/records/operating_point_$$corner.log 2>&1; \
+	    echo $$? > build/records/operating_point_$$corner.status ) & \
+	done; wait
+	$(PYTHON) records/record_p1db.py build/records $(P1DB_CORNERS)
 
 clean:
 	rm -rf build

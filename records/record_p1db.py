@@ -1,0 +1,116 @@
+"""Transistor P1dB record from the runs at each corner"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+# figures of the record, in order
+FIGURES = [
+    ("gain_small_{state}_db", "small-signal gain, dB"),
+    ("p1db_{state}_dbm", "input P1dB, dBm"),
+    ("gain_m22_{state}_db", "gain at -22 dBm, dB"),
+    ("p1db_step_{state}_dbm", "first step at or over P1dB, dBm"),
+    ("cascode_vds_max_p1db_{state}_v", "cascode Vds, largest at that step, V"),
+    ("cascode_vds_min_p1db_{state}_v", "cascode Vds, least at that step, V"),
+    ("input_vds_max_p1db_{state}_v", "input device Vds, largest at that step, V"),
+    ("cascode_vds_max_m22_{state}_v", "cascode Vds, largest at -22 dBm, V"),
+    ("cascode_vds_min_m22_{state}_v", "cascode Vds, least at -22 dBm, V"),
+    ("input_vds_max_m22_{state}_v", "input device Vds, largest at -22 dBm, V"),
+]
+SWITCH_FIGURES = [
+    (f"unit{unit}_gate_{side}_max_{point}_5g2_v", f"off switch of unit {unit}, gate to {side}, largest at {where}, V")
+    for point, where in (("p1db", "the P1dB step"), ("m22", "-22 dBm"))
+    for unit in (1, 8) for side in ("drain", "source")
+]
+OPERATING = ["cascode_vds_op_v", "cascode_vdsat_op_v", "input_vds_op_v", "input_vdsat_op_v"]
+STATES = {"2g4": "2.44 GHz in the 2.4 GHz state", "5g2": "5.25 GHz in the 5.2 GHz state"}
+
+
+def read_run(folder, bench, corner):
+    """Figures, exit status and CPU time of one bench's run at one corner; a missing part is an error.
+
+    signoff sim ends its output with one line 'BENCH CORNER: name=value, name=value'.
+    """
+    paths = [folder / f"{bench}_{corner}.{suffix}" for suffix in ("log", "status", "time")]
+    for path in paths:
+        if not path.is_file():
+            sys.exit(f"record_p1db: {path} is missing")
+    log, status, timing = (path.read_text().strip() for path in paths)
+    figures = {}
+    for line in re.findall(rf"^{bench} {corner}: (.*)$", log, re.M):
+        figures.update(re.findall(r"(\w+)=(\S+?)(?:,|$)", line))
+    return figures, status, timing.splitlines()[-1] if timing else "no time"
+
+
+def verdict(figures, state):
+    """Cascode headroom when the least cascode Vds at the P1dB step reaches its saturation voltage."""
+    try:
+        least = float(figures[f"cascode_vds_min_p1db_{state}_v"])
+        saturation = float(figures["cascode_vdsat_op_v"])
+    except (KeyError, ValueError):
+        return "undecided, a figure is missing"
+    mechanism = "cascode headroom" if least <= saturation else "gm compression"
+    return f"{mechanism}: least cascode Vds {least:.3f} V against {saturation:.3f} V of saturation at the operating point"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("corners", nargs="+")
+    arguments = parser.parse_args()
+
+    runs, lines = {}, ["corduo transistor P1dB record, lna_core extracted (capacitance only), other blocks schematic", ""]
+    for corner in arguments.corners:
+        figures, statuses = {}, []
+        for bench, view in (("p1db", ""), ("operating_point", " --schematic")):
+            found, status, timing = read_run(arguments.folder, bench, corner)
+            figures.update(found)
+            statuses.append(status)
+            lines.append(f"{corner}: signoff sim records/corduo_records.toml {bench} --corner {corner} --samples 0{view}, "
+                         f"exit status {status}, {timing}")
+        runs[corner] = (figures, statuses)
+    lines.append("")
+
+    # tabulate each state
+    missing = []
+    for state, title in STATES.items():
+        lines.append(title)
+        rows = [(name.format(state=state), label) for name, label in FIGURES]
+        if state == "5g2":
+            rows += SWITCH_FIGURES
+        width = max(len(label) for _, label in rows)
+        lines.append(f"  {'':{width}}" + "".join(f"  {corner:>10}" for corner in arguments.corners))
+        for name, label in rows:
+            cells = []
+            for corner in arguments.corners:
+                value = runs[corner][0].get(name)
+                if value is None:
+                    missing.append(f"{name} at {corner}")
+                    value = "missing"
+                cells.append(f"  {value:>10}")
+            lines.append(f"  {label:{width}}" + "".join(cells))
+        for corner in arguments.corners:
+            lines.append(f"  {corner}: {verdict(runs[corner][0], state)}")
+        lines.append("")
+
+    # saturation voltages at the operating point
+    lines.append("Operating point, 2.4 GHz state, schematic")
+    for name in OPERATING:
+        cells = "".join(f"  {runs[corner][0].get(name, 'missing'):>10}" for corner in arguments.corners)
+        lines.append(f"  {name:20}{cells}")
+        missing += [f"{name} at {corner}" for corner in arguments.corners if name not in runs[corner][0]]
+    lines.append("")
+
+    record = arguments.folder / "p1db.txt"
+    record.write_text("\n".join(lines))
+    print("\n".join(lines))
+    print(f"record_p1db: wrote {record}")
+    failed = [corner for corner in arguments.corners if any(status != "0" for status in runs[corner][1])]
+    if failed or missing:
+        sys.exit(f"record_p1db: runs failed at {', '.join(failed) or 'no corner'}; "
+                 f"{len(missing)} figures missing{': ' + ', '.join(missing[:4]) if missing else ''}")
+
+
+if __name__ == "__main__":
+    main()

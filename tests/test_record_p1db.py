@@ -1,0 +1,68 @@
+"""P1dB record from the summary lines of signoff sim"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).parent.parent
+sys.path.insert(0, str(ROOT / "records"))
+
+import record_p1db  # noqa: E402
+
+CORNERS = ["tt", "ff_hot"]
+
+
+def names():
+    found = [name.format(state=state) for state in record_p1db.STATES for name, _ in record_p1db.FIGURES]
+    return found + [name for name, _ in record_p1db.SWITCH_FIGURES]
+
+
+def write_runs(folder, least_cascode, drop=None):
+    for corner in CORNERS:
+        figures = {name: 0.5 for name in names()}
+        figures.update({f"cascode_vds_min_p1db_{state}_v": least_cascode for state in record_p1db.STATES})
+        figures["p1db_2g4_dbm"] = -14.95
+        figures.pop(drop, None)
+        summary = ", ".join(f"{name}={value}" for name, value in figures.items())
+        (folder / f"p1db_{corner}.log").write_text(f"progress line\np1db {corner}: {summary}\nNot a sign-off.\n")
+        operating = "cascode_vds_op_v=0.84, cascode_vdsat_op_v=0.25, input_vds_op_v=0.25, input_vdsat_op_v=0.18"
+        (folder / f"operating_point_{corner}.log").write_text(f"operating_point {corner}: {operating}\n")
+        for bench in ("p1db", "operating_point"):
+            (folder / f"{bench}_{corner}.status").write_text("0\n")
+            (folder / f"{bench}_{corner}.time").write_text("100.0 s user CPU, 101.0 s wall\n")
+
+
+def run(folder):
+    print(f"running record_p1db on {folder}")
+    return subprocess.run([sys.executable, str(ROOT / "records" / "record_p1db.py"), str(folder)] + CORNERS,
+                          capture_output=True, text=True)
+
+
+def test_record_tabulates_both_corners_and_names_the_mechanism(tmp_path):
+    write_runs(tmp_path, least_cascode=0.20)
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    record = (tmp_path / "p1db.txt").read_text()
+    assert "-14.95" in record
+    assert record.count("cascode headroom") == 4
+    assert "100.0 s user CPU" in record
+
+    write_runs(tmp_path, least_cascode=0.30)
+    assert run(tmp_path).returncode == 0
+    assert (tmp_path / "p1db.txt").read_text().count("gm compression") == 4
+
+
+def test_missing_figure_or_failed_run_fails(tmp_path):
+    write_runs(tmp_path, least_cascode=0.20, drop="unit8_gate_source_max_m22_5g2_v")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "unit8_gate_source_max_m22_5g2_v at tt" in result.stderr
+
+    write_runs(tmp_path, least_cascode=0.20)
+    (tmp_path / "p1db_ff_hot.status").write_text("1\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "ff_hot" in result.stderr
+
+    (tmp_path / "operating_point_tt.time").unlink()
+    assert run(tmp_path).returncode != 0
