@@ -1,45 +1,91 @@
-"""Input power and 1 dB compression"""
+"""Power steps and the 1 dB compression point"""
+
+from dataclasses import dataclass
 
 import numpy as np
 
 from measure import MeasureError, checks
 
-# the bench source: 100 ohm differential
-SOURCE_OHMS = 100.0
+COMPRESSION_DB = 1.0
 
 
-def available_dbm(peak_emf, source_ohms=SOURCE_OHMS):
-    """Available power in dBm of a source with this peak EMF: P = V^2 / (8 R)."""
-    peak = checks.number(peak_emf, "peak EMF", positive=True)
-    ohms = checks.number(source_ohms, "source resistance", positive=True)
-    return 10 * np.log10(peak ** 2 / (8 * ohms) / 1e-3)
+@dataclass
+class Step:
+    level: float
+    start: float
+    stop: float
 
 
-def peak_emf(power_dbm, source_ohms=SOURCE_OHMS):
-    """Peak EMF of a source whose available power is power_dbm."""
-    power = checks.number(power_dbm, "power")
-    ohms = checks.number(source_ohms, "source resistance", positive=True)
-    return float(np.sqrt(8 * ohms * 1e-3 * 10 ** (power / 10)))
+@dataclass
+class CompressionPoint:
+    small_signal_db: float
+    input_dbm: float
+    index: int
 
 
-def input_p1db(power_dbm, gain_db):
-    """Input power at which the gain first falls 1 dB under that of the lowest power.
+def steps(time, level, shortest):
+    """Plateaus of a staircase sampled at the simulator's points, each at least shortest long.
 
-    The powers must rise strictly. The crossing is interpolated linearly between steps. A sweep
-    that never falls 1 dB fails, as does one that expands by more than 1 dB first.
+    A plateau is a run of points at exactly the same level. The ramps between plateaus hold
+    no two equal points, so they fall out. Returns the plateaus in order of time.
     """
-    power = checks.scale(power_dbm, "input power")
-    gain = checks.matching(power, checks.vector(gain_db, "gain", allow_complex=False), "gain")
-    if power.size < 3:
-        raise MeasureError("a compression sweep needs at least three steps")
-    drop = gain[0] - gain
-    if np.any(drop < -1.0):
-        raise MeasureError(f"gain expands by {-drop.min():.2f} dB before it compresses")
-    below = np.nonzero(drop >= 1.0)[0]
-    if below.size == 0:
-        raise MeasureError(f"the gain falls only {drop.max():.2f} dB by {power[-1]:.1f} dBm, never 1 dB")
-    index = int(below[0])
+    time = checks.scale(time, "time")
+    level = checks.matching(time, checks.vector(level, "level", allow_complex=False), "level")
+    shortest = checks.number(shortest, "shortest", positive=True)
+
+    # split where the level changes
+    edges = np.flatnonzero(np.diff(level) != 0) + 1
+    starts = np.concatenate([[0], edges])
+    stops = np.concatenate([edges, [level.size]]) - 1
+    found = [Step(float(level[first]), float(time[first]), float(time[last]))
+             for first, last in zip(starts, stops) if last > first]
+    found = [step for step in found if step.stop - step.start >= shortest]
+    if not found:
+        raise MeasureError(f"no plateau of the staircase lasts {shortest:.3g} s")
+    return found
+
+
+def one_db_point(levels, gains):
+    """Input level where the gain is COMPRESSION_DB under its value at the lowest level.
+
+    Levels must rise strictly. A gain that expands by COMPRESSION_DB first also raises. The point is interpolated linearly between the last step above
+    the compressed gain and the first step at or under it. A sweep that never compresses by
+    COMPRESSION_DB raises, so no point is given for it.
+    """
+    levels = checks.scale(levels, "levels")
+    gains = checks.matching(levels, checks.vector(gains, "gains", allow_complex=False), "gains")
+    if levels.size < 2:
+        raise MeasureError("a compression sweep needs two levels or more")
+
+    # find the first step compressed by 1 dB
+    small = float(gains[0])
+    drop = small - gains
+    if np.any(drop < -COMPRESSION_DB):
+        raise MeasureError(f"the gain expands by {-drop.min():.2f} dB before it compresses")
+    compressed = np.flatnonzero(drop >= COMPRESSION_DB)
+    if compressed.size == 0:
+        raise MeasureError(f"the gain never falls {COMPRESSION_DB} dB under its small-signal {small:.2f} dB "
+                           f"up to {levels[-1]:.1f}: no compression point")
+    index = int(compressed[0])
     if index == 0:
-        raise MeasureError("the lowest step is already compressed")
-    share = (1.0 - drop[index - 1]) / (drop[index] - drop[index - 1])
-    return float(power[index - 1] + share * (power[index] - power[index - 1]))
+        raise MeasureError("the lowest level is already compressed")
+
+    # interpolate between the two steps around it
+    below, above = drop[index - 1], drop[index]
+    share = (COMPRESSION_DB - below) / (above - below)
+    point = levels[index - 1] + share * (levels[index] - levels[index - 1])
+    return CompressionPoint(small_signal_db=small, input_dbm=float(point), index=index)
+
+
+def available_dbm(emf_peak, resistance=100.0):
+    """Available power in dBm of a source of EMF emf_peak (peak volts) behind resistance ohms."""
+    emf_peak = checks.number(emf_peak, "emf_peak", positive=True)
+    resistance = checks.number(resistance, "resistance", positive=True)
+    return float(10 * np.log10(emf_peak ** 2 / (8 * resistance) / 1e-3))
+
+
+def peak_emf(power_dbm, resistance=100.0):
+    """Peak EMF of a source whose available power behind resistance ohms is power_dbm."""
+    power = checks.number(power_dbm, "power_dbm")
+    resistance = checks.number(resistance, "resistance", positive=True)
+    return float(np.sqrt(8 * resistance * 1e-3 * 10 ** (power / 10)))

@@ -309,7 +309,7 @@ def main():
     curve = compression_curve(folder, powers)
     np.savetxt(folder / "compression.txt", np.column_stack([powers, curve]), fmt="%.4f",
                header="model input power (dBm) and gain (dB) at 2.44 GHz, 2.4 GHz state")
-    p1db = compression.input_p1db(powers, curve)
+    p1db = compression.one_db_point(powers, curve).input_dbm
     print(f"small_signal_gain_db = {curve[0]:.4f}")
     print(f"p1db_dbm = {p1db:.4f}")
 
