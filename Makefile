@@ -75,5 +75,21 @@ datasheet:
 	$(if $(filter-out optional required,$(RECORDS)),$(error RECORDS is optional or required, not $(RECORDS)))
 	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUN) --out doc $(if $(filter required,$(RECORDS)),--expect-records)
 
+# 5.2 GHz blocker record in the 2.4 GHz state at tt: the model's sweep, one transistor point
+# The command times include signoff's extraction of lna_core.
+BLOCKER_OUT := build/records
+BLOCKER_RUNS := records/corduo_records.toml --corner tt --samples 0
+
+.PHONY: blocker
+blocker: layout model
+	mkdir -p $(BLOCKER_OUT)
+	/usr/bin/time -f "%U %S" -o $(BLOCKER_OUT)/blocker_model.cpu \
+	  signoff sim $(BLOCKER_RUNS) blocker --out $(BLOCKER_OUT)/blocker_tt
+	/usr/bin/time -f "%U %S" -o $(BLOCKER_OUT)/blocker_spot.cpu \
+	  signoff sim $(BLOCKER_RUNS) blocker_spot --out $(BLOCKER_OUT)/blocker_spot_tt
+	PYTHONPATH=. $(PYTHON) records/blocker_summary.py \
+	  $(BLOCKER_OUT)/blocker_tt/spec/blocker/tt $(BLOCKER_OUT)/blocker_spot_tt/spec/blocker_spot/tt \
+	  --model-cpu $(BLOCKER_OUT)/blocker_model.cpu --spot-cpu $(BLOCKER_OUT)/blocker_spot.cpu --out $(BLOCKER_OUT)
+
 clean:
 	rm -rf build

@@ -1,0 +1,187 @@
+"""Blocker record: desensitisation pick, tone gain, drive and record files"""
+
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError, compression
+from model import blocker
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_post():
+    spec = importlib.util.spec_from_file_location("post_blocker_spot", ROOT / "records" / "post_blocker_spot.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def two_tone_run(gain, stop=20e-9, drift=0.0, extra=()):
+    """EMF and output of a small tone and a blocker, the output at gain (dB) with extra tones added."""
+    step = 1 / (max(blocker.FITTED) * 24)
+    time = np.arange(0.0, stop + step / 2, step)
+    signal = compression.peak_emf(blocker.SIGNAL_DBM)
+    block = compression.peak_emf(-10.0)
+    emf = signal * np.sin(2 * np.pi * blocker.SIGNAL_FREQUENCY * time) \
+        + block * np.sin(2 * np.pi * blocker.BLOCKER_FREQUENCY * time)
+    scale = 10 ** ((gain + drift * time / stop) / 20)
+    output = scale * signal * np.cos(2 * np.pi * blocker.SIGNAL_FREQUENCY * time + 0.3) \
+        + 0.5 * block * np.sin(2 * np.pi * blocker.BLOCKER_FREQUENCY * time)
+    for frequency, amplitude in extra:
+        output = output + amplitude * np.sin(2 * np.pi * frequency * time)
+    return time, emf, output
+
+
+def test_desense_of_a_known_curve():
+    print("drop grows 0.25 dB a dB from -20 dBm, so 1 dB at -16 dBm")
+    power = np.arange(-35.0, -4.5, 1.0)
+    drop = 0.25 * np.clip(power + 20.0, 0.0, None)
+    assert blocker.desense_power(power, drop) == pytest.approx(-16.0)
+
+
+def test_desense_interpolates_between_steps():
+    assert blocker.desense_power([-20.0, -15.0, -10.0], [0.2, 0.6, 1.4]) == pytest.approx(-12.5)
+    assert blocker.desense_power([-20.0, -15.0, -10.0], [0.2, 0.6, 1.4], level=0.4) == pytest.approx(-17.5)
+
+
+def test_desense_that_never_reaches_1_db_fails():
+    power = np.arange(-35.0, -4.5, 1.0)
+    with pytest.raises(MeasureError, match="never 1 dB"):
+        blocker.desense_power(power, np.linspace(0.0, 0.99, power.size))
+
+
+def test_desense_at_the_lowest_power_fails():
+    with pytest.raises(MeasureError, match="already"):
+        blocker.desense_power([-35.0, -30.0, -25.0], [1.2, 1.5, 2.0])
+
+
+def test_unsorted_or_garbled_sweep_fails():
+    with pytest.raises(MeasureError):
+        blocker.desense_power([-35.0, -25.0, -30.0], [0.1, 1.5, 0.5])
+    with pytest.raises(MeasureError):
+        blocker.desense_power([-35.0, -30.0, -25.0], [0.1, np.nan, 1.5])
+    with pytest.raises(MeasureError):
+        blocker.desense_power([-35.0, -30.0, -25.0], [0.1, 1.5])
+
+
+def test_gain_of_the_small_tone_under_a_blocker():
+    print("19.5 dB on the small tone, blocker and a 2.81 GHz product at a tenth of the tone beside it")
+    product = blocker.BLOCKER_FREQUENCY - blocker.SIGNAL_FREQUENCY
+    small = 10 ** (19.5 / 20) * compression.peak_emf(blocker.SIGNAL_DBM)
+    time, emf, output = two_tone_run(19.5, extra=[(product, 0.1 * small)])
+    assert blocker.signal_gain_db(time, emf, output, 16e-9, 20e-9) == pytest.approx(19.5, abs=1e-3)
+    time, emf, output = two_tone_run(19.5 - 6.02)
+    assert blocker.signal_gain_db(time, emf, output, 16e-9, 20e-9) == pytest.approx(13.48, abs=0.01)
+
+
+def test_unfitted_tone_voids_the_window():
+    print("a 1.3 GHz tone as large as the small tone is outside the fit, so the window is void")
+    small = 10 ** (19.5 / 20) * compression.peak_emf(blocker.SIGNAL_DBM)
+    time, emf, output = two_tone_run(19.5, extra=[(1.3e9, small)])
+    with pytest.raises(MeasureError, match="void"):
+        blocker.signal_gain_db(time, emf, output, 16e-9, 20e-9)
+
+
+def test_drive_steps_the_blocker_after_a_clear_step(tmp_path):
+    powers = np.array([-30.0, -20.0, -10.0])
+    blocker.write_drive(tmp_path, powers)
+    text = (tmp_path / "blocker_drive.spice").read_text()
+    stop = float(re.search(r"stop_time=(\S+)", text).group(1))
+    assert stop == pytest.approx(4 * blocker.STEP_SECONDS)
+    signal = float(re.search(r"signal_peak=(\S+)", text).group(1))
+    assert compression.available_dbm(signal) == pytest.approx(blocker.SIGNAL_DBM, abs=0.01)
+    values = [float(token) for token in re.search(r"pwl\((.*)\)", text).group(1).split()]
+    times, amplitudes = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) > 0)
+    for index, expected in enumerate([0.0] + [compression.peak_emf(power) for power in powers]):
+        middle = (index + 0.5) * blocker.STEP_SECONDS
+        assert np.interp(middle, times, amplitudes) == pytest.approx(expected, rel=1e-5)
+
+
+def test_windows_end_each_step():
+    windows = blocker.step_windows(3)
+    assert [stop for _, stop in windows] == pytest.approx([12e-9, 24e-9, 36e-9])
+    assert all(stop - start == pytest.approx(blocker.WINDOW_SECONDS) for start, stop in windows)
+
+
+def test_record_reads_back(tmp_path):
+    path = tmp_path / "blocker.txt"
+    blocker.write_record(path, [-35.0, -34.0], [0.002, 0.0031], ["model at tt", "power, drop"])
+    lines = path.read_text().splitlines()
+    assert lines[:2] == ["# model at tt", "# power, drop"]
+    assert np.loadtxt(path).tolist() == [[-35.0, 0.002], [-34.0, 0.0031]]
+
+
+def write_table(path, time, emf, output):
+    gate = 0.6 + 0.1 * np.sin(2 * np.pi * blocker.BLOCKER_FREQUENCY * time)
+    rows = np.column_stack([time, emf / 2, -emf / 2, output / 2, -output / 2, gate, np.zeros(time.size)])
+    header = "time v(emf_p) v(emf_n) v(out_p) v(out_n) v(xdut.gate_p) v(xdut.source_p)"
+    np.savetxt(path, rows, header=header, comments="", fmt="%.9e")
+
+
+def test_spot_post_reads_a_settled_run(tmp_path):
+    post = load_post()
+    time, emf, output = two_tone_run(18.0, stop=40e-9)
+    write_table(tmp_path / "run.txt", time, emf, output)
+    gain, blocker_emf, swing = post.settled_gain(tmp_path / "run.txt")
+    assert gain == pytest.approx(18.0, abs=1e-3)
+    assert swing == pytest.approx(0.1, abs=1e-3)
+    assert compression.available_dbm(blocker_emf) == pytest.approx(-10.0, abs=0.01)
+
+
+def test_spot_post_refuses_a_drifting_run(tmp_path):
+    print("gain still rising 0.4 dB over the run, so about 0.1 dB between the halves of its last 20 ns")
+    post = load_post()
+    time, emf, output = two_tone_run(18.0, stop=40e-9, drift=0.4)
+    write_table(tmp_path / "run.txt", time, emf, output)
+    with pytest.raises(MeasureError, match="moves"):
+        post.settled_gain(tmp_path / "run.txt")
+
+
+def load_summary():
+    spec = importlib.util.spec_from_file_location("blocker_summary", ROOT / "records" / "blocker_summary.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_summary_reads_figures_and_fails_on_a_missing_one(tmp_path):
+    summary = load_summary()
+    log = tmp_path / "command.log"
+    log.write_text("blocker: running the model\ndesense_1db_dbm = -9.3291\nmodel_cpu_s = 2.89\n")
+    assert summary.read_figures(log, ["desense_1db_dbm"]) == {"desense_1db_dbm": -9.3291, "model_cpu_s": 2.89}
+    with pytest.raises(MeasureError, match="no small_signal_gain_db"):
+        summary.read_figures(log, ["small_signal_gain_db"])
+    log.write_text("desense_1db_dbm = nan-ish\n")
+    with pytest.raises(MeasureError, match="unparsed"):
+        summary.read_figures(log, ["desense_1db_dbm"])
+
+
+def test_summary_refuses_a_stale_spot_power():
+    summary = load_summary()
+    assert summary.check_spot_power(-9.508, -9.33) == -9.5
+    assert summary.check_spot_power(-10.02, -9.8) == -10.0
+    with pytest.raises(MeasureError, match="rounds to"):
+        summary.check_spot_power(-9.5, -10.4)
+
+
+def test_summary_model_drop_inside_the_sweep_only():
+    summary = load_summary()
+    powers, drops = np.array([-11.0, -10.0, -9.0]), np.array([0.6, 0.8, 1.1])
+    assert summary.drop_at(powers, drops, -9.5) == pytest.approx(0.95)
+    with pytest.raises(MeasureError, match="outside"):
+        summary.drop_at(powers, drops, -8.5)
+
+
+def test_summary_timing_must_parse(tmp_path):
+    summary = load_summary()
+    path = tmp_path / "run.cpu"
+    path.write_text("289.55 1.09\n")
+    assert summary.read_cpu(path) == pytest.approx(290.64)
+    path.write_text("Command exited with non-zero status 1\n")
+    with pytest.raises(MeasureError, match="unparsed"):
+        summary.read_cpu(path)
