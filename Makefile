@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch offbias driver
 
-.PHONY: all gmid model results check test signoff pending offcap crossings layout layout-png datasheet sparams p1db-record clean
+.PHONY: all gmid model results check test signoff pending offcap crossings layout layout-png datasheet sparams p1db-record blocker clean
 
 all: gmid model results
 
@@ -99,6 +99,21 @@ p1db-record: layout model
 	    echo $$? > build/records/operating_point_$$corner.status ) & \
 	done; wait
 	$(PYTHON) records/record_p1db.py build/records $(P1DB_CORNERS)
+
+# 5.2 GHz blocker record in the 2.4 GHz state at tt: the model's sweep, one transistor point
+# The command times include signoff's extraction of lna_core.
+BLOCKER_OUT := build/records
+BLOCKER_RUNS := records/corduo_records.toml --corner tt --samples 0
+
+blocker: layout model
+	mkdir -p $(BLOCKER_OUT)
+	/usr/bin/time -f "%U %S" -o $(BLOCKER_OUT)/blocker_model.cpu \
+	  signoff sim $(BLOCKER_RUNS) blocker --out $(BLOCKER_OUT)/blocker_tt
+	/usr/bin/time -f "%U %S" -o $(BLOCKER_OUT)/blocker_spot.cpu \
+	  signoff sim $(BLOCKER_RUNS) blocker_spot --out $(BLOCKER_OUT)/blocker_spot_tt
+	PYTHONPATH=. $(PYTHON) records/blocker_summary.py \
+	  $(BLOCKER_OUT)/blocker_tt/spec/blocker/tt $(BLOCKER_OUT)/blocker_spot_tt/spec/blocker_spot/tt \
+	  --model-cpu $(BLOCKER_OUT)/blocker_model.cpu --spot-cpu $(BLOCKER_OUT)/blocker_spot.cpu --out $(BLOCKER_OUT)
 
 clean:
 	rm -rf build
