@@ -60,8 +60,6 @@ def one_db_point(levels, gains):
     # find the first step compressed by 1 dB
     small = float(gains[0])
     drop = small - gains
-    if np.any(drop < -COMPRESSION_DB):
-        raise MeasureError(f"the gain expands by {-drop.min():.2f} dB before it compresses")
     compressed = np.flatnonzero(drop >= COMPRESSION_DB)
     if compressed.size == 0:
         raise MeasureError(f"the gain never falls {COMPRESSION_DB} dB under its small-signal {small:.2f} dB "
@@ -69,6 +67,8 @@ def one_db_point(levels, gains):
     index = int(compressed[0])
     if index == 0:
         raise MeasureError("the lowest level is already compressed")
+    if np.any(drop[:index] < -COMPRESSION_DB):
+        raise MeasureError(f"the gain expands by {-drop[:index].min():.2f} dB before it compresses")
 
     # interpolate between the two steps around it
     below, above = drop[index - 1], drop[index]

@@ -78,7 +78,8 @@ def test_peak_emf_inverts_available_power():
     assert compression.available_dbm(compression.peak_emf(-13.3)) == pytest.approx(-13.3)
 
 
-def test_expanding_sweep_fails():
+def test_sweep_that_expands_before_it_compresses_fails():
     levels = np.arange(-40.0, -10.0, 1.0)
+    gains = np.where(levels < -20, 20.0 + 0.1 * (levels + 40), 18.0)
     with pytest.raises(MeasureError, match="expands"):
-        compression.one_db_point(levels, 20.0 + 0.1 * (levels + 40))
+        compression.one_db_point(levels, gains)
