@@ -80,7 +80,8 @@ sparams: layout model
 	signoff sim signoff/corduo.toml stability --corner tt --samples 0 --out build/sparams/run
 	PYTHONPATH=. $(PYTHON) scripts/sparams.py --run build/sparams/run --corner tt --out build/sparams
 
-# transistor power sweeps at tt and ff_hot, outside CI, into build/records/p1db.txt
+# transistor power sweeps at tt and ff_hot, outside CI, into build/records/p1db.txt, with the
+# model's sweep at the same corners beside them
 # Both corners run side by side, one ngspice thread each. The operating point bench gives the
 # saturation voltages from the schematic, because the extracted devices lose their names.
 P1DB_CORNERS := tt ff_hot
@@ -96,7 +97,11 @@ p1db-record: layout model
 	    /usr/bin/time -f "%U s user CPU, %e s wall" -o build/records/operating_point_$$corner.time \
 	      signoff sim records/corduo_records.toml operating_point --corner $$corner --samples 0 --schematic \
 	      --out build/records/operating_point_$$corner > build/records/operating_point_$$corner.log 2>&1; \
-	    echo $$? > build/records/operating_point_$$corner.status ) & \
+	    echo $$? > build/records/operating_point_$$corner.status; \
+	    /usr/bin/time -f "%U s user CPU, %e s wall" -o build/records/model_$$corner.time \
+	      signoff sim signoff/corduo.toml model --corner $$corner --samples 0 \
+	      --out build/records/model_$$corner > build/records/model_$$corner.log 2>&1; \
+	    echo $$? > build/records/model_$$corner.status ) & \
 	done; wait
 	$(PYTHON) records/record_p1db.py build/records $(P1DB_CORNERS)
 

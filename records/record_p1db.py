@@ -54,6 +54,35 @@ def verdict(figures, state):
     return f"{mechanism}: least cascode Vds {least:.3f} V against {saturation:.3f} V of saturation at the operating point"
 
 
+def write_curves(folder, corner):
+    """Gain against input power at 2.44 GHz of the transistors and the model, two columns each."""
+    post = folder / f"p1db_{corner}" / "spec" / "p1db" / corner / "post.log"
+    model = folder / f"model_{corner}" / "spec" / "model" / corner / "compression.txt"
+    for path in (post, model):
+        if not path.is_file():
+            sys.exit(f"record_p1db: {path} is missing")
+    rows = []
+    in_state = False
+    for line in post.read_text().splitlines():
+        if line.startswith("p1db: 2g4 state"):
+            in_state = True
+        elif line.startswith("p1db: 5g2 state"):
+            in_state = False
+        elif in_state:
+            words = line.split()
+            try:
+                rows.append((float(words[1]), float(words[2])))
+            except (IndexError, ValueError):
+                continue
+    if len(rows) < 5:
+        sys.exit(f"record_p1db: {post} holds {len(rows)} steps of the 2.4 GHz state")
+    header = f"# input power (dBm) and gain (dB) at 2.44 GHz, 2.4 GHz state, {corner}, written by records/record_p1db.py\n"
+    (folder / "compression_transistors.txt").write_text(
+        "# transistors, lna_core extracted\n" + header + "".join(f"{power:.2f} {gain:.4f}\n" for power, gain in rows))
+    model_rows = [line for line in model.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    (folder / "compression_model.txt").write_text("# model\n" + header + "\n".join(model_rows) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path)
@@ -63,11 +92,15 @@ def main():
     runs, lines = {}, ["corduo transistor P1dB record, lna_core extracted (capacitance only), other blocks schematic", ""]
     for corner in arguments.corners:
         figures, statuses = {}, []
-        for bench, view in (("p1db", ""), ("operating_point", " --schematic")):
+        for bench, view, config in (("p1db", "", "records/corduo_records.toml"),
+                                    ("operating_point", " --schematic", "records/corduo_records.toml"),
+                                    ("model", "", "signoff/corduo.toml")):
             found, status, timing = read_run(arguments.folder, bench, corner)
+            if bench == "model":
+                found = {f"model_{name}": value for name, value in found.items()}
             figures.update(found)
             statuses.append(status)
-            lines.append(f"{corner}: signoff sim records/corduo_records.toml {bench} --corner {corner} --samples 0{view}, "
+            lines.append(f"{corner}: signoff sim {config} {bench} --corner {corner} --samples 0{view}, "
                          f"exit status {status}, {timing}")
         runs[corner] = (figures, statuses)
     lines.append("")
@@ -77,6 +110,8 @@ def main():
     for state, title in STATES.items():
         lines.append(title)
         rows = [(name.format(state=state), label) for name, label in FIGURES]
+        if state == "2g4":
+            rows.insert(2, ("model_p1db_dbm", "input P1dB of the model at this corner, dBm"))
         if state == "5g2":
             rows += SWITCH_FIGURES
         width = max(len(label) for _, label in rows)
@@ -101,6 +136,9 @@ def main():
         lines.append(f"  {name:20}{cells}")
         missing += [f"{name} at {corner}" for corner in arguments.corners if name not in runs[corner][0]]
     lines.append("")
+
+    # curves of the first corner for the datasheet
+    write_curves(arguments.folder, arguments.corners[0])
 
     record = arguments.folder / "p1db.txt"
     record.write_text("\n".join(lines))

@@ -27,9 +27,20 @@ def write_runs(folder, least_cascode, drop=None):
         (folder / f"p1db_{corner}.log").write_text(f"progress line\np1db {corner}: {summary}\nNot a sign-off.\n")
         operating = "cascode_vds_op_v=0.84, cascode_vdsat_op_v=0.25, input_vds_op_v=0.25, input_vdsat_op_v=0.18"
         (folder / f"operating_point_{corner}.log").write_text(f"operating_point {corner}: {operating}\n")
-        for bench in ("p1db", "operating_point"):
+        (folder / f"model_{corner}.log").write_text(f"model {corner}: p1db_dbm=-13.95, gain_error_db=0.2\n")
+        for bench in ("p1db", "operating_point", "model"):
             (folder / f"{bench}_{corner}.status").write_text("0\n")
             (folder / f"{bench}_{corner}.time").write_text("100.0 s user CPU, 101.0 s wall\n")
+
+    # the curves of the first corner
+    post = folder / "p1db_tt" / "spec" / "p1db" / "tt"
+    post.mkdir(parents=True, exist_ok=True)
+    steps = "".join(f"p1db:  {power:.1f}   {20.3 - 0.01 * (power + 40):.3f}   +0.0001\n" for power in range(-40, -10, 2))
+    post.joinpath("post.log").write_text("p1db: 2g4 state, steps\np1db:   dBm   gain dB\n" + steps
+                                         + "p1db: 5g2 state, steps\np1db:  -40.0   22.0\n")
+    model = folder / "model_tt" / "spec" / "model" / "tt"
+    model.mkdir(parents=True, exist_ok=True)
+    model.joinpath("compression.txt").write_text("# model\n-40.0000 20.4\n-30.0000 20.39\n")
 
 
 def run(folder):
@@ -46,6 +57,10 @@ def test_record_tabulates_both_corners_and_names_the_mechanism(tmp_path):
     assert "-14.95" in record
     assert record.count("cascode headroom") == 4
     assert "100.0 s user CPU" in record
+    assert "-13.95" in record
+    curve = (tmp_path / "compression_transistors.txt").read_text().splitlines()
+    assert curve[2] == "-40.00 20.3000" and len(curve) == 2 + 15
+    assert "-30.0000 20.39" in (tmp_path / "compression_model.txt").read_text()
 
     write_runs(tmp_path, least_cascode=0.30)
     assert run(tmp_path).returncode == 0
