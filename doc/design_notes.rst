@@ -390,6 +390,138 @@ delay rhigh is now 58 kohm, about 40 ns at tt, the tone run goes on 200 ns past 
 post refuses a run that ends less than 50 ns after the switch opens
 (``tests/test_post_offbias.py``).
 
+The model and its records
+-------------------------
+
+The notes below cover the Verilog-A model, ``model/corduo.va``, and its command bench ``model``
+(``model/bench.py``), which simulates the gm stage, the input match and the whole circuit at each
+corner through the files that signoff writes, with the core extracted, fits the model and
+compares it with the transistors. "model run" means ``signoff sim signoff/corduo.toml model
+--corner CORNER --samples 0``.
+
+Model bench fed all-zero admittances
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first gm-stage deck chose its drive with ``if $port = gate``. ngspice's ``if`` compares
+vectors, not words, so no branch was taken, every source kept a zero AC magnitude and every
+admittance read zero (model run, tt). The deck now compares words with ``strcmp``.
+
+Gm-stage fit misses and the gain error at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model had a gate resistance, Cgs and Cgd, a cascode delay, a reverse capacitance and an
+output conductance and bank per state. Weighted entry by entry, its fit to the gm stage's
+three-port admittances missed by 28%, all of it in the current into the source when the output
+was driven, which the model had no path for. Weighted by row and column, the fit passed, but it
+pushed the reverse capacitance to 8.7 fF to make up for the missing paths, and the model's
+5.25 GHz gain at ss_cold read 0.71 dB under the transistors' (model run, ss_cold). The model now
+has the stack's output admittance from the output to the source (0.15 to 0.21 mS and 1.1 fF), the
+source's own capacitance to vss (about 83 fF at tt, which the fit had been folding into Cgs), and a
+resistance of about 210 ohm in series with the reverse capacitance, which gives the reverse
+coupling the real part that grows with frequency. Every entry is weighted by its own largest
+value again. The fit now holds within 1.1% to 2.9%, and the band-centre gain error is at most
+0.20 dB at every corner (model runs at the five corners).
+
+Output conductance counted twice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The headroom term fitted to the DC sweep has a slope near the quiescent point, an output
+conductance of about 0.33 mS a side, while the AC fit of the 2.4 GHz state's output found 0.18 mS
+in all. Kept in both places, the conductance lowered the model's 2.44 GHz gain. The model now
+takes the headroom term's linear part out at the quiescent point and takes the output conductance
+from the AC fit alone, so the DC sweep gives only the large-signal shape.
+
+Headroom fitted short of the swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first DC sweep of the output ran from 0.45 V to 1.6 V. At the model's 1 dB point each output
+swings about 0.9 V, down to near 0.2 V, so the knee was extrapolated. The sweep now runs from 0.1 V
+to 2.2 V and the fit takes all of it.
+
+Model power sweep stopped at -8 dBm
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's sweep to -6 dBm stopped with 'timestep too small' near -8 dBm, where the gate-source
+swing runs past the range of the cubic's fit and the current folds back (model run, tt). The sweep
+now ends at -10 dBm, which is 4 dB past the model's 1 dB point at every corner.
+
+Coarse steps misread the model's compression
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 24 points a period of 2.44 GHz, the model's small-signal gain in the power sweep read 0.33 dB
+under its own AC sweep at ss_cold, and P1dB read 0.5 dB high. The error halved only as the step
+halved, so the model's inductors integrate with a first-order error. At 192 points the two gains
+agree within 0.01 dB and P1dB moves by less than 0.01 dB from 192 to 384 points (the sweep deck of
+the ss_cold model run, rerun at each step). The sweep now uses 192 points, about 4 s of CPU.
+
+Planted tap resistor no longer caught
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first planted circuit fault for the model drew the tank's centre-tap resistor a tenth as wide,
+about 75 ohm, which takes the outputs to about 0.53 V at tt. The transistors' gain falls by about
+1 dB, and with the first model P1dB fell to -22.26 dBm at ff_hot, so ``p1db_2g4`` caught it. After
+the refit above, the model gives -21.35 dBm at tt and -21.76 dBm at ff_hot with that slip, inside
+the limit, so the row no longer fails (model runs on a patched copy at the five corners). The
+slip stays in ``tests/faults/tap_resistor_narrow.patch`` and is listed in ``signoff/pending`` as a
+miss. The model's planted fault is now ``tests/faults/degeneration_to_pin_ground.patch``, the
+n-side degeneration tied to the ground pin in the top level, which no block simulation sees. The
+model then misses the transistors by 1.82 dB to 1.99 dB at every corner, and
+``model_agreement`` catches it.
+
+Transistor P1dB record
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make p1db-record`` steps a 2.44 GHz tone from -40 dBm and then from -30 dBm to -8 dBm in 1 dB
+steps in the 2.4 GHz state, and a 5.25 GHz tone the same way in the 5.2 GHz state, on the
+transistors with the core extracted, at tt and ff_hot. It writes build/records/p1db.txt, with the
+model's P1dB from a model run at the same corner beside it.
+
+{P1DB_TABLE}
+
+The model reads 1.0 dB to 1.6 dB more compression headroom than the transistors. Its drain
+current overestimates the current at low output voltage and high gate swing by up to 0.3 mA, about
+3% (DC fit at ff_hot), which is where the 1 dB point is set. The compression row is judged on the
+model with 8 dB of margin, and the transistors keep 6.4 dB.
+
+At the 5.2 GHz state's own P1dB at tt (-15.83 dBm), the off switch sees 1.38 V from gate to drain
+and the cascode 1.65 V from drain to source. Both stay under 1.32 V up to about -16 dBm and
+-20.6 dBm respectively. At -22 dBm every voltage recorded is under 1.32 V, which the offbias rows
+also hold at every corner.
+
+Blocker record
+~~~~~~~~~~~~~~
+
+``make blocker`` fits the model at tt, sweeps a 5.25 GHz blocker from -35 dBm to -5 dBm in 1 dB
+steps against a -40 dBm tone at 2.44 GHz in the 2.4 GHz state, and then runs the transistors
+once with the blocker at the model's 1 dB point, rounded to 0.5 dB. It writes
+build/records/blocker.txt and build/records/blocker_summary.txt.
+
+======================================== ============ ===============
+figure, tt                               model        transistors
+======================================== ============ ===============
+gain drop, blocker at -20 dBm            0.065 dB
+gain drop, blocker at -15 dBm            0.21 dB
+gain drop, blocker at -10 dBm            0.78 dB
+blocker power for 1 dB of drop           -9.18 dBm
+gain drop, blocker at -9.01 dBm          1.05 dB      1.46 dB
+gate-source swing there, peak            0.106 V      0.116 V
+======================================== ============ ===============
+
+The transistors lose about 0.4 dB more than the model at that blocker, and their gate-source swing
+is 9% larger (0.116 V against 0.106 V). The model's gate network reads the 5.25 GHz blocker a
+little low in the 2.4 GHz state, so its desensitisation point is about 0.5 dB optimistic. From
+about -7 dBm the model's gate swing passes the range of its cubic fit (0.15 V), and its curve
+beyond that is an extrapolation.
+
+CPU time of the records
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The model is there so that long records are cheap. The blocker sweep on the model takes 2.6 s of
+CPU for 31 blocker powers, and the whole model command, with the block simulations and the fit,
+14.9 s. One transistor point of the same record, two 50 ns runs with and without the blocker,
+takes 138 s with the core's extraction. A transistor sweep of the 31 powers would take about an
+hour and a half. The model bench in CI takes about 15 s a corner.
+
 .. The crossings table below is generated. Run make crossings to write it again.
 
 .. include:: crossings.rst

@@ -61,8 +61,12 @@ core extracted.
      - vcas from a replica of M2 over an rppd segment, and ff, 1.08 V, 85 C is a corner. The
        replica holds M1's drain at 0.22 V to 0.30 V over the five corners (operating
        points of the ac24 netlists of that run).
-     - The model's P1dB at ff_hot and the recorded transistor P1dB check come with the model,
-       which is not built yet and is listed in ``signoff/pending``.
+     - ``p1db_2g4`` on the model at every corner, whose drain current comes from a DC sweep
+       over gate and output voltage (least -14.07 dBm, at ff_hot). The transistor record
+       ``make p1db-record`` gives -14.95 dBm at tt and -15.63 dBm at ff_hot at 2.44 GHz, core
+       extracted. At ff_hot the least cascode Vds at the compression step, 0.268 V, has reached the
+       cascode's saturation voltage, so headroom sets that corner's 1 dB point, with 6.4 dB to
+       spare against -22 dBm. The design notes give the record.
    * - B4, C2
      - medium
      - With Ron W of 500 to 600 ohm um, the bank's Q at ss, 1.08 V, 85 C left the 2.44 GHz gain
@@ -79,8 +83,11 @@ core extracted.
        sw_bias inverter.
      - The project's rows ``offbias_oxide`` (1.078 V largest, at ff_cold) and ``offbias_junction``
        (0.044 V least, at ss_cold), taken with -22 dBm at 5.25 GHz right after a change into
-       5.2 GHz. The peak voltage across every device at the compression point comes with the
-       transistor P1dB transient, a later part.
+       5.2 GHz. ``make p1db-record`` gives, in the 5.2 GHz state at tt, 0.99 V gate to drain on
+       the off switch at -22 dBm and 1.38 V at that state's P1dB (-15.83 dBm), which passes 1.32 V
+       near -16 dBm. The cascode's drain-source voltage passes 1.32 V near -20.6 dBm in that
+       state. The record holds the cascode, input device and off switch, not every device, and
+       the datasheet gives -22 dBm as the largest input for which these voltages were checked.
    * - C1
      - not a fault as computed
      - The report's drain-noise term was four times too large. With the right term the noise figure

@@ -36,8 +36,8 @@ The figures below are from `signoff run signoff/corduo.toml` in `.ci/run` on a c
 | unsettled ring-down responses | 0 | 0 | 0 | every corner | |
 | 2.4 GHz gain, 12 mismatch samples | at least 16 dB | | 19.67 dB | tt | 3.67 dB |
 | 5.2 GHz gain, 12 mismatch samples | at least 14 dB | | 21.68 dB | tt | 7.68 dB |
-| input P1dB at 2.44 GHz | at least -22 dBm | not built | | | |
-| model against transistors | at most 1 dB | not built | | | |
+| input P1dB at 2.44 GHz, model | at least -22 dBm | -13.95 dBm | -14.07 dBm | ff_hot | 7.93 dB |
+| model against transistors, band-centre gain | at most 1 dB | 0.20 dB | 0.20 dB | tt | 0.80 dB |
 
 The project adds rows of its own, held at every corner unless the table says otherwise.
 
@@ -55,10 +55,11 @@ The project adds rows of its own, held at every corner unless the table says oth
 | least switch-node voltage under -22 dBm at 5.25 GHz | at least 0 V | 0.108 V | 0.044 V | ss_cold |
 | largest voltage across the off switch's oxide, same tone | at most 1.32 V | 0.985 V | 1.078 V | ff_cold |
 | switch driver static current | at most 0.15 mA | 0.113 mA | | tt only |
+| model's fit to the transistor blocks | at most 5% | 3.55% | 3.90% | ff_cold |
 
 `signoff run signoff/lna_core.toml` in the same run judges `core_gain_2g4` on the drawn core alone (labelled layout there): 19.92 dB at tt and 17.13 dB at ss_hot, the same figures as gain_2g4 above. On the schematic of the same design, with no wiring estimate, the least 2.4 GHz gain is 17.16 dB, at ff_hot (`signoff sim signoff/corduo.toml ac24 --corner CORNER --samples 0 --schematic` at each corner).
 
-The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at tt is 2.65 dB against the 3.5 dB goal, and the 2.4 GHz state's isolation is 20.08 dB at worst against 15 dB. The 5.2 GHz state's isolation misses its 15 dB goal, at 13.30 dB worst and 13.92 dB at tt, because gm at 2.44 GHz is about twice that at 5.25 GHz. The input P1dB row and the model agreement row need the Verilog-A model, which is not built yet, and stand in `signoff/pending` with the datasheet, the two circuit faults and the power-down mode. The ring-down drop reads 60 dB wherever the response falls under its floor of 1e-3 of the first peak. At the four crossings of process against passives every binding row holds too (doc/crossings.rst).
+The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at tt is 2.65 dB against the 3.5 dB goal, and the 2.4 GHz state's isolation is 20.08 dB at worst against 15 dB. The 5.2 GHz state's isolation misses its 15 dB goal, at 13.30 dB worst and 13.92 dB at tt, because gm at 2.44 GHz is about twice that at 5.25 GHz. The input P1dB row is judged on the Verilog-A model, fitted at each corner to the extracted core's blocks. The transistor record `make p1db-record` gives -14.95 dBm at tt and -15.63 dBm at ff_hot, about 1 dB to 1.6 dB under the model, and the design notes give the record. `signoff/pending` holds the power-down mode, the missed stretch goal, one row on the tool and one planted slip that no row catches. The ring-down drop reads 60 dB wherever the response falls under its floor of 1e-3 of the first peak. At the four crossings of process against passives every binding row holds too (doc/crossings.rst).
 
 ## Ports
 
@@ -103,16 +104,41 @@ In the 5.2 GHz state the switches are off and their nodes sit at half the supply
 
 The schematic had estimated 40 fF of wiring on each output and none on the switch nodes. Extraction with capacitance only (`signoff extract signoff/lna_core.toml lna_core`) finds 37.8 fF on each output (23.5 fF to vss, 9.3 fF to the cascode's source node, 2.75 fF to vcas, 2.0 fF to the switch nodes) and 5.6 to 5.9 fF on each switch node, of which 2.3 fF is the cmim's bottom plate over the substrate. The first drawing carried 67 fF on each output and 8.8 fF on each node, which put the 5.2 GHz state at 4.78 GHz. The design notes give the steps that re-centred it at 5.24 GHz. The layout fault is `tests/faults/riser_without_vias.patch`, a riser drawn without its TopVia2 cuts.
 
+## Model
+
+`model/corduo.va` is a Verilog-A model of `corduo` with the same ports, compiled by OpenVAF (`make model`) and loaded into ngspice. Each side is the half circuit of the differential mode: the bond wire, pad, Lg1, Cg and Lg2 as lumped elements with the Q-10 loss, the input device's gate resistance, Cgs and Cgd, the source's capacitance and the degeneration inductor, a drain current with its cubic term times a headroom factor of the output voltage, the cascode's delay, the stack's output admittance, a lossy reverse coupling, and the tank of each state selected smoothly by band_sel. Every resistive element and the drain carry white noise, so the noise benches can run on the model too.
+
+The command bench `model` (`model/bench.py`) runs at every corner. It simulates the whole circuit, the gm stage (its three-port admittances in both states, its drain noise, and a DC sweep over gate and output voltage) and the input match, all with `lna_core` extracted, fits the model's parameters to them with scipy, and then simulates the model. It prints `p1db_dbm` from a power sweep at 2.44 GHz in the 2.4 GHz state, `gain_error_db`, the larger of the band-centre gain differences against the transistors, and `fit_error_pct`, the worst fit error, which the project's row `model_fit` holds under 5%. The model's S11 lies within 0.4 dB of the transistors' at both band centres.
+
+| record | command | result at tt |
+|---|---|---|
+| transistor P1dB, tt and ff_hot, with the model's beside it | `make p1db-record` | -14.95 dBm on the transistors, -13.95 dBm on the model |
+| 5.25 GHz blocker in the 2.4 GHz state | `make blocker` | 1 dB of desensitisation at -9.18 dBm on the model; the transistors lose 1.46 dB at -9.01 dBm |
+
+The blocker sweep of 31 powers takes 2.6 s of CPU on the model, and one transistor point of it 138 s.
+
+## Planted faults
+
+Each planted fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each must turn a passing row or check into a failing one.
+
+| patch | slip | caught by |
+|---|---|---|
+| riser_without_vias.patch | the cascode risers drawn without their TopVia2 cuts | LVS, `signoff/lna_core.toml` |
+| driver_outputs_swapped.patch | the switch driver's sw_gate and sw_bias wired in the wrong order, so the bank stays off in the 2.4 GHz state | gain_2g4, transistors |
+| degeneration_to_pin_ground.patch | the n-side degeneration tied to the ground pin rather than vss_chip, a top-level slip that no block simulation sees | model_agreement, model against transistors |
+
+tap_resistor_narrow.patch, the centre-tap resistor a tenth as wide, is kept as a listed miss. It takes the model's P1dB to -21.76 dBm at ff_hot, still inside the limit, so no row fails on it.
+
 ## Running it
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice, Magic, Netgen, KLayout with its Python module, Python 3 and `signoff`, the project's sign-off tool. On a fresh machine these two commands install the Python packages, run the tests and sign off:
+You need the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice, OpenVAF, Magic, Netgen, KLayout with its Python module, Python 3 and `signoff`, the project's sign-off tool. On a fresh machine these two commands install the Python packages, run the tests and sign off:
 
 ```
 python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` is the test command. It runs pytest on the measurement package, draws the core, then runs `signoff run` on each configuration in signoff/, then prints `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the verdict is SIGNOFF OPEN. `.ci/run` does the same with the installs that CI needs.
+`make check` is the test command. It runs pytest on the measurement package and the model's fit, draws the core, compiles the model, then runs `signoff run` on each configuration in signoff/, then prints `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the verdict is SIGNOFF OPEN. `.ci/run` does the same with the installs that CI needs.
 
 | target | what it does |
 |---|---|
@@ -121,6 +147,11 @@ make check
 | `make layout-png` | writes the layout picture doc/lna_core_layout.png |
 | `make crossings` | runs ac24, ac52, noise24, noise52 and stability at four process-against-passives crossings and writes doc/crossings.rst |
 | `make offcap` | runs the one-unit sweep of the switch's off-state capacitance |
+| `make model` | compiles model/corduo.va into build/model/corduo.osdi |
+| `make p1db-record` | runs the transistor power sweeps at 2.44 GHz and 5.25 GHz at tt and ff_hot, core extracted, and the model at the same corners, into build/records/p1db.txt (about 13 and 21 CPU minutes) |
+| `make blocker` | runs the model's 5.25 GHz blocker sweep in the 2.4 GHz state at tt and one transistor run at its 1 dB point, into build/records/blocker.txt and blocker_summary.txt |
+| `make sparams` | writes build/sparams/corduo_2g4.s4p, corduo_5g2.s4p and their 100 ohm differential two-ports, at tt with the core extracted (about 5 minutes) |
+| `make datasheet` | draws the datasheet's plots from the run in DATASHEET_RUN (default build/signoff/corduo) and the records in build/records |
 
 ## Benches
 
@@ -135,6 +166,7 @@ Every bench drives rf_p and rf_n from two anti-phase 50 ohm sources (a bench bal
 | stability | k_min, delta_max, ringdown_db, unsettled_responses | 5 min 10 s |
 | bandswitch | margin_db, settle_powerup_ns, settle_to52_ns, settle_to24_ns, from two tones at -40 dBm through a supply ramp and a change of band each way | 5 min 52 s |
 | offbias | settling of sw_bias and of the switch nodes after power-up and after a change into 5.2 GHz, and the least node voltage and largest gate voltage of the off switch under -22 dBm at 5.25 GHz | 4 min 5 s |
+| model | p1db_dbm, gain_error_db, fit_error_pct, from the blocks' fit and the model's own runs | 15 s |
 
 The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner tt --samples 0` on this machine. Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic.
 
@@ -142,4 +174,4 @@ The bandswitch run is void when the residual of its tone fit comes within 20 dB 
 
 ## Documents
 
-The design review, under doc/, keeps the review of the plan and of the first circuit, each failing case with its fix and the run or test that shows it. The design notes, beside it, keep each design failure met on the way, with its cause and fix, and the crossings table of doc/crossings.rst.
+The datasheet, doc/datasheet.rst, gives the ports, operating conditions, every row's figures with its run and view, and the curves that `make datasheet` draws. The design review, under doc/, keeps the review of the plan and of the first circuit, each failing case with its fix and the run or test that shows it. The design notes, beside it, keep each design failure met on the way, with its cause and fix, and the crossings table of doc/crossings.rst.
