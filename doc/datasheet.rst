@@ -204,13 +204,13 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - extracted core
      - ``signoff run signoff/corduo.toml``
    * - p1db_2g4
-     - input 1 dB compression at 2.44 GHz
+     - input 1 dB compression at 2.44 GHz, 2.4 GHz state
      - at least -22 dBm
-     - not built
-     - not built
-     -
-     - model
-     - none yet
+     - -13.95 dBm
+     - -14.07 dBm
+     - ff_hot
+     - model, fitted to the extracted core's blocks
+     - ``signoff run signoff/corduo.toml``
    * - supply_power
      - idle supply power, the larger of the two states
      - at most 14 mW
@@ -382,11 +382,19 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
    * - model_agreement
      - model against transistors, band-centre gain
      - at most 1 dB
-     - not built
-     - not built
-     -
+     - 0.20 dB
+     - 0.20 dB
+     - tt
      - model and extracted core
-     - none yet
+     - ``signoff run signoff/corduo.toml``
+   * - model_fit
+     - worst error of the model's fit to the transistor blocks
+     - at most 5%
+     - 3.55%
+     - 3.90%
+     - ff_cold
+     - model and extracted core
+     - ``signoff run signoff/corduo.toml``
    * - core_gain_2g4
      - gain over 2.40 to 2.48 GHz, the drawn core's own configuration
      - at least 16 dB
@@ -467,20 +475,49 @@ Because the match is fixed, S11 shows both resonances in either state.
 Compression
 -----------
 
-This section is not written yet. The input P1dB row (p1db_2g4) and the compression curve come
-from the Verilog-A model and its transistor record, which are not built, so the row stands open
-in ``signoff/pending``. When the records exist, ``make datasheet RECORDS=required`` draws
-datasheet_compression.png from build/records/compression_model.txt and
-build/records/compression_transistors.txt, each a two-column text file of input power in dBm and
-gain in dB.
+The compression row is judged on the Verilog-A model (``model/corduo.va``), whose parameters the
+model bench fits at each corner to the gm stage, input match and whole circuit with the core
+extracted. On the model, the input P1dB at 2.44 GHz in the 2.4 GHz state is -13.95 dBm at tt and
+-14.07 dBm at worst, at ff_hot. The transistor record ``make p1db-record`` gives -14.95 dBm at tt
+and -15.63 dBm at ff_hot, so the model reads 1.0 dB to 1.6 dB of headroom that the transistors do
+not have. The 1 dB point is set by the cascodes running out of headroom at the negative peak of
+the output.
+
+.. image:: datasheet_compression.png
+   :alt: gain at 2.44 GHz against input power, model and transistors, tt
+
+The curves are the model bench's power sweep and the transistor record, both at tt
+(``make p1db-record``). In the 5.2 GHz state the transistors compress by 1 dB at -15.83 dBm at tt
+and -16.17 dBm at ff_hot.
+
+Keep the input under -22 dBm in the 5.2 GHz state. Up to that power every recorded device voltage
+is under 1.32 V. Above about -16 dBm at tt the off switch sees more than 1.32 V from gate to drain,
+and above about -20.6 dBm the cascode sees more than 1.32 V from drain to source.
 
 Blocker desensitisation
 -----------------------
 
-This section is not written yet. The sweep of a 5.2 GHz blocker in the 2.4 GHz state comes with
-the model and is not built. When its record exists, ``make datasheet RECORDS=required`` draws
-datasheet_blocker.png from build/records/blocker.txt, a two-column text file of blocker power in
-dBm and drop of the 2.4 GHz gain in dB.
+In the 2.4 GHz state a strong 5.25 GHz signal reaches the gates through the dual-tuned match and
+compresses the gm stage, even though the tank gives it no gain. ``make blocker`` sweeps that
+blocker on the model at tt against a -40 dBm tone at 2.44 GHz. The tone loses 1 dB of gain at a
+blocker of -9.18 dBm on the model. One transistor run at -9.01 dBm loses 1.46 dB where the model
+loses 1.05 dB, so the transistors' 1 dB point lies about 0.5 dB lower, near -9.7 dBm.
+
+.. image:: datasheet_blocker.png
+   :alt: gain drop of a 2.44 GHz tone against the power of a 5.25 GHz blocker, model, tt
+
+Beyond about -7 dBm the model's gate swing passes the range of its fitted cubic, so that part of
+the curve is an extrapolation.
+
+S-parameters
+------------
+
+``make sparams`` writes the single-ended four-ports build/sparams/corduo_2g4.s4p and
+corduo_5g2.s4p at tt with the core extracted. Ports 1 and 2 are rf_p and rf_n at the package pins
+and ports 3 and 4 are out_p and out_n at the tank nodes, each referenced to 50 ohm. The bond wires
+and the mixer load are inside the device, so you leave the outputs open to get the application's
+gain. The files ending in _differential.s2p are the matching two-ports, the input pair and the
+output pair each referenced to 100 ohm.
 
 Notes
 -----
