@@ -471,12 +471,28 @@ model then misses the transistors by 1.82 dB to 1.99 dB at every corner, and
 Transistor P1dB record
 ~~~~~~~~~~~~~~~~~~~~~~
 
+The first run of ``make p1db-record`` with the model beside it failed at the end. The record
+script read the model's P1dB from the summary line that signoff sim prints, which signoff cuts
+short after its first figures, so the figure was missing. The script now reads the model run's
+own output.
+
 ``make p1db-record`` steps a 2.44 GHz tone from -40 dBm and then from -30 dBm to -8 dBm in 1 dB
 steps in the 2.4 GHz state, and a 5.25 GHz tone the same way in the 5.2 GHz state, on the
 transistors with the core extracted, at tt and ff_hot. It writes build/records/p1db.txt, with the
 model's P1dB from a model run at the same corner beside it.
 
-{P1DB_TABLE}
+======================================== ============ ============
+figure, 2.44 GHz, 2.4 GHz state          tt           ff_hot
+======================================== ============ ============
+small-signal gain, transistors           20.32 dB     18.60 dB
+input P1dB, transistors                  -14.95 dBm   -15.63 dBm
+input P1dB, model                        -13.95 dBm   -14.07 dBm
+least cascode Vds at the 1 dB step       0.202 V      0.268 V
+cascode saturation voltage, at rest      0.248 V      0.268 V
+largest input device Vds there           0.398 V      0.362 V
+======================================== ============ ============
+
+The transistor runs took 743 s (tt) and 1239 s (ff_hot) of CPU, the model runs 16 s each (build/records/p1db.txt of that make p1db-record run).
 
 The model reads 1.0 dB to 1.6 dB more compression headroom than the transistors. Its drain
 current overestimates the current at low output voltage and high gate swing by up to 0.3 mA, about

@@ -97,7 +97,10 @@ def main():
                                     ("model", "", "signoff/corduo.toml")):
             found, status, timing = read_run(arguments.folder, bench, corner)
             if bench == "model":
-                found = {f"model_{name}": value for name, value in found.items()}
+                # signoff sim cuts its summary line short, so read the bench's own output
+                output = arguments.folder / f"model_{corner}" / "spec" / "model" / corner / "command.log"
+                found = {f"model_{name}": value for name, value in
+                         re.findall(r"^(\w+) = (\S+)$", output.read_text(), re.M)} if output.is_file() else {}
             figures.update(found)
             statuses.append(status)
             lines.append(f"{corner}: signoff sim {config} {bench} --corner {corner} --samples 0{view}, "

@@ -27,7 +27,7 @@ def write_runs(folder, least_cascode, drop=None):
         (folder / f"p1db_{corner}.log").write_text(f"progress line\np1db {corner}: {summary}\nNot a sign-off.\n")
         operating = "cascode_vds_op_v=0.84, cascode_vdsat_op_v=0.25, input_vds_op_v=0.25, input_vdsat_op_v=0.18"
         (folder / f"operating_point_{corner}.log").write_text(f"operating_point {corner}: {operating}\n")
-        (folder / f"model_{corner}.log").write_text(f"model {corner}: p1db_dbm=-13.95, gain_error_db=0.2\n")
+        (folder / f"model_{corner}.log").write_text(f"model {corner}: fit_error_pct=3.5 and 40 more\n")
         for bench in ("p1db", "operating_point", "model"):
             (folder / f"{bench}_{corner}.status").write_text("0\n")
             (folder / f"{bench}_{corner}.time").write_text("100.0 s user CPU, 101.0 s wall\n")
@@ -38,8 +38,11 @@ def write_runs(folder, least_cascode, drop=None):
     steps = "".join(f"p1db:  {power:.1f}   {20.3 - 0.01 * (power + 40):.3f}   +0.0001\n" for power in range(-40, -10, 2))
     post.joinpath("post.log").write_text("p1db: 2g4 state, steps\np1db:   dBm   gain dB\n" + steps
                                          + "p1db: 5g2 state, steps\np1db:  -40.0   22.0\n")
+    for corner in CORNERS:
+        model = folder / f"model_{corner}" / "spec" / "model" / corner
+        model.mkdir(parents=True, exist_ok=True)
+        model.joinpath("command.log").write_text("model: running\np1db_dbm = -13.95\ngain_error_db = 0.2\n")
     model = folder / "model_tt" / "spec" / "model" / "tt"
-    model.mkdir(parents=True, exist_ok=True)
     model.joinpath("compression.txt").write_text("# model\n-40.0000 20.4\n-30.0000 20.39\n")
 
 
