@@ -16,7 +16,7 @@ corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN b
 
 ## Results
 
-The figures below are from `signoff run signoff/corduo.toml` in `.ci/run` on a clean clone of the commit that last changed a circuit or bench, with `lna_core` drawn and extracted (capacitance only) and the other blocks as transistor schematics, inductors as lumped Q-10 models and estimated pad loads. The typical column is the tt corner (1.2 V, 27 C), the worst column names the corner that gave it, and the margin is the worst figure's distance from the specification's limit. signoff's own tables for this configuration label every figure "schematic", which is not the view that was simulated (see `signoff/pending`).
+The figures below are from `signoff run signoff/corduo.toml` in `.ci/run` on a clean clone of commit 2090c19 with an empty HOME, with `lna_core` drawn and extracted (capacitance only) and the other blocks as transistor schematics, inductors as lumped Q-10 models and estimated pad loads. The typical column is the tt corner (1.2 V, 27 C), the worst column names the corner that gave it, and the margin is the worst figure's distance from the specification's limit. signoff's own tables for this configuration label every figure "schematic", which is not the view that was simulated (see `signoff/pending`). The model's rows come from the model bench of that run, which fits the model to the extracted core's blocks at each corner. In that run both configurations end SIGNOFF PASS and all three planted faults are caught.
 
 | figure | limit | typical | worst | worst corner | margin |
 |---|---|---|---|---|---|
@@ -138,7 +138,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` is the test command. It runs pytest on the measurement package and the model's fit, draws the core, compiles the model, then runs `signoff run` on each configuration in signoff/, then prints `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the verdict is SIGNOFF OPEN. `.ci/run` does the same with the installs that CI needs.
+`make check` is the test command. It runs pytest on the measurement package and the model's fit, draws the core, compiles the model, then runs `signoff run` on each configuration in signoff/, then prints `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. A binding row listed in `signoff/pending` makes the verdict SIGNOFF OPEN; the items listed now bind nothing. `.ci/run` does the same with the installs that CI needs.
 
 | target | what it does |
 |---|---|
