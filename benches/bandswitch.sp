@@ -18,6 +18,7 @@ Vtone_n tone_n 0 sin(0 4.472m 5.25e9 0 0 180)
 * Each state lasts 220 ns, so that a settling time of up to 200 ns is seen before a settled last
 * 20 ns to fit.
 Vband band_drive 0 pwl(0 0 220n 0 220.1n {vdd} 440n {vdd} 440.1n 0)
+Venable enable_drive vdd 0
 
 .control
 set num_threads=1

@@ -4,7 +4,8 @@ corduo switch driver static current
 Vdd vdd 0 {vdd}
 Vband band_drive 0 dc {vdd}
 Rband band_drive band_sel 50
-Xdriver band_sel sw_gate sw_bias vdd 0 switch_driver
+Venable enable 0 dc {vdd}
+Xdriver band_sel enable sw_gate sw_bias vdd 0 switch_driver
 
 .control
 set num_threads=1

@@ -1,7 +1,8 @@
 * Bench fixture
 
-* band select through 50 ohm
+* band select and enable through 50 ohm
 Rband band_drive band_sel 50
+Renable enable_drive enable 50
 
 * bench balun
 * The 50 ohm of each side is noiseless. ngspice puts a resistor given temp=T at T + 300.15 K in
@@ -16,4 +17,4 @@ Cmixer_n out_n vdd 150f
 Rmixer_p out_p vdd 2k noisy=0
 Rmixer_n out_n vdd 2k noisy=0
 
-Xdut rf_p rf_n out_p out_n band_sel iref vdd 0 corduo
+Xdut rf_p rf_n out_p out_n band_sel enable iref vdd 0 corduo

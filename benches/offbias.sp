@@ -15,6 +15,7 @@ Vsource_n emf_n 0 dc 0 sin(0 0 5.25e9 0 0 180)
 
 * power up at 5.2 GHz, 2.4 GHz at 400 ns, 5.2 GHz again at 500 ns
 Vband band_drive 0 dc {vdd} pwl(0 0 10n {vdd} 400n {vdd} 400.1n 0 500n 0 500.1n {vdd})
+Venable enable_drive vdd 0
 
 .control
 set num_threads=1

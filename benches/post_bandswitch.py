@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure import MeasureError, ngspice, post, settling, tones
+from measure import ngspice, post, tones
 
 TONES = [2.44e9, 5.25e9]
 
@@ -28,20 +28,12 @@ ISOLATION_LIMIT = 10.0
 
 
 def tone_gains(time, emf, output, start, stop):
-    """Gain of each tone over its own EMF in dB, and the output fit."""
-    source = tones.fit_tones(time, emf, TONES, start, stop)
-    response = tones.fit_tones(time, output, TONES, start, stop)
-    if np.any(source.amplitudes == 0):
-        raise MeasureError(f"a tone of the EMF is zero over ({start:.4g}, {stop:.4g}) s")
-    return 20 * np.log10(response.amplitudes / source.amplitudes), response
+    return tones.tone_gains(time, emf, output, TONES, start, stop)
 
 
 def settle_ns(time, emf, output, selected, start, stop, settled_gain, label):
     """Time from start until the selected gain of 2 ns fits stays within SETTLE_DB of settled."""
-    ends = np.arange(start + SHORT, stop + SHORT / 2, SHORT)
-    gains = np.array([tone_gains(time, emf, output, end - SHORT, end)[0][selected] for end in ends])
-    seconds, settled = settling.settling_time(np.concatenate([[start], ends]),
-                                              np.concatenate([[gains[0]], gains]), start, settled_gain, SETTLE_DB)
+    seconds, settled = tones.gain_settling(time, emf, output, TONES, selected, start, stop, settled_gain, SETTLE_DB, SHORT)
     if not settled:
         print(f"bandswitch: {label}: gain still outside {SETTLE_DB} dB at the end of the state, so the figure is a lower bound")
     return seconds * 1e9

@@ -28,6 +28,7 @@ def two_ports(folder, variant, state):
         f"corduo single-ended four-port, {STATES[state]}, {VARIANTS[variant]}",
         f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}: {os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C",
         "ports 1 rf_p and 2 rf_n at the package pins, 3 out_p and 4 out_n at the tank nodes, 50 ohm each",
+        f"pins held: band_sel at {'vdd' if state == '1' else 'vss'}, enable at vdd, iref 100 uA from vdd",
         "inside the device: the mixer load of 150 fF and 2 kohm from each output to vdd, and the bond wires",
     ])
     return scale, sparams.mixed_mode(network)

@@ -11,6 +11,7 @@ Vsource_n emf_n 0 0
 
 * change band at 200 ns
 Vband band_drive 0 pulse(0 {vdd} 200n 100p 100p 1 2)
+Venable enable_drive vdd 0
 
 .control
 set num_threads=1

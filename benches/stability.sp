@@ -30,6 +30,7 @@ Ikick_common_n out_n 0 dc 0 pulse(0 1m 70n 20p 20p 100p 1)
 Ikick_supply 0 xdut.vdd_chip dc 0 pulse(0 2m 120n 20p 20p 100p 1)
 
 Vband band_drive 0 dc 0
+Venable enable_drive vdd 0
 
 .control
 set num_threads=1

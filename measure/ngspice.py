@@ -79,3 +79,20 @@ def read_table(path, names):
         else:
             vectors[name] = data[:, first].copy()
     return scale, vectors
+
+
+def read_printed(path, names):
+    """Values that ngspice's print wrote as 'name = value'."""
+    path = Path(path)
+    values = {}
+    for line in checks.text(path, "printed values").splitlines():
+        if "=" in line:
+            key, _, value = line.partition("=")
+            try:
+                values[key.strip().lower()] = float(value.split()[0])
+            except (ValueError, IndexError):
+                raise MeasureError(f"{path}: unparsed line '{line.strip()}'") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return values

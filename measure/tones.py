@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure import MeasureError, checks
+from measure import MeasureError, checks, settling
 
 POINTS_PER_PERIOD = 20
 
@@ -95,3 +95,27 @@ def check_residual(fit, margin_db=20.0):
             f"under {margin_db} dB: run void"
         )
     return float(margin)
+
+
+def tone_gains(time, emf, output, frequencies, start, stop):
+    """Gain of each tone over its own EMF in dB over [start, stop], and the output's fit."""
+    source = fit_tones(time, emf, frequencies, start, stop)
+    response = fit_tones(time, output, frequencies, start, stop)
+    if np.any(source.amplitudes == 0):
+        raise MeasureError(f"a tone of the EMF is zero over ({start:.4g}, {stop:.4g}) s")
+    return 20 * np.log10(response.amplitudes / source.amplitudes), response
+
+
+def gain_settling(time, emf, output, frequencies, selected, start, stop, settled_gain, tolerance_db, window):
+    """Time from start until the selected tone's gain, fitted over windows of the given length,
+    stays within tolerance_db of settled_gain, and whether it did before stop.
+
+    Each window's gain is placed at the window's end, so the figure is never early.
+    """
+    window = checks.number(window, "window", positive=True)
+    ends = np.arange(start + window, stop + window / 2, window)
+    if ends.size < 2:
+        raise MeasureError("fewer than two settling windows between start and stop")
+    gains = np.array([tone_gains(time, emf, output, frequencies, end - window, end)[0][selected] for end in ends])
+    return settling.settling_time(np.concatenate([[start], ends]), np.concatenate([[gains[0]], gains]),
+                                  start, settled_gain, tolerance_db)

@@ -15,6 +15,7 @@ corduo 2.44 GHz tone under a 5.25 GHz blocker, 2.4 GHz state, one blocker power
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 Vband band_drive 0 dc 0
+Venable enable_drive vdd 0
 
 * small tone and blocker, the two sides in anti-phase
 Vsource_p emf_p tone_p sin(0 {signal_side} 2.44e9 0 0 0)

@@ -7,6 +7,7 @@ corduo saturation voltages of the cascode and input devices
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 Vband band_drive 0 0
+Venable enable_drive vdd 0
 Vsource_p emf_p 0 0
 Vsource_n emf_n 0 0
 

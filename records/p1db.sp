@@ -10,6 +10,7 @@ Iref vdd iref 100u
 * band select, 0 for 2.4 GHz
 .param band=0
 Vband band_drive 0 {band*vdd}
+Venable enable_drive vdd 0
 
 * input power in dBm as a staircase
 * Each step rises in 1 ns and holds 19 ns, and the first holds 60 ns while the tank rings up.

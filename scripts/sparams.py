@@ -53,6 +53,7 @@ def main():
             f"corduo differential two-port, {state[0]}.{state[2]} GHz state, Q-10 inductors, from {target.name}",
             corner_line(four, source / name),
             "port 1 the input pair rf_p - rf_n at the package pins, port 2 the output pair out_p - out_n, 100 ohm each",
+            f"pins held: band_sel at {'vdd' if state == '5g2' else 'vss'}, enable at vdd, iref 100 uA from vdd",
             "inside the device: the mixer load of 150 fF and 2 kohm from each output to vdd, and the bond wires",
         ])
         print(f"sparams: wrote {path}")

@@ -1,12 +1,23 @@
 * Bias mirror
 
-.subckt bias_mirror iref vg1 vcas vdd vss
+.subckt bias_mirror iref enable vg1 vcas vdd vss
+* invert enable
+XMenable_n enable_bar enable vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; drives four small gates
+XMenable_p enable_bar enable vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; as XMenable_n
+
+* connect the copies' gates to the reference when enabled
+* The gates carry no DC current, so the pass gate costs no headroom and adds no mirror error.
+* In power-down the copies' gates sit at vss, so the copies sink nothing while iref keeps its diode.
+XMpass_n copy_gate enable iref vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; with XMpass_p, charges the 0.9 pF of the copies' gates in a few ns
+XMpass_p copy_gate enable_bar iref vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; passes the 0.5 to 0.7 V gate level that the nmos passes weakly at ss
+XMcopy_off copy_gate enable_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; holds the copies off against the pass gate's leakage
+
 * take the reference into long nmos mirrors
 * Each copy's drain sits at the pmos diode, which moves with the supply. At l=4u the copies
 * move by about 6% from ss, 1.08 V to ff, 1.32 V, against 9% at l=2u.
 XMreference iref iref vss vss sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u   ; 100 uA, 80 um2 so that threshold spread stays near 0.4 mV
-XMsink pgate iref vss vss sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u        ; as XMreference, 100 uA
-XMsink_cascode pgate_cascode iref vss vss sg13_lv_nmos w=10u l=4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; half of XMreference, 50 uA for the vcas branch
+XMsink pgate copy_gate vss vss sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u        ; as XMreference, 100 uA
+XMsink_cascode pgate_cascode copy_gate vss vss sg13_lv_nmos w=10u l=4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; half of XMreference, 50 uA for the vcas branch
 
 * copy the reference into the replica stack
 * The units are 1 um long, not longer, so that the 100 uA of XMsink slews their gates within
@@ -51,4 +62,12 @@ XMreplica2 vcas vcas drain_replica2 vss sg13_lv_nmos w=1.7u l=0.13u ng=1 ad=0.57
 XRdrain drain_replica2 vss vss rppd w=1u l=9.3u b=0 ; 2.45 kohm, 0.27 V; M2's lower Vgs at high Vds adds 0.02 V
 XCcascode cascode_damp vss cap_cmim w=33u l=33u    ; 1.6 pF, holds the cascode gates, settles in 70 ns
 XRcascode_damp vcas cascode_damp vss rppd w=9.25u l=0.8u b=0  ; 30 ohm, common-mode damping as at vg1
+
+* power down the pmos mirrors and the core's gates
+* Each device sits beside a bias node, never in series with a bias current, so the on state keeps
+* its headroom. Off, each leaks under 10 nA at ff, 85 C into nodes fed with 50 uA or more.
+XMpgate_off pgate enable vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; charges the 4.4 pF of the feed gates to vdd in about 20 ns
+XMpgate_cascode_off pgate_cascode enable vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; as XMpgate_off, 2.4 pF
+XMtop_off top enable_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; pulls vg1 to vss through the filter, so the input pair is off
+XMvcas_off vcas enable_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; pulls the cascode gates to vss
 .ends

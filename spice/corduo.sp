@@ -4,7 +4,7 @@
 * The model bench reads these two values too.
 .param degeneration_l=0.28n tank_l=2.5n tank_k=0.5
 
-.subckt corduo rf_p rf_n out_p out_n band_sel iref vdd vss
+.subckt corduo rf_p rf_n out_p out_n band_sel enable iref vdd vss
 * package wires
 Xwire_vdd vdd vdd_chip ind_q10 l=1n
 Xwire_vss vss vss_chip ind_q10 l=1n
@@ -25,8 +25,8 @@ Xtank out_p tap out_n tank_q10 l={tank_l} k={tank_k}
 XRtap tap vdd_chip vss_chip rppd w=36.7u l=0.8u b=0               ; 7.5 ohm, K 1.24 at ff, 1.32 V, -40 C against 1.15 with 5 ohm
 
 * band switching and bias
-Xdriver band_sel sw_gate sw_bias vdd_chip vss_chip switch_driver
-Xbias iref vg1 vcas vdd_chip vss_chip bias_mirror
+Xdriver band_sel enable sw_gate sw_bias vdd_chip vss_chip switch_driver
+Xbias iref enable vg1 vcas vdd_chip vss_chip bias_mirror
 
 * supply decoupling
 * The two 1 nH wires and the decoupling resonate near 1.3 GHz, where the common-mode K was

@@ -1,9 +1,18 @@
 * Switch driver
 
-.subckt switch_driver band_sel sw_gate sw_bias vdd vss
-* invert band_sel for the bias pull-down and the delay
-XMN0 band_bar band_sel vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; loads are XMN2, XMP6 and the delay resistor
+.subckt switch_driver band_sel enable sw_gate sw_bias vdd vss
+* gate band_sel with enable, not (band_sel and enable)
+* In power-down the driver holds the 2.4 GHz state with the divider cut: the switches on, their
+* nodes and sw_bias at vss and sw_gate at vdd. A wake-up into the 5.2 GHz state is then the same
+* change as a band change, with the nodes charged before the delayed turn-off opens the switches.
+XMN0 band_bar band_sel stack vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; two in series match the 2 um pull-down of one
+XMN0_enable stack enable vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as XMN0
 XMP0 band_bar band_sel vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; turns XMN2 and XMP6 within a nanosecond
+XMP0_enable band_bar enable vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as XMP0
+
+* restore the gated band select
+XMN7 band_on band_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; drives the 25 um of gate that band_sel drove
+XMP7 band_on band_bar vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; lifts XMP1's gate within 100 ps
 
 * delay the turn-off of the switches
 * Into the 5.2 GHz state the nodes must reach mid-supply before the switches open, because an
@@ -13,15 +22,15 @@ XMP0 band_bar band_sel vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p 
 * 5.2 GHz state soon after power-up or after a change into 2.4 GHz still gets the whole delay.
 XRdelay band_bar slow vss rhigh w=0.5u l=19.5u b=0  ; 58 kohm, half the first 116 kohm, whose 150 ns at ss, -40 C outlasted the node charging
 XCdelay slow vss cap_cmim w=25.8u l=25.8u  ; 1 pF, 0.69 RC = 40 ns at tt
-XMP5 slow band_sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; charges XCdelay within a few ns
+XMP5 slow band_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; charges XCdelay within a few ns
 XMN3 band_late slow vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; small, its input ramps slowly
 XMP3 band_late slow vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; as XMN3
 
-* drive the switch gates, not (band_sel and its delayed copy)
+* drive the switch gates, not (band_on and its delayed copy)
 * The gates rise at once into the 2.4 GHz state and fall after the delay into the 5.2 GHz state.
-XMN1 sw_gate band_sel series vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; two in series match the 4 um pull-down of one
+XMN1 sw_gate band_on series vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; two in series match the 4 um pull-down of one
 XMN4 series band_late vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; as XMN1
-XMP1 sw_gate band_sel vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  ; drives the eight gate resistors on a change into 2.4 GHz
+XMP1 sw_gate band_on vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u  ; drives the eight gate resistors on a change into 2.4 GHz
 XMP4 sw_gate band_late vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; holds the gates high through the delay, no speed needed
 
 * divide the supply to mid-supply on sw_bias, or pull it to vss

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasureError
+from measure import MeasureError, ngspice
 from model import bench, fit
 
 FREQUENCY = np.linspace(1e9, 7e9, 31)
@@ -127,9 +127,143 @@ def test_gain_error_is_the_larger_in_both_orders():
 def test_printed_values_must_parse(tmp_path):
     path = tmp_path / "quiescent.txt"
     path.write_text("out_quiescent = 1.0955e+00\nsupply_current = 1.015e-02\n")
-    assert bench.read_printed(path, ["out_quiescent"])["supply_current"] == pytest.approx(0.01015)
+    assert ngspice.read_printed(path, ["out_quiescent"])["supply_current"] == pytest.approx(0.01015)
     with pytest.raises(MeasureError, match="no tank_l"):
-        bench.read_printed(path, ["tank_l"])
+        ngspice.read_printed(path, ["tank_l"])
     path.write_text("out_quiescent = garbled\n")
     with pytest.raises(MeasureError, match="unparsed"):
-        bench.read_printed(path, ["out_quiescent"])
+        ngspice.read_printed(path, ["out_quiescent"])
+
+
+# power-down and wake-up
+
+def ac_table(path, gains_db):
+    """An AC table of the model bench's columns whose differential gain at each frequency is given in dB."""
+    lines = ["frequency v(out_p) v(out_p) v(out_n) v(out_n) v(emf_p) v(emf_p) v(emf_n) v(emf_n)"]
+    for frequency, value in gains_db.items():
+        half = 0.5 * 10 ** (value / 20)
+        lines.append(f"{frequency:.6e} {half:.9e} 0 {-half:.9e} 0 0.5 0 -0.5 0")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_largest_off_gain_in_both_orders(tmp_path):
+    print("the largest of four gains at the band centres, 10 dB at 1 GHz left out")
+    low = ac_table(tmp_path / "off_low.txt", {1e9: 10.0, 2.44e9: -30.0, 5.25e9: -40.0, 7e9: -50.0})
+    high = ac_table(tmp_path / "off_high.txt", {1e9: 10.0, 2.44e9: -45.0, 5.25e9: -20.0, 7e9: -50.0})
+    assert bench.largest_gain_db([low, high]) == pytest.approx(-20.0, abs=1e-6)
+    assert bench.largest_gain_db([high, low]) == pytest.approx(-20.0, abs=1e-6)
+    assert bench.largest_gain_db([low]) == pytest.approx(-30.0, abs=1e-6)
+
+
+def test_largest_off_gain_refuses_missing_tables(tmp_path):
+    with pytest.raises(MeasureError):
+        bench.largest_gain_db([])
+    with pytest.raises(MeasureError):
+        bench.largest_gain_db([tmp_path / "off_low.txt"])
+    narrow = ac_table(tmp_path / "narrow.txt", {1e9: -30.0, 3e9: -30.0})
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        bench.largest_gain_db([narrow])
+
+
+def test_operating_point_fallback_fails():
+    converged = ("Warning: singular matrix:  check node n.xdut.xcore.x206.nsg13_lv_nmos#NOI\n"
+                 "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    bench.check_operating_points("wake.sp", converged)
+    for line in ("Warning: source stepping failed", "Note: Transient op started",
+                 "Note: Transient op finished successfully", "op simulation(s) aborted"):
+        with pytest.raises(MeasureError, match="not converged"):
+            bench.check_operating_points("wake.sp", converged + line + "\n")
+
+
+def test_powered_down_state(tmp_path):
+    path = tmp_path / "off_op_low.txt"
+    path.write_text("vg1 = 1.049e-04\nvcas = 1.051e-04\nsupply_current = 1.0002e-04\n")
+    values = bench.check_powered_down(path, {"vg1": 0.05, "vcas": 0.05})
+    assert values["supply_current"] == pytest.approx(1.0002e-4)
+    path.write_text("vg1 = 6.2e-01\nvcas = 1.051e-04\n")
+    with pytest.raises(MeasureError, match="not powered down"):
+        bench.check_powered_down(path, {"vg1": 0.05, "vcas": 0.05})
+    path.write_text("vg1 = 1.0e-04\n")
+    with pytest.raises(MeasureError, match="no vcas"):
+        bench.check_powered_down(path, {"vg1": 0.05, "vcas": 0.05})
+
+
+FLOOR = 0.01
+STOP = 230e-9
+
+
+def wake_run(tau, stop=STOP, drift=0.0, extra=0.0):
+    """Two -40 dBm tones; the 2.44 GHz output of 20 dB gain rises as 1 - exp(-t / tau) from a floor
+    of 1%, the 5.25 GHz output holds 6 dB from the start. drift adds a share per second at the end."""
+    step = 1 / (bench.CENTRE_HIGH * 24)
+    time = np.arange(0.0, stop + step / 2, step)
+    peak = 8.944e-3
+    emf = peak * (np.sin(2 * np.pi * bench.CENTRE_LOW * time) + np.sin(2 * np.pi * bench.CENTRE_HIGH * time))
+    envelope = FLOOR + (1 - FLOOR) * (1 - np.exp(-time / tau))
+    envelope = envelope * (1 + drift * np.clip(time - (stop - 20e-9), 0, None))
+    output = 10 * peak * envelope * np.cos(2 * np.pi * bench.CENTRE_LOW * time + 0.4) \
+        + 2 * peak * np.sin(2 * np.pi * bench.CENTRE_HIGH * time) \
+        + extra * np.sin(2 * np.pi * 3.7e9 * time)
+    return time, emf, output
+
+
+def expected_wake(tau):
+    """End of the first 2 ns window, counted from 0, whose mean envelope stays within 0.5 dB."""
+    window = bench.WAKE_WINDOW_SECONDS
+    # mean of the envelope over the window ending at t: 1 - (1 - FLOOR) exp(-t / tau) tau (e^(w / tau) - 1) / w
+    spread = (1 - FLOOR) * tau * (np.exp(window / tau) - 1) / window
+    return tau * np.log(spread / (1 - 10 ** (-0.5 / 20)))
+
+
+def test_wake_time_of_a_known_lag():
+    print("a 10 ns lag reads about 29.8 ns, a 20 ns lag about twice that")
+    for tau in (10e-9, 20e-9):
+        seconds, settled = bench.wake_seconds(*wake_run(tau), 0.0, "known lag")
+        assert settled == pytest.approx(20.0, abs=0.01)
+        # the crossing is interpolated between window ends 2 ns apart
+        assert seconds == pytest.approx(expected_wake(tau), abs=0.3e-9)
+
+
+def test_wake_time_counts_from_the_start():
+    time, emf, output = wake_run(10e-9)
+    shifted = bench.wake_seconds(time, emf, output, 4e-9, "start at 4 ns")[0]
+    assert shifted == pytest.approx(expected_wake(10e-9) - 4e-9, abs=0.3e-9)
+
+
+def test_wake_time_refuses_a_drifting_or_void_run():
+    with pytest.raises(MeasureError, match="drifts"):
+        bench.wake_seconds(*wake_run(10e-9, drift=1.5e6), 0.0, "drifting")
+    with pytest.raises(MeasureError, match="void"):
+        bench.wake_seconds(*wake_run(10e-9, extra=0.01), 0.0, "void")
+
+
+def test_wake_table_refuses_a_garbled_table(tmp_path):
+    path = tmp_path / "wake.txt"
+    path.write_text("time v(emf_p) v(emf_n) v(out_p) v(out_n)\n0 0 0 0 0\n1e-12 nan 0 0 0\n")
+    with pytest.raises(MeasureError):
+        bench.wake_table(path, "garbled")
+    with pytest.raises(MeasureError):
+        bench.wake_table(tmp_path / "missing.txt", "missing")
+
+
+def test_lag_fit_recovers_a_known_time_constant():
+    print("fitting the lag to the wake time of a 12 ns lag")
+    target = bench.wake_seconds(*wake_run(12e-9), 0.0, "target")[0]
+    tau, wake = bench.fit_wake_tau(target, lambda trial: bench.wake_seconds(*wake_run(trial), 0.0, "trial")[0])
+    assert tau == pytest.approx(12e-9, rel=0.02)
+    assert wake == pytest.approx(target, rel=bench.WAKE_MATCH)
+
+
+def test_lag_fit_of_a_linear_wake():
+    tau, wake = bench.fit_wake_tau(62e-9, lambda trial: 3 * trial + 2e-9)
+    assert tau == pytest.approx(20e-9, rel=0.01)
+    assert wake == pytest.approx(62e-9, rel=bench.WAKE_MATCH)
+
+
+def test_lag_fit_refuses_what_it_cannot_reach():
+    with pytest.raises(MeasureError, match="not within"):
+        bench.fit_wake_tau(60e-9, lambda trial: 5e-9)
+    for target in (0.0, -1e-9, float("nan")):
+        with pytest.raises(MeasureError):
+            bench.fit_wake_tau(target, lambda trial: 3 * trial)

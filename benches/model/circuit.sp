@@ -16,6 +16,7 @@ Iref vdd iref 100u
 Vsource_p emf_p 0 dc 0 ac 0.5
 Vsource_n emf_n 0 dc 0 ac 0.5 180
 Vband band_drive 0 dc 0
+Venable enable_drive vdd 0
 
 .control
 set num_threads=1

@@ -11,8 +11,9 @@ corduo gm stage: admittances, drain noise and DC sweep of lna_core
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 Vband band_sel 0 dc 0
-Xbias iref vg1 vcas vdd 0 bias_mirror
-Xdriver band_sel sw_gate sw_bias vdd 0 switch_driver
+Venable enable vdd 0
+Xbias iref enable vg1 vcas vdd 0 bias_mirror
+Xdriver band_sel enable sw_gate sw_bias vdd 0 switch_driver
 Xcore gate_p gate_n source_p source_n out_p out_n vcas sw_gate sw_bias 0 lna_core
 Vgate_p gate_p vg1 dc 0 ac 0
 Vgate_n gate_n vg1 dc 0 ac 0
