@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure import MeasureError, ngspice, post, settling
+from measure import MeasureError, ngspice, post, settling, switch
 
 # events of the settling run, s
 POWER_UP = 0.0
@@ -54,32 +54,15 @@ def main():
     # switch voltages under the tone, from the band change on
     names = ["node_a", "node_b", "gate", "gate_drain", "gate_source", "output"]
     time, vectors = ngspice.read_table(folder / "tone.txt", names)
-    after = time >= TONE_CHANGE
-    if np.count_nonzero(after) < 100:
-        raise MeasureError("the tone run holds too few points after its band change")
-
-    # Both figures start once the switch is off. While it is on, its nodes sit near 0 V and its
-    # gate-to-node voltage is the supply less the node, which is the normal on state.
-    gate = vectors["gate"]
-    level = float(np.interp(TONE_CHANGE, time, gate))
-    off = np.flatnonzero(after & (gate < GATE_OFF * level))
-    if level <= 0 or off.size == 0:
-        raise MeasureError(f"the switch gate never fell under {GATE_OFF} of its {level:.3f} V after the band change")
-    opened = time[off[0]]
-    print(f"offbias: the switch opened {1e9 * (opened - TONE_CHANGE):.1f} ns after the band change")
-    if time[-1] - opened < OPEN_WINDOW:
-        raise MeasureError(f"the tone run ends {1e9 * (time[-1] - opened):.1f} ns after the switch opened, "
-                           f"under the {1e9 * OPEN_WINDOW:.0f} ns the figures need")
-    window = time >= opened
-    least_node = min(float(np.min(vectors[name][window])) for name in ("node_a", "node_b"))
-    largest_gate = max(float(np.max(np.abs(vectors[name][window]))) for name in ("gate_drain", "gate_source"))
-    swing = float(np.max(np.abs(vectors["output"][after])))
+    switch_off = switch.off_switch(time, vectors, TONE_CHANGE, GATE_OFF, OPEN_WINDOW, "band change")
+    print(f"offbias: the switch opened {1e9 * (switch_off.opened - TONE_CHANGE):.1f} ns after the band change")
+    swing = float(np.max(np.abs(vectors["output"][time >= TONE_CHANGE])))
     print(f"offbias: largest differential output {swing:.3f} V under the tone")
 
     for name, value in figures.items():
         print(f"{name} = {value:.2f}")
-    print(f"node_min_v = {least_node:.4f}")
-    print(f"gate_node_max_v = {largest_gate:.4f}")
+    print(f"node_min_v = {switch_off.least_node:.4f}")
+    print(f"gate_node_max_v = {switch_off.largest_gate:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,100 @@
+"""Wake-up time of the selected band from the two-tone transient"""
+
+import re
+import sys
+
+from measure import MeasureError, ngspice, post, tones
+
+TONES = [2.44e9, 5.25e9]
+
+# events of both wake-up decks, s
+ENABLE = 10e-9
+STOP = 230e-9
+
+# each deck's band: name and selected tone
+BANDS = {"24": ("2.4 GHz", 0), "52": ("5.2 GHz", 1)}
+
+# settled window at the end of the run, and the short windows of the settling fit, s
+SETTLED = 20e-9
+SHORT = 2e-9
+
+# settled within 0.5 dB; a run whose settled window drifts more than 0.1 dB is not settled
+SETTLE_DB = 0.5
+DRIFT_DB = 0.1
+
+# the powered-down operating point: core gates near vss, the reference on its diode, and the
+# driver holding the switches on with sw_bias at vss
+GATE_LIMIT = 0.05
+REFERENCE_RANGE = (0.3, 1.0)
+SWITCH_GATE_SHARE = 0.9
+
+# ngspice's notes of an operating point that did not converge, which then came from a transient
+FAILED_OPERATING_POINT = re.compile(r"transient op|stepping failed", re.IGNORECASE)
+
+
+def check_powered_down(folder, name):
+    """Refuse a run whose operating point failed or is not the powered-down state."""
+    # refuse a failed operating point
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no simulator log, so the operating point cannot be checked")
+    failed = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILED_OPERATING_POINT.search(line)]
+    if failed:
+        raise MeasureError(f"the operating point did not converge ('{failed[0]}'): run void")
+
+    # refuse an operating point that is not powered down
+    op = ngspice.read_printed(folder / "wake_op.txt",
+                              ["supply", "vg1", "vcas", "reference", "switch_gate", "switch_bias"])
+    if abs(op["vg1"]) > GATE_LIMIT or abs(op["vcas"]) > GATE_LIMIT:
+        raise MeasureError(f"operating point has vg1 {op['vg1']:.3f} V and vcas {op['vcas']:.3f} V, not powered down")
+    if not REFERENCE_RANGE[0] < op["reference"] < REFERENCE_RANGE[1]:
+        raise MeasureError(f"operating point has iref at {op['reference']:.3f} V, not on its diode")
+    if op["switch_gate"] < SWITCH_GATE_SHARE * op["supply"] or abs(op["switch_bias"]) > GATE_LIMIT:
+        raise MeasureError(f"operating point has sw_gate {op['switch_gate']:.3f} V and sw_bias {op['switch_bias']:.3f} V "
+                           f"on a {op['supply']:.3f} V supply, not the powered-down driver")
+    print(f"{name}: powered-down operating point, vg1 {op['vg1']:.4f} V, vcas {op['vcas']:.4f} V, "
+          f"iref {op['reference']:.3f} V, sw_gate {op['switch_gate']:.3f} V, sw_bias {op['switch_bias']:.4f} V")
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BANDS:
+        raise MeasureError(f"give the band as one argument, {' or '.join(BANDS)}")
+    band, selected = BANDS[sys.argv[1]]
+    name = f"wake{sys.argv[1]}"
+    folder = post.folder()
+    check_powered_down(folder, name)
+
+    # read the tones
+    time, vectors = ngspice.read_table(folder / "tones.txt", ["v(emf_p)", "v(emf_n)", "v(out_p)", "v(out_n)"])
+    if time[-1] < STOP * (1 - 1e-6):
+        raise MeasureError(f"the run ends at {time[-1]:.4g} s, before {STOP:.4g} s")
+    emf = vectors["v(emf_p)"] - vectors["v(emf_n)"]
+    output = vectors["v(out_p)"] - vectors["v(out_n)"]
+
+    # settled gains, with the void rule on the residual
+    gains, response = tones.tone_gains(time, emf, output, TONES, STOP - SETTLED, STOP)
+    residual_margin = tones.check_residual(response)
+    chosen, other = gains[selected], gains[1 - selected]
+    print(f"{name}: woke into the {band} state: selected gain {chosen:.2f} dB, other band {other:.2f} dB, "
+          f"residual {residual_margin:.1f} dB under the smaller tone")
+    if not chosen > other:
+        raise MeasureError(f"the {band} gain {chosen:.2f} dB is not above the other band's {other:.2f} dB, "
+                           f"so the run did not wake into the {band} state")
+
+    # settling from enable, unless the settled window still drifts
+    first = tones.tone_gains(time, emf, output, TONES, STOP - SETTLED, STOP - SETTLED / 2)[0][selected]
+    last = tones.tone_gains(time, emf, output, TONES, STOP - SETTLED / 2, STOP)[0][selected]
+    if abs(last - first) > DRIFT_DB:
+        print(f"{name}: selected gain drifts {last - first:+.2f} dB over the settled window, "
+              f"so the figure is the run's length after enable, a lower bound")
+        wake = (STOP - ENABLE) * 1e9
+    else:
+        seconds, settled = tones.gain_settling(time, emf, output, TONES, selected, ENABLE, STOP, chosen, SETTLE_DB, SHORT)
+        if not settled:
+            print(f"{name}: gain still outside {SETTLE_DB} dB at the end of the run, so the figure is a lower bound")
+        wake = seconds * 1e9
+    print(f"wake_ns = {wake:.2f}")
+
+
+if __name__ == "__main__":
+    post.run(main, "post_wake")

@@ -1,0 +1,50 @@
+corduo off switch through a wake-up and a power-down under a 5.25 GHz tone
+
+.include ../spice/corduo.sp
+.include fixture.sp
+
+* steady supply and reference
+Vdd vdd 0 {vdd}
+Iref vdd iref 100u
+
+* tone of -22 dBm at 5.25 GHz, present throughout
+* -22 dBm into 100 ohm is 71.0 mV peak of EMF, half of it a side, in anti-phase.
+Vsource_p emf_p 0 sin(0 35.5m 5.25e9 0 0 0)
+Vsource_n emf_n 0 sin(0 35.5m 5.25e9 0 0 180)
+
+* select 5.2 GHz throughout
+Vband band_drive 0 {vdd}
+
+* power down at the operating point, wake at 10 ns, power down again at 210 ns
+* The operating point takes the dc values, so the run starts from a long power-down. The 200 ns
+* awake is the time that a wake-up is allowed.
+Venable enable_drive 0 dc 0 pwl(0 0 10n 0 10.1n {vdd} 210n {vdd} 210.1n 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vdd iref xdut.vg1 xdut.vcas xdut.sw_gate xdut.sw_bias xdut.vss_chip
+save xdut.xcore.unit1_node_a xdut.xcore.unit1_node_b xdut.xcore.unit1_gate out_p out_n
+* Steps of 10 ps put 19 points in each period, so a peak is read within 1.4%.
+tran 10p 260n 0 10p
+
+* record the operating point that the run starts from
+let supply = v(vdd)[0]
+let vg1 = v(xdut.vg1)[0]
+let vcas = v(xdut.vcas)[0]
+let reference = v(iref)[0]
+let switch_gate = v(xdut.sw_gate)[0]
+let switch_bias = v(xdut.sw_bias)[0]
+print supply vg1 vcas reference switch_gate switch_bias > wake_op.txt
+
+* switch voltages over vss_chip
+let node_a = v(xdut.xcore.unit1_node_a) - v(xdut.vss_chip)
+let node_b = v(xdut.xcore.unit1_node_b) - v(xdut.vss_chip)
+let gate = v(xdut.xcore.unit1_gate) - v(xdut.vss_chip)
+let gate_drain = v(xdut.xcore.unit1_gate) - v(xdut.xcore.unit1_node_a)
+let gate_source = v(xdut.xcore.unit1_gate) - v(xdut.xcore.unit1_node_b)
+let output = v(out_p) - v(out_n)
+wrdata tone.txt node_a node_b gate gate_drain gate_source output
+.endc
+.end

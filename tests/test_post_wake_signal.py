@@ -1,0 +1,127 @@
+"""Wake-signal post on runs with known switch voltages"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).parent.parent
+ENABLE = 10e-9
+DISABLE = 210e-9
+STOP = 260e-9
+SUPPLY = 1.2
+MID = 0.6
+
+CONVERGED_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+POWERED_DOWN = {"supply": SUPPLY, "vg1": 1.0e-4, "vcas": 1.0e-4, "reference": 0.54, "switch_gate": SUPPLY, "switch_bias": 1.0e-4}
+
+
+def write_op(folder, log=CONVERGED_LOG, **changes):
+    """The simulator log and the operating point as the wake decks print it."""
+    (folder / "run.log").write_text("Circuit: * run at tt\n" + log + "No. of Data Rows : 26001\n")
+    values = dict(POWERED_DOWN, **changes)
+    (folder / "wake_op.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in values.items()))
+
+
+def write_tone(folder, opens_after=40e-9, swings=(0.4, 0.3), asleep_swing=0.0, closes=DISABLE, stop=STOP):
+    """Gate at the supply until it opens; nodes swing about MID with their own swings while it is open.
+
+    Before the opening the nodes dip to -0.2 V, which the figures must leave out. After power-down
+    the gate is at the supply and the nodes swing by asleep_swing about 0 V.
+    """
+    time = np.linspace(0, stop, int(round(stop / 10e-12)) + 1)
+    opened = ENABLE + opens_after
+    carrier = np.sin(2 * np.pi * 5.25e9 * time)
+    is_open = (time >= opened) & (time < closes)
+    before = (time >= ENABLE) & (time < opened)
+    gate = np.where(is_open, 0.0, SUPPLY)
+    nodes = []
+    for sign, swing in zip((1, -1), swings):
+        node = np.where(is_open, MID + sign * swing * carrier, sign * asleep_swing * carrier)
+        node[before] = -0.2
+        nodes.append(node)
+    output = 4 * carrier
+    rows = np.column_stack([time, nodes[0], nodes[1], gate, gate - nodes[0], gate - nodes[1], output])
+    np.savetxt(folder / "tone.txt", rows, fmt="%.9e", header="time node_a node_b gate gate_drain gate_source output",
+               comments="")
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
+    print(f"running post_wake_signal on {folder}")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post_wake_signal.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    return done, figures
+
+
+# unequal swings in both orders, so that a worst taken from one node only shows
+@pytest.mark.parametrize("swings", [(0.7, 0.5), (0.5, 0.7)])
+def test_worst_of_the_open_switch(tmp_path, swings):
+    write_op(tmp_path)
+    write_tone(tmp_path, swings=swings, asleep_swing=0.01)
+    done, figures = run_post(tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    # least node MID less the larger swing, largest gate-to-node MID and the larger swing
+    assert figures["node_min_v"] == pytest.approx(MID - max(swings), abs=0.005)
+    assert figures["gate_node_max_v"] == pytest.approx(MID + max(swings), abs=0.005)
+
+
+def test_switch_on_again_after_power_down_is_left_out(tmp_path):
+    # After power-down the switch is on, its gate at the supply and its nodes about 0 V, which
+    # would read -0.05 V and 1.25 V if the figures held it.
+    write_op(tmp_path)
+    write_tone(tmp_path, swings=(0.3, 0.2), asleep_swing=0.05)
+    done, figures = run_post(tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert figures["node_min_v"] == pytest.approx(MID - 0.3, abs=0.005)
+    assert figures["gate_node_max_v"] == pytest.approx(MID + 0.3, abs=0.005)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"opens_after": 300e-9}, "never fell"),
+    ({"opens_after": 170e-9}, "after it opened"),
+    ({"closes": STOP + 1e-9}, "did not enter power-down"),
+])
+def test_run_without_an_open_switch_window_fails(tmp_path, options, message):
+    write_op(tmp_path)
+    write_tone(tmp_path, **options)
+    done, figures = run_post(tmp_path)
+    assert done.returncode != 0 and message in done.stderr
+    assert not figures
+
+
+def test_truncated_table_fails(tmp_path):
+    write_op(tmp_path)
+    write_tone(tmp_path, stop=230e-9)
+    done, figures = run_post(tmp_path)
+    assert done.returncode != 0 and "before" in done.stderr
+    assert not figures
+
+
+def test_missing_table_fails(tmp_path):
+    write_op(tmp_path)
+    done, figures = run_post(tmp_path)
+    assert done.returncode != 0 and "tone.txt" in done.stderr
+    assert not figures
+
+
+@pytest.mark.parametrize("changes, message", [({"vg1": 0.55}, "not powered down"), ({"switch_gate": 0.0}, "driver")])
+def test_operating_point_that_is_not_powered_down_fails(tmp_path, changes, message):
+    write_op(tmp_path, **changes)
+    write_tone(tmp_path)
+    done, figures = run_post(tmp_path)
+    assert done.returncode != 0 and message in done.stderr
+    assert not figures
+
+
+def test_operating_point_from_a_transient_fails(tmp_path):
+    write_op(tmp_path, log="Warning: source stepping failed\nNote: Transient op started\n")
+    write_tone(tmp_path)
+    done, figures = run_post(tmp_path)
+    assert done.returncode != 0 and "did not converge" in done.stderr
+    assert not figures
