@@ -32,6 +32,29 @@ WINDOW_SECONDS = 4e-9
 # gain read 0.33 dB under the AC sweep's and P1dB 0.5 dB high. 192 points agree within 0.01 dB.
 POINTS_PER_PERIOD = 192
 
+# wake-up: two tones as in bandswitch, enable rising at 0, the gain of 2 ns fits settled within
+# 0.5 dB of that of the last 20 ns, which must drift less than 0.1 dB over its two halves
+TONES = [CENTRE_LOW, CENTRE_HIGH]
+WAKE_SETTLED_SECONDS = 20e-9
+WAKE_WINDOW_SECONDS = 2e-9
+WAKE_SETTLE_DB = 0.5
+WAKE_DRIFT_DB = 0.1
+
+# fit of the lag's time constant: the model's wake time within 1% of the transistors'
+WAKE_MATCH = 0.01
+WAKE_ITERATIONS = 8
+# A first-order lag settles within 0.5 dB after ln(1 / (1 - 10^(-0.5/20))) = 2.88 time constants.
+WAKE_TAU_PER_WAKE = 1 / np.log(1 / (1 - 10 ** (-WAKE_SETTLE_DB / 20)))
+
+# powered-down operating points: the transistors' vg1 and vcas under 50 mV, the model's lag under 1e-6
+OFF_BIAS_VOLTS = 0.05
+OFF_LAG = 1e-6
+
+# ngspice's words for an operating point that did not converge
+# It falls back to a transient operating point, and the deck goes on from it. A singular matrix
+# that gmin stepping then gets past, as KLU reports on the first try, is a converged point.
+OPERATING_POINT_FAILURES = ("transient op", "source stepping failed", "simulation(s) aborted")
+
 
 def log(message):
     print(f"model: {message}", flush=True)
@@ -79,20 +102,12 @@ def prepare(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def read_printed(path, names):
-    """Values that ngspice's print wrote as 'name = value'."""
-    values = {}
-    for line in path.read_text().splitlines():
-        if "=" in line:
-            key, _, value = line.partition("=")
-            try:
-                values[key.strip().lower()] = float(value.split()[0])
-            except (ValueError, IndexError):
-                raise MeasureError(f"{path}: unparsed line '{line.strip()}'") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError(f"{path}: no {', '.join(missing)}")
-    return values
+def check_operating_points(deck, text):
+    """Fail when the log of deck shows an operating point that did not converge."""
+    for line in text.splitlines():
+        lowered = line.lower()
+        if any(words in lowered for words in OPERATING_POINT_FAILURES):
+            raise MeasureError(f"{deck}: operating point not converged: {line.strip()}")
 
 
 def gains(path):
@@ -153,6 +168,86 @@ def drain_sweep(folder):
     out = np.array([row[0] for row in rows])
     current = np.array([row[2] for row in rows])
     return swing, out, current
+
+
+def largest_gain_db(paths, frequencies=(CENTRE_LOW, CENTRE_HIGH)):
+    """The largest gain in dB at the given frequencies over the AC tables in paths."""
+    if not paths:
+        raise MeasureError("no AC tables to pick a gain from")
+    names = ["v(out_p)", "v(out_n)", "v(emf_p)", "v(emf_n)"]
+    largest = -np.inf
+    for path in paths:
+        frequency, vectors = ngspice.read_table(path, names)
+        curve = gain.gain_db(vectors["v(out_p)"] - vectors["v(out_n)"], vectors["v(emf_p)"] - vectors["v(emf_n)"])
+        largest = max(largest, max(gain.at_frequency(frequency, curve, target) for target in frequencies))
+    return float(largest)
+
+
+def check_powered_down(path, limits):
+    """Fail unless each printed value of an enable-low operating point lies under its limit."""
+    values = ngspice.read_printed(path, list(limits))
+    for name, limit in limits.items():
+        if not abs(values[name]) < limit:
+            raise MeasureError(f"{path.name}: {name} = {values[name]:.4g} is not under {limit:g}: not powered down")
+    return values
+
+
+def wake_seconds(time, emf, output, start, label):
+    """Time from start until the 2.44 GHz gain of short fits stays within WAKE_SETTLE_DB of the
+    gain of the last WAKE_SETTLED_SECONDS, and that settled gain in dB.
+
+    A run whose residual voids the fit, whose settled window drifts or that never settles fails,
+    because its figure would be a bound, not a time.
+    """
+    stop = float(time[-1])
+    settled, response = tones.tone_gains(time, emf, output, TONES, stop - WAKE_SETTLED_SECONDS, stop)
+    tones.check_residual(response)
+    first = tones.tone_gains(time, emf, output, TONES, stop - WAKE_SETTLED_SECONDS, stop - WAKE_SETTLED_SECONDS / 2)[0][0]
+    last = tones.tone_gains(time, emf, output, TONES, stop - WAKE_SETTLED_SECONDS / 2, stop)[0][0]
+    if abs(last - first) > WAKE_DRIFT_DB:
+        raise MeasureError(f"{label}: the 2.44 GHz gain drifts {last - first:+.2f} dB over the settled window")
+    # Half a window off the end keeps the last window's end inside the run against rounding.
+    seconds, done = tones.gain_settling(time, emf, output, TONES, 0, start, stop - WAKE_WINDOW_SECONDS / 2,
+                                        settled[0], WAKE_SETTLE_DB, WAKE_WINDOW_SECONDS)
+    if not done:
+        raise MeasureError(f"{label}: the 2.44 GHz gain is still outside {WAKE_SETTLE_DB} dB at the end of the run")
+    return seconds, float(settled[0])
+
+
+def wake_table(path, label):
+    """Wake time and settled gain from a wake-up table, enable rising at 0."""
+    time, vectors = ngspice.read_table(path, ["v(emf_p)", "v(emf_n)", "v(out_p)", "v(out_n)"])
+    emf = vectors["v(emf_p)"] - vectors["v(emf_n)"]
+    output = vectors["v(out_p)"] - vectors["v(out_n)"]
+    return wake_seconds(time, emf, output, 0.0, label)
+
+
+def fit_wake_tau(target, wake_of, tolerance=WAKE_MATCH, iterations=WAKE_ITERATIONS):
+    """Time constant at which wake_of(tau) comes within tolerance of target, by secant steps.
+
+    Starts from the first-order lag's own ratio. Returns the time constant and its wake time.
+    """
+    target = float(target)
+    if not np.isfinite(target) or target <= 0:
+        raise MeasureError(f"wake time {target!r} to fit is not a positive number")
+    tau = target * WAKE_TAU_PER_WAKE
+    wake = wake_of(tau)
+    previous = None
+    for _ in range(iterations):
+        if abs(wake - target) <= tolerance * target:
+            return tau, wake
+        if previous is None or previous[1] == wake:
+            step = tau * (target / wake - 1)
+        else:
+            step = (target - wake) * (tau - previous[0]) / (wake - previous[1])
+        previous = (tau, wake)
+        # keep each step within a factor of two
+        tau = float(np.clip(tau + step, tau / 2, tau * 2))
+        wake = wake_of(tau)
+    if abs(wake - target) <= tolerance * target:
+        return tau, wake
+    raise MeasureError(f"the model's wake time {wake * 1e9:.2f} ns is not within {100 * tolerance:g}% of "
+                       f"{target * 1e9:.2f} ns after {iterations} steps of its time constant")
 
 
 def write_parameters(folder, values):
@@ -217,7 +312,7 @@ def fit_corner(folder):
     # transistors: quiescent point and band-centre gains
     log("running the transistor circuit")
     run_deck(folder, "circuit.sp", ["quiescent.txt", "ac_low.txt", "ac_high.txt"])
-    quiescent = read_printed(folder / "quiescent.txt",
+    quiescent = ngspice.read_printed(folder / "quiescent.txt",
                              ["out_quiescent", "gate_source", "supply_current", "reference_voltage",
                               "degeneration_l", "tank_l"])
     (folder / "quiescent.spice").write_text(f".param out_quiescent={quiescent['out_quiescent']:.6g}\n")
@@ -263,6 +358,7 @@ def fit_corner(folder):
         tank_l=quiescent["tank_l"],
         supply_current=quiescent["supply_current"],
         reference_r=quiescent["reference_voltage"] / 100e-6,
+        mid_g=fit.MID_G,
     )
     write_parameters(folder, values)
     for name, value in values.items():
@@ -277,10 +373,37 @@ def run_folder():
     return folder
 
 
+def transistor_wake(folder):
+    """Wake-up and off-state gain on the transistors; returns the wake time in s."""
+    log("running the transistor wake-up and off-state gain")
+    run_deck(folder, "wake.sp", ["off_op_low.txt", "off_op_high.txt", "off_low.txt", "off_high.txt", "wake.txt"])
+    check_operating_points("wake.sp", (folder / "wake.log").read_text(errors="replace"))
+    for state in ("low", "high"):
+        values = check_powered_down(folder / f"off_op_{state}.txt", {"vg1": OFF_BIAS_VOLTS, "vcas": OFF_BIAS_VOLTS})
+        log(f"enable low, band_sel {state}: vg1 {1e3 * values['vg1']:.2f} mV, vcas {1e3 * values['vcas']:.2f} mV")
+    print(f"transistor_gain_off_db = {largest_gain_db([folder / 'off_low.txt', folder / 'off_high.txt']):.4f}")
+    seconds, settled = wake_table(folder / "wake.txt", "transistor wake-up")
+    log(f"transistors settle at {settled:.2f} dB, {seconds * 1e9:.2f} ns after enable rises")
+    print(f"transistor_wake_ns = {seconds * 1e9:.3f}")
+    return seconds
+
+
+def model_wake(folder, values, tau):
+    """Run the model's wake-up deck with the lag's time constant tau; returns the wake time in s."""
+    write_parameters(folder, dict(values, wake_tau=tau))
+    run_deck(folder, "model_wake.sp", ["model_off_op_low.txt", "model_off_op_high.txt", "model_off_low.txt",
+                                       "model_off_high.txt", "model_wake.txt"])
+    check_operating_points("model_wake.sp", (folder / "model_wake.log").read_text(errors="replace"))
+    for state in ("low", "high"):
+        check_powered_down(folder / f"model_off_op_{state}.txt", {"lag": OFF_LAG})
+    seconds, _ = wake_table(folder / "model_wake.txt", "model wake-up")
+    log(f"a lag of {tau * 1e9:.3f} ns wakes the model in {seconds * 1e9:.3f} ns")
+    return seconds
+
+
 def main():
     folder = run_folder()
-    fit_corner(folder)
-
+    values = fit_corner(folder)
 
     # model against transistors at the band centres
     log("running the model's AC sweep")
@@ -312,6 +435,14 @@ def main():
     p1db = compression.one_db_point(powers, curve).input_dbm
     print(f"small_signal_gain_db = {curve[0]:.4f}")
     print(f"p1db_dbm = {p1db:.4f}")
+
+    # wake-up: transistors, the lag's fit and the model's own run
+    target = transistor_wake(folder)
+    # The fit's last run is at the fitted time constant, so its tables and parameters stay.
+    tau, seconds = fit_wake_tau(target, lambda trial: model_wake(folder, values, trial))
+    print(f"parameter_wake_tau = {tau:.6g}")
+    print(f"model_wake_ns = {seconds * 1e9:.3f}")
+    print(f"model_gain_off_db = {largest_gain_db([folder / 'model_off_low.txt', folder / 'model_off_high.txt']):.4f}")
 
 
 if __name__ == "__main__":

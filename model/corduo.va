@@ -10,13 +10,14 @@
 // inductor with the series and shunt loss that give Q of quality at both band centres
 `define lossy_inductor(a, x, b, l) V(a, x) <+ (l) * ddt(I(a, x)); `resistor(x, b, series_per_henry * (l)) `resistor(a, b, shunt_per_henry * (l))
 
-// Band selection: band_sel high is the 5.2 GHz state.
+// Band selection: band_sel high is the 5.2 GHz state. enable low powers the model down.
 // Each side is the half circuit of the differential mode, so vg1 and the tank's centre tap are
 // at ground for the signal, and the model draws no bias current through its signal path.
 
-module corduo(rf_p, rf_n, out_p, out_n, band_sel, iref, vdd, vss);
-  inout rf_p, rf_n, out_p, out_n, band_sel, iref, vdd, vss;
-  electrical rf_p, rf_n, out_p, out_n, band_sel, iref, vdd, vss;
+module corduo(rf_p, rf_n, out_p, out_n, band_sel, enable, iref, vdd, vss);
+  inout rf_p, rf_n, out_p, out_n, band_sel, enable, iref, vdd, vss;
+  electrical rf_p, rf_n, out_p, out_n, band_sel, enable, iref, vdd, vss;
+  electrical lag;
   electrical pad_p, pad_n, series_p, series_n, gate_p, gate_n;
   electrical inner_p, inner_n, source_p, source_n, mid_p, mid_n, bank_p, bank_n;
   electrical bond_x_p, bond_x_n, lg1_x_p, lg1_x_n, lg2_x_p, lg2_x_n;
@@ -76,7 +77,13 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, iref, vdd, vss);
   parameter real supply_current = 10e-3 from [0:inf);
   parameter real reference_r = 5e3 from (0:inf);
 
+  // power-down: time constant of the lagged enable, fitted to the transistor wake-up
+  parameter real wake_tau = 15e-9 from (0:inf);
+  // Node mid keeps this conductance, so that it has a DC path with the cascode off.
+  parameter real mid_g = 1e-6 from (0:inf);
+
   real series_per_henry, shunt_per_henry, cascode_g, mid_c;
+  real enabled, on;
   real high, shunt_g, bank_r, bank_c;
   real u_p, u_n, headroom_p, headroom_n, current_p, current_n;
 
@@ -94,8 +101,16 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, iref, vdd, vss);
     cascode_g = g1;
     mid_c = max(cascode_tau * cascode_g - gate_drain_c, 1e-18);
 
-    // select the band smoothly
-    high = 0.5 * (1 + tanh((V(band_sel, vss) - 0.5 * V(vdd, vss)) / 0.03));
+    // lag enable by a first-order state
+    // Node lag sees one siemens to the switched target and wake_tau farad, so V(lag) follows
+    // enable with the time constant wake_tau and is 0 with enable low.
+    enabled = 0.5 * (1 + tanh((V(enable, vss) - 0.5 * V(vdd, vss)) / 0.03));
+    I(lag, vss) <+ V(lag, vss) - enabled;
+    I(lag, vss) <+ wake_tau * ddt(V(lag, vss));
+    on = V(lag, vss);
+
+    // select the band smoothly, and hold the 2.4 GHz state in power-down as the switch driver does
+    high = enabled * 0.5 * (1 + tanh((V(band_sel, vss) - 0.5 * V(vdd, vss)) / 0.03));
     shunt_g = low_shunt_g + high * (high_shunt_g - low_shunt_g);
     bank_r = low_bank_r + high * (high_bank_r - low_bank_r);
     bank_c = low_bank_c + high * (high_bank_c - low_bank_c);
@@ -148,26 +163,31 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, iref, vdd, vss);
                           out_slope, out_quiescent, knee_width);
     // The headroom term's slope at the quiescent point is left out, because the output
     // conductance at the band centres is in shunt_g, fitted to the core's output admittance.
-    I(mid_p, source_p) <+ current_p * headroom_p - quiescent_current * (1 + out_slope * V(out_p, vdd));
-    I(mid_n, source_n) <+ current_n * headroom_n - quiescent_current * (1 + out_slope * V(out_n, vdd));
-    I(mid_p, source_p) <+ -body_gm * V(source_p, vss);
-    I(mid_n, source_n) <+ -body_gm * V(source_n, vss);
-    I(mid_p, source_p) <+ white_noise(drain_noise, "drain");
-    I(mid_n, source_n) <+ white_noise(drain_noise, "drain");
+    // The drain's currents and noise scale with the lagged enable.
+    I(mid_p, source_p) <+ on * (current_p * headroom_p - quiescent_current * (1 + out_slope * V(out_p, vdd)));
+    I(mid_n, source_n) <+ on * (current_n * headroom_n - quiescent_current * (1 + out_slope * V(out_n, vdd)));
+    I(mid_p, source_p) <+ -on * body_gm * V(source_p, vss);
+    I(mid_n, source_n) <+ -on * body_gm * V(source_n, vss);
+    I(mid_p, source_p) <+ white_noise(drain_noise * on, "drain");
+    I(mid_n, source_n) <+ white_noise(drain_noise * on, "drain");
 
     // output admittance of the stack, noiseless because drain_noise holds the stack's noise
-    I(out_p, source_p) <+ stack_g * (V(out_p, vdd) - V(source_p, vss)) + stack_c * ddt(V(out_p, source_p));
-    I(out_n, source_n) <+ stack_g * (V(out_n, vdd) - V(source_n, vss)) + stack_c * ddt(V(out_n, source_n));
+    // Its conductance is the channel's and scales with enable; its capacitance stays when off.
+    I(out_p, source_p) <+ on * stack_g * (V(out_p, vdd) - V(source_p, vss)) + stack_c * ddt(V(out_p, source_p));
+    I(out_n, source_n) <+ on * stack_g * (V(out_n, vdd) - V(source_n, vss)) + stack_c * ddt(V(out_n, source_n));
 
-    // cascode
-    I(out_p, mid_p) <+ -cascode_g * V(mid_p, vss);
-    I(out_n, mid_n) <+ -cascode_g * V(mid_n, vss);
-    I(mid_p, vss) <+ mid_c * ddt(V(mid_p, vss));
-    I(mid_n, vss) <+ mid_c * ddt(V(mid_n, vss));
+    // cascode, scaled with the drain, and the conductance that holds node mid when off
+    // Scaling the drain alone would pass the current of Cgd through the cascode to the tank.
+    I(out_p, mid_p) <+ -on * cascode_g * V(mid_p, vss);
+    I(out_n, mid_n) <+ -on * cascode_g * V(mid_n, vss);
+    I(mid_p, vss) <+ mid_c * ddt(V(mid_p, vss)) + mid_g * V(mid_p, vss);
+    I(mid_n, vss) <+ mid_c * ddt(V(mid_n, vss)) + mid_g * V(mid_n, vss);
 
     // core output and bank of the selected state
-    `conductance(out_p, vss, shunt_g)
-    `conductance(out_n, vss, shunt_g)
+    // The shunt conductance goes to vdd, which is ground for the signal as vss is, so that it
+    // carries no DC current and the supply current in power-down is the reference's alone.
+    `conductance(out_p, vdd, shunt_g)
+    `conductance(out_n, vdd, shunt_g)
     `resistor(out_p, bank_p, max(bank_r, 1e-3))
     `resistor(out_n, bank_n, max(bank_r, 1e-3))
     I(bank_p, vss) <+ ddt(bank_c * V(bank_p, vss));
@@ -178,7 +198,7 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, iref, vdd, vss);
     `lossy_inductor(out_n, tank_x_n, vdd, tank_l)
 
     // supply and reference
-    I(vdd, vss) <+ supply_current;
+    I(vdd, vss) <+ on * supply_current;
     I(iref, vss) <+ V(iref, vss) / reference_r;
   end
 endmodule

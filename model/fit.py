@@ -20,6 +20,10 @@ SHUNT_PER_HENRY = 2 * np.pi * QUALITY * (BAND_LOW + BAND_HIGH)
 PORTS = ("gate", "source", "out")
 STATES = ("low", "high")
 
+# conductance that holds the model's node mid with the cascode off, S
+# It is 2e-5 of the cascode's gm, and gm_stage stamps it as the model does.
+MID_G = 1e-6
+
 
 def lossy_inductor(omega, inductance):
     """Admittance of the Q-10 inductor: L with its series loss, in parallel with its shunt loss."""
@@ -97,7 +101,7 @@ def gm_stage(frequency, g1, output_g, device, state):
     _admit(nodal, out, gate, 1 / (device.feedback_r + 1 / (1j * omega * device.feedback_c)))
     _admit(nodal, source, None, 1j * omega * device.source_c)
     _admit(nodal, out, source, device.stack_g + 1j * omega * device.stack_c)
-    _admit(nodal, mid, None, 1j * omega * mid_c)
+    _admit(nodal, mid, None, 1j * omega * mid_c + MID_G)
     _transconductance(nodal, mid, source, inner, source, g1)
     _transconductance(nodal, mid, source, None, source, device.body_gm)
     _transconductance(nodal, mid, source, out, None, output_g)

@@ -5,8 +5,8 @@ corduo model: band-centre gains and input match
 .include fixture.sp
 
 * the model in place of the transistors
-.subckt corduo rf_p rf_n out_p out_n band_sel iref vdd vss
-Nmodel rf_p rf_n out_p out_n band_sel iref vdd vss corduo_fitted
+.subckt corduo rf_p rf_n out_p out_n band_sel enable iref vdd vss
+Nmodel rf_p rf_n out_p out_n band_sel enable iref vdd vss corduo_fitted
 .ends
 
 * supply, reference, balun and band
@@ -15,6 +15,7 @@ Iref vdd iref 100u
 Vsource_p emf_p 0 dc 0 ac 0.5
 Vsource_n emf_n 0 dc 0 ac 0.5 180
 Vband band_drive 0 dc 0
+Venable enable_drive vdd 0
 
 .control
 set num_threads=1

@@ -6,14 +6,15 @@ corduo model: 2.44 GHz tone under a stepped 5.25 GHz blocker, 2.4 GHz state
 .include blocker_drive.spice
 
 * the model in place of the transistors
-.subckt corduo rf_p rf_n out_p out_n band_sel iref vdd vss
-Nmodel rf_p rf_n out_p out_n band_sel iref vdd vss corduo_fitted
+.subckt corduo rf_p rf_n out_p out_n band_sel enable iref vdd vss
+Nmodel rf_p rf_n out_p out_n band_sel enable iref vdd vss corduo_fitted
 .ends
 
 * supply, reference and band
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 Vband band_drive 0 dc 0
+Venable enable_drive vdd 0
 
 * small tone and blocker, half the EMF a side in anti-phase
 * blocker_drive.spice holds the blocker's peak EMF against time in Vblocker, the small tone's peak

@@ -6,14 +6,15 @@ corduo model: input power sweep at 2.44 GHz, 2.4 GHz state
 .include drive.spice
 
 * the model in place of the transistors
-.subckt corduo rf_p rf_n out_p out_n band_sel iref vdd vss
-Nmodel rf_p rf_n out_p out_n band_sel iref vdd vss corduo_fitted
+.subckt corduo rf_p rf_n out_p out_n band_sel enable iref vdd vss
+Nmodel rf_p rf_n out_p out_n band_sel enable iref vdd vss corduo_fitted
 .ends
 
 * supply, reference and band
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 Vband band_drive 0 dc 0
+Venable enable_drive vdd 0
 
 * tone of stepped amplitude, half the EMF a side in anti-phase
 * drive.spice holds the peak EMF against time in Vamplitude, the tone's frequency and the run's
