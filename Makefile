@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch offbias driver
+BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch offbias driver standby offgain wake24 wake52 wake_signal
 
 .PHONY: all gmid model results check test signoff pending offcap crossings layout layout-png datasheet sparams p1db-record blocker clean
 

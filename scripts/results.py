@@ -19,7 +19,14 @@ FIGURES = {
     "offbias": [("mid_settle_powerup_ns", "ns"), ("node_settle_powerup_ns", "ns"), ("mid_settle_to52_ns", "ns"),
                 ("node_settle_to52_ns", "ns"), ("node_min_v", "V"), ("gate_node_max_v", "V")],
     "driver": [("static_ma", "mA")],
+    "standby": [("standby_ua", "uA")],
+    "offgain": [("gain_db", "dB"), ("s11_2g4_db", "dB"), ("s11_5g2_db", "dB")],
+    "wake24": [("wake_ns", "ns")],
+    "wake52": [("wake_ns", "ns")],
+    "wake_signal": [("node_min_v", "V"), ("gate_node_max_v", "V")],
 }
+# a bench run at several supplies shows its largest figure, because its one row is a maximum
+LARGEST_OVER_SUPPLIES = {"standby"}
 PAIR = re.compile(r"(\w+)=([-+0-9.eE]+|nan|inf)")
 
 
@@ -28,11 +35,13 @@ def simulate(bench, corner):
     print(f"results: running {bench} at {corner}", flush=True)
     done = subprocess.run(["signoff", "sim", "signoff/corduo.toml", bench, "--corner", corner, "--samples", "0"],
                           capture_output=True, text=True)
-    # read the run's line, "BENCH CORNER: name=value, ..."
+    # read the run's line, "BENCH CORNER: name=value, ...", or one a supply, "BENCH CORNER vdd=V: ..."
     values = {}
     for line in done.stdout.splitlines():
-        if line.startswith(f"{bench} {corner}:"):
-            values = {name.lower(): float(value) for name, value in PAIR.findall(line.split(":", 1)[1])}
+        head, _, figures = line.partition(": ")
+        if head == f"{bench} {corner}" or bench in LARGEST_OVER_SUPPLIES and re.fullmatch(rf"{bench} {corner} vdd=[0-9.]+", head):
+            for name, value in PAIR.findall(figures):
+                values[name.lower()] = max(float(value), values.get(name.lower(), float("-inf")))
     print(f"results: {bench} finished with exit code {done.returncode}", flush=True)
     return bench, done.returncode, values, done.stdout + done.stderr
 
