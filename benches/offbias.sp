@@ -3,6 +3,11 @@ corduo off-state bias of the switch nodes
 .include ../spice/corduo.sp
 .include fixture.sp
 
+* solve with KLU
+* KLU took 11% to 53% off the transient benches' runs at ss_hot with the same figures to three
+* digits or better. The noise benches keep the default solver, because KLU breaks .noise.
+.options klu
+
 * supply and reference from a ramp
 * The dc values serve the operating point, which gives the settled 5.2 GHz state.
 Vdd vdd 0 dc {vdd} pwl(0 0 10n {vdd})

@@ -32,9 +32,10 @@ WINDOW_SECONDS = 4e-9
 # gain read 0.33 dB under the AC sweep's and P1dB 0.5 dB high. 192 points agree within 0.01 dB.
 POINTS_PER_PERIOD = 192
 
-# wake-up: two tones as in bandswitch, enable rising at 0, the gain of 2 ns fits settled within
+# wake-up: one tone at 2.44 GHz, enable rising at 0, the gain of 2 ns fits settled within
 # 0.5 dB of that of the last 20 ns, which must drift less than 0.1 dB over its two halves
-TONES = [CENTRE_LOW, CENTRE_HIGH]
+# The wake24 bench fits a second tone at 5.25 GHz too. One tone lets this run take 20 ps steps.
+TONES = [CENTRE_LOW]
 WAKE_SETTLED_SECONDS = 20e-9
 WAKE_WINDOW_SECONDS = 2e-9
 WAKE_SETTLE_DB = 0.5

@@ -82,7 +82,7 @@ def test_lag_follows_the_first_order_form(stepped):
 def test_gain_is_low_before_the_step_and_rises_with_the_lag(stepped):
     time, vectors = table(stepped)
     emf, output = vectors["emf"], vectors["output"]
-    frequencies = [bench.CENTRE_LOW, bench.CENTRE_HIGH]
+    frequencies = bench.TONES
     off = tones.tone_gains(time, emf, output, frequencies, STEP - 12e-9, STEP - 2e-9)[0][0]
     on = tones.tone_gains(time, emf, output, frequencies, STOP - 20e-9, STOP)[0][0]
     print(f"2.44 GHz gain {off:.1f} dB before the step, {on:.1f} dB settled")

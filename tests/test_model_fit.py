@@ -190,20 +190,19 @@ def test_powered_down_state(tmp_path):
 
 
 FLOOR = 0.01
-STOP = 230e-9
+STOP = 150e-9
 
 
 def wake_run(tau, stop=STOP, drift=0.0, extra=0.0):
-    """Two -40 dBm tones; the 2.44 GHz output of 20 dB gain rises as 1 - exp(-t / tau) from a floor
-    of 1%, the 5.25 GHz output holds 6 dB from the start. drift adds a share per second at the end."""
-    step = 1 / (bench.CENTRE_HIGH * 24)
+    """A -40 dBm tone at 2.44 GHz; the output of 20 dB gain rises as 1 - exp(-t / tau) from a floor
+    of 1%. drift adds a share per second at the end, extra a tone that the fit does not know."""
+    step = 1 / (bench.CENTRE_LOW * 24)
     time = np.arange(0.0, stop + step / 2, step)
     peak = 8.944e-3
-    emf = peak * (np.sin(2 * np.pi * bench.CENTRE_LOW * time) + np.sin(2 * np.pi * bench.CENTRE_HIGH * time))
+    emf = peak * np.sin(2 * np.pi * bench.CENTRE_LOW * time)
     envelope = FLOOR + (1 - FLOOR) * (1 - np.exp(-time / tau))
     envelope = envelope * (1 + drift * np.clip(time - (stop - 20e-9), 0, None))
     output = 10 * peak * envelope * np.cos(2 * np.pi * bench.CENTRE_LOW * time + 0.4) \
-        + 2 * peak * np.sin(2 * np.pi * bench.CENTRE_HIGH * time) \
         + extra * np.sin(2 * np.pi * 3.7e9 * time)
     return time, emf, output
 
@@ -217,8 +216,8 @@ def expected_wake(tau):
 
 
 def test_wake_time_of_a_known_lag():
-    print("a 10 ns lag reads about 29.8 ns, a 20 ns lag about twice that")
-    for tau in (10e-9, 20e-9):
+    print("a 10 ns lag reads about 29.8 ns, a 15 ns lag about half as long again")
+    for tau in (10e-9, 15e-9):
         seconds, settled = bench.wake_seconds(*wake_run(tau), 0.0, "known lag")
         assert settled == pytest.approx(20.0, abs=0.01)
         # the crossing is interpolated between window ends 2 ns apart

@@ -14,11 +14,9 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 Vband band_drive 0 dc 0
 
-* two tones at -40 dBm each, as in the transistor run
-Vsource_p emf_p tone_p dc 0 ac 0.5 sin(0 4.472m 2.44e9 0 0 0)
-Vtone_p tone_p 0 dc 0 ac 0 sin(0 4.472m 5.25e9 0 0 0)
-Vsource_n emf_n tone_n dc 0 ac 0.5 180 sin(0 4.472m 2.44e9 0 0 180)
-Vtone_n tone_n 0 dc 0 ac 0 sin(0 4.472m 5.25e9 0 0 180)
+* one tone at -40 dBm, as in the transistor run
+Vsource_p emf_p 0 dc 0 ac 0.5 sin(0 4.472m 2.44e9 0 0 0)
+Vsource_n emf_n 0 dc 0 ac 0.5 180 sin(0 4.472m 2.44e9 0 0 180)
 
 * enable low, rising at 0 within 100 ps
 Venable enable_drive 0 pwl(0 0 0.1n {vdd})
@@ -58,8 +56,9 @@ wrdata model_off_low.txt v(out_p) v(out_n) v(emf_p) v(emf_n)
 destroy
 
 * wake-up into the 2.4 GHz state from the enable-low operating point
-* Steps of 9.5 ps keep 20 points in each period of the upper tone, as the fit needs.
-tran 9.5p 230n 0 9.5p
+* Steps of 20 ps keep 20 points in each period of the tone, as the fit needs. The run
+* leaves a settled 20 ns after wake-ups of up to 130 ns, and a longer one fails the bench.
+tran 20p 150n 0 20p
 wrdata model_wake.txt v(emf_p) v(emf_n) v(out_p) v(out_n)
 .endc
 .end
