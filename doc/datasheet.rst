@@ -6,7 +6,8 @@ SG13G2, built from sg13_lv devices at 1.2 V. It is a differential cascode with i
 degeneration and one tuned tank. A bank of cap_cmim capacitors, switched by sg13_lv NMOS
 devices, moves the tank between the two bands, so only the selected band is amplified and a
 strong signal in the other band sees no gain. The input match is dual-tuned and fixed at 100 ohm
-differential, so you need no matching network of your own.
+differential, so you need no matching network of your own. An enable input powers corduo down
+between frames and wakes it within a defined time.
 
 ::
 
@@ -16,8 +17,9 @@ differential, so you need no matching network of your own.
     rf_n --wire--pad--Lg1--Cg--+----------- M1B gate                  out_p ---tank half      tank half--- out_n
                                                                         |                                |
       lna_core (drawn): M1A/M1B with Ls to vss_chip, cascodes M2A/M2B at vcas, eight switch units
-    band_sel --> switch_driver --> sw_gate (not band_sel, turn-off delayed), sw_bias (0 V or half the supply)
-    iref ------> bias_mirror ----> vg1 (replica of one core side at a tenth), vcas (replica of M2 over an rppd)
+    band_sel, enable --> switch_driver --> sw_gate (not band_sel, turn-off delayed), sw_bias (0 V or half the supply)
+    iref, enable ------> bias_mirror ----> vg1 (replica of one core side at a tenth), vcas (replica of M2 over an rppd)
+    enable low: copies cut from iref, vg1 and vcas at vss, driver held in the 2.4 GHz state with its divider cut
     vss --wire-- vss_chip, with damped decoupling to vdd_chip
 
 The core (input pair, cascodes and switch bank) is drawn, DRC and LVS clean, and every transistor
@@ -41,9 +43,12 @@ Ports
    * - band_sel
      - input
      - CMOS level, 0 selects the 2.4 GHz band and 1 selects the 5.2 GHz band
+   * - enable
+     - input
+     - CMOS level, 1 amplifies and 0 powers down
    * - iref
      - input
-     - 100 uA reference current into the bias mirror, drawn from vdd
+     - 100 uA reference current into the bias mirror, drawn from vdd, kept running in power-down
    * - vdd
      - supply
      - supply at the package pin
@@ -70,6 +75,8 @@ the bond wires of the RF inputs, supply and ground are inside ``corduo``.
      - 100 uA into iref, drawn from vdd
    * - band_sel
      - 0 V selects 2.4 GHz and vdd selects 5.2 GHz, driven through 50 ohm with a 100 ps edge in the benches
+   * - enable
+     - vdd amplifies and 0 V powers down, driven through 50 ohm in the benches, held at vdd where a bench does not power down
    * - RF source
      - 100 ohm differential, two anti-phase 50 ohm sources (a bench balun)
    * - Load
@@ -118,7 +125,7 @@ Results
 -------
 
 The figures come from ``signoff run signoff/corduo.toml`` in ``.ci/run`` on a clean clone of the
-commit 2090c19, the run whose results the README gives. The typical
+commit CI_COMMIT, the run whose results the README gives. The typical
 column is the tt corner and the worst column names the corner that gave it. A row held at tt
 alone has no worst figure. Every row holds at every corner unless the table says otherwise.
 
@@ -271,7 +278,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 2.4 GHz gain, 12 mismatch samples
      - at least 16 dB
      -
-     - 19.67 dB
+     - 19.80 dB
      - tt only
      - extracted core
      - ``signoff run signoff/corduo.toml``
@@ -279,7 +286,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 5.2 GHz gain, 12 mismatch samples
      - at least 14 dB
      -
-     - 21.68 dB
+     - 21.77 dB
      - tt only
      - extracted core
      - ``signoff run signoff/corduo.toml``
@@ -287,7 +294,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 2.4 GHz gain, 12 mismatch samples at ss_hot and ff_hot
      - at least 16 dB
      -
-     - 16.97 dB
+     - 17.05 dB
      - ss_hot
      - extracted core
      - ``signoff run signoff/corduo.toml``
@@ -295,15 +302,15 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 5.2 GHz gain, 12 mismatch samples at ss_hot and ff_hot
      - at least 14 dB
      -
-     - 20.47 dB
+     - 20.54 dB
      - ff_hot
      - extracted core
      - ``signoff run signoff/corduo.toml``
    * - settle_powerup
      - power-up until the 2.4 GHz gain is within 0.5 dB
      - at most 200 ns
-     - 43 ns
-     - 53 ns
+     - 46 ns
+     - 82 ns
      - ss_cold
      - extracted core
      - ``signoff run signoff/corduo.toml``
@@ -326,16 +333,16 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
    * - offbias_mid_powerup
      - sw_bias within 5% after power-up
      - at most 200 ns
-     - 29 ns
-     - 36 ns
+     - 31 ns
+     - 49 ns
      - ss_cold
      - extracted core
      - ``signoff run signoff/corduo.toml``
    * - offbias_nodes_powerup
      - switch nodes within 5% after power-up
      - at most 200 ns
-     - 31 ns
-     - 39 ns
+     - 32 ns
+     - 72 ns
      - ss_cold
      - extracted core
      - ``signoff run signoff/corduo.toml``
@@ -358,7 +365,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
    * - offbias_junction
      - least switch-node voltage under -22 dBm at 5.25 GHz
      - at least 0 V
-     - 0.108 V
+     - 0.106 V
      - 0.044 V
      - ss_cold
      - extracted core
@@ -394,6 +401,54 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 3.90%
      - ff_cold
      - model and extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - standby_current
+     - current into vdd with enable low, iref fed beside it, at 1.08, 1.2 and 1.32 V
+     - at most 10 uA
+     - 0.024 uA
+     - 0.68 uA
+     - ff_hot, 1.32 V
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - wake_2g4
+     - enable rising until the 2.4 GHz gain is within 0.5 dB
+     - at most 200 ns
+     - 69 ns
+     - 82 ns
+     - ss_cold
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - wake_5g2
+     - enable rising until the 5.2 GHz gain is within 0.5 dB
+     - at most 200 ns
+     - 66 ns
+     - 82 ns
+     - ss_cold
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - gain_off
+     - gain in power-down at 2.44 and 5.25 GHz, either band_sel
+     - at most -10 dB
+     - -36.2 dB
+     - -36.2 dB
+     - tt
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - wake_junction
+     - least switch-node voltage while waking into 5.2 GHz under -22 dBm at 5.25 GHz
+     - at least 0 V
+     - 0.095 V
+     - 0.039 V
+     - ss_cold
+     - extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - wake_oxide
+     - largest voltage across the off switch's oxide, same wake-up
+     - at most 1.32 V
+     - 0.998 V
+     - 1.102 V
+     - ff_cold
+     - extracted core
      - ``signoff run signoff/corduo.toml``
    * - core_gain_2g4
      - gain over 2.40 to 2.48 GHz, the drawn core's own configuration
@@ -436,6 +491,64 @@ The stretch goals are printed and gate nothing.
 
 The 5.2 GHz state misses its isolation goal because gm at 2.44 GHz is about twice that at
 5.25 GHz.
+
+Power-down
+----------
+
+Set enable low to power corduo down, and keep the 100 uA reference running into iref. The bias
+mirror then cuts its copies from iref and holds vg1 and vcas at vss, and the switch driver holds
+the 2.4 GHz state with its divider cut, so the supply carries only leakage. You may change
+band_sel while corduo is powered down. When enable rises, corduo takes the state that band_sel
+selects, with the switch nodes charged before the switches open, so a -22 dBm signal at 5.25 GHz
+may be present through the wake-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Worst
+     - Worst corner
+     - Bench
+   * - standby current into vdd, iref fed beside it
+     - 0.024 uA
+     - 0.68 uA
+     - ff_hot, 1.32 V
+     - standby
+   * - wake-up time into the 2.4 GHz state
+     - 69 ns
+     - 82 ns
+     - ss_cold
+     - wake24
+   * - wake-up time into the 5.2 GHz state
+     - 66 ns
+     - 82 ns
+     - ss_cold
+     - wake52
+   * - gain in power-down at 2.44 and 5.25 GHz
+     - -36.2 dB
+     - -36.2 dB
+     - tt
+     - offgain
+   * - S11 in power-down, 2.40 to 2.48 GHz
+     - -3.9 dB
+     - -3.0 dB
+     - ff_cold
+     - offgain
+   * - S11 in power-down, 5.15 to 5.35 GHz
+     - -0.92 dB
+     - -0.92 dB
+     - every corner
+     - offgain
+
+The wake-up time is the defined figure of the mode: from enable rising, after a long power-down,
+until the selected band's gain stays within 0.5 dB of its settled value, from 2 ns fits of two
+-40 dBm tones. Allow 200 ns, the limit that every corner meets. The standby current is the
+largest of an operating point with enable low and of transients 2 us after a supply ramp and
+2 us after entry from the 5.2 GHz state, at 1.08, 1.2 and 1.32 V at every corner. Leakage is
+largest at ff, 1.32 V and 85 C. In power-down the input is not matched, and the 5.2 GHz band
+reflects nearly all of its power. Every figure comes from the run named under Results, with the
+core extracted.
 
 Curves
 ------
@@ -533,6 +646,5 @@ winding with another Q moves the gain and noise figure.
 After power-up and after each change of band, allow the settling times of the results table
 before you trust the gain. A -22 dBm signal at 5.25 GHz may be present through a change into the
 5.2 GHz state, because the driver charges the switch nodes to half the supply before it opens the
-switches. The rows offbias_junction and offbias_oxide hold under that tone.
-
-corduo has no power-down mode in this release.
+switches. The rows offbias_junction and offbias_oxide hold under that tone, and wake_junction and
+wake_oxide hold it through a wake-up into the 5.2 GHz state.

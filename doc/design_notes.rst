@@ -536,7 +536,94 @@ The model is there so that long records are cheap. The blocker sweep on the mode
 CPU for 31 blocker powers, and the whole model command, with the block simulations and the fit,
 14.9 s. One transistor point of the same record, two 50 ns runs with and without the blocker,
 takes 138 s with the core's extraction. A transistor sweep of the 31 powers would take about an
-hour and a half. The model bench in CI takes about 15 s a corner.
+hour and a half. The model bench in CI took about 15 s a corner before it ran the transistor wake-up,
+and now takes about 1.5 minutes at ss_hot (see the power-down notes).
+
+The power-down
+==============
+
+The notes below come from adding the enable input and its power-down to the bias mirror and the
+switch driver, the benches of the power-down rows, and the model's enable. "signoff sim" runs
+name their bench and corner, with the core extracted unless the note says schematic.
+
+Standby readings that disagreed at the cold corners
+---------------------------------------------------
+
+The standby bench refuses a run whose three readings, an operating point with enable low and
+transients 2 us after a supply ramp and 2 us after entry from the on state, differ by more than
+10%. On the schematic every corner but ss_hot and ff_hot was refused, with readings of 0.5 nA to
+29 nA that differed by 1.5 nA to 4 nA (standby, signoff sim at the five corners, schematic). Two
+causes were found. The transient's supply current wanders by several nA from one 5 ns step to the
+next, because the pin feeds 22 pF of decoupling through 1 nH. On entry, the node between each
+input device and its cascode is pulled to about -0.18 V as vg1 and vcas fall, and with both
+devices off it drifts back at a few mV a microsecond, so its leakage is still moving 2 us later
+(a scratch deck at ss_cold that saved that node). Each reading is now a 100 ns average, and the
+bench takes readings within 10 nA of each other as agreeing, a thousandth of the row's 10 uA. A
+reading that creeps by microamps, as the feed gates of the first plan would have, is still
+refused (``tests/test_post_standby.py``). The largest standby current is 0.68 uA, at ff_hot and
+1.32 V, and the entry reading equals the others there.
+
+Wake-up runs void before their first fit
+----------------------------------------
+
+The first wake-up runs were void because the deck read its starting point from the transient's
+first sample while vdd was not saved. The decks now save vdd with iref, vg1, vcas, sw_gate and
+sw_bias, and the posts refuse a run whose log shows a transient operating point or failed
+stepping, or whose first sample is not powered down.
+
+Off-switch figures held the switch after it closed
+--------------------------------------------------
+
+The wake-up under a -22 dBm tone enters power-down again with the tone present. The first post
+took its figures from the switch opening to the end of the run, so at ff_cold the largest
+gate-to-node voltage was 1.3194 V, the supply across the oxide of the switch once power-down had
+closed it, and the least node voltage depended on how long the nodes had to discharge after
+power-down (wake_signal, signoff sim at tt, ss_hot and ff_cold). Neither is the off switch that the
+rows judge. The figures now end where power-down closes the switch, and the post prints the
+on-state parts apart. While the switch is open the figures are 0.095 V and 0.998 V at tt and
+0.142 V and 1.102 V at ff_cold.
+
+Model bench past its time at ss_hot
+-----------------------------------
+
+With the transistor wake-up added, the model bench's transistor run took 285 s at ss_hot and the
+bench passed its time limit (model, signoff sim, ss_hot). That deck alone now uses KLU, which took
+it to 143 s with the same wake time to 0.01 ns and the same off-state gain to 0.0001 dB. KLU
+prints "singular matrix" on its first try at the operating point before gmin stepping completes,
+so the bench refuses only a fall back to a transient operating point.
+
+CI over its time with the power-down benches
+--------------------------------------------
+
+The first clean-clone CI run with the power-down took 1791 s, over the 25 minutes it must stay
+under, and it had not yet reached the drawn core's configuration: the models configuration's rows
+took 1223 s and its faults 516 s, most of it the model bench rerun at five corners for
+degeneration_to_pin_ground (``.ci/run``, empty HOME, on 8892433). It also failed the lock check,
+because the locked limits of the bias mirror and the switch driver had not been copied in. Two
+changes cut the time. The model bench's transistor wake-up now fits one tone at 2.44 GHz over
+150 ns with 20 ps steps, where it had two tones over 230 ns with 9.5 ps steps, which took the
+bench from 176 s to 95 s at ss_hot with the wake time within 0.05 ns there and 1.04 ns at ss_cold.
+bandswitch, offbias, stability, wake24 and wake52 now solve with KLU, which took 18%, 11%, 37%, 18%
+and 53% off their runs at ss_hot with the same figures to three digits or better (each bench at
+ss_hot on a scratch copy). wake_signal ran no faster with KLU and keeps the default solver.
+
+Model's off-state gain in the 5.2 GHz state
+-------------------------------------------
+
+With enable low the model first selected its tank from band_sel, and its 5.2 GHz state read
+-19.8 dB against -36 dB on the transistors (model, signoff sim, tt). The switch driver holds the
+2.4 GHz state in power-down, so the model now does too. Its output shunt conductance also ran to
+vss and carried 0.1 to 0.4 mA of DC, so its supply current never fell to zero. It now runs to vdd,
+which leaves its AC and noise as they were.
+
+Model's wake-up fitted on the model
+-----------------------------------
+
+The model's gain rises up to about 1 dB ahead of its lagged enable, because the input match
+improves as gm grows, so a time constant taken as the transistors' wake time over 2.88 wakes the
+model early. The bench starts there and takes secant steps on the model's own run until its wake
+time is within 1% of the transistors'. Two model runs of about 0.6 s were enough at tt, ss_hot and
+ff_hot.
 
 .. The crossings table below is generated. Run make crossings to write it again.
 

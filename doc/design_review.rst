@@ -74,7 +74,7 @@ core extracted.
      - The bank is sized with its ss loss in the gain budget, and the 2.4 GHz band is centred
        between the cap corners.
      - ac24 ``gain_db`` at ss_hot, 17.13 dB against 16 dB with the core extracted, and the
-       project's 12-sample row at ss_hot and ff_hot, 16.97 dB least.
+       project's 12-sample row at ss_hot and ff_hot, 17.05 dB least.
    * - B5
      - medium
      - With nodes a and b at vdd in the 5.2 GHz state, -22 dBm at ff cold put 1.6 V across the gate
@@ -176,3 +176,73 @@ core extracted.
        200 ns to within 5% of final), ``offbias_junction`` (least node voltage at least 0 V) and
        ``offbias_oxide`` (at most 1.32 V across the off switch's oxide), taken with -22 dBm at
        5.25 GHz right after the change into 5.2 GHz.
+
+Review of the power-down plan
+-----------------------------
+
+The plan of the power-down was reviewed by reading, before any circuit work, by a reviewer given
+the specification, the whole plan and the circuit as built, hunting failures of the power-down
+across the design. Each finding was checked against the netlists before the plan was changed, and
+no requirement was eased. The table keeps each case, what was built, and the run or test that
+shows it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Shown by
+   * - P1
+     - high
+     - Both ways first offered to cut the iref copies fail. Pulling pgate to vdd while the
+       reference diode still biases the sinks draws their 150 uA through the pull-ups. Series
+       switches in the sink drains let pgate creep to vdd over microseconds, so the feeds leak
+       about 3 uA 200 ns after entry and a transient reads whatever time it was taken at. A switch
+       in a feed branch eats the vcas feed's headroom at ss_hot.
+     - Nothing of the power-down sits in series with a bias current. A pass gate cuts the copies'
+       gates from iref and a small NMOS holds them at vss, small PMOS devices pull pgate and
+       pgate_cascode to vdd, and small NMOS devices pull node top (and through the filter vg1)
+       and vcas to vss. The reference diode stays, so iref never floats.
+     - The project's row ``standby_current`` at every corner and at 1.08, 1.2 and 1.32 V, from
+       an operating point and from transients 2 us after the ramp and 2 us after entry, which
+       must agree (``tests/test_post_standby.py`` refuses P1's creeping reading). The operating
+       point record (``signoff sim records/corduo_records.toml operating_point --corner ss_hot
+       --samples 0 --schematic``) gives M1 a drain-source voltage of 0.21484 V against a
+       saturation voltage of 0.18746 V before and after the change.
+   * - P2
+     - high
+     - Folding two wake-ups and two power-down segments into bandswitch doubles its run, near
+       24 minutes at ss_hot once the mirror and driver are drawn, and one run cannot be split.
+     - bandswitch is unchanged. Each wake-up is its own short deck from an operating point with
+       enable low, wake24 and wake52 in each band state and wake_signal under the tone, and
+       band_sel changes while powered down in wake24 and wake52. Power-up with enable low and
+       entry from the on state are in the standby deck.
+     - The CPU time of every bench at ss_hot in the README, each under its ``minutes``, and the
+       CI time.
+   * - P3
+     - medium
+     - Leakage peaks at ff, 1.32 V, 85 C, which none of the five corners holds.
+     - The standby row runs at 1.08, 1.2 and 1.32 V at every corner, which covers each corner's
+       own supply.
+     - ``standby_current`` at ff_hot and 1.32 V, the largest figure of the row.
+   * - P4
+     - medium
+     - A memoryless enable factor in the model leaves node mid with no DC path when it is 0,
+       scaling the drain alone lets Cgd's current reach the tank, and the model would wake in
+       0 ns.
+     - The drain current, the cascode's current and the supply current are scaled by a lagged
+       enable, a ddt state whose time constant the model bench fits to the transistor wake-up at
+       the same corner, and node mid keeps 1 uS to the source.
+     - The model bench converges with enable low at every corner and prints
+       ``transistor_wake_ns``, ``model_wake_ns``, ``transistor_gain_off_db`` and
+       ``model_gain_off_db``. ``tests/test_model_enable.py`` steps enable on the compiled model.
+   * - P5
+     - low
+     - A vg1 or vcas pull-down driven by the wrong polarity is off in power-down, so aimed at the
+       standby row it is missed. It shows only when on, where the gain collapses.
+     - That slip, ``tests/faults/cascode_pulldown_inverted.patch``, is aimed at gain_2g4, and a
+       copy left on iref, ``tests/faults/copy_left_on_reference.patch``, at the standby row.
+     - Both slips caught in the faults section of ``signoff run signoff/corduo.toml``.

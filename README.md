@@ -1,6 +1,6 @@
 # corduo
 
-corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN bands on IHP SG13G2, with sg13_lv devices at 1.2 V. It is a differential cascode with inductive source degeneration and one tuned tank. A bank of cap_cmim capacitors, switched by sg13_lv NMOS devices, moves the tank between the two bands, so only the selected band is amplified and a strong signal in the other band sees no gain. The input match is dual-tuned and fixed at 100 ohm differential, after the dual-band LNA of Danson, Plett and Tait, "Using MEMS Capacitive Switches in Tunable RF Amplifiers", Section 3.1. The core (input pair, cascodes and switch bank) is drawn, DRC and LVS clean, and every figure below is simulated with it extracted.
+corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN bands on IHP SG13G2, with sg13_lv devices at 1.2 V. It is a differential cascode with inductive source degeneration and one tuned tank. A bank of cap_cmim capacitors, switched by sg13_lv NMOS devices, moves the tank between the two bands, so only the selected band is amplified and a strong signal in the other band sees no gain. An enable input powers it down to under a microamp and wakes it in under 100 ns. The input match is dual-tuned and fixed at 100 ohm differential, after the dual-band LNA of Danson, Plett and Tait, "Using MEMS Capacitive Switches in Tunable RF Amplifiers", Section 3.1. The core (input pair, cascodes and switch bank) is drawn, DRC and LVS clean, and every figure below is simulated with it extracted.
 
 ```
               corduo
@@ -9,14 +9,15 @@ corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN b
  rf_n --wire--pad--Lg1--Cg--+----------- M1B gate                  out_p ---tank half      tank half--- out_n
                                                                      |                                |
    lna_core (drawn): M1A/M1B with Ls to vss_chip, cascodes M2A/M2B at vcas, eight switch units
- band_sel --> switch_driver --> sw_gate (not band_sel, turn-off delayed), sw_bias (0 V or half the supply)
- iref ------> bias_mirror ----> vg1 (replica of one core side at a tenth), vcas (replica of M2 over an rppd)
+ band_sel, enable --> switch_driver --> sw_gate (not band_sel, turn-off delayed), sw_bias (0 V or half the supply)
+ iref, enable ------> bias_mirror ----> vg1 (replica of one core side at a tenth), vcas (replica of M2 over an rppd)
+ enable low: copies cut from iref, vg1 and vcas at vss, driver held in the 2.4 GHz state with its divider cut
  vss --wire-- vss_chip, with damped decoupling to vdd_chip
 ```
 
 ## Results
 
-The figures below are from `signoff run signoff/corduo.toml` in `.ci/run` on a clean clone of commit 2090c19 with an empty HOME, with `lna_core` drawn and extracted (capacitance only) and the other blocks as transistor schematics, inductors as lumped Q-10 models and estimated pad loads. The typical column is the tt corner (1.2 V, 27 C), the worst column names the corner that gave it, and the margin is the worst figure's distance from the specification's limit. signoff's own tables for this configuration label every figure "schematic", which is not the view that was simulated (see `signoff/pending`). The model's rows come from the model bench of that run, which fits the model to the extracted core's blocks at each corner. In that run both configurations end SIGNOFF PASS and all three planted faults are caught.
+The figures below are from `signoff run signoff/corduo.toml` in `.ci/run` on a clean clone of commit CI_COMMIT with an empty HOME, with `lna_core` drawn and extracted (capacitance only) and the other blocks as transistor schematics, inductors as lumped Q-10 models and estimated pad loads. The typical column is the tt corner (1.2 V, 27 C), the worst column names the corner that gave it, and the margin is the worst figure's distance from the specification's limit. signoff's own tables for this configuration label every figure "schematic", which is not the view that was simulated (see `signoff/pending`). The model's rows come from the model bench of that run, which fits the model to the extracted core's blocks at each corner. In that run both configurations end SIGNOFF PASS and all five planted faults are caught.
 
 | figure | limit | typical | worst | worst corner | margin |
 |---|---|---|---|---|---|
@@ -34,8 +35,8 @@ The figures below are from `signoff run signoff/corduo.toml` in `.ci/run` on a c
 | largest delta | at most 1 | 0.996 | 0.996 | every corner | |
 | ring-down drop | at least 0 dB | 60 dB | 60 dB | every corner | |
 | unsettled ring-down responses | 0 | 0 | 0 | every corner | |
-| 2.4 GHz gain, 12 mismatch samples | at least 16 dB | | 19.67 dB | tt | 3.67 dB |
-| 5.2 GHz gain, 12 mismatch samples | at least 14 dB | | 21.68 dB | tt | 7.68 dB |
+| 2.4 GHz gain, 12 mismatch samples | at least 16 dB | | 19.80 dB | tt | 3.80 dB |
+| 5.2 GHz gain, 12 mismatch samples | at least 14 dB | | 21.77 dB | tt | 7.77 dB |
 | input P1dB at 2.44 GHz, model | at least -22 dBm | -13.95 dBm | -14.07 dBm | ff_hot | 7.93 dB |
 | model against transistors, band-centre gain | at most 1 dB | 0.20 dB | 0.20 dB | tt | 0.80 dB |
 
@@ -43,23 +44,29 @@ The project adds rows of its own, held at every corner unless the table says oth
 
 | figure | limit | typical | worst | worst corner |
 |---|---|---|---|---|
-| 2.4 GHz gain, 12 mismatch samples at ss_hot and ff_hot | at least 16 dB | | 16.97 dB | ss_hot |
-| 5.2 GHz gain, 12 mismatch samples at ss_hot and ff_hot | at least 14 dB | | 20.47 dB | ff_hot |
-| settling of power-up, to within 0.5 dB | at most 200 ns | 43 ns | 53 ns | ss_cold |
+| 2.4 GHz gain, 12 mismatch samples at ss_hot and ff_hot | at least 16 dB | | 17.05 dB | ss_hot |
+| 5.2 GHz gain, 12 mismatch samples at ss_hot and ff_hot | at least 14 dB | | 20.54 dB | ff_hot |
+| settling of power-up, to within 0.5 dB | at most 200 ns | 46 ns | 82 ns | ss_cold |
 | settling of a change into 5.2 GHz | at most 200 ns | 47 ns | 78 ns | ss_cold |
 | settling of a change into 2.4 GHz | at most 200 ns | 17 ns | 31 ns | ss_cold |
-| sw_bias settling after power-up, to within 5% | at most 200 ns | 29 ns | 36 ns | ss_cold |
-| switch-node settling after power-up | at most 200 ns | 31 ns | 39 ns | ss_cold |
+| sw_bias settling after power-up, to within 5% | at most 200 ns | 31 ns | 49 ns | ss_cold |
+| switch-node settling after power-up | at most 200 ns | 32 ns | 72 ns | ss_cold |
 | sw_bias settling after a change into 5.2 GHz | at most 200 ns | 50 ns | 80 ns | ss_cold |
 | switch-node settling after a change into 5.2 GHz | at most 200 ns | 60 ns | 96 ns | ss_cold |
-| least switch-node voltage under -22 dBm at 5.25 GHz | at least 0 V | 0.108 V | 0.044 V | ss_cold |
+| least switch-node voltage under -22 dBm at 5.25 GHz | at least 0 V | 0.106 V | 0.044 V | ss_cold |
 | largest voltage across the off switch's oxide, same tone | at most 1.32 V | 0.985 V | 1.078 V | ff_cold |
 | switch driver static current | at most 0.15 mA | 0.113 mA | | tt only |
 | model's fit to the transistor blocks | at most 5% | 3.55% | 3.90% | ff_cold |
+| standby current into vdd, enable low, at 1.08, 1.2 and 1.32 V | at most 10 uA | 0.024 uA | 0.68 uA | ff_hot, 1.32 V |
+| wake-up into the 2.4 GHz state, to within 0.5 dB | at most 200 ns | 69 ns | 82 ns | ss_cold |
+| wake-up into the 5.2 GHz state, to within 0.5 dB | at most 200 ns | 66 ns | 82 ns | ss_cold |
+| gain in power-down at 2.44 and 5.25 GHz, either band_sel | at most -10 dB | -36.2 dB | -36.2 dB | tt |
+| least switch-node voltage while waking into 5.2 GHz under -22 dBm at 5.25 GHz | at least 0 V | 0.095 V | 0.039 V | ss_cold |
+| largest voltage across the off switch's oxide, same wake-up | at most 1.32 V | 0.998 V | 1.102 V | ff_cold |
 
 `signoff run signoff/lna_core.toml` in the same run judges `core_gain_2g4` on the drawn core alone (labelled layout there): 19.92 dB at tt and 17.13 dB at ss_hot, the same figures as gain_2g4 above. On the schematic of the same design, with no wiring estimate, the least 2.4 GHz gain is 17.16 dB, at ff_hot (`signoff sim signoff/corduo.toml ac24 --corner CORNER --samples 0 --schematic` at each corner).
 
-The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at tt is 2.65 dB against the 3.5 dB goal, and the 2.4 GHz state's isolation is 20.08 dB at worst against 15 dB. The 5.2 GHz state's isolation misses its 15 dB goal, at 13.30 dB worst and 13.92 dB at tt, because gm at 2.44 GHz is about twice that at 5.25 GHz. The input P1dB row is judged on the Verilog-A model, fitted at each corner to the extracted core's blocks. The transistor record `make p1db-record` gives -14.95 dBm at tt and -15.63 dBm at ff_hot, about 1 dB to 1.6 dB under the model, and the design notes give the record. `signoff/pending` holds the power-down mode, the missed stretch goal, one row on the tool and one planted slip that no row catches. The ring-down drop reads 60 dB wherever the response falls under its floor of 1e-3 of the first peak. At the four crossings of process against passives every binding row holds too (doc/crossings.rst).
+The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at tt is 2.65 dB against the 3.5 dB goal, and the 2.4 GHz state's isolation is 20.08 dB at worst against 15 dB. The 5.2 GHz state's isolation misses its 15 dB goal, at 13.30 dB worst and 13.92 dB at tt, because gm at 2.44 GHz is about twice that at 5.25 GHz. The input P1dB row is judged on the Verilog-A model, fitted at each corner to the extracted core's blocks. The transistor record `make p1db-record` gives -14.95 dBm at tt and -15.63 dBm at ff_hot, about 1 dB to 1.6 dB under the model, and the design notes give the record. `signoff/pending` holds the missed stretch goal, one row on the tool and one planted slip that no row catches. The ring-down drop reads 60 dB wherever the response falls under its floor of 1e-3 of the first peak. At the four crossings of process against passives every binding row holds too (doc/crossings.rst).
 
 ## Ports
 
@@ -68,7 +75,8 @@ The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at 
 | rf_p, rf_n | input | RF input at the package pins, 100 ohm differential, AC coupled inside |
 | out_p, out_n | output | tank nodes on chip, wired straight to the mixer input (150 fF and 2 kohm a side), DC near vdd |
 | band_sel | input | CMOS level, 0 selects 2.4 GHz and 1 selects 5.2 GHz |
-| iref | input | 100 uA reference current into the bias mirror, drawn from vdd |
+| enable | input | CMOS level, 1 amplifies and 0 powers down |
+| iref | input | 100 uA reference current into the bias mirror, drawn from vdd, kept running in power-down |
 | vdd | supply | 1.08 V to 1.32 V at the package pin |
 | vss | ground | package ground |
 
@@ -79,8 +87,8 @@ The bond wires of the RF inputs, supply and ground are inside `corduo`, so you c
 | block | file | contents | view in sign-off |
 |---|---|---|---|
 | `lna_core` | spice/lna_core.sp | input pair, cascodes, eight differential switch units with their rhigh gate and node resistors, a dummy unit at each end of the bank | drawn by layout/lna_core.py, extracted |
-| `switch_driver` | spice/switch_driver.sp | inverters from band_sel, a delayed turn-off of the switch gates, and a switched mid-supply rhigh divider onto sw_bias | schematic |
-| `bias_mirror` | spice/bias_mirror.sp | long NMOS and PMOS mirrors of iref, a cascoded replica of one core side at a tenth of its width for vg1, a weak-inversion feed and replica of M2 over an rppd for vcas, filter caps with common-mode damping | schematic |
+| `switch_driver` | spice/switch_driver.sp | band_sel gated by enable, a delayed turn-off of the switch gates, and a switched mid-supply rhigh divider onto sw_bias | schematic |
+| `bias_mirror` | spice/bias_mirror.sp | long NMOS and PMOS mirrors of iref, a cascoded replica of one core side at a tenth of its width for vg1, a weak-inversion feed and replica of M2 over an rppd for vcas, filter caps with common-mode damping, and the power-down devices beside each bias node | schematic |
 | `input_match` | spice/input_match.sp | bond wire, pad, series Lg1 and Cg, shunt Lg2 to vg1, one side | schematic |
 | `ind_q10`, `tank_q10` | spice/ind_q10.sp | lumped inductor with Q of 10 at both band centres, its low-loss variant, and the coupled tank | model |
 | `corduo` | spice/corduo.sp | top level: tank, degeneration, package wires, supply decoupling | schematic |
@@ -88,6 +96,23 @@ The bond wires of the RF inputs, supply and ground are inside `corduo`, so you c
 Every device is sized from gm/ID tables that `scripts/gmid.py` builds from ngspice sweeps of the kit's sg13_lv devices (`make gmid` writes them into build/gmid). The reason for each size is beside the device.
 
 In the 5.2 GHz state the switches are off and their nodes sit at half the supply, which keeps the node junctions reverse biased under the tank's swing. On a change into that state the driver charges the nodes first and opens the switches about 40 ns later, so a strong 5.2 GHz signal cannot pull a node below vss. Each unit's nodes and gate are named at the core level (`unit1_node_a`, `unit1_node_b`, `unit1_gate` and so on) in the schematic and in the layout, so you probe the same net in either view.
+
+## Power-down
+
+Set enable low to power corduo down between frames. Keep the 100 uA reference running, because the IP takes it to vss through its own reference diode and wakes faster from a reference that never stopped. In power-down the bias mirror cuts the gates of its copies from iref and holds them at vss, pulls its PMOS mirror gates to vdd, and pulls vg1 and vcas to vss, so the core carries no current. The switch driver holds the 2.4 GHz state with its divider cut, the switches on and their nodes at vss. No power-down device sits in series with a bias current, so the on state keeps every figure it had. The operating point record (`signoff sim records/corduo_records.toml operating_point --corner ss_hot --samples 0 --schematic`) gives M1 0.21484 V across it against a saturation voltage of 0.18746 V, the same before and after the power-down was added.
+
+You may change band_sel while corduo is powered down. When enable rises, the driver takes the selected state in the same order as a band change, so a wake-up into 5.2 GHz charges the switch nodes before the switches open, and a -22 dBm signal at 5.25 GHz may be present throughout.
+
+| figure | limit | typical | worst | worst corner | run |
+|---|---|---|---|---|---|
+| standby current into vdd, iref fed beside it | at most 10 uA | 0.024 uA | 0.68 uA | ff_hot, 1.32 V | standby |
+| wake-up into the 2.4 GHz state, enable rising to within 0.5 dB of the settled gain | at most 200 ns | 69 ns | 82 ns | ss_cold | wake24 |
+| wake-up into the 5.2 GHz state | at most 200 ns | 66 ns | 82 ns | ss_cold | wake52 |
+| gain in power-down at 2.44 and 5.25 GHz, either band_sel | at most -10 dB | -36.2 dB | -36.2 dB | tt | offgain |
+| S11 in power-down, 2.40 to 2.48 GHz | | -3.9 dB | -3.0 dB | ff_cold | offgain |
+| S11 in power-down, 5.15 to 5.35 GHz | | -0.92 dB | -0.92 dB | every corner | offgain |
+
+Each figure is from the same CI run as the results above, with the core extracted. The standby figure is the largest of an operating point with enable low and of transients 2 us after a supply ramp and 2 us after entry from the 5.2 GHz state, at 1.08, 1.2 and 1.32 V. The bench refuses a run whose three readings differ by more than 10% and more than 10 nA, because the transient's supply current wanders by a few nA from step to step (design notes). In power-down the input is not matched, and the 5.2 GHz band reflects nearly all of its power.
 
 ## Drawn core
 
@@ -106,9 +131,9 @@ The schematic had estimated 40 fF of wiring on each output and none on the switc
 
 ## Model
 
-`model/corduo.va` is a Verilog-A model of `corduo` with the same ports, compiled by OpenVAF (`make model`) and loaded into ngspice. Each side is the half circuit of the differential mode: the bond wire, pad, Lg1, Cg and Lg2 as lumped elements with the Q-10 loss, the input device's gate resistance, Cgs and Cgd, the source's capacitance and the degeneration inductor, a drain current with its cubic term times a headroom factor of the output voltage, the cascode's delay, the stack's output admittance, a lossy reverse coupling, and the tank of each state selected smoothly by band_sel. Every resistive element and the drain carry white noise, so the noise benches can run on the model too.
+`model/corduo.va` is a Verilog-A model of `corduo` with the same ports, compiled by OpenVAF (`make model`) and loaded into ngspice. Each side is the half circuit of the differential mode: the bond wire, pad, Lg1, Cg and Lg2 as lumped elements with the Q-10 loss, the input device's gate resistance, Cgs and Cgd, the source's capacitance and the degeneration inductor, a drain current with its cubic term times a headroom factor of the output voltage, the cascode's delay, the stack's output admittance, a lossy reverse coupling, and the tank of each state selected smoothly by band_sel. The drain current, the cascode's current and the supply current are scaled by a lagged copy of enable, a first-order state whose time constant is fitted to the transistor wake-up at each corner, and in power-down the model holds the 2.4 GHz tank as the switch driver does. Every resistive element and the drain carry white noise, so the noise benches can run on the model too.
 
-The command bench `model` (`model/bench.py`) runs at every corner. It simulates the whole circuit, the gm stage (its three-port admittances in both states, its drain noise, and a DC sweep over gate and output voltage) and the input match, all with `lna_core` extracted, fits the model's parameters to them with scipy, and then simulates the model. It prints `p1db_dbm` from a power sweep at 2.44 GHz in the 2.4 GHz state, `gain_error_db`, the larger of the band-centre gain differences against the transistors, and `fit_error_pct`, the worst fit error, which the project's row `model_fit` holds under 5%. The model's S11 lies within 0.4 dB of the transistors' at both band centres.
+The command bench `model` (`model/bench.py`) runs at every corner. It simulates the whole circuit, the gm stage (its three-port admittances in both states, its drain noise, and a DC sweep over gate and output voltage) and the input match, all with `lna_core` extracted, fits the model's parameters to them with scipy, and then simulates the model. It prints `p1db_dbm` from a power sweep at 2.44 GHz in the 2.4 GHz state, `gain_error_db`, the larger of the band-centre gain differences against the transistors, and `fit_error_pct`, the worst fit error, which the project's row `model_fit` holds under 5%. The model's S11 lies within 0.4 dB of the transistors' at both band centres. The bench also runs the transistor wake-up in the 2.4 GHz state and the power-down gain, fits the lag to the wake-up, and prints `transistor_wake_ns` and `model_wake_ns`, `transistor_gain_off_db` and `model_gain_off_db` beside each other.
 
 | record | command | result at tt |
 |---|---|---|
@@ -126,6 +151,8 @@ Each planted fault is a patch under tests/faults/ that signoff applies to a copy
 | riser_without_vias.patch | the cascode risers drawn without their TopVia2 cuts | LVS, `signoff/lna_core.toml` |
 | driver_outputs_swapped.patch | the switch driver's sw_gate and sw_bias wired in the wrong order, so the bank stays off in the 2.4 GHz state | gain_2g4, transistors |
 | degeneration_to_pin_ground.patch | the n-side degeneration tied to the ground pin rather than vss_chip, a top-level slip that no block simulation sees | model_agreement, model against transistors |
+| copy_left_on_reference.patch | the vcas branch's sink left on iref in power-down, so it copies the reference and its diode's pull-up carries 50 uA from the pin | standby_current |
+| cascode_pulldown_inverted.patch | the vcas pull-down driven by enable rather than its inverse, so it holds the cascodes off whenever corduo should amplify | gain_2g4 |
 
 tap_resistor_narrow.patch, the centre-tap resistor a tenth as wide, is kept as a listed miss. It takes the model's P1dB to -21.76 dBm at ff_hot, still inside the limit, so no row fails on it.
 
@@ -157,18 +184,22 @@ make check
 
 Every bench drives rf_p and rf_n from two anti-phase 50 ohm sources (a bench balun), loads each output with 150 fF and 2 kohm to vdd, draws iref from vdd, and drives band_sel through 50 ohm. The balun's resistors are noiseless in the noise benches, and the noise post adds the source's part at 290 K from the gain of each side, because this ngspice puts a resistor given its own temperature 300 K too hot. The measurements from ngspice output (mixed-mode S-parameters with scikit-rf, gain, Rollett K and delta, noise figure, worst picks, ring-down, tone fits and settling times) are in the `measure` package, with tests in tests/.
 
-| bench | figures | CPU time at tt, core extracted |
-|---|---|---|
-| ac24, ac52 | gain_db, isolation_db, s11_db | 3.3 s, 2.6 s |
-| noise24, noise52 | nf_db, from one noise run driven from each side | 2.7 s, 2.8 s |
-| power | supply_mw, the larger of the two states | 17 s |
-| driver | static_ma, the switch driver's own current | 1.0 s |
-| stability | k_min, delta_max, ringdown_db, unsettled_responses | 5 min 10 s |
-| bandswitch | margin_db, settle_powerup_ns, settle_to52_ns, settle_to24_ns, from two tones at -40 dBm through a supply ramp and a change of band each way | 5 min 52 s |
-| offbias | settling of sw_bias and of the switch nodes after power-up and after a change into 5.2 GHz, and the least node voltage and largest gate voltage of the off switch under -22 dBm at 5.25 GHz | 4 min 5 s |
-| model | p1db_dbm, gain_error_db, fit_error_pct, from the blocks' fit and the model's own runs | 15 s |
+| bench | figures | CPU time at ss_hot, core extracted | minutes |
+|---|---|---|---|
+| ac24, ac52 | gain_db, isolation_db, s11_db | 4.5 s, 3.1 s | 2 |
+| noise24, noise52 | nf_db, from one noise run driven from each side | 4.3 s, 3.7 s | 2 |
+| power | supply_mw, the larger of the two states | 33 s | 3 |
+| driver | static_ma, the switch driver's own current | 1.3 s | 1 |
+| stability | k_min, delta_max, ringdown_db, unsettled_responses | 4 min 5 s | 15 |
+| bandswitch | margin_db, settle_powerup_ns, settle_to52_ns, settle_to24_ns, from two tones at -40 dBm through a supply ramp and a change of band each way | 6 min 15 s | 20 |
+| offbias | settling of sw_bias and of the switch nodes after power-up and after a change into 5.2 GHz, and the least node voltage and largest gate voltage of the off switch under -22 dBm at 5.25 GHz | 4 min 12 s | 15 |
+| standby | standby_ua, the current into the vdd pin with enable low, from an operating point, 2 us after a supply ramp and 2 us after entry from the 5.2 GHz state | 39 s for its three supplies | 5 |
+| offgain | gain_db with enable low at 2.44 and 5.25 GHz, both band_sel levels, and the input match in power-down | 4.8 s | 2 |
+| wake24, wake52 | wake_ns, from enable rising after a long power-down, with band_sel changed while powered down, from two tones at -40 dBm | 2 min 22 s, 2 min 21 s | 10 |
+| wake_signal | node_min_v and gate_node_max_v of the off switch while it is open, through a wake-up into 5.2 GHz and a power-down under -22 dBm at 5.25 GHz | 3 min 54 s | 10 |
+| model | p1db_dbm, gain_error_db, fit_error_pct, from the blocks' fit and the model's own runs, and the wake-up and off-state gain of transistors and model | 1 min 35 s | 10 |
 
-The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner tt --samples 0` on this machine. Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic.
+The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner ss_hot --samples 0` on this machine, four to six benches running side by side, with the core extracted. bandswitch, offbias, stability, wake24 and wake52 solve with KLU, which took 11% to 53% off their runs with the same figures; wake_signal, which it did not speed up, and the noise benches, whose .noise it breaks, keep the default solver. The minutes are each run's time limit in signoff/corduo.toml. Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic.
 
 The bandswitch run is void when the residual of its tone fit comes within 20 dB of the smaller tone, and a state still drifting by more than 0.1 dB reads its whole length as its settling time. The stability run voids its ring-down figure and counts the response when any response to a kick was not quiet before the kick, or does not fall over each of the last two 10 ns windows while above its floor.
 
