@@ -3,11 +3,6 @@ corduo stability: mixed-mode K and delta, and ring-down
 .include ../spice/corduo.sp
 .include fixture.sp
 
-* solve with KLU
-* KLU took 11% to 53% off the transient benches' runs at ss_hot with the same figures to three
-* digits or better. The noise benches keep the default solver, because KLU breaks .noise.
-.options klu
-
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u

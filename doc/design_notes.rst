@@ -603,9 +603,15 @@ because the locked limits of the bias mirror and the switch driver had not been 
 changes cut the time. The model bench's transistor wake-up now fits one tone at 2.44 GHz over
 150 ns with 20 ps steps, where it had two tones over 230 ns with 9.5 ps steps, which took the
 bench from 176 s to 95 s at ss_hot with the wake time within 0.05 ns there and 1.04 ns at ss_cold.
-bandswitch, offbias, stability, wake24 and wake52 now solve with KLU, which took 18%, 11%, 37%, 18%
-and 53% off their runs at ss_hot with the same figures to three digits or better (each bench at
-ss_hot on a scratch copy). wake_signal ran no faster with KLU and keeps the default solver.
+bandswitch, offbias, wake24 and wake52 now solve with KLU, which took 18%, 11%, 18% and 53% off
+their runs at ss_hot with the same figures to three digits or better (each bench at ss_hot on a
+scratch copy). wake_signal ran no faster with KLU and keeps the default solver. stability took 37%
+less with KLU at ss_hot, but the next clean-clone CI run (on 45e46c3) found its operating point
+failing at ss_cold with a timestep too small, and at ff_cold a vcas ring-down of 10 uV that rose
+from one window to the next by 0.3 uV, just over the floor, which voided its ring-down figure. The
+same run took 1649 s without reaching the drawn core's configuration, with the stability run at
+ss_cold alone taking 898 s. stability is back on the default solver, which passed at every corner
+before.
 
 Model's off-state gain in the 5.2 GHz state
 -------------------------------------------

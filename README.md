@@ -190,7 +190,7 @@ Every bench drives rf_p and rf_n from two anti-phase 50 ohm sources (a bench bal
 | noise24, noise52 | nf_db, from one noise run driven from each side | 4.3 s, 3.7 s | 2 |
 | power | supply_mw, the larger of the two states | 33 s | 3 |
 | driver | static_ma, the switch driver's own current | 1.3 s | 1 |
-| stability | k_min, delta_max, ringdown_db, unsettled_responses | 4 min 5 s | 15 |
+| stability | k_min, delta_max, ringdown_db, unsettled_responses | 6 min 26 s | 15 |
 | bandswitch | margin_db, settle_powerup_ns, settle_to52_ns, settle_to24_ns, from two tones at -40 dBm through a supply ramp and a change of band each way | 6 min 15 s | 20 |
 | offbias | settling of sw_bias and of the switch nodes after power-up and after a change into 5.2 GHz, and the least node voltage and largest gate voltage of the off switch under -22 dBm at 5.25 GHz | 4 min 12 s | 15 |
 | standby | standby_ua, the current into the vdd pin with enable low, from an operating point, 2 us after a supply ramp and 2 us after entry from the 5.2 GHz state | 39 s for its three supplies | 5 |
@@ -199,7 +199,7 @@ Every bench drives rf_p and rf_n from two anti-phase 50 ohm sources (a bench bal
 | wake_signal | node_min_v and gate_node_max_v of the off switch while it is open, through a wake-up into 5.2 GHz and a power-down under -22 dBm at 5.25 GHz | 3 min 54 s | 10 |
 | model | p1db_dbm, gain_error_db, fit_error_pct, from the blocks' fit and the model's own runs, and the wake-up and off-state gain of transistors and model | 1 min 35 s | 10 |
 
-The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner ss_hot --samples 0` on this machine, four to six benches running side by side, with the core extracted. bandswitch, offbias, stability, wake24 and wake52 solve with KLU, which took 11% to 53% off their runs with the same figures; wake_signal, which it did not speed up, and the noise benches, whose .noise it breaks, keep the default solver. The minutes are each run's time limit in signoff/corduo.toml. Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic.
+The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner ss_hot --samples 0` on this machine, four to six benches running side by side, with the core extracted. bandswitch, offbias, wake24 and wake52 solve with KLU, which took 11% to 53% off their runs with the same figures. stability keeps the default solver, because with KLU its operating point failed at ss_cold, and so do wake_signal, which KLU did not speed up, and the noise benches, whose .noise it breaks. The minutes are each run's time limit in signoff/corduo.toml. Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic.
 
 The bandswitch run is void when the residual of its tone fit comes within 20 dB of the smaller tone, and a state still drifting by more than 0.1 dB reads its whole length as its settling time. The stability run voids its ring-down figure and counts the response when any response to a kick was not quiet before the kick, or does not fall over each of the last two 10 ns windows while above its floor.
 
