@@ -26,11 +26,21 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, each into its own log, which is printed when it ends.
 signoff: gmid layout model
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config -v || exit 1; \
-	done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  echo "signoff run $$config, into $$log"; \
+	  signoff run $$config -v > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	failed=0; \
+	for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  echo "== signoff run $$config"; cat $$log; \
+	done; \
+	exit $$failed
 
 # behavioural model, compiled for ngspice
 model: build/model/corduo.osdi

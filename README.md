@@ -165,7 +165,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` is the test command. It runs pytest on the measurement package and the model's fit, draws the core, compiles the model, then runs `signoff run` on each configuration in signoff/, then prints `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. A binding row listed in `signoff/pending` makes the verdict SIGNOFF OPEN; the items listed now bind nothing. `.ci/run` does the same with the installs that CI needs.
+`make check` is the test command. It runs pytest on the measurement package and the model's fit, draws the core, compiles the model, then runs `signoff run` on every configuration in signoff/ side by side, each into its own log under build/logs, which it prints when all have ended, then prints `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. A binding row listed in `signoff/pending` makes the verdict SIGNOFF OPEN; the items listed now bind nothing. `.ci/run` does the same with the installs that CI needs.
 
 | target | what it does |
 |---|---|
