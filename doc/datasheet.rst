@@ -125,7 +125,7 @@ Results
 -------
 
 The figures come from ``signoff run signoff/corduo.toml`` in ``.ci/run`` on a clean clone of the
-commit CI_COMMIT, the run whose results the README gives. The typical
+commit dcbc589, the run whose results the README gives. The typical
 column is the tt corner and the worst column names the corner that gave it. A row held at tt
 alone has no worst figure. Every row holds at every corner unless the table says otherwise.
 

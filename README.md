@@ -17,7 +17,7 @@ corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN b
 
 ## Results
 
-The figures below are from `signoff run signoff/corduo.toml` in `.ci/run` on a clean clone of commit CI_COMMIT with an empty HOME, with `lna_core` drawn and extracted (capacitance only) and the other blocks as transistor schematics, inductors as lumped Q-10 models and estimated pad loads. The typical column is the tt corner (1.2 V, 27 C), the worst column names the corner that gave it, and the margin is the worst figure's distance from the specification's limit. signoff's own tables for this configuration label every figure "schematic", which is not the view that was simulated (see `signoff/pending`). The model's rows come from the model bench of that run, which fits the model to the extracted core's blocks at each corner. In that run both configurations end SIGNOFF PASS and all five planted faults are caught.
+The figures below are from `signoff run signoff/corduo.toml` in `.ci/run` on a clean clone of commit dcbc589 with an empty HOME, with `lna_core` drawn and extracted (capacitance only) and the other blocks as transistor schematics, inductors as lumped Q-10 models and estimated pad loads. The typical column is the tt corner (1.2 V, 27 C), the worst column names the corner that gave it, and the margin is the worst figure's distance from the specification's limit. signoff's own tables for this configuration label every figure "schematic", which is not the view that was simulated (see `signoff/pending`). The model's rows come from the model bench of that run, which fits the model to the extracted core's blocks at each corner. In that run both configurations end SIGNOFF PASS, all five planted faults are caught, and `.ci/run` took 1483 s on 8 cores.
 
 | figure | limit | typical | worst | worst corner | margin |
 |---|---|---|---|---|---|
@@ -133,7 +133,7 @@ The schematic had estimated 40 fF of wiring on each output and none on the switc
 
 `model/corduo.va` is a Verilog-A model of `corduo` with the same ports, compiled by OpenVAF (`make model`) and loaded into ngspice. Each side is the half circuit of the differential mode: the bond wire, pad, Lg1, Cg and Lg2 as lumped elements with the Q-10 loss, the input device's gate resistance, Cgs and Cgd, the source's capacitance and the degeneration inductor, a drain current with its cubic term times a headroom factor of the output voltage, the cascode's delay, the stack's output admittance, a lossy reverse coupling, and the tank of each state selected smoothly by band_sel. The drain current, the cascode's current and the supply current are scaled by a lagged copy of enable, a first-order state whose time constant is fitted to the transistor wake-up at each corner, and in power-down the model holds the 2.4 GHz tank as the switch driver does. Every resistive element and the drain carry white noise, so the noise benches can run on the model too.
 
-The command bench `model` (`model/bench.py`) runs at every corner. It simulates the whole circuit, the gm stage (its three-port admittances in both states, its drain noise, and a DC sweep over gate and output voltage) and the input match, all with `lna_core` extracted, fits the model's parameters to them with scipy, and then simulates the model. It prints `p1db_dbm` from a power sweep at 2.44 GHz in the 2.4 GHz state, `gain_error_db`, the larger of the band-centre gain differences against the transistors, and `fit_error_pct`, the worst fit error, which the project's row `model_fit` holds under 5%. The model's S11 lies within 0.4 dB of the transistors' at both band centres. The bench also runs the transistor wake-up in the 2.4 GHz state and the power-down gain, fits the lag to the wake-up, and prints `transistor_wake_ns` and `model_wake_ns`, `transistor_gain_off_db` and `model_gain_off_db` beside each other.
+The command bench `model` (`model/bench.py`) runs at every corner. It simulates the whole circuit, the gm stage (its three-port admittances in both states, its drain noise, and a DC sweep over gate and output voltage) and the input match, all with `lna_core` extracted, fits the model's parameters to them with scipy, and then simulates the model. It prints `p1db_dbm` from a power sweep at 2.44 GHz in the 2.4 GHz state, `gain_error_db`, the larger of the band-centre gain differences against the transistors, and `fit_error_pct`, the worst fit error, which the project's row `model_fit` holds under 5%. The model's S11 lies within 0.4 dB of the transistors' at both band centres. The bench also runs the transistor wake-up in the 2.4 GHz state and the power-down gain, fits the lag to the wake-up, and prints `transistor_wake_ns` and `model_wake_ns`, `transistor_gain_off_db` and `model_gain_off_db` beside each other. In the same CI run the model wakes within 1% of the transistors at every corner (69.2 ns on the transistors and 68.7 ns on the model at tt), and its power-down gain reads 2.5 dB to 5.0 dB above the transistors' (-32.6 dB against -36.2 dB at tt), so it overstates the leakage of a signal through a powered-down corduo.
 
 | record | command | result at tt |
 |---|---|---|
