@@ -1,15 +1,10 @@
 """Power-down gain post on tables with known gains"""
 
-import os
-import re
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).parent.parent
+import post_runner
+
 CENTRES = (2.44e9, 5.25e9)
 
 
@@ -36,11 +31,7 @@ def write_run(folder, low, high, gate=1e-4, cascode=1e-4):
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post_offgain.py")],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
-    figures = dict((name, float(value)) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
-    return done.returncode, figures, done
+    return post_runner.run_post("post_offgain.py", folder)
 
 
 @pytest.mark.parametrize("low, high", [((-30.0, -42.0), (-36.0, -21.0)), ((-36.0, -21.0), (-30.0, -42.0)),
@@ -48,22 +39,22 @@ def run_post(folder):
 def test_largest_of_four_gains(tmp_path, low, high):
     print(f"post_offgain with band_sel low {low} dB and high {high} dB")
     write_run(tmp_path, low, high)
-    code, figures, done = run_post(tmp_path)
-    assert code == 0, done.stderr
+    done, figures = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
     assert figures["gain_db"] == pytest.approx(-21.0, abs=1e-3)
     assert figures["s11_2g4_db"] == pytest.approx(20 * np.log10(200 / 400), abs=1e-6)
 
 
 def test_operating_point_not_powered_down_is_refused(tmp_path):
     write_run(tmp_path, (-30.0, -40.0), (-35.0, -25.0), gate=0.45)
-    code, figures, done = run_post(tmp_path)
-    assert code != 0 and "not powered down" in done.stderr
+    done, figures = run_post(tmp_path)
+    assert done.returncode != 0 and "not powered down" in done.stderr
     assert "gain_db" not in figures
 
 
 def test_missing_table_fails(tmp_path):
     write_run(tmp_path, (-30.0, -40.0), (-35.0, -25.0))
     (tmp_path / "off_high.txt").unlink()
-    code, figures, done = run_post(tmp_path)
-    assert code != 0 and "off_high.txt" in done.stderr
+    done, figures = run_post(tmp_path)
+    assert done.returncode != 0 and "off_high.txt" in done.stderr
     assert "gain_db" not in figures

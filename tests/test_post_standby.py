@@ -1,14 +1,8 @@
 """Standby post on printed readings with known answers"""
 
-import os
-import re
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).parent.parent
+import post_runner
 
 
 def write_run(folder, op=2e-6, ramp=2e-6, entry=2e-6, gate=1e-4, cascode=1e-4, reference=0.52, on_current=10e-3):
@@ -20,11 +14,7 @@ def write_run(folder, op=2e-6, ramp=2e-6, entry=2e-6, gate=1e-4, cascode=1e-4, r
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post_standby.py")],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
-    figures = dict((name, float(value)) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
-    return done.returncode, figures, done
+    return post_runner.run_post("post_standby.py", folder)
 
 
 @pytest.mark.parametrize("readings, largest", [
@@ -36,8 +26,8 @@ def test_largest_reading_in_microamps(tmp_path, readings, largest):
     print(f"post_standby on readings {readings} A")
     op, ramp, entry = readings
     write_run(tmp_path, op=op, ramp=ramp, entry=entry)
-    code, figures, done = run_post(tmp_path)
-    assert code == 0, done.stderr
+    done, figures = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
     assert figures["standby_ua"] == pytest.approx(largest, rel=1e-6)
 
 
@@ -45,22 +35,22 @@ def test_feed_gates_creeping_after_entry_are_refused(tmp_path):
     # The feeds leaking 3 uA 200 ns after entry while the operating point reads 0.1 uA
     print("post_standby on a reading that depends on when it was taken")
     write_run(tmp_path, op=0.1e-6, ramp=0.1e-6, entry=3e-6)
-    code, figures, done = run_post(tmp_path)
-    assert code != 0 and "differ" in done.stderr
+    done, figures = run_post(tmp_path)
+    assert done.returncode != 0 and "differ" in done.stderr
     assert "standby_ua" not in figures
 
 
 def test_twelve_percent_apart_is_refused(tmp_path):
     write_run(tmp_path, op=2.0e-6, ramp=2.0e-6, entry=2.28e-6)
-    code, _, done = run_post(tmp_path)
-    assert code != 0 and "differ" in done.stderr
+    done, _ = run_post(tmp_path)
+    assert done.returncode != 0 and "differ" in done.stderr
 
 
 def test_nanoamp_wander_under_the_resolution_is_taken(tmp_path):
     # 4 nA apart at 20 nA, as the cold corners read
     write_run(tmp_path, op=0.017e-6, ramp=0.017e-6, entry=0.021e-6)
-    code, figures, done = run_post(tmp_path)
-    assert code == 0, done.stderr
+    done, figures = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
     assert figures["standby_ua"] == pytest.approx(0.021, rel=1e-6)
 
 
@@ -73,17 +63,17 @@ def test_nanoamp_wander_under_the_resolution_is_taken(tmp_path):
 ])
 def test_wrong_states_are_refused(tmp_path, change, message):
     write_run(tmp_path, **change)
-    code, figures, done = run_post(tmp_path)
-    assert code != 0 and message in done.stderr
+    done, figures = run_post(tmp_path)
+    assert done.returncode != 0 and message in done.stderr
     assert "standby_ua" not in figures
 
 
 def test_missing_and_garbled_readings_fail(tmp_path):
     write_run(tmp_path)
     (tmp_path / "standby_ramp.txt").unlink()
-    code, _, done = run_post(tmp_path)
-    assert code != 0 and "standby_ramp.txt" in done.stderr
+    done, _ = run_post(tmp_path)
+    assert done.returncode != 0 and "standby_ramp.txt" in done.stderr
     write_run(tmp_path)
     (tmp_path / "standby_entry.txt").write_text("standby_entry = lost\n")
-    code, _, done = run_post(tmp_path)
-    assert code != 0 and "unparsed" in done.stderr
+    done, _ = run_post(tmp_path)
+    assert done.returncode != 0 and "unparsed" in done.stderr

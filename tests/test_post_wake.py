@@ -1,15 +1,10 @@
 """Wake-up post on runs with known wake times"""
 
-import os
-import re
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).parent.parent
+import post_runner
+
 TONES = (2.44e9, 5.25e9)
 ENABLE = 10e-9
 STOP = 230e-9
@@ -52,12 +47,7 @@ def write_run(folder, band, constants, **tone_options):
 
 
 def run_post(folder, band):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    print(f"running post_wake {band} on {folder}")
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post_wake.py"), band],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
-    return done, figures
+    return post_runner.run_post("post_wake.py", folder, band)
 
 
 def expected_ns(before, after, constant):
@@ -85,17 +75,17 @@ def test_run_that_never_settles_reads_its_length(tmp_path):
     assert "lower bound" in done.stdout
 
 
-def test_residual_near_the_tones_voids_the_run(tmp_path):
-    write_run(tmp_path, "24", (20e-9, 5e-9), extra=4.472e-3)
+# a residual near the tones, a wake into the other band, a table cut short
+@pytest.mark.parametrize("written, options, message", [
+    ("24", {"extra": 4.472e-3}, "void"),
+    ("52", {}, "did not wake into the 2.4 GHz state"),
+    ("24", {"stop": 200e-9}, "before"),
+])
+def test_bad_runs_fail(tmp_path, written, options, message):
+    time_constants = (20e-9, 20e-9) if written == "52" else (20e-9, 5e-9)
+    write_run(tmp_path, written, time_constants, **options)
     done, figures = run_post(tmp_path, "24")
-    assert done.returncode != 0 and "void" in done.stderr
-    assert not figures
-
-
-def test_wake_into_the_wrong_band_fails(tmp_path):
-    write_run(tmp_path, "52", (20e-9, 20e-9))
-    done, figures = run_post(tmp_path, "24")
-    assert done.returncode != 0 and "did not wake into the 2.4 GHz state" in done.stderr
+    assert done.returncode != 0 and message in done.stderr
     assert not figures
 
 
@@ -103,13 +93,6 @@ def test_missing_table_fails(tmp_path):
     write_op(tmp_path)
     done, figures = run_post(tmp_path, "24")
     assert done.returncode != 0 and "tones.txt" in done.stderr
-    assert not figures
-
-
-def test_truncated_table_fails(tmp_path):
-    write_run(tmp_path, "24", (20e-9, 5e-9), stop=200e-9)
-    done, figures = run_post(tmp_path, "24")
-    assert done.returncode != 0 and "before" in done.stderr
     assert not figures
 
 

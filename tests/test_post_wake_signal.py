@@ -1,15 +1,10 @@
 """Wake-signal post on runs with known switch voltages"""
 
-import os
-import re
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).parent.parent
+import post_runner
+
 ENABLE = 10e-9
 DISABLE = 210e-9
 STOP = 260e-9
@@ -51,12 +46,7 @@ def write_tone(folder, opens_after=40e-9, swings=(0.4, 0.3), asleep_swing=0.0, c
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    print(f"running post_wake_signal on {folder}")
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post_wake_signal.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
-    return done, figures
+    return post_runner.run_post("post_wake_signal.py", folder)
 
 
 # unequal swings in both orders, so that a worst taken from one node only shows
