@@ -12,6 +12,7 @@ GATE_LIMIT = 0.05
 
 def main():
     folder = post.folder()
+    ngspice.check_operating_point(folder / "run.log")
     op = ngspice.read_printed(folder / "offgain_op.txt", ["gate", "cascode"])
     if abs(op["gate"]) > GATE_LIMIT or abs(op["cascode"]) > GATE_LIMIT:
         raise MeasureError(f"operating point has vg1 {op['gate']:.3f} V and vcas {op['cascode']:.3f} V, not powered down")

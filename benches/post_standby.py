@@ -32,6 +32,7 @@ def standby_ua(op, ramp, entry):
 
 def main():
     folder = post.folder()
+    ngspice.check_operating_point(folder / "run.log")
     op = ngspice.read_printed(folder / "standby_op.txt", ["standby_op", "gate", "cascode", "reference"])
     ramp = ngspice.read_printed(folder / "standby_ramp.txt", ["standby_ramp"])
     entry = ngspice.read_printed(folder / "standby_entry.txt", ["standby_entry", "on_current"])

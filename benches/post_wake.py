@@ -1,6 +1,5 @@
 """Wake-up time of the selected band from the two-tone transient"""
 
-import re
 import sys
 
 from measure import MeasureError, ngspice, post, tones
@@ -28,19 +27,10 @@ GATE_LIMIT = 0.05
 REFERENCE_RANGE = (0.3, 1.0)
 SWITCH_GATE_SHARE = 0.9
 
-# ngspice's notes of an operating point that did not converge, which then came from a transient
-FAILED_OPERATING_POINT = re.compile(r"transient op|stepping failed", re.IGNORECASE)
-
-
 def check_powered_down(folder, name):
     """Refuse a run whose operating point failed or is not the powered-down state."""
     # refuse a failed operating point
-    log = folder / "run.log"
-    if not log.is_file():
-        raise MeasureError(f"{log}: no simulator log, so the operating point cannot be checked")
-    failed = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILED_OPERATING_POINT.search(line)]
-    if failed:
-        raise MeasureError(f"the operating point did not converge ('{failed[0]}'): run void")
+    ngspice.check_operating_point(folder / "run.log")
 
     # refuse an operating point that is not powered down
     op = ngspice.read_printed(folder / "wake_op.txt",

@@ -96,3 +96,17 @@ def read_printed(path, names):
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)}")
     return values
+
+
+# ngspice's words for an operating point that did not converge
+# It falls back to a transient operating point, and the deck goes on from it. A singular matrix
+# that gmin stepping then gets past, as KLU reports on the first try, is a converged point.
+OPERATING_POINT_FAILURES = ("transient op", "stepping failed", "simulation(s) aborted")
+
+
+def check_operating_point(path):
+    """Fail unless the simulator log at path exists and shows no operating point that failed."""
+    for line in checks.text(path, "simulator log").splitlines():
+        lowered = line.lower()
+        if any(words in lowered for words in OPERATING_POINT_FAILURES):
+            raise MeasureError(f"{path}: the operating point did not converge ('{line.strip()}'): run void")

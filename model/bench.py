@@ -51,12 +51,6 @@ WAKE_TAU_PER_WAKE = 1 / np.log(1 / (1 - 10 ** (-WAKE_SETTLE_DB / 20)))
 OFF_BIAS_VOLTS = 0.05
 OFF_LAG = 1e-6
 
-# ngspice's words for an operating point that did not converge
-# It falls back to a transient operating point, and the deck goes on from it. A singular matrix
-# that gmin stepping then gets past, as KLU reports on the first try, is a converged point.
-OPERATING_POINT_FAILURES = ("transient op", "source stepping failed", "simulation(s) aborted")
-
-
 def log(message):
     print(f"model: {message}", flush=True)
 
@@ -101,14 +95,6 @@ def prepare(folder):
     lines += [f"osdi {library}" for library in libraries]
     lines += [f"osdi {folder / 'corduo.osdi'}"]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def check_operating_points(deck, text):
-    """Fail when the log of deck shows an operating point that did not converge."""
-    for line in text.splitlines():
-        lowered = line.lower()
-        if any(words in lowered for words in OPERATING_POINT_FAILURES):
-            raise MeasureError(f"{deck}: operating point not converged: {line.strip()}")
 
 
 def gains(path):
@@ -378,7 +364,7 @@ def transistor_wake(folder):
     """Wake-up and off-state gain on the transistors; returns the wake time in s."""
     log("running the transistor wake-up and off-state gain")
     run_deck(folder, "wake.sp", ["off_op_low.txt", "off_op_high.txt", "off_low.txt", "off_high.txt", "wake.txt"])
-    check_operating_points("wake.sp", (folder / "wake.log").read_text(errors="replace"))
+    ngspice.check_operating_point(folder / "wake.log")
     for state in ("low", "high"):
         values = check_powered_down(folder / f"off_op_{state}.txt", {"vg1": OFF_BIAS_VOLTS, "vcas": OFF_BIAS_VOLTS})
         log(f"enable low, band_sel {state}: vg1 {1e3 * values['vg1']:.2f} mV, vcas {1e3 * values['vcas']:.2f} mV")
@@ -394,7 +380,7 @@ def model_wake(folder, values, tau):
     write_parameters(folder, dict(values, wake_tau=tau))
     run_deck(folder, "model_wake.sp", ["model_off_op_low.txt", "model_off_op_high.txt", "model_off_low.txt",
                                        "model_off_high.txt", "model_wake.txt"])
-    check_operating_points("model_wake.sp", (folder / "model_wake.log").read_text(errors="replace"))
+    ngspice.check_operating_point(folder / "model_wake.log")
     for state in ("low", "high"):
         check_powered_down(folder / f"model_off_op_{state}.txt", {"lag": OFF_LAG})
     seconds, _ = wake_table(folder / "model_wake.txt", "model wake-up")

@@ -59,7 +59,7 @@ def table(folder):
 
 def test_enable_low_operating_point_converges(stepped):
     print("enable low: the operating point converged, the lag at 0, only the reference drawn")
-    bench.check_operating_points("step.sp", (stepped / "step.log").read_text())
+    ngspice.check_operating_point(stepped / "step.log")
     values = bench.check_powered_down(stepped / "off_op.txt", {"lag": bench.OFF_LAG})
     # the reference's 100 uA through its own resistor, and none of the 10 mA of the supply
     assert values["supply_current"] == pytest.approx(100e-6, rel=1e-3)

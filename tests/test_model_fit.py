@@ -166,14 +166,19 @@ def test_largest_off_gain_refuses_missing_tables(tmp_path):
         bench.largest_gain_db([narrow])
 
 
-def test_operating_point_fallback_fails():
+def test_operating_point_fallback_fails(tmp_path):
     converged = ("Warning: singular matrix:  check node n.xdut.xcore.x206.nsg13_lv_nmos#NOI\n"
                  "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
-    bench.check_operating_points("wake.sp", converged)
-    for line in ("Warning: source stepping failed", "Note: Transient op started",
+    log = tmp_path / "wake.log"
+    log.write_text(converged)
+    ngspice.check_operating_point(log)
+    for line in ("Warning: source stepping failed", "Warning: Dynamic gmin stepping failed", "Note: Transient op started",
                  "Note: Transient op finished successfully", "op simulation(s) aborted"):
-        with pytest.raises(MeasureError, match="not converged"):
-            bench.check_operating_points("wake.sp", converged + line + "\n")
+        log.write_text(converged + line + "\n")
+        with pytest.raises(MeasureError, match="did not converge"):
+            ngspice.check_operating_point(log)
+    with pytest.raises(MeasureError, match="no such simulator log"):
+        ngspice.check_operating_point(tmp_path / "missing.log")
 
 
 def test_powered_down_state(tmp_path):

@@ -25,6 +25,7 @@ def write_table(path, gains_db, load_ohm=300.0):
 
 
 def write_run(folder, low, high, gate=1e-4, cascode=1e-4):
+    (folder / "run.log").write_text("Circuit: * run at tt\nNote: Dynamic gmin stepping completed\n")
     (folder / "offgain_op.txt").write_text(f"gate = {gate:.10e}\ncascode = {cascode:.10e}\n")
     write_table(folder / "off_low.txt", low)
     write_table(folder / "off_high.txt", high)

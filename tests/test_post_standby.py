@@ -5,8 +5,13 @@ import pytest
 import post_runner
 
 
-def write_run(folder, op=2e-6, ramp=2e-6, entry=2e-6, gate=1e-4, cascode=1e-4, reference=0.52, on_current=10e-3):
-    """The three files that benches/standby.sp prints, in ngspice's 'name = value' form."""
+CONVERGED_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+def write_run(folder, op=2e-6, ramp=2e-6, entry=2e-6, gate=1e-4, cascode=1e-4, reference=0.52, on_current=10e-3,
+              log=CONVERGED_LOG):
+    """The simulator log and the three files that benches/standby.sp prints, in ngspice's 'name = value' form."""
+    (folder / "run.log").write_text("Circuit: * run at tt\n" + log)
     (folder / "standby_op.txt").write_text(
         f"standby_op = {op:.10e}\ngate = {gate:.10e}\ncascode = {cascode:.10e}\nreference = {reference:.10e}\n")
     (folder / "standby_ramp.txt").write_text(f"standby_ramp = {ramp:.10e}\n")
@@ -77,3 +82,10 @@ def test_missing_and_garbled_readings_fail(tmp_path):
     (tmp_path / "standby_entry.txt").write_text("standby_entry = lost\n")
     done, _ = run_post(tmp_path)
     assert done.returncode != 0 and "unparsed" in done.stderr
+
+
+def test_failed_operating_point_is_refused(tmp_path):
+    write_run(tmp_path, log=CONVERGED_LOG.replace("completed", "failed") + "Note: Transient op started\n")
+    done, figures = run_post(tmp_path)
+    assert done.returncode != 0 and "did not converge" in done.stderr
+    assert "standby_ua" not in figures
