@@ -634,3 +634,45 @@ ff_hot.
 .. The crossings table below is generated. Run make crossings to write it again.
 
 .. include:: crossings.rst
+
+Isolation of the 5.2 GHz state
+===============================
+
+The 5.2 GHz state misses the specification's isolation goal of 15 dB, at 13.30 dB at ff_hot and
+13.92 dB at tt. The isolation record, ``signoff sim records/corduo_records.toml isolation --corner
+CORNER --samples 0`` with the core extracted (commit ea95b97, run at each corner), finds why. It
+runs the circuit of ac52 twice, with the outputs open and with a 1 F capacitor across them, and
+splits the gain into the outputs' Norton current and their impedance. The isolation is then the
+impedance's fall from 5.25 GHz to 2.44 GHz (the selectivity), less the rise of the current at
+2.44 GHz (the gm ratio), less the droop from 5.25 GHz to the band's worst edge. Its isolation
+figure is that of ac52 to 0.01 dB at every corner.
+
+======== ========= =========== ======== ====== ======== ============ ============= ===============
+corner   isolation selectivity gm ratio droop  loaded Q Q for 15 dB  core, uS      core allowed, uS
+======== ========= =========== ======== ====== ======== ============ ============= ===============
+tt       13.92 dB  18.70 dB    4.57 dB  0.21   5.08     5.75         324           188
+ss_hot   13.99 dB  18.55 dB    4.23 dB  0.33   5.00     5.60         345           217
+ss_cold  14.36 dB  19.11 dB    4.45 dB  0.30   5.32     5.73         273           192
+ff_hot   13.30 dB  18.01 dB    4.54 dB  0.17   4.73     5.70         416           198
+ff_cold  13.79 dB  18.88 dB    4.80 dB  0.29   5.19     5.96         295           147
+======== ========= =========== ======== ====== ======== ============ ============= ===============
+
+A parallel RLC of loaded Q at 5.25 GHz falls by 20 log sqrt(1 + (1.687 Q)^2) at 2.44 GHz. That
+gives each corner's selectivity within 0.1 dB, so the tank's loaded Q sets it. At tt the outputs
+carry 1.18 mS of differential conductance at 5.25 GHz. The Q-10 inductors give 606 uS of it, the
+mixer's 2 kohm a side 250 uS, and the core 324 uS, which holds the sixteen node resistors, the
+cascodes' output conductance and the off-state loss of the bank. The node resistors take about
+90 uS of the core's part (a schematic run at tt on a scratch copy with the resistors replaced by
+open ideal ones, since the extracted core can't be split that way).
+
+With a lossless core, the inductors and the mixer alone give a loaded Q of 7.0 at every corner.
+The tank then falls 21.6 dB at 2.44 GHz, and the isolation would read 16.0 dB to 16.8 dB. The gm
+ratio takes 4.2 dB to 4.8 dB of the selectivity, because the degenerated input stage and its
+dual-tuned match deliver more current at 2.44 GHz. To reach 15 dB the loaded Q must be 5.6 to 6.0,
+so the core may add at most 147 uS to 217 uS, where it adds 273 uS to 416 uS. Opening the node
+resistors would take the loaded Q at tt to about 5.5 and the isolation to about 14.5 dB, still
+short, and their loss is what holds the 5.2 GHz band-centre gain under the compression ceiling.
+What is left, about 230 uS of cascode output conductance and bank loss at tt, is already more
+than the 188 uS that the goal leaves. No sizing of the single tank reaches 15 dB at every
+corner. The goal needs a second selective element in the 5.2 GHz state, such as a series trap
+tuned near 2.4 GHz across the outputs, and stays in ``signoff/pending`` until then.
