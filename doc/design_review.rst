@@ -79,8 +79,8 @@ core extracted.
      - medium
      - With nodes a and b at vdd in the 5.2 GHz state, -22 dBm at ff cold put 1.6 V across the gate
        oxide of the off switch.
-     - Nodes a and b sit at half the supply in the 5.2 GHz state, from the divider that feeds the
-       sw_bias inverter.
+     - Nodes a and b sit at half the supply in the 5.2 GHz state, from the switch driver's
+       rhigh divider, which drives sw_bias itself and is cut in the 2.4 GHz state.
      - The project's rows ``offbias_oxide`` (1.078 V largest, at ff_cold) and ``offbias_junction``
        (0.044 V least, at ss_cold), taken with -22 dBm at 5.25 GHz right after a change into
        5.2 GHz. ``make p1db-record`` gives, in the 5.2 GHz state at tt, 0.99 V gate to drain on
@@ -142,8 +142,11 @@ core extracted.
        though the comment said they were equal, so the two nodes settled at different rates and
        loaded the tank halves unequally. The switch's finger comment gave 3.53 um where 2.6 um is
        drawn.
-     - Both node resistors are rhigh of 0.5 by 31 um, 100 kohm, and the comment gives the drawn
-       finger. The 5.2 GHz gain fell by 0.25 dB at tt with the lower resistor on node b.
+     - Both node resistors are one rhigh of 0.5 by 12.2 um, 40 kohm, and the comment gives the
+       drawn finger, five of 2.6 um. The fix first made both 100 kohm. The drawn core then took
+       them to 40 kohm in place of a lossy trim cmim, because their loss holds the 5.2 GHz
+       band-centre gain under the compression ceiling (design notes, "5.2 GHz state detuned on
+       the drawn core").
      - LVS of the drawn core, which compares both resistors with the schematic, and ac52 at every
        corner.
    * - E4
@@ -235,7 +238,7 @@ shows it now.
        0 ns.
      - The drain current, the cascode's current and the supply current are scaled by a lagged
        enable, a ddt state whose time constant the model bench fits to the transistor wake-up at
-       the same corner, and node mid keeps 1 uS to the source.
+       the same corner, and node mid keeps 1 uS to vss.
      - The model bench converges with enable low at every corner and prints
        ``transistor_wake_ns``, ``model_wake_ns``, ``transistor_gain_off_db`` and
        ``model_gain_off_db``. ``tests/test_model_enable.py`` steps enable on the compiled model.
