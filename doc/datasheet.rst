@@ -489,8 +489,11 @@ The stretch goals are printed and gate nothing.
      - ff_hot
      - no
 
-The 5.2 GHz state misses its isolation goal because gm at 2.44 GHz is about twice that at
-5.25 GHz.
+The 5.2 GHz state misses its isolation goal because the tank's loaded Q of 4.7 to 5.3 lets it
+fall only 18 dB to 19 dB at 2.44 GHz, and the input stage delivers 4.2 dB to 4.8 dB more current
+there. The goal needs a loaded Q of 5.6 to 6.0, and the Q-10 inductors and the mixer's 2 kohm
+alone cap it at 7.0, which leaves the core less loss than it has. The design notes give the
+analysis, from ``signoff sim records/corduo_records.toml isolation`` at every corner.
 
 Power-down
 ----------

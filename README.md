@@ -66,7 +66,7 @@ The project adds rows of its own, held at every corner unless the table says oth
 
 `signoff run signoff/lna_core.toml` in the same run judges `core_gain_2g4` on the drawn core alone (labelled layout there): 19.92 dB at tt and 17.13 dB at ss_hot, the same figures as gain_2g4 above. On the schematic of the same design, with no wiring estimate, the least 2.4 GHz gain is 17.16 dB, at ff_hot (`signoff sim signoff/corduo.toml ac24 --corner CORNER --samples 0 --schematic` at each corner).
 
-The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at tt is 2.65 dB against the 3.5 dB goal, and the 2.4 GHz state's isolation is 20.08 dB at worst against 15 dB. The 5.2 GHz state's isolation misses its 15 dB goal, at 13.30 dB worst and 13.92 dB at tt, because gm at 2.44 GHz is about twice that at 5.25 GHz. The input P1dB row is judged on the Verilog-A model, fitted at each corner to the extracted core's blocks. The transistor record `make p1db-record` gives -14.95 dBm at tt and -15.63 dBm at ff_hot, about 1 dB to 1.6 dB under the model, and the design notes give the record. `signoff/pending` holds the missed stretch goal, one row on the tool and one planted slip that no row catches. The ring-down drop reads 60 dB wherever the response falls under its floor of 1e-3 of the first peak. At the four crossings of process against passives every binding row holds too (doc/crossings.rst).
+The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at tt is 2.65 dB against the 3.5 dB goal, and the 2.4 GHz state's isolation is 20.08 dB at worst against 15 dB. The 5.2 GHz state's isolation misses its 15 dB goal, at 13.30 dB worst and 13.92 dB at tt, because the tank's loaded Q of 4.7 to 5.3 lets it fall only 18 to 19 dB at 2.44 GHz, and the input stage delivers 4.2 to 4.8 dB more current there. The Q-10 inductors and the mixer's 2 kohm alone cap the loaded Q at 7.0, and the core's own loss leaves less than the 5.6 to 6.0 that 15 dB needs (isolation record, design notes). The input P1dB row is judged on the Verilog-A model, fitted at each corner to the extracted core's blocks. The transistor record `make p1db-record` gives -14.95 dBm at tt and -15.63 dBm at ff_hot, about 1 dB to 1.6 dB under the model, and the design notes give the record. `signoff/pending` holds the missed stretch goal, one row on the tool and one planted slip that no row catches. The ring-down drop reads 60 dB wherever the response falls under its floor of 1e-3 of the first peak. At the four crossings of process against passives every binding row holds too (doc/crossings.rst).
 
 ## Ports
 
