@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch offbias driver standby offgain wake24 wake52 wake_signal
 
-.PHONY: all gmid model results check test signoff pending offcap crossings layout layout-png datasheet sparams p1db-record blocker clean
+.PHONY: all gmid model model-params results check test signoff pending offcap crossings layout layout-png datasheet sparams p1db-record blocker clean
 
 all: gmid model results
 
@@ -23,7 +23,7 @@ results: gmid layout
 # the test command
 check: test signoff pending
 
-test:
+test: model
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs at once, each into its own log, which is printed when it ends.
@@ -48,6 +48,12 @@ model: build/model/corduo.osdi
 build/model/corduo.osdi: model/corduo.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# the model's fitted parameters at every corner, into model/corduo.lib
+# The model bench runs at each corner of the specification, two at a time, into build/model-params.
+model-params: layout model
+	$(PYTHON) scripts/model_params.py run --runs build/model-params --jobs 2
+	$(PYTHON) scripts/model_params.py write --runs build/model-params --out model/corduo.lib
 
 # drawn core, from the kit's PCells
 layout: build/gds/lna_core.gds
