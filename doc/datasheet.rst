@@ -632,6 +632,102 @@ and the mixer load are inside the device, so you leave the outputs open to get t
 gain. The files ending in _differential.s2p are the matching two-ports, the input pair and the
 output pair each referenced to 100 ohm.
 
+Behavioural model
+-----------------
+
+You can put corduo into a receiver simulation as a Verilog-A model in place of its transistors.
+The model needs no file of the kit, and it runs far faster than the transistor circuit (in ``make
+blocker`` the sweep of 31 powers takes 2.6 s of CPU on the model, and one transistor point of
+it 138 s). Compile ``model/corduo.va`` with OpenVAF (``make model`` writes
+build/model/corduo.osdi), then load the compiled file into ngspice before your netlist is read,
+either with a line in your .spiceinit::
+
+    osdi /path/to/corduo/build/model/corduo.osdi
+
+or in the control section of your deck, where a relative path is taken from the deck's folder::
+
+    .control
+    pre_osdi build/model/corduo.osdi
+    .endc
+
+The fitted parameters are in ``model/corduo.lib``, one section for each corner of the
+specification. Every section names its model card ``corduo_model``, so you choose a corner by the
+section's name alone. ngspice takes the path of a .lib line from your deck's folder, as it
+does that of pre_osdi. Instances of a compiled model begin with N, and the ports are in the order
+of the table below::
+
+    .lib model/corduo.lib tt
+    Ncorduo rf_p rf_n out_p out_n band_sel enable iref vdd vss corduo_model
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Order
+     - Connect it as for the transistor circuit
+   * - rf_p, rf_n
+     - 1, 2
+     - the RF input at the package pins, 100 ohm differential
+   * - out_p, out_n
+     - 3, 4
+     - the mixer input, DC at vdd
+   * - band_sel
+     - 5
+     - 0 V for the 2.4 GHz band, vdd for the 5.2 GHz band
+   * - enable
+     - 6
+     - vdd to amplify, 0 V to power down
+   * - iref
+     - 7
+     - 100 uA drawn from vdd
+   * - vdd
+     - 8
+     - supply
+   * - vss
+     - 9
+     - ground
+
+``make model-params`` writes the file. It runs the model bench (``model/bench.py``) at each
+corner, which fits the parameters to the transistor blocks with ``lna_core`` extracted, and it
+writes beside each section the corner's supply, temperature and device corner, the transistors'
+and the model's gain and S11 at 2.44 GHz in the 2.4 GHz state and at 5.25 GHz in the 5.2 GHz
+state, the rows that the run missed, and the command and commit of the run. The test
+tests/test_model_lib.py simulates the tt and ff_hot sections from this file alone, and holds their
+band-centre gains within the specification's 1 dB of the transistors' figures beside them.
+
+Each section is named after a corner of the table under Operating conditions, and is fitted at
+that corner's supply, temperature and device corner.
+
+The model holds each side as the half circuit of the differential mode. It has the bond wire, pad,
+Lg1, Cg and Lg2 as lumped elements with the Q-10 loss, the input device's gate resistance, Cgs and
+Cgd, the source's capacitance and the degeneration inductor, a drain current with its cubic term
+times a headroom factor of the output voltage, the cascode's delay, the stack's output admittance,
+a lossy reverse coupling, and the tank of each state, which band_sel selects. A lagged copy of
+enable, whose time constant is fitted to the transistor wake-up at each corner, scales the drain
+current and the supply current, and in power-down the model holds the 2.4 GHz tank as the switch
+driver does. Every resistive element and the drain carry white noise, so you can run a noise
+analysis on it. The model draws the fitted supply current from vdd when enabled, and takes iref to
+vss through a resistor fitted to the reference's voltage.
+
+Keep these limits in mind when you use it.
+
+* A section is fitted at its corner's supply and temperature. Set your supply and temperature to
+  those of the section, because the model's gain does not follow the supply, and the temperature
+  moves only the thermal noise of its resistive elements. To simulate another condition, take the
+  nearest section.
+* Each side is the half circuit of the differential mode, so the model amplifies a common-mode
+  signal as it does a differential one. Drive it differentially, and do not read its common-mode
+  gain or rejection.
+* A change of band_sel takes effect at once. The transistor circuit's driver charges the switch
+  nodes first and settles within the times of the results table, which the model does not show.
+* In the run named under Results, the model's gain in power-down reads 2.5 dB to 5.0 dB above the
+  transistors', so it overstates the signal that passes a powered-down corduo.
+* Its compression comes from the fitted cubic and headroom terms. The compression section compares
+  its P1dB with the transistor record, and the blocker section gives the power beyond which its
+  gate swing leaves the fitted range.
+* It has no mismatch, no ESD device and no kit device, so it does not replace the transistor
+  circuit for sign-off.
+
 Notes
 -----
 
