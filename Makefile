@@ -1,23 +1,48 @@
 # corduo build and checks
 
-PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+
+# Python from a virtual environment under build/, made from requirements.txt
+# The machine's python3 may refuse pip installs (PEP 668), so every target runs the environment's.
+# Its bin folder comes first on PATH, so the signoff benches' "python3" posts and commands, which
+# signoff starts through bash with the PATH that it was given, run on it too. The environment is
+# made from the python3 on PATH, or from its base interpreter where that is a virtual environment.
+SYSTEM_PYTHON := $(shell python3 -c 'import sys; print(sys._base_executable)' 2>/dev/null)
+VENV := build/venv
+VENV_READY := $(VENV)/requirements.txt
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch offbias driver standby offgain wake24 wake52 wake_signal
 
-.PHONY: all gmid model results check test signoff pending offcap crossings layout layout-png datasheet sparams p1db-record blocker clean
+.PHONY: all venv gmid model results check test signoff pending offcap crossings layout layout-png datasheet sparams p1db-record blocker clean
 
-all: gmid model results
+all: venv gmid model results
+
+# the virtual environment, made again when requirements.txt changes
+# The copy of requirements.txt marks an environment whose installs finished.
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	@test -n "$(SYSTEM_PYTHON)" || { echo "venv: no python3 on PATH"; exit 1; }
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
+
+# every target that runs Python, or signoff's Python posts, waits for the environment
+results test signoff crossings datasheet sparams p1db-record blocker: | $(VENV_READY)
 
 # gm/ID tables that the sizes come from
 gmid: build/gmid/nmos_l0.13u_tt.csv
 
-build/gmid/nmos_l0.13u_tt.csv: scripts/gmid.py
+build/gmid/nmos_l0.13u_tt.csv: scripts/gmid.py | $(VENV_READY)
 	$(PYTHON) scripts/gmid.py --out build/gmid
 
 # every bench once at the typical corner, as a table
-results: gmid layout
+results: gmid layout model
 	$(PYTHON) scripts/results.py --corner tt $(BENCHES)
 
 # the test command
@@ -52,13 +77,13 @@ build/model/corduo.osdi: model/corduo.va
 # drawn core, from the kit's PCells
 layout: build/gds/lna_core.gds
 
-build/gds/lna_core.gds: layout/lna_core.py
+build/gds/lna_core.gds: layout/lna_core.py | $(VENV_READY)
 	$(PYTHON) layout/lna_core.py --out $@
 
 # picture of the drawn core for the datasheet
 layout-png: doc/lna_core_layout.png
 
-doc/lna_core_layout.png: layout/plot.py build/gds/lna_core.gds
+doc/lna_core_layout.png: layout/plot.py build/gds/lna_core.gds | $(VENV_READY)
 	$(PYTHON) layout/plot.py build/gds/lna_core.gds $@
 
 pending:

@@ -158,14 +158,16 @@ tap_resistor_narrow.patch, the centre-tap resistor a tenth as wide, is kept as a
 
 ## Running it
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice, OpenVAF, Magic, Netgen, KLayout with its Python module, Python 3 and `signoff`, the project's sign-off tool. On a fresh machine these two commands install the Python packages, run the tests and sign off:
+You need the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice, OpenVAF, Magic, Netgen, KLayout with its Python module, Python 3 with its venv module (Debian's python3-venv) and `signoff`, the project's sign-off tool. On a fresh machine these two commands set up, print the results and sign off:
 
 ```
-python3 -m pip install -r requirements.txt
+make
 make check
 ```
 
-`make check` is the test command. It runs pytest on the measurement package and the model's fit, draws the core, compiles the model, then runs `signoff run` on every configuration in signoff/ side by side, each into its own log under build/logs, which it prints when all have ended, then prints `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. A binding row listed in `signoff/pending` makes the verdict SIGNOFF OPEN; the items listed now bind nothing. `.ci/run` does the same with the installs that CI needs.
+`make` makes a virtual environment in build/venv from requirements.txt with the python3 on your PATH, then builds the gm/ID tables, draws the core, compiles the model and prints the results table at tt. It makes the environment once, and again whenever requirements.txt changes, so you never install into the machine's own Python, which Debian refuses (PEP 668). Every target runs its scripts on that environment. The Makefile also puts build/venv/bin first on PATH, because signoff starts each bench's `post` and `command` through bash with the PATH that it was given, so their `python3` is the environment's too. When you run `signoff sim` by hand, activate the environment first (`. build/venv/bin/activate`).
+
+`make check` is the test command. It runs pytest on the measurement package and the model's fit, draws the core, compiles the model, then runs `signoff run` on every configuration in signoff/ side by side, each into its own log under build/logs, which it prints when all have ended, then prints `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. A binding row listed in `signoff/pending` makes the verdict SIGNOFF OPEN; the items listed now bind nothing. `.ci/run` installs python3-venv where python3 cannot make a virtual environment with pip, then calls `make check`.
 
 | target | what it does |
 |---|---|
