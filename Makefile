@@ -41,9 +41,11 @@ gmid: build/gmid/nmos_l0.13u_tt.csv
 build/gmid/nmos_l0.13u_tt.csv: scripts/gmid.py | $(VENV_READY)
 	$(PYTHON) scripts/gmid.py --out build/gmid
 
-# every bench once at the typical corner, as a table
+# every bench once at the typical corner, as a table, RESULTS_JOBS benches at a time
+RESULTS_JOBS ?= 4
+
 results: gmid layout model
-	$(PYTHON) scripts/results.py --corner tt $(BENCHES)
+	$(PYTHON) scripts/results.py --corner tt --jobs $(RESULTS_JOBS) $(BENCHES)
 
 # the test command
 check: test signoff pending

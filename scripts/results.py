@@ -2,10 +2,16 @@
 """Typical-corner results table"""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+CONFIGURATION = Path("signoff/corduo.toml")
 
 # the figures of each bench that the table shows, with their units
 FIGURES = {
@@ -30,10 +36,75 @@ LARGEST_OVER_SUPPLIES = {"standby"}
 PAIR = re.compile(r"(\w+)=([-+0-9.eE]+|nan|inf)")
 
 
+class ConfigurationError(Exception):
+    """A configuration whose rows the table cannot use."""
+
+
+@dataclass
+class Bound:
+    row: str
+    kind: str  # "min" or "max"
+    value: float
+    unit: str
+    stretch: bool
+
+    def text(self):
+        words = "at least" if self.kind == "min" else "at most"
+        return f"{words} {self.value:g}{' ' + self.unit if self.unit else ''}"
+
+    def margin(self, figure):
+        """How far the figure lies inside the bound; negative outside it."""
+        return figure - self.value if self.kind == "min" else self.value - figure
+
+
+def load_rows(path, seen=None):
+    """The [[spec]] rows of a configuration and of every file that it includes, in order."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        raise ConfigurationError(f"{path} includes itself")
+    seen.add(path.resolve())
+    if not path.is_file():
+        raise ConfigurationError(f"{path}: no such configuration")
+    try:
+        with path.open("rb") as handle:
+            document = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigurationError(f"{path}: unreadable ({error})") from None
+    # Included paths are relative to the project's root, as signoff reads them.
+    includes = document.get("include", [])
+    rows = []
+    for include in [includes] if isinstance(includes, str) else includes:
+        rows += load_rows(include, seen)
+    for row in document.get("spec", []):
+        if "figure" not in row or not ("min" in row or "max" in row):
+            raise ConfigurationError(f"{path}: row {row.get('name', '?')} has no figure or no min or max")
+        rows.append(row | {"source": str(path)})
+    return rows
+
+
+def bounds_at(rows, corner):
+    """The bounds on each figure, (bench, name), that hold at one corner without mismatch samples.
+
+    A row that names its corners holds only at those. Rows judged over samples are left out,
+    because this table runs none.
+    """
+    bounds = {}
+    for row in rows:
+        if row.get("samples") or corner not in row.get("corners", [corner]):
+            continue
+        bench, _, name = row["figure"].partition(".")
+        for kind in ("min", "max"):
+            if kind in row:
+                bounds.setdefault((bench, name), []).append(
+                    Bound(row["name"], kind, float(row[kind]), row.get("unit", ""), bool(row.get("stretch"))))
+    return bounds
+
+
 def simulate(bench, corner):
     """One bench at one corner through signoff sim; its figures by name."""
     print(f"results: running {bench} at {corner}", flush=True)
-    done = subprocess.run(["signoff", "sim", "signoff/corduo.toml", bench, "--corner", corner, "--samples", "0"],
+    done = subprocess.run(["signoff", "sim", str(CONFIGURATION), bench, "--corner", corner, "--samples", "0"],
                           capture_output=True, text=True)
     # read the run's line, "BENCH CORNER: name=value, ...", or one a supply, "BENCH CORNER vdd=V: ..."
     values = {}
@@ -46,6 +117,45 @@ def simulate(bench, corner):
     return bench, done.returncode, values, done.stdout + done.stderr
 
 
+def number(value, unit):
+    return f"{value:.4g}{' ' + unit if unit else ''}"
+
+
+def table(outcomes, bounds, corner):
+    """The table's lines, the figures not measured and the rows that fail, from the benches' outcomes."""
+    lines = ["| bench | figure | value | limit | margin | rows |", "|---|---|---|---|---|---|"]
+    goals, missing, failing = [], [], []
+    for bench, code, values, _ in outcomes:
+        for name, unit in FIGURES.get(bench, []):
+            binding = [bound for bound in bounds.get((bench, name), []) if not bound.stretch]
+            for bound in bounds.get((bench, name), []):
+                if bound.unit != unit:
+                    raise ConfigurationError(f"row {bound.row} gives {bench}.{name} in '{bound.unit}', "
+                                             f"the bench prints '{unit}'")
+            limit = "; ".join(dict.fromkeys(bound.text() for bound in binding))
+            rows = ", ".join(dict.fromkeys(bound.row for bound in binding))
+            if code != 0 or name not in values:
+                missing.append(f"{bench}.{name}")
+                lines.append(f"| {bench} | {name} | not measured | {limit} | | {rows} |")
+                continue
+            value = values[name]
+            # the tightest bound gives the margin
+            margin = ""
+            if binding:
+                tightest = min(binding, key=lambda bound: bound.margin(value))
+                distance = tightest.margin(value)
+                margin = number(distance, unit)
+                if not distance >= 0 or math.isnan(value):
+                    margin += f", FAILS {tightest.row}"
+                    failing.append(f"{bench}.{name} ({tightest.row})")
+            lines.append(f"| {bench} | {name} | {number(value, unit)} | {limit} | {margin} | {rows} |")
+            for bound in bounds.get((bench, name), []):
+                if bound.stretch:
+                    met = "met" if bound.margin(value) >= 0 else "not met"
+                    goals.append(f"{bound.row}: {bench}.{name} {bound.text()}, {number(value, unit)}, {met}")
+    return lines, goals, missing, failing
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("benches", nargs="+")
@@ -53,23 +163,36 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     options = parser.parse_args()
 
+    try:
+        bounds = bounds_at(load_rows(CONFIGURATION), options.corner)
+    except ConfigurationError as error:
+        sys.exit(f"results: {error}")
     with ThreadPoolExecutor(options.jobs) as pool:
         outcomes = list(pool.map(lambda bench: simulate(bench, options.corner), options.benches))
 
-    failed = False
+    try:
+        lines, goals, missing, failing = table(outcomes, bounds, options.corner)
+    except ConfigurationError as error:
+        sys.exit(f"results: {error}")
     print(f"\ncorduo at {options.corner}, lna_core extracted, from signoff sim\n")
-    print(f"| bench | figure | value |\n|---|---|---|")
-    for bench, code, values, log in outcomes:
-        for name, unit in FIGURES.get(bench, []):
-            if code != 0 or name not in values:
-                failed = True
-                print(f"| {bench} | {name} | not measured |")
-            else:
-                print(f"| {bench} | {name} | {values[name]:.4g} {unit} |")
-    if failed:
+    print(f"Limits are the rows of {CONFIGURATION} and the files that it includes, those that hold at "
+          f"{options.corner}. Rows judged over mismatch samples are left out, because this table runs none. "
+          "A figure with no row shows no limit.\n")
+    print("\n".join(lines))
+    if goals:
+        print("\nStretch goals, which gate nothing:")
+        for goal in goals:
+            print(f"- {goal}")
+    if failing:
+        print(f"\n{len(failing)} figures FAIL their limits at {options.corner}: {', '.join(failing)}")
+    else:
+        print(f"\nEvery {'measured ' if missing else ''}figure with a limit holds it at {options.corner}.")
+    if missing:
+        print(f"{len(missing)} figures were not measured, so their limits are not judged: {', '.join(missing)}")
         for bench, code, values, log in outcomes:
             if code != 0:
                 print(f"\n{bench} failed; the end of its output:\n{log[-1500:]}", file=sys.stderr)
+    if missing or failing:
         sys.exit(1)
 
 

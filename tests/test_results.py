@@ -1,0 +1,167 @@
+"""Typical-corner results table: limits from the configuration"""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_script():
+    spec = importlib.util.spec_from_file_location("results", ROOT / "scripts" / "results.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+results = load_script()
+
+LIMITS = """
+kind = "models"
+[[spec]]
+name = "gain_2g4"
+figure = "ac24.gain_db"
+min = 16
+unit = "dB"
+[[spec]]
+name = "nf_2g4"
+figure = "noise24.nf_db"
+max = 5.0
+unit = "dB"
+[[spec]]
+name = "nf_2g4_stretch"
+figure = "noise24.nf_db"
+max = 3.5
+unit = "dB"
+corners = ["tt"]
+stretch = true
+[[spec]]
+name = "supply_power"
+figure = "power.supply_mw"
+max = 14
+unit = "mW"
+corners = ["tt"]
+"""
+
+OWN = """
+include = "limits.toml"
+[[spec]]
+name = "gain_2g4_mismatch_hot"
+figure = "ac24.gain_db"
+min = 17
+unit = "dB"
+samples = 12
+corners = ["ss_hot"]
+[[spec]]
+name = "gain_2g4_hot"
+figure = "ac24.gain_db"
+min = 16.5
+unit = "dB"
+corners = ["ss_hot"]
+"""
+
+
+@pytest.fixture
+def configuration(tmp_path, monkeypatch):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "own.toml").write_text(OWN)
+    # Included paths are relative to the project's root, the working folder.
+    monkeypatch.chdir(tmp_path)
+    return Path("own.toml")
+
+
+def outcome(bench, values, code=0):
+    return bench, code, values, ""
+
+
+def test_rows_come_from_the_configuration_and_its_includes(configuration):
+    rows = results.load_rows(configuration)
+    assert [row["name"] for row in rows] == ["gain_2g4", "nf_2g4", "nf_2g4_stretch", "supply_power",
+                                             "gain_2g4_mismatch_hot", "gain_2g4_hot"]
+
+
+def test_bounds_hold_at_their_corners_without_samples(configuration):
+    rows = results.load_rows(configuration)
+    typical = results.bounds_at(rows, "tt")
+    assert [bound.row for bound in typical["ac24", "gain_db"]] == ["gain_2g4"]
+    assert [(bound.row, bound.stretch) for bound in typical["noise24", "nf_db"]] == [("nf_2g4", False), ("nf_2g4_stretch", True)]
+    hot = results.bounds_at(rows, "ss_hot")
+    assert [bound.row for bound in hot["ac24", "gain_db"]] == ["gain_2g4", "gain_2g4_hot"]
+    assert ("power", "supply_mw") not in hot
+
+
+def test_table_gives_limit_and_margin(configuration):
+    bounds = results.bounds_at(results.load_rows(configuration), "tt")
+    lines, goals, missing, failing = results.table(
+        [outcome("ac24", {"gain_db": 19.92, "isolation_db": 22.7, "s11_db": -15.46}),
+         outcome("noise24", {"nf_db": 2.65}), outcome("power", {"supply_mw": 12.31})], bounds, "tt")
+    print("\n".join(lines))
+    assert "| ac24 | gain_db | 19.92 dB | at least 16 dB | 3.92 dB | gain_2g4 |" in lines
+    assert "| ac24 | isolation_db | 22.7 dB |  |  |  |" in lines
+    assert "| noise24 | nf_db | 2.65 dB | at most 5 dB | 2.35 dB | nf_2g4 |" in lines
+    assert "| power | supply_mw | 12.31 mW | at most 14 mW | 1.69 mW | supply_power |" in lines
+    assert goals == ["nf_2g4_stretch: noise24.nf_db at most 3.5 dB, 2.65 dB, met"]
+    assert missing == [] and failing == []
+
+
+def test_tightest_bound_gives_the_margin_at_another_corner(configuration):
+    bounds = results.bounds_at(results.load_rows(configuration), "ss_hot")
+    lines, _, _, failing = results.table([outcome("ac24", {"gain_db": 16.3, "isolation_db": 20.0, "s11_db": -13.0})],
+                                         bounds, "ss_hot")
+    assert "| ac24 | gain_db | 16.3 dB | at least 16 dB; at least 16.5 dB | -0.2 dB, FAILS gain_2g4_hot | " \
+           "gain_2g4, gain_2g4_hot |" in lines
+    assert failing == ["ac24.gain_db (gain_2g4_hot)"]
+
+
+def test_two_rows_of_one_bound_show_it_once(configuration):
+    Path("own.toml").write_text(OWN + '[[spec]]\nname = "gain_2g4_again"\nfigure = "ac24.gain_db"\nmin = 16\nunit = "dB"\n')
+    bounds = results.bounds_at(results.load_rows(configuration), "tt")
+    lines, _, _, _ = results.table([outcome("ac24", {"gain_db": 19.92})], bounds, "tt")
+    assert "| ac24 | gain_db | 19.92 dB | at least 16 dB | 3.92 dB | gain_2g4, gain_2g4_again |" in lines
+
+
+def test_failing_and_unmeasured_figures_are_marked(configuration):
+    bounds = results.bounds_at(results.load_rows(configuration), "tt")
+    lines, goals, missing, failing = results.table(
+        [outcome("noise24", {"nf_db": 5.2}), outcome("power", {}, code=1)], bounds, "tt")
+    assert "| noise24 | nf_db | 5.2 dB | at most 5 dB | -0.2 dB, FAILS nf_2g4 | nf_2g4 |" in lines
+    assert "| power | supply_mw | not measured | at most 14 mW | | supply_power |" in lines
+    assert goals == ["nf_2g4_stretch: noise24.nf_db at most 3.5 dB, 5.2 dB, not met"]
+    assert missing == ["power.supply_mw"] and failing == ["noise24.nf_db (nf_2g4)"]
+
+
+def test_nan_fails_its_limit(configuration):
+    bounds = results.bounds_at(results.load_rows(configuration), "tt")
+    _, _, _, failing = results.table([outcome("noise24", {"nf_db": float("nan")})], bounds, "tt")
+    assert failing == ["noise24.nf_db (nf_2g4)"]
+
+
+def test_row_in_another_unit_fails(configuration):
+    Path("limits.toml").write_text(LIMITS.replace('unit = "mW"', 'unit = "W"'))
+    bounds = results.bounds_at(results.load_rows(configuration), "tt")
+    with pytest.raises(results.ConfigurationError, match="in 'W', the bench prints 'mW'"):
+        results.table([outcome("power", {"supply_mw": 12.31})], bounds, "tt")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("include = \"missing.toml\"\n", "missing.toml: no such configuration"),
+    ("include = \"own.toml\"\n", "includes itself"),
+    ("[[spec]]\nname = \"x\"\nfigure = \"ac24.gain_db\"\n", "no figure or no min or max"),
+    ("[[spec\n", "unreadable"),
+], ids=["missing include", "loop", "no bound", "garbled"])
+def test_bad_configuration_fails(configuration, text, message):
+    Path("own.toml").write_text(text)
+    with pytest.raises(results.ConfigurationError, match=message):
+        results.load_rows(configuration)
+
+
+def test_project_configuration_bounds_the_typical_figures(monkeypatch):
+    print("every row of the project's configuration reads, and the tt table's main figures have limits")
+    monkeypatch.chdir(ROOT)
+    bounds = results.bounds_at(results.load_rows(results.CONFIGURATION), "tt")
+    assert [bound.value for bound in bounds["ac24", "gain_db"] if not bound.stretch] == [16.0]
+    assert ("driver", "static_ma") in bounds
+    for bench, figures in results.FIGURES.items():
+        for name, unit in figures:
+            assert all(bound.unit == unit for bound in bounds.get((bench, name), [])), f"{bench}.{name}"

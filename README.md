@@ -171,7 +171,7 @@ make check
 
 | target | what it does |
 |---|---|
-| `make` | builds the gm/ID tables, draws the core and prints the tt results table from `signoff sim` of each bench |
+| `make` | makes build/venv, builds the gm/ID tables, draws the core, compiles the model and prints the tt results table from `signoff sim` of each bench, each figure beside its limit and margin from the rows of signoff/corduo.toml and the limits that it includes |
 | `make layout` | draws lna_core into build/gds/lna_core.gds |
 | `make layout-png` | writes the layout picture doc/lna_core_layout.png |
 | `make crossings` | runs ac24, ac52, noise24, noise52 and stability at four process-against-passives crossings and writes doc/crossings.rst |
