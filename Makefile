@@ -112,10 +112,16 @@ datasheet:
 	$(if $(filter-out optional required,$(RECORDS)),$(error RECORDS is optional or required, not $(RECORDS)))
 	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUN) --out doc $(if $(filter required,$(RECORDS)),--expect-records)
 
-# S-parameter files of the Q-10 variant in both states, at tt with the core extracted
+# S-parameter files of the Q-10 variant in both states at every corner, with the core extracted
+# The AC runs of the sparams record are those of the stability bench, without its ring-down.
+SPARAMS_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+SPARAMS_RUN := signoff sim records/corduo_records.toml sparams --corner $(SPARAMS_CORNERS) --samples 0 -j 2 --out build/sparams/run
+
 sparams: layout model
-	signoff sim signoff/corduo.toml stability --corner tt --samples 0 --out build/sparams/run
-	PYTHONPATH=. $(PYTHON) scripts/sparams.py --run build/sparams/run --corner tt --out build/sparams
+	rm -rf build/sparams
+	$(SPARAMS_RUN)
+	$(PYTHON) scripts/sparams.py --run build/sparams/run --corners $(SPARAMS_CORNERS) --out build/sparams \
+	  --command "make sparams, which ran $(SPARAMS_RUN)"
 
 # transistor power sweeps at tt and ff_hot, outside CI, into build/records/p1db.txt, with the
 # model's sweep at the same corners beside them
