@@ -105,12 +105,18 @@ crossings:
 
 # datasheet plots from a signoff run folder, or several single-bench folders
 # Set RECORDS=required once the compression and blocker records are made, so a missing one fails.
+# The plots name the run's commit, HEAD of the git repository that holds the run unless
+# DATASHEET_COMMIT names it, and its command, signoff run of the configuration in its report.json
+# unless DATASHEET_COMMAND names it, as it must for folders of signoff sim.
 DATASHEET_RUN ?= build/signoff/corduo
+DATASHEET_COMMIT ?=
+DATASHEET_COMMAND ?=
 RECORDS ?= optional
 
 datasheet:
 	$(if $(filter-out optional required,$(RECORDS)),$(error RECORDS is optional or required, not $(RECORDS)))
-	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUN) --out doc $(if $(filter required,$(RECORDS)),--expect-records)
+	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUN) --out doc $(if $(filter required,$(RECORDS)),--expect-records) \
+	  $(if $(DATASHEET_COMMIT),--commit "$(DATASHEET_COMMIT)") $(if $(DATASHEET_COMMAND),--command "$(DATASHEET_COMMAND)")
 
 # S-parameter files of the Q-10 variant in both states at every corner, with the core extracted
 # The AC runs of the sparams record are those of the stability bench, without its ring-down.

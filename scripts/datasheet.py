@@ -3,7 +3,9 @@
 
 import argparse
 import csv
+import json
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -123,15 +125,51 @@ def run_conditions(run, corner):
     return f"{corner} ({process}, {supply}, {temperature})"
 
 
-def find_runs(folders, corners, benches):
-    """Each (bench, corner) run in the folders, with the folder's figures."""
+def git(folder, *arguments):
+    """The output of a git command run in folder, or None where it fails."""
+    done = subprocess.run(["git", *arguments], cwd=folder, capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else None
+
+
+def run_commit(folder, given=None):
+    """The commit that made a run: the one given, or HEAD of the git repository that holds the folder."""
+    if given:
+        return given
+    head = git(folder, "rev-parse", "--short=7", "HEAD")
+    if head is None:
+        raise DatasheetError(f"{folder}: lies in no git repository, and --commit names no commit")
+    changed = git(folder, "status", "--porcelain", "--untracked-files=no")
+    if changed is None:
+        raise DatasheetError(f"{folder}: git status failed")
+    return head + (" with uncommitted changes" if changed else "")
+
+
+def run_command(folder, given=None):
+    """The command that made a run: the one given, or signoff run of the configuration that report.json names."""
+    if given:
+        return given
+    path = folder / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"{folder}: no report.json tells which signoff run made it; give --command")
+    try:
+        name = json.loads(path.read_text())["name"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path}: unreadable ({error})") from None
+    if not isinstance(name, str) or not re.fullmatch(r"\w[\w.+-]*", name):
+        raise DatasheetError(f"{path}: names no configuration")
+    return f"signoff run signoff/{name}.toml"
+
+
+def find_runs(folders, corners, benches, commit=None, command=None):
+    """Each (bench, corner) run in the folders, with the folder's figures and the commit and command that made it."""
     runs = {}
     for folder in folders:
         folder = Path(folder)
         if not (folder / "spec").is_dir():
             raise DatasheetError(f"{folder}: not a signoff run folder (no spec/)")
         values = read_values(folder)
-        say(f"reading {shown(folder)}")
+        origin = f"{run_command(folder, command)} at commit {run_commit(folder, commit)}"
+        say(f"reading {shown(folder)}, made by {origin}")
         for bench in benches:
             bench_folder = folder / "spec" / bench
             if not bench_folder.is_dir():
@@ -146,7 +184,7 @@ def find_runs(folders, corners, benches):
                 if (bench, corner) in runs:
                     raise DatasheetError(f"{bench} at {corner} is in both {shown(runs[bench, corner]['folder'])} "
                                          f"and {shown(folder)}")
-                runs[bench, corner] = {"folder": folder, "run": run, "values": values,
+                runs[bench, corner] = {"folder": folder, "run": run, "values": values, "origin": origin,
                                        "view": run_view(run), "conditions": run_conditions(run, corner)}
     missing = [f"{bench} at {corner}" for bench in benches for corner in corners if (bench, corner) not in runs]
     if missing:
@@ -217,11 +255,12 @@ def limit_of(row):
 
 
 def footer(figure, entries, corners, note=""):
-    """Run folders and views of the curves, in small text at the bottom."""
-    folders = sorted({shown(entry["folder"]) for entry in entries})
+    """The commands and commits that made the curves, and their views, in small text at the bottom."""
+    origins = sorted({entry["origin"] for entry in entries})
     views = sorted({entry["view"] for entry in entries})
-    text = (f"From signoff runs in {', '.join(folders)}. View: {'; '.join(views)}. "
+    text = (f"From {'; '.join(origins)}. View: {'; '.join(views)}. "
             f"Worst of {', '.join(corners)}.{note}")
+    say(f"  footer: {text}")
     figure.text(0.01, 0.01, text, fontsize=5.5, ha="left", va="bottom", wrap=True)
 
 
@@ -405,6 +444,9 @@ def main(arguments=None):
     parser.add_argument("--blocker", type=Path, default=RECORDS / "blocker.txt")
     parser.add_argument("--expect-records", action="store_true",
                         help="fail when a compression or blocker record is missing")
+    parser.add_argument("--commit", help="the commit that made the runs; default HEAD of the repository that holds them")
+    parser.add_argument("--command", help="the command that made the runs; default signoff run of the configuration "
+                                          "that a folder's report.json names")
     options = parser.parse_args(arguments)
 
     try:
@@ -414,7 +456,7 @@ def main(arguments=None):
         if not options.out.is_dir():
             raise DatasheetError(f"{options.out}: no such folder")
         benches = [names[key] for names in STATES.values() for key in ("ac", "noise")]
-        runs = find_runs(options.folders, corners, benches)
+        runs = find_runs(options.folders, corners, benches, options.commit, options.command)
 
         # curves of the runs
         say("reading the AC and noise runs")

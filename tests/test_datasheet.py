@@ -80,15 +80,19 @@ def write_benches(folder, values, benches, corners):
 
 
 def whole_run(tmp_path, values):
+    """A folder as signoff run leaves it, with its report naming the configuration."""
     folder = tmp_path / "run"
     write_benches(folder, values, ["ac24", "ac52", "noise24", "noise52"], CORNERS)
+    (folder / "report.json").write_text('{"name": "corduo", "verdict": "PASS"}\n')
     return folder
 
 
-def run_script(tmp_path, *arguments):
+def run_script(tmp_path, *arguments, commit="1234abc"):
+    """Run the script from tmp_path, which lies in no git repository, so the commit is given unless None."""
     out = tmp_path / "doc"
     out.mkdir(exist_ok=True)
-    done = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments), "--out", str(out)],
+    given = ["--commit", commit] if commit else []
+    done = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments), "--out", str(out), *given],
                           cwd=tmp_path, capture_output=True, text=True)
     print(done.stdout[-3000:], done.stderr[-2000:])
     return done, out
@@ -129,16 +133,66 @@ def test_single_bench_folders_read_as_one_run(tmp_path):
             folder = tmp_path / f"{bench}_{corner}"
             write_benches(folder, values, [bench], [corner])
             folders.append(folder)
-    done, out = run_script(tmp_path, *folders)
+    done, out = run_script(tmp_path, *folders, "--command", "signoff sim signoff/corduo.toml BENCH --corner CORNER")
     assert done.returncode == 0, done.stderr
     assert all((out / name).is_file() for name in PLOTS)
+    assert "From signoff sim signoff/corduo.toml BENCH --corner CORNER at commit 1234abc." in done.stdout
+
+
+def test_footer_names_the_command_and_commit_not_the_folder(tmp_path):
+    done, _ = run_script(tmp_path, whole_run(tmp_path, figures()))
+    assert done.returncode == 0, done.stderr
+    footers = [line for line in done.stdout.splitlines() if "footer:" in line]
+    assert len(footers) == 3
+    for line in footers:
+        assert "From signoff run signoff/corduo.toml at commit 1234abc. View: lna_core extracted by Magic" in line
+        assert str(tmp_path) not in line and "run" not in line.split("footer:")[1].split("signoff run")[1]
+
+
+def git(folder, *arguments):
+    subprocess.run(["git", "-c", "user.name=corduo", "-c", "user.email=corduo@example.invalid", *arguments],
+                   cwd=folder, check=True, capture_output=True)
+
+
+def test_commit_comes_from_the_repository_that_holds_the_run(tmp_path):
+    print("a run folder inside a git repository, named by its HEAD, and marked once a tracked file changes")
+    project = tmp_path / "project"
+    folder = whole_run(project / "build", figures())
+    (project / "README.md").write_text("corduo\n")
+    git(project, "init", "-q")
+    git(project, "add", "README.md")
+    git(project, "commit", "-q", "-m", "Start")
+    head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=project, capture_output=True,
+                          text=True).stdout.strip()
+    done, _ = run_script(tmp_path, folder, commit=None)
+    assert done.returncode == 0, done.stderr
+    assert f"From signoff run signoff/corduo.toml at commit {head}. View" in done.stdout
+    (project / "README.md").write_text("corduo, changed\n")
+    done, _ = run_script(tmp_path, folder, commit=None)
+    assert f"at commit {head} with uncommitted changes. View" in done.stdout
+
+
+def test_run_with_no_commit_fails(tmp_path):
+    done, out = run_script(tmp_path, whole_run(tmp_path, figures()), commit=None)
+    assert done.returncode != 0 and "lies in no git repository, and --commit names no commit" in done.stderr
+    assert not any((out / name).exists() for name in PLOTS)
+
+
+def test_run_with_no_command_fails(tmp_path):
+    folder = whole_run(tmp_path, figures())
+    (folder / "report.json").unlink()
+    done, _ = run_script(tmp_path, folder)
+    assert done.returncode != 0 and "no report.json tells which signoff run made it" in done.stderr
+    (folder / "report.json").write_text("{}\n")
+    done, _ = run_script(tmp_path, folder)
+    assert done.returncode != 0 and "report.json: unreadable" in done.stderr
 
 
 def test_same_run_in_two_folders_fails(tmp_path):
     folder = whole_run(tmp_path, figures())
     other = tmp_path / "other"
     write_benches(other, figures(), ["ac24"], ["tt"])
-    done, _ = run_script(tmp_path, folder, other)
+    done, _ = run_script(tmp_path, folder, other, "--command", "signoff sim signoff/corduo.toml ac24 --corner tt")
     assert done.returncode != 0 and "ac24 at tt is in both" in done.stderr
 
 
