@@ -243,16 +243,20 @@ def write_parameters(folder, values):
     (folder / "parameters.spice").write_text("\n".join(lines) + "\n")
 
 
-def write_drive(folder, powers):
-    """Stepped tone amplitude: one step per power, each held STEP_SECONDS."""
-    points = [(0.0, compression.peak_emf(powers[0]))]
-    for index, power in enumerate(powers):
-        start = index * STEP_SECONDS
-        amplitude = compression.peak_emf(power)
+def staircase(amplitudes, step_seconds):
+    """PWL points of a staircase: one step per amplitude, each held step_seconds after a 10 ps edge."""
+    points = [(0.0, amplitudes[0])]
+    for index, amplitude in enumerate(amplitudes):
+        start = index * step_seconds
         if index:
             points.append((start + 10e-12, amplitude))
-        points.append((start + STEP_SECONDS, amplitude))
-    pwl = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+        points.append((start + step_seconds, amplitude))
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def write_drive(folder, powers):
+    """Stepped tone amplitude: one step per power, each held STEP_SECONDS."""
+    pwl = staircase([compression.peak_emf(power) for power in powers], STEP_SECONDS)
     step = 1 / (CENTRE_LOW * POINTS_PER_PERIOD)
     lines = [
         f".param tone_frequency={CENTRE_LOW:.6g} step_time={step:.6g} stop_time={len(powers) * STEP_SECONDS:.6g}",

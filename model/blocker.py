@@ -2,11 +2,10 @@
 
 import os
 import resource
-import sys
 
 import numpy as np
 
-from measure import MeasureError, checks, compression, ngspice, tones
+from measure import MeasureError, checks, compression, ngspice, post, tones
 from model import bench
 
 # small tone and blocker, Hz and dBm
@@ -40,9 +39,6 @@ POINTS_PER_PERIOD = 24
 # a fit whose residual comes within this of the small tone is void, dB
 RESIDUAL_MARGIN_DB = 20.0
 
-# desensitisation that the record picks, dB
-DESENSE_DB = 1.0
-
 RECORD = "blocker.txt"
 
 
@@ -59,13 +55,7 @@ def child_cpu_seconds():
 def write_drive(folder, powers):
     """Blocker EMF against time: no blocker in the first step, then one step per power."""
     amplitudes = [0.0] + [compression.peak_emf(power) for power in powers]
-    points = [(0.0, amplitudes[0])]
-    for index, amplitude in enumerate(amplitudes):
-        start = index * STEP_SECONDS
-        if index:
-            points.append((start + 10e-12, amplitude))
-        points.append((start + STEP_SECONDS, amplitude))
-    pwl = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    pwl = bench.staircase(amplitudes, STEP_SECONDS)
     step = 1 / (max(FITTED) * POINTS_PER_PERIOD)
     lines = [
         f".param signal_frequency={SIGNAL_FREQUENCY:.6g} blocker_frequency={BLOCKER_FREQUENCY:.6g}",
@@ -105,25 +95,27 @@ def peak_in_window(time, signal, start, stop):
     return float(np.max(np.abs(signal[inside])))
 
 
-def desense_power(powers, drops, level=DESENSE_DB):
-    """Blocker power at which the drop first reaches level, interpolated linearly between steps.
+def desense_power(powers, gains):
+    """Blocker power at which the small tone's gain first falls 1 dB under its gain without the blocker.
 
-    The powers must rise strictly. A sweep that never reaches level fails, as does one whose
-    lowest power is already there.
+    gains holds the gain without the blocker first, then one per power; the powers must rise
+    strictly. compression.one_db_point picks and interpolates the point, so a sweep that never
+    falls 1 dB fails, as does one that first rises 1 dB. The step without a blocker stands one
+    step under the sweep only to give it a level, so a point that would lie between it and the
+    lowest power fails instead.
     """
     power = checks.scale(powers, "blocker power")
-    drop = checks.matching(power, checks.vector(drops, "gain drop", allow_complex=False), "gain drop")
-    level = checks.number(level, "level", positive=True)
     if power.size < 2:
         raise MeasureError("a blocker sweep needs at least two steps")
-    reached = np.nonzero(drop >= level)[0]
-    if reached.size == 0:
-        raise MeasureError(f"the gain drops only {drop.max():.2f} dB by {power[-1]:.1f} dBm, never {level:g} dB")
-    index = int(reached[0])
-    if index == 0:
-        raise MeasureError(f"the lowest blocker power, {power[0]:.1f} dBm, already drops the gain {drop[0]:.2f} dB")
-    share = (level - drop[index - 1]) / (drop[index] - drop[index - 1])
-    return float(power[index - 1] + share * (power[index] - power[index - 1]))
+    gain = checks.vector(gains, "gain", allow_complex=False)
+    if gain.size != power.size + 1:
+        raise MeasureError(f"gain: {gain.size} values for {power.size} blocker powers and the step without one")
+    levels = np.concatenate([[2 * power[0] - power[1]], power])
+    point = compression.one_db_point(levels, gain)
+    if point.index == 1:
+        raise MeasureError(f"the lowest blocker power, {power[0]:.1f} dBm, already drops the gain "
+                           f"{gain[0] - gain[1]:.2f} dB")
+    return point.input_dbm
 
 
 def write_record(path, powers, drops, comments):
@@ -172,7 +164,7 @@ def main():
         "written by model/blocker.py",
         "blocker power (dBm), drop of the small tone's gain (dB)",
     ])
-    desense = desense_power(BLOCKER_DBM, drops)
+    desense = desense_power(BLOCKER_DBM, gains)
     swing_at_desense = float(np.interp(desense, BLOCKER_DBM, swings[1:]))
     if swings.max() > bench.SWING_LIMIT:
         log(f"the gate-source swing reaches {swings.max():.3f} V, past the {bench.SWING_LIMIT} V "
@@ -186,7 +178,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"blocker: {error}")
+    post.run(main, "blocker")

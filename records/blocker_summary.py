@@ -1,39 +1,16 @@
 """Blocker record summary"""
 
 import argparse
-import re
 import shutil
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError
-
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+from measure import MeasureError, ngspice, post
 
 
 def say(text):
     print(f"blocker summary: {text}", flush=True)
-
-
-def read_figures(path, names):
-    """Figures printed as 'name = number' in a log; fails on a missing name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such log")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise MeasureError(f"{path}: unparsed figure '{line.strip()}'") from None
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise MeasureError(f"{path}: no {', '.join(missing)}")
-    return figures
 
 
 def read_cpu(path):
@@ -92,10 +69,11 @@ def main(arguments=None):
 
     # read both runs
     say(f"reading {options.model_run} and {options.spot_run}")
-    model = read_figures(options.model_run / "command.log",
-                         ["small_signal_gain_db", "desense_1db_dbm", "gate_source_at_desense_v", "model_cpu_s"])
-    spot = read_figures(options.spot_run / "post.log",
-                        ["blocker_dbm", "gain_clear_db", "gain_blocked_db", "desense_db", "gate_source_peak_v"])
+    # Both print their figures as 'name = number', as ngspice's print does.
+    model = ngspice.read_printed(options.model_run / "command.log",
+                                 ["small_signal_gain_db", "desense_1db_dbm", "gate_source_at_desense_v", "model_cpu_s"])
+    spot = ngspice.read_printed(options.spot_run / "post.log",
+                                ["blocker_dbm", "gain_clear_db", "gain_blocked_db", "desense_db", "gate_source_peak_v"])
     powers, drops = read_curve(options.model_run / "blocker.txt")
     check_spot_power(spot["blocker_dbm"], model["desense_1db_dbm"])
     model_drop = drop_at(powers, drops, spot["blocker_dbm"])
@@ -124,7 +102,4 @@ def main(arguments=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"blocker summary: {error}")
+    post.run(main, "blocker summary")

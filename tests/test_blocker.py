@@ -36,36 +36,58 @@ def two_tone_run(gain, stop=20e-9, drift=0.0, extra=()):
     return time, emf, output
 
 
+def gains_of(drops, clear=20.0):
+    """Gains of the small tone: clear without the blocker, then dropped by each drop."""
+    return np.concatenate([[clear], clear - np.asarray(drops, float)])
+
+
 def test_desense_of_a_known_curve():
     print("drop grows 0.25 dB a dB from -20 dBm, so 1 dB at -16 dBm")
     power = np.arange(-35.0, -4.5, 1.0)
     drop = 0.25 * np.clip(power + 20.0, 0.0, None)
-    assert blocker.desense_power(power, drop) == pytest.approx(-16.0)
+    assert blocker.desense_power(power, gains_of(drop)) == pytest.approx(-16.0)
 
 
 def test_desense_interpolates_between_steps():
-    assert blocker.desense_power([-20.0, -15.0, -10.0], [0.2, 0.6, 1.4]) == pytest.approx(-12.5)
-    assert blocker.desense_power([-20.0, -15.0, -10.0], [0.2, 0.6, 1.4], level=0.4) == pytest.approx(-17.5)
+    assert blocker.desense_power([-20.0, -15.0, -10.0], gains_of([0.2, 0.6, 1.4])) == pytest.approx(-12.5)
+
+
+def test_desense_is_the_compression_pick_of_the_drops():
+    print("the pick equals the old one, first drop at 1 dB and linear between steps, to the last bit")
+    power = np.arange(-35.0, -4.99, 1.0)
+    drop = 0.002 * np.exp((power + 35.0) / 4.3)
+    gains = gains_of(drop, clear=20.4506)
+    drops = gains[0] - gains[1:]
+    index = int(np.nonzero(drops >= 1.0)[0][0])
+    share = (1.0 - drops[index - 1]) / (drops[index] - drops[index - 1])
+    assert blocker.desense_power(power, gains) == power[index - 1] + share * (power[index] - power[index - 1])
 
 
 def test_desense_that_never_reaches_1_db_fails():
     power = np.arange(-35.0, -4.5, 1.0)
-    with pytest.raises(MeasureError, match="never 1 dB"):
-        blocker.desense_power(power, np.linspace(0.0, 0.99, power.size))
+    with pytest.raises(MeasureError, match="never falls 1.0 dB"):
+        blocker.desense_power(power, gains_of(np.linspace(0.0, 0.99, power.size)))
 
 
 def test_desense_at_the_lowest_power_fails():
     with pytest.raises(MeasureError, match="already"):
-        blocker.desense_power([-35.0, -30.0, -25.0], [1.2, 1.5, 2.0])
+        blocker.desense_power([-35.0, -30.0, -25.0], gains_of([1.2, 1.5, 2.0]))
+
+
+def test_desense_after_a_gain_rise_fails():
+    with pytest.raises(MeasureError, match="expands"):
+        blocker.desense_power([-35.0, -30.0, -25.0], gains_of([-1.5, 0.5, 2.0]))
 
 
 def test_unsorted_or_garbled_sweep_fails():
     with pytest.raises(MeasureError):
-        blocker.desense_power([-35.0, -25.0, -30.0], [0.1, 1.5, 0.5])
+        blocker.desense_power([-35.0, -25.0, -30.0], gains_of([0.1, 1.5, 0.5]))
     with pytest.raises(MeasureError):
-        blocker.desense_power([-35.0, -30.0, -25.0], [0.1, np.nan, 1.5])
-    with pytest.raises(MeasureError):
-        blocker.desense_power([-35.0, -30.0, -25.0], [0.1, 1.5])
+        blocker.desense_power([-35.0, -30.0, -25.0], gains_of([0.1, np.nan, 1.5]))
+    with pytest.raises(MeasureError, match="3 values for 3 blocker powers"):
+        blocker.desense_power([-35.0, -30.0, -25.0], gains_of([0.1, 1.5]))
+    with pytest.raises(MeasureError, match="two steps"):
+        blocker.desense_power([-35.0], gains_of([1.5]))
 
 
 def test_gain_of_the_small_tone_under_a_blocker():
@@ -149,16 +171,42 @@ def load_summary():
     return module
 
 
-def test_summary_reads_figures_and_fails_on_a_missing_one(tmp_path):
+def write_summary_runs(tmp_path, model_log, spot_log):
+    model, spot = tmp_path / "model", tmp_path / "spot"
+    model.mkdir(parents=True)
+    spot.mkdir()
+    (model / "command.log").write_text(model_log)
+    (spot / "post.log").write_text(spot_log)
+    powers = np.arange(-35.0, -4.99, 1.0)
+    blocker.write_record(model / "blocker.txt", powers, 0.002 * np.exp((powers + 35.0) / 4.3), ["model at tt"])
+    for name in ("model.cpu", "spot.cpu"):
+        (tmp_path / name).write_text("26.1 0.8\n")
+    return ["--model-cpu", str(tmp_path / "model.cpu"), "--spot-cpu", str(tmp_path / "spot.cpu"),
+            "--out", str(tmp_path / "out"), str(model), str(spot)]
+
+
+MODEL_LOG = ("blocker: running the model\nsmall_signal_gain_db = 20.4506\ndesense_1db_dbm = -9.1800\n"
+             "gate_source_at_desense_v = 0.1063\nmodel_cpu_s = 4.30\n")
+SPOT_LOG = ("blocker_spot: -9.01 dBm of blocker drops the small tone's gain from 20.252 dB to 18.793 dB\n"
+            "blocker_dbm = -9.008\ngain_clear_db = 20.2523\ngain_blocked_db = 18.7935\ndesense_db = 1.4589\n"
+            "gate_source_peak_v = 0.1160\n")
+
+
+def test_summary_reads_both_runs(tmp_path):
     summary = load_summary()
-    log = tmp_path / "command.log"
-    log.write_text("blocker: running the model\ndesense_1db_dbm = -9.3291\nmodel_cpu_s = 2.89\n")
-    assert summary.read_figures(log, ["desense_1db_dbm"]) == {"desense_1db_dbm": -9.3291, "model_cpu_s": 2.89}
+    summary.main(write_summary_runs(tmp_path, MODEL_LOG, SPOT_LOG))
+    text = (tmp_path / "out" / "blocker_summary.txt").read_text()
+    assert "model 1 dB desensitisation          -9.18 dBm" in text
+    assert "transistor gain drop                1.459 dB" in text
+    assert "model command CPU time, fit too     26.9 s" in text
+
+
+def test_summary_fails_on_a_missing_or_garbled_figure(tmp_path):
+    summary = load_summary()
     with pytest.raises(MeasureError, match="no small_signal_gain_db"):
-        summary.read_figures(log, ["small_signal_gain_db"])
-    log.write_text("desense_1db_dbm = nan-ish\n")
+        summary.main(write_summary_runs(tmp_path, MODEL_LOG.replace("small_signal_gain_db", "gain"), SPOT_LOG))
     with pytest.raises(MeasureError, match="unparsed"):
-        summary.read_figures(log, ["desense_1db_dbm"])
+        summary.main(write_summary_runs(tmp_path / "garbled", MODEL_LOG.replace("-9.1800", "nan-ish"), SPOT_LOG))
 
 
 def test_summary_refuses_a_stale_spot_power():
