@@ -1,24 +1,51 @@
 # corduo build and checks
 
-PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+
+# Python from a virtual environment under build/, made from requirements.txt
+# The machine's python3 may refuse pip installs (PEP 668), so every target runs the environment's.
+# Its bin folder comes first on PATH, so the signoff benches' "python3" posts and commands, which
+# signoff starts through bash with the PATH that it was given, run on it too. The environment is
+# made from the python3 on PATH, or from its base interpreter where that is a virtual environment.
+SYSTEM_PYTHON := $(shell python3 -c 'import sys; print(sys._base_executable)' 2>/dev/null)
+VENV := build/venv
+VENV_READY := $(VENV)/requirements.txt
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch offbias driver standby offgain wake24 wake52 wake_signal
 
-.PHONY: all gmid model model-params results check test signoff pending offcap crossings layout layout-png datasheet sparams p1db-record blocker clean
+.PHONY: all venv gmid model model-params results check test signoff pending offcap crossings layout layout-png datasheet sparams p1db-record blocker clean
 
-all: gmid model results
+all: venv gmid model results
+
+# the virtual environment, made again when requirements.txt changes
+# The copy of requirements.txt marks an environment whose installs finished.
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	@test -n "$(SYSTEM_PYTHON)" || { echo "venv: no python3 on PATH"; exit 1; }
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
+
+# every target that runs Python, or signoff's Python posts, waits for the environment
+results test signoff crossings datasheet sparams p1db-record blocker model-params: | $(VENV_READY)
 
 # gm/ID tables that the sizes come from
 gmid: build/gmid/nmos_l0.13u_tt.csv
 
-build/gmid/nmos_l0.13u_tt.csv: scripts/gmid.py
+build/gmid/nmos_l0.13u_tt.csv: scripts/gmid.py | $(VENV_READY)
 	$(PYTHON) scripts/gmid.py --out build/gmid
 
-# every bench once at the typical corner, as a table
-results: gmid layout
-	$(PYTHON) scripts/results.py --corner tt $(BENCHES)
+# every bench once at the typical corner, as a table, RESULTS_JOBS benches at a time
+RESULTS_JOBS ?= 4
+
+results: gmid layout model
+	$(PYTHON) scripts/results.py --corner tt --jobs $(RESULTS_JOBS) $(BENCHES)
 
 # the test command
 check: test signoff pending
@@ -58,13 +85,13 @@ model-params: layout model
 # drawn core, from the kit's PCells
 layout: build/gds/lna_core.gds
 
-build/gds/lna_core.gds: layout/lna_core.py
+build/gds/lna_core.gds: layout/lna_core.py | $(VENV_READY)
 	$(PYTHON) layout/lna_core.py --out $@
 
 # picture of the drawn core for the datasheet
 layout-png: doc/lna_core_layout.png
 
-doc/lna_core_layout.png: layout/plot.py build/gds/lna_core.gds
+doc/lna_core_layout.png: layout/plot.py build/gds/lna_core.gds | $(VENV_READY)
 	$(PYTHON) layout/plot.py build/gds/lna_core.gds $@
 
 pending:
@@ -84,17 +111,29 @@ crossings:
 
 # datasheet plots from a signoff run folder, or several single-bench folders
 # Set RECORDS=required once the compression and blocker records are made, so a missing one fails.
+# The plots name the run's commit, HEAD of the git repository that holds the run unless
+# DATASHEET_COMMIT names it, and its command, signoff run of the configuration in its report.json
+# unless DATASHEET_COMMAND names it, as it must for folders of signoff sim.
 DATASHEET_RUN ?= build/signoff/corduo
+DATASHEET_COMMIT ?=
+DATASHEET_COMMAND ?=
 RECORDS ?= optional
 
 datasheet:
 	$(if $(filter-out optional required,$(RECORDS)),$(error RECORDS is optional or required, not $(RECORDS)))
-	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUN) --out doc $(if $(filter required,$(RECORDS)),--expect-records)
+	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUN) --out doc $(if $(filter required,$(RECORDS)),--expect-records) \
+	  $(if $(DATASHEET_COMMIT),--commit "$(DATASHEET_COMMIT)") $(if $(DATASHEET_COMMAND),--command "$(DATASHEET_COMMAND)")
 
-# S-parameter files of the Q-10 variant in both states, at tt with the core extracted
+# S-parameter files of the Q-10 variant in both states at every corner, with the core extracted
+# The AC runs of the sparams record are those of the stability bench, without its ring-down.
+SPARAMS_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+SPARAMS_RUN := signoff sim records/corduo_records.toml sparams --corner $(SPARAMS_CORNERS) --samples 0 -j 2 --out build/sparams/run
+
 sparams: layout model
-	signoff sim signoff/corduo.toml stability --corner tt --samples 0 --out build/sparams/run
-	PYTHONPATH=. $(PYTHON) scripts/sparams.py --run build/sparams/run --corner tt --out build/sparams
+	rm -rf build/sparams
+	$(SPARAMS_RUN)
+	$(PYTHON) scripts/sparams.py --run build/sparams/run --corners $(SPARAMS_CORNERS) --out build/sparams \
+	  --command "make sparams, which ran $(SPARAMS_RUN)"
 
 # transistor power sweeps at tt and ff_hot, outside CI, into build/records/p1db.txt, with the
 # model's sweep at the same corners beside them

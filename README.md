@@ -158,18 +158,20 @@ tap_resistor_narrow.patch, the centre-tap resistor a tenth as wide, is kept as a
 
 ## Running it
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice, OpenVAF, Magic, Netgen, KLayout with its Python module, Python 3 and `signoff`, the project's sign-off tool. On a fresh machine these two commands install the Python packages, run the tests and sign off:
+You need the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice, OpenVAF, Magic, Netgen, KLayout with its Python module, Python 3 with its venv module (Debian's python3-venv) and `signoff`, the project's sign-off tool. On a fresh machine these two commands set up, print the results and sign off:
 
 ```
-python3 -m pip install -r requirements.txt
+make
 make check
 ```
 
-`make check` is the test command. It runs pytest on the measurement package and the model's fit, draws the core, compiles the model, then runs `signoff run` on every configuration in signoff/ side by side, each into its own log under build/logs, which it prints when all have ended, then prints `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. A binding row listed in `signoff/pending` makes the verdict SIGNOFF OPEN; the items listed now bind nothing. `.ci/run` does the same with the installs that CI needs.
+`make` makes a virtual environment in build/venv from requirements.txt with the python3 on your PATH, then builds the gm/ID tables, draws the core, compiles the model and prints the results table at tt. It makes the environment once, and again whenever requirements.txt changes, so you never install into the machine's own Python, which Debian refuses (PEP 668). Every target runs its scripts on that environment. The Makefile also puts build/venv/bin first on PATH, because signoff starts each bench's `post` and `command` through bash with the PATH that it was given, so their `python3` is the environment's too. When you run `signoff sim` by hand, activate the environment first (`. build/venv/bin/activate`).
+
+`make check` is the test command. It runs pytest on the measurement package and the model's fit, draws the core, compiles the model, then runs `signoff run` on every configuration in signoff/ side by side, each into its own log under build/logs, which it prints when all have ended, then prints `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. A binding row listed in `signoff/pending` makes the verdict SIGNOFF OPEN; the items listed now bind nothing. `.ci/run` installs python3-venv where python3 cannot make a virtual environment with pip, then calls `make check`.
 
 | target | what it does |
 |---|---|
-| `make` | builds the gm/ID tables, draws the core and prints the tt results table from `signoff sim` of each bench |
+| `make` | makes build/venv, builds the gm/ID tables, draws the core, compiles the model and prints the tt results table from `signoff sim` of each bench, each figure beside its limit and margin from the rows of signoff/corduo.toml and the limits that it includes |
 | `make layout` | draws lna_core into build/gds/lna_core.gds |
 | `make layout-png` | writes the layout picture doc/lna_core_layout.png |
 | `make crossings` | runs ac24, ac52, noise24, noise52 and stability at four process-against-passives crossings and writes doc/crossings.rst |
@@ -177,8 +179,8 @@ make check
 | `make model` | compiles model/corduo.va into build/model/corduo.osdi |
 | `make p1db-record` | runs the transistor power sweeps at 2.44 GHz and 5.25 GHz at tt and ff_hot, core extracted, and the model at the same corners, into build/records/p1db.txt (about 13 and 21 CPU minutes) |
 | `make blocker` | runs the model's 5.25 GHz blocker sweep in the 2.4 GHz state at tt and one transistor run at its 1 dB point, into build/records/blocker.txt and blocker_summary.txt |
-| `make sparams` | writes build/sparams/corduo_2g4.s4p, corduo_5g2.s4p and their 100 ohm differential two-ports, at tt with the core extracted (about 5 minutes) |
-| `make datasheet` | draws the datasheet's plots from the run in DATASHEET_RUN (default build/signoff/corduo) and the records in build/records |
+| `make sparams` | writes build/sparams/corduo_2g4_CORNER.s4p, corduo_5g2_CORNER.s4p and their 100 ohm differential two-ports at all five corners, with the core extracted, from the AC runs of the stability bench alone (the `sparams` record), two corners at a time (about 20 s); each header names the corner, the view, the command and the commit |
+| `make datasheet` | draws the datasheet's plots from the run in DATASHEET_RUN (default build/signoff/corduo) and the records in build/records; their footers name the command and commit of the run, the commit from the git repository that holds the run unless DATASHEET_COMMIT names it |
 
 ## Benches
 
