@@ -567,7 +567,7 @@ ac24, ac52, noise24 and noise52 at each of the five corners::
 
 Their in-band figures equal those of the results table to the digits given there. ``make
 datasheet`` with no folder draws from the whole run that ``make signoff`` leaves in
-build/signoff/corduo. Each plot names the run folders and the view at its foot. The solid curves
+build/signoff/corduo. Each plot names the command and commit of its run and the view at its foot. The solid curves
 are at tt, and the dashed ones at the corner that is worst for that state's figure, chosen by the
 script from the five corners. The dotted lines are the specification's limits over each band.
 
@@ -628,8 +628,10 @@ the curve is an extrapolation.
 S-parameters
 ------------
 
-``make sparams`` writes the single-ended four-ports build/sparams/corduo_2g4.s4p and
-corduo_5g2.s4p at tt with the core extracted. Ports 1 and 2 are rf_p and rf_n at the package pins
+``make sparams`` writes the single-ended four-ports build/sparams/corduo_2g4_CORNER.s4p and
+corduo_5g2_CORNER.s4p at each of the five corners, with the core extracted, in about 20 s. Each
+file's header names its corner (the device, resistor and capacitor corners, the supply and the
+temperature), the view and the command and commit of the run that made it. Ports 1 and 2 are rf_p and rf_n at the package pins
 and ports 3 and 4 are out_p and out_n at the tank nodes, each referenced to 50 ohm. The bond wires
 and the mixer load are inside the device, so you leave the outputs open to get the application's
 gain. The files ending in _differential.s2p are the matching two-ports, the input pair and the
