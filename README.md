@@ -139,8 +139,11 @@ The command bench `model` (`model/bench.py`) runs at every corner. It simulates 
 |---|---|---|
 | transistor P1dB, tt and ff_hot, with the model's beside it | `make p1db-record` | -14.95 dBm on the transistors, -13.95 dBm on the model |
 | 5.25 GHz blocker in the 2.4 GHz state | `make blocker` | 1 dB of desensitisation at -9.18 dBm on the model; the transistors lose 1.46 dB at -9.01 dBm |
+| isolation of the 5.2 GHz state split into the tank's selectivity, the gm ratio and the band droop, with the tank's loaded Q | `signoff sim records/corduo_records.toml isolation --corner CORNER --samples 0` | 13.92 dB, from 18.70 dB of selectivity at a loaded Q of 5.08, less 4.57 dB of gm ratio and 0.21 dB of droop |
 
 The blocker sweep of 31 powers takes 2.6 s of CPU on the model, and one transistor point of it 138 s.
+
+You can take the model into your own receiver simulation without the kit. `model/corduo.lib` holds its fitted parameters, one section a corner, each a `.model corduo_model corduo` card with the corner's supply and temperature and the band-centre gains of transistors and model beside it. `make model-params` writes it from the model bench at the five corners, and `tests/test_model_lib.py` simulates the model from that file alone at tt and ff_hot against the figures written there. The datasheet's section "Behavioural model" shows the lines that load it.
 
 ## Planted faults
 
@@ -167,7 +170,7 @@ make check
 
 `make` makes a virtual environment in build/venv from requirements.txt with the python3 on your PATH, then builds the gm/ID tables, draws the core, compiles the model and prints the results table at tt. It makes the environment once, and again whenever requirements.txt changes, so you never install into the machine's own Python, which Debian refuses (PEP 668). Every target runs its scripts on that environment. The Makefile also puts build/venv/bin first on PATH, because signoff starts each bench's `post` and `command` through bash with the PATH that it was given, so their `python3` is the environment's too. When you run `signoff sim` by hand, activate the environment first (`. build/venv/bin/activate`).
 
-`make check` is the test command. It runs pytest on the measurement package and the model's fit, draws the core, compiles the model, then runs `signoff run` on every configuration in signoff/ side by side, each into its own log under build/logs, which it prints when all have ended, then prints `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. A binding row listed in `signoff/pending` makes the verdict SIGNOFF OPEN; the items listed now bind nothing. `.ci/run` installs python3-venv where python3 cannot make a virtual environment with pip, then calls `make check`.
+`make check` is the test command. It compiles the model, runs pytest on the measurement package, the posts, the model's fit and the shipped model parameters, draws the core, then runs `signoff run` on every configuration in signoff/ side by side, each into its own log under build/logs, which it prints when all have ended, then prints `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. A binding row listed in `signoff/pending` makes the verdict SIGNOFF OPEN; the items listed now bind nothing. `.ci/run` installs python3-venv where python3 cannot make a virtual environment with pip, then calls `make check`.
 
 | target | what it does |
 |---|---|
@@ -177,6 +180,7 @@ make check
 | `make crossings` | runs ac24, ac52, noise24, noise52 and stability at four process-against-passives crossings and writes doc/crossings.rst |
 | `make offcap` | runs the one-unit sweep of the switch's off-state capacitance |
 | `make model` | compiles model/corduo.va into build/model/corduo.osdi |
+| `make model-params` | runs the model bench at the five corners, two at a time, into build/model-params, and writes the fitted parameters into model/corduo.lib, one section a corner (about 4.5 minutes, 7.5 CPU minutes) |
 | `make p1db-record` | runs the transistor power sweeps at 2.44 GHz and 5.25 GHz at tt and ff_hot, core extracted, and the model at the same corners, into build/records/p1db.txt (about 13 and 21 CPU minutes) |
 | `make blocker` | runs the model's 5.25 GHz blocker sweep in the 2.4 GHz state at tt and one transistor run at its 1 dB point, into build/records/blocker.txt and blocker_summary.txt |
 | `make sparams` | writes build/sparams/corduo_2g4_CORNER.s4p, corduo_5g2_CORNER.s4p and their 100 ohm differential two-ports at all five corners, with the core extracted, from the AC runs of the stability bench alone (the `sparams` record), two corners at a time (about 20 s); each header names the corner, the view, the command and the commit |
