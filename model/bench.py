@@ -19,9 +19,25 @@ OSDI = ROOT / "build" / "model" / "corduo.osdi"
 CENTRE_LOW = 2.44e9
 CENTRE_HIGH = 5.25e9
 
-# fitted ranges of the DC sweep
+# fitted range of the DC sweep of the gate at the quiescent output
 SWING_LIMIT = 0.15
-OUT_FLOOR = 0.1
+
+# large-signal sweep of the gm stage at 2.44 GHz, which the headroom terms are fitted to
+# Two small steps, the gate alone and then the output alone, give the small-signal part. Then each
+# gate-source swing comes with the output in anti-phase at shares of the swing that the tank gives
+# at small signal, the share of 1 being the linear load line and 0.7 that past 3 dB of compression.
+# A step whose output would dip under OUT_FLOOR is left out: at its 1 dB point the transistors'
+# output dips to about 0.36 V at tt.
+CALIBRATION_GATE = 0.01
+CALIBRATION_OUT = 0.1
+GATE_SWINGS = (0.03, 0.05, 0.07, 0.08, 0.09, 0.10, 0.11, 0.12)
+OUT_SHARES = (1.0, 0.85, 0.7)
+OUT_FLOOR = 0.25
+# The outputs are held by sources, so no tank rings up: each step holds 1.2 ns and the fit takes
+# its last two periods. A step held for 40 ns at ff_hot kept the fundamental of the output current
+# within 0.2% from 2 ns on, with vg1 and vcas moving by under 0.5 mV.
+LARGE_STEP_SECONDS = 1.2e-9
+LARGE_WINDOW_PERIODS = 2
 
 # compression sweep of the model: a small-signal step, then 0.5 dB steps
 SMALL_SIGNAL_DBM = -40.0
@@ -136,25 +152,68 @@ def match_admittances(folder):
     return frequency, np.array(columns).transpose(2, 1, 0)
 
 
-def drain_sweep(folder):
-    """The DC sweep as (swing, out, current) from the dc_*.txt tables."""
-    rows = []
-    for path in sorted(folder.glob("dc_*.txt")):
-        scale, vectors = ngspice.read_table(path, ["i(vout_p)", "v(out_p)"])
-        out = vectors["v(out_p)"]
-        if np.ptp(out) > 1e-6:
-            raise MeasureError(f"{path.name}: output voltage moves within its sweep")
-        rows.append((float(out[0]), scale, -vectors["i(vout_p)"]))
-    if len(rows) < 5:
-        raise MeasureError(f"DC sweep holds {len(rows)} output voltages, expected at least 5")
-    rows.sort(key=lambda row: row[0])
-    swing = rows[0][1]
-    for _, scale, _ in rows:
-        if scale.shape != swing.shape or not np.allclose(scale, swing):
-            raise MeasureError("DC sweeps differ in gate voltage")
-    out = np.array([row[0] for row in rows])
-    current = np.array([row[2] for row in rows])
-    return swing, out, current
+def dc_sweep(folder):
+    """The DC sweep of one side's gate at the quiescent output as (swing, current)."""
+    swing, vectors = ngspice.read_table(folder / "dc_sweep.txt", ["i(vout_p)"])
+    return swing, -vectors["i(vout_p)"]
+
+
+def swing_ratio(folder):
+    """Output swing over gate-source swing of one side in the whole circuit at 2.44 GHz, a phasor."""
+    frequency, vectors = ngspice.read_table(folder / "swing_low.txt",
+                                            ["v(out_p)", "v(xdut.gate_p)", "v(xdut.source_p)"])
+    ratio = vectors["v(out_p)"] / (vectors["v(xdut.gate_p)"] - vectors["v(xdut.source_p)"])
+    if not frequency[0] < CENTRE_LOW < frequency[-1]:
+        raise MeasureError("swing_low.txt does not span 2.44 GHz")
+    return complex(np.interp(CENTRE_LOW, frequency, ratio.real) + 1j * np.interp(CENTRE_LOW, frequency, ratio.imag))
+
+
+def large_signal_steps(ratio, out_quiescent):
+    """Peak gate-source and output swings of each step of the large-signal sweep."""
+    steps = [(CALIBRATION_GATE, 0.0), (0.0, CALIBRATION_OUT)]
+    for gate in GATE_SWINGS:
+        for share in OUT_SHARES:
+            out = share * abs(ratio) * gate
+            if out_quiescent - out >= OUT_FLOOR:
+                steps.append((gate, out))
+    if len(steps) < 2 + len(fit.HEADROOM_NAMES) + 1:
+        raise MeasureError(f"only {len(steps) - 2} large-signal steps keep the output above {OUT_FLOOR} V")
+    return steps
+
+
+def write_large_signal(folder, steps, phase):
+    """Stepped peaks of the gate and output tones for the gm stage's large-signal sweep."""
+    sources = []
+    for name, column in (("gate", 0), ("out", 1)):
+        points = [(0.0, 0.0)]
+        for index, step in enumerate(steps):
+            start = index * LARGE_STEP_SECONDS
+            points += [(start + 10e-12, step[column]), (start + LARGE_STEP_SECONDS, step[column])]
+        pwl = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+        sources.append(f"V{name}_amplitude {name}_amplitude 0 pwl({pwl})")
+    lines = [
+        f".param tone_frequency={CENTRE_LOW:.6g} out_phase={phase:.6g}",
+        f".csparam large_signal_stop={len(steps) * LARGE_STEP_SECONDS:.6g}",
+        *sources,
+    ]
+    (folder / "large_signal.spice").write_text("\n".join(lines) + "\n")
+
+
+def large_signal_phasors(folder, count):
+    """Phasors at 2.44 GHz of one side's gate, output and output current over each step's last periods."""
+    time, vectors = ngspice.read_table(folder / "large_signal.txt", ["v(gate_p)", "v(out_p)", "i(vout_p)"])
+    window = LARGE_WINDOW_PERIODS / CENTRE_LOW
+    # a source's current flows out of the circuit at its plus node
+    signals = {"gate": vectors["v(gate_p)"], "out": vectors["v(out_p)"], "current": -vectors["i(vout_p)"]}
+    phasors = {name: np.empty(count, complex) for name in signals}
+    for index in range(count):
+        stop = (index + 1) * LARGE_STEP_SECONDS
+        if time[-1] < stop * (1 - 1e-9):
+            raise MeasureError(f"the large-signal sweep ends at {time[-1]:.4g} s, before step {index + 1}")
+        for name, signal in signals.items():
+            tone = tones.fit_tones(time, signal, [CENTRE_LOW], stop - window, stop)
+            phasors[name][index] = tone.amplitudes[0] * np.exp(1j * tone.phases[0])
+    return phasors["gate"], phasors["out"], phasors["current"]
 
 
 def largest_gain_db(paths, frequencies=(CENTRE_LOW, CENTRE_HIGH)):
@@ -305,20 +364,32 @@ def fit_corner(folder):
     (folder / "quiescent.spice").write_text(f".param out_quiescent={quiescent['out_quiescent']:.6g}\n")
 
     # blocks
-    log("running the gm stage, its noise and the input match")
-    run_deck(folder, "gm_stage.sp", [f"{p}_{s}.txt" for p in fit.PORTS for s in fit.STATES])
+    log("running the gm stage with its large-signal sweep, its noise and the input match")
+    ratio = swing_ratio(folder)
+    steps = large_signal_steps(ratio, quiescent["out_quiescent"])
+    write_large_signal(folder, steps, np.angle(ratio))
+    run_deck(folder, "gm_stage.sp", [f"{p}_{s}.txt" for p in fit.PORTS for s in fit.STATES]
+             + ["dc_sweep.txt", "large_signal.txt"])
     run_deck(folder, "gm_noise.sp", ["noise.txt"])
     run_deck(folder, "input_match.sp", ["match_rf.txt", "match_gate.txt"])
 
-    # fit
-    swing, out, current = drain_sweep(folder)
-    drain, drain_error = fit.fit_drain(swing, out, current, quiescent["out_quiescent"], SWING_LIMIT, OUT_FLOOR)
+    # fit the cubic and the device, then the headroom terms through the device's paths
+    # The cubic is the gate's static characteristic at the quiescent output, which one DC row gives
+    # in full. The headroom term is fitted at 2.44 GHz along the load line, because a fit to a DC
+    # grid of gate and output voltage read the current about 3% high where the cascode runs short
+    # of Vds at the output's trough, and so set the model's P1dB 1 dB above the transistors'.
+    cubic, cubic_error = fit.fit_cubic(*dc_sweep(folder), SWING_LIMIT)
     frequency, measured = admittances(folder)
-    device, device_error = fit.fit_device(frequency, measured, drain.g1, drain.output_g())
+    device, device_error = fit.fit_device(frequency, measured, cubic[1])
+    gate, out, current = large_signal_phasors(folder, len(steps))
+    _, rest = fit.small_signal_part(gate, out, current)
+    paths = fit.drain_paths(CENTRE_LOW, cubic[1], device, "low")
+    drain, headroom_error = fit.fit_headroom(cubic, quiescent["out_quiescent"], paths, gate[2:], out[2:], rest)
     match_frequency, match_measured = match_admittances(folder)
     match, match_error = fit.fit_match(match_frequency, match_measured)
     # A poor fit is printed, not refused, so that the model's row judges it.
-    errors = {"gm_stage": device_error, "input_match": match_error, "drain_current": drain_error}
+    errors = {"gm_stage": device_error, "input_match": match_error, "drain_current": cubic_error,
+              "large_signal": headroom_error}
     for name, error in errors.items():
         log(f"{name.replace('_', ' ')} fitted within {100 * error:.2f}%")
         print(f"fit_error_{name}_pct = {100 * error:.3f}")

@@ -48,7 +48,8 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, enable, iref, vdd, vss);
   parameter real stack_c = 0 from [0:inf);
   parameter real degeneration_l = 0.28e-9 from (0:inf);
 
-  // drain current of one side, fitted to the gm stage's DC sweep
+  // drain current of one side: the cubic fitted to the gm stage's DC sweep at the quiescent
+  // output, the headroom term to its large-signal sweep at 2.44 GHz
   // id = (quiescent + g1 u + g2 u^2 + g3 u^3) * headroom(out), u the gate-source swing
   parameter real quiescent_current = 4.7e-3 from (0:inf);
   parameter real g1 = 48e-3 from (0:inf);
@@ -85,7 +86,17 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, enable, iref, vdd, vss);
   real series_per_henry, shunt_per_henry, cascode_g, mid_c;
   real enabled, on;
   real high, shunt_g, bank_r, bank_c;
-  real u_p, u_n, headroom_p, headroom_n, current_p, current_n;
+  real u_p, u_n, headroom_p, headroom_n, current_p, current_n, headroom_slope;
+
+  // slope of the headroom term against the output at the quiescent point, per volt
+  analog function real quiescent_slope;
+    input knee, slope, quiescent_out, width;
+    real knee, slope, quiescent_out, width, level;
+    begin
+      level = tanh((quiescent_out - knee) / width);
+      quiescent_slope = slope + (1 - level * level) / (width * level);
+    end
+  endfunction
 
   analog function real headroom;
     input out, knee, slope, quiescent_out, width;
@@ -153,6 +164,9 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, enable, iref, vdd, vss);
 
     // drain current with its cubic term and the cascode's headroom
     // The output nodes sit at vdd in the model, so the swing is taken about out_quiescent.
+    // Computed outside a function, this slope left OpenVAF's model stalling in the transient.
+    headroom_slope = quiescent_slope(knee_offset + knee_per_amp * quiescent_current, out_slope,
+                                     out_quiescent, knee_width);
     u_p = V(inner_p, source_p);
     u_n = V(inner_n, source_n);
     current_p = quiescent_current + g1 * u_p + g2 * u_p * u_p + g3 * u_p * u_p * u_p;
@@ -162,10 +176,10 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, enable, iref, vdd, vss);
     headroom_n = headroom(out_quiescent + V(out_n, vdd), knee_offset + knee_per_amp * current_n,
                           out_slope, out_quiescent, knee_width);
     // The headroom term's slope at the quiescent point is left out, because the output
-    // conductance at the band centres is in shunt_g, fitted to the core's output admittance.
-    // The drain's currents and noise scale with the lagged enable.
-    I(mid_p, source_p) <+ on * (current_p * headroom_p - quiescent_current * (1 + out_slope * V(out_p, vdd)));
-    I(mid_n, source_n) <+ on * (current_n * headroom_n - quiescent_current * (1 + out_slope * V(out_n, vdd)));
+    // conductance at the band centres is in shunt_g and stack_g, fitted to the core's output
+    // admittance. The drain's currents and noise scale with the lagged enable.
+    I(mid_p, source_p) <+ on * (current_p * headroom_p - quiescent_current * (1 + headroom_slope * V(out_p, vdd)));
+    I(mid_n, source_n) <+ on * (current_n * headroom_n - quiescent_current * (1 + headroom_slope * V(out_n, vdd)));
     I(mid_p, source_p) <+ -on * body_gm * V(source_p, vss);
     I(mid_n, source_n) <+ -on * body_gm * V(source_n, vss);
     I(mid_p, source_p) <+ white_noise(drain_noise * on, "drain");

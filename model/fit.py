@@ -84,32 +84,65 @@ class Device:
     bank_c: dict
 
 
-def gm_stage(frequency, g1, output_g, device, state):
-    """Admittance matrix (gate, source, out) of one side of the model's gm stage.
+# nodes of one side of the model's gm stage
+GATE, SOURCE, OUT, INNER, MID, BANK = range(6)
 
-    g1 is the small-signal transconductance and output_g the output conductance that the
-    headroom term gives at the quiescent point; both come from the DC fit.
-    """
+
+def _gm_nodal(frequency, g1, device, state):
+    """Nodal matrix of one side of the model's gm stage, nodes GATE to BANK."""
     omega = 2 * np.pi * np.asarray(frequency, float)
-    gate, source, out, inner, mid, bank = range(6)
     nodal = np.zeros(omega.shape + (6, 6), complex)
     cascode_g = g1
     mid_c = max(device.cascode_tau * cascode_g - device.gate_drain_c, 1e-18)
-    _admit(nodal, gate, inner, 1 / device.gate_r)
-    _admit(nodal, inner, source, 1j * omega * device.gate_source_c)
-    _admit(nodal, inner, mid, 1j * omega * device.gate_drain_c)
-    _admit(nodal, out, gate, 1 / (device.feedback_r + 1 / (1j * omega * device.feedback_c)))
-    _admit(nodal, source, None, 1j * omega * device.source_c)
-    _admit(nodal, out, source, device.stack_g + 1j * omega * device.stack_c)
-    _admit(nodal, mid, None, 1j * omega * mid_c + MID_G)
-    _transconductance(nodal, mid, source, inner, source, g1)
-    _transconductance(nodal, mid, source, None, source, device.body_gm)
-    _transconductance(nodal, mid, source, out, None, output_g)
-    _transconductance(nodal, out, mid, None, mid, cascode_g)
-    _admit(nodal, out, None, device.shunt_g[state])
-    _admit(nodal, out, bank, 1 / max(device.bank_r[state], 1e-3))
-    _admit(nodal, bank, None, 1j * omega * device.bank_c[state])
-    return reduce(nodal, [gate, source, out])
+    _admit(nodal, GATE, INNER, 1 / device.gate_r)
+    _admit(nodal, INNER, SOURCE, 1j * omega * device.gate_source_c)
+    _admit(nodal, INNER, MID, 1j * omega * device.gate_drain_c)
+    _admit(nodal, OUT, GATE, 1 / (device.feedback_r + 1 / (1j * omega * device.feedback_c)))
+    _admit(nodal, SOURCE, None, 1j * omega * device.source_c)
+    _admit(nodal, OUT, SOURCE, device.stack_g + 1j * omega * device.stack_c)
+    _admit(nodal, MID, None, 1j * omega * mid_c + MID_G)
+    _transconductance(nodal, MID, SOURCE, INNER, SOURCE, g1)
+    _transconductance(nodal, MID, SOURCE, None, SOURCE, device.body_gm)
+    _transconductance(nodal, OUT, MID, None, MID, cascode_g)
+    _admit(nodal, OUT, None, device.shunt_g[state])
+    _admit(nodal, OUT, BANK, 1 / max(device.bank_r[state], 1e-3))
+    _admit(nodal, BANK, None, 1j * omega * device.bank_c[state])
+    return nodal
+
+
+def gm_stage(frequency, g1, device, state):
+    """Admittance matrix (gate, source, out) of one side of the model's gm stage.
+
+    g1 is the small-signal transconductance from the DC sweep. The headroom term's slope is
+    taken out at the quiescent point, so the drain adds no output conductance.
+    """
+    return reduce(_gm_nodal(frequency, g1, device, state), [GATE, SOURCE, OUT])
+
+
+@dataclass
+class DrainPaths:
+    """Small-signal paths around the drain current of one side, source at ground, at one frequency.
+
+    gate and out: the inner gate-source voltage per volt at the gate and per volt at the output.
+    drain: the current into the output per ampere of drain current.
+    """
+    gate: complex
+    out: complex
+    drain: complex
+
+
+def drain_paths(frequency, g1, device, state):
+    """DrainPaths of the model's gm stage at one frequency, the gate and output driven."""
+    frequency = checks.number(frequency, "frequency", positive=True)
+    nodal = _gm_nodal(frequency, g1, device, state)
+    inside = [INNER, MID, BANK]
+    inner_block = nodal[np.ix_(inside, inside)]
+    # inner nodes driven from each port, and from a drain current leaving MID
+    from_gate = np.linalg.solve(inner_block, -nodal[inside, GATE])
+    from_out = np.linalg.solve(inner_block, -nodal[inside, OUT])
+    from_drain = np.linalg.solve(inner_block, -np.eye(3)[:, inside.index(MID)])
+    return DrainPaths(gate=complex(from_gate[0]), out=complex(from_out[0]),
+                      drain=complex(nodal[OUT, inside] @ from_drain))
 
 
 _DEVICE_START = [6.0, 560.0, 60.0, 6.0, 5.0, 5.0, 0.1, 1.0, 50.0, 100.0]
@@ -129,7 +162,7 @@ def _device_from(vector):
                   bank_r={s: output[s][1] for s in STATES}, bank_c={s: output[s][2] for s in STATES})
 
 
-def fit_device(frequency, measured, g1, output_g):
+def fit_device(frequency, measured, g1):
     """Fit the gm stage's capacitances, gate resistance, delay, body gm, the stack's
     conductance and capacitance, the source's capacitance and the output per state.
 
@@ -149,7 +182,7 @@ def fit_device(frequency, measured, g1, output_g):
         device = _device_from(vector)
         parts = []
         for state in STATES:
-            error = (gm_stage(frequency, g1, output_g, device, state) - measured[state]) / weights[state]
+            error = (gm_stage(frequency, g1, device, state) - measured[state]) / weights[state]
             parts += [error.real.ravel(), error.imag.ravel()]
         return np.concatenate(parts)
 
@@ -222,21 +255,20 @@ class Drain:
         return polynomial * headroom(out, self.knee_offset + self.knee_per_amp * polynomial,
                                      self.out_slope, self.out_quiescent, self.knee_width)
 
+    def headroom_slope(self):
+        """Slope of the headroom term against the output at the quiescent point, per volt."""
+        knee = self.knee_offset + self.knee_per_amp * self.quiescent_current
+        level = np.tanh((self.out_quiescent - knee) / self.knee_width)
+        return float(self.out_slope + (1 - level ** 2) / (self.knee_width * level))
+
     def signal_current(self, swing, out):
         """The model's drain current about the quiescent point.
 
-        The slope of the headroom term at the quiescent point is taken out, because the output
+        The headroom term's slope at the quiescent point is taken out, because the output
         conductance at the band centres comes from the fit of the core's output admittance.
         """
-        linear = self.quiescent_current * (1 + self.out_slope * (out - self.out_quiescent))
+        linear = self.quiescent_current * (1 + self.headroom_slope() * (out - self.out_quiescent))
         return self.current(swing, out) - linear
-
-    def output_g(self):
-        """d(signal_current)/d(out) at the quiescent point, what is left of the knee."""
-        step = 1e-4
-        high = self.signal_current(0.0, self.out_quiescent + step)
-        low = self.signal_current(0.0, self.out_quiescent - step)
-        return float((high - low) / (2 * step))
 
 
 def headroom(out, knee, slope, out_quiescent, width):
@@ -244,52 +276,118 @@ def headroom(out, knee, slope, out_quiescent, width):
     return (1 + slope * (out - out_quiescent)) * np.tanh((out - knee) / width) / np.tanh((out_quiescent - knee) / width)
 
 
-def fit_drain(swing, out, current, out_quiescent, swing_limit, out_floor):
-    """Fit the cubic and the headroom term to a DC sweep of one side.
+def fit_cubic(swing, current, swing_limit):
+    """Fit the quiescent current and the cubic to a DC sweep of one side's gate at the quiescent output.
 
-    swing: gate-source swing about the quiescent point, one value per column of current.
-    out: output voltage, one value per row of current. current: drain current, A.
-    The cubic is fitted at out_quiescent within |swing| <= swing_limit, and the headroom term over
-    the rows at or above out_floor. Returns the Drain and the largest error relative to the
-    largest current fitted.
+    swing: gate-source swing about the quiescent point; current: drain current, A. The cubic is
+    fitted within |swing| <= swing_limit. Returns (quiescent_current, g1, g2, g3) and the largest
+    error relative to the largest current fitted.
     """
     swing = checks.scale(swing, "swing")
-    out = checks.scale(out, "output voltage")
-    current = np.asarray(current, float)
-    if current.shape != (out.size, swing.size) or not np.all(np.isfinite(current)):
-        raise MeasureError(f"drain current: expected finite values of shape ({out.size}, {swing.size})")
-    if not out[0] <= out_quiescent <= out[-1]:
-        raise MeasureError(f"quiescent output {out_quiescent:.3f} V lies outside the sweep")
+    current = checks.matching(swing, checks.vector(current, "drain current", allow_complex=False), "drain current")
     columns = np.abs(swing) <= swing_limit + 1e-12
-    rows = out >= out_floor - 1e-12
-    if np.count_nonzero(columns) < 7 or np.count_nonzero(rows) < 5:
-        raise MeasureError("DC sweep holds too few points inside the fitted ranges")
-    at_quiescent = np.array([np.interp(out_quiescent, out, current[:, column]) for column in range(swing.size)])
+    if np.count_nonzero(columns) < 7:
+        raise MeasureError("DC sweep holds too few points inside the fitted range")
     if not np.any(np.isclose(swing, 0.0, atol=1e-9)):
         raise MeasureError("DC sweep has no point at the quiescent gate voltage")
-    quiescent_current = float(np.interp(0.0, swing, at_quiescent))
+    quiescent_current = float(np.interp(0.0, swing, current))
     if quiescent_current <= 0:
         raise MeasureError("no drain current at the quiescent point")
-    cubic = np.polynomial.polynomial.polyfit(swing[columns], at_quiescent[columns] - quiescent_current, 3)
+    cubic = np.polynomial.polynomial.polyfit(swing[columns], current[columns] - quiescent_current, 3)
     if cubic[1] <= 0:
         raise MeasureError("fitted transconductance is not positive")
+    # the constant term is the quiescent current, fitted apart
+    fitted = quiescent_current + np.polynomial.polynomial.polyval(swing[columns], [0.0, *cubic[1:]])
+    error = np.abs(fitted - current[columns]).max() / np.abs(current[columns]).max()
+    return (quiescent_current, float(cubic[1]), float(cubic[2]), float(cubic[3])), float(error)
 
-    # headroom over the grid
-    grid_out, grid_swing = np.meshgrid(out[rows], swing[columns], indexing="ij")
-    measured = current[np.ix_(rows, columns)]
-    scale = np.abs(measured).max()
+
+# large-signal drain current
+
+# samples of one period in the describing function
+PERIOD_SAMPLES = 128
+
+
+def fundamental(drain, inner, out, samples=PERIOD_SAMPLES):
+    """Fundamental phasor of the model's signal drain current for each pair of swings.
+
+    inner and out are phasors of the gate-source and output swings; u = Re(inner e^(j theta)) and
+    the output is out_quiescent + Re(out e^(j theta)) over one period.
+    """
+    inner = np.atleast_1d(np.asarray(inner, complex))
+    out = np.atleast_1d(np.asarray(out, complex))
+    turn = np.exp(2j * np.pi * np.arange(samples) / samples)
+    swing = np.real(inner[:, None] * turn)
+    output = drain.out_quiescent + np.real(out[:, None] * turn)
+    return 2 * np.mean(drain.signal_current(swing, output) * np.conj(turn), axis=1)
+
+
+def deficit(drain, paths, gate, out):
+    """Fundamental of the current into the model's output less its small-signal part, at each step.
+
+    gate and out are phasors of the gate-source and output swings at the ports of the gm stage.
+    """
+    out = np.asarray(out, complex)
+    inner = paths.gate * np.asarray(gate, complex) + paths.out * out
+    return paths.drain * (fundamental(drain, inner, out) - drain.g1 * inner)
+
+
+def small_signal_part(gate, out, current):
+    """Split the output current of a large-signal sweep into its small-signal part and the rest.
+
+    The first step drives the gate alone and the second the output alone, both small; from them
+    come the forward and output admittances at the tone. Returns (forward, output) and, for the
+    steps after those two, the current less forward * gate + output * out.
+    """
+    gate = checks.vector(gate, "gate phasors")
+    out = checks.matching(gate, checks.vector(out, "output phasors"), "output phasors")
+    current = checks.matching(gate, checks.vector(current, "current phasors"), "current phasors")
+    if gate.size < 3:
+        raise MeasureError("a large-signal sweep needs two calibration steps and at least one more")
+    pair = np.array([[gate[0], out[0]], [gate[1], out[1]]])
+    if abs(out[0]) > 0.1 * abs(gate[0]) or abs(gate[1]) > 0.1 * abs(out[1]):
+        raise MeasureError("the first two steps must drive the gate alone and then the output alone")
+    forward, output = np.linalg.solve(pair, current[:2])
+    rest = current[2:] - forward * gate[2:] - output * out[2:]
+    return (complex(forward), complex(output)), rest
+
+
+# headroom terms: out_slope, knee_offset, knee_per_amp, knee_width
+HEADROOM_NAMES = ("out_slope", "knee_offset", "knee_per_amp", "knee_width")
+_HEADROOM_START = [0.02, -0.2, 20.0, 0.3]
+# out_slope stays at zero or above, so the current never falls as the output rises.
+_HEADROOM_LOWER = [0.0, -1.0, 0.0, 0.02]
+_HEADROOM_UPPER = [1.0, 1.0, 1e3, 1.0]
+
+
+def fit_headroom(cubic, out_quiescent, paths, gate, out, measured):
+    """Fit the headroom terms to the fundamental of the output current at each step of a
+    large-signal sweep.
+
+    cubic: (quiescent_current, g1, g2, g3) from fit_cubic; paths: DrainPaths at the tone;
+    gate, out: phasors of the gate-source and output swings at each step; measured: the output
+    current less its small-signal part, from small_signal_part. Returns the Drain and the largest
+    error relative to the largest small-signal current of the drain.
+    """
+    gate = checks.vector(gate, "gate phasors")
+    out = checks.matching(gate, checks.vector(out, "output phasors"), "output phasors")
+    measured = checks.matching(gate, checks.vector(measured, "measured current"), "measured current")
+    if gate.size < len(HEADROOM_NAMES) + 1:
+        raise MeasureError(f"a headroom fit needs more than {len(HEADROOM_NAMES)} steps, got {gate.size}")
+    scale = np.abs(paths.drain * cubic[1] * (paths.gate * gate + paths.out * out)).max()
 
     def drain_from(vector):
-        return Drain(quiescent_current, cubic[1], cubic[2], cubic[3], out_quiescent, *vector)
+        return Drain(*cubic, out_quiescent, *vector)
 
     def residual(vector):
-        return ((drain_from(vector).current(grid_swing, grid_out) - measured) / scale).ravel()
+        error = (deficit(drain_from(vector), paths, gate, out) - measured) / scale
+        return np.concatenate([error.real, error.imag])
 
-    result = least_squares(residual, [0.02, -0.2, 20.0, 0.3],
-                           bounds=([-1.0, -1.0, 0.0, 0.05], [1.0, out_floor, 1e3, 1.0]))
+    result = least_squares(residual, _HEADROOM_START, bounds=(_HEADROOM_LOWER, _HEADROOM_UPPER), x_scale="jac")
     if not result.success:
         raise MeasureError(f"headroom fit did not converge: {result.message}")
-    return drain_from(result.x), float(np.abs(residual(result.x)).max())
+    drain = drain_from(result.x)
+    return drain, float(np.abs(deficit(drain, paths, gate, out) - measured).max() / scale)
 
 
 def drain_noise(frequency, density, gate_r, transfer, temperature):

@@ -44,8 +44,8 @@ def test_input_match_fit_refuses_garbled_input():
 def test_gm_stage_fit_recovers_the_device():
     print("fitting the gm stage to its own admittances in both states")
     device = known_device()
-    measured = {state: fit.gm_stage(FREQUENCY, 48e-3, 0.05e-3, device, state) for state in fit.STATES}
-    found, error = fit.fit_device(FREQUENCY, measured, 48e-3, 0.05e-3)
+    measured = {state: fit.gm_stage(FREQUENCY, 48e-3, device, state) for state in fit.STATES}
+    found, error = fit.fit_device(FREQUENCY, measured, 48e-3)
     assert error < 1e-4
     assert found.gate_source_c == pytest.approx(device.gate_source_c, rel=1e-3)
     assert found.gate_drain_c == pytest.approx(device.gate_drain_c, rel=1e-3)
@@ -62,9 +62,9 @@ def test_gm_stage_fit_recovers_the_device():
 
 def test_gm_stage_fit_tells_the_states_apart():
     device = known_device()
-    measured = {state: fit.gm_stage(FREQUENCY, 48e-3, 0.0, device, state) for state in fit.STATES}
+    measured = {state: fit.gm_stage(FREQUENCY, 48e-3, device, state) for state in fit.STATES}
     swapped = {"low": measured["high"], "high": measured["low"]}
-    found, _ = fit.fit_device(FREQUENCY, swapped, 48e-3, 0.0)
+    found, _ = fit.fit_device(FREQUENCY, swapped, 48e-3)
     assert found.bank_c["low"] == pytest.approx(device.bank_c["high"], rel=1e-3)
     assert found.bank_c["high"] == pytest.approx(device.bank_c["low"], rel=1e-3)
 
@@ -72,37 +72,128 @@ def test_gm_stage_fit_tells_the_states_apart():
 def test_gm_stage_fit_refuses_a_missing_state():
     device = known_device()
     with pytest.raises(MeasureError):
-        fit.fit_device(FREQUENCY, {"low": fit.gm_stage(FREQUENCY, 48e-3, 0.0, device, "low")}, 48e-3, 0.0)
+        fit.fit_device(FREQUENCY, {"low": fit.gm_stage(FREQUENCY, 48e-3, device, "low")}, 48e-3)
 
 
-def test_drain_fit_recovers_the_cubic_and_headroom():
-    print("fitting the drain current to a sweep made from known terms")
+def test_cubic_fit_recovers_the_terms():
+    print("fitting the cubic to a DC sweep made from known terms")
     drain = known_drain()
     swing = np.round(np.arange(-0.2, 0.2001, 0.01), 6)
-    out = np.round(np.arange(0.1, 2.2001, 0.1), 6)
-    grid_out, grid_swing = np.meshgrid(out, swing, indexing="ij")
-    current = drain.current(grid_swing, grid_out)
-    # the cubic is fitted at out_quiescent, which lies between rows, so allow the interpolation
-    found, error = fit.fit_drain(swing, out, current, 1.1, 0.15, 0.1)
-    assert error < 0.01
-    assert found.g1 == pytest.approx(drain.g1, rel=0.02)
-    assert found.g3 == pytest.approx(drain.g3, rel=0.05)
-    assert found.quiescent_current == pytest.approx(drain.quiescent_current, rel=1e-3)
+    current = drain.quiescent_current + drain.g1 * swing + drain.g2 * swing ** 2 + drain.g3 * swing ** 3
+    cubic, error = fit.fit_cubic(swing, current, 0.15)
+    assert error < 1e-9
+    assert cubic == pytest.approx((drain.quiescent_current, drain.g1, drain.g2, drain.g3), rel=1e-6)
 
 
-def test_drain_fit_refuses_a_sweep_without_the_quiescent_point():
+def test_cubic_fit_refuses_a_sweep_without_the_quiescent_point():
     drain = known_drain()
     swing = np.arange(-0.195, 0.2, 0.01)
-    out = np.arange(0.1, 2.2001, 0.1)
-    grid_out, grid_swing = np.meshgrid(out, swing, indexing="ij")
     with pytest.raises(MeasureError, match="quiescent"):
-        fit.fit_drain(swing, out, drain.current(grid_swing, grid_out), 1.1, 0.15, 0.1)
+        fit.fit_cubic(swing, drain.current(swing, drain.out_quiescent), 0.15)
+    with pytest.raises(MeasureError, match="too few"):
+        fit.fit_cubic(np.arange(-0.2, 0.2001, 0.1), np.full(5, 4.8e-3), 0.15)
 
 
-def test_signal_current_is_zero_at_the_quiescent_point():
+def test_signal_current_is_flat_at_the_quiescent_point():
+    print("no current and no output conductance left at the quiescent point")
     drain = known_drain()
     assert drain.signal_current(0.0, drain.out_quiescent) == pytest.approx(0.0, abs=1e-12)
-    assert drain.output_g() < drain.quiescent_current * drain.out_slope
+    step = 1e-5
+    slope = (drain.signal_current(0.0, drain.out_quiescent + step)
+             - drain.signal_current(0.0, drain.out_quiescent - step)) / (2 * step)
+    assert abs(slope) < 1e-9
+    # the slope taken out is more than out_slope alone, because of the knee
+    assert drain.headroom_slope() > drain.out_slope
+
+
+# large-signal drain current
+
+def test_drain_paths_give_the_forward_admittance():
+    print("without Cgd and reverse coupling, the forward admittance is the product of the paths")
+    device = known_device()
+    device.gate_drain_c = 0.0
+    device.feedback_c = 1e-24
+    paths = fit.drain_paths(2.44e9, 48e-3, device, "low")
+    forward = fit.gm_stage(2.44e9, 48e-3, device, "low")[2, 0]
+    assert paths.drain * 48e-3 * paths.gate == pytest.approx(forward, rel=1e-6)
+    assert abs(paths.out) < 1e-12
+    # the cascode passes the drain current with a delay of about cascode_tau
+    assert abs(paths.drain) == pytest.approx(1.0, abs=0.05)
+    assert -np.angle(paths.drain) == pytest.approx(2 * np.pi * 2.44e9 * device.cascode_tau, rel=0.2)
+
+
+def far_knee(g3):
+    """A drain with a cubic alone: the knee lies far below any output."""
+    return fit.Drain(quiescent_current=4.8e-3, g1=48e-3, g2=0.0, g3=g3, out_quiescent=1.1,
+                     out_slope=0.0, knee_offset=-100.0, knee_per_amp=0.0, knee_width=1.0)
+
+
+def test_describing_function_of_a_cubic():
+    print("the fundamental of g3 u^3 is 3/4 g3 |U|^2 U")
+    paths = fit.DrainPaths(gate=0.98 - 0.02j, out=1e-3j, drain=0.97 - 0.1j)
+    gate = np.array([0.02, 0.05 * np.exp(0.3j), 0.1j])
+    out = -8.0 * gate
+    inner = paths.gate * gate + paths.out * out
+    found = fit.deficit(far_knee(-0.45), paths, gate, out)
+    assert found == pytest.approx(paths.drain * 0.75 * -0.45 * np.abs(inner) ** 2 * inner, rel=1e-9)
+    assert fit.deficit(far_knee(0.0), paths, gate, out) == pytest.approx(np.zeros(3), abs=1e-15)
+
+
+def test_small_signal_part_recovers_the_admittances():
+    print("two calibration steps give the forward and output admittances")
+    forward, output = 47e-3 - 9e-3j, 1.6e-3 + 22.5e-3j
+    gate = np.array([0.01, 1e-5, 0.05, 0.08, 0.08])
+    out = np.array([2e-5j, 0.1, -0.4, -0.7, -0.55])
+    rest = np.array([0.0, 0.0, -0.1e-3, -0.5e-3 + 0.1e-3j, -0.3e-3])
+    (found_forward, found_output), found = fit.small_signal_part(gate, out, forward * gate + output * out + rest)
+    assert found_forward == pytest.approx(forward, rel=1e-9)
+    assert found_output == pytest.approx(output, rel=1e-9)
+    assert found == pytest.approx(rest[2:], abs=1e-12)
+
+
+def test_small_signal_part_refuses_steps_that_drive_both_ports():
+    gate = np.array([0.01, 0.02, 0.05])
+    out = np.array([0.0, 0.1, -0.4])
+    with pytest.raises(MeasureError, match="alone"):
+        fit.small_signal_part(gate, out, np.ones(3, complex))
+    with pytest.raises(MeasureError, match="two calibration steps"):
+        fit.small_signal_part(gate[:2], out[:2], np.ones(2, complex))
+
+
+def known_sweep(ratio=-9.0 + 1.0j):
+    """Gate and output phasors of a large-signal sweep as the model bench steps it."""
+    gate, out = [], []
+    for swing in (0.03, 0.05, 0.07, 0.08, 0.09, 0.10, 0.11, 0.12):
+        for share in (1.0, 0.85, 0.7):
+            if 1.1 - share * abs(ratio) * swing >= 0.25:
+                gate.append(swing)
+                out.append(share * ratio * swing)
+    return np.array(gate, complex), np.array(out)
+
+
+def test_headroom_fit_recovers_a_known_drain():
+    print("fitting the headroom terms to the describing function of known terms")
+    drain = known_drain()
+    paths = fit.drain_paths(2.44e9, drain.g1, known_device(), "low")
+    gate, out = known_sweep()
+    measured = fit.deficit(drain, paths, gate, out)
+    cubic = (drain.quiescent_current, drain.g1, drain.g2, drain.g3)
+    found, error = fit.fit_headroom(cubic, drain.out_quiescent, paths, gate, out, measured)
+    assert error < 1e-3
+    assert fit.deficit(found, paths, gate, out) == pytest.approx(measured, abs=1e-3 * np.abs(measured).max())
+    # the knee at the largest current of the sweep lies where the known one does
+    current = drain.quiescent_current + drain.g1 * 0.12
+    assert found.knee_offset + found.knee_per_amp * current == pytest.approx(
+        drain.knee_offset + drain.knee_per_amp * current, abs=0.05)
+
+
+def test_headroom_fit_refuses_a_short_sweep():
+    paths = fit.DrainPaths(gate=1.0, out=0.0, drain=1.0)
+    gate, out = known_sweep()
+    with pytest.raises(MeasureError, match="steps"):
+        fit.fit_headroom((4.8e-3, 48e-3, 0.0, 0.0), 1.1, paths, gate[:4], out[:4], np.zeros(4, complex))
+    with pytest.raises(MeasureError):
+        fit.fit_headroom((4.8e-3, 48e-3, 0.0, 0.0), 1.1, paths, gate, out[:-1], np.zeros(gate.size, complex))
 
 
 def test_drain_noise_takes_out_the_gate_resistance():

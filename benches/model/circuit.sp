@@ -36,11 +36,13 @@ let supply = v(vdd)
 set supply_volts = "$&supply"
 destroy
 
-* gains in both states
-save out_p out_n rf_p rf_n emf_p emf_n
+* gains in both states, and the output swing against the gate-source swing in the 2.4 GHz state
+save out_p out_n rf_p rf_n emf_p emf_n xdut.gate_p xdut.source_p
 ac lin 241 1e9 7e9
 wrdata ac_low.txt v(out_p) v(out_n) v(rf_p) v(rf_n) v(emf_p) v(emf_n)
+wrdata swing_low.txt v(out_p) v(xdut.gate_p) v(xdut.source_p)
 destroy
+save out_p out_n rf_p rf_n emf_p emf_n
 alter Vband dc = $supply_volts
 ac lin 241 1e9 7e9
 wrdata ac_high.txt v(out_p) v(out_n) v(rf_p) v(rf_n) v(emf_p) v(emf_n)

@@ -1,8 +1,9 @@
-corduo gm stage: admittances, drain noise and DC sweep of lna_core
+corduo gm stage: admittances, DC sweep and large-signal sweep of lna_core
 
 .include header.spice
 .include cells.spice
 .include quiescent.spice
+.include large_signal.spice
 .options reltol=1e-4
 
 * core with its bias and driver, sources at vss
@@ -15,12 +16,21 @@ Venable enable vdd 0
 Xbias iref enable vg1 vcas vdd 0 bias_mirror
 Xdriver band_sel enable sw_gate sw_bias vdd 0 switch_driver
 Xcore gate_p gate_n source_p source_n out_p out_n vcas sw_gate sw_bias 0 lna_core
-Vgate_p gate_p vg1 dc 0 ac 0
-Vgate_n gate_n vg1 dc 0 ac 0
+Vgate_p gate_p gate_tone_p dc 0 ac 0
+Vgate_n gate_n gate_tone_n dc 0 ac 0
 Vsource_p source_p 0 dc 0 ac 0
 Vsource_n source_n 0 dc 0 ac 0
-Vout_p out_p 0 dc {out_quiescent} ac 0
-Vout_n out_n 0 dc {out_quiescent} ac 0
+Vout_p out_p out_tone_p dc {out_quiescent} ac 0
+Vout_n out_n out_tone_n dc {out_quiescent} ac 0
+
+* tones of the large-signal sweep, in anti-phase on the two sides
+* large_signal.spice holds the peak of each tone against time in Vgate_amplitude and
+* Vout_amplitude, the tone's frequency, the output's phase against the gate and the run's length.
+* Both peaks are zero at time zero, so these sources are shorts in the other runs.
+Bgate_p gate_tone_p vg1 v = v(gate_amplitude) * sin(2 * pi * tone_frequency * time)
+Bgate_n gate_tone_n vg1 v = -v(gate_amplitude) * sin(2 * pi * tone_frequency * time)
+Bout_p out_tone_p 0 v = v(out_amplitude) * sin(2 * pi * tone_frequency * time + out_phase)
+Bout_n out_tone_n 0 v = -v(out_amplitude) * sin(2 * pi * tone_frequency * time + out_phase)
 
 .control
 set num_threads=1
@@ -70,13 +80,16 @@ foreach state low high
   end
 end
 
-* sweep one side over gate voltage at each output voltage, 2.4 GHz state
+* sweep one side's gate at the quiescent output, 2.4 GHz state
 alter Vband dc = 0
-foreach out 0.10 0.20 0.30 0.40 0.50 0.60 0.70 0.80 0.90 1.00 1.10 1.20 1.30 1.40 1.50 1.60 1.70 1.80 1.90 2.00 2.10 2.20
-  alter Vout_p dc = $out
-  dc Vgate_p -0.2 0.2 0.01
-  wrdata dc_{$out}.txt i(Vout_p) v(out_p)
-  destroy
-end
+dc Vgate_p -0.2 0.2 0.01
+wrdata dc_sweep.txt i(Vout_p)
+destroy
+
+* large-signal sweep at 2.44 GHz, 2.4 GHz state
+* Steps of 20 ps put 20 points in each period.
+save gate_p out_p vout_p#branch
+tran 20p $&large_signal_stop 0 20p
+wrdata large_signal.txt v(gate_p) v(out_p) i(Vout_p)
 .endc
 .end
