@@ -27,10 +27,11 @@ SWING_LIMIT = 0.15
 # gate-source swing comes with the output in anti-phase at shares of the swing that the tank gives
 # at small signal, the share of 1 being the linear load line and 0.7 that past 3 dB of compression.
 # A step whose output would dip under OUT_FLOOR is left out: at its 1 dB point the transistors'
-# output dips to about 0.36 V at tt.
+# output dips to about 0.36 V at tt. The swings of 0.02 V and 0.03 V keep six steps for a circuit
+# whose outputs sit near 0.5 V, as with a narrow centre-tap resistor, so that its model still fits.
 CALIBRATION_GATE = 0.01
 CALIBRATION_OUT = 0.1
-GATE_SWINGS = (0.03, 0.05, 0.07, 0.08, 0.09, 0.10, 0.11, 0.12)
+GATE_SWINGS = (0.02, 0.03, 0.05, 0.07, 0.08, 0.09, 0.10, 0.11, 0.12)
 OUT_SHARES = (1.0, 0.85, 0.7)
 OUT_FLOOR = 0.25
 # The outputs are held by sources, so no tank rings up: each step holds 1.2 ns and the fit takes
