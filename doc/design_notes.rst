@@ -427,16 +427,18 @@ Output conductance counted twice
 
 The headroom term fitted to the DC sweep has a slope near the quiescent point, an output
 conductance of about 0.33 mS a side, while the AC fit of the 2.4 GHz state's output found 0.18 mS
-in all. Kept in both places, the conductance lowered the model's 2.44 GHz gain. The model now
-takes the headroom term's linear part out at the quiescent point and takes the output conductance
-from the AC fit alone, so the DC sweep gives only the large-signal shape.
+in all. Kept in both places, the conductance lowered the model's 2.44 GHz gain. The model then
+took the out_slope part of the headroom term out at the quiescent point. It now takes the headroom
+term's whole slope out there (see "Headroom fitted at 2.44 GHz"), and the output conductance comes
+from the AC fit alone.
 
 Headroom fitted short of the swing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first DC sweep of the output ran from 0.45 V to 1.6 V. At the model's 1 dB point each output
-swings about 0.9 V, down to near 0.2 V, so the knee was extrapolated. The sweep now runs from 0.1 V
-to 2.2 V and the fit takes all of it.
+swings about 0.9 V, down to near 0.2 V, so the knee was extrapolated. The sweep then ran from
+0.1 V to 2.2 V and the fit took all of it. The headroom term now comes from a large-signal sweep
+at 2.44 GHz instead (see "Headroom fitted at 2.44 GHz").
 
 Model power sweep stopped at -8 dBm
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -466,7 +468,9 @@ slip stays in ``tests/faults/tap_resistor_narrow.patch`` and is listed in ``sign
 miss. The model's planted fault is now ``tests/faults/degeneration_to_pin_ground.patch``, the
 n-side degeneration tied to the ground pin in the top level, which no block simulation sees. The
 model then misses the transistors by 1.82 dB to 1.99 dB at every corner, and
-``model_agreement`` catches it.
+``model_agreement`` catches it. With the headroom term fitted at 2.44 GHz (see "Headroom fitted
+at 2.44 GHz"), the tap slip reads -22.42 dBm at ff_hot and -21.89 dBm at tt (model runs on a
+patched copy of ba5d225), so ``p1db_2g4`` catches it at ff_hot again.
 
 Transistor P1dB record
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -484,25 +488,109 @@ model's P1dB from a model run at the same corner beside it.
 ======================================== ============ ============
 figure, 2.44 GHz, 2.4 GHz state          tt           ff_hot
 ======================================== ============ ============
-small-signal gain, transistors           20.32 dB     18.60 dB
-input P1dB, transistors                  -14.95 dBm   -15.63 dBm
-input P1dB, model                        -13.95 dBm   -14.07 dBm
+small-signal gain, transistors           20.31 dB     18.60 dB
+input P1dB, transistors                  -14.95 dBm   -15.59 dBm
+input P1dB, model                        -14.75 dBm   -15.32 dBm
 least cascode Vds at the 1 dB step       0.202 V      0.268 V
 cascode saturation voltage, at rest      0.248 V      0.268 V
-largest input device Vds there           0.398 V      0.362 V
+largest input device Vds there           0.399 V      0.362 V
 ======================================== ============ ============
 
-The transistor runs took 743 s (tt) and 1239 s (ff_hot) of CPU, the model runs 16 s each (build/records/p1db.txt of that make p1db-record run).
+The figures come from build/records/p1db.txt of the make p1db-record run on ba5d225, whose
+transistor runs took 1438 s (tt) and 799 s (ff_hot) of CPU and whose model runs took 81 s and
+75 s.
 
-The model reads 1.0 dB to 1.6 dB more compression headroom than the transistors. Its drain
-current overestimates the current at low output voltage and high gate swing by up to 0.3 mA, about
-3% (DC fit at ff_hot), which is where the 1 dB point is set. The compression row is judged on the
-model with 8 dB of margin, and the transistors keep 6.4 dB.
+With its headroom term fitted at 2.44 GHz (see "Headroom fitted at 2.44 GHz"), the model reads
+0.20 dB (tt) and 0.27 dB (ff_hot) above the transistors. Fitted to a DC grid, it had read
+-13.95 dBm and -14.07 dBm, 1.0 dB and 1.6 dB above, in the first make p1db-record run with the
+model beside it, whose transistor runs took 743 s and 1239 s. That run gave the transistors
+-15.63 dBm at ff_hot, and this one -15.59 dBm. The design has changed between the two runs, the
+enable input among other things, and the 0.04 dB was not looked into. The compression row is
+judged on the model with 8.1 dB of margin at worst (ff_cold), and the transistors keep 6.4 dB.
 
 At the 5.2 GHz state's own P1dB at tt (-15.83 dBm), the off switch sees 1.38 V from gate to drain
 and the cascode 1.65 V from drain to source. Both stay under 1.32 V up to about -16 dBm and
 -20.6 dBm respectively. At -22 dBm every voltage recorded is under 1.32 V, which the offbias rows
 also hold at every corner.
+
+Headroom fitted at 2.44 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's P1dB read 1.0 dB (tt) and 1.6 dB (ff_hot) above the transistor record while it agreed
+with the transistors' small-signal gain within 0.2 dB. The cause was the headroom term's fit to a DC
+grid of gate and output voltage. The cubic times a tanh knee cannot follow that grid everywhere, and
+the fit, spread over outputs from 0.1 V to 2.2 V, read the current up to 0.47 mA (4.5%) high at
+0.3 V to 0.5 V of output and 0.15 V of gate swing, where the 1 dB point is set (DC fit at tt). The
+fundamental of the DC grid itself, read at the swings of a 2.44 GHz run, gave the output's
+compression within 0.8% of the transistors' own at 0.08 V of gate swing and 0.67 V of output swing,
+where the fitted function was 3.2% off (scratch runs of the gm stage at tt). So the shape of the fit
+was at fault, more than the dynamics of the core.
+
+The gm-stage deck now ends with a short transient at 2.44 GHz in the 2.4 GHz state. Each side's gate
+carries a tone, and its output, held by a source at the quiescent point, carries the tone in
+anti-phase, scaled by the whole circuit's small-signal ratio of output to gate-source swing (9.86 at
+-177.5 degrees at tt) and by shares of 1, 0.85 and 0.7. The gate swings run from 0.02 V to 0.12 V,
+and a step whose output would dip under 0.25 V is left out. Two small steps come first, the gate
+alone and then the output alone, and give the small-signal part at the tone, so that the 20 mA or so
+that the bank draws at full swing cancels. Each step holds 1.2 ns, and its last two periods are
+fitted. The bench then fits out_slope, knee_offset, knee_per_amp and knee_width so that the model's
+own describing function matches what is left of the transistors' output current at each step. That
+is the fundamental of the model's drain current over one period at the step's swings, taken through
+the model's gate resistance and cascode at 2.44 GHz. The cubic comes from one DC sweep of the gate
+at the quiescent output, because it is the gate's static characteristic. With the outputs held by
+sources no tank rings up, and a step held for 40 ns at ff_hot kept the fundamental of the output
+current within 0.2% from 2 ns on.
+
+The large-signal sweep replaced the 22 rows of the DC grid. The gm-stage deck now takes about 10 s
+to 11 s of CPU at every corner. The grid's deck took 13.1 s at tt, where gmin stepping ran at most
+rows, but 6.5 s at ff_hot and 7.0 s at ss_hot, so the model bench grows by about 4 s at ss_hot
+(both decks run back to back on the run folders of the model runs below). Whole model runs at
+ss_hot took 80.0 s of CPU on ba5d225 and 80.5 s on its parent, within the spread of the machine's
+load, against the 10 minutes that the bench is allowed.
+
+========== ============ ============ ============== =================
+corner     P1dB before  P1dB now     ``model_fit``  ``gain_error_db``
+========== ============ ============ ============== =================
+tt         -13.95 dBm   -14.75 dBm   2.24%          0.198 dB
+ss_hot     -13.16 dBm   -15.09 dBm   2.42%          0.190 dB
+ss_cold    -13.84 dBm   -16.20 dBm   2.86%          0.133 dB
+ff_hot     -14.06 dBm   -15.32 dBm   1.83%          0.091 dB
+ff_cold    -13.13 dBm   -13.92 dBm   2.39%          0.142 dB
+========== ============ ============ ============== =================
+
+Each figure comes from one model run at its corner, on the parent commit of this change (aaf4c76)
+and on ba5d225. ``gain_error_db`` reads as before within 0.001 dB. ``model_fit`` fell at every
+corner but ss_cold, where the gm stage's AC fit sets it as before, because the DC grid's fit, which
+had set it at the other four (2.6% to 3.9%), no longer counts. The large-signal fit holds within
+1.1% to 1.9% of the drain's largest small-signal current, and the cubic within 1.8% to 2.6% of its
+largest current. The knee terms are loosely set by the sweep, so at ss_hot knee_offset sits at its
+bound of -1 V. Scratch refits at tt and ff_hot on other grids (a floor of 0.15 V, or four to six of
+the gate swings) moved P1dB by up to 0.15 dB. A fit of the in-phase part of the current alone moved
+it by 0.5 dB at ff_hot and drove out_slope near its bound of 1, so the fit keeps both parts.
+
+The failures met on the way are below.
+
+Six compression terms free. With g2 and g3 fitted to the large-signal sweep too, the fit put g2 at
+0.52, seven times the DC figure, so the current rose again below -0.05 V of gate swing, a negative
+gm over part of the cycle. The model's power sweep stopped with 'timestep too small' near
+-15.5 dBm (scratch run at tt). The cubic now stays from the DC row, and out_slope is held at zero
+or above, so the current never falls as the output rises.
+
+Knee conductance the AC fit could not take back (attempt 1). The first version kept the model's old
+rule of taking only out_slope's part of the slope out at the quiescent point, and fitted the device
+again with the knee's remaining output conductance. It read -14.73 dBm at tt and -15.33 dBm at
+ff_hot, within 0.5 dB of the record, but at ss_hot the knee came to about 0.23 mS, which the device
+fit, whose conductances stay positive, could not give back, and ``model_fit`` read 9.84% there
+(model runs at tt, ff_hot and ss_hot). The model now takes the headroom term's whole slope out at
+the quiescent point, so the device is fitted once, to the AC admittances alone (attempt 2, the
+table above).
+
+Model stalled in OpenVAF. With that slope computed in the analog block as
+``out_slope + (1 - t * t) / (knee_width * t)``, the model's power sweep at ff_hot stopped with
+'timestep too small' at its start, and at tt the model bench ran out its 10 minutes. On the
+parameters of an older run the sweep did not end within 60 s, where it had taken 4 s. The same
+value written as a constant, or as ``(1 - t * t) / knee_width``, ran in 4 s. The cause was not
+found. The model computes the slope in an analog function, ``quiescent_slope``, which ran in 4.2 s.
 
 Blocker record
 ~~~~~~~~~~~~~~
@@ -532,12 +620,13 @@ beyond that is an extrapolation.
 CPU time of the records
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The model is there so that long records are cheap. The blocker sweep on the model takes 2.6 s of
-CPU for 31 blocker powers, and the whole model command, with the block simulations and the fit,
-14.9 s. One transistor point of the same record, two 50 ns runs with and without the blocker,
-takes 138 s with the core's extraction. A transistor sweep of the 31 powers would take about an
-hour and a half. The model bench in CI took about 15 s a corner before it ran the transistor wake-up,
-and now takes about 1.5 minutes at ss_hot (see the power-down notes).
+The model is there so that long records are cheap. The blocker sweep on the model takes 2.6 s of CPU
+for 31 blocker powers, and the whole model command, with the block simulations and the fit, 14.9 s.
+One transistor point of the same record, two 50 ns runs with and without the blocker, takes 138 s
+with the core's extraction. A transistor sweep of the 31 powers would take about an hour and a half.
+The model bench in CI took about 15 s a corner before it ran the transistor wake-up, then about 1.5
+minutes at ss_hot (see the power-down notes). The large-signal sweep that replaced the DC grid adds
+about 4 s there (see "Headroom fitted at 2.44 GHz").
 
 The power-down
 ==============
