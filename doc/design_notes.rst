@@ -604,9 +604,9 @@ build/records/blocker.txt and build/records/blocker_summary.txt.
 figure, tt                               model        transistors
 ======================================== ============ ===============
 gain drop, blocker at -20 dBm            0.065 dB
-gain drop, blocker at -15 dBm            0.21 dB
-gain drop, blocker at -10 dBm            0.78 dB
-blocker power for 1 dB of drop           -9.18 dBm
+gain drop, blocker at -15 dBm            0.22 dB
+gain drop, blocker at -10 dBm            0.79 dB
+blocker power for 1 dB of drop           -9.21 dBm
 gain drop, blocker at -9.01 dBm          1.05 dB      1.46 dB
 gate-source swing there, peak            0.106 V      0.116 V
 ======================================== ============ ===============
@@ -617,13 +617,21 @@ little low in the 2.4 GHz state, so its desensitisation point is about 0.5 dB op
 about -7 dBm the model's gate swing passes the range of its cubic fit (0.15 V), and its curve
 beyond that is an extrapolation.
 
+The table is from the make blocker run on ba5d225, with the headroom term fitted at 2.44 GHz. The
+run before it, with the headroom fitted to the DC grid, read the model within 0.03 dB of these
+figures and 1 dB of drop at -9.18 dBm, because the 5.25 GHz blocker swings the output of the
+2.4 GHz state little and the knee hardly enters. The transistor point, run again, read the same
+to 0.001 dB.
+
 CPU time of the records
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The model is there so that long records are cheap. The blocker sweep on the model takes 2.6 s of CPU
-for 31 blocker powers, and the whole model command, with the block simulations and the fit, 14.9 s.
-One transistor point of the same record, two 50 ns runs with and without the blocker, takes 138 s
-with the core's extraction. A transistor sweep of the 31 powers would take about an hour and a half.
+The model is there so that long records are cheap. In the make blocker run on ba5d225 the blocker
+sweep on the model took 3.0 s of CPU for 31 blocker powers, the whole model command, with the block
+simulations and the fit, 24.2 s, and one transistor point of the same record, two 50 ns runs with
+and without the blocker, 218 s with the core's extraction. The run before took 2.6 s, 14.9 s and
+138 s, and the machine was loaded differently. A transistor sweep of the 31 powers would take one
+and a half to two and a half hours.
 The model bench in CI took about 15 s a corner before it ran the transistor wake-up, then about 1.5
 minutes at ss_hot (see the power-down notes). The large-signal sweep that replaced the DC grid adds
 about 4 s there (see "Headroom fitted at 2.44 GHz").
