@@ -630,9 +630,8 @@ The model is there so that long records are cheap. In the make blocker run on ba
 sweep on the model took 3.0 s of CPU for 31 blocker powers, the whole model command, with the block
 simulations and the fit, 24.2 s, and one transistor point of the same record, two 50 ns runs with
 and without the blocker, 218 s with the core's extraction. The run before took 2.6 s, 14.9 s and
-138 s, and the machine was loaded differently. A transistor sweep of the 31 powers would take one
-and a half to two and a half hours.
-The model bench in CI took about 15 s a corner before it ran the transistor wake-up, then about 1.5
+138 s. The rise was not looked into, and the machine is shared with other runs. A transistor sweep
+of the 31 powers would take about 70 to 110 minutes. The model bench in CI took about 15 s a corner before it ran the transistor wake-up, then about 1.5
 minutes at ss_hot (see the power-down notes). The large-signal sweep that replaced the DC grid adds
 about 4 s there (see "Headroom fitted at 2.44 GHz").
 
