@@ -425,7 +425,7 @@ def fit_corner(folder):
     )
     write_parameters(folder, values)
     for name, value in values.items():
-        print(f"parameter_{name} = {value:.6g}")
+        print(f"parameter_{name} = {value:.9g}")
     return values
 
 
@@ -464,11 +464,8 @@ def model_wake(folder, values, tau):
     return seconds
 
 
-def main():
-    folder = run_folder()
-    values = fit_corner(folder)
-
-    # model against transistors at the band centres
+def signal(folder):
+    """Gain against the transistors at the band centres, and the model's compression."""
     log("running the model's AC sweep")
     run_deck(folder, "model_ac.sp", ["model_low.txt", "model_high.txt"])
     transistor_gains, model_gains = {}, {}
@@ -499,13 +496,33 @@ def main():
     print(f"small_signal_gain_db = {curve[0]:.4f}")
     print(f"p1db_dbm = {p1db:.4f}")
 
-    # wake-up: transistors, the lag's fit and the model's own run
+
+def wake(folder, values):
+    """Wake-up of the transistors, the lag's fit to it, and the power-down gain of both."""
     target = transistor_wake(folder)
     # The fit's last run is at the fitted time constant, so its tables and parameters stay.
     tau, seconds = fit_wake_tau(target, lambda trial: model_wake(folder, values, trial))
-    print(f"parameter_wake_tau = {tau:.6g}")
+    print(f"parameter_wake_tau = {tau:.9g}")
     print(f"model_wake_ns = {seconds * 1e9:.3f}")
     print(f"model_gain_off_db = {largest_gain_db([folder / 'model_off_low.txt', folder / 'model_off_high.txt']):.4f}")
+
+
+# parts of the bench, each one command bench of its own
+# The wake-up runs apart, so that a fault aimed at the gain or compression rows reruns the fit
+# and the model's sweeps alone, without the transistor wake-up that takes most of the time.
+PARTS = {"signal": signal, "wake": wake}
+
+
+def main():
+    part = sys.argv[1] if len(sys.argv) == 2 else None
+    if part not in PARTS:
+        raise MeasureError(f"give one part of the bench: {' or '.join(PARTS)}")
+    folder = run_folder()
+    values = fit_corner(folder)
+    if part == "signal":
+        signal(folder)
+    else:
+        wake(folder, values)
 
 
 if __name__ == "__main__":

@@ -194,7 +194,7 @@ MADE_UP_CORNERS = {"typical": (1.2, 27), "slow": (1.08, 85)}
 
 
 def made_up(folder, corners=MADE_UP_CORNERS, run=MADE_UP_CORNERS, parameters=PARAMETERS, figures=FIGURES,
-            table_state="met on the schematic"):
+            table_state="met on the schematic", wake_parameters=None):
     """A configuration, a model and the runs of a made-up project in folder."""
     config = folder / "made_up.toml"
     config.write_text("".join(f'[[corner]]\nname = "{name}"\nprocess = "tt"\nvdd = {vdd}\ntemp = {temp}\n\n'
@@ -205,12 +205,14 @@ def made_up(folder, corners=MADE_UP_CORNERS, run=MADE_UP_CORNERS, parameters=PAR
     runs = folder / "runs"
     results = {}
     for name, (vdd, temp) in run.items():
-        bench_folder = runs / name / "spec" / "model" / name
-        bench_folder.mkdir(parents=True)
-        (bench_folder / "header.spice").write_text(f"* {name}\n.lib kit.lib mos_tt\n.temp {temp}\n.param vdd={vdd}\n")
-        printed = ["model: fitting"] + [f"parameter_{key} = {value}" for key, value in parameters.items()]
-        printed += [f"{key} = {value}" for key, value in figures.items()]
-        (bench_folder / "command.log").write_text("\n".join(printed) + "\n")
+        # the model bench prints all but the lag's parameter, the model_wake bench all of them
+        for bench, shown in (("model", dict(list(parameters.items())[:-1])), ("model_wake", wake_parameters or parameters)):
+            bench_folder = runs / name / "spec" / bench / name
+            bench_folder.mkdir(parents=True)
+            (bench_folder / "header.spice").write_text(f"* {name}\n.lib kit.lib mos_tt\n.temp {temp}\n.param vdd={vdd}\n")
+            printed = ["model: fitting"] + [f"parameter_{key} = {value}" for key, value in shown.items()]
+            printed += [f"{key} = {value}" for key, value in figures.items()]
+            (bench_folder / "command.log").write_text("\n".join(printed) + "\n")
         (runs / name / "spec" / "values.csv").write_text(f"row,where,value,unit,netlist\nfit,{name},3.5,%,schematic\n")
         (runs / name / "spec" / "table.md").write_text(
             f"| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
@@ -243,6 +245,7 @@ def test_generator_writes_every_corner_of_made_up_runs(tmp_path):
 # each made-up breakage, and words of the message that must name it
 BROKEN = {
     "missing parameter": ({"parameters": {"gain_g": "0.05"}}, "no parameter tank_l"),
+    "fits that differ": ({"wake_parameters": {"gain_g": "0.06", "tank_l": "2.5e-09"}}, "the two fits differ"),
     "missing corner": ({"run": {"typical": (1.2, 27)}}, "corner slow was not run"),
     "failed run": ({"table_state": "not measured"}, "the run failed"),
     "unparsed figure": ({"figures": dict(FIGURES, model_gain_2g4_db="20.3dB")}, "cannot parse model_gain_2g4_db"),
