@@ -593,11 +593,13 @@ Compression
 
 The compression row is judged on the Verilog-A model (``model/corduo.va``), whose parameters the
 model bench fits at each corner to the gm stage, input match and whole circuit with the core
-extracted. On the model, the input P1dB at 2.44 GHz in the 2.4 GHz state is -13.95 dBm at tt and
--14.07 dBm at worst, at ff_hot. The transistor record ``make p1db-record`` gives -14.95 dBm at tt
-and -15.63 dBm at ff_hot, so the model reads 1.0 dB to 1.6 dB of headroom that the transistors do
-not have. The 1 dB point is set by the cascodes running out of headroom at the negative peak of
-the output.
+extracted. Its headroom term is fitted to a short large-signal sweep of the gm stage at 2.44 GHz,
+with each output carrying the swing that the tank gives. On the model, the input P1dB at 2.44 GHz
+in the 2.4 GHz state is -14.75 dBm at tt and -16.20 dBm at worst, at ss_cold. The transistor
+record ``make p1db-record`` gives -14.95 dBm at tt and -15.59 dBm at ff_hot, where the model reads
+-14.75 dBm and -15.32 dBm, so the model lies 0.20 dB and 0.27 dB above the transistors (the
+record's run on commit ba5d225). The 1 dB point is set by the cascodes running out of headroom at
+the negative peak of the output.
 
 .. image:: datasheet_compression.png
    :alt: gain at 2.44 GHz against input power, model and transistors, tt
@@ -616,7 +618,7 @@ Blocker desensitisation
 In the 2.4 GHz state a strong 5.25 GHz signal reaches the gates through the dual-tuned match and
 compresses the gm stage, even though the tank gives it no gain. ``make blocker`` sweeps that
 blocker on the model at tt against a -40 dBm tone at 2.44 GHz. The tone loses 1 dB of gain at a
-blocker of -9.18 dBm on the model. One transistor run at -9.01 dBm loses 1.46 dB where the model
+blocker of -9.21 dBm on the model. One transistor run at -9.01 dBm loses 1.46 dB where the model
 loses 1.05 dB, so the transistors' 1 dB point lies about 0.5 dB lower, near -9.7 dBm.
 
 .. image:: datasheet_blocker.png
@@ -642,8 +644,8 @@ Behavioural model
 
 You can put corduo into a receiver simulation as a Verilog-A model in place of its transistors.
 The model needs no file of the kit, and it runs far faster than the transistor circuit (in ``make
-blocker`` the sweep of 31 powers takes 2.6 s of CPU on the model, and one transistor point of
-it 138 s). Compile ``model/corduo.va`` with OpenVAF (``make model`` writes
+blocker`` on commit ba5d225 the sweep of 31 powers took 3.0 s of CPU on the model, and one
+transistor point of it 218 s). Compile ``model/corduo.va`` with OpenVAF (``make model`` writes
 build/model/corduo.osdi), then load the compiled file into ngspice before your netlist is read,
 either with a line in your .spiceinit::
 

@@ -506,7 +506,8 @@ With its headroom term fitted at 2.44 GHz (see "Headroom fitted at 2.44 GHz"), t
 model beside it, whose transistor runs took 743 s and 1239 s. That run gave the transistors
 -15.63 dBm at ff_hot, and this one -15.59 dBm. The design has changed between the two runs, the
 enable input among other things, and the 0.04 dB was not looked into. The compression row is
-judged on the model with 8.1 dB of margin at worst (ff_cold), and the transistors keep 6.4 dB.
+judged on the model with 5.8 dB of margin at its least figure, -16.20 dBm at ss_cold (model
+runs on ba5d225), and the transistors keep 6.4 dB at ff_hot.
 
 At the 5.2 GHz state's own P1dB at tt (-15.83 dBm), the off switch sees 1.38 V from gate to drain
 and the cascode 1.65 V from drain to source. Both stay under 1.32 V up to about -16 dBm and

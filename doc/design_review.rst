@@ -61,10 +61,11 @@ core extracted.
      - vcas from a replica of M2 over an rppd segment, and ff, 1.08 V, 85 C is a corner. The
        replica holds M1's drain at 0.22 V to 0.30 V over the five corners (operating
        points of the ac24 netlists of that run).
-     - ``p1db_2g4`` on the model at every corner, whose drain current comes from a DC sweep
-       over gate and output voltage (least -14.07 dBm, at ff_hot). The transistor record
-       ``make p1db-record`` gives -14.95 dBm at tt and -15.63 dBm at ff_hot at 2.44 GHz, core
-       extracted. At ff_hot the least cascode Vds at the compression step, 0.268 V, has reached the
+     - ``p1db_2g4`` on the model at every corner, whose headroom term is fitted to a
+       large-signal sweep of the gm stage at 2.44 GHz along the tank's load line (least
+       -16.20 dBm, at ss_cold, model runs on commit ba5d225). The transistor record
+       ``make p1db-record`` on that commit gives -14.95 dBm at tt and -15.59 dBm at ff_hot at
+       2.44 GHz, core extracted, 0.20 dB and 0.27 dB under the model. At ff_hot the least cascode Vds at the compression step, 0.268 V, has reached the
        cascode's saturation voltage, so headroom sets that corner's 1 dB point, with 6.4 dB to
        spare against -22 dBm. The design notes give the record.
    * - B4, C2

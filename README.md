@@ -138,10 +138,10 @@ The command bench `model` (`model/bench.py`) runs at every corner. It simulates 
 | record | command | result at tt |
 |---|---|---|
 | transistor P1dB, tt and ff_hot, with the model's beside it | `make p1db-record` | -14.95 dBm on the transistors, -13.95 dBm on the model |
-| 5.25 GHz blocker in the 2.4 GHz state | `make blocker` | 1 dB of desensitisation at -9.18 dBm on the model; the transistors lose 1.46 dB at -9.01 dBm |
+| 5.25 GHz blocker in the 2.4 GHz state | `make blocker` | 1 dB of desensitisation at -9.21 dBm on the model; the transistors lose 1.46 dB at -9.01 dBm |
 | isolation of the 5.2 GHz state split into the tank's selectivity, the gm ratio and the band droop, with the tank's loaded Q | `signoff sim records/corduo_records.toml isolation --corner CORNER --samples 0` | 13.92 dB, from 18.70 dB of selectivity at a loaded Q of 5.08, less 4.57 dB of gm ratio and 0.21 dB of droop |
 
-The blocker sweep of 31 powers takes 2.6 s of CPU on the model, and one transistor point of it 138 s.
+In the make blocker run on commit ba5d225 the blocker sweep of 31 powers took 3.0 s of CPU on the model, and one transistor point of it 218 s.
 
 You can take the model into your own receiver simulation without the kit. `model/corduo.lib` holds its fitted parameters, one section a corner, each a `.model corduo_model corduo` card with the corner's supply and temperature and the band-centre gains of transistors and model beside it. `make model-params` writes it from the model bench at the five corners, and `tests/test_model_lib.py` simulates the model from that file alone at tt and ff_hot against the figures written there. The datasheet's section "Behavioural model" shows the lines that load it.
 
