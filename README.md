@@ -66,7 +66,7 @@ The project adds rows of its own, held at every corner unless the table says oth
 
 `signoff run signoff/lna_core.toml` in the same run judges `core_gain_2g4` on the drawn core alone (labelled layout there): 19.92 dB at tt and 17.13 dB at ss_hot, the same figures as gain_2g4 above. On the schematic of the same design, with no wiring estimate, the least 2.4 GHz gain is 17.16 dB, at ff_hot (`signoff sim signoff/corduo.toml ac24 --corner CORNER --samples 0 --schematic` at each corner).
 
-The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at tt is 2.65 dB against the 3.5 dB goal, and the 2.4 GHz state's isolation is 20.08 dB at worst against 15 dB. The 5.2 GHz state's isolation misses its 15 dB goal, at 13.30 dB worst and 13.92 dB at tt, because the tank's loaded Q of 4.7 to 5.3 lets it fall only 18 to 19 dB at 2.44 GHz, and the input stage delivers 4.2 to 4.8 dB more current there. The Q-10 inductors and the mixer's 2 kohm alone cap the loaded Q at 7.0, and the core's own loss leaves less than the 5.6 to 6.0 that 15 dB needs (isolation record, design notes). The input P1dB row is judged on the Verilog-A model, fitted at each corner to the extracted core's blocks. The transistor record `make p1db-record` gives -14.95 dBm at tt and -15.63 dBm at ff_hot, about 1 dB to 1.6 dB under the model, and the design notes give the record. `signoff/pending` holds the missed stretch goal, one row on the tool and one planted slip that no row catches. The ring-down drop reads 60 dB wherever the response falls under its floor of 1e-3 of the first peak. At the four crossings of process against passives every binding row holds too (doc/crossings.rst).
+The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at tt is 2.65 dB against the 3.5 dB goal, and the 2.4 GHz state's isolation is 20.08 dB at worst against 15 dB. The 5.2 GHz state's isolation misses its 15 dB goal, at 13.30 dB worst and 13.92 dB at tt, because the tank's loaded Q of 4.7 to 5.3 lets it fall only 18 to 19 dB at 2.44 GHz, and the input stage delivers 4.2 to 4.8 dB more current there. The Q-10 inductors and the mixer's 2 kohm alone cap the loaded Q at 7.0, and the core's own loss leaves less than the 5.6 to 6.0 that 15 dB needs (isolation record, design notes). The input P1dB row is judged on the Verilog-A model, fitted at each corner to the extracted core's blocks. The transistor record `make p1db-record` (run on commit ba5d225) gives -14.95 dBm at tt and -15.59 dBm at ff_hot, 0.20 dB and 0.27 dB under the model, and the design notes give the record. `signoff/pending` holds the missed stretch goal, one row on the tool and the two blocks not yet drawn. The ring-down drop reads 60 dB wherever the response falls under its floor of 1e-3 of the first peak. At the four crossings of process against passives every binding row holds too (doc/crossings.rst).
 
 ## Ports
 
@@ -133,11 +133,11 @@ The schematic had estimated 40 fF of wiring on each output and none on the switc
 
 `model/corduo.va` is a Verilog-A model of `corduo` with the same ports, compiled by OpenVAF (`make model`) and loaded into ngspice. Each side is the half circuit of the differential mode: the bond wire, pad, Lg1, Cg and Lg2 as lumped elements with the Q-10 loss, the input device's gate resistance, Cgs and Cgd, the source's capacitance and the degeneration inductor, a drain current with its cubic term times a headroom factor of the output voltage, the cascode's delay, the stack's output admittance, a lossy reverse coupling, and the tank of each state selected smoothly by band_sel. The drain current, the cascode's current and the supply current are scaled by a lagged copy of enable, a first-order state whose time constant is fitted to the transistor wake-up at each corner, and in power-down the model holds the 2.4 GHz tank as the switch driver does. Every resistive element and the drain carry white noise, so the noise benches can run on the model too.
 
-The command bench `model` (`model/bench.py`) runs at every corner. It simulates the whole circuit, the gm stage (its three-port admittances in both states, its drain noise, and a DC sweep over gate and output voltage) and the input match, all with `lna_core` extracted, fits the model's parameters to them with scipy, and then simulates the model. It prints `p1db_dbm` from a power sweep at 2.44 GHz in the 2.4 GHz state, `gain_error_db`, the larger of the band-centre gain differences against the transistors, and `fit_error_pct`, the worst fit error, which the project's row `model_fit` holds under 5%. The model's S11 lies within 0.4 dB of the transistors' at both band centres. The bench also runs the transistor wake-up in the 2.4 GHz state and the power-down gain, fits the lag to the wake-up, and prints `transistor_wake_ns` and `model_wake_ns`, `transistor_gain_off_db` and `model_gain_off_db` beside each other. In the same CI run the model wakes within 1% of the transistors at every corner (69.2 ns on the transistors and 68.7 ns on the model at tt), and its power-down gain reads 2.5 dB to 5.0 dB above the transistors' (-32.6 dB against -36.2 dB at tt), so it overstates the leakage of a signal through a powered-down corduo.
+The command bench `model` (`model/bench.py signal`) runs at every corner. It simulates the whole circuit, the gm stage (its three-port admittances in both states, its drain noise, a DC sweep of the gate at the quiescent output, and a short large-signal sweep at 2.44 GHz with each output carrying the swing that the tank gives) and the input match, all with `lna_core` extracted, fits the model's parameters to them with scipy, and then simulates the model. The cubic of the drain current comes from the DC sweep and its headroom term from the large-signal sweep, which brought the model's P1dB from 1.0 dB to 1.6 dB above the transistor record to within 0.3 dB of it. It prints `p1db_dbm` from a power sweep at 2.44 GHz in the 2.4 GHz state, `gain_error_db`, the larger of the band-centre gain differences against the transistors, and `fit_error_pct`, the worst fit error, which the project's row `model_fit` holds under 5%. The model's S11 lies within 0.4 dB of the transistors' at both band centres. The command bench `model_wake` (`model/bench.py wake`) fits the model the same way, runs the transistor wake-up in the 2.4 GHz state and the power-down gain, fits the lag to the wake-up, and prints `transistor_wake_ns` and `model_wake_ns`, `transistor_gain_off_db` and `model_gain_off_db` beside each other. It runs apart from `model`, so that the planted faults aimed at the model's rows rerun the fit and the model's sweeps without the transistor wake-up, which takes most of the time. In the same CI run the model wakes within 1% of the transistors at every corner (69.2 ns on the transistors and 68.7 ns on the model at tt), and its power-down gain reads 2.5 dB to 5.0 dB above the transistors' (-32.6 dB against -36.2 dB at tt), so it overstates the leakage of a signal through a powered-down corduo.
 
 | record | command | result at tt |
 |---|---|---|
-| transistor P1dB, tt and ff_hot, with the model's beside it | `make p1db-record` | -14.95 dBm on the transistors, -13.95 dBm on the model |
+| transistor P1dB, tt and ff_hot, with the model's beside it | `make p1db-record` | -14.95 dBm on the transistors, -14.75 dBm on the model (run on commit ba5d225; -15.59 and -15.32 dBm at ff_hot) |
 | 5.25 GHz blocker in the 2.4 GHz state | `make blocker` | 1 dB of desensitisation at -9.21 dBm on the model; the transistors lose 1.46 dB at -9.01 dBm |
 | isolation of the 5.2 GHz state split into the tank's selectivity, the gm ratio and the band droop, with the tank's loaded Q | `signoff sim records/corduo_records.toml isolation --corner CORNER --samples 0` | 13.92 dB, from 18.70 dB of selectivity at a loaded Q of 5.08, less 4.57 dB of gm ratio and 0.21 dB of droop |
 
@@ -156,8 +156,9 @@ Each planted fault is a patch under tests/faults/ that signoff applies to a copy
 | degeneration_to_pin_ground.patch | the n-side degeneration tied to the ground pin rather than vss_chip, a top-level slip that no block simulation sees | model_agreement, model against transistors |
 | copy_left_on_reference.patch | the vcas branch's sink left on iref in power-down, so it copies the reference and its diode's pull-up carries 50 uA from the pin | standby_current |
 | cascode_pulldown_inverted.patch | the vcas pull-down driven by enable rather than its inverse, so it holds the cascodes off whenever corduo should amplify | gain_2g4 |
+| tap_resistor_narrow.patch | the tank's centre-tap resistor drawn a tenth as wide, so the outputs sit near half the supply and the cascodes run out of headroom early | p1db_2g4, model, at ff_hot |
 
-tap_resistor_narrow.patch, the centre-tap resistor a tenth as wide, is kept as a listed miss. It takes the model's P1dB to -21.76 dBm at ff_hot, still inside the limit, so no row fails on it.
+The model fitted to a DC grid read -21.76 dBm at ff_hot with the narrow tap resistor, inside the limit, so that slip was a listed miss. With the headroom term fitted at 2.44 GHz it reads -22.42 dBm there (model run on a patched copy of commit ba5d225), and p1db_2g4 catches it again.
 
 ## Running it
 
