@@ -48,7 +48,16 @@ results: gmid layout model
 	$(PYTHON) scripts/results.py --corner tt --jobs $(RESULTS_JOBS) $(BENCHES)
 
 # the test command
-check: test signoff pending
+# pytest runs beside the sign-off, into its own log, which is printed once both have ended.
+check: gmid layout model | $(VENV_READY)
+	@mkdir -p build/logs; \
+	echo "pytest -q tests, into build/logs/pytest.log"; \
+	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; signed=$$?; \
+	wait $$tests; tested=$$?; \
+	echo "== pytest -q tests"; cat build/logs/pytest.log; \
+	$(MAKE) --no-print-directory pending; \
+	[ $$tested -eq 0 ] && [ $$signed -eq 0 ]
 
 test: model
 	$(PYTHON) -m pytest -q tests

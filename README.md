@@ -171,7 +171,7 @@ make check
 
 `make` makes a virtual environment in build/venv from requirements.txt with the python3 on your PATH, then builds the gm/ID tables, draws the core, compiles the model and prints the results table at tt. It makes the environment once, and again whenever requirements.txt changes, so you never install into the machine's own Python, which Debian refuses (PEP 668). Every target runs its scripts on that environment. The Makefile also puts build/venv/bin first on PATH, because signoff starts each bench's `post` and `command` through bash with the PATH that it was given, so their `python3` is the environment's too. When you run `signoff sim` by hand, activate the environment first (`. build/venv/bin/activate`).
 
-`make check` is the test command. It compiles the model, runs pytest on the measurement package, the posts, the model's fit and the shipped model parameters, draws the core, then runs `signoff run` on every configuration in signoff/ side by side, each into its own log under build/logs, which it prints when all have ended, then prints `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. A binding row listed in `signoff/pending` makes the verdict SIGNOFF OPEN; the items listed now bind nothing. `.ci/run` installs python3-venv where python3 cannot make a virtual environment with pip, then calls `make check`.
+`make check` is the test command. It builds the gm/ID tables, draws the core and compiles the model, then runs pytest on the measurement package, the posts, the model's fit and the shipped model parameters beside `signoff run` of every configuration in signoff/, each into its own log under build/logs. It prints the logs when all have ended, then `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. A binding row listed in `signoff/pending` makes the verdict SIGNOFF OPEN; the items listed now bind nothing. `.ci/run` installs python3-venv where python3 cannot make a virtual environment with pip, then calls `make check`.
 
 | target | what it does |
 |---|---|
