@@ -694,8 +694,9 @@ of the table below::
      - 9
      - ground
 
-``make model-params`` writes the file. It runs the model bench (``model/bench.py``) at each
-corner, which fits the parameters to the transistor blocks with ``lna_core`` extracted, and it
+``make model-params`` writes the file. It runs the model benches ``model`` and ``model_wake``
+(``model/bench.py``) at each corner, which fit the parameters to the transistor blocks with
+``lna_core`` extracted, the second adding the lag's time constant, and it
 writes beside each section the corner's supply, temperature and device corner, the transistors'
 and the model's gain and S11 at 2.44 GHz in the 2.4 GHz state and at 5.25 GHz in the 5.2 GHz
 state, the rows that the run missed, and the command and commit of the run. The test
