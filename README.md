@@ -204,10 +204,10 @@ Every bench drives rf_p and rf_n from two anti-phase 50 ohm sources (a bench bal
 | offgain | gain_db with enable low at 2.44 and 5.25 GHz, both band_sel levels, and the input match in power-down | 4.8 s | 2 |
 | wake24, wake52 | wake_ns, from enable rising after a long power-down, with band_sel changed while powered down, from two tones at -40 dBm | 2 min 22 s, 2 min 21 s | 10 |
 | wake_signal | node_min_v and gate_node_max_v of the off switch while it is open, through a wake-up into 5.2 GHz and a power-down under -22 dBm at 5.25 GHz | 3 min 54 s | 10 |
-| model | p1db_dbm, gain_error_db, fit_error_pct, from the blocks' fit and the model's own runs | MODEL_CPU | 10 |
-| model_wake | the wake-up and off-state gain of transistors and model, from the blocks' fit, the lag's fit and the model's own runs | MODEL_WAKE_CPU | 10 |
+| model | p1db_dbm, gain_error_db, fit_error_pct, from the blocks' fit and the model's own runs | 24 s | 10 |
+| model_wake | the wake-up and off-state gain of transistors and model, from the blocks' fit, the lag's fit and the model's own runs | 1 min 14 s | 10 |
 
-The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner ss_hot --samples 0` on this machine, four to six benches running side by side, with the core extracted. bandswitch, offbias, wake24 and wake52 solve with KLU, which took 11% to 53% off their runs with the same figures. stability keeps the default solver, because with KLU its operating point failed at ss_cold, and so do wake_signal, which KLU did not speed up, and the noise benches, whose .noise it breaks. The minutes are each run's time limit in signoff/corduo.toml. Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic.
+The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner ss_hot --samples 0` on this machine, four to six benches running side by side, with the core extracted. model and model_wake were timed on commit 82d671a, the two side by side, after the model bench was split in two. bandswitch, offbias, wake24 and wake52 solve with KLU, which took 11% to 53% off their runs with the same figures. stability keeps the default solver, because with KLU its operating point failed at ss_cold, and so do wake_signal, which KLU did not speed up, and the noise benches, whose .noise it breaks. The minutes are each run's time limit in signoff/corduo.toml. Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic.
 
 The bandswitch run is void when the residual of its tone fit comes within 20 dB of the smaller tone, and a state still drifting by more than 0.1 dB reads its whole length as its settling time. The stability run voids its ring-down figure and counts the response when any response to a kick was not quiet before the kick, or does not fall over each of the last two 10 ns windows while above its floor.
 
