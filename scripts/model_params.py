@@ -7,10 +7,13 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, configuration  # noqa: E402
+
 CONFIG = Path("signoff/corduo.toml")
 MODEL = Path("model/corduo.va")
 LIBRARY = Path("model/corduo.lib")
@@ -44,33 +47,17 @@ def log(message):
 
 
 def corners(config):
-    """The corners of a configuration and the files it includes, in their order.
-
-    Includes are relative to the project's root, as signoff reads them.
-    """
-    found, seen = [], set()
-
-    def read(path):
-        path = ROOT / path
-        if path in seen:
-            return
-        seen.add(path)
-        try:
-            data = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise ParamsError(f"cannot read {path}: {error}") from None
-        included = data.get("include", [])
-        for name in [included] if isinstance(included, str) else included:
-            read(name)
-        for corner in data.get("corner", []):
-            for key in ("name", "process", "vdd", "temp"):
-                if key not in corner:
-                    raise ParamsError(f"{path}: a corner has no {key}")
-            found.append(corner)
-
-    read(config)
+    """The corners of a configuration and the files it includes, in their order."""
+    try:
+        found = [corner for corner, _ in configuration.tables(config, "corner", ROOT)]
+    except MeasureError as error:
+        raise ParamsError(str(error)) from None
     if not found:
         raise ParamsError(f"{config} and its includes define no corner")
+    for corner in found:
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise ParamsError(f"{config}: a corner has no {key}")
     names = [corner["name"] for corner in found]
     if len(set(names)) != len(names):
         raise ParamsError(f"{config}: a corner is defined twice")

@@ -6,10 +6,13 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import MeasureError, configuration  # noqa: E402
 
 CONFIGURATION = Path("signoff/corduo.toml")
 
@@ -57,29 +60,17 @@ class Bound:
         return figure - self.value if self.kind == "min" else self.value - figure
 
 
-def load_rows(path, seen=None):
+def load_rows(path):
     """The [[spec]] rows of a configuration and of every file that it includes, in order."""
-    path = Path(path)
-    seen = set() if seen is None else seen
-    if path.resolve() in seen:
-        raise ConfigurationError(f"{path} includes itself")
-    seen.add(path.resolve())
-    if not path.is_file():
-        raise ConfigurationError(f"{path}: no such configuration")
     try:
-        with path.open("rb") as handle:
-            document = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise ConfigurationError(f"{path}: unreadable ({error})") from None
-    # Included paths are relative to the project's root, as signoff reads them.
-    includes = document.get("include", [])
+        found = configuration.tables(path, "spec")
+    except MeasureError as error:
+        raise ConfigurationError(str(error)) from None
     rows = []
-    for include in [includes] if isinstance(includes, str) else includes:
-        rows += load_rows(include, seen)
-    for row in document.get("spec", []):
+    for row, source in found:
         if "figure" not in row or not ("min" in row or "max" in row):
-            raise ConfigurationError(f"{path}: row {row.get('name', '?')} has no figure or no min or max")
-        rows.append(row | {"source": str(path)})
+            raise ConfigurationError(f"{source}: row {row.get('name', '?')} has no figure or no min or max")
+        rows.append(row | {"source": str(source)})
     return rows
 
 

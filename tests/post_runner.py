@@ -1,5 +1,6 @@
-"""Running a bench's post script on a made-up run folder"""
+"""Running a post script on a made-up run folder, and loading a script as a module"""
 
+import importlib.util
 import os
 import re
 import subprocess
@@ -17,3 +18,12 @@ def run_post(script, folder, *arguments):
                           cwd=ROOT, env=environment, capture_output=True, text=True)
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
     return done, figures
+
+
+def load_script(relative, name=None):
+    """Load the project's script at relative, such as scripts/results.py, as a module."""
+    path = ROOT / relative
+    spec = importlib.util.spec_from_file_location(name or path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -1,12 +1,12 @@
 """Blocker record: desensitisation pick, tone gain, drive and record files"""
 
-import importlib.util
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import post_runner
 from measure import MeasureError, compression
 from model import blocker
 
@@ -14,10 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def load_post():
-    spec = importlib.util.spec_from_file_location("post_blocker_spot", ROOT / "records" / "post_blocker_spot.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return post_runner.load_script("records/post_blocker_spot.py")
 
 
 def two_tone_run(gain, stop=20e-9, drift=0.0, extra=()):
@@ -165,10 +162,7 @@ def test_spot_post_refuses_a_drifting_run(tmp_path):
 
 
 def load_summary():
-    spec = importlib.util.spec_from_file_location("blocker_summary", ROOT / "records" / "blocker_summary.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return post_runner.load_script("records/blocker_summary.py")
 
 
 def write_summary_runs(tmp_path, model_log, spot_log):

@@ -1,21 +1,15 @@
 """Typical-corner results table: limits from the configuration"""
 
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+import post_runner
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def load_script():
-    spec = importlib.util.spec_from_file_location("results", ROOT / "scripts" / "results.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-results = load_script()
+results = post_runner.load_script("scripts/results.py")
 
 LIMITS = """
 kind = "models"

@@ -1,6 +1,5 @@
 """S-parameter files for users: headers, data and read-back"""
 
-import importlib.util
 import re
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import numpy as np
 import pytest
 import skrf
 
+import post_runner
 from measure import MeasureError, sparams
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,10 +16,7 @@ TO_MIXED = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) 
 
 
 def load_script():
-    spec = importlib.util.spec_from_file_location("sparams_script", ROOT / "scripts" / "sparams.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return post_runner.load_script("scripts/sparams.py", "sparams_script")
 
 
 def four_port(gain):
