@@ -1,7 +1,6 @@
 """Blocker record: desensitisation pick, tone gain, drive and record files"""
 
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,7 +9,6 @@ import post_runner
 from measure import MeasureError, compression
 from model import blocker
 
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def load_post():

@@ -1,7 +1,6 @@
 """S-parameter files for users: headers, data and read-back"""
 
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,7 +9,6 @@ import skrf
 import post_runner
 from measure import MeasureError, sparams
 
-ROOT = Path(__file__).resolve().parent.parent
 CORNERS = {"tt": ("mos_tt", "res_typ", "cap_typ", "1.2", "27"), "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", "1.08", "-40")}
 TO_MIXED = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) / np.sqrt(2)
 
