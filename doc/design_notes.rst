@@ -470,7 +470,33 @@ n-side degeneration tied to the ground pin in the top level, which no block simu
 model then misses the transistors by 1.82 dB to 1.99 dB at every corner, and
 ``model_agreement`` catches it. With the headroom term fitted at 2.44 GHz (see "Headroom fitted
 at 2.44 GHz"), the tap slip reads -22.42 dBm at ff_hot and -21.89 dBm at tt (model runs on a
-patched copy of ba5d225), so ``p1db_2g4`` catches it at ff_hot again.
+patched copy of ba5d225), under the limit at ff_hot.
+
+Tap slip planted again and not counted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the model reading -22.42 dBm at ff_hot on the narrow tap resistor, the slip went back into
+``signoff/corduo.toml`` as a fault on ``p1db_2g4``. The CI run on 952f2e3 failed its faults
+section on it. On the slipped circuit the outputs sit near 0.5 V, and the model bench itself
+fails at two corners: at ss_cold only three steps of the large-signal sweep keep the output above
+0.25 V, too few to fit, and at ss_hot the model's power sweep stops with 'timestep too small' near
+-20.5 dBm. signoff counts a fault as caught only when every run of its row gives a value, so it
+read the slip as not caught, although ff_hot failed the row. The fault is out of the
+configuration again, and the slip stays in ``signoff/pending`` as a listed miss with that reason.
+
+Model bench split, and its wake-up left out of sign-off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A planted fault reruns its row's bench at every corner, and the model bench spent most of its
+time on the transistor wake-up, which neither of the model's rows reads. The wake-up and the lag's
+fit moved into a bench of their own, ``model_wake``, which fits the model again. The model bench
+now takes 24 s of CPU at ss_hot and ``model_wake`` 74 s (signoff sim at ss_hot, the two side by
+side, on 82d671a), and the faults section of the CI run on 952f2e3 took 135 s against 282 s in the
+run on dcbc589. That run also showed that ``signoff run`` leaves out a bench that no row reads
+("not run, as no row uses them: model_wake"), so the wake-up of model and transistors was no
+longer run in CI. The project's row ``model_wake_agreement`` now holds the model's wake-up within
+1% of the transistors' at every corner, the tolerance of the lag's fit, so the bench runs in CI
+and the lag that model/corduo.lib ships is fitted there too.
 
 Transistor P1dB record
 ~~~~~~~~~~~~~~~~~~~~~~

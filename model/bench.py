@@ -504,6 +504,7 @@ def wake(folder, values):
     tau, seconds = fit_wake_tau(target, lambda trial: model_wake(folder, values, trial))
     print(f"parameter_wake_tau = {tau:.9g}")
     print(f"model_wake_ns = {seconds * 1e9:.3f}")
+    print(f"wake_error_pct = {100 * abs(seconds - target) / target:.3f}")
     print(f"model_gain_off_db = {largest_gain_db([folder / 'model_off_low.txt', folder / 'model_off_high.txt']):.4f}")
 
 

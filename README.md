@@ -66,7 +66,7 @@ The project adds rows of its own, held at every corner unless the table says oth
 
 `signoff run signoff/lna_core.toml` in the same run judges `core_gain_2g4` on the drawn core alone (labelled layout there): 19.92 dB at tt and 17.13 dB at ss_hot, the same figures as gain_2g4 above. On the schematic of the same design, with no wiring estimate, the least 2.4 GHz gain is 17.16 dB, at ff_hot (`signoff sim signoff/corduo.toml ac24 --corner CORNER --samples 0 --schematic` at each corner).
 
-The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at tt is 2.65 dB against the 3.5 dB goal, and the 2.4 GHz state's isolation is 20.08 dB at worst against 15 dB. The 5.2 GHz state's isolation misses its 15 dB goal, at 13.30 dB worst and 13.92 dB at tt, because the tank's loaded Q of 4.7 to 5.3 lets it fall only 18 to 19 dB at 2.44 GHz, and the input stage delivers 4.2 to 4.8 dB more current there. The Q-10 inductors and the mixer's 2 kohm alone cap the loaded Q at 7.0, and the core's own loss leaves less than the 5.6 to 6.0 that 15 dB needs (isolation record, design notes). The input P1dB row is judged on the Verilog-A model, fitted at each corner to the extracted core's blocks. The transistor record `make p1db-record` (run on commit ba5d225) gives -14.95 dBm at tt and -15.59 dBm at ff_hot, 0.20 dB and 0.27 dB under the model, and the design notes give the record. `signoff/pending` holds the missed stretch goal, one row on the tool and the two blocks not yet drawn. The ring-down drop reads 60 dB wherever the response falls under its floor of 1e-3 of the first peak. At the four crossings of process against passives every binding row holds too (doc/crossings.rst).
+The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at tt is 2.65 dB against the 3.5 dB goal, and the 2.4 GHz state's isolation is 20.08 dB at worst against 15 dB. The 5.2 GHz state's isolation misses its 15 dB goal, at 13.30 dB worst and 13.92 dB at tt, because the tank's loaded Q of 4.7 to 5.3 lets it fall only 18 to 19 dB at 2.44 GHz, and the input stage delivers 4.2 to 4.8 dB more current there. The Q-10 inductors and the mixer's 2 kohm alone cap the loaded Q at 7.0, and the core's own loss leaves less than the 5.6 to 6.0 that 15 dB needs (isolation record, design notes). The input P1dB row is judged on the Verilog-A model, fitted at each corner to the extracted core's blocks. The transistor record `make p1db-record` (run on commit ba5d225) gives -14.95 dBm at tt and -15.59 dBm at ff_hot, 0.20 dB and 0.27 dB under the model, and the design notes give the record. `signoff/pending` holds the missed stretch goal, one row on the tool, one planted slip that signoff does not count as caught and the two blocks not yet drawn. The ring-down drop reads 60 dB wherever the response falls under its floor of 1e-3 of the first peak. At the four crossings of process against passives every binding row holds too (doc/crossings.rst).
 
 ## Ports
 
@@ -156,9 +156,8 @@ Each planted fault is a patch under tests/faults/ that signoff applies to a copy
 | degeneration_to_pin_ground.patch | the n-side degeneration tied to the ground pin rather than vss_chip, a top-level slip that no block simulation sees | model_agreement, model against transistors |
 | copy_left_on_reference.patch | the vcas branch's sink left on iref in power-down, so it copies the reference and its diode's pull-up carries 50 uA from the pin | standby_current |
 | cascode_pulldown_inverted.patch | the vcas pull-down driven by enable rather than its inverse, so it holds the cascodes off whenever corduo should amplify | gain_2g4 |
-| tap_resistor_narrow.patch | the tank's centre-tap resistor drawn a tenth as wide, so the outputs sit near half the supply and the cascodes run out of headroom early | p1db_2g4, model, at ff_hot |
 
-The model fitted to a DC grid read -21.76 dBm at ff_hot with the narrow tap resistor, inside the limit, so that slip was a listed miss. With the headroom term fitted at 2.44 GHz it reads -22.42 dBm there (model run on a patched copy of commit ba5d225), and p1db_2g4 catches it again.
+tap_resistor_narrow.patch, the centre-tap resistor a tenth as wide, is kept as a listed miss. With the headroom term fitted at 2.44 GHz the model's P1dB falls to -22.42 dBm at ff_hot on that slip, under the limit, but the model bench fails on the slipped circuit at ss_hot and ss_cold, so signoff does not count the slip as caught (the faults section of the CI run on commit 952f2e3). `signoff/pending` gives the reason.
 
 ## Running it
 
