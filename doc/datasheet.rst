@@ -125,7 +125,7 @@ Results
 -------
 
 The figures come from ``signoff run signoff/corduo.toml`` in ``.ci/run`` on a clean clone of the
-commit dcbc589, the run whose results the README gives. The typical
+commit 0cf7d9e, the run whose results the README gives. The typical
 column is the tt corner and the worst column names the corner that gave it. A row held at tt
 alone has no worst figure. Every row holds at every corner unless the table says otherwise.
 
@@ -213,9 +213,9 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
    * - p1db_2g4
      - input 1 dB compression at 2.44 GHz, 2.4 GHz state
      - at least -22 dBm
-     - -13.95 dBm
-     - -14.07 dBm
-     - ff_hot
+     - -14.75 dBm
+     - -16.20 dBm
+     - ss_cold
      - model, fitted to the extracted core's blocks
      - ``signoff run signoff/corduo.toml``
    * - supply_power
@@ -397,9 +397,17 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
    * - model_fit
      - worst error of the model's fit to the transistor blocks
      - at most 5%
-     - 3.55%
-     - 3.90%
-     - ff_cold
+     - 2.24%
+     - 2.86%
+     - ss_cold
+     - model and extracted core
+     - ``signoff run signoff/corduo.toml``
+   * - model_wake_agreement
+     - model's wake-up into the 2.4 GHz state against the transistors'
+     - at most 1%
+     - 0.75%
+     - 0.75%
+     - tt
      - model and extracted core
      - ``signoff run signoff/corduo.toml``
    * - standby_current
@@ -558,12 +566,14 @@ Curves
 
 ``scripts/datasheet.py`` draws these plots from the output of the runs themselves, through the
 project's ``measure`` package, and checks each in-band figure that it computes against the one
-that signoff wrote in the run's ``spec/values.csv``. The plots below were drawn from ``signoff
-sim`` runs of the extracted core, one a bench and corner, made with this command for each of
-ac24, ac52, noise24 and noise52 at each of the five corners::
+that signoff wrote in the run's ``spec/values.csv``. The plots below were drawn from the whole run
+of ``signoff run signoff/corduo.toml`` in ``.ci/run`` on a clean clone of commit 0cf7d9e, the run
+that the results above come from, with ``make datasheet RECORDS=required`` and DATASHEET_RUN set
+to that clone's build/signoff/corduo. You can also draw them from ``signoff sim`` runs of ac24,
+ac52, noise24 and noise52, one a bench and corner, with the command named::
 
     signoff sim signoff/corduo.toml BENCH --corner CORNER --samples 0 --out build/ds/BENCH_CORNER
-    make datasheet DATASHEET_RUN="build/ds/*_*"
+    make datasheet DATASHEET_RUN="build/ds/*_*" DATASHEET_COMMAND="signoff sim signoff/corduo.toml"
 
 Their in-band figures equal those of the results table to the digits given there. ``make
 datasheet`` with no folder draws from the whole run that ``make signoff`` leaves in
@@ -604,8 +614,8 @@ the negative peak of the output.
 .. image:: datasheet_compression.png
    :alt: gain at 2.44 GHz against input power, model and transistors, tt
 
-The curves are the model bench's power sweep and the transistor record, both at tt
-(``make p1db-record``). In the 5.2 GHz state the transistors compress by 1 dB at -15.83 dBm at tt
+The curves are the model bench's power sweep and the transistor record, both at tt, from the
+``make p1db-record`` run on commit ba5d225. In the 5.2 GHz state the transistors compress by 1 dB at -15.83 dBm at tt
 and -16.17 dBm at ff_hot.
 
 Keep the input under -22 dBm in the 5.2 GHz state. Up to that power every recorded device voltage
@@ -624,8 +634,8 @@ loses 1.05 dB, so the transistors' 1 dB point lies about 0.5 dB lower, near -9.7
 .. image:: datasheet_blocker.png
    :alt: gain drop of a 2.44 GHz tone against the power of a 5.25 GHz blocker, model, tt
 
-Beyond about -7 dBm the model's gate swing passes the range of its fitted cubic, so that part of
-the curve is an extrapolation.
+The curve is from the ``make blocker`` run on commit ba5d225. Beyond about -7 dBm the model's gate
+swing passes the range of its fitted cubic, so that part of the curve is an extrapolation.
 
 S-parameters
 ------------

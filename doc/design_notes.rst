@@ -492,11 +492,13 @@ time on the transistor wake-up, which neither of the model's rows reads. The wak
 fit moved into a bench of their own, ``model_wake``, which fits the model again. The model bench
 now takes 24 s of CPU at ss_hot and ``model_wake`` 74 s (signoff sim at ss_hot, the two side by
 side, on 82d671a), and the faults section of the CI run on 952f2e3 took 135 s against 282 s in the
-run on dcbc589. That run also showed that ``signoff run`` leaves out a bench that no row reads
+run on dcbc589. The run on 952f2e3 also showed that ``signoff run`` leaves out a bench that no row reads
 ("not run, as no row uses them: model_wake"), so the wake-up of model and transistors was no
 longer run in CI. The project's row ``model_wake_agreement`` now holds the model's wake-up within
 1% of the transistors' at every corner, the tolerance of the lag's fit, so the bench runs in CI
-and the lag that model/corduo.lib ships is fitted there too.
+and the lag that model/corduo.lib ships is fitted there too. In the CI run on 0cf7d9e the row reads 0.04% to 0.75%, the
+spec section took 1102 s with it against 1152 s on dcbc589, the faults section 65 s, and the
+whole of ``.ci/run`` 1201 s against 1483 s, with pytest beside the sign-off.
 
 Transistor P1dB record
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -17,7 +17,7 @@ corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN b
 
 ## Results
 
-The figures below are from `signoff run signoff/corduo.toml` in `.ci/run` on a clean clone of commit dcbc589 with an empty HOME, with `lna_core` drawn and extracted (capacitance only) and the other blocks as transistor schematics, inductors as lumped Q-10 models and estimated pad loads. The typical column is the tt corner (1.2 V, 27 C), the worst column names the corner that gave it, and the margin is the worst figure's distance from the specification's limit. signoff's own tables for this configuration label every figure "schematic", which is not the view that was simulated (see `signoff/pending`). The model's rows come from the model bench of that run, which fits the model to the extracted core's blocks at each corner. In that run both configurations end SIGNOFF PASS, all five planted faults are caught, and `.ci/run` took 1483 s on 8 cores.
+The figures below are from `signoff run signoff/corduo.toml` in `.ci/run` on a clean clone of commit 0cf7d9e with an empty HOME, with `lna_core` drawn and extracted (capacitance only) and the other blocks as transistor schematics, inductors as lumped Q-10 models and estimated pad loads. The typical column is the tt corner (1.2 V, 27 C), the worst column names the corner that gave it, and the margin is the worst figure's distance from the specification's limit. signoff's own tables for this configuration label every figure "schematic", which is not the view that was simulated (see `signoff/pending`). The model's rows come from the model and model_wake benches of that run, which fit the model to the extracted core's blocks at each corner. In that run both configurations end SIGNOFF PASS, all five planted faults are caught, and `.ci/run` took 1201 s on 8 cores, with pytest's 353 tests beside the sign-off.
 
 | figure | limit | typical | worst | worst corner | margin |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The figures below are from `signoff run signoff/corduo.toml` in `.ci/run` on a c
 | unsettled ring-down responses | 0 | 0 | 0 | every corner | |
 | 2.4 GHz gain, 12 mismatch samples | at least 16 dB | | 19.80 dB | tt | 3.80 dB |
 | 5.2 GHz gain, 12 mismatch samples | at least 14 dB | | 21.77 dB | tt | 7.77 dB |
-| input P1dB at 2.44 GHz, model | at least -22 dBm | -13.95 dBm | -14.07 dBm | ff_hot | 7.93 dB |
+| input P1dB at 2.44 GHz, model | at least -22 dBm | -14.75 dBm | -16.20 dBm | ss_cold | 5.80 dB |
 | model against transistors, band-centre gain | at most 1 dB | 0.20 dB | 0.20 dB | tt | 0.80 dB |
 
 The project adds rows of its own, held at every corner unless the table says otherwise.
@@ -56,7 +56,8 @@ The project adds rows of its own, held at every corner unless the table says oth
 | least switch-node voltage under -22 dBm at 5.25 GHz | at least 0 V | 0.106 V | 0.044 V | ss_cold |
 | largest voltage across the off switch's oxide, same tone | at most 1.32 V | 0.985 V | 1.078 V | ff_cold |
 | switch driver static current | at most 0.15 mA | 0.113 mA | | tt only |
-| model's fit to the transistor blocks | at most 5% | 3.55% | 3.90% | ff_cold |
+| model's fit to the transistor blocks | at most 5% | 2.24% | 2.86% | ss_cold |
+| model's wake-up into the 2.4 GHz state against the transistors' | at most 1% | 0.75% | 0.75% | tt |
 | standby current into vdd, enable low, at 1.08, 1.2 and 1.32 V | at most 10 uA | 0.024 uA | 0.68 uA | ff_hot, 1.32 V |
 | wake-up into the 2.4 GHz state, to within 0.5 dB | at most 200 ns | 69 ns | 82 ns | ss_cold |
 | wake-up into the 5.2 GHz state, to within 0.5 dB | at most 200 ns | 66 ns | 82 ns | ss_cold |
