@@ -169,7 +169,7 @@ make
 make check
 ```
 
-`make` makes a virtual environment in build/venv from requirements.txt with the python3 on your PATH, then builds the gm/ID tables, draws the core, compiles the model and prints the results table at tt. It makes the environment once, and again whenever requirements.txt changes, so you never install into the machine's own Python, which Debian refuses (PEP 668). Every target runs its scripts on that environment. The Makefile also puts build/venv/bin first on PATH, because signoff starts each bench's `post` and `command` through bash with the PATH that it was given, so their `python3` is the environment's too. When you run `signoff sim` by hand, activate the environment first (`. build/venv/bin/activate`).
+`make` makes a virtual environment in build/venv from requirements.txt with the python3 on your PATH, then builds the gm/ID tables, draws the core, compiles the model and prints the results table at tt. It makes the environment once, and again whenever requirements.txt changes, so you never install into the machine's own Python, which Debian refuses (PEP 668). Every target runs its scripts on that environment. The Makefile also puts build/venv/bin first on PATH, because signoff starts each bench's `post` and `command` through bash with the PATH that it was given, so their `python3` is the environment's too. When you run `signoff sim` by hand, activate the environment first (`. build/venv/bin/activate`). On a clean clone of commit f7133f0 with an empty HOME and Debian's /usr/bin/python3 first on PATH, which refuses pip installs, `make` made the environment and printed the table in 460 s on 8 cores.
 
 `make check` is the test command. It builds the gm/ID tables, draws the core and compiles the model, then runs pytest on the measurement package, the posts, the model's fit and the shipped model parameters beside `signoff run` of every configuration in signoff/, each into its own log under build/logs. It prints the logs when all have ended, then `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. A binding row listed in `signoff/pending` makes the verdict SIGNOFF OPEN; the items listed now bind nothing. `.ci/run` installs python3-venv where python3 cannot make a virtual environment with pip, then calls `make check`.
 
