@@ -5,7 +5,6 @@ import argparse
 import csv
 import json
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -22,7 +21,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from measure import MeasureError, gain  # noqa: E402
-from measure import ngspice, noise  # noqa: E402
+from measure import ngspice, noise, provenance  # noqa: E402
 from post_noise import read_run as read_noise_run  # noqa: E402
 
 # band edges, the other band's centre, and the rows of each state
@@ -125,23 +124,14 @@ def run_conditions(run, corner):
     return f"{corner} ({process}, {supply}, {temperature})"
 
 
-def git(folder, *arguments):
-    """The output of a git command run in folder, or None where it fails."""
-    done = subprocess.run(["git", *arguments], cwd=folder, capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 else None
-
-
 def run_commit(folder, given=None):
     """The commit that made a run: the one given, or HEAD of the git repository that holds the folder."""
     if given:
         return given
-    head = git(folder, "rev-parse", "--short=7", "HEAD")
-    if head is None:
-        raise DatasheetError(f"{folder}: lies in no git repository, and --commit names no commit")
-    changed = git(folder, "status", "--porcelain", "--untracked-files=no")
-    if changed is None:
-        raise DatasheetError(f"{folder}: git status failed")
-    return head + (" with uncommitted changes" if changed else "")
+    try:
+        return provenance.described(folder)
+    except MeasureError as error:
+        raise DatasheetError(f"{error}, and --commit names no commit") from None
 
 
 def run_command(folder, given=None):

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, configuration  # noqa: E402
+from measure import MeasureError, configuration, provenance  # noqa: E402
 
 CONFIG = Path("signoff/corduo.toml")
 MODEL = Path("model/corduo.va")
@@ -84,13 +84,9 @@ def sim_command(config, corner, runs):
 def tree_state(ignore):
     """The commit of the tree and whether it holds uncommitted changes, the generated file aside."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                                check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--", ".", f":!{ignore}"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
+        return provenance.tree_state(ROOT, leave_out=[ignore], untracked=True)
+    except MeasureError as error:
         raise ParamsError(f"cannot read the git state of {ROOT}: {error}") from None
-    return commit, bool(changes)
 
 
 def run(arguments):

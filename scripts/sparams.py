@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -13,7 +12,7 @@ import skrf
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, sparams  # noqa: E402
+from measure import MeasureError, provenance, sparams  # noqa: E402
 
 # band states of the S-parameter bench, Q-10 inductor variant
 BENCH = "sparams"
@@ -77,16 +76,7 @@ def view(run, configuration):
 
 def commit_of(given):
     """The commit named by the option, or the project's HEAD, marked when tracked files have changed."""
-    if given:
-        return f"commit {given}"
-    head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise MeasureError(f"{ROOT} is no git repository and --commit names no commit")
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True)
-    if changed.returncode != 0:
-        raise MeasureError(f"git status failed in {ROOT}: {changed.stderr.strip()}")
-    return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if changed.stdout.strip() else "")
+    return f"commit {given or provenance.described(ROOT)}"
 
 
 def with_header(source, target, lines):
