@@ -91,11 +91,12 @@ model-params: layout model
 	$(PYTHON) scripts/model_params.py run --runs build/model-params --jobs 2
 	$(PYTHON) scripts/model_params.py write --runs build/model-params --out model/corduo.lib
 
-# drawn core, from the kit's PCells
-layout: build/gds/lna_core.gds
+# drawn blocks, from the kit's PCells
+DRAWN = lna_core bias_mirror switch_driver
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/lna_core.gds: layout/lna_core.py | $(VENV_READY)
-	$(PYTHON) layout/lna_core.py --out $@
+build/gds/%.gds: layout/%.py layout/kit.py | $(VENV_READY)
+	$(PYTHON) layout/$*.py --out $@
 
 # picture of the drawn core for the datasheet
 layout-png: doc/lna_core_layout.png
