@@ -22,16 +22,18 @@ XMsink_cascode pgate_cascode copy_gate vss vss sg13_lv_nmos w=10u l=4u ng=2 ad=1
 * copy the reference into the replica stack
 * The units are 1 um long, not longer, so that the 100 uA of XMsink slews their gates within
 * about 20 ns of power-up. At l=2u the gates took over 150 ns and the bandswitch fit suffered.
-XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=100u l=1u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u  ; two 50 uA units
-XMfeed1 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; one unit, 50 uA
-XMfeed2 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; as XMfeed1
-XMfeed3 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; as XMfeed1
-XMfeed4 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; as XMfeed1
-XMfeed5 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; as XMfeed1
-XMfeed6 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; as XMfeed1
-XMfeed7 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; as XMfeed1
-XMfeed8 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; as XMfeed1
-XMfeed9 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u       ; one unit, nine give 450 uA, a tenth of one core side
+* The pmos fingers here and in the vcas feed are 25 um wide, because Magic extracts each finger as
+* a device that every bench then simulates. With 5 um fingers these mirrors held 230 of them.
+XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=100u l=1u ng=4 ad=19p as=26.5p pd=101.52u ps=152.12u  ; two 50 uA units
+XMfeed1 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; one unit, 50 uA
+XMfeed2 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; as XMfeed1
+XMfeed3 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; as XMfeed1
+XMfeed4 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; as XMfeed1
+XMfeed5 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; as XMfeed1
+XMfeed6 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; as XMfeed1
+XMfeed7 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; as XMfeed1
+XMfeed8 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; as XMfeed1
+XMfeed9 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; one unit, nine give 450 uA, a tenth of one core side
 
 * replica of one core side at a tenth of its width
 * M1's copy sits under a copy of M2 with its gate at vcas, so it sees M1's drain voltage at every
@@ -54,8 +56,8 @@ XRfilter_damp vg1 filter vss rppd w=2.3u l=0.8u b=0  ; 120 ohm, the best common-
 * At ss, 1.08 V this pmos has about 0.11 V across it, so it runs far into weak inversion, where
 * its saturation voltage is least. It has its own diode, because the replica stack's pmos
 * units run denser.
-XMpdiode_cascode pgate_cascode pgate_cascode vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u ; 50 uA at 0.25 uA/um
-XMfeed_cascode vcas pgate_cascode vdd vdd sg13_lv_pmos w=400u l=0.5u ng=80 ad=76p as=77.5p pd=430.4u ps=441u ; twice XMpdiode_cascode, 100 uA
+XMpdiode_cascode pgate_cascode pgate_cascode vdd vdd sg13_lv_pmos w=200u l=0.5u ng=8 ad=38p as=45.5p pd=203.04u ps=253.64u ; 50 uA at 0.25 uA/um
+XMfeed_cascode vcas pgate_cascode vdd vdd sg13_lv_pmos w=400u l=0.5u ng=16 ad=76p as=83.5p pd=406.08u ps=456.68u ; twice XMpdiode_cascode, 100 uA
 
 * stack a replica of M2 on the drain segment
 XMreplica2 vcas vcas drain_replica2 vss sg13_lv_nmos w=1.7u l=0.13u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u ; 100 uA at M2's 59 uA/um, so M1 keeps 0.21 V across it at ss, 1.08 V, 85 C
