@@ -190,6 +190,7 @@ def build(path):
     for kind, row in (("nmos", NMOS_ROW), ("pmos", PMOS_ROW)):
         for name, width, fingers, _, _ in row:
             cells[name] = kit(kind, {"w": um(width), "l": um(LENGTH), "ng": str(fingers)}, name.lower())
+    # The kit's resistors take bar 0 (CntB.h1), and Magic sees an rhigh only with EXTBlock and nSD.
     divider = kit("rhigh", {"w": um(DIVIDER_RESISTOR[0]), "l": um(DIVIDER_RESISTOR[1]), "b": "0"}, "divider_resistor")
     delay = kit("rhigh", {"w": um(DELAY_RESISTOR[0]), "l": um(DELAY_RESISTOR[1]), "b": "0"}, "delay_resistor")
     cap = kit("cmim", {"w": um(DELAY_CAP), "l": um(DELAY_CAP)}, "delay_cap")
@@ -278,6 +279,7 @@ def build(path):
         d.rect(METAL3, left, y0, right, y1)
 
     # label the ports
+    # Each pin is no wider than its metal (Pin.h).
     for net in ("band_sel", "enable"):
         y0, y1 = TRACK[net]
         label(top, net, METAL3, PORT_X + 0.25, (y0 + y1) / 2, 0.15)
