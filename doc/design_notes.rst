@@ -801,3 +801,54 @@ What is left, about 230 uS of cascode output conductance and bank loss at tt, is
 than the 188 uS that the goal leaves. No sizing of the single tank reaches 15 dB at every
 corner. The goal needs a second selective element in the 5.2 GHz state, such as a series trap
 tuned near 2.4 GHz across the outputs, and stays in ``signoff/pending`` until then.
+
+Drawing the switch driver
+=========================
+
+``layout/switch_driver.py`` draws the switch driver from the kit's PCells. The fifteen logic
+devices stand in an nmos row over the vss rail and a pmos row in one NWell under the vdd rail,
+wired through ten Metal3 tracks between the rows, with the 1 um wide outputs sw_gate and sw_bias
+at the top of the channel. The divider's XRT and XRL lie side by side in one orientation between
+two dummy rhigh, and XRdelay and XCdelay stand beside them. The block measures 60.7 um by 28.6 um,
+most of it XCdelay. ``signoff run signoff/switch_driver.toml`` on commit 257b781 passed DRC and LVS
+at their first runs and ended SIGNOFF PASS. Magic extracts 22 transistors, one per finger, and
+58.7 fF of wiring, of which 14.8 fF on slow adds about 1.5% to XCdelay's 1 pF.
+
+======== ======================== =====================
+corner   driver_gain_5g2, drawn   schematic driver
+======== ======================== =====================
+tt       17.587 dB                17.587 dB
+ss_hot   17.085 dB                17.085 dB
+ss_cold  17.897 dB                17.897 dB
+ff_cold  17.715 dB                17.715 dB
+ff_hot   16.760 dB                16.760 dB
+======== ======================== =====================
+
+The schematic column is ``signoff sim signoff/switch_driver.toml ac52 --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 --schematic``. Only the driver's DC levels reach
+the core in ac52, so its wiring leaves the gain unchanged to 0.001 dB.
+
+Repeated shapes in the kit's pmos
+---------------------------------
+
+A probe of the PCells before drawing, each made with ``kit_cell`` and read layer by layer, found
+the pmos cell carrying some GatPoly fingers and Metal1 strips twice. A one-finger pmos gave two
+copies of its finger and of both strips, and the four-finger XMP1 five fingers and seven strips.
+Pairing the strips with their nets in order would have put vdd and sw_gate on the wrong strips.
+The script drops repeated boxes before it pairs them. The nmos cell has no repeats.
+
+The slip's build
+----------------
+
+When the planted slip ``tests/faults/divider_head_without_via.patch`` was added, ``make layout``
+stopped at ``build/gds/bias_mirror.gds``, which had no script yet, and signoff counts a build that
+fails as no catch. The fault therefore remakes only ``build/gds/switch_driver.gds``, which is all
+that its patch touches. LVS catches it in the same run, with 14 nets in the layout against 13 in
+the schematic and sw_bias short of one rhigh end.
+
+Resistor bodies in the extracted netlist
+----------------------------------------
+
+With capacitance only, each rhigh body comes out of Magic as a net of its own, which the netlist
+that signoff simulates holds to ground through 1e15 ohm. XRdelay's body carries 2.5 fF to vss
+that reaches neither band_bar nor slow, which is small beside XCdelay's 1 pF.
