@@ -116,8 +116,9 @@ def place(top, cell, origin, side, rotation=0.0):
         top.add(gdstk.Reference(cell, (x, y), rotation=rotation))
 
 
-def check_resistor(cell):
-    """Stop if the kit's rhigh lacks the layers that Magic needs to see it."""
-    for layer in (EXTBLOCK, NSD):
+def check_resistor(cell, layers=(EXTBLOCK, NSD)):
+    """Stop if a kit resistor lacks the layers that Magic needs to see it: EXTBlock and nSD on rhigh,
+    EXTBlock on rppd."""
+    for layer in layers:
         if not boxes(cell, layer):
             raise SystemExit(f"layout: {cell.name} has no shape on {layer[0]}/{layer[1]}")

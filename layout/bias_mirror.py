@@ -1,0 +1,504 @@
+"""Bias mirror layout"""
+
+import argparse
+import math
+import os
+
+import gdstk
+
+from kit import (ACTIV, CONT, EXTBLOCK, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2,
+                 VIA1, VIA2, VIA3, Drawing, boxes, check_resistor, kit_cell, kit_library, label)
+
+PSD, NWELL = (14, 0), (31, 0)
+
+# drawn units: kit device, width, length, fingers, as in the schematic
+UNITS = {
+    "mirror": ("nmos", 5, 4, 1),              # one finger of XMreference, XMsink, XMsink_cascode
+    "feed": ("pmos", 50, 1, 10),              # XMfeed1-9, half of XMpdiode
+    "feed_dummy": ("pmos", 5, 1, 1),
+    "cascode": ("pmos", 50, 0.5, 10),         # a quarter of XMpdiode_cascode, an eighth of XMfeed_cascode
+    "cascode_dummy": ("pmos", 5, 0.5, 1),
+    "replica": ("nmos", 8, 0.13, 2),          # XMreplica1a-d
+    "replica_dummy": ("nmos", 4, 0.13, 1),
+    "replica_cascode": ("nmos", 7.8, 0.13, 3),
+    "replica2": ("nmos", 1.7, 0.13, 1),
+    "nmos_1u": ("nmos", 1, 0.13, 1),          # XMenable_n, XMcopy_off
+    "nmos_2u": ("nmos", 2, 0.13, 1),          # XMpass_n, XMtop_off, XMvcas_off
+    "pmos_2u": ("pmos", 2, 0.13, 1),          # XMenable_p, XMpgate_off, XMpgate_cascode_off
+    "pmos_4u": ("pmos", 4, 0.13, 1),          # XMpass_p
+}
+RESISTORS = {                                 # rppd width, length
+    "filter": (1, 10),                        # XRfilter
+    "filter_damp": (2.3, 0.8),                # XRfilter_damp
+    "drain": (1, 9.3),                        # XRdrain
+    "cascode_damp": (9.25, 0.8),              # XRcascode_damp
+}
+CAPS = {"filter": 36, "cascode": 33}          # XCfilter, XCcascode side
+
+# floor plan, in um; band C's Activ top edge is at y = 0
+FINGER = 5.0          # the tallest finger; every unit's top edge lies on its band's
+GAP = 0.6             # between the units of a row
+SMALL_PITCH = 3.0     # between the small switches, so that their rails and trunks pass
+PITCH, RAIL = 0.9, 0.5                  # Metal3 rails of a channel
+FILTER_X, CAP_GAP = 96.0, 5.0           # left edge of the filter MIM, and the gap to the vcas MIM
+RESISTOR_X = 77.5                       # left edge of XRfilter
+SPACE = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21, METAL5: 0.21, TOPMETAL1: 1.64, TOPMETAL2: 2.0}
+
+
+class Wiring(Drawing):
+    """Rectangles tagged with their net, so that a short is caught before LVS."""
+
+    def __init__(self, cell):
+        super().__init__(cell)
+        self.net = None
+        self.shapes = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        super().rect(layer, x0, y0, x1, y1)
+        self.shapes.setdefault(layer, []).append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), self.net))
+
+    def check(self):
+        """Stop on two nets closer than their metal's spacing."""
+        for layer, space in SPACE.items():
+            shapes = sorted(self.shapes.get(layer, []))
+            for i, a in enumerate(shapes):
+                for b in shapes[i + 1:]:
+                    if b[0] >= a[2] + space:
+                        break
+                    if a[4] != b[4] and b[1] < a[3] + space and a[1] < b[3] + space:
+                        raise SystemExit(f"layout: {a[4]} and {b[4]} meet on {layer[0]}/{layer[1]} "
+                                         f"at ({b[0]:.2f}, {b[1]:.2f})")
+
+
+class Band:
+    """A row of transistors, with gate rails above, strip rails below and the supply over its tap."""
+
+    def __init__(self, name, bottom, supply, low_tracks):
+        self.ytop = bottom + FINGER + 1.92 + low_tracks * PITCH
+        self.y0 = self.ytop - FINGER
+        self.name, self.supply, self.low_tracks = name, supply, low_tracks
+        self.rails = {}     # (side, track, net): [x0, x1]
+        self.reach = [math.inf, -math.inf]
+
+    def rail_y(self, side, track):
+        if side == "low":
+            top = self.y0 - 1.0 - track * PITCH
+            return top - RAIL, top
+        bottom = self.ytop + 1.3 + track * PITCH
+        return bottom, bottom + RAIL
+
+    def supply_y(self):
+        """Metal of the supply rail, over its tap."""
+        top = self.y0 - 1.0 - self.low_tracks * PITCH
+        return top - 0.84, top
+
+    def bottom(self):
+        return self.supply_y()[0] - 0.08
+
+    def top(self, up_tracks):
+        return self.rail_y("up", up_tracks - 1)[1] if up_tracks else self.ytop + 0.81
+
+    def touch(self, side, track, net, x):
+        span = self.rails.setdefault((side, track, net), [x, x])
+        span[0], span[1] = min(span[0], x), max(span[1], x)
+
+    def touch_supply(self, x):
+        self.reach = [min(self.reach[0], x), max(self.reach[1], x)]
+
+    def draw(self, top, w, kit):
+        """Metal3 rails of both channels, and the supply rail over its tap."""
+        for (side, track, net), (x0, x1) in self.rails.items():
+            w.net = net
+            y0, y1 = self.rail_y(side, track)
+            w.rect(METAL3, x0 - 0.3, y0, x1 + 0.3, y1)
+        x0, x1 = self.reach[0] - 0.5, self.reach[1] + 0.5
+        y0, y1 = self.supply_y()
+        w.net = self.supply
+        w.stack(METAL1, METAL3, x0, y0, x1, y1)
+        length = f"{round(x1 - x0 + 0.32, 2):g}u"
+        if self.supply == "vdd":
+            # An ntap1 is drawn 1 um wide (NBL.a), so it lies turned along the rail.
+            tap = kit("ntap1", {"w": "1u", "l": length}, f"tap_{self.name}")
+            top.add(gdstk.Reference(tap, (x1 + 0.16, y0 - 0.08), rotation=math.pi / 2))
+        else:
+            tap = kit("ptap1", {"w": length, "l": "1u"}, f"tap_{self.name}")
+            top.add(gdstk.Reference(tap, (x0 - 0.16, y0 - 0.08)))
+
+
+def strip_centres(cell):
+    """Centres of the source and drain strips, left to right."""
+    return sorted({round((b[0][0] + b[1][0]) / 2, 3) for b in boxes(cell, METAL1)})
+
+
+def finger_spans(cell):
+    return sorted({(round(b[0][0], 3), round(b[1][0], 3)) for b in boxes(cell, GATPOLY)})
+
+
+def activ_size(cell):
+    (x0, y0), (x1, y1) = max(boxes(cell, ACTIV), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+    return x1 - x0, y1 - y0
+
+
+def strips_of(source, drain, fingers):
+    return [source if k % 2 == 0 else drain for k in range(fingers + 1)]
+
+
+def draw_unit(top, w, band, cell, x, strips, low):
+    """Place a transistor with its top on the band's, and drop each strip to its rail."""
+    width, height = activ_size(cell)
+    yb = band.ytop - height
+    top.add(gdstk.Reference(cell, (x, yb)))
+    centres = [x + c for c in strip_centres(cell)]
+    for cx, net in zip(centres, strips, strict=True):
+        # cut Via1 at the strip's foot
+        w.net = net
+        w.rect(METAL1, cx - 0.105, yb + 0.10, cx + 0.105, yb + 0.39)
+        w.rect(VIA1, cx - 0.095, yb + 0.15, cx + 0.095, yb + 0.34)
+        if net == band.supply:
+            w.rect(METAL2, cx - 0.105, sum(band.supply_y()) / 2, cx + 0.105, yb + 0.39)
+        else:
+            y0, _ = band.rail_y("low", low[net])
+            w.rect(METAL2, cx - 0.105, y0 + 0.1, cx + 0.105, yb + 0.39)
+            w.rect(VIA2, cx - 0.095, y0 + 0.155, cx + 0.095, y0 + 0.345)
+            band.touch("low", low[net], net, cx)
+    band.touch_supply(x)
+    band.touch_supply(x + width)
+    fingers = [(x + f0, x + f1) for f0, f1 in finger_spans(cell)]
+    return {"x": x, "width": width, "strips": centres, "fingers": fingers}
+
+
+def gate_bar(w, band, fingers, net):
+    """Join poly fingers above the band's Activ and contact them to a Metal1 bar; gives the bar's ends."""
+    y = band.ytop
+    x0 = fingers[0][0] - 0.1
+    # leave room for a Via1 clear of the last contact
+    x1 = max(fingers[-1][1] + 0.1, (fingers[-1][0] + fingers[-1][1]) / 2 + 0.6)
+    w.net = net
+    w.rect(GATPOLY, x0, y + 0.12, x1, y + 0.62)
+    for f0, f1 in fingers:
+        centre = (f0 + f1) / 2
+        w.rect(CONT, centre - 0.08, y + 0.36, centre + 0.08, y + 0.52)
+    w.rect(METAL1, x0 + 0.05, y + 0.31, x1 - 0.05, y + 0.81)
+    return x0 + 0.05, x1 - 0.05
+
+
+def gate_stub(w, band, x, net, track):
+    """Via1 on a gate bar at x, and Metal2 up to the gate's rail."""
+    y = band.ytop
+    y0, _ = band.rail_y("up", track)
+    w.net = net
+    w.rect(VIA1, x - 0.095, y + 0.465, x + 0.095, y + 0.655)
+    w.rect(METAL2, x - 0.105, y + 0.415, x + 0.105, y0 + 0.4)
+    w.rect(VIA2, x - 0.095, y0 + 0.155, x + 0.095, y0 + 0.345)
+    band.touch("up", track, net, x)
+
+
+def tie_dummy(w, band, unit):
+    """Gate, source and drain of a dummy on the supply."""
+    gate_bar(w, band, unit["fingers"], band.supply)
+    w.rect(METAL1, unit["strips"][0] - 0.08, band.ytop + 0.31, unit["strips"][-1] + 0.08, band.ytop + 0.81)
+    for cx in unit["strips"]:
+        w.rect(METAL1, cx - 0.08, band.ytop - 0.2, cx + 0.08, band.ytop + 0.5)
+
+
+def draw_row(top, w, band, cells, x, pattern, kinds, low, up=None, pitch=None):
+    """Units left to right, one for each letter of pattern; kinds gives a letter's cell, strips and gate.
+
+    A unit whose gate is the supply is a dummy. Without up, the caller joins the gates."""
+    units = []
+    for letter in pattern:
+        name, strips, gate = kinds[letter]
+        unit = draw_unit(top, w, band, cells[name], x, strips, low)
+        unit["kind"] = letter
+        if gate == band.supply:
+            tie_dummy(w, band, unit)
+        elif up is not None:
+            _, x1 = gate_bar(w, band, unit["fingers"], gate)
+            unit["gate"] = x1 - 0.25
+            gate_stub(w, band, unit["gate"], gate, up[gate])
+        units.append(unit)
+        x += pitch or unit["width"] + GAP
+    return units
+
+
+def close_implant(w, band, units):
+    """One pSD over a pmos row, whose units stand closer than pSD's spacing (pSD.b)."""
+    w.net = band.supply
+    w.rect(PSD, units[0]["x"] - 0.18, band.y0 - 0.3, units[-1]["x"] + units[-1]["width"] + 0.18, band.ytop + 0.3)
+
+
+def riser(w, band, x, net):
+    """Stack a gate bar up to Via3 at x; gives the height of the stack."""
+    y = band.ytop + 0.56
+    w.net = net
+    w.rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    w.rect(METAL2, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    w.rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    w.rect(METAL3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    w.rect(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    return y
+
+
+def trunk(w, net, x, rails, levels=()):
+    """Metal4 up and down at x, with Via3 onto each rail given as (band, side, track).
+
+    It also reaches the levels, stacks that bring their own cuts."""
+    ys = []
+    for band, side, track in rails:
+        if side == "supply":
+            band.touch_supply(x)
+            y0, y1 = band.supply_y()
+        else:
+            band.touch(side, track, net, x)
+            y0, y1 = band.rail_y(side, track)
+        ys.append((y0 + y1) / 2)
+    w.net = net
+    for y in ys:
+        w.rect(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    reach = ys + list(levels)
+    w.rect(METAL4, x - 0.25, min(reach) - 0.25, x + 0.25, max(reach) + 0.25)
+
+
+def place_resistor(top, cell, x, y):
+    """Place a resistor with its body's lower left corner at (x, y); gives its bottom and top pads."""
+    top.add(gdstk.Reference(cell, (x, y)))
+    pads = sorted(boxes(cell, METAL1), key=lambda b: b[0][1])
+    return [(x + b[0][0], y + b[0][1], x + b[1][0], y + b[1][1]) for b in (pads[0], pads[-1])]
+
+
+def draw_cap(top, w, cell, x, y, drop, plate_x):
+    """Place a cmim with its MIM's lower left corner at (x, y), and bring its top plate down to Metal4.
+
+    drop is the Metal4 to TopMetal1 stack beside the cap, joined in TopMetal2 to the plate from plate_x."""
+    top.add(gdstk.Reference(cell, (x, y)))
+    w.stack(METAL4, TOPMETAL1, *drop)
+    x0, y0, x1, y1 = drop
+    w.rect(TOPMETAL2, x0, y0, plate_x + 4.0, y1)
+    w.vias(TOPMETAL1, x0, y0, x1, y1)
+    w.vias(TOPMETAL1, plate_x, y0, plate_x + 4.0, y1)
+
+
+def draw_passives(top, w, cells, bands, x_top, x_drain):
+    """The resistors above band C, right of the vcas rows, and the two caps right of band C."""
+    band_a, band_c = bands
+    cap_top = band_a.bottom() - 1.15
+    cascode_x = FILTER_X + CAPS["filter"] + CAP_GAP
+
+    # run top through XRfilter to vg1, then XRfilter_damp to the filter cap
+    x = RESISTOR_X
+    rf_bottom, rf_top = place_resistor(top, cells["r_filter"], x, 14.0)
+    w.net = "top"
+    w.stack(METAL1, METAL4, *rf_top)
+    w.rect(METAL4, x_top - 0.25, rf_top[1], rf_top[2], rf_top[3])
+    damp_bottom, damp_top = place_resistor(top, cells["r_filter_damp"], x - 0.65, 11.4)
+    w.net = "vg1"
+    w.rect(METAL1, rf_bottom[0], damp_top[1], rf_bottom[2], rf_bottom[3])
+    label(top, "vg1", METAL1, x + 0.5, (damp_top[3] + rf_bottom[1]) / 2)
+    drop = (FILTER_X - 3.3, 10.1, FILTER_X - 1.3, 12.1)
+    w.net = "filter"
+    w.vias(METAL1, *damp_bottom)
+    w.rect(METAL2, damp_bottom[0], damp_bottom[1], drop[2], damp_bottom[3])
+    w.stack(METAL2, METAL3, *drop)
+    w.vias(METAL3, *drop)
+    draw_cap(top, w, cells["c_filter"], FILTER_X, cap_top - CAPS["filter"], drop, FILTER_X + 2.0)
+
+    # hang XRdrain from drain_replica2 to the caps' bottom plate
+    rd_bottom, rd_top = place_resistor(top, cells["r_drain"], x_drain - 0.5, 6.0)
+    w.net = "drain_replica2"
+    w.stack(METAL1, METAL4, *rd_bottom)
+    trunk(w, "drain_replica2", x_drain, [(band_c, "low", 2)], [(rd_bottom[1] + rd_bottom[3]) / 2])
+    w.net = "vss"
+    w.stack(METAL1, METAL5, *rd_top)
+    w.rect(METAL5, rd_top[0], rd_top[1] - 0.1, FILTER_X - 0.3, rd_top[3] + 0.1)
+
+    # run vcas through XRcascode_damp to the vcas cap, under the filter cap
+    rc_bottom, rc_top = place_resistor(top, cells["r_cascode_damp"], x + 3.0, 18.0)
+    w.net = "vcas"
+    w.stack(METAL1, METAL4, *rc_bottom)
+    trunk(w, "vcas", rc_bottom[0] + 1.0, [(band_c, "up", 1)], [(rc_bottom[1] + rc_bottom[3]) / 2])
+    w.net = "cascode_damp"
+    w.stack(METAL1, METAL4, *rc_top)
+    # centre the drop between the two top plates, which the kit insets by different amounts
+    left = FILTER_X + boxes(cells["c_filter"], TOPMETAL1)[0][1][0]
+    right = cascode_x + boxes(cells["c_cascode"], TOPMETAL1)[0][0][0]
+    middle = round((left + right) / 2, 2)
+    drop = (middle - 1.0, 18.08, middle + 1.0, 20.08)
+    w.rect(METAL4, rc_top[0], rc_top[1], drop[2], rc_top[3])
+    draw_cap(top, w, cells["c_cascode"], cascode_x, cap_top - CAPS["cascode"], drop, cascode_x + 2.0)
+
+    # tie the bottom plates together and to vss
+    w.net = "vss"
+    w.rect(METAL5, FILTER_X + CAPS["filter"], -4.0, cascode_x, -2.0)
+    y0, y1 = band_c.supply_y()
+    band_c.touch_supply(FILTER_X - 1.5)
+    w.rect(METAL5, FILTER_X - 2.5, y0, FILTER_X - 0.3, y1)
+    w.vias(METAL4, FILTER_X - 2.5, y0, FILTER_X - 1.0, y1)
+    w.rect(METAL4, FILTER_X - 2.5, y0, FILTER_X - 1.0, y1)
+    w.vias(METAL3, FILTER_X - 2.5, y0, FILTER_X - 1.0, y1)
+
+
+def build(path):
+    """Draw bias_mirror and write it as GDS."""
+    library = gdstk.Library("bias_mirror")
+    top = library.new_cell("bias_mirror")
+    db = kit_library()
+    w = Wiring(top)
+
+    # make the devices
+    def kit(name, params, cell_name):
+        return kit_cell(db, library, name, params, cell_name)
+
+    cells = {}
+    for name, (device, width, length, fingers) in UNITS.items():
+        cells[name] = kit(device, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)}, name)
+    for name, (width, length) in RESISTORS.items():
+        cells["r_" + name] = kit("rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": "0"}, "r_" + name)
+        check_resistor(cells["r_" + name], (EXTBLOCK,))
+    for name, side in CAPS.items():
+        cells["c_" + name] = kit("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, "c_" + name)
+
+    # stack the bands, bottom to top
+    # Band C holds every nmos. B2 and B1 hold the vcas branch's pmos and the small pmos switches,
+    # A the feed units, all four pmos bands in one NWell.
+    band_c = Band("c", -9.62, "vss", 3)
+    band_b2 = Band("b2", band_c.top(3) + 1.0, "vdd", 2)
+    band_b1 = Band("b1", band_b2.top(2) + 0.6, "vdd", 2)
+    band_a = Band("a", band_b1.top(0) + 0.6, "vdd", 2)
+    c_low = {"enable_bar": 0, "iref": 0, "drain_replica": 0, "vcas": 0,
+             "copy_gate": 1, "pgate": 1, "top": 1, "pgate_cascode": 2, "drain_replica2": 2}
+    c_up = {"enable": 0, "iref": 0, "top": 0, "copy_gate": 1, "vcas": 1, "enable_bar": 2}
+    b2_low = {"enable_bar": 0, "copy_gate": 0, "pgate": 0, "vcas": 0, "iref": 1, "pgate_cascode": 1}
+    b2_up = {"enable": 0, "enable_bar": 1}
+    b1_low = {"vcas": 0, "pgate_cascode": 1}
+    a_low = {"top": 0, "pgate": 1}
+
+    # draw the small switches, each pmos over its nmos
+    small_p = draw_row(top, w, band_b2, cells, 0.0, "epgc", {
+        "e": ("pmos_2u", ["enable_bar", "vdd"], "enable"),          # XMenable_p
+        "p": ("pmos_4u", ["iref", "copy_gate"], "enable_bar"),      # XMpass_p
+        "g": ("pmos_2u", ["vdd", "pgate"], "enable"),               # XMpgate_off
+        "c": ("pmos_2u", ["vdd", "pgate_cascode"], "enable"),       # XMpgate_cascode_off
+    }, b2_low, b2_up, SMALL_PITCH)
+    small_n = draw_row(top, w, band_c, cells, 0.0, "epc", {
+        "e": ("nmos_1u", ["enable_bar", "vss"], "enable"),          # XMenable_n
+        "p": ("nmos_2u", ["iref", "copy_gate"], "enable"),          # XMpass_n
+        "c": ("nmos_1u", ["copy_gate", "vss"], "enable_bar"),       # XMcopy_off
+    }, c_low, c_up, SMALL_PITCH)
+
+    # draw the vcas branch's pmos in units, diode units P among feed units F
+    # Both rows read F P F F P F, so XMpdiode_cascode and XMfeed_cascode (1:2) share one centroid.
+    cascode = {}
+    for band, low in ((band_b1, b1_low), (band_b2, b2_low)):
+        cascode[band.name] = draw_row(top, w, band, cells, len(small_p) * SMALL_PITCH + 1.0, "DFPFFPFD", {
+            "D": ("cascode_dummy", ["vdd", "vdd"], "vdd"),
+            "F": ("cascode", strips_of("vdd", "vcas", 10), "pgate_cascode"),
+            "P": ("cascode", strips_of("vdd", "pgate_cascode", 10), "pgate_cascode"),
+        }, low)
+        gate_bar(w, band, [f for u in cascode[band.name][1:-1] for f in u["fingers"]], "pgate_cascode")
+        close_implant(w, band, cascode[band.name])
+
+    # draw the feed row, the two XMpdiode units P placed symmetrically among the nine XMfeed units F
+    feed = draw_row(top, w, band_a, cells, -1.0, "DFFFPFFFPFFFD", {
+        "D": ("feed_dummy", ["vdd", "vdd"], "vdd"),
+        "F": ("feed", strips_of("vdd", "top", 10), "pgate"),
+        "P": ("feed", strips_of("vdd", "pgate", 10), "pgate"),
+    }, a_low)
+    gate_bar(w, band_a, [f for u in feed[1:-1] for f in u["fingers"]], "pgate")
+    close_implant(w, band_a, feed)
+
+    # draw the long nmos mirror, R S R S C C S R S R between dummies
+    # One 5 um finger a unit: XMreference R, XMsink S and XMsink_cascode C share one centroid, so
+    # that a gradient along the row shifts all three alike.
+    x = len(small_n) * SMALL_PITCH + 0.6
+    mirror = draw_row(top, w, band_c, cells, x, "DRSRSCCSRSRD", {
+        "D": ("mirror", ["vss", "vss"], "vss"),
+        "R": ("mirror", ["vss", "iref"], "iref"),
+        "S": ("mirror", ["vss", "pgate"], "copy_gate"),
+        "C": ("mirror", ["vss", "pgate_cascode"], "copy_gate"),
+    }, c_low, c_up)
+
+    # draw the replica beside it, XMreplica1a-d side by side between dummies, then XMreplica_cascode
+    # The four units see the same neighbours, so their length errors stay independent and average.
+    x = mirror[-1]["x"] + mirror[-1]["width"] + GAP
+    replica = draw_row(top, w, band_c, cells, x, "DaaaaDc", {
+        "D": ("replica_dummy", ["vss", "vss"], "vss"),
+        "a": ("replica", strips_of("vss", "drain_replica", 2), "top"),
+        "c": ("replica_cascode", strips_of("drain_replica", "top", 3), "vcas"),
+    }, c_low, c_up)
+
+    # draw the replica of M2 and the pull-downs
+    x = replica[-1]["x"] + replica[-1]["width"] + 2 * GAP
+    pulls = draw_row(top, w, band_c, cells, x, "rtv", {
+        "r": ("replica2", ["drain_replica2", "vcas"], "vcas"),      # XMreplica2
+        "t": ("nmos_2u", ["vss", "top"], "enable_bar"),             # XMtop_off
+        "v": ("nmos_2u", ["vss", "vcas"], "enable_bar"),            # XMvcas_off
+    }, c_low, c_up, SMALL_PITCH)
+
+    # join the pmos gate bars to their diodes' drains
+    for unit in feed:
+        if unit["kind"] == "P":
+            centre = unit["x"] + unit["width"] / 2
+            trunk(w, "pgate", centre, [(band_a, "low", 1)], [riser(w, band_a, centre, "pgate")])
+    for unit in cascode["b1"]:
+        if unit["kind"] == "P":
+            centre = unit["x"] + unit["width"] / 2
+            levels = [riser(w, band_b1, centre, "pgate_cascode"), riser(w, band_b2, centre, "pgate_cascode")]
+            trunk(w, "pgate_cascode", centre, [(band_b1, "low", 1), (band_b2, "low", 1)], levels)
+
+    # take the pmos gates down to the sinks and the switches
+    trunk(w, "pgate_cascode", mirror[5]["x"] + 1.0, [(band_b1, "low", 1), (band_b2, "low", 1), (band_c, "low", 2)])
+    trunk(w, "pgate", mirror[2]["x"] + 1.0, [(band_a, "low", 1), (band_c, "low", 1)])
+    trunk(w, "pgate", small_p[2]["strips"][1], [(band_a, "low", 1), (band_b2, "low", 0)])
+
+    # join the reference's gate to its drain
+    trunk(w, "iref", mirror[1]["gate"], [(band_c, "up", 0), (band_c, "low", 0)])
+
+    # join the switches across bands B2 and C
+    trunk(w, "enable", small_p[0]["gate"], [(band_b2, "up", 0), (band_c, "up", 0)])
+    trunk(w, "enable_bar", -0.8, [(band_b2, "up", 1), (band_b2, "low", 0), (band_c, "up", 2), (band_c, "low", 0)])
+    trunk(w, "iref", small_p[1]["strips"][0], [(band_b2, "low", 1), (band_c, "low", 0)])
+    trunk(w, "copy_gate", small_p[1]["strips"][1] + 0.75, [(band_b2, "low", 0), (band_c, "up", 1), (band_c, "low", 1)])
+
+    # take top down to the replica, and vcas to the replica's cascode and the pull-downs
+    x_top = replica[1]["gate"]
+    trunk(w, "top", x_top, [(band_a, "low", 0), (band_c, "up", 0), (band_c, "low", 1)])
+    trunk(w, "vcas", cascode["b1"][-2]["x"] + 5.0, [(band_b1, "low", 0), (band_b2, "low", 0), (band_c, "up", 1)])
+    trunk(w, "vcas", pulls[2]["strips"][1], [(band_c, "up", 1), (band_c, "low", 0)])
+
+    # join the pmos bands' supplies
+    for x in (-2.5, cascode["b1"][-2]["x"] + 1.0):
+        trunk(w, "vdd", x, [(band_a, "supply", 0), (band_b1, "supply", 0), (band_b2, "supply", 0)])
+
+    draw_passives(top, w, cells, (band_a, band_c), x_top, pulls[0]["strips"][0])
+    for band in (band_a, band_b1, band_b2, band_c):
+        band.draw(top, w, kit)
+
+    # cover the pmos bands with one NWell
+    w.net = "vdd"
+    right = cascode["b1"][-1]["x"] + cascode["b1"][-1]["width"] + 1.0
+    w.rect(NWELL, -3.5, band_b2.bottom() - 0.5, right, band_a.bottom())
+    w.rect(NWELL, -3.5, band_a.bottom() - 0.5, feed[-1]["x"] + feed[-1]["width"] + 1.0, band_a.top(0) + 0.5)
+
+    # label the ports
+    label(top, "vdd", METAL3, 0.0, sum(band_a.supply_y()) / 2)
+    label(top, "vss", METAL3, 0.0, sum(band_c.supply_y()) / 2)
+    label(top, "iref", METAL3, mirror[1]["strips"][1], sum(band_c.rail_y("low", 0)) / 2)
+    label(top, "enable", METAL3, small_n[1]["gate"], sum(band_c.rail_y("up", 0)) / 2)
+    label(top, "vcas", METAL3, pulls[2]["strips"][1], sum(band_c.rail_y("low", 0)) / 2)
+
+    w.check()
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    library.write_gds(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gds/bias_mirror.gds")
+    args = parser.parse_args()
+    print(f"layout: drawing bias_mirror into {args.out}")
+    build(args.out)
+    print("layout: done")
+
+
+if __name__ == "__main__":
+    main()
