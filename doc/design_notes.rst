@@ -801,3 +801,51 @@ What is left, about 230 uS of cascode output conductance and bank loss at tt, is
 than the 188 uS that the goal leaves. No sizing of the single tank reaches 15 dB at every
 corner. The goal needs a second selective element in the 5.2 GHz state, such as a series trap
 tuned near 2.4 GHz across the outputs, and stays in ``signoff/pending`` until then.
+
+Drawing the bias mirror
+=======================
+
+The notes below come from drawing ``bias_mirror`` in ``layout/bias_mirror.py``. The checks named are
+``signoff run signoff/bias_mirror.toml --only drc`` and ``--only lvs``. The whole configuration then
+signed off on 47ff663, with bias_gain_2g4 at 17.16 dB at ff_hot, its least corner, and 515.5 fF of
+extracted wiring (``signoff run signoff/bias_mirror.toml``).
+
+rppd refused by the resistor check
+----------------------------------
+
+``check_resistor`` in ``layout/kit.py`` stopped the first drawing at XRfilter. It looks for the
+EXTBlock and nSD that Magic needs to see an rhigh, and the kit's rppd carries EXTBlock but no nSD,
+which it does not need. The check now takes the layers to look for, and the mirror's rppd are
+checked for EXTBlock alone.
+
+pmos units closer than pSD's spacing
+------------------------------------
+
+The first DRC run found 26 pSD.b errors between the feed and vcas units. Each pmos PCell draws pSD
+0.18 um past its Activ, so units 0.6 um apart left 0.24 um between their pSD, under the rule's
+0.31 um. Each pmos row now carries one pSD over all its units.
+
+Resistors, cuts and a top plate on the first full drawing
+---------------------------------------------------------
+
+Once the resistors and the caps were drawn, DRC failed in three places. XRcascode_damp stood 0.1 um
+from XRfilter, too close for their pSD, EXTBlock and SalBlock (pSD.b, EXTB.b, EXTB.c, Sal.b), and now
+stands 1.5 um further right. Two Metal4 trunks cut their own Via3 where they met a resistor pad
+whose stack already held Via3 cuts, and the cuts overlapped (V3.a, V3.b). A trunk now only reaches
+such a stack. The drop that brings the vcas cap's top plate down stood 1.46 um from that plate,
+under TM1.b's 1.64 um, because it was placed for the 0.36 um inset at which the kit draws the
+TopMetal1 of the 36 um cap, and the kit insets the 33 um cap's by 0.12 um. The drop is now centred
+between the two plates as read from the cells. LVS matched on that drawing with the schematic's
+ad, as, pd and ps as written, so no parameter of ``spice/bias_mirror.sp`` changed.
+
+Core current with the mirror extracted
+--------------------------------------
+
+The core draws 9.315701 mA at tt with the mirror as its schematic and 9.315706 mA with it drawn and
+extracted, 4.5 nA more. vg1 reads 0.587364 V in both, and vcas reads 0.998533 V, 0.4 uV higher
+extracted. The extracted mirror adds capacitance only, which leaves the operating point where it
+was. The figures come from an operating-point deck that prints the current through the two
+degeneration inductors, vg1 and vcas, run by ``signoff sim`` at tt on two scratch copies of
+``records/corduo_records.toml``, one with a ``[[cell]]`` for bias_mirror drawn and extracted
+(``parasitics = "c"``), with lna_core extracted in both, on 47ff663. The records' own
+operating_point bench prints saturation voltages only.
