@@ -385,8 +385,9 @@ def build(path):
         "c": ("nmos_1u", ["copy_gate", "vss"], "enable_bar"),       # XMcopy_off
     }, c_low, c_up, SMALL_PITCH)
 
-    # draw the vcas branch's pmos in units, diode units P among feed units F
-    # Both rows read F P F F P F, so XMpdiode_cascode and XMfeed_cascode (1:2) share one centroid.
+    # draw the vcas branch's pmos rows
+    # Both rows read F P F F P F, diode units P among feed units F, so XMpdiode_cascode and
+    # XMfeed_cascode (1:2) share one centroid. Dummies D give the end units the inner ones' neighbours.
     cascode = {}
     for band, low in ((band_b1, b1_low), (band_b2, b2_low)):
         cascode[band.name] = draw_row(top, w, band, cells, len(small_p) * SMALL_PITCH + 1.0, "DFPFFPFD", {
@@ -397,7 +398,9 @@ def build(path):
         gate_bar(w, band, [f for u in cascode[band.name][1:-1] for f in u["fingers"]], "pgate_cascode")
         close_implant(w, band, cascode[band.name])
 
-    # draw the feed row, the two XMpdiode units P placed symmetrically among the nine XMfeed units F
+    # draw the feed row
+    # The two XMpdiode units P stand symmetric among the nine XMfeed units F, so that the diode and
+    # the feed share one centroid and a gradient along the row moves both alike.
     feed = draw_row(top, w, band_a, cells, -1.0, "DFFFPFFFPFFFD", {
         "D": ("feed_dummy", ["vdd", "vdd"], "vdd"),
         "F": ("feed", strips_of("vdd", "top", 10), "pgate"),
@@ -406,9 +409,10 @@ def build(path):
     gate_bar(w, band_a, [f for u in feed[1:-1] for f in u["fingers"]], "pgate")
     close_implant(w, band_a, feed)
 
-    # draw the long nmos mirror, R S R S C C S R S R between dummies
-    # One 5 um finger a unit: XMreference R, XMsink S and XMsink_cascode C share one centroid, so
-    # that a gradient along the row shifts all three alike.
+    # draw the nmos mirror row
+    # One 5 um finger a unit, interdigitated, so that XMreference R, XMsink S and XMsink_cascode C
+    # share one centroid and a gradient along the row shifts all three alike. The dummies D give
+    # the end fingers the poly neighbours that the inner ones have.
     x = len(small_n) * SMALL_PITCH + 0.6
     mirror = draw_row(top, w, band_c, cells, x, "DRSRSCCSRSRD", {
         "D": ("mirror", ["vss", "vss"], "vss"),
@@ -417,8 +421,9 @@ def build(path):
         "C": ("mirror", ["vss", "pgate_cascode"], "copy_gate"),
     }, c_low, c_up)
 
-    # draw the replica beside it, XMreplica1a-d side by side between dummies, then XMreplica_cascode
-    # The four units see the same neighbours, so their length errors stay independent and average.
+    # draw the replica row
+    # XMreplica1a-d stand side by side between dummies, so each sees the same surroundings and only
+    # the kit's own length error of each stays, which four units halve. XMreplica_cascode c is beside.
     x = mirror[-1]["x"] + mirror[-1]["width"] + GAP
     replica = draw_row(top, w, band_c, cells, x, "DaaaaDc", {
         "D": ("replica_dummy", ["vss", "vss"], "vss"),
