@@ -89,7 +89,9 @@ foreach state 0 1
   else
     alter Vband dc = 0
   end
-  tran 5p 170n 0 5p
+  * Steps of 10 ps put 19 points in each period of 5.25 GHz. Steps of 5 ps read the same first
+  * peaks within 0.4% and the same figures, at 1.75 times the CPU time.
+  tran 10p 170n 0 10p
   wrdata ringdown_{$state}.txt v(out_p) v(out_n) v(vdd) v(xdut.vdd_chip) v(xdut.vcas) v(xdut.vg1)
   destroy
 end

@@ -17,7 +17,8 @@ Vband band_drive 0 {vdd}
 
 * power down at the operating point, wake at 10 ns, power down again at 210 ns
 * The operating point takes the dc values, so the run starts from a long power-down. The 200 ns
-* awake is the time that a wake-up is allowed.
+* awake is the time that a wake-up is allowed. The run stops 10 ns after power-down, because
+* the switch closes within 2.2 ns of it at every corner and the figures end there.
 Venable enable_drive 0 dc 0 pwl(0 0 10n 0 10.1n {vdd} 210n {vdd} 210.1n 0)
 
 .control
@@ -27,7 +28,7 @@ set wr_vecnames
 save vdd iref xdut.vg1 xdut.vcas xdut.sw_gate xdut.sw_bias xdut.vss_chip
 save xdut.xcore.unit1_node_a xdut.xcore.unit1_node_b xdut.xcore.unit1_gate out_p out_n
 * Steps of 10 ps put 19 points in each period, so a peak is read within 1.4%.
-tran 10p 260n 0 10p
+tran 10p 220n 0 10p
 
 * record the operating point that the run starts from
 let supply = v(vdd)[0]

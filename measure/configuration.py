@@ -33,3 +33,21 @@ def tables(path, key, root="."):
 
     read(path, frozenset())
     return found
+
+
+def drawn(path, root="."):
+    """Cells that a configuration simulates from their layout, in the order that it lists them."""
+    cells = []
+    for table, _ in tables(path, "cell", root):
+        if table.get("layout") and table.get("name") not in cells:
+            cells.append(table["name"])
+    return cells
+
+
+def view(path, root="."):
+    """The view of a configuration's runs in words, such as 'lna_core and bias_mirror extracted'."""
+    cells = drawn(path, root)
+    if not cells:
+        return "every block from its schematic"
+    names = cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
+    return f"{names} extracted"

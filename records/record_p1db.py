@@ -5,6 +5,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import configuration  # noqa: E402
+
 # figures of the record, in order
 FIGURES = [
     ("gain_small_{state}_db", "small-signal gain, dB"),
@@ -24,6 +28,7 @@ SWITCH_FIGURES = [
     for unit in (1, 8) for side in ("drain", "source")
 ]
 OPERATING = ["cascode_vds_op_v", "cascode_vdsat_op_v", "input_vds_op_v", "input_vdsat_op_v"]
+RECORDS = "records/corduo_records.toml"
 STATES = {"2g4": "2.44 GHz in the 2.4 GHz state", "5g2": "5.25 GHz in the 5.2 GHz state"}
 
 
@@ -78,7 +83,7 @@ def write_curves(folder, corner):
         sys.exit(f"record_p1db: {post} holds {len(rows)} steps of the 2.4 GHz state")
     header = f"# input power (dBm) and gain (dB) at 2.44 GHz, 2.4 GHz state, {corner}, written by records/record_p1db.py\n"
     (folder / "compression_transistors.txt").write_text(
-        "# transistors, lna_core extracted\n" + header + "".join(f"{power:.2f} {gain:.4f}\n" for power, gain in rows))
+        f"# transistors, {configuration.view(RECORDS)} (capacitance only)\n" + header + "".join(f"{power:.2f} {gain:.4f}\n" for power, gain in rows))
     model_rows = [line for line in model.read_text().splitlines() if line.strip() and not line.startswith("#")]
     (folder / "compression_model.txt").write_text("# model\n" + header + "\n".join(model_rows) + "\n")
 
@@ -89,7 +94,8 @@ def main():
     parser.add_argument("corners", nargs="+")
     arguments = parser.parse_args()
 
-    runs, lines = {}, ["corduo transistor P1dB record, lna_core extracted (capacitance only), other blocks schematic", ""]
+    runs, lines = {}, [f"corduo transistor P1dB record, {configuration.view(RECORDS)} (capacitance only), "
+                        "other blocks schematic", ""]
     for corner in arguments.corners:
         figures, statuses = {}, []
         for bench, view, config in (("p1db", "", "records/corduo_records.toml"),

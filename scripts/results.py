@@ -165,7 +165,7 @@ def main():
         lines, goals, missing, failing = table(outcomes, bounds, options.corner)
     except ConfigurationError as error:
         sys.exit(f"results: {error}")
-    print(f"\ncorduo at {options.corner}, lna_core extracted, from signoff sim\n")
+    print(f"\ncorduo at {options.corner}, {configuration.view(CONFIGURATION)}, from signoff sim\n")
     print(f"Limits are the rows of {CONFIGURATION} and the files that it includes, those that hold at "
           f"{options.corner}. Rows judged over mismatch samples are left out, because this table runs none. "
           "A figure with no row shows no limit.\n")

@@ -30,3 +30,16 @@ def test_a_missing_or_unreadable_file_fails(tmp_path):
     (tmp_path / "broken.toml").write_text("[[spec]\n")
     with pytest.raises(MeasureError, match="unreadable"):
         configuration.tables("broken.toml", "spec", tmp_path)
+
+
+def test_view_names_the_cells_drawn(tmp_path):
+    print("naming the drawn cells of a configuration")
+    (tmp_path / "none.toml").write_text('[[cell]]\nname = "tank"\nschematic = "tank.sp"\n')
+    (tmp_path / "one.toml").write_text('[[cell]]\nname = "core"\nlayout = "core.gds"\n')
+    (tmp_path / "three.toml").write_text('include = "one.toml"\n[[cell]]\nname = "mirror"\nlayout = "m.gds"\n'
+                                          '[[cell]]\nname = "tank"\nschematic = "tank.sp"\n'
+                                          '[[cell]]\nname = "driver"\nlayout = "d.gds"\n')
+    assert configuration.view("none.toml", tmp_path) == "every block from its schematic"
+    assert configuration.view("one.toml", tmp_path) == "core extracted"
+    assert configuration.drawn("three.toml", tmp_path) == ["core", "mirror", "driver"]
+    assert configuration.view("three.toml", tmp_path) == "core, mirror and driver extracted"
