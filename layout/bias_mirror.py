@@ -14,10 +14,10 @@ PSD, NWELL = (14, 0), (31, 0)
 # drawn units: kit device, width, length, fingers, as in the schematic
 UNITS = {
     "mirror": ("nmos", 5, 4, 1),              # one finger of XMreference, XMsink, XMsink_cascode
-    "feed": ("pmos", 50, 1, 10),              # XMfeed1-9, half of XMpdiode
-    "feed_dummy": ("pmos", 5, 1, 1),
-    "cascode": ("pmos", 50, 0.5, 10),         # a quarter of XMpdiode_cascode, an eighth of XMfeed_cascode
-    "cascode_dummy": ("pmos", 5, 0.5, 1),
+    "feed": ("pmos", 50, 1, 2),               # XMfeed1-9, half of XMpdiode
+    "feed_dummy": ("pmos", 25, 1, 1),
+    "cascode": ("pmos", 50, 0.5, 2),          # a quarter of XMpdiode_cascode, an eighth of XMfeed_cascode
+    "cascode_dummy": ("pmos", 25, 0.5, 1),
     "replica": ("nmos", 8, 0.13, 2),          # XMreplica1a-d
     "replica_dummy": ("nmos", 4, 0.13, 1),
     "replica_cascode": ("nmos", 7.8, 0.13, 3),
@@ -35,13 +35,14 @@ RESISTORS = {                                 # rppd width, length
 }
 CAPS = {"filter": 36, "cascode": 33}          # XCfilter, XCcascode side
 
-# floor plan, in um; band C's Activ top edge is at y = 0
-FINGER = 5.0          # the tallest finger; every unit's top edge lies on its band's
+# floor plan, in um; band C's Activ top edge is at y = 0, and every unit's top edge lies on its band's
+NMOS_FINGER, PMOS_FINGER = 5.0, 25.0    # the tallest finger of each band
 GAP = 0.6             # between the units of a row
 SMALL_PITCH = 3.0     # between the small switches, so that their rails and trunks pass
 PITCH, RAIL = 0.9, 0.5                  # Metal3 rails of a channel
 FILTER_X, CAP_GAP = 96.0, 5.0           # left edge of the filter MIM, and the gap to the vcas MIM
-RESISTOR_X = 77.5                       # left edge of XRfilter
+CAP_Y = -9.0                            # lower edge of both MIMs
+RESISTOR_X = 97.0                       # left edge of XRfilter, above the filter MIM
 SPACE = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21, METAL5: 0.21, TOPMETAL1: 1.64, TOPMETAL2: 2.0}
 
 
@@ -71,12 +72,15 @@ class Wiring(Drawing):
 
 
 class Band:
-    """A row of transistors, with gate rails above, strip rails below and the supply over its tap."""
+    """A row of transistors, with gate rails above, strip rails below and the supply over its tap.
 
-    def __init__(self, name, bottom, supply, low_tracks):
-        self.ytop = bottom + FINGER + 1.92 + low_tracks * PITCH
-        self.y0 = self.ytop - FINGER
-        self.name, self.supply, self.low_tracks = name, supply, low_tracks
+    With upper_tap, a second supply rail over a second tap lies above its up_tracks gate rails."""
+
+    def __init__(self, name, bottom, supply, finger, low_tracks, up_tracks=0, upper_tap=False):
+        self.ytop = bottom + finger + 1.92 + low_tracks * PITCH
+        self.y0 = self.ytop - finger
+        self.name, self.supply, self.low_tracks, self.up_tracks = name, supply, low_tracks, up_tracks
+        self.upper_tap = upper_tap
         self.rails = {}     # (side, track, net): [x0, x1]
         self.reach = [math.inf, -math.inf]
 
@@ -87,8 +91,11 @@ class Band:
         bottom = self.ytop + 1.3 + track * PITCH
         return bottom, bottom + RAIL
 
-    def supply_y(self):
-        """Metal of the supply rail, over its tap."""
+    def supply_y(self, upper=False):
+        """Metal of the supply rail, over its tap; upper gives the rail above the gate rails."""
+        if upper:
+            bottom = self.top(self.up_tracks) + 1.0
+            return bottom, bottom + 0.84
         top = self.y0 - 1.0 - self.low_tracks * PITCH
         return top - 0.84, top
 
@@ -106,23 +113,26 @@ class Band:
         self.reach = [min(self.reach[0], x), max(self.reach[1], x)]
 
     def draw(self, top, w, kit):
-        """Metal3 rails of both channels, and the supply rail over its tap."""
+        """Metal3 rails of both channels, and each supply rail over its tap."""
         for (side, track, net), (x0, x1) in self.rails.items():
             w.net = net
             y0, y1 = self.rail_y(side, track)
             w.rect(METAL3, x0 - 0.3, y0, x1 + 0.3, y1)
         x0, x1 = self.reach[0] - 0.5, self.reach[1] + 0.5
-        y0, y1 = self.supply_y()
-        w.net = self.supply
-        w.stack(METAL1, METAL3, x0, y0, x1, y1)
         length = f"{round(x1 - x0 + 0.32, 2):g}u"
         if self.supply == "vdd":
             # An ntap1 is drawn 1 um wide (NBL.a), so it lies turned along the rail.
             tap = kit("ntap1", {"w": "1u", "l": length}, f"tap_{self.name}")
-            top.add(gdstk.Reference(tap, (x1 + 0.16, y0 - 0.08), rotation=math.pi / 2))
         else:
             tap = kit("ptap1", {"w": length, "l": "1u"}, f"tap_{self.name}")
-            top.add(gdstk.Reference(tap, (x0 - 0.16, y0 - 0.08)))
+        for upper in [False, True] if self.upper_tap else [False]:
+            y0, y1 = self.supply_y(upper)
+            w.net = self.supply
+            w.stack(METAL1, METAL3, x0, y0, x1, y1)
+            if self.supply == "vdd":
+                top.add(gdstk.Reference(tap, (x1 + 0.16, y0 - 0.08), rotation=math.pi / 2))
+            else:
+                top.add(gdstk.Reference(tap, (x0 - 0.16, y0 - 0.08)))
 
 
 def strip_centres(cell):
@@ -242,12 +252,14 @@ def riser(w, band, x, net):
 def trunk(w, net, x, rails, levels=()):
     """Metal4 up and down at x, with Via3 onto each rail given as (band, side, track).
 
+    A side is "low", "up", "supply" or "upper_supply"; a supply's track is not read.
+
     It also reaches the levels, stacks that bring their own cuts."""
     ys = []
     for band, side, track in rails:
-        if side == "supply":
+        if side in ("supply", "upper_supply"):
             band.touch_supply(x)
-            y0, y1 = band.supply_y()
+            y0, y1 = band.supply_y(side == "upper_supply")
         else:
             band.touch(side, track, net, x)
             y0, y1 = band.rail_y(side, track)
@@ -266,65 +278,67 @@ def place_resistor(top, cell, x, y):
     return [(x + b[0][0], y + b[0][1], x + b[1][0], y + b[1][1]) for b in (pads[0], pads[-1])]
 
 
-def draw_cap(top, w, cell, x, y, drop, plate_x):
+def draw_cap(top, w, cell, x, y, drop, landing):
     """Place a cmim with its MIM's lower left corner at (x, y), and bring its top plate down to Metal4.
 
-    drop is the Metal4 to TopMetal1 stack beside the cap, joined in TopMetal2 to the plate from plate_x."""
+    drop is the Metal4 to TopMetal1 stack beside the cap, joined in TopMetal2 to the landing on the plate."""
     top.add(gdstk.Reference(cell, (x, y)))
     w.stack(METAL4, TOPMETAL1, *drop)
-    x0, y0, x1, y1 = drop
-    w.rect(TOPMETAL2, x0, y0, plate_x + 4.0, y1)
-    w.vias(TOPMETAL1, x0, y0, x1, y1)
-    w.vias(TOPMETAL1, plate_x, y0, plate_x + 4.0, y1)
+    w.rect(TOPMETAL2, min(drop[0], landing[0]), min(drop[1], landing[1]),
+           max(drop[2], landing[2]), max(drop[3], landing[3]))
+    w.vias(TOPMETAL1, *drop)
+    w.vias(TOPMETAL1, *landing)
 
 
-def draw_passives(top, w, cells, bands, x_top, x_drain):
-    """The resistors above band C, right of the vcas rows, and the two caps right of band C."""
-    band_a, band_c = bands
-    cap_top = band_a.bottom() - 1.15
+def draw_passives(top, w, cells, band_a, band_c):
+    """The two caps right of both bands, and the resistors above them.
+
+    top, vcas and drain_replica2 come in on band A's upper rails."""
     cascode_x = FILTER_X + CAPS["filter"] + CAP_GAP
+    filter_top = CAP_Y + CAPS["filter"]
+    cascode_top = CAP_Y + CAPS["cascode"]
 
     # run top through XRfilter to vg1, then XRfilter_damp to the filter cap
-    x = RESISTOR_X
-    rf_bottom, rf_top = place_resistor(top, cells["r_filter"], x, 14.0)
+    x, y = RESISTOR_X, filter_top + 1.9
+    rf_bottom, rf_top = place_resistor(top, cells["r_filter"], x, y)
     w.net = "top"
     w.stack(METAL1, METAL4, *rf_top)
-    w.rect(METAL4, x_top - 0.25, rf_top[1], rf_top[2], rf_top[3])
-    damp_bottom, damp_top = place_resistor(top, cells["r_filter_damp"], x - 0.65, 11.4)
+    trunk(w, "top", x + 0.5, [(band_a, "up", 0)], [(rf_top[1] + rf_top[3]) / 2])
+    # XRfilter_damp stands 1.5 um clear of XRfilter, for their pSD, EXTBlock and SalBlock (pSD.b, EXTB.b, Sal.b).
+    damp_vg1, damp_filter = place_resistor(top, cells["r_filter_damp"], x + 2.9, y)
     w.net = "vg1"
-    w.rect(METAL1, rf_bottom[0], damp_top[1], rf_bottom[2], rf_bottom[3])
-    label(top, "vg1", METAL1, x + 0.5, (damp_top[3] + rf_bottom[1]) / 2)
-    drop = (FILTER_X - 3.3, 10.1, FILTER_X - 1.3, 12.1)
+    w.rect(METAL1, rf_bottom[0], rf_bottom[1], damp_vg1[2], rf_bottom[3])
+    label(top, "vg1", METAL1, x + 1.9, (rf_bottom[1] + rf_bottom[3]) / 2, half=0.15)
+    # Each drop stands 2 um over its MIM, clear of the plate's Metal5 and of TM1.b's 1.64 um from its TopMetal1.
+    drop = (x + 6.5, filter_top + 2.0, x + 8.5, filter_top + 4.0)
     w.net = "filter"
-    w.vias(METAL1, *damp_bottom)
-    w.rect(METAL2, damp_bottom[0], damp_bottom[1], drop[2], damp_bottom[3])
+    w.vias(METAL1, *damp_filter)
+    w.rect(METAL2, damp_filter[0], damp_filter[1], drop[2], damp_filter[3])
     w.stack(METAL2, METAL3, *drop)
     w.vias(METAL3, *drop)
-    draw_cap(top, w, cells["c_filter"], FILTER_X, cap_top - CAPS["filter"], drop, FILTER_X + 2.0)
+    landing = (drop[0], filter_top - 3.0, drop[0] + 4.0, filter_top - 1.0)
+    draw_cap(top, w, cells["c_filter"], FILTER_X, CAP_Y, drop, landing)
 
-    # hang XRdrain from drain_replica2 to the caps' bottom plate
-    rd_bottom, rd_top = place_resistor(top, cells["r_drain"], x_drain - 0.5, 6.0)
+    # hang XRdrain from drain_replica2 to the filter cap's bottom plate
+    rd_bottom, rd_top = place_resistor(top, cells["r_drain"], x + 11.0, y)
     w.net = "drain_replica2"
-    w.stack(METAL1, METAL4, *rd_bottom)
-    trunk(w, "drain_replica2", x_drain, [(band_c, "low", 2)], [(rd_bottom[1] + rd_bottom[3]) / 2])
+    w.stack(METAL1, METAL4, *rd_top)
+    trunk(w, "drain_replica2", x + 11.5, [(band_a, "up", 2)], [(rd_top[1] + rd_top[3]) / 2])
     w.net = "vss"
-    w.stack(METAL1, METAL5, *rd_top)
-    w.rect(METAL5, rd_top[0], rd_top[1] - 0.1, FILTER_X - 0.3, rd_top[3] + 0.1)
+    w.stack(METAL1, METAL5, *rd_bottom)
+    w.rect(METAL5, rd_bottom[0], filter_top + 0.3, rd_bottom[2], rd_bottom[3])
 
-    # run vcas through XRcascode_damp to the vcas cap, under the filter cap
-    rc_bottom, rc_top = place_resistor(top, cells["r_cascode_damp"], x + 3.0, 18.0)
+    # run vcas through XRcascode_damp to the vcas cap
+    rc_bottom, rc_top = place_resistor(top, cells["r_cascode_damp"], cascode_x + 1.5, cascode_top + 3.0)
     w.net = "vcas"
-    w.stack(METAL1, METAL4, *rc_bottom)
-    trunk(w, "vcas", rc_bottom[0] + 1.0, [(band_c, "up", 1)], [(rc_bottom[1] + rc_bottom[3]) / 2])
-    w.net = "cascode_damp"
     w.stack(METAL1, METAL4, *rc_top)
-    # centre the drop between the two top plates, which the kit insets by different amounts
-    left = FILTER_X + boxes(cells["c_filter"], TOPMETAL1)[0][1][0]
-    right = cascode_x + boxes(cells["c_cascode"], TOPMETAL1)[0][0][0]
-    middle = round((left + right) / 2, 2)
-    drop = (middle - 1.0, 18.08, middle + 1.0, 20.08)
-    w.rect(METAL4, rc_top[0], rc_top[1], drop[2], rc_top[3])
-    draw_cap(top, w, cells["c_cascode"], cascode_x, cap_top - CAPS["cascode"], drop, cascode_x + 2.0)
+    trunk(w, "vcas", rc_top[0] + 0.5, [(band_a, "up", 1)], [(rc_top[1] + rc_top[3]) / 2])
+    w.net = "cascode_damp"
+    w.stack(METAL1, METAL4, *rc_bottom)
+    drop = (rc_bottom[2] + 1.3, cascode_top + 2.0, rc_bottom[2] + 3.3, cascode_top + 4.0)
+    w.rect(METAL4, rc_bottom[0], rc_bottom[1], drop[2], rc_bottom[3])
+    landing = (drop[0], cascode_top - 3.5, drop[0] + 4.0, cascode_top - 1.5)
+    draw_cap(top, w, cells["c_cascode"], cascode_x, CAP_Y, drop, landing)
 
     # tie the bottom plates together and to vss
     w.net = "vss"
@@ -358,53 +372,51 @@ def build(path):
         cells["c_" + name] = kit("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, "c_" + name)
 
     # stack the bands, bottom to top
-    # Band C holds every nmos. B2 and B1 hold the vcas branch's pmos and the small pmos switches,
-    # A the feed units, all four pmos bands in one NWell.
-    band_c = Band("c", -9.62, "vss", 3)
-    band_b2 = Band("b2", band_c.top(3) + 1.0, "vdd", 2)
-    band_b1 = Band("b1", band_b2.top(2) + 0.6, "vdd", 2)
-    band_a = Band("a", band_b1.top(0) + 0.6, "vdd", 2)
+    # Band C holds every nmos, band A every pmos in one NWell. Band A's 25 um fingers reach 29 um
+    # from the tap under them, past LU.a's 20 um, so a second tap lies over its upper rails and no
+    # Activ stands more than 17 um from a tap.
+    band_c = Band("c", -9.62, "vss", NMOS_FINGER, 3)
+    band_a = Band("a", band_c.top(3) + 1.0, "vdd", PMOS_FINGER, 3, up_tracks=3, upper_tap=True)
     c_low = {"enable_bar": 0, "iref": 0, "drain_replica": 0, "vcas": 0,
              "copy_gate": 1, "pgate": 1, "top": 1, "pgate_cascode": 2, "drain_replica2": 2}
     c_up = {"enable": 0, "iref": 0, "top": 0, "copy_gate": 1, "vcas": 1, "enable_bar": 2}
-    b2_low = {"enable_bar": 0, "copy_gate": 0, "pgate": 0, "vcas": 0, "iref": 1, "pgate_cascode": 1}
-    b2_up = {"enable": 0, "enable_bar": 1}
-    b1_low = {"vcas": 0, "pgate_cascode": 1}
-    a_low = {"top": 0, "pgate": 1}
+    a_low = {"enable_bar": 0, "copy_gate": 0, "vcas": 0, "top": 0, "iref": 1, "pgate": 1, "pgate_cascode": 2}
+    a_up = {"enable": 0, "enable_bar": 1}
 
     # draw the small switches, each pmos over its nmos
-    small_p = draw_row(top, w, band_b2, cells, 0.0, "epgc", {
+    small_p = draw_row(top, w, band_a, cells, 0.0, "epgc", {
         "e": ("pmos_2u", ["enable_bar", "vdd"], "enable"),          # XMenable_p
         "p": ("pmos_4u", ["iref", "copy_gate"], "enable_bar"),      # XMpass_p
         "g": ("pmos_2u", ["vdd", "pgate"], "enable"),               # XMpgate_off
         "c": ("pmos_2u", ["vdd", "pgate_cascode"], "enable"),       # XMpgate_cascode_off
-    }, b2_low, b2_up, SMALL_PITCH)
+    }, a_low, a_up, SMALL_PITCH)
     small_n = draw_row(top, w, band_c, cells, 0.0, "epc", {
         "e": ("nmos_1u", ["enable_bar", "vss"], "enable"),          # XMenable_n
         "p": ("nmos_2u", ["iref", "copy_gate"], "enable"),          # XMpass_n
         "c": ("nmos_1u", ["copy_gate", "vss"], "enable_bar"),       # XMcopy_off
     }, c_low, c_up, SMALL_PITCH)
 
-    # draw the vcas branch's pmos rows
-    # Both rows read F P F F P F, diode units P among feed units F, so XMpdiode_cascode and
-    # XMfeed_cascode (1:2) share one centroid. Dummies D give the end units the inner ones' neighbours.
-    cascode = {}
-    for band, low in ((band_b1, b1_low), (band_b2, b2_low)):
-        cascode[band.name] = draw_row(top, w, band, cells, len(small_p) * SMALL_PITCH + 1.0, "DFPFFPFD", {
-            "D": ("cascode_dummy", ["vdd", "vdd"], "vdd"),
-            "F": ("cascode", strips_of("vdd", "vcas", 10), "pgate_cascode"),
-            "P": ("cascode", strips_of("vdd", "pgate_cascode", 10), "pgate_cascode"),
-        }, low)
-        gate_bar(w, band, [f for u in cascode[band.name][1:-1] for f in u["fingers"]], "pgate_cascode")
-        close_implant(w, band, cascode[band.name])
+    # draw the vcas branch's pmos row
+    # Each half reads F P F F P F, diode units P among feed units F, so XMpdiode_cascode and
+    # XMfeed_cascode (1:2) share one centroid. The halves were two rows of 5 um fingers and now
+    # stand end to end, so the row needs a single-finger dummy D at each end only, which gives the
+    # end units the inner ones' neighbours. Every dummy is extracted as a device that each bench simulates.
+    cascode = draw_row(top, w, band_a, cells, len(small_p) * SMALL_PITCH + 1.0, "DFPFFPFFPFFPFD", {
+        "D": ("cascode_dummy", ["vdd", "vdd"], "vdd"),
+        "F": ("cascode", strips_of("vdd", "vcas", 2), "pgate_cascode"),
+        "P": ("cascode", strips_of("vdd", "pgate_cascode", 2), "pgate_cascode"),
+    }, a_low)
+    gate_bar(w, band_a, [f for u in cascode[1:-1] for f in u["fingers"]], "pgate_cascode")
+    close_implant(w, band_a, cascode)
 
-    # draw the feed row
+    # draw the feed row beside it, with room for a vdd trunk between the rows' pSD
     # The two XMpdiode units P stand symmetric among the nine XMfeed units F, so that the diode and
     # the feed share one centroid and a gradient along the row moves both alike.
-    feed = draw_row(top, w, band_a, cells, -1.0, "DFFFPFFFPFFFD", {
+    x = cascode[-1]["x"] + cascode[-1]["width"] + 1.1
+    feed = draw_row(top, w, band_a, cells, x, "DFFFPFFFPFFFD", {
         "D": ("feed_dummy", ["vdd", "vdd"], "vdd"),
-        "F": ("feed", strips_of("vdd", "top", 10), "pgate"),
-        "P": ("feed", strips_of("vdd", "pgate", 10), "pgate"),
+        "F": ("feed", strips_of("vdd", "top", 2), "pgate"),
+        "P": ("feed", strips_of("vdd", "pgate", 2), "pgate"),
     }, a_low)
     gate_bar(w, band_a, [f for u in feed[1:-1] for f in u["fingers"]], "pgate")
     close_implant(w, band_a, feed)
@@ -440,49 +452,42 @@ def build(path):
     }, c_low, c_up, SMALL_PITCH)
 
     # join the pmos gate bars to their diodes' drains
-    for unit in feed:
-        if unit["kind"] == "P":
-            centre = unit["x"] + unit["width"] / 2
-            trunk(w, "pgate", centre, [(band_a, "low", 1)], [riser(w, band_a, centre, "pgate")])
-    for unit in cascode["b1"]:
-        if unit["kind"] == "P":
-            centre = unit["x"] + unit["width"] / 2
-            levels = [riser(w, band_b1, centre, "pgate_cascode"), riser(w, band_b2, centre, "pgate_cascode")]
-            trunk(w, "pgate_cascode", centre, [(band_b1, "low", 1), (band_b2, "low", 1)], levels)
+    for units, net, track in ((feed, "pgate", 1), (cascode, "pgate_cascode", 2)):
+        for unit in units:
+            if unit["kind"] == "P":
+                centre = unit["x"] + unit["width"] / 2
+                trunk(w, net, centre, [(band_a, "low", track)], [riser(w, band_a, centre, net)])
 
-    # take the pmos gates down to the sinks and the switches
-    trunk(w, "pgate_cascode", mirror[5]["x"] + 1.0, [(band_b1, "low", 1), (band_b2, "low", 1), (band_c, "low", 2)])
+    # take the pmos gates down to the sinks
+    trunk(w, "pgate_cascode", mirror[5]["x"] + 1.0, [(band_a, "low", 2), (band_c, "low", 2)])
     trunk(w, "pgate", mirror[2]["x"] + 1.0, [(band_a, "low", 1), (band_c, "low", 1)])
-    trunk(w, "pgate", small_p[2]["strips"][1], [(band_a, "low", 1), (band_b2, "low", 0)])
 
     # join the reference's gate to its drain
     trunk(w, "iref", mirror[1]["gate"], [(band_c, "up", 0), (band_c, "low", 0)])
 
-    # join the switches across bands B2 and C
-    trunk(w, "enable", small_p[0]["gate"], [(band_b2, "up", 0), (band_c, "up", 0)])
-    trunk(w, "enable_bar", -0.8, [(band_b2, "up", 1), (band_b2, "low", 0), (band_c, "up", 2), (band_c, "low", 0)])
-    trunk(w, "iref", small_p[1]["strips"][0], [(band_b2, "low", 1), (band_c, "low", 0)])
-    trunk(w, "copy_gate", small_p[1]["strips"][1] + 0.75, [(band_b2, "low", 0), (band_c, "up", 1), (band_c, "low", 1)])
+    # join the switches across bands A and C
+    trunk(w, "enable", small_p[0]["gate"], [(band_a, "up", 0), (band_c, "up", 0)])
+    trunk(w, "enable_bar", -0.8, [(band_a, "up", 1), (band_a, "low", 0), (band_c, "up", 2), (band_c, "low", 0)])
+    trunk(w, "iref", small_p[1]["strips"][0], [(band_a, "low", 1), (band_c, "low", 0)])
+    trunk(w, "copy_gate", small_p[1]["strips"][1] + 0.75, [(band_a, "low", 0), (band_c, "up", 1), (band_c, "low", 1)])
 
-    # take top down to the replica, and vcas to the replica's cascode and the pull-downs
-    x_top = replica[1]["gate"]
-    trunk(w, "top", x_top, [(band_a, "low", 0), (band_c, "up", 0), (band_c, "low", 1)])
-    trunk(w, "vcas", cascode["b1"][-2]["x"] + 5.0, [(band_b1, "low", 0), (band_b2, "low", 0), (band_c, "up", 1)])
-    trunk(w, "vcas", pulls[2]["strips"][1], [(band_c, "up", 1), (band_c, "low", 0)])
+    # take top to the replica, vcas from its row's middle to the replica's cascode and the pull-downs
+    trunk(w, "top", replica[1]["gate"], [(band_a, "up", 0), (band_a, "low", 0), (band_c, "up", 0), (band_c, "low", 1)])
+    trunk(w, "vcas", cascode[7]["x"] - GAP / 2, [(band_a, "low", 0), (band_a, "up", 1)])
+    trunk(w, "vcas", pulls[2]["strips"][1], [(band_a, "up", 1), (band_c, "up", 1), (band_c, "low", 0)])
+    trunk(w, "drain_replica2", pulls[0]["strips"][0], [(band_c, "low", 2), (band_a, "up", 2)])
 
-    # join the pmos bands' supplies
-    for x in (-2.5, cascode["b1"][-2]["x"] + 1.0):
-        trunk(w, "vdd", x, [(band_a, "supply", 0), (band_b1, "supply", 0), (band_b2, "supply", 0)])
+    # join band A's two supplies, at its left end and between its rows
+    for x in (-2.5, feed[0]["x"] - 0.55):
+        trunk(w, "vdd", x, [(band_a, "supply", 0), (band_a, "upper_supply", 0)])
 
-    draw_passives(top, w, cells, (band_a, band_c), x_top, pulls[0]["strips"][0])
-    for band in (band_a, band_b1, band_b2, band_c):
+    draw_passives(top, w, cells, band_a, band_c)
+    for band in (band_a, band_c):
         band.draw(top, w, kit)
 
-    # cover the pmos bands with one NWell
+    # cover band A with one NWell
     w.net = "vdd"
-    right = cascode["b1"][-1]["x"] + cascode["b1"][-1]["width"] + 1.0
-    w.rect(NWELL, -3.5, band_b2.bottom() - 0.5, right, band_a.bottom())
-    w.rect(NWELL, -3.5, band_a.bottom() - 0.5, feed[-1]["x"] + feed[-1]["width"] + 1.0, band_a.top(0) + 0.5)
+    w.rect(NWELL, -3.5, band_a.bottom() - 0.5, feed[-1]["x"] + feed[-1]["width"] + 1.0, band_a.supply_y(True)[1] + 0.5)
 
     # label the ports
     label(top, "vdd", METAL3, 0.0, sum(band_a.supply_y()) / 2)
