@@ -372,7 +372,7 @@ def build(path):
         cells["c_" + name] = kit("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, "c_" + name)
 
     # stack the bands, bottom to top
-    # Band C holds every nmos, band A every pmos in one NWell. Band A's 25 um fingers reach 29 um
+    # Band C holds every nmos, band A every pmos in one NWell. Band A's 25 um fingers reach 28.6 um
     # from the tap under them, past LU.a's 20 um, so a second tap lies over its upper rails and no
     # Activ stands more than 17 um from a tap.
     band_c = Band("c", -9.62, "vss", NMOS_FINGER, 3)
