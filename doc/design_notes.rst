@@ -857,9 +857,27 @@ Drawing the bias mirror
 =======================
 
 The notes below come from drawing ``bias_mirror`` in ``layout/bias_mirror.py``. The checks named are
-``signoff run signoff/bias_mirror.toml --only drc`` and ``--only lvs``. The whole configuration then
-signed off on 47ff663, with bias_gain_2g4 at 17.16 dB at ff_hot, its least corner, and 515.5 fF of
-extracted wiring (``signoff run signoff/bias_mirror.toml``).
+``signoff run signoff/bias_mirror.toml --only drc`` and ``--only lvs``. The block first signed off on
+47ff663 with 5 um pmos fingers, and was redrawn with 25 um fingers (see "pmos fingers of 25 um").
+Band C holds every nmos, and band A over it every pmos, with the small switches, the vcas row and
+the feed row side by side. The two caps stand to the right, and the resistors above them. The
+drawing on 4f689e0 is 174.1 um by 49.8 um (8671.9 um2, against 174.1 um by 47.8 um before), and the
+whole configuration signed off on it (``signoff run signoff/bias_mirror.toml``) with 419.3 fF of
+extracted wiring, against 515.5 fF before, and bias_gain_2g4 as below.
+
+========== ========================= ==========
+corner     drawn and extracted        schematic
+========== ========================= ==========
+tt         19.612 dB                  19.612 dB
+ss_hot     17.605 dB                  17.605 dB
+ss_cold    19.238 dB                  19.238 dB
+ff_cold    19.059 dB                  19.059 dB
+ff_hot     17.061 dB                  17.061 dB
+========== ========================= ==========
+
+The schematic column comes from ``signoff sim signoff/bias_mirror.toml ac24 --corner CORNER
+--schematic --samples 0`` on 4f689e0. The two columns agree to every digit printed. On 47ff663 the
+least corner read 17.16 dB, also at ff_hot.
 
 rppd refused by the resistor check
 ----------------------------------
@@ -880,23 +898,85 @@ Resistors, cuts and a top plate on the first full drawing
 ---------------------------------------------------------
 
 Once the resistors and the caps were drawn, DRC failed in three places. XRcascode_damp stood 0.1 um
-from XRfilter, too close for their pSD, EXTBlock and SalBlock (pSD.b, EXTB.b, EXTB.c, Sal.b), and now
-stands 1.5 um further right. Two Metal4 trunks cut their own Via3 where they met a resistor pad
+from XRfilter, too close for their pSD, EXTBlock and SalBlock (pSD.b, EXTB.b, EXTB.c, Sal.b), and was
+moved 1.5 um further right. Two Metal4 trunks cut their own Via3 where they met a resistor pad
 whose stack already held Via3 cuts, and the cuts overlapped (V3.a, V3.b). A trunk now only reaches
-such a stack. The drop that brings the vcas cap's top plate down stood 1.46 um from that plate,
+such a stack. The drop that brought the vcas cap's top plate down stood 1.46 um from that plate,
 under TM1.b's 1.64 um, because it was placed for the 0.36 um inset at which the kit draws the
-TopMetal1 of the 36 um cap, and the kit insets the 33 um cap's by 0.12 um. The drop is now centred
+TopMetal1 of the 36 um cap, and the kit insets the 33 um cap's by 0.12 um. The drop was then centred
 between the two plates as read from the cells. LVS matched on that drawing with the schematic's
 ad, as, pd and ps as written, so no parameter of ``spice/bias_mirror.sp`` changed.
+
+The redrawing moved the resistors above the caps. XRfilter_damp now stands 1.5 um from XRfilter,
+XRcascode_damp stands over the vcas cap, and each cap's drop stands 2 um over its own MIM, 2.36 um
+(filter cap) and 2.12 um (vcas cap) from its plate's TopMetal1. The redrawing passed DRC and LVS at
+its first run, against the 25 um schematic as written.
+
+pmos fingers of 25 um
+---------------------
+
+Magic extracts each finger as a device, and every bench of the whole circuit simulates the extracted
+mirror. With 5 um pmos fingers the mirror extracted to 271 transistors, 234 of them pmos that work
+and 10 of them dummies, and the CI's time budget could not carry their CPU time in every bench. The
+schematic now gives every pmos unit of the mirror two 25 um fingers (XMpdiode ng=4, XMfeed1 to
+XMfeed9 ng=2, XMpdiode_cascode ng=8, XMfeed_cascode ng=16, on bf2b014), and the drawing follows with
+units of the kit's pmos at w=50u and ng=2. The two vcas rows stand end to end as one row, so the
+drawing holds 8 single-finger dummies where it had 10. The extracted mirror now holds 85
+transistors.
+
+============= ============= =============
+transistors   5 um fingers  25 um fingers
+============= ============= =============
+nmos          27            27
+nmos dummies  4             4
+pmos          234           50
+pmos dummies  6             4
+============= ============= =============
+
+The 25 um column counts the pex netlist of the sign-off on 4f689e0, and the 5 um column a
+``signoff extract`` of the 47ff663 drawing against the 0fac166 schematic, on a scratch
+configuration.
+
+The wider fingers lowered the core current at tt by 122.7 uA (1.3%), from 9.315701 mA to 9.193020
+mA, with the mirror as schematic in both (see "Core current with the mirror extracted"). The kit's
+model gives the 25 um fingers 66.5 mV more source-gate voltage at about the same diode current, so
+pgate sits at 0.625889 V against 0.692400 V. XMsink's drain moves down with pgate, and its current
+falls by 0.8%, from 101.82 uA to 101.00 uA. The diode's drain, at pgate, now stands 39 mV above the
+feed units' drains at top rather than 105 mV, so the feed carries 0.6% less for each uA of the diode
+(4.514 times its current, against 4.539). The nine feed units then carry 455.84 uA against 462.17
+uA, vg1 falls by 0.81 mV to 0.586554 V, and vcas by 8.3 mV to 0.990233 V. bias_gain_2g4 moved from
+19.694 dB to 19.612 dB at tt and from 17.160 dB to 17.061 dB at ff_hot (``signoff sim ... ac24
+--schematic`` on ``signoff/bias_mirror.toml`` and on a scratch copy of it with the 0fac166
+schematic, on 4f689e0).
+
+Band A's fingers past the latch-up distance
+-------------------------------------------
+
+A 25 um finger puts the far end of band A's Activ 28.6 um from the ntap under the band, past the
+20 um of LU.a. A scratch drawing with that tap alone failed LU.a at 31 places in the kit's deck
+(``sg13g2_maximal.drc``, which signoff runs), and at 2 places V3.c1, where the vdd trunks still
+reached for the missing rail. Band A now carries a second supply rail over an ntap above its upper
+rails, joined to the first by two vdd trunks, so no Activ of the band stands more than 17 um from a
+tap.
 
 Core current with the mirror extracted
 --------------------------------------
 
-The core draws 9.315701 mA at tt with the mirror as its schematic and 9.315706 mA with it drawn and
-extracted, 4.5 nA more. vg1 reads 0.587364 V in both, and vcas reads 0.998533 V, 0.4 uV higher
-extracted. The extracted mirror adds capacitance only, which leaves the operating point where it
-was. The figures come from an operating-point deck that prints the current through the two
-degeneration inductors, vg1 and vcas, run by ``signoff sim`` at tt on two scratch copies of
-``records/corduo_records.toml``, one with a ``[[cell]]`` for bias_mirror drawn and extracted
-(``parasitics = "c"``), with lna_core extracted in both, on 47ff663. The records' own
-operating_point bench prints saturation voltages only.
+============================================= ============= ============ ============
+mirror at tt                                   core current  vg1          vcas
+============================================= ============= ============ ============
+schematic with 5 um fingers (0fac166)          9.315701 mA   0.587364 V   0.998533 V
+schematic with 25 um fingers                   9.193020 mA   0.586554 V   0.990233 V
+drawn and extracted with 25 um fingers         9.193027 mA   0.586554 V   0.990233 V
+============================================= ============= ============ ============
+
+With 25 um fingers the core draws 6.8 nA more with the mirror drawn and extracted than with it as
+its schematic. vg1 reads the same, and vcas reads 0.6 uV higher extracted. The extracted mirror adds
+capacitance only, which leaves the operating point where it was. The figures come from an
+operating-point deck that prints the current through the two degeneration inductors, vg1, vcas and
+pgate, run by ``signoff sim`` at tt on three scratch copies of ``records/corduo_records.toml``, on
+4f689e0. One adds a ``[[cell]]`` for bias_mirror drawn and extracted (``parasitics = "c"``), one a
+``[[cell]]`` whose schematic is ``spice/bias_mirror.sp`` as it stood on 0fac166, and the third
+neither. lna_core is extracted in all three. The feed, sink and diode currents of "pmos fingers of
+25 um" come from the same deck with the devices' own currents added, which needs the mirror as
+schematic. The records' own operating_point bench prints saturation voltages only.
