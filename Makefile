@@ -98,11 +98,11 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/kit.py | $(VENV_READY)
 	$(PYTHON) layout/$*.py --out $@
 
-# picture of the drawn core for the datasheet
-layout-png: doc/lna_core_layout.png
+# pictures of the drawn blocks for the README and the datasheet
+layout-png: $(DRAWN:%=doc/%_layout.png)
 
-doc/lna_core_layout.png: layout/plot.py build/gds/lna_core.gds | $(VENV_READY)
-	$(PYTHON) layout/plot.py build/gds/lna_core.gds $@
+doc/%_layout.png: layout/plot.py build/gds/%.gds | $(VENV_READY)
+	$(PYTHON) layout/plot.py build/gds/$*.gds $@
 
 pending:
 	@echo "Open items in signoff/pending:"

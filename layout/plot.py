@@ -1,4 +1,4 @@
-"""LNA core layout picture"""
+"""Layout picture of a drawn block"""
 
 import argparse
 import os
