@@ -15,25 +15,28 @@ XMcopy_off copy_gate enable_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p 
 * take the reference into long nmos mirrors
 * Each copy's drain sits at the pmos diode, which moves with the supply. At l=4u the copies
 * move by about 6% from ss, 1.08 V to ff, 1.32 V, against 9% at l=2u.
-XMreference iref iref vss vss sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u   ; 100 uA, 80 um2 so that threshold spread stays near 0.4 mV
-XMsink pgate copy_gate vss vss sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u        ; as XMreference, 100 uA
-XMsink_cascode pgate_cascode copy_gate vss vss sg13_lv_nmos w=10u l=4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; half of XMreference, 50 uA for the vcas branch
+XMreference iref iref vss vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u   ; 100 uA, 80 um2 so that threshold spread stays near 0.4 mV
+XMsink pgate copy_gate vss vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u        ; as XMreference, 100 uA
+XMsink_cascode pgate_cascode copy_gate vss vss sg13_lv_nmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; half of XMreference, 50 uA for the vcas branch
 
 * copy the reference into the replica stack
 * The units are 1 um long, not longer, so that the 100 uA of XMsink slews their gates within
 * about 20 ns of power-up. At l=2u the gates took over 150 ns and the bandswitch fit suffered.
-* The pmos fingers here and in the vcas feed are 25 um wide, because Magic extracts each finger as
-* a device that every bench then simulates. With 5 um fingers these mirrors held 230 of them.
-XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=100u l=1u ng=4 ad=19p as=26.5p pd=101.52u ps=152.12u  ; two 50 uA units
-XMfeed1 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; one unit, 50 uA
-XMfeed2 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; as XMfeed1
-XMfeed3 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; as XMfeed1
-XMfeed4 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; as XMfeed1
-XMfeed5 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; as XMfeed1
-XMfeed6 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; as XMfeed1
-XMfeed7 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; as XMfeed1
-XMfeed8 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; as XMfeed1
-XMfeed9 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=2 ad=9.5p as=17p pd=50.76u ps=101.36u       ; one unit, nine give 450 uA, a tenth of one core side
+* The pmos units here and in the vcas feed are single 50 um fingers, because Magic extracts each
+* finger as a device that every bench then simulates. With 5 um fingers these mirrors held 230 of
+* them, and the extracted mirror took a third more CPU time than its schematic in every transient.
+* The wide fingers lower pgate, so the feed units carry 1.2% less than the diode's and the core
+* current is 3.6% below that of 5 um fingers.
+XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=100u l=1u ng=2 ad=19p as=34p pd=100.76u ps=201.36u  ; two 50 uA units
+XMfeed1 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=1 ad=17p as=17p pd=100.68u ps=100.68u       ; one unit, 50 uA
+XMfeed2 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=1 ad=17p as=17p pd=100.68u ps=100.68u       ; as XMfeed1
+XMfeed3 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=1 ad=17p as=17p pd=100.68u ps=100.68u       ; as XMfeed1
+XMfeed4 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=1 ad=17p as=17p pd=100.68u ps=100.68u       ; as XMfeed1
+XMfeed5 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=1 ad=17p as=17p pd=100.68u ps=100.68u       ; as XMfeed1
+XMfeed6 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=1 ad=17p as=17p pd=100.68u ps=100.68u       ; as XMfeed1
+XMfeed7 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=1 ad=17p as=17p pd=100.68u ps=100.68u       ; as XMfeed1
+XMfeed8 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=1 ad=17p as=17p pd=100.68u ps=100.68u       ; as XMfeed1
+XMfeed9 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=1 ad=17p as=17p pd=100.68u ps=100.68u       ; one unit, nine give 450 uA, a tenth of one core side
 
 * replica of one core side at a tenth of its width
 * M1's copy sits under a copy of M2 with its gate at vcas, so it sees M1's drain voltage at every
@@ -56,8 +59,8 @@ XRfilter_damp vg1 filter vss rppd w=2.3u l=0.8u b=0  ; 120 ohm, the best common-
 * At ss, 1.08 V this pmos has about 0.11 V across it, so it runs far into weak inversion, where
 * its saturation voltage is least. It has its own diode, because the replica stack's pmos
 * units run denser.
-XMpdiode_cascode pgate_cascode pgate_cascode vdd vdd sg13_lv_pmos w=200u l=0.5u ng=8 ad=38p as=45.5p pd=203.04u ps=253.64u ; 50 uA at 0.25 uA/um
-XMfeed_cascode vcas pgate_cascode vdd vdd sg13_lv_pmos w=400u l=0.5u ng=16 ad=76p as=83.5p pd=406.08u ps=456.68u ; twice XMpdiode_cascode, 100 uA
+XMpdiode_cascode pgate_cascode pgate_cascode vdd vdd sg13_lv_pmos w=200u l=0.5u ng=4 ad=38p as=53p pd=201.52u ps=302.12u ; 50 uA at 0.25 uA/um
+XMfeed_cascode vcas pgate_cascode vdd vdd sg13_lv_pmos w=400u l=0.5u ng=8 ad=76p as=91p pd=403.04u ps=503.64u ; twice XMpdiode_cascode, 100 uA
 
 * stack a replica of M2 on the drain segment
 XMreplica2 vcas vcas drain_replica2 vss sg13_lv_nmos w=1.7u l=0.13u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u ; 100 uA at M2's 59 uA/um, so M1 keeps 0.21 V across it at ss, 1.08 V, 85 C
