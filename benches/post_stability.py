@@ -12,7 +12,7 @@ VARIANTS = {"0": "Q-10 inductors", "1": "low-loss inductors"}
 STATES = {"0": "2.4 GHz state", "1": "5.2 GHz state"}
 
 # kick times and the mode that each kick drives
-KICKS = {"differential": 20e-9, "common": 70e-9, "supply": 120e-9}
+KICKS = {"differential": 20e-9, "common": 60e-9, "supply": 100e-9}
 
 
 def two_ports(folder, variant, state):

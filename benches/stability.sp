@@ -21,13 +21,15 @@ Rport_n port_n block_n 50
 Cblock_p block_p out_p 1
 Cblock_n block_n out_n 1
 
-* current kicks, differential at 20 ns, common at 70 ns, supply at 120 ns
-* The supply kick goes into the on-chip supply, because the bench's source holds the pin.
+* current kicks, differential at 20 ns, common at 60 ns, supply at 100 ns
+* The supply kick goes into the on-chip supply, because the bench's source holds the pin. Each
+* response is read over four 10 ns windows, and the last of them is the next kick's quiet window.
+* The run ends 1 ns after the last response's windows.
 Ikick_p out_p 0 dc 0 pulse(0 1m 20n 20p 20p 100p 1)
 Ikick_n out_n 0 dc 0 pulse(0 -1m 20n 20p 20p 100p 1)
-Ikick_common_p out_p 0 dc 0 pulse(0 1m 70n 20p 20p 100p 1)
-Ikick_common_n out_n 0 dc 0 pulse(0 1m 70n 20p 20p 100p 1)
-Ikick_supply 0 xdut.vdd_chip dc 0 pulse(0 2m 120n 20p 20p 100p 1)
+Ikick_common_p out_p 0 dc 0 pulse(0 1m 60n 20p 20p 100p 1)
+Ikick_common_n out_n 0 dc 0 pulse(0 1m 60n 20p 20p 100p 1)
+Ikick_supply 0 xdut.vdd_chip dc 0 pulse(0 2m 100n 20p 20p 100p 1)
 
 Vband band_drive 0 dc 0
 Venable enable_drive vdd 0
@@ -91,7 +93,7 @@ foreach state 0 1
   end
   * Steps of 10 ps put 19 points in each period of 5.25 GHz. Steps of 5 ps read the same first
   * peaks within 0.4% and the same figures, at 1.75 times the CPU time.
-  tran 10p 170n 0 10p
+  tran 10p 141n 0 10p
   wrdata ringdown_{$state}.txt v(out_p) v(out_n) v(vdd) v(xdut.vdd_chip) v(xdut.vcas) v(xdut.vg1)
   destroy
 end

@@ -105,8 +105,16 @@ def run_view(run):
     extracted = re.findall(r"^\*\s*(\w+), extracted by (\w+)", path.read_text(), re.M)
     if not extracted:
         return "schematic"
-    drawn = " and ".join(f"{cell} extracted by {tool}" for cell, tool in extracted)
+    tools = {}
+    for cell, tool in extracted:
+        tools.setdefault(tool, []).append(cell)
+    drawn = " and ".join(f"{_names(cells)} extracted by {tool}" for tool, cells in tools.items())
     return f"{drawn}, other blocks schematic"
+
+
+def _names(cells):
+    """Cell names as a list in words."""
+    return cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
 
 
 def run_conditions(run, corner):

@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import post_runner
+
 ROOT = Path(__file__).parent.parent
 SCRIPT = ROOT / "scripts" / "datasheet.py"
 CORNERS = {"tt": "tt, 1.2 V, 27 C", "ss_hot": "ss, 1.08 V, 85 C, res wcs", "ss_cold": "ss, 1.08 V, -40 C",
@@ -300,3 +302,13 @@ def test_garbled_record_fails(tmp_path, text, message):
     done, out = run_script(tmp_path, folder, *write_records(tmp_path, text))
     assert done.returncode != 0 and message in done.stderr
     assert not (out / "datasheet_blocker.png").exists()
+
+
+def test_view_names_every_drawn_cell(tmp_path):
+    print("naming the view of a run with three drawn cells")
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "cells.spice").write_text("* The cells of bench\n* lna_core, extracted by Magic\n"
+                                     "* bias_mirror, extracted by Magic\n* switch_driver, extracted by Magic\n")
+    datasheet = post_runner.load_script("scripts/datasheet.py")
+    assert datasheet.run_view(run) == "lna_core, bias_mirror and switch_driver extracted by Magic, other blocks schematic"
