@@ -11,7 +11,7 @@ TO_5G2 = 500e-9
 STOP = 900e-9
 
 # band change of the tone run, s
-TONE_CHANGE = 40e-9
+TONE_CHANGE = 150e-9
 
 # the switch counts as off once its gate is under this share of its level at the change
 GATE_OFF = 0.1

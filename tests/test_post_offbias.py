@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).parent.parent
 MID = 0.6
 TIME_CONSTANT = 10e-9
-TONE_CHANGE = 40e-9
+TONE_CHANGE = 150e-9
 SWING = 0.4
 
 
@@ -32,7 +32,7 @@ def write_settle(folder):
                comments="")
 
 
-def write_tone(folder, opens_after, stop=240e-9):
+def write_tone(folder, opens_after, stop=350e-9):
     """Switch gate falls opens_after the change; nodes swing about MID in anti-phase once it is off."""
     time = np.linspace(0, stop, int(stop / 10e-12) + 1)
     opened = TONE_CHANGE + opens_after
