@@ -13,11 +13,9 @@ PSD, NWELL = (14, 0), (31, 0)
 
 # drawn units: kit device, width, length, fingers, as in the schematic
 UNITS = {
-    "mirror": ("nmos", 5, 4, 1),              # one finger of XMreference, XMsink, XMsink_cascode
-    "feed": ("pmos", 50, 1, 2),               # XMfeed1-9, half of XMpdiode
-    "feed_dummy": ("pmos", 25, 1, 1),
-    "cascode": ("pmos", 50, 0.5, 2),          # a quarter of XMpdiode_cascode, an eighth of XMfeed_cascode
-    "cascode_dummy": ("pmos", 25, 0.5, 1),
+    "mirror": ("nmos", 10, 4, 1),             # one finger of XMreference, XMsink, XMsink_cascode
+    "feed": ("pmos", 50, 1, 1),               # XMfeed1-9, half of XMpdiode
+    "cascode": ("pmos", 50, 0.5, 1),          # a quarter of XMpdiode_cascode, an eighth of XMfeed_cascode
     "replica": ("nmos", 8, 0.13, 2),          # XMreplica1a-d
     "replica_dummy": ("nmos", 4, 0.13, 1),
     "replica_cascode": ("nmos", 7.8, 0.13, 3),
@@ -36,13 +34,14 @@ RESISTORS = {                                 # rppd width, length
 CAPS = {"filter": 36, "cascode": 33}          # XCfilter, XCcascode side
 
 # floor plan, in um; band C's Activ top edge is at y = 0, and every unit's top edge lies on its band's
-NMOS_FINGER, PMOS_FINGER = 5.0, 25.0    # the tallest finger of each band
-GAP = 0.6             # between the units of a row
+NMOS_FINGER, PMOS_FINGER = 10.0, 50.0   # the tallest finger of each band
+GAP = 0.6             # between the units of a row, and between a pmos row and a standing tie
 SMALL_PITCH = 3.0     # between the small switches, so that their rails and trunks pass
 PITCH, RAIL = 0.9, 0.5                  # Metal3 rails of a channel
-FILTER_X, CAP_GAP = 96.0, 5.0           # left edge of the filter MIM, and the gap to the vcas MIM
-CAP_Y = -9.0                            # lower edge of both MIMs
-RESISTOR_X = 97.0                       # left edge of XRfilter, above the filter MIM
+CASCODE_X, CAP_GAP = -2.9, 5.0          # left edge of the vcas MIM, and the gap to the filter MIM
+FILTER_X = CASCODE_X + CAPS["cascode"] + CAP_GAP
+# XRfilter stands 2 um in from the filter MIM's edge, so that top's trunk clears pgate's rail.
+RESISTOR_X = FILTER_X + 2.0
 SPACE = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21, METAL5: 0.21, TOPMETAL1: 1.64, TOPMETAL2: 2.0}
 
 
@@ -74,15 +73,15 @@ class Wiring(Drawing):
 class Band:
     """A row of transistors, with gate rails above, strip rails below and the supply over its tap.
 
-    With upper_tap, a second supply rail over a second tap lies above its up_tracks gate rails."""
+    Ties 1 um wide can stand beside the rows, from over the tap up to the band's top edge."""
 
-    def __init__(self, name, bottom, supply, finger, low_tracks, up_tracks=0, upper_tap=False):
+    def __init__(self, name, bottom, supply, finger, low_tracks, up_tracks=0):
         self.ytop = bottom + finger + 1.92 + low_tracks * PITCH
         self.y0 = self.ytop - finger
         self.name, self.supply, self.low_tracks, self.up_tracks = name, supply, low_tracks, up_tracks
-        self.upper_tap = upper_tap
         self.rails = {}     # (side, track, net): [x0, x1]
         self.reach = [math.inf, -math.inf]
+        self.columns = []   # left edges of the standing ties
 
     def rail_y(self, side, track):
         if side == "low":
@@ -91,11 +90,8 @@ class Band:
         bottom = self.ytop + 1.3 + track * PITCH
         return bottom, bottom + RAIL
 
-    def supply_y(self, upper=False):
-        """Metal of the supply rail, over its tap; upper gives the rail above the gate rails."""
-        if upper:
-            bottom = self.top(self.up_tracks) + 1.0
-            return bottom, bottom + 0.84
+    def supply_y(self):
+        """Metal of the supply rail, over its tap."""
         top = self.y0 - 1.0 - self.low_tracks * PITCH
         return top - 0.84, top
 
@@ -112,27 +108,38 @@ class Band:
     def touch_supply(self, x):
         self.reach = [min(self.reach[0], x), max(self.reach[1], x)]
 
+    def stand_tie(self, x):
+        """A tie standing at x, over the supply rail."""
+        self.columns.append(x)
+        self.touch_supply(x + 0.5)
+
     def draw(self, top, w, kit):
-        """Metal3 rails of both channels, and each supply rail over its tap."""
+        """Metal3 rails of both channels, the supply rail over its tap, and the standing ties."""
         for (side, track, net), (x0, x1) in self.rails.items():
             w.net = net
             y0, y1 = self.rail_y(side, track)
             w.rect(METAL3, x0 - 0.3, y0, x1 + 0.3, y1)
         x0, x1 = self.reach[0] - 0.5, self.reach[1] + 0.5
+        y0, y1 = self.supply_y()
+        w.net = self.supply
+        w.stack(METAL1, METAL3, x0, y0, x1, y1)
         length = f"{round(x1 - x0 + 0.32, 2):g}u"
-        if self.supply == "vdd":
-            # An ntap1 is drawn 1 um wide (NBL.a), so it lies turned along the rail.
-            tap = kit("ntap1", {"w": "1u", "l": length}, f"tap_{self.name}")
-        else:
+        if self.supply == "vss":
             tap = kit("ptap1", {"w": length, "l": "1u"}, f"tap_{self.name}")
-        for upper in [False, True] if self.upper_tap else [False]:
-            y0, y1 = self.supply_y(upper)
-            w.net = self.supply
-            w.stack(METAL1, METAL3, x0, y0, x1, y1)
-            if self.supply == "vdd":
-                top.add(gdstk.Reference(tap, (x1 + 0.16, y0 - 0.08), rotation=math.pi / 2))
-            else:
-                top.add(gdstk.Reference(tap, (x0 - 0.16, y0 - 0.08)))
+            top.add(gdstk.Reference(tap, (x0 - 0.16, y0 - 0.08)))
+            return
+        # An ntap1 is drawn 1 um wide (NBL.a), so it lies turned along the rail.
+        tap = kit("ntap1", {"w": "1u", "l": length}, f"tap_{self.name}")
+        top.add(gdstk.Reference(tap, (x1 + 0.16, y0 - 0.08), rotation=math.pi / 2))
+        if not self.columns:
+            return
+        # Each standing tie starts 0.3 um over the tap, since two ntap1 that overlap merge their cuts
+        # into ContBar, and its Metal1 reaches down to the rail's.
+        bottom = y0 + 1.22
+        column = kit("ntap1", {"w": "1u", "l": f"{round(self.ytop - bottom, 2):g}u"}, f"column_{self.name}")
+        for x in self.columns:
+            top.add(gdstk.Reference(column, (x, bottom)))
+            w.rect(METAL1, x + 0.08, y1 - 0.1, x + 0.92, bottom + 0.3)
 
 
 def strip_centres(cell):
@@ -252,14 +259,14 @@ def riser(w, band, x, net):
 def trunk(w, net, x, rails, levels=()):
     """Metal4 up and down at x, with Via3 onto each rail given as (band, side, track).
 
-    A side is "low", "up", "supply" or "upper_supply"; a supply's track is not read.
+    A side is "low", "up" or "supply"; a supply's track is not read.
 
     It also reaches the levels, stacks that bring their own cuts."""
     ys = []
     for band, side, track in rails:
-        if side in ("supply", "upper_supply"):
+        if side == "supply":
             band.touch_supply(x)
-            y0, y1 = band.supply_y(side == "upper_supply")
+            y0, y1 = band.supply_y()
         else:
             band.touch(side, track, net, x)
             y0, y1 = band.rail_y(side, track)
@@ -290,20 +297,21 @@ def draw_cap(top, w, cell, x, y, drop, landing):
     w.vias(TOPMETAL1, *landing)
 
 
-def draw_passives(top, w, cells, band_a, band_c):
-    """The two caps right of both bands, and the resistors above them.
+def draw_passives(top, w, cells, band):
+    """The two caps under band C, the vcas cap left of the filter cap, and the resistors between.
 
-    top, vcas and drain_replica2 come in on band A's upper rails."""
-    cascode_x = FILTER_X + CAPS["filter"] + CAP_GAP
-    filter_top = CAP_Y + CAPS["filter"]
-    cascode_top = CAP_Y + CAPS["cascode"]
+    top, vcas and drain_replica2 come in on band C's lower rails."""
+    # hang the resistors' upper pads 1.5 um under the band's tap
+    x, y = RESISTOR_X, band.bottom() - 1.5 - RESISTORS["filter"][1] - 0.43
+    filter_top = y - 1.9
+    cap_y = filter_top - CAPS["filter"]
+    cascode_top = cap_y + CAPS["cascode"]
 
     # run top through XRfilter to vg1, then XRfilter_damp to the filter cap
-    x, y = RESISTOR_X, filter_top + 1.9
     rf_bottom, rf_top = place_resistor(top, cells["r_filter"], x, y)
     w.net = "top"
     w.stack(METAL1, METAL4, *rf_top)
-    trunk(w, "top", x + 0.5, [(band_a, "up", 0)], [(rf_top[1] + rf_top[3]) / 2])
+    trunk(w, "top", x + 0.5, [(band, "low", 1)], [(rf_top[1] + rf_top[3]) / 2])
     # XRfilter_damp stands 1.5 um clear of XRfilter, for their pSD, EXTBlock and SalBlock (pSD.b, EXTB.b, Sal.b).
     damp_vg1, damp_filter = place_resistor(top, cells["r_filter_damp"], x + 2.9, y)
     w.net = "vg1"
@@ -317,38 +325,36 @@ def draw_passives(top, w, cells, band_a, band_c):
     w.stack(METAL2, METAL3, *drop)
     w.vias(METAL3, *drop)
     landing = (drop[0], filter_top - 3.0, drop[0] + 4.0, filter_top - 1.0)
-    draw_cap(top, w, cells["c_filter"], FILTER_X, CAP_Y, drop, landing)
+    draw_cap(top, w, cells["c_filter"], FILTER_X, cap_y, drop, landing)
 
     # hang XRdrain from drain_replica2 to the filter cap's bottom plate
     rd_bottom, rd_top = place_resistor(top, cells["r_drain"], x + 11.0, y)
     w.net = "drain_replica2"
     w.stack(METAL1, METAL4, *rd_top)
-    trunk(w, "drain_replica2", x + 11.5, [(band_a, "up", 2)], [(rd_top[1] + rd_top[3]) / 2])
+    trunk(w, "drain_replica2", x + 11.5, [(band, "low", 2)], [(rd_top[1] + rd_top[3]) / 2])
     w.net = "vss"
     w.stack(METAL1, METAL5, *rd_bottom)
     w.rect(METAL5, rd_bottom[0], filter_top + 0.3, rd_bottom[2], rd_bottom[3])
 
     # run vcas through XRcascode_damp to the vcas cap
-    rc_bottom, rc_top = place_resistor(top, cells["r_cascode_damp"], cascode_x + 1.5, cascode_top + 3.0)
+    rc_bottom, rc_top = place_resistor(top, cells["r_cascode_damp"], CASCODE_X + 1.5, cascode_top + 3.0)
     w.net = "vcas"
     w.stack(METAL1, METAL4, *rc_top)
-    trunk(w, "vcas", rc_top[0] + 0.5, [(band_a, "up", 1)], [(rc_top[1] + rc_top[3]) / 2])
+    trunk(w, "vcas", rc_top[0] + 0.5, [(band, "low", 3)], [(rc_top[1] + rc_top[3]) / 2])
     w.net = "cascode_damp"
     w.stack(METAL1, METAL4, *rc_bottom)
     drop = (rc_bottom[2] + 1.3, cascode_top + 2.0, rc_bottom[2] + 3.3, cascode_top + 4.0)
     w.rect(METAL4, rc_bottom[0], rc_bottom[1], drop[2], rc_bottom[3])
     landing = (drop[0], cascode_top - 3.5, drop[0] + 4.0, cascode_top - 1.5)
-    draw_cap(top, w, cells["c_cascode"], cascode_x, CAP_Y, drop, landing)
+    draw_cap(top, w, cells["c_cascode"], CASCODE_X, cap_y, drop, landing)
 
-    # tie the bottom plates together and to vss
+    # tie the bottom plates together, and up to the band's vss rail right of XRdrain
     w.net = "vss"
-    w.rect(METAL5, FILTER_X + CAPS["filter"], -4.0, cascode_x, -2.0)
-    y0, y1 = band_c.supply_y()
-    band_c.touch_supply(FILTER_X - 1.5)
-    w.rect(METAL5, FILTER_X - 2.5, y0, FILTER_X - 0.3, y1)
-    w.vias(METAL4, FILTER_X - 2.5, y0, FILTER_X - 1.0, y1)
-    w.rect(METAL4, FILTER_X - 2.5, y0, FILTER_X - 1.0, y1)
-    w.vias(METAL3, FILTER_X - 2.5, y0, FILTER_X - 1.0, y1)
+    w.rect(METAL5, CASCODE_X + CAPS["cascode"], cap_y + 5.0, FILTER_X, cap_y + 7.0)
+    x += 14.5
+    trunk(w, "vss", x, [(band, "supply", 0)], [filter_top + 1.5])
+    w.stack(METAL4, METAL5, x - 0.5, filter_top + 1.0, x + 0.5, filter_top + 2.0)
+    w.rect(METAL5, x - 0.5, filter_top + 0.3, x + 0.5, filter_top + 2.0)
 
 
 def build(path):
@@ -372,11 +378,10 @@ def build(path):
         cells["c_" + name] = kit("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, "c_" + name)
 
     # stack the bands, bottom to top
-    # Band C holds every nmos, band A every pmos in one NWell. Band A's 25 um fingers reach 28.6 um
-    # from the tap under them, past LU.a's 20 um, so a second tap lies over its upper rails and no
-    # Activ stands more than 17 um from a tap.
-    band_c = Band("c", -9.62, "vss", NMOS_FINGER, 3)
-    band_a = Band("a", band_c.top(3) + 1.0, "vdd", PMOS_FINGER, 3, up_tracks=3, upper_tap=True)
+    # Band C holds every nmos, band A every pmos in one NWell. Band C's fourth lower rail carries vcas
+    # from XRcascode_damp, under the small switches, to the pull-downs, where the other rails are taken.
+    band_c = Band("c", -(NMOS_FINGER + 1.92 + 4 * PITCH), "vss", NMOS_FINGER, 4)
+    band_a = Band("a", band_c.top(3) + 1.0, "vdd", PMOS_FINGER, 3, up_tracks=2)
     c_low = {"enable_bar": 0, "iref": 0, "drain_replica": 0, "vcas": 0,
              "copy_gate": 1, "pgate": 1, "top": 1, "pgate_cascode": 2, "drain_replica2": 2}
     c_up = {"enable": 0, "iref": 0, "top": 0, "copy_gate": 1, "vcas": 1, "enable_bar": 2}
@@ -396,37 +401,45 @@ def build(path):
         "c": ("nmos_1u", ["copy_gate", "vss"], "enable_bar"),       # XMcopy_off
     }, c_low, c_up, SMALL_PITCH)
 
-    # draw the vcas branch's pmos row
+    # draw the vcas branch's pmos row between two NWell ties
+    # The rows' 50 um fingers and the small switches at the band's top reach 53.6 um over the tap
+    # under the band, past LU.a's 20 um, so an ntap stands up beside each end of each pmos row, and
+    # no pmos Activ stands more than 15.1 um from one.
     # Each half reads F P F F P F, diode units P among feed units F, so XMpdiode_cascode and
-    # XMfeed_cascode (1:2) share one centroid. The halves were two rows of 5 um fingers and now
-    # stand end to end, so the row needs a single-finger dummy D at each end only, which gives the
-    # end units the inner ones' neighbours. Every dummy is extracted as a device that each bench simulates.
-    cascode = draw_row(top, w, band_a, cells, len(small_p) * SMALL_PITCH + 1.0, "DFPFFPFFPFFPFD", {
-        "D": ("cascode_dummy", ["vdd", "vdd"], "vdd"),
-        "F": ("cascode", strips_of("vdd", "vcas", 2), "pgate_cascode"),
-        "P": ("cascode", strips_of("vdd", "pgate_cascode", 2), "pgate_cascode"),
+    # XMfeed_cascode (1:2) share one centroid. Each unit is one 50 um finger, and a dummy D stands
+    # at each end only, which gives the end units the inner ones' neighbours. The dummies are 50 um
+    # fingers too, since a narrower one would leave the end unit's neighbour missing along the rest
+    # of its length. Every dummy is extracted as a device that each bench simulates.
+    x = len(small_p) * SMALL_PITCH
+    band_a.stand_tie(x)
+    cascode = draw_row(top, w, band_a, cells, x + 1.0 + GAP, "DFPFFPFFPFFPFD", {
+        "D": ("cascode", ["vdd", "vdd"], "vdd"),
+        "F": ("cascode", ["vdd", "vcas"], "pgate_cascode"),
+        "P": ("cascode", ["vdd", "pgate_cascode"], "pgate_cascode"),
     }, a_low)
     gate_bar(w, band_a, [f for u in cascode[1:-1] for f in u["fingers"]], "pgate_cascode")
     close_implant(w, band_a, cascode)
 
-    # draw the feed row beside it, with room for a vdd trunk between the rows' pSD
+    # draw the feed row beside it, past the tie between the rows, with a dummy of 50 um at each end
     # The two XMpdiode units P stand symmetric among the nine XMfeed units F, so that the diode and
     # the feed share one centroid and a gradient along the row moves both alike.
-    x = cascode[-1]["x"] + cascode[-1]["width"] + 1.1
-    feed = draw_row(top, w, band_a, cells, x, "DFFFPFFFPFFFD", {
-        "D": ("feed_dummy", ["vdd", "vdd"], "vdd"),
-        "F": ("feed", strips_of("vdd", "top", 2), "pgate"),
-        "P": ("feed", strips_of("vdd", "pgate", 2), "pgate"),
+    x = cascode[-1]["x"] + cascode[-1]["width"] + GAP
+    band_a.stand_tie(x)
+    feed = draw_row(top, w, band_a, cells, x + 1.0 + GAP, "DFFFPFFFPFFFD", {
+        "D": ("feed", ["vdd", "vdd"], "vdd"),
+        "F": ("feed", ["vdd", "top"], "pgate"),
+        "P": ("feed", ["vdd", "pgate"], "pgate"),
     }, a_low)
     gate_bar(w, band_a, [f for u in feed[1:-1] for f in u["fingers"]], "pgate")
     close_implant(w, band_a, feed)
+    band_a.stand_tie(feed[-1]["x"] + feed[-1]["width"] + GAP)
 
     # draw the nmos mirror row
-    # One 5 um finger a unit, interdigitated, so that XMreference R, XMsink S and XMsink_cascode C
-    # share one centroid and a gradient along the row shifts all three alike. The dummies D give
-    # the end fingers the poly neighbours that the inner ones have.
+    # One 10 um finger a unit, in common centroid, so that XMreference R, XMsink S and XMsink_cascode C
+    # share one centroid and a gradient along the row shifts all three alike. A dummy D at each end
+    # gives the end fingers the poly neighbours that the inner ones have.
     x = len(small_n) * SMALL_PITCH + 0.6
-    mirror = draw_row(top, w, band_c, cells, x, "DRSRSCCSRSRD", {
+    mirror = draw_row(top, w, band_c, cells, x, "DRSCSRD", {
         "D": ("mirror", ["vss", "vss"], "vss"),
         "R": ("mirror", ["vss", "iref"], "iref"),
         "S": ("mirror", ["vss", "pgate"], "copy_gate"),
@@ -459,7 +472,7 @@ def build(path):
                 trunk(w, net, centre, [(band_a, "low", track)], [riser(w, band_a, centre, net)])
 
     # take the pmos gates down to the sinks
-    trunk(w, "pgate_cascode", mirror[5]["x"] + 1.0, [(band_a, "low", 2), (band_c, "low", 2)])
+    trunk(w, "pgate_cascode", mirror[3]["x"] + 1.0, [(band_a, "low", 2), (band_c, "low", 2)])
     trunk(w, "pgate", mirror[2]["x"] + 1.0, [(band_a, "low", 1), (band_c, "low", 1)])
 
     # join the reference's gate to its drain
@@ -472,22 +485,18 @@ def build(path):
     trunk(w, "copy_gate", small_p[1]["strips"][1] + 0.75, [(band_a, "low", 0), (band_c, "up", 1), (band_c, "low", 1)])
 
     # take top to the replica, vcas from its row's middle to the replica's cascode and the pull-downs
-    trunk(w, "top", replica[1]["gate"], [(band_a, "up", 0), (band_a, "low", 0), (band_c, "up", 0), (band_c, "low", 1)])
+    trunk(w, "top", replica[1]["gate"], [(band_a, "low", 0), (band_c, "up", 0), (band_c, "low", 1)])
     trunk(w, "vcas", cascode[7]["x"] - GAP / 2, [(band_a, "low", 0), (band_a, "up", 1)])
-    trunk(w, "vcas", pulls[2]["strips"][1], [(band_a, "up", 1), (band_c, "up", 1), (band_c, "low", 0)])
-    trunk(w, "drain_replica2", pulls[0]["strips"][0], [(band_c, "low", 2), (band_a, "up", 2)])
+    trunk(w, "vcas", pulls[2]["strips"][1],
+          [(band_a, "up", 1), (band_c, "up", 1), (band_c, "low", 0), (band_c, "low", 3)])
 
-    # join band A's two supplies, at its left end and between its rows
-    for x in (-2.5, feed[0]["x"] - 0.55):
-        trunk(w, "vdd", x, [(band_a, "supply", 0), (band_a, "upper_supply", 0)])
-
-    draw_passives(top, w, cells, band_a, band_c)
+    draw_passives(top, w, cells, band_c)
     for band in (band_a, band_c):
         band.draw(top, w, kit)
 
     # cover band A with one NWell
     w.net = "vdd"
-    w.rect(NWELL, -3.5, band_a.bottom() - 0.5, feed[-1]["x"] + feed[-1]["width"] + 1.0, band_a.supply_y(True)[1] + 0.5)
+    w.rect(NWELL, -3.5, band_a.bottom() - 0.5, band_a.columns[-1] + 1.5, band_a.ytop + 0.5)
 
     # label the ports
     label(top, "vdd", METAL3, 0.0, sum(band_a.supply_y()) / 2)
