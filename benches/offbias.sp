@@ -51,16 +51,20 @@ let node_final = 0*mid + $node_volts
 wrdata settle.txt mid node_a node_b node_far mid_final node_final
 destroy
 
-* tone of -22 dBm at 5.25 GHz, up in the 2.4 GHz state, into 5.2 GHz at 150 ns
-* The tone starts at 100 ns, once the 2.4 GHz state has settled. Steps of 10 ps put 19 points
-* in each period, so a peak is read within 1.4%.
+* tone of -22 dBm at 5.25 GHz from the settled 2.4 GHz state, into 5.2 GHz at 50 ns
+* The supply and reference hold their values, so the run starts from the 2.4 GHz state's operating
+* point rather than from a supply ramp and its 100 ns of settling. The tone runs 50 ns before the
+* change, because the bias filters move under it for tens of ns. Steps of 10 ps put 19 points in
+* each period, so a peak is read within 1.4%.
 reset
-alter @Vsource_p[sin] = [ 0 35.5m 5.25e9 100n 0 0 ]
-alter @Vsource_n[sin] = [ 0 35.5m 5.25e9 100n 0 180 ]
-alter @Vband[pwl] = [ 0 0 150n 0 150.1n $supply_volts ]
+alter @Vdd[pwl] = [ 0 $supply_volts 1u $supply_volts ]
+alter @Iref[pwl] = [ 0 100u 1u 100u ]
+alter @Vsource_p[sin] = [ 0 35.5m 5.25e9 0 0 0 ]
+alter @Vsource_n[sin] = [ 0 35.5m 5.25e9 0 0 180 ]
+alter @Vband[pwl] = [ 0 0 50n 0 50.1n $supply_volts ]
 save xdut.vss_chip xdut.xcore.unit1_node_a xdut.xcore.unit1_node_b xdut.xcore.unit1_gate out_p out_n
 * run 200 ns past the change, the time that the band change is allowed
-tran 10p 350n 0 10p
+tran 10p 250n 0 10p
 let node_a = v(xdut.xcore.unit1_node_a) - v(xdut.vss_chip)
 let node_b = v(xdut.xcore.unit1_node_b) - v(xdut.vss_chip)
 let gate = v(xdut.xcore.unit1_gate) - v(xdut.vss_chip)

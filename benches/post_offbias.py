@@ -11,7 +11,7 @@ TO_5G2 = 500e-9
 STOP = 900e-9
 
 # band change of the tone run, s
-TONE_CHANGE = 150e-9
+TONE_CHANGE = 50e-9
 
 # the switch counts as off once its gate is under this share of its level at the change
 GATE_OFF = 0.1
@@ -34,6 +34,7 @@ def settle_ns(time, values, start, stop, final, name):
 
 def main():
     folder = post.folder()
+    ngspice.check_operating_point(folder / "run.log")
     names = ["mid", "node_a", "node_b", "node_far", "mid_final", "node_final"]
     time, vectors = ngspice.read_table(folder / "settle.txt", names)
     if time[-1] < STOP * (1 - 1e-6):

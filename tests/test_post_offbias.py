@@ -12,12 +12,16 @@ import pytest
 ROOT = Path(__file__).parent.parent
 MID = 0.6
 TIME_CONSTANT = 10e-9
-TONE_CHANGE = 150e-9
+TONE_CHANGE = 50e-9
 SWING = 0.4
 
 
-def write_settle(folder):
-    """Bias and nodes rise from power-up, fall at 400 ns and rise again at 500 ns, each with one time constant."""
+def write_settle(folder, log="Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"):
+    """Bias and nodes rise from power-up, fall at 400 ns and rise again at 500 ns, each with one time constant.
+
+    The simulator log beside them holds the operating points' notes as log gives them.
+    """
+    (folder / "run.log").write_text("Circuit: * run at tt\n" + log + "No. of Data Rows : 25001\n")
     time = np.linspace(0, 900e-9, 9001)
     values = np.zeros_like(time)
     rise = time < 400e-9
@@ -32,7 +36,7 @@ def write_settle(folder):
                comments="")
 
 
-def write_tone(folder, opens_after, stop=350e-9):
+def write_tone(folder, opens_after, stop=250e-9):
     """Switch gate falls opens_after the change; nodes swing about MID in anti-phase once it is off."""
     time = np.linspace(0, stop, int(stop / 10e-12) + 1)
     opened = TONE_CHANGE + opens_after
@@ -88,3 +92,12 @@ def test_missing_tone_run_fails(tmp_path):
     write_settle(tmp_path)
     done = run_post(tmp_path)
     assert done.returncode != 0
+
+
+def test_tone_run_from_a_failed_operating_point_fails(tmp_path):
+    print("running post_offbias on a log whose operating point fell back to a transient one")
+    write_settle(tmp_path, log="Warning: source stepping failed\nNote: Transient op started\n")
+    write_tone(tmp_path, opens_after=40e-9)
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "did not converge" in done.stdout + done.stderr
