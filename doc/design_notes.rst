@@ -980,3 +980,71 @@ pgate, run by ``signoff sim`` at tt on three scratch copies of ``records/corduo_
 neither. lna_core is extracted in all three. The feed, sink and diode currents of "pmos fingers of
 25 um" come from the same deck with the devices' own currents added, which needs the mirror as
 schematic. The records' own operating_point bench prints saturation voltages only.
+
+Every row with three drawn blocks
+=================================
+
+The notes below come from giving ``bias_mirror`` and ``switch_driver`` their layout keys in
+``signoff/corduo.toml``, so that every bench simulates all three drawn blocks extracted, and from
+keeping CI under its 25 minutes on 8 cores after that change.
+
+Extracted mirror too slow for CI
+--------------------------------
+
+With 5 um pmos fingers the drawn mirror extracted to 271 transistors. Before it was drawn, a
+scratch copy of its schematic with every device split into single fingers made wake24 at ss_hot
+take 218 s of CPU against 124 s (``signoff sim``, the two side by side), and CI, at 1258 s on
+e897071, had no room for that. A first change to 25 um pmos fingers left 85 transistors, and
+still the mirror cost a third: a scratch copy of wake_signal with ``rusage`` at ss_hot spent 177 s
+evaluating devices with the mirror and driver as schematics, 231 s with the mirror extracted,
+182 s with the driver extracted and 255 s with both, at the same 107,000 iterations within 1%.
+Device evaluation, not steps or the matrix, sets the time. The pmos units are now single 50 um
+fingers and the nmos mirror has 10 um fingers, which leaves 57 transistors, and wake24 at ss_hot
+takes 174 s of CPU against 147 s for the view of e897071 (core alone extracted, the mirror's old
+schematic), the two side by side. The wider fingers cost 3.6% of core current and 0.2 dB of
+gain_2g4 at ss_hot (section "Drawing the bias mirror").
+
+Coarser steps saved nothing
+---------------------------
+
+A scratch wake24 with steps of 14 ps rather than 9.5 ps took 22,491 points against 25,784 and as
+much CPU at ss_hot, because the simulator's error control sets most steps, and its post refused
+the run, since a step over a twentieth of a period is one that the tone fit does not trust. The
+transient benches keep their steps, except the ring-down below.
+
+Ring-down steps and kicks
+-------------------------
+
+The ring-down took steps of 5 ps. With 10 ps, 19 points a period of 5.25 GHz, the stability
+bench took 171 s of CPU at tt against 300 s, with the same four figures and every first peak
+within 0.4% (scratch copies run by ``signoff sim`` side by side). Saving only the six vectors that
+the post reads changed nothing (308 s). Each kick's response is read over four 10 ns windows, so
+the kicks now come 40 ns apart rather than 50 ns, and the last window of one response is the
+quiet window of the next. The run ends at 141 ns rather than 170 ns, and at ff_cold it gives the
+same figures (60 dB, no unsettled response).
+
+Off-state tone run's lead
+-------------------------
+
+The tone run of offbias began with 100 ns before its tone, which looked idle, and a first cut
+started the tone at once with the change at 50 ns. At ss_cold the switch then opened 1.3 ns
+later and the least node voltage rose from 0.0481 V to 0.0598 V (offbias, ``signoff sim``, the
+two decks on one netlist). The lead was not idle: that run started with the supply ramp, and
+the lead was the power-up's settling. The run now holds the supply and reference at their values,
+so it starts from the settled 2.4 GHz state's operating point, with the tone from 0 and the change
+at 50 ns, as many nanoseconds of tone as before. At ss_cold it gives 0.0516 V and 0.9452 V against
+0.0523 V and 0.9453 V for the old deck on the same netlist, the switch opening 80.4 ns after the
+change in both, with 24% fewer points. The post now refuses a run whose operating point failed.
+
+Wake-signal tail
+----------------
+
+The wake-signal run went on 50 ns after power-down, where the switch closes within 2.2 ns at
+every corner and the figures end. It now stops 10 ns after power-down.
+
+Solver of the wake-signal run
+-----------------------------
+
+KLU gave the wake-signal run at ss_hot the same figures as the default solver in 294 s of CPU
+against 346 s, in scratch copies run side by side. It is not taken, because it was run at that
+corner alone, and KLU's operating point failed at ss_cold in the stability bench before.

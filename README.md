@@ -1,6 +1,6 @@
 # corduo
 
-corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN bands on IHP SG13G2, with sg13_lv devices at 1.2 V. It is a differential cascode with inductive source degeneration and one tuned tank. A bank of cap_cmim capacitors, switched by sg13_lv NMOS devices, moves the tank between the two bands, so only the selected band is amplified and a strong signal in the other band sees no gain. An enable input powers it down to under a microamp and wakes it in under 100 ns. The input match is dual-tuned and fixed at 100 ohm differential, after the dual-band LNA of Danson, Plett and Tait, "Using MEMS Capacitive Switches in Tunable RF Amplifiers", Section 3.1. The core (input pair, cascodes and switch bank) is drawn, DRC and LVS clean, and every figure below is simulated with it extracted.
+corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN bands on IHP SG13G2, with sg13_lv devices at 1.2 V. It is a differential cascode with inductive source degeneration and one tuned tank. A bank of cap_cmim capacitors, switched by sg13_lv NMOS devices, moves the tank between the two bands, so only the selected band is amplified and a strong signal in the other band sees no gain. An enable input powers it down to under a microamp and wakes it in under 100 ns. The input match is dual-tuned and fixed at 100 ohm differential, after the dual-band LNA of Danson, Plett and Tait, "Using MEMS Capacitive Switches in Tunable RF Amplifiers", Section 3.1. Its three blocks of transistors, the core (input pair, cascodes and switch bank), the bias mirror and the switch driver, are drawn, DRC and LVS clean, and every figure below is simulated with all three extracted.
 
 ```
               corduo
@@ -9,8 +9,8 @@ corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN b
  rf_n --wire--pad--Lg1--Cg--+----------- M1B gate                  out_p ---tank half      tank half--- out_n
                                                                      |                                |
    lna_core (drawn): M1A/M1B with Ls to vss_chip, cascodes M2A/M2B at vcas, eight switch units
- band_sel, enable --> switch_driver --> sw_gate (not band_sel, turn-off delayed), sw_bias (0 V or half the supply)
- iref, enable ------> bias_mirror ----> vg1 (replica of one core side at a tenth), vcas (replica of M2 over an rppd)
+ band_sel, enable --> switch_driver (drawn) --> sw_gate (not band_sel, turn-off delayed), sw_bias (0 V or half the supply)
+ iref, enable ------> bias_mirror (drawn) ----> vg1 (replica of one core side at a tenth), vcas (replica of M2 over an rppd)
  enable low: copies cut from iref, vg1 and vcas at vss, driver held in the 2.4 GHz state with its divider cut
  vss --wire-- vss_chip, with damped decoupling to vdd_chip
 ```
@@ -88,8 +88,8 @@ The bond wires of the RF inputs, supply and ground are inside `corduo`, so you c
 | block | file | contents | view in sign-off |
 |---|---|---|---|
 | `lna_core` | spice/lna_core.sp | input pair, cascodes, eight differential switch units with their rhigh gate and node resistors, a dummy unit at each end of the bank | drawn by layout/lna_core.py, extracted |
-| `switch_driver` | spice/switch_driver.sp | band_sel gated by enable, a delayed turn-off of the switch gates, and a switched mid-supply rhigh divider onto sw_bias | schematic |
-| `bias_mirror` | spice/bias_mirror.sp | long NMOS and PMOS mirrors of iref, a cascoded replica of one core side at a tenth of its width for vg1, a weak-inversion feed and replica of M2 over an rppd for vcas, filter caps with common-mode damping, and the power-down devices beside each bias node | schematic |
+| `switch_driver` | spice/switch_driver.sp | band_sel gated by enable, a delayed turn-off of the switch gates, and a switched mid-supply rhigh divider onto sw_bias | drawn by layout/switch_driver.py, extracted |
+| `bias_mirror` | spice/bias_mirror.sp | long NMOS and PMOS mirrors of iref, a cascoded replica of one core side at a tenth of its width for vg1, a weak-inversion feed and replica of M2 over an rppd for vcas, filter caps with common-mode damping, and the power-down devices beside each bias node | drawn by layout/bias_mirror.py, extracted |
 | `input_match` | spice/input_match.sp | bond wire, pad, series Lg1 and Cg, shunt Lg2 to vg1, one side | schematic |
 | `ind_q10`, `tank_q10` | spice/ind_q10.sp | lumped inductor with Q of 10 at both band centres, its low-loss variant, and the coupled tank | model |
 | `corduo` | spice/corduo.sp | top level: tank, degeneration, package wires, supply decoupling | schematic |
@@ -153,6 +153,7 @@ Each planted fault is a patch under tests/faults/ that signoff applies to a copy
 | patch | slip | caught by |
 |---|---|---|
 | riser_without_vias.patch | the cascode risers drawn without their TopVia2 cuts | LVS, `signoff/lna_core.toml` |
+| divider_head_without_via.patch | the switch driver's lower divider resistor drawn without the Via1 on its head, so it hangs open from sw_bias | LVS, `signoff/switch_driver.toml` |
 | driver_outputs_swapped.patch | the switch driver's sw_gate and sw_bias wired in the wrong order, so the bank stays off in the 2.4 GHz state | gain_2g4, transistors |
 | degeneration_to_pin_ground.patch | the n-side degeneration tied to the ground pin rather than vss_chip, a top-level slip that no block simulation sees | model_agreement, model against transistors |
 | copy_left_on_reference.patch | the vcas branch's sink left on iref in power-down, so it copies the reference and its diode's pull-up carries 50 uA from the pin | standby_current |
@@ -176,8 +177,8 @@ make check
 | target | what it does |
 |---|---|
 | `make` | makes build/venv, builds the gm/ID tables, draws the core, compiles the model and prints the tt results table from `signoff sim` of each bench, each figure beside its limit and margin from the rows of signoff/corduo.toml and the limits that it includes |
-| `make layout` | draws lna_core into build/gds/lna_core.gds |
-| `make layout-png` | writes the layout picture doc/lna_core_layout.png |
+| `make layout` | draws lna_core, bias_mirror and switch_driver into build/gds/, each from its own script under layout/ |
+| `make layout-png` | writes the layout pictures doc/lna_core_layout.png, doc/bias_mirror_layout.png and doc/switch_driver_layout.png |
 | `make crossings` | runs ac24, ac52, noise24, noise52 and stability at four process-against-passives crossings and writes doc/crossings.rst |
 | `make offcap` | runs the one-unit sweep of the switch's off-state capacitance |
 | `make model` | compiles model/corduo.va into build/model/corduo.osdi |
