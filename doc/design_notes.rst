@@ -858,26 +858,36 @@ Drawing the bias mirror
 
 The notes below come from drawing ``bias_mirror`` in ``layout/bias_mirror.py``. The checks named are
 ``signoff run signoff/bias_mirror.toml --only drc`` and ``--only lvs``. The block first signed off on
-47ff663 with 5 um pmos fingers, and was redrawn with 25 um fingers (see "pmos fingers of 25 um").
-Band C holds every nmos, and band A over it every pmos, with the small switches, the vcas row and
-the feed row side by side. The two caps stand to the right, and the resistors above them. The
-drawing on 4f689e0 is 174.1 um by 49.8 um (8671.9 um2, against 174.1 um by 47.8 um before), and the
-whole configuration signed off on it (``signoff run signoff/bias_mirror.toml``) with 419.3 fF of
-extracted wiring, against 515.5 fF before, and bias_gain_2g4 as below.
+47ff663 with 5 um pmos fingers, then on 4f689e0 with 25 um fingers, and now on 92e2976 with single
+50 um pmos fingers and 10 um nmos mirror fingers (see "Fewer and wider fingers"). Band C holds every
+nmos, and band A over it every pmos, with the small switches, the vcas row and the feed row side by
+side and an ntap standing beside each end of each pmos row. The two caps stand under band C, the vcas
+cap left of the filter cap, with the resistors between them and the band. The drawing on 92e2976 is
+75.2 um by 127.9 um (9615.8 um2, against 174.1 um by 49.8 um and 8671.9 um2 on 4f689e0), and the
+whole configuration signed off on it (``signoff run signoff/bias_mirror.toml``) with 495.9 fF of
+extracted wiring, against 419.3 fF on 4f689e0 and 515.5 fF on 47ff663, and bias_gain_2g4 as below.
 
 ========== ========================= ==========
 corner     drawn and extracted        schematic
 ========== ========================= ==========
-tt         19.612 dB                  19.612 dB
-ss_hot     17.605 dB                  17.605 dB
-ss_cold    19.238 dB                  19.238 dB
-ff_cold    19.059 dB                  19.059 dB
-ff_hot     17.061 dB                  17.061 dB
+tt         19.4794 dB                 19.4794 dB
+ss_hot     17.4695 dB                 17.4695 dB
+ss_cold    19.1141 dB                 19.1141 dB
+ff_cold    18.9237 dB                 18.9237 dB
+ff_hot     16.9102 dB                 16.9101 dB
 ========== ========================= ==========
 
 The schematic column comes from ``signoff sim signoff/bias_mirror.toml ac24 --corner CORNER
---schematic --samples 0`` on 4f689e0. The two columns agree to every digit printed. On 47ff663 the
-least corner read 17.16 dB, also at ff_hot.
+--schematic --samples 0`` on 92e2976. The two columns agree to 0.0001 dB. The least corner read
+17.16 dB on 47ff663 and 17.061 dB on 4f689e0, also at ff_hot. The gain fell with the schematic's
+wider fingers, which lower the core current (see "Fewer and wider fingers"), and not with the
+drawing.
+
+The caps moved under band C because band A, with 50 um fingers, stands taller than the caps and the
+resistors together, and caps beside the bands would have left the height over them empty. top, vcas
+and drain_replica2 now reach the resistors on band C's lower rails. Band C carries a fourth lower
+rail for vcas, which runs from XRcascode_damp, under the small switches and the mirror, to the
+pull-downs, because band C's other rails hold other nets there.
 
 rppd refused by the resistor check
 ----------------------------------
@@ -907,57 +917,116 @@ TopMetal1 of the 36 um cap, and the kit insets the 33 um cap's by 0.12 um. The d
 between the two plates as read from the cells. LVS matched on that drawing with the schematic's
 ad, as, pd and ps as written, so no parameter of ``spice/bias_mirror.sp`` changed.
 
-The redrawing moved the resistors above the caps. XRfilter_damp now stands 1.5 um from XRfilter,
-XRcascode_damp stands over the vcas cap, and each cap's drop stands 2 um over its own MIM, 2.36 um
-(filter cap) and 2.12 um (vcas cap) from its plate's TopMetal1. The redrawing passed DRC and LVS at
-its first run, against the 25 um schematic as written.
+The redrawing on 4f689e0 moved the resistors above the caps, and the one on 92e2976 keeps them there.
+XRfilter_damp stands 1.5 um from XRfilter, XRcascode_damp stands over the vcas cap, and each cap's
+drop stands 2 um over its own MIM, 2.36 um (filter cap) and 2.12 um (vcas cap) from its plate's
+TopMetal1. The redrawing on 4f689e0 passed DRC and LVS at its first run, against the 25 um schematic
+as written. The one on 92e2976 matched LVS at its first run, against the schematic of 91b711f as
+written, and failed DRC once (see "Standing ntaps over the tap under the band").
 
-pmos fingers of 25 um
----------------------
+Fewer and wider fingers
+-----------------------
 
 Magic extracts each finger as a device, and every bench of the whole circuit simulates the extracted
 mirror. With 5 um pmos fingers the mirror extracted to 271 transistors, 234 of them pmos that work
-and 10 of them dummies, and the CI's time budget could not carry their CPU time in every bench. The
-schematic now gives every pmos unit of the mirror two 25 um fingers (XMpdiode ng=4, XMfeed1 to
-XMfeed9 ng=2, XMpdiode_cascode ng=8, XMfeed_cascode ng=16, on bf2b014), and the drawing follows with
-units of the kit's pmos at w=50u and ng=2. The two vcas rows stand end to end as one row, so the
-drawing holds 8 single-finger dummies where it had 10. The extracted mirror now holds 85
-transistors.
+and 10 of them dummies, and the CI's time budget could not carry their CPU time in every bench.
 
-============= ============= =============
-transistors   5 um fingers  25 um fingers
-============= ============= =============
-nmos          27            27
-nmos dummies  4             4
-pmos          234           50
-pmos dummies  6             4
-============= ============= =============
+The first step gave every pmos unit of the mirror two 25 um fingers in the schematic (XMpdiode ng=4,
+XMfeed1 to XMfeed9 ng=2, XMpdiode_cascode ng=8, XMfeed_cascode ng=16, on bf2b014). The drawing on
+4f689e0 followed with units of the kit's pmos at w=50u and ng=2, and the two vcas rows stood end to
+end as one row, which brought the single-finger dummies from 10 to 8. That mirror extracted to 85
+transistors. The schematic change on 91b711f gives the reason for a second step, that the extracted
+mirror with 25 um fingers still took about a third more CPU time than its schematic in every
+transient.
 
-The 25 um column counts the pex netlist of the sign-off on 4f689e0, and the 5 um column a
-``signoff extract`` of the 47ff663 drawing against the 0fac166 schematic, on a scratch
-configuration.
+The second step gives every pmos unit one 50 um finger (XMpdiode ng=2, XMfeed1 to XMfeed9 ng=1,
+XMpdiode_cascode ng=4, XMfeed_cascode ng=8) and the nmos mirror 10 um fingers (XMreference and XMsink
+ng=2, XMsink_cascode ng=1), on 91b711f. The drawing on 92e2976 follows with units of the kit's pmos
+at w=50u and ng=1, in the same orders as before, and one nmos mirror row D R S C S R D of 10 um
+units. Each matched row keeps one dummy at each end and no more. The pmos dummies are 50 um fingers
+as well, because a narrower one would leave the end unit without its neighbour along the rest of its
+length. The extracted mirror now holds 57 transistors.
 
-The wider fingers lowered the core current at tt by 122.7 uA (1.3%), from 9.315701 mA to 9.193020
-mA, with the mirror as schematic in both (see "Core current with the mirror extracted"). The kit's
-model gives the 25 um fingers 66.5 mV more source-gate voltage at about the same diode current, so
-pgate sits at 0.625889 V against 0.692400 V. XMsink's drain moves down with pgate, and its current
-falls by 0.8%, from 101.82 uA to 101.00 uA. The diode's drain, at pgate, now stands 39 mV above the
-feed units' drains at top rather than 105 mV, so the feed carries 0.6% less for each uA of the diode
-(4.514 times its current, against 4.539). The nine feed units then carry 455.84 uA against 462.17
-uA, vg1 falls by 0.81 mV to 0.586554 V, and vcas by 8.3 mV to 0.990233 V. bias_gain_2g4 moved from
-19.694 dB to 19.612 dB at tt and from 17.160 dB to 17.061 dB at ff_hot (``signoff sim ... ac24
---schematic`` on ``signoff/bias_mirror.toml`` and on a scratch copy of it with the 0fac166
-schematic, on 4f689e0).
+============= ============= ============= =============
+transistors   5 um fingers  25 um fingers 50 um fingers
+============= ============= ============= =============
+nmos          27            27            22
+nmos dummies  4             4             4
+pmos          234           50            27
+pmos dummies  6             4             4
+============= ============= ============= =============
+
+The 50 um column counts the pex netlist of the sign-off on 92e2976, the 25 um column that of the
+sign-off on 4f689e0, and the 5 um column a ``signoff extract`` of the 47ff663 drawing against the
+0fac166 schematic, on a scratch configuration.
+
+The CPU time of two transient benches at tt, on 92e2976, shows what the steps saved. The decks
+that ``signoff sim`` wrote for wake24 and bandswitch, on scratch copies of
+``records/corduo_records.toml`` with lna_core and switch_driver drawn and extracted, were run again
+under ngspice alone, two at a time, with the mirror drawn and extracted or as its schematic. The
+25 um drawing was made again from the script of 4f689e0, against the schematic of that commit. Each
+figure is one run on a shared machine.
+
+========== ============ ============ ============ ============
+bench      25 um drawn  25 um        50 um drawn  50 um
+                        schematic                 schematic
+========== ============ ============ ============ ============
+wake24     192.4 s      179.2 s      176.3 s      161.1 s
+bandswitch 623.8 s      504.7 s      516.2 s      463.9 s
+========== ============ ============ ============ ============
+
+In these runs the extracted mirror with 25 um fingers took 7% (wake24) and 24% (bandswitch) more CPU
+time than its schematic, less than the third that 91b711f gives, and with 50 um fingers 9% and 11%.
+The drawing with 50 um fingers took 8% and 17% less CPU time than the one with 25 um fingers.
+
+Each step lowered the core current at tt, with the mirror as schematic (see "Core current with the
+mirror extracted"). The 25 um fingers took it down by 122.7 uA (1.3%), from 9.315701 mA to 9.193020
+mA. The kit's model gives the 25 um fingers 66.5 mV more source-gate voltage at about the same diode
+current, so pgate sits at 0.625889 V against 0.692400 V. XMsink's drain moves down with pgate, and
+its current falls by 0.8%, from 101.82 uA to 101.00 uA. The diode's drain, at pgate, then stands
+39 mV above the feed units' drains at top rather than 105 mV, so the feed carries 0.6% less for each
+uA of the diode (4.514 times its current, against 4.539). The nine feed units carry 455.84 uA against
+462.17 uA, vg1 falls by 0.81 mV to 0.586554 V, and vcas by 8.3 mV to 0.990233 V.
+
+The single 50 um fingers take the core current down by a further 216.6 uA (2.4%), to 8.976465 mA,
+339.2 uA (3.6%) under that of 5 um fingers. The kit's model gives them 130.5 mV more source-gate
+voltage than the 25 um fingers, so pgate sits at 0.495359 V, with the diode at 99.41 uA against
+100.99 uA. XMreference and XMsink changed alike, and XMsink's current falls by a further 1.6%, to
+99.42 uA, as its drain moves down with pgate. The diode's drain now stands 89 mV below top, so the
+feed carries 0.9% less for each uA of the diode (4.474 times its current) and the nine feed units
+carry 444.74 uA. vg1 falls by 1.79 mV to 0.584767 V, and vcas by 10.4 mV to 0.979839 V.
+bias_gain_2g4 moved from 19.694 dB to 19.612 dB and 19.479 dB at tt, and from 17.160 dB to
+17.061 dB and 16.910 dB at ff_hot (``signoff sim ... ac24 --schematic`` on
+``signoff/bias_mirror.toml``, on 4f689e0 and on 92e2976, and on a scratch copy of it with the
+0fac166 schematic on 4f689e0).
 
 Band A's fingers past the latch-up distance
 -------------------------------------------
 
-A 25 um finger puts the far end of band A's Activ 28.6 um from the ntap under the band, past the
+A 25 um finger put the far end of band A's Activ 28.6 um from the ntap under the band, past the
 20 um of LU.a. A scratch drawing with that tap alone failed LU.a at 31 places in the kit's deck
 (``sg13g2_maximal.drc``, which signoff runs), and at 2 places V3.c1, where the vdd trunks still
-reached for the missing rail. Band A now carries a second supply rail over an ntap above its upper
-rails, joined to the first by two vdd trunks, so no Activ of the band stands more than 17 um from a
-tap.
+reached for the missing rail. The drawing on 4f689e0 then carried a second supply rail over an ntap
+above band A's upper rails, joined to the first by two vdd trunks, so no Activ of the band stood
+more than 17 um from a tap.
+
+With 50 um fingers the far ends of the rows, and the small switches, which hang from the band's top
+edge, stand up to 53.6 um over the tap under the band, and a tap above the band would leave the
+middle of each finger over 25 um from both. A scratch copy of the drawing on 92e2976 without the
+standing ntaps failed LU.a at 31 places. An ntap 1 um wide now stands 0.6 um beside each end of each
+pmos row, from just over the tap under the band to the band's top edge, so no pmos Activ stands more
+than 15.1 um from one. The tap above the band and its two vdd trunks are gone.
+
+Standing ntaps over the tap under the band
+------------------------------------------
+
+The first DRC run of the drawing with 50 um fingers failed 8 rules, CntB.a, CntB.a1, CntB.b,
+CntB.b2, CntB.h1, Cnt.b, M1.c1 and M1.b, at the foot of each standing ntap. Each ntap stood on the
+tap under the band, and where the two kit cells overlapped their Cont cuts merged into shapes that
+the deck reads as ContBar. The supply rail and its tap also ended short of the rightmost ntap, whose
+Metal1 then stood closer to the rail's than M1.b's 0.18 um. Each standing ntap now starts 0.3 um
+over the tap under the band, with a Metal1 strap down to the rail, and the rail and its tap reach
+under every standing ntap.
 
 Core current with the mirror extracted
 --------------------------------------
@@ -966,17 +1035,22 @@ Core current with the mirror extracted
 mirror at tt                                   core current  vg1          vcas
 ============================================= ============= ============ ============
 schematic with 5 um fingers (0fac166)          9.315701 mA   0.587364 V   0.998533 V
-schematic with 25 um fingers                   9.193020 mA   0.586554 V   0.990233 V
+schematic with 25 um fingers (4f689e0)         9.193020 mA   0.586554 V   0.990233 V
 drawn and extracted with 25 um fingers         9.193027 mA   0.586554 V   0.990233 V
+schematic with 50 um fingers (91b711f)         8.976465 mA   0.584767 V   0.979839 V
+drawn and extracted with 50 um fingers         8.976477 mA   0.584767 V   0.979840 V
 ============================================= ============= ============ ============
 
-With 25 um fingers the core draws 6.8 nA more with the mirror drawn and extracted than with it as
-its schematic. vg1 reads the same, and vcas reads 0.6 uV higher extracted. The extracted mirror adds
-capacitance only, which leaves the operating point where it was. The figures come from an
-operating-point deck that prints the current through the two degeneration inductors, vg1, vcas and
-pgate, run by ``signoff sim`` at tt on three scratch copies of ``records/corduo_records.toml``, on
-4f689e0. One adds a ``[[cell]]`` for bias_mirror drawn and extracted (``parasitics = "c"``), one a
-``[[cell]]`` whose schematic is ``spice/bias_mirror.sp`` as it stood on 0fac166, and the third
-neither. lna_core is extracted in all three. The feed, sink and diode currents of "pmos fingers of
-25 um" come from the same deck with the devices' own currents added, which needs the mirror as
-schematic. The records' own operating_point bench prints saturation voltages only.
+With 50 um fingers the core draws 11.7 nA more with the mirror drawn and extracted than with it as
+its schematic, against 6.8 nA with 25 um fingers. vg1 reads the same to 0.1 uV, and vcas reads
+0.9 uV higher extracted. The extracted mirror adds capacitance and its drawn junctions only, which
+leaves the operating point where it was. The figures come from an operating-point deck that prints
+the current through the two degeneration inductors, vg1, vcas and pgate, run by ``signoff sim`` at
+tt on scratch copies of ``records/corduo_records.toml`` with lna_core extracted and switch_driver as
+its schematic. On 92e2976 one copy adds a ``[[cell]]`` for bias_mirror drawn and extracted, two add a
+``[[cell]]`` whose schematic is ``spice/bias_mirror.sp`` as it stood on 0fac166 and on 4f689e0, and
+the fourth adds neither. The two older schematics gave the figures of the run on 4f689e0 to every
+digit printed, and the row drawn with 25 um fingers comes from that run. The feed, sink and diode
+currents of "Fewer and wider fingers" come from the same deck with the devices' own currents added,
+which needs the mirror as schematic. The records' own operating_point bench prints saturation
+voltages only.
