@@ -24,9 +24,9 @@ XMsink_cascode pgate_cascode copy_gate vss vss sg13_lv_nmos w=10u l=4u ng=1 ad=3
 * about 20 ns of power-up. At l=2u the gates took over 150 ns and the bandswitch fit suffered.
 * The pmos units here and in the vcas feed are single 50 um fingers, because Magic extracts each
 * finger as a device that every bench then simulates. With 5 um fingers these mirrors held 230 of
-* them, and the extracted mirror took a third more CPU time than its schematic in every transient.
-* The wide fingers lower pgate, so the feed units carry 1.2% less than the diode's and the core
-* current is 3.6% below that of 5 um fingers.
+* them, and with 25 um fingers the extracted mirror still took a third more device evaluation than
+* its schematic in a transient. The wide fingers lower pgate, so the nine feed units carry 4.47 times
+* the diode's current rather than 4.5, and the core current is 3.6% below that of 5 um fingers.
 XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=100u l=1u ng=2 ad=19p as=34p pd=100.76u ps=201.36u  ; two 50 uA units
 XMfeed1 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=1 ad=17p as=17p pd=100.68u ps=100.68u       ; one unit, 50 uA
 XMfeed2 top pgate vdd vdd sg13_lv_pmos w=50u l=1u ng=1 ad=17p as=17p pd=100.68u ps=100.68u       ; as XMfeed1
