@@ -171,7 +171,7 @@ p1db-record: layout model
 	$(PYTHON) records/record_p1db.py build/records $(P1DB_CORNERS)
 
 # 5.2 GHz blocker record in the 2.4 GHz state at tt: the model's sweep, one transistor point
-# The command times include signoff's extraction of lna_core.
+# The command times include signoff's extraction of the drawn blocks.
 BLOCKER_OUT := build/records
 BLOCKER_RUNS := records/corduo_records.toml --corner tt --samples 0
 

@@ -17,13 +17,14 @@ between frames and wakes it within a defined time.
     rf_n --wire--pad--Lg1--Cg--+----------- M1B gate                  out_p ---tank half      tank half--- out_n
                                                                         |                                |
       lna_core (drawn): M1A/M1B with Ls to vss_chip, cascodes M2A/M2B at vcas, eight switch units
-    band_sel, enable --> switch_driver --> sw_gate (not band_sel, turn-off delayed), sw_bias (0 V or half the supply)
-    iref, enable ------> bias_mirror ----> vg1 (replica of one core side at a tenth), vcas (replica of M2 over an rppd)
+    band_sel, enable --> switch_driver (drawn) --> sw_gate (not band_sel, turn-off delayed), sw_bias (0 V or half the supply)
+    iref, enable ------> bias_mirror (drawn) ----> vg1 (replica of one core side at a tenth), vcas (replica of M2 over an rppd)
     enable low: copies cut from iref, vg1 and vcas at vss, driver held in the 2.4 GHz state with its divider cut
     vss --wire-- vss_chip, with damped decoupling to vdd_chip
 
-The core (input pair, cascodes and switch bank) is drawn, DRC and LVS clean, and every transistor
-figure in this datasheet is simulated with it extracted.
+The three blocks of transistors, the core (input pair, cascodes and switch bank), the bias mirror
+and the switch driver, are drawn, DRC and LVS clean, and every transistor figure in this datasheet
+is simulated with all three extracted.
 
 Ports
 -----
@@ -129,9 +130,10 @@ commit 0cf7d9e, the run whose results the README gives. The typical
 column is the tt corner and the worst column names the corner that gave it. A row held at tt
 alone has no worst figure. Every row holds at every corner unless the table says otherwise.
 
-The view says what was simulated. "Extracted core" means ``lna_core`` drawn by
-``layout/lna_core.py`` and extracted by Magic with capacitance only, the other blocks as
-transistor schematics, the inductors as the lumped models and the pads as the estimate above.
+The view says what was simulated. "Extracted blocks" means ``lna_core``, ``bias_mirror`` and
+``switch_driver`` drawn by their scripts under layout/ and extracted by Magic with capacitance
+only, ``input_match`` as its schematic, the inductors as the lumped models and the pads as the
+estimate above.
 signoff's own tables for ``signoff/corduo.toml`` label every figure "schematic", which is not the
 view that was simulated. That label is listed in ``signoff/pending`` as a fault of the tool.
 
@@ -152,7 +154,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 19.92 dB
      - 17.13 dB
      - ss_hot
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - gain_5g2
      - gain over 5.15 to 5.35 GHz
@@ -160,7 +162,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 21.85 dB
      - 20.60 dB
      - ff_hot
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - nf_2g4
      - noise figure over 2.40 to 2.48 GHz
@@ -168,7 +170,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 2.65 dB
      - 3.48 dB
      - ff_hot
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - nf_5g2
      - noise figure over 5.15 to 5.35 GHz
@@ -176,7 +178,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 2.26 dB
      - 2.79 dB
      - ss_hot
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - isolation_2g4
      - 2.4 GHz state, in-band gain less gain at 5.25 GHz
@@ -184,7 +186,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 22.70 dB
      - 20.08 dB
      - ff_hot
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - isolation_5g2
      - 5.2 GHz state, in-band gain less gain at 2.44 GHz
@@ -192,7 +194,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 13.92 dB
      - 13.30 dB
      - ff_hot
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - s11_2g4
      - S11 over 2.40 to 2.48 GHz
@@ -200,7 +202,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - -15.46 dB
      - -13.20 dB
      - ss_cold
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - s11_5g2
      - S11 over 5.15 to 5.35 GHz
@@ -208,7 +210,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - -14.20 dB
      - -11.58 dB
      - ff_hot
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - p1db_2g4
      - input 1 dB compression at 2.44 GHz, 2.4 GHz state
@@ -216,7 +218,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - -14.75 dBm
      - -16.20 dBm
      - ss_cold
-     - model, fitted to the extracted core's blocks
+     - model, fitted to the extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - supply_power
      - idle supply power, the larger of the two states
@@ -224,7 +226,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 12.31 mW
      -
      - tt only
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - function_typical
      - bandswitch margin of gain and isolation over their limits
@@ -232,7 +234,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 4.09 dB
      -
      - tt only
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - function
      - the same margin at every corner
@@ -240,7 +242,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 4.09 dB
      - 1.50 dB
      - ss_hot
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - stability_k
      - least Rollett K, 0.1 to 20 GHz
@@ -248,7 +250,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 1.30
      - 1.25
      - ff_cold
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - stability_delta
      - largest delta, 0.1 to 20 GHz
@@ -256,7 +258,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 0.996
      - 0.996
      - every corner
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - stability_ringdown
      - ring-down drop after current kicks
@@ -264,7 +266,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 60 dB
      - 60 dB
      - every corner
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - stability_settling
      - ring-down responses that did not settle
@@ -272,7 +274,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 0
      - 0
      - every corner
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - gain_2g4_mismatch
      - 2.4 GHz gain, 12 mismatch samples
@@ -280,7 +282,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      -
      - 19.80 dB
      - tt only
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - gain_5g2_mismatch
      - 5.2 GHz gain, 12 mismatch samples
@@ -288,7 +290,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      -
      - 21.77 dB
      - tt only
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - gain_2g4_mismatch_hot
      - 2.4 GHz gain, 12 mismatch samples at ss_hot and ff_hot
@@ -296,7 +298,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      -
      - 17.05 dB
      - ss_hot
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - gain_5g2_mismatch_hot
      - 5.2 GHz gain, 12 mismatch samples at ss_hot and ff_hot
@@ -304,7 +306,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      -
      - 20.54 dB
      - ff_hot
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - settle_powerup
      - power-up until the 2.4 GHz gain is within 0.5 dB
@@ -312,7 +314,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 46 ns
      - 82 ns
      - ss_cold
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - settle_to_5g2
      - band change until the 5.2 GHz gain is within 0.5 dB
@@ -320,7 +322,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 47 ns
      - 78 ns
      - ss_cold
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - settle_to_2g4
      - band change until the 2.4 GHz gain is within 0.5 dB
@@ -328,7 +330,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 17 ns
      - 31 ns
      - ss_cold
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - offbias_mid_powerup
      - sw_bias within 5% after power-up
@@ -336,7 +338,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 31 ns
      - 49 ns
      - ss_cold
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - offbias_nodes_powerup
      - switch nodes within 5% after power-up
@@ -344,7 +346,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 32 ns
      - 72 ns
      - ss_cold
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - offbias_mid_change
      - sw_bias within 5% after a change into 5.2 GHz
@@ -352,7 +354,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 50 ns
      - 80 ns
      - ss_cold
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - offbias_nodes_change
      - switch nodes within 5% after a change into 5.2 GHz
@@ -360,7 +362,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 60 ns
      - 96 ns
      - ss_cold
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - offbias_junction
      - least switch-node voltage under -22 dBm at 5.25 GHz
@@ -368,7 +370,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 0.106 V
      - 0.044 V
      - ss_cold
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - offbias_oxide
      - largest voltage across the off switch's oxide, same tone
@@ -376,7 +378,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 0.985 V
      - 1.078 V
      - ff_cold
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - driver_current
      - static current of switch_driver
@@ -384,7 +386,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 0.113 mA
      -
      - tt only
-     - schematic, switch_driver alone
+     - extracted switch_driver alone
      - ``signoff run signoff/corduo.toml``
    * - model_agreement
      - model against transistors, band-centre gain
@@ -392,7 +394,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 0.20 dB
      - 0.20 dB
      - tt
-     - model and extracted core
+     - model and extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - model_fit
      - worst error of the model's fit to the transistor blocks
@@ -400,7 +402,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 2.24%
      - 2.86%
      - ss_cold
-     - model and extracted core
+     - model and extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - model_wake_agreement
      - model's wake-up into the 2.4 GHz state against the transistors'
@@ -408,7 +410,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 0.75%
      - 0.75%
      - tt
-     - model and extracted core
+     - model and extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - standby_current
      - current into vdd with enable low, iref fed beside it, at 1.08, 1.2 and 1.32 V
@@ -416,7 +418,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 0.024 uA
      - 0.68 uA
      - ff_hot, 1.32 V
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - wake_2g4
      - enable rising until the 2.4 GHz gain is within 0.5 dB
@@ -424,7 +426,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 69 ns
      - 82 ns
      - ss_cold
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - wake_5g2
      - enable rising until the 5.2 GHz gain is within 0.5 dB
@@ -432,7 +434,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 66 ns
      - 82 ns
      - ss_cold
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - gain_off
      - gain in power-down at 2.44 and 5.25 GHz, either band_sel
@@ -440,7 +442,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - -36.2 dB
      - -36.2 dB
      - tt
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - wake_junction
      - least switch-node voltage while waking into 5.2 GHz under -22 dBm at 5.25 GHz
@@ -448,7 +450,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 0.095 V
      - 0.039 V
      - ss_cold
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - wake_oxide
      - largest voltage across the off switch's oxide, same wake-up
@@ -456,7 +458,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 0.998 V
      - 1.102 V
      - ff_cold
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - core_gain_2g4
      - gain over 2.40 to 2.48 GHz, the drawn core's own configuration
@@ -464,7 +466,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 19.92 dB
      - 17.13 dB
      - ss_hot
-     - extracted core
+     - extracted blocks
      - ``signoff run signoff/lna_core.toml``
 
 The stretch goals are printed and gate nothing.
@@ -559,7 +561,7 @@ largest of an operating point with enable low and of transients 2 us after a sup
 2 us after entry from the 5.2 GHz state, at 1.08, 1.2 and 1.32 V at every corner. Leakage is
 largest at ff, 1.32 V and 85 C. In power-down the input is not matched, and the 5.2 GHz band
 reflects nearly all of its power. Every figure comes from the run named under Results, with the
-core extracted.
+three blocks extracted.
 
 Curves
 ------
@@ -609,7 +611,10 @@ in the 2.4 GHz state is -14.75 dBm at tt and -16.20 dBm at worst, at ss_cold. Th
 record ``make p1db-record`` gives -14.95 dBm at tt and -15.59 dBm at ff_hot, where the model reads
 -14.75 dBm and -15.32 dBm, so the model lies 0.20 dB and 0.27 dB above the transistors (the
 record's run on commit ba5d225). The 1 dB point is set by the cascodes running out of headroom at
-the negative peak of the output.
+the negative peak of the output. That record was run before the bias mirror and the switch driver were
+drawn, with the core alone extracted and the mirror's earlier 5 um fingers, which gave 3.6% more
+core current, and it has not been run again since. The blocker record below dates from the same
+commit.
 
 .. image:: datasheet_compression.png
    :alt: gain at 2.44 GHz against input power, model and transistors, tt
@@ -641,7 +646,7 @@ S-parameters
 ------------
 
 ``make sparams`` writes the single-ended four-ports build/sparams/corduo_2g4_CORNER.s4p and
-corduo_5g2_CORNER.s4p at each of the five corners, with the core extracted, in about 20 s. Each
+corduo_5g2_CORNER.s4p at each of the five corners, with the three drawn blocks extracted, in about 20 s. Each
 file's header names its corner (the device, resistor and capacitor corners, the supply and the
 temperature), the view and the command and commit of the run that made it. Ports 1 and 2 are rf_p and rf_n at the package pins
 and ports 3 and 4 are out_p and out_n at the tank nodes, each referenced to 50 ohm. The bond wires
@@ -745,6 +750,39 @@ Keep these limits in mind when you use it.
   gate swing leaves the fitted range.
 * It has no mismatch, no ESD device and no kit device, so it does not replace the transistor
   circuit for sign-off.
+
+Layout
+------
+
+Each drawn block comes from a short script under layout/ that places the kit's PCells and draws
+the wiring, and each is checked in a configuration of its own: no violation of the kit's KLayout
+DRC deck, LVS matched by Magic and Netgen, and one locked gain row with that block extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Picture
+   * - lna_core
+     - 96 um by 231 um
+     - .. image:: lna_core_layout.png
+          :alt: lna_core layout
+   * - bias_mirror
+     - 75.2 um by 127.9 um
+     - .. image:: bias_mirror_layout.png
+          :alt: bias_mirror layout
+   * - switch_driver
+     - 60.7 um by 28.6 um
+     - .. image:: switch_driver_layout.png
+          :alt: switch_driver layout
+
+The core is mirrored about one vertical axis, with the switch bank in one column of ten rows over
+the input pair and cascodes. In the bias mirror the diode and feed units of each pmos mirror are
+interdigitated as single 50 um fingers, the reference, sink and vcas sink stand in one
+common-centroid row, and the four replica devices stand together, each row with a dummy at both
+ends. In the switch driver the divider's two rhigh resistors lie side by side in one orientation
+between dummies, so that sw_bias stays at half the supply under a gradient.
 
 Notes
 -----

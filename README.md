@@ -113,22 +113,31 @@ You may change band_sel while corduo is powered down. When enable rises, the dri
 | S11 in power-down, 2.40 to 2.48 GHz | | -3.9 dB | -3.0 dB | ff_cold | offgain |
 | S11 in power-down, 5.15 to 5.35 GHz | | -0.92 dB | -0.92 dB | every corner | offgain |
 
-Each figure is from the same CI run as the results above, with the core extracted. The standby figure is the largest of an operating point with enable low and of transients 2 us after a supply ramp and 2 us after entry from the 5.2 GHz state, at 1.08, 1.2 and 1.32 V. The bench refuses a run whose three readings differ by more than 10% and more than 10 nA, because the transient's supply current wanders by a few nA from step to step (design notes). In power-down the input is not matched, and the 5.2 GHz band reflects nearly all of its power.
+Each figure is from the same CI run as the results above, with the three blocks extracted. The standby figure is the largest of an operating point with enable low and of transients 2 us after a supply ramp and 2 us after entry from the 5.2 GHz state, at 1.08, 1.2 and 1.32 V. The bench refuses a run whose three readings differ by more than 10% and more than 10 nA, because the transient's supply current wanders by a few nA from step to step (design notes). In power-down the input is not matched, and the 5.2 GHz band reflects nearly all of its power.
 
-## Drawn core
+## Drawn blocks
+
+Three blocks are drawn, each by a short gdstk script under layout/ that places the kit's PCells one at a time and draws the wiring. They share only the PCell loading and a few drawing helpers in `layout/kit.py`. Each block has a configuration of its own in signoff/, of kind analog, that checks its drawing with the kit's KLayout DRC deck and with Magic and Netgen for LVS, and judges one locked row with that block extracted and the other blocks as schematics. `signoff/corduo.toml` gives all three their layout keys, so every row of the specification and every project row runs with the three blocks extracted, with capacitance only.
+
+| lna_core | bias_mirror | switch_driver |
+|---|---|---|
+| ![lna_core layout](doc/lna_core_layout.png) | ![bias_mirror layout](doc/bias_mirror_layout.png) | ![switch_driver layout](doc/switch_driver_layout.png) |
+
+| block | size | extracted transistors | wiring | locked row, least corner | planted layout slip |
+|---|---|---|---|---|---|
+| lna_core | 96 um by 231 um | @@core_transistors@@ | @@core_wiring@@ | core_gain_2g4, @@core_gain@@ | riser_without_vias.patch, caught by LVS |
+| bias_mirror | 75.2 um by 127.9 um | 57, 8 of them dummies | @@mirror_wiring@@ | bias_gain_2g4, @@mirror_gain@@ | |
+| switch_driver | 60.7 um by 28.6 um | 22 | @@driver_wiring@@ | driver_gain_5g2, @@driver_gain@@ | divider_head_without_via.patch, caught by LVS |
+
+Each of the three configurations ends SIGNOFF PASS in @@ci_run@@, with no DRC violation and LVS matched. The figures are from its pex and spec checks.
 
 `layout/lna_core.py` draws `lna_core` with gdstk from the kit's PCells, placed one at a time. The core is 96 um by 231 um, mirrored about one vertical axis. The bank is one column of ten rows, a dummy unit at each end and the eight units between, each row with its cmim pair, the switch on the axis, the rhigh resistors and a substrate tap. The input pair and cascodes sit below the bank, each pair side by side across the axis with dummy poly at its ends, and a TopMetal1 riser on each side carries the cascode drains up to a TopMetal2 column over the bank's plates. Every port is labelled on metal in the top cell.
 
-![lna_core layout](doc/lna_core_layout.png)
-
-| check | result | run |
-|---|---|---|
-| DRC, the kit's KLayout deck | no violation | `signoff run signoff/lna_core.toml` |
-| LVS, Magic and Netgen | match | `signoff run signoff/lna_core.toml` |
-| core_gain_2g4, lna_core extracted | 17.13 dB at ss_hot, 19.92 dB at tt | `signoff run signoff/lna_core.toml` |
-| planted layout fault | caught by LVS | `signoff run signoff/lna_core.toml`, faults |
-
 The schematic had estimated 40 fF of wiring on each output and none on the switch nodes. Extraction with capacitance only (`signoff extract signoff/lna_core.toml lna_core`) finds 37.8 fF on each output (23.5 fF to vss, 9.3 fF to the cascode's source node, 2.75 fF to vcas, 2.0 fF to the switch nodes) and 5.6 to 5.9 fF on each switch node, of which 2.3 fF is the cmim's bottom plate over the substrate. The first drawing carried 67 fF on each output and 8.8 fF on each node, which put the 5.2 GHz state at 4.78 GHz. The design notes give the steps that re-centred it at 5.24 GHz. The layout fault is `tests/faults/riser_without_vias.patch`, a riser drawn without its TopVia2 cuts.
+
+`layout/bias_mirror.py` draws the mirror in bands. The pmos units stand in two rows of single 50 um fingers, each with a dummy at both ends: the feed row D F F F P F F F P F F F D, with the two diode units (P) among the nine feed units (F), and the vcas row D F P F F P F F P F F P F D, the vcas feed and its diode in the ratio of two to one. The reference, sink and vcas sink stand in one common-centroid row D R S C S R D of 10 um units, and the four replica devices side by side between dummies, with the replica cascode beside them. An ntap stands beside each end of each pmos row, and ptaps under the nmos rows, within the kit's latch-up distance. The pmos units are single 50 um fingers because Magic extracts each finger as a device that every bench simulates. With the 5 um fingers of the first drawing the mirror extracted to 271 transistors, and CI could not carry them. The wider fingers lower the core current by 3.6% and gain_2g4 at ss_hot by about 0.2 dB (design notes, "Fewer and wider fingers"). The extracted mirror moves the core current at tt by 11.7 nA against its schematic, because it adds capacitance only.
+
+`layout/switch_driver.py` draws the driver's fifteen logic devices in an nmos row over the vss rail and a pmos row in one NWell under the vdd rail, wired through ten Metal3 tracks between them, with sw_gate and sw_bias on 1 um tracks. The divider's two rhigh resistors lie side by side in one orientation between two dummy rhigh, so that their ratio, which sets sw_bias at half the supply, holds under a gradient. XRdelay and XCdelay stand beside them.
 
 ## Model
 
@@ -142,7 +151,7 @@ The command bench `model` (`model/bench.py signal`) runs at every corner. It sim
 | 5.25 GHz blocker in the 2.4 GHz state | `make blocker` | 1 dB of desensitisation at -9.21 dBm on the model; the transistors lose 1.46 dB at -9.01 dBm |
 | isolation of the 5.2 GHz state split into the tank's selectivity, the gm ratio and the band droop, with the tank's loaded Q | `signoff sim records/corduo_records.toml isolation --corner CORNER --samples 0` | 13.92 dB, from 18.70 dB of selectivity at a loaded Q of 5.08, less 4.57 dB of gm ratio and 0.21 dB of droop |
 
-In the make blocker run on commit ba5d225 the blocker sweep of 31 powers took 3.0 s of CPU on the model, and one transistor point of it 218 s.
+In the make blocker run on commit ba5d225 the blocker sweep of 31 powers took 3.0 s of CPU on the model, and one transistor point of it 218 s. The records were run on commit ba5d225, before the bias mirror and the switch driver were drawn, with the core alone extracted and the mirror's earlier 5 um fingers, which gave 3.6% more core current. They have not been run again since.
 
 You can take the model into your own receiver simulation without the kit. `model/corduo.lib` holds its fitted parameters, one section a corner, each a `.model corduo_model corduo` card with the corner's supply and temperature and the band-centre gains of transistors and model beside it. `make model-params` writes it from the model bench at the five corners, and `tests/test_model_lib.py` simulates the model from that file alone at tt and ff_hot against the figures written there. The datasheet's section "Behavioural model" shows the lines that load it.
 
@@ -170,22 +179,22 @@ make
 make check
 ```
 
-`make` makes a virtual environment in build/venv from requirements.txt with the python3 on your PATH, then builds the gm/ID tables, draws the core, compiles the model and prints the results table at tt. It makes the environment once, and again whenever requirements.txt changes, so you never install into the machine's own Python, which Debian refuses (PEP 668). Every target runs its scripts on that environment. The Makefile also puts build/venv/bin first on PATH, because signoff starts each bench's `post` and `command` through bash with the PATH that it was given, so their `python3` is the environment's too. When you run `signoff sim` by hand, activate the environment first (`. build/venv/bin/activate`). On a clean clone of commit f7133f0 with an empty HOME and Debian's /usr/bin/python3 first on PATH, which refuses pip installs, `make` made the environment and printed the table in 460 s on 8 cores.
+`make` makes a virtual environment in build/venv from requirements.txt with the python3 on your PATH, then builds the gm/ID tables, draws the three blocks, compiles the model and prints the results table at tt. It makes the environment once, and again whenever requirements.txt changes, so you never install into the machine's own Python, which Debian refuses (PEP 668). Every target runs its scripts on that environment. The Makefile also puts build/venv/bin first on PATH, because signoff starts each bench's `post` and `command` through bash with the PATH that it was given, so their `python3` is the environment's too. When you run `signoff sim` by hand, activate the environment first (`. build/venv/bin/activate`). On a clean clone of commit f7133f0 with an empty HOME and Debian's /usr/bin/python3 first on PATH, which refuses pip installs, `make` made the environment and printed the table in 460 s on 8 cores.
 
-`make check` is the test command. It builds the gm/ID tables, draws the core and compiles the model, then runs pytest on the measurement package, the posts, the model's fit and the shipped model parameters beside `signoff run` of every configuration in signoff/, each into its own log under build/logs. It prints the logs when all have ended, then `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. A binding row listed in `signoff/pending` makes the verdict SIGNOFF OPEN; the items listed now bind nothing. `.ci/run` installs python3-venv where python3 cannot make a virtual environment with pip, then calls `make check`.
+`make check` is the test command. It builds the gm/ID tables, draws the three blocks and compiles the model, then runs pytest on the measurement package, the posts, the model's fit and the shipped model parameters beside `signoff run` of every configuration in signoff/, each into its own log under build/logs. It prints the logs when all have ended, then `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. A binding row listed in `signoff/pending` makes the verdict SIGNOFF OPEN; the items listed now bind nothing. `.ci/run` installs python3-venv where python3 cannot make a virtual environment with pip, then calls `make check`.
 
 | target | what it does |
 |---|---|
-| `make` | makes build/venv, builds the gm/ID tables, draws the core, compiles the model and prints the tt results table from `signoff sim` of each bench, each figure beside its limit and margin from the rows of signoff/corduo.toml and the limits that it includes |
+| `make` | makes build/venv, builds the gm/ID tables, draws the three blocks, compiles the model and prints the tt results table from `signoff sim` of each bench, each figure beside its limit and margin from the rows of signoff/corduo.toml and the limits that it includes |
 | `make layout` | draws lna_core, bias_mirror and switch_driver into build/gds/, each from its own script under layout/ |
 | `make layout-png` | writes the layout pictures doc/lna_core_layout.png, doc/bias_mirror_layout.png and doc/switch_driver_layout.png |
 | `make crossings` | runs ac24, ac52, noise24, noise52 and stability at four process-against-passives crossings and writes doc/crossings.rst |
 | `make offcap` | runs the one-unit sweep of the switch's off-state capacitance |
 | `make model` | compiles model/corduo.va into build/model/corduo.osdi |
 | `make model-params` | runs the model bench at the five corners, two at a time, into build/model-params, and writes the fitted parameters into model/corduo.lib, one section a corner (about 4.5 minutes, 7.5 CPU minutes) |
-| `make p1db-record` | runs the transistor power sweeps at 2.44 GHz and 5.25 GHz at tt and ff_hot, core extracted, and the model at the same corners, into build/records/p1db.txt (about 13 and 21 CPU minutes) |
+| `make p1db-record` | runs the transistor power sweeps at 2.44 GHz and 5.25 GHz at tt and ff_hot, the three drawn blocks extracted, and the model at the same corners, into build/records/p1db.txt (about 13 and 21 CPU minutes) |
 | `make blocker` | runs the model's 5.25 GHz blocker sweep in the 2.4 GHz state at tt and one transistor run at its 1 dB point, into build/records/blocker.txt and blocker_summary.txt |
-| `make sparams` | writes build/sparams/corduo_2g4_CORNER.s4p, corduo_5g2_CORNER.s4p and their 100 ohm differential two-ports at all five corners, with the core extracted, from the AC runs of the stability bench alone (the `sparams` record), two corners at a time (about 20 s); each header names the corner, the view, the command and the commit |
+| `make sparams` | writes build/sparams/corduo_2g4_CORNER.s4p, corduo_5g2_CORNER.s4p and their 100 ohm differential two-ports at all five corners, with the three drawn blocks extracted, from the AC runs of the stability bench alone (the `sparams` record), two corners at a time (about 20 s); each header names the corner, the view, the command and the commit |
 | `make datasheet` | draws the datasheet's plots from the run in DATASHEET_RUN (default build/signoff/corduo) and the records in build/records; their footers name the command and commit of the run, the commit from the git repository that holds the run unless DATASHEET_COMMIT names it |
 
 ## Benches
