@@ -201,23 +201,23 @@ make check
 
 Every bench drives rf_p and rf_n from two anti-phase 50 ohm sources (a bench balun), loads each output with 150 fF and 2 kohm to vdd, draws iref from vdd, and drives band_sel through 50 ohm. The balun's resistors are noiseless in the noise benches, and the noise post adds the source's part at 290 K from the gain of each side, because this ngspice puts a resistor given its own temperature 300 K too hot. The measurements from ngspice output (mixed-mode S-parameters with scikit-rf, gain, Rollett K and delta, noise figure, worst picks, ring-down, tone fits and settling times) are in the `measure` package, with tests in tests/.
 
-| bench | figures | CPU time at ss_hot, core extracted | minutes |
+| bench | figures | CPU time at ss_hot, three blocks extracted | minutes |
 |---|---|---|---|
-| ac24, ac52 | gain_db, isolation_db, s11_db | 4.5 s, 3.1 s | 2 |
-| noise24, noise52 | nf_db, from one noise run driven from each side | 4.3 s, 3.7 s | 2 |
-| power | supply_mw, the larger of the two states | 33 s | 3 |
-| driver | static_ma, the switch driver's own current | 1.3 s | 1 |
-| stability | k_min, delta_max, ringdown_db, unsettled_responses | 6 min 26 s | 15 |
-| bandswitch | margin_db, settle_powerup_ns, settle_to52_ns, settle_to24_ns, from two tones at -40 dBm through a supply ramp and a change of band each way | 6 min 15 s | 20 |
-| offbias | settling of sw_bias and of the switch nodes after power-up and after a change into 5.2 GHz, and the least node voltage and largest gate voltage of the off switch under -22 dBm at 5.25 GHz | 4 min 12 s | 15 |
-| standby | standby_ua, the current into the vdd pin with enable low, from an operating point, 2 us after a supply ramp and 2 us after entry from the 5.2 GHz state | 39 s for its three supplies | 5 |
-| offgain | gain_db with enable low at 2.44 and 5.25 GHz, both band_sel levels, and the input match in power-down | 4.8 s | 2 |
-| wake24, wake52 | wake_ns, from enable rising after a long power-down, with band_sel changed while powered down, from two tones at -40 dBm | 2 min 22 s, 2 min 21 s | 10 |
-| wake_signal | node_min_v and gate_node_max_v of the off switch while it is open, through a wake-up into 5.2 GHz and a power-down under -22 dBm at 5.25 GHz | 3 min 54 s | 10 |
-| model | p1db_dbm, gain_error_db, fit_error_pct, from the blocks' fit and the model's own runs | 24 s | 10 |
-| model_wake | the wake-up and off-state gain of transistors and model, from the blocks' fit, the lag's fit and the model's own runs | 1 min 14 s | 10 |
+| ac24, ac52 | gain_db, isolation_db, s11_db | 5.3 s, 5.9 s | 2 |
+| noise24, noise52 | nf_db, from one noise run driven from each side | 5.7 s, 5.9 s | 2 |
+| power | supply_mw, the larger of the two states | 37 s | 3 |
+| driver | static_ma, the switch driver's own current | 1.8 s | 1 |
+| stability | k_min, delta_max, ringdown_db, unsettled_responses | 3 min 20 s | 15 |
+| bandswitch | margin_db, settle_powerup_ns, settle_to52_ns, settle_to24_ns, from two tones at -40 dBm through a supply ramp and a change of band each way | 7 min 29 s | 20 |
+| offbias | settling of sw_bias and of the switch nodes after power-up and after a change into 5.2 GHz, and the least node voltage and largest gate voltage of the off switch under -22 dBm at 5.25 GHz | 4 min 29 s | 15 |
+| standby | standby_ua, the current into the vdd pin with enable low, from an operating point, 2 us after a supply ramp and 2 us after entry from the 5.2 GHz state | 36 s for its three supplies | 5 |
+| offgain | gain_db with enable low at 2.44 and 5.25 GHz, both band_sel levels, and the input match in power-down | 6.2 s | 2 |
+| wake24, wake52 | wake_ns, from enable rising after a long power-down, with band_sel changed while powered down, from two tones at -40 dBm | 2 min 42 s, 2 min 28 s | 10 |
+| wake_signal | node_min_v and gate_node_max_v of the off switch while it is open, through a wake-up into 5.2 GHz and a power-down under -22 dBm at 5.25 GHz | 4 min 37 s | 10 |
+| model | p1db_dbm, gain_error_db, fit_error_pct, from the blocks' fit and the model's own runs | 28 s | 10 |
+| model_wake | the wake-up and off-state gain of transistors and model, from the blocks' fit, the lag's fit and the model's own runs | 1 min 26 s | 10 |
 
-The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner ss_hot --samples 0` on this machine, four to six benches running side by side, with the core extracted. model and model_wake were timed on commit 82d671a, the two side by side, after the model bench was split in two. bandswitch, offbias, wake24 and wake52 solve with KLU, which took 11% to 53% off their runs with the same figures. stability keeps the default solver, because with KLU its operating point failed at ss_cold, and so do wake_signal, which KLU did not speed up, and the noise benches, whose .noise it breaks. The minutes are each run's time limit in signoff/corduo.toml. Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic.
+The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner ss_hot --samples 0` on this machine, four benches running side by side, on commit f95de23 with lna_core, bias_mirror and switch_driver drawn and extracted. Every one is under its `minutes`, each run's time limit in signoff/corduo.toml. bandswitch, offbias, wake24 and wake52 solve with KLU, which took 11% to 53% off their runs with the same figures. stability keeps the default solver, because with KLU its operating point failed at ss_cold, and so do the noise benches, whose .noise KLU breaks, and wake_signal. KLU gave wake_signal the same figures at ss_hot in 15% less CPU, but it was run at that corner alone (design notes). Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic. Drawing the bias mirror and the switch driver turned their 45 schematic devices into 79 extracted transistors, 349 in the whole circuit, which costs about 18% in each transient (wake24 at ss_hot, against the view before they were drawn, the two side by side). Three benches were shortened to pay for it, without a figure that needs what was cut: the ring-down takes 10 ps steps and kicks 40 ns apart, the off-state tone run starts from the settled 2.4 GHz state rather than a supply ramp, and the wake-signal run stops 10 ns after power-down, where the switch has closed. With these, the sum of the CPU times above is the same as it was with the core alone extracted (design notes, "Every row with three drawn blocks").
 
 The bandswitch run is void when the residual of its tone fit comes within 20 dB of the smaller tone, and a state still drifting by more than 0.1 dB reads its whole length as its settling time. The stability run voids its ring-down figure and counts the response when any response to a kick was not quiet before the kick, or does not fall over each of the last two 10 ns windows while above its floor.
 
