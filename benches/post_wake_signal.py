@@ -7,8 +7,8 @@ from post_wake import check_powered_down
 
 # events of the run, s
 ENABLE = 10e-9
-DISABLE = 210e-9
-STOP = 220e-9
+DISABLE = 160e-9
+STOP = 170e-9
 
 # the switch counts as off once its gate is under this share of its level at enable
 GATE_OFF = 0.1

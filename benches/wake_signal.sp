@@ -3,6 +3,10 @@ corduo off switch through a wake-up and a power-down under a 5.25 GHz tone
 .include ../spice/corduo.sp
 .include fixture.sp
 
+* solve with KLU
+* With the three blocks extracted, KLU took 15% off this run at ss_hot with the same figures.
+.options klu
+
 * steady supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
@@ -15,11 +19,12 @@ Vsource_n emf_n 0 sin(0 35.5m 5.25e9 0 0 180)
 * select 5.2 GHz throughout
 Vband band_drive 0 {vdd}
 
-* power down at the operating point, wake at 10 ns, power down again at 210 ns
-* The operating point takes the dc values, so the run starts from a long power-down. The 200 ns
-* awake is the time that a wake-up is allowed. The run stops 10 ns after power-down, because
-* the switch closes within 2.2 ns of it at every corner and the figures end there.
-Venable enable_drive 0 dc 0 pwl(0 0 10n 0 10.1n {vdd} 210n {vdd} 210.1n 0)
+* power down at the operating point, wake at 10 ns, power down again at 160 ns
+* The operating point takes the dc values, so the run starts from a long power-down. The switch
+* opens 28 to 84 ns after enable, and its nodes then settle to their steady swing, so 150 ns awake
+* leaves at least 66 ns of open switch, over the 50 ns that the post asks. The run stops 10 ns
+* after power-down, because the switch closes within 2.2 ns of it at every corner.
+Venable enable_drive 0 dc 0 pwl(0 0 10n 0 10.1n {vdd} 160n {vdd} 160.1n 0)
 
 .control
 set num_threads=1
@@ -28,7 +33,7 @@ set wr_vecnames
 save vdd iref xdut.vg1 xdut.vcas xdut.sw_gate xdut.sw_bias xdut.vss_chip
 save xdut.xcore.unit1_node_a xdut.xcore.unit1_node_b xdut.xcore.unit1_gate out_p out_n
 * Steps of 10 ps put 19 points in each period, so a peak is read within 1.4%.
-tran 10p 220n 0 10p
+tran 10p 170n 0 10p
 
 * record the operating point that the run starts from
 let supply = v(vdd)[0]

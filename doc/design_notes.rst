@@ -1124,3 +1124,29 @@ Solver of the wake-signal run
 KLU gave the wake-signal run at ss_hot the same figures as the default solver in 294 s of CPU
 against 346 s, in scratch copies run side by side. It is not taken, because it was run at that
 corner alone, and KLU's operating point failed at ss_cold in the stability bench before.
+
+Two faults lost with the mirror drawn
+-------------------------------------
+
+In the first clean-clone CI run with all three blocks drawn (on 6a0e531), two of the four faults
+of ``signoff/corduo.toml`` were not caught. Both were patches to ``spice/bias_mirror.sp`` alone.
+The patch ``copy_left_on_reference.patch`` no longer applied, because its context held the nmos
+mirror's old finger counts. The patch ``cascode_pulldown_inverted.patch`` applied, but every bench
+now simulates the mirror from its layout, so a slip in its schematic changes no figure, and
+gain_2g4 passed. Each patch now makes its slip in the schematic and in the drawing alike, and its
+build draws the mirror again. A scratch copy of each patched project matched in LVS
+(``signoff run signoff/bias_mirror.toml --only lvs``), so the drawn slip is the schematic's. In the
+drawing, the pull-down's gate on enable needs the enable rail to reach it past the iref and top
+rails of its track, so that patch moves the enable rail to a fourth track over the nmos band.
+
+Wake-signal run shortened again
+-------------------------------
+
+That CI run took 1493 s, with 1356 s of sign-off, against 1258 s and 1146 s with the core alone
+extracted, and its wake-signal runs took 1642 s in all against 1208 s. The switch opens 28 to
+84 ns after enable, and its nodes then settle to their steady swing, so the run now powers down
+150 ns after enable rather than 200 ns, which leaves at least 66 ns of open switch over the post's
+50 ns, and it solves with KLU. The five corners then took 847 s of CPU (``signoff sim`` at all five
+at once), with no failed operating point. The figures at tt, ss_hot, ff_cold and ff_hot are those
+of the CI run to every digit, and at ss_cold the least node voltage reads 0.0635 V against
+0.0630 V and the largest gate-to-node voltage 0.9426 V against 0.9452 V.

@@ -6,8 +6,8 @@ import pytest
 import post_runner
 
 ENABLE = 10e-9
-DISABLE = 210e-9
-STOP = 220e-9
+DISABLE = 160e-9
+STOP = 170e-9
 SUPPLY = 1.2
 MID = 0.6
 
@@ -73,8 +73,8 @@ def test_switch_on_again_after_power_down_is_left_out(tmp_path):
 
 
 @pytest.mark.parametrize("options, message", [
-    ({"opens_after": 300e-9}, "never fell"),
-    ({"opens_after": 155e-9}, "after it opened"),
+    ({"opens_after": 250e-9}, "never fell"),
+    ({"opens_after": 105e-9}, "after it opened"),
     ({"closes": STOP + 1e-9}, "did not enter power-down"),
 ])
 def test_run_without_an_open_switch_window_fails(tmp_path, options, message):
@@ -87,7 +87,7 @@ def test_run_without_an_open_switch_window_fails(tmp_path, options, message):
 
 def test_truncated_table_fails(tmp_path):
     write_op(tmp_path)
-    write_tone(tmp_path, stop=215e-9)
+    write_tone(tmp_path, stop=165e-9)
     done, figures = run_post(tmp_path)
     assert done.returncode != 0 and "before" in done.stderr
     assert not figures
