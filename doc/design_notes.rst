@@ -1122,8 +1122,9 @@ Solver of the wake-signal run
 -----------------------------
 
 KLU gave the wake-signal run at ss_hot the same figures as the default solver in 294 s of CPU
-against 346 s, in scratch copies run side by side. It is not taken, because it was run at that
-corner alone, and KLU's operating point failed at ss_cold in the stability bench before.
+against 346 s, in scratch copies run side by side. It was first left out, because it had run at
+that corner alone and KLU's operating point had failed at ss_cold in the stability bench before.
+It is taken now that the run passed at all five corners (see "Wake-signal run shortened again").
 
 Two faults lost with the mirror drawn
 -------------------------------------

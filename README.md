@@ -213,11 +213,11 @@ Every bench drives rf_p and rf_n from two anti-phase 50 ohm sources (a bench bal
 | standby | standby_ua, the current into the vdd pin with enable low, from an operating point, 2 us after a supply ramp and 2 us after entry from the 5.2 GHz state | 36 s for its three supplies | 5 |
 | offgain | gain_db with enable low at 2.44 and 5.25 GHz, both band_sel levels, and the input match in power-down | 6.2 s | 2 |
 | wake24, wake52 | wake_ns, from enable rising after a long power-down, with band_sel changed while powered down, from two tones at -40 dBm | 2 min 42 s, 2 min 28 s | 10 |
-| wake_signal | node_min_v and gate_node_max_v of the off switch while it is open, through a wake-up into 5.2 GHz and a power-down under -22 dBm at 5.25 GHz | 4 min 37 s | 10 |
+| wake_signal | node_min_v and gate_node_max_v of the off switch while it is open, through a wake-up into 5.2 GHz and a power-down under -22 dBm at 5.25 GHz | 2 min 45 s | 10 |
 | model | p1db_dbm, gain_error_db, fit_error_pct, from the blocks' fit and the model's own runs | 28 s | 10 |
 | model_wake | the wake-up and off-state gain of transistors and model, from the blocks' fit, the lag's fit and the model's own runs | 1 min 26 s | 10 |
 
-The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner ss_hot --samples 0` on this machine, four benches running side by side, on commit f95de23 with lna_core, bias_mirror and switch_driver drawn and extracted. Every one is under its `minutes`, each run's time limit in signoff/corduo.toml. bandswitch, offbias, wake24 and wake52 solve with KLU, which took 11% to 53% off their runs with the same figures. stability keeps the default solver, because with KLU its operating point failed at ss_cold, and so do the noise benches, whose .noise KLU breaks, and wake_signal. KLU gave wake_signal the same figures at ss_hot in 15% less CPU, but it was run at that corner alone (design notes). Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic. Drawing the bias mirror and the switch driver turned their 45 schematic devices into 79 extracted transistors, 349 in the whole circuit, which costs about 18% in each transient (wake24 at ss_hot, against the view before they were drawn, the two side by side). Three benches were shortened to pay for it, without a figure that needs what was cut: the ring-down takes 10 ps steps and kicks 40 ns apart, the off-state tone run starts from the settled 2.4 GHz state rather than a supply ramp, and the wake-signal run stops 10 ns after power-down, where the switch has closed. With these, the sum of the CPU times above is the same as it was with the core alone extracted (design notes, "Every row with three drawn blocks").
+The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner ss_hot --samples 0` on this machine, four benches running side by side, on commit f95de23 with lna_core, bias_mirror and switch_driver drawn and extracted. wake_signal was timed again on commit 8e4e81a, beside the faults section of a sign-off run, after its run was shortened and given KLU. Every one is under its `minutes`, each run's time limit in signoff/corduo.toml. bandswitch, offbias, wake24, wake52 and wake_signal solve with KLU, which took 11% to 53% off their runs with the same figures, and 15% off wake_signal's at ss_hot once the three blocks were extracted. stability keeps the default solver, because with KLU its operating point failed at ss_cold, and so do the noise benches, whose .noise KLU breaks. Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic. Drawing the bias mirror and the switch driver turned their 45 schematic devices into 79 extracted transistors, 349 in the whole circuit, which costs about 18% in each transient (wake24 at ss_hot, against the view before they were drawn, the two side by side). Three benches were shortened to pay for it, without a figure that needs what was cut: the ring-down takes 10 ps steps and kicks 40 ns apart, the off-state tone run starts from the settled 2.4 GHz state rather than a supply ramp, and the wake-signal run powers down 150 ns after enable and stops 10 ns later, where the switch has closed. With these, the CPU times above add up to 1611 s, against 1722 s for the same benches with the core alone extracted, timed under a different load (design notes, "Every row with three drawn blocks").
 
 The bandswitch run is void when the residual of its tone fit comes within 20 dB of the smaller tone, and a state still drifting by more than 0.1 dB reads its whole length as its settling time. The stability run voids its ring-down figure and counts the response when any response to a kick was not quiet before the kick, or does not fall over each of the last two 10 ns windows while above its floor.
 
