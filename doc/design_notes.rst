@@ -1151,3 +1151,15 @@ extracted, and its wake-signal runs took 1642 s in all against 1208 s. The switc
 at once), with no failed operating point. The figures at tt, ss_hot, ff_cold and ff_hot are those
 of the CI run to every digit, and at ss_cold the least node voltage reads 0.0635 V against
 0.0630 V and the largest gate-to-node voltage 0.9426 V against 0.9452 V.
+
+Two layout builds at once
+-------------------------
+
+The second clean-clone CI run with all three blocks drawn (on e7a5faa) signed off every row in
+1099 s, but the fault ``copy_left_on_reference`` was not counted: its build of the mirror stopped
+in the kit's PCell library with ``No such file or directory: '/tmp/via_stack_code_pre.py'``. The
+two mirror faults build at the same time, and the kit writes each module that it preprocesses
+under a fixed name in the temporary folder and removes it after loading, so one build removed
+the other's file. ``kit_library`` in ``layout/kit.py`` now points the temporary folder at one of
+its own while the kit loads. Six layout scripts started at once, two of each block, then all drew,
+each the same geometry as before.

@@ -6,8 +6,8 @@ specification and the plan, each working concrete failing cases through it by ha
 review read the plan and the specification again and added case D1. A review of the first
 circuit, made by reading its netlists and waveforms and running its benches again, added cases E1
 to E6. The table keeps each case, its severity, what was done, and the run or test that shows it
-now. A run named without its view is ``signoff run signoff/corduo.toml``, which simulates the drawn
-core extracted.
+now. A run named without its view is ``signoff run signoff/corduo.toml``, which simulates the three
+drawn blocks, lna_core, bias_mirror and switch_driver, extracted.
 
 .. list-table::
    :header-rows: 1
@@ -248,5 +248,7 @@ shows it now.
      - A vg1 or vcas pull-down driven by the wrong polarity is off in power-down, so aimed at the
        standby row it is missed. It shows only when on, where the gain collapses.
      - That slip, ``tests/faults/cascode_pulldown_inverted.patch``, is aimed at gain_2g4, and a
-       copy left on iref, ``tests/faults/copy_left_on_reference.patch``, at the standby row.
+       copy left on iref, ``tests/faults/copy_left_on_reference.patch``, at the standby row. Each
+       patch makes its slip in the mirror's schematic and in its drawing alike, because every
+       bench simulates the drawn mirror.
      - Both slips caught in the faults section of ``signoff run signoff/corduo.toml``.

@@ -31,8 +31,17 @@ def kit_library():
     base = f"{pdk}/ihp-sg13g2/libs.tech/klayout/python"
     sys.path[:0] = [base, f"{base}/pycell4klayout-api/source/python"]
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401
 
+    # load the PCells with a temporary folder of this process's own
+    # The kit writes each module it preprocesses under a fixed name in the temporary folder and
+    # removes it after, so two scripts that load the kit at once remove each other's files.
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="kit-") as folder:
+        tempfile.tempdir = folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = saved
     return db
 
 
