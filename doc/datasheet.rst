@@ -126,7 +126,7 @@ Results
 -------
 
 The figures come from ``signoff run signoff/corduo.toml`` in ``.ci/run`` on a clean clone of the
-commit 0cf7d9e, the run whose results the README gives. The typical
+commit 151000d, the run whose results the README gives. The typical
 column is the tt corner and the worst column names the corner that gave it. A row held at tt
 alone has no worst figure. Every row holds at every corner unless the table says otherwise.
 
@@ -151,79 +151,79 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
    * - gain_2g4
      - gain over 2.40 to 2.48 GHz
      - at least 16 dB
-     - 19.92 dB
-     - 17.13 dB
+     - 19.71 dB
+     - 16.93 dB
      - ss_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - gain_5g2
      - gain over 5.15 to 5.35 GHz
      - at least 14 dB
-     - 21.85 dB
-     - 20.60 dB
+     - 21.72 dB
+     - 20.46 dB
      - ff_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - nf_2g4
      - noise figure over 2.40 to 2.48 GHz
      - at most 5.0 dB
-     - 2.65 dB
-     - 3.48 dB
+     - 2.67 dB
+     - 3.50 dB
      - ff_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - nf_5g2
      - noise figure over 5.15 to 5.35 GHz
      - at most 5.0 dB
-     - 2.26 dB
-     - 2.79 dB
+     - 2.30 dB
+     - 2.83 dB
      - ss_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - isolation_2g4
      - 2.4 GHz state, in-band gain less gain at 5.25 GHz
      - at least 10 dB
-     - 22.70 dB
-     - 20.08 dB
+     - 22.67 dB
+     - 20.03 dB
      - ff_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - isolation_5g2
      - 5.2 GHz state, in-band gain less gain at 2.44 GHz
      - at least 10 dB
-     - 13.92 dB
-     - 13.30 dB
+     - 14.02 dB
+     - 13.40 dB
      - ff_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - s11_2g4
      - S11 over 2.40 to 2.48 GHz
      - at most -6 dB
-     - -15.46 dB
-     - -13.20 dB
+     - -15.51 dB
+     - -13.13 dB
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - s11_5g2
      - S11 over 5.15 to 5.35 GHz
      - at most -6 dB
-     - -14.20 dB
-     - -11.58 dB
+     - -13.97 dB
+     - -11.39 dB
      - ff_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - p1db_2g4
      - input 1 dB compression at 2.44 GHz, 2.4 GHz state
      - at least -22 dBm
-     - -14.75 dBm
-     - -16.20 dBm
+     - -14.77 dBm
+     - -16.06 dBm
      - ss_cold
      - model, fitted to the extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - supply_power
      - idle supply power, the larger of the two states
      - at most 14 mW
-     - 12.31 mW
+     - 11.87 mW
      -
      - tt only
      - extracted blocks
@@ -231,7 +231,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
    * - function_typical
      - bandswitch margin of gain and isolation over their limits
      - at least 0 dB
-     - 4.09 dB
+     - 4.07 dB
      -
      - tt only
      - extracted blocks
@@ -239,16 +239,16 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
    * - function
      - the same margin at every corner
      - at least 0 dB
-     - 4.09 dB
-     - 1.50 dB
+     - 4.07 dB
+     - 1.30 dB
      - ss_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - stability_k
      - least Rollett K, 0.1 to 20 GHz
      - at least 1
-     - 1.30
-     - 1.25
+     - 1.31
+     - 1.26
      - ff_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
@@ -280,7 +280,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 2.4 GHz gain, 12 mismatch samples
      - at least 16 dB
      -
-     - 19.80 dB
+     - 19.61 dB
      - tt only
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
@@ -288,7 +288,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 5.2 GHz gain, 12 mismatch samples
      - at least 14 dB
      -
-     - 21.77 dB
+     - 21.68 dB
      - tt only
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
@@ -296,7 +296,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 2.4 GHz gain, 12 mismatch samples at ss_hot and ff_hot
      - at least 16 dB
      -
-     - 17.05 dB
+     - 16.86 dB
      - ss_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
@@ -304,23 +304,23 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 5.2 GHz gain, 12 mismatch samples at ss_hot and ff_hot
      - at least 14 dB
      -
-     - 20.54 dB
+     - 20.38 dB
      - ff_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - settle_powerup
      - power-up until the 2.4 GHz gain is within 0.5 dB
      - at most 200 ns
-     - 46 ns
-     - 82 ns
+     - 73 ns
+     - 91 ns
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - settle_to_5g2
      - band change until the 5.2 GHz gain is within 0.5 dB
      - at most 200 ns
-     - 47 ns
-     - 78 ns
+     - 48 ns
+     - 80 ns
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
@@ -328,23 +328,23 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - band change until the 2.4 GHz gain is within 0.5 dB
      - at most 200 ns
      - 17 ns
-     - 31 ns
+     - 32 ns
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - offbias_mid_powerup
      - sw_bias within 5% after power-up
      - at most 200 ns
-     - 31 ns
-     - 49 ns
+     - 35 ns
+     - 78 ns
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - offbias_nodes_powerup
      - switch nodes within 5% after power-up
      - at most 200 ns
-     - 32 ns
-     - 72 ns
+     - 56 ns
+     - 85 ns
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
@@ -352,31 +352,31 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - sw_bias within 5% after a change into 5.2 GHz
      - at most 200 ns
      - 50 ns
-     - 80 ns
-     - ss_cold
+     - 60 ns
+     - ss_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - offbias_nodes_change
      - switch nodes within 5% after a change into 5.2 GHz
      - at most 200 ns
      - 60 ns
-     - 96 ns
+     - 98 ns
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - offbias_junction
      - least switch-node voltage under -22 dBm at 5.25 GHz
      - at least 0 V
-     - 0.106 V
-     - 0.044 V
+     - 0.114 V
+     - 0.052 V
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - offbias_oxide
      - largest voltage across the off switch's oxide, same tone
      - at most 1.32 V
-     - 0.985 V
-     - 1.078 V
+     - 0.978 V
+     - 1.071 V
      - ff_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
@@ -391,48 +391,48 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
    * - model_agreement
      - model against transistors, band-centre gain
      - at most 1 dB
+     - 0.17 dB
      - 0.20 dB
-     - 0.20 dB
-     - tt
+     - ss_hot
      - model and extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - model_fit
      - worst error of the model's fit to the transistor blocks
      - at most 5%
-     - 2.24%
-     - 2.86%
+     - 2.30%
+     - 3.10%
      - ss_cold
      - model and extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - model_wake_agreement
      - model's wake-up into the 2.4 GHz state against the transistors'
      - at most 1%
-     - 0.75%
-     - 0.75%
-     - tt
+     - 0.03%
+     - 0.48%
+     - ss_cold
      - model and extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - standby_current
      - current into vdd with enable low, iref fed beside it, at 1.08, 1.2 and 1.32 V
      - at most 10 uA
-     - 0.024 uA
-     - 0.68 uA
+     - 0.026 uA at 1.2 V
+     - 0.61 uA
      - ff_hot, 1.32 V
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - wake_2g4
      - enable rising until the 2.4 GHz gain is within 0.5 dB
      - at most 200 ns
-     - 69 ns
      - 82 ns
+     - 93 ns
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - wake_5g2
      - enable rising until the 5.2 GHz gain is within 0.5 dB
      - at most 200 ns
-     - 66 ns
-     - 82 ns
+     - 79 ns
+     - 92 ns
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
@@ -447,27 +447,43 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
    * - wake_junction
      - least switch-node voltage while waking into 5.2 GHz under -22 dBm at 5.25 GHz
      - at least 0 V
-     - 0.095 V
-     - 0.039 V
+     - 0.140 V
+     - 0.064 V
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - wake_oxide
      - largest voltage across the off switch's oxide, same wake-up
      - at most 1.32 V
-     - 0.998 V
-     - 1.102 V
+     - 1.004 V
+     - 1.108 V
      - ff_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - core_gain_2g4
      - gain over 2.40 to 2.48 GHz, the drawn core's own configuration
      - at least 16 dB
-     - 19.92 dB
-     - 17.13 dB
+     - 19.71 dB
+     - 16.93 dB
      - ss_hot
-     - extracted blocks
+     - extracted lna_core, other blocks schematic
      - ``signoff run signoff/lna_core.toml``
+   * - bias_gain_2g4
+     - gain over 2.40 to 2.48 GHz, the drawn bias mirror's own configuration
+     - at least 16 dB
+     - 19.48 dB
+     - 16.91 dB
+     - ff_hot
+     - extracted bias_mirror, other blocks schematic
+     - ``signoff run signoff/bias_mirror.toml``
+   * - driver_gain_5g2
+     - gain over 5.15 to 5.35 GHz, the drawn switch driver's own configuration
+     - at least 14 dB
+     - 17.39 dB
+     - 16.54 dB
+     - ff_hot
+     - extracted switch_driver, other blocks schematic
+     - ``signoff run signoff/switch_driver.toml``
 
 The stretch goals are printed and gate nothing.
 
@@ -482,20 +498,20 @@ The stretch goals are printed and gate nothing.
      - Met
    * - nf_2g4_stretch
      - noise figure at most 3.5 dB, tt only
-     - 2.65 dB
+     - 2.67 dB
      -
      - tt only
      - yes
    * - isolation_2g4_stretch
      - isolation at least 15 dB
-     - 22.70 dB
-     - 20.08 dB
+     - 22.67 dB
+     - 20.03 dB
      - ff_hot
      - yes
    * - isolation_5g2_stretch
      - isolation at least 15 dB
-     - 13.92 dB
-     - 13.30 dB
+     - 14.02 dB
+     - 13.40 dB
      - ff_hot
      - no
 
@@ -524,18 +540,18 @@ may be present through the wake-up.
      - Worst corner
      - Bench
    * - standby current into vdd, iref fed beside it
-     - 0.024 uA
-     - 0.68 uA
+     - 0.026 uA at 1.2 V
+     - 0.61 uA
      - ff_hot, 1.32 V
      - standby
    * - wake-up time into the 2.4 GHz state
-     - 69 ns
      - 82 ns
+     - 93 ns
      - ss_cold
      - wake24
    * - wake-up time into the 5.2 GHz state
-     - 66 ns
-     - 82 ns
+     - 79 ns
+     - 92 ns
      - ss_cold
      - wake52
    * - gain in power-down at 2.44 and 5.25 GHz
@@ -569,7 +585,7 @@ Curves
 ``scripts/datasheet.py`` draws these plots from the output of the runs themselves, through the
 project's ``measure`` package, and checks each in-band figure that it computes against the one
 that signoff wrote in the run's ``spec/values.csv``. The plots below were drawn from the whole run
-of ``signoff run signoff/corduo.toml`` in ``.ci/run`` on a clean clone of commit 0cf7d9e, the run
+of ``signoff run signoff/corduo.toml`` in ``.ci/run`` on a clean clone of commit 151000d, the run
 that the results above come from, with ``make datasheet RECORDS=required`` and DATASHEET_RUN set
 to that clone's build/signoff/corduo. You can also draw them from ``signoff sim`` runs of ac24,
 ac52, noise24 and noise52, one a bench and corner, with the command named::

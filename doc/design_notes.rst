@@ -1163,3 +1163,11 @@ under a fixed name in the temporary folder and removes it after loading, so one 
 the other's file. ``kit_library`` in ``layout/kit.py`` now points the temporary folder at one of
 its own while the kit loads. Six layout scripts started at once, two of each block, then all drew,
 each the same geometry as before.
+
+CI time with three drawn blocks
+-------------------------------
+
+With the changes above, ``.ci/run`` on a clean clone of 151000d (empty HOME, 8 cores) took 1202 s:
+1068 s for the sign-off of every row of ``signoff/corduo.toml`` and 87 s for its four faults, with
+the three drawn blocks' own configurations and pytest beside it. All four configurations ended
+SIGNOFF PASS.

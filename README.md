@@ -17,57 +17,57 @@ corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN b
 
 ## Results
 
-The figures below are from `signoff run signoff/corduo.toml` in `.ci/run` on a clean clone of commit 0cf7d9e with an empty HOME, with `lna_core` drawn and extracted (capacitance only) and the other blocks as transistor schematics, inductors as lumped Q-10 models and estimated pad loads. The typical column is the tt corner (1.2 V, 27 C), the worst column names the corner that gave it, and the margin is the worst figure's distance from the specification's limit. signoff's own tables for this configuration label every figure "schematic", which is not the view that was simulated (see `signoff/pending`). The model's rows come from the model and model_wake benches of that run, which fit the model to the extracted core's blocks at each corner. In that run both configurations end SIGNOFF PASS, all five planted faults are caught, and `.ci/run` took 1201 s on 8 cores, with pytest's 353 tests beside the sign-off.
+The figures below are from `signoff run signoff/corduo.toml` in `.ci/run` on a clean clone of commit 151000d with an empty HOME, with all three drawn blocks, `lna_core`, `bias_mirror` and `switch_driver`, extracted (capacitance only), `input_match` as its schematic of lumped parts, inductors as lumped Q-10 models and estimated pad loads. The typical column is the tt corner (1.2 V, 27 C), the worst column names the corner that gave it, and the margin is the worst figure's distance from the specification's limit. signoff's own tables for this configuration label every figure "schematic", which is not the view that was simulated (see `signoff/pending`). The model's rows come from the model and model_wake benches of that run, which fit the model to the extracted blocks at each corner. In that run all four configurations end SIGNOFF PASS, all six planted faults are caught, and `.ci/run` took 1202 s on 8 cores, with pytest's 360 tests beside the sign-off.
 
 | figure | limit | typical | worst | worst corner | margin |
 |---|---|---|---|---|---|
-| gain, 2.40 to 2.48 GHz | at least 16 dB | 19.92 dB | 17.13 dB | ss_hot | 1.13 dB |
-| gain, 5.15 to 5.35 GHz | at least 14 dB | 21.85 dB | 20.60 dB | ff_hot | 6.60 dB |
-| noise figure, 2.4 GHz band | at most 5.0 dB | 2.65 dB | 3.48 dB | ff_hot | 1.52 dB |
-| noise figure, 5.2 GHz band | at most 5.0 dB | 2.26 dB | 2.79 dB | ss_hot | 2.21 dB |
-| isolation, 2.4 GHz state | at least 10 dB | 22.70 dB | 20.08 dB | ff_hot | 10.08 dB |
-| isolation, 5.2 GHz state | at least 10 dB | 13.92 dB | 13.30 dB | ff_hot | 3.30 dB |
-| S11, 2.4 GHz band | at most -6 dB | -15.46 dB | -13.20 dB | ss_cold | 7.20 dB |
-| S11, 5.2 GHz band | at most -6 dB | -14.20 dB | -11.58 dB | ff_hot | 5.58 dB |
-| supply power | at most 14 mW | 12.31 mW | | tt only | 12% |
-| bandswitch margin (function) | at least 0 dB | 4.09 dB | 1.50 dB | ss_hot | 1.50 dB |
-| least Rollett K | at least 1 | 1.30 | 1.25 | ff_cold | 25% |
+| gain, 2.40 to 2.48 GHz | at least 16 dB | 19.71 dB | 16.93 dB | ss_hot | 0.93 dB |
+| gain, 5.15 to 5.35 GHz | at least 14 dB | 21.72 dB | 20.46 dB | ff_hot | 6.46 dB |
+| noise figure, 2.4 GHz band | at most 5.0 dB | 2.67 dB | 3.50 dB | ff_hot | 1.50 dB |
+| noise figure, 5.2 GHz band | at most 5.0 dB | 2.30 dB | 2.83 dB | ss_hot | 2.17 dB |
+| isolation, 2.4 GHz state | at least 10 dB | 22.67 dB | 20.03 dB | ff_hot | 10.03 dB |
+| isolation, 5.2 GHz state | at least 10 dB | 14.02 dB | 13.40 dB | ff_hot | 3.40 dB |
+| S11, 2.4 GHz band | at most -6 dB | -15.51 dB | -13.13 dB | ss_cold | 7.13 dB |
+| S11, 5.2 GHz band | at most -6 dB | -13.97 dB | -11.39 dB | ff_hot | 5.39 dB |
+| supply power | at most 14 mW | 11.87 mW | | tt only | 15% |
+| bandswitch margin (function) | at least 0 dB | 4.07 dB | 1.30 dB | ss_hot | 1.30 dB |
+| least Rollett K | at least 1 | 1.31 | 1.26 | ff_cold | 26% |
 | largest delta | at most 1 | 0.996 | 0.996 | every corner | |
 | ring-down drop | at least 0 dB | 60 dB | 60 dB | every corner | |
 | unsettled ring-down responses | 0 | 0 | 0 | every corner | |
-| 2.4 GHz gain, 12 mismatch samples | at least 16 dB | | 19.80 dB | tt | 3.80 dB |
-| 5.2 GHz gain, 12 mismatch samples | at least 14 dB | | 21.77 dB | tt | 7.77 dB |
-| input P1dB at 2.44 GHz, model | at least -22 dBm | -14.75 dBm | -16.20 dBm | ss_cold | 5.80 dB |
-| model against transistors, band-centre gain | at most 1 dB | 0.20 dB | 0.20 dB | tt | 0.80 dB |
+| 2.4 GHz gain, 12 mismatch samples | at least 16 dB | | 19.61 dB | tt | 3.61 dB |
+| 5.2 GHz gain, 12 mismatch samples | at least 14 dB | | 21.68 dB | tt | 7.68 dB |
+| input P1dB at 2.44 GHz, model | at least -22 dBm | -14.77 dBm | -16.06 dBm | ss_cold | 5.94 dB |
+| model against transistors, band-centre gain | at most 1 dB | 0.17 dB | 0.20 dB | ss_hot | 0.80 dB |
 
 The project adds rows of its own, held at every corner unless the table says otherwise.
 
 | figure | limit | typical | worst | worst corner |
 |---|---|---|---|---|
-| 2.4 GHz gain, 12 mismatch samples at ss_hot and ff_hot | at least 16 dB | | 17.05 dB | ss_hot |
-| 5.2 GHz gain, 12 mismatch samples at ss_hot and ff_hot | at least 14 dB | | 20.54 dB | ff_hot |
-| settling of power-up, to within 0.5 dB | at most 200 ns | 46 ns | 82 ns | ss_cold |
-| settling of a change into 5.2 GHz | at most 200 ns | 47 ns | 78 ns | ss_cold |
-| settling of a change into 2.4 GHz | at most 200 ns | 17 ns | 31 ns | ss_cold |
-| sw_bias settling after power-up, to within 5% | at most 200 ns | 31 ns | 49 ns | ss_cold |
-| switch-node settling after power-up | at most 200 ns | 32 ns | 72 ns | ss_cold |
-| sw_bias settling after a change into 5.2 GHz | at most 200 ns | 50 ns | 80 ns | ss_cold |
-| switch-node settling after a change into 5.2 GHz | at most 200 ns | 60 ns | 96 ns | ss_cold |
-| least switch-node voltage under -22 dBm at 5.25 GHz | at least 0 V | 0.106 V | 0.044 V | ss_cold |
-| largest voltage across the off switch's oxide, same tone | at most 1.32 V | 0.985 V | 1.078 V | ff_cold |
+| 2.4 GHz gain, 12 mismatch samples at ss_hot and ff_hot | at least 16 dB | | 16.86 dB | ss_hot |
+| 5.2 GHz gain, 12 mismatch samples at ss_hot and ff_hot | at least 14 dB | | 20.38 dB | ff_hot |
+| settling of power-up, to within 0.5 dB | at most 200 ns | 73 ns | 91 ns | ss_cold |
+| settling of a change into 5.2 GHz | at most 200 ns | 48 ns | 80 ns | ss_cold |
+| settling of a change into 2.4 GHz | at most 200 ns | 17 ns | 32 ns | ss_cold |
+| sw_bias settling after power-up, to within 5% | at most 200 ns | 35 ns | 78 ns | ss_cold |
+| switch-node settling after power-up | at most 200 ns | 56 ns | 85 ns | ss_cold |
+| sw_bias settling after a change into 5.2 GHz | at most 200 ns | 50 ns | 60 ns | ss_hot |
+| switch-node settling after a change into 5.2 GHz | at most 200 ns | 60 ns | 98 ns | ss_cold |
+| least switch-node voltage under -22 dBm at 5.25 GHz | at least 0 V | 0.114 V | 0.052 V | ss_cold |
+| largest voltage across the off switch's oxide, same tone | at most 1.32 V | 0.978 V | 1.071 V | ff_cold |
 | switch driver static current | at most 0.15 mA | 0.113 mA | | tt only |
-| model's fit to the transistor blocks | at most 5% | 2.24% | 2.86% | ss_cold |
-| model's wake-up into the 2.4 GHz state against the transistors' | at most 1% | 0.75% | 0.75% | tt |
-| standby current into vdd, enable low, at 1.08, 1.2 and 1.32 V | at most 10 uA | 0.024 uA | 0.68 uA | ff_hot, 1.32 V |
-| wake-up into the 2.4 GHz state, to within 0.5 dB | at most 200 ns | 69 ns | 82 ns | ss_cold |
-| wake-up into the 5.2 GHz state, to within 0.5 dB | at most 200 ns | 66 ns | 82 ns | ss_cold |
+| model's fit to the transistor blocks | at most 5% | 2.30% | 3.10% | ss_cold |
+| model's wake-up into the 2.4 GHz state against the transistors' | at most 1% | 0.03% | 0.48% | ss_cold |
+| standby current into vdd, enable low, at 1.08, 1.2 and 1.32 V | at most 10 uA | 0.026 uA at 1.2 V | 0.61 uA | ff_hot, 1.32 V |
+| wake-up into the 2.4 GHz state, to within 0.5 dB | at most 200 ns | 82 ns | 93 ns | ss_cold |
+| wake-up into the 5.2 GHz state, to within 0.5 dB | at most 200 ns | 79 ns | 92 ns | ss_cold |
 | gain in power-down at 2.44 and 5.25 GHz, either band_sel | at most -10 dB | -36.2 dB | -36.2 dB | tt |
-| least switch-node voltage while waking into 5.2 GHz under -22 dBm at 5.25 GHz | at least 0 V | 0.095 V | 0.039 V | ss_cold |
-| largest voltage across the off switch's oxide, same wake-up | at most 1.32 V | 0.998 V | 1.102 V | ff_cold |
+| least switch-node voltage while waking into 5.2 GHz under -22 dBm at 5.25 GHz | at least 0 V | 0.140 V | 0.064 V | ss_cold |
+| largest voltage across the off switch's oxide, same wake-up | at most 1.32 V | 1.004 V | 1.108 V | ff_cold |
 
-`signoff run signoff/lna_core.toml` in the same run judges `core_gain_2g4` on the drawn core alone (labelled layout there): 19.92 dB at tt and 17.13 dB at ss_hot, the same figures as gain_2g4 above. On the schematic of the same design, with no wiring estimate, the least 2.4 GHz gain is 17.16 dB, at ff_hot (`signoff sim signoff/corduo.toml ac24 --corner CORNER --samples 0 --schematic` at each corner).
+`signoff run signoff/lna_core.toml` in the same run judges `core_gain_2g4` on the drawn core with the other blocks as schematics (labelled layout there): 19.71 dB at tt and 16.93 dB at ss_hot, the same figures as gain_2g4 above, because the drawn mirror and driver carry only DC into ac24. The least 2.4 GHz gain fell from 17.13 dB to 16.93 dB when the bias mirror was drawn, because its pmos units became single 50 um fingers, which lowered the core current by 3.6% (design notes, "Fewer and wider fingers").
 
-The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at tt is 2.65 dB against the 3.5 dB goal, and the 2.4 GHz state's isolation is 20.08 dB at worst against 15 dB. The 5.2 GHz state's isolation misses its 15 dB goal, at 13.30 dB worst and 13.92 dB at tt, because the tank's loaded Q of 4.7 to 5.3 lets it fall only 18 to 19 dB at 2.44 GHz, and the input stage delivers 4.2 to 4.8 dB more current there. The Q-10 inductors and the mixer's 2 kohm alone cap the loaded Q at 7.0, and the core's own loss leaves less than the 5.6 to 6.0 that 15 dB needs (isolation record, design notes). The input P1dB row is judged on the Verilog-A model, fitted at each corner to the extracted core's blocks. The transistor record `make p1db-record` (run on commit ba5d225) gives -14.95 dBm at tt and -15.59 dBm at ff_hot, 0.20 dB and 0.27 dB under the model, and the design notes give the record. `signoff/pending` holds the missed stretch goal, one row on the tool, one planted slip that signoff does not count as caught and the two blocks not yet drawn. The ring-down drop reads 60 dB wherever the response falls under its floor of 1e-3 of the first peak. At the four crossings of process against passives every binding row holds too (doc/crossings.rst).
+The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at tt is 2.67 dB against the 3.5 dB goal, and the 2.4 GHz state's isolation is 20.03 dB at worst against 15 dB. The 5.2 GHz state's isolation misses its 15 dB goal, at 13.40 dB worst and 14.02 dB at tt, because the tank's loaded Q of 4.7 to 5.3 lets it fall only 18 to 19 dB at 2.44 GHz, and the input stage delivers 4.2 to 4.8 dB more current there. The Q-10 inductors and the mixer's 2 kohm alone cap the loaded Q at 7.0, and the core's own loss leaves less than the 5.6 to 6.0 that 15 dB needs (isolation record on commit 0cf7d9e, design notes). The input P1dB row is judged on the Verilog-A model, fitted at each corner to the extracted blocks. The transistor record `make p1db-record` (run on commit ba5d225, before the mirror and driver were drawn) gives -14.95 dBm at tt and -15.59 dBm at ff_hot, 0.20 dB and 0.27 dB under the model of that commit, and the design notes give the record. `signoff/pending` holds the missed stretch goal, one row on the tool and one planted slip that signoff does not count as caught. The ring-down drop reads 60 dB wherever the response falls under its floor of 1e-3 of the first peak. At the four crossings of process against passives every binding row holds too, with the three blocks drawn (`make crossings` on commit 3acb226, doc/crossings.rst).
 
 ## Ports
 
@@ -106,9 +106,9 @@ You may change band_sel while corduo is powered down. When enable rises, the dri
 
 | figure | limit | typical | worst | worst corner | run |
 |---|---|---|---|---|---|
-| standby current into vdd, iref fed beside it | at most 10 uA | 0.024 uA | 0.68 uA | ff_hot, 1.32 V | standby |
-| wake-up into the 2.4 GHz state, enable rising to within 0.5 dB of the settled gain | at most 200 ns | 69 ns | 82 ns | ss_cold | wake24 |
-| wake-up into the 5.2 GHz state | at most 200 ns | 66 ns | 82 ns | ss_cold | wake52 |
+| standby current into vdd, iref fed beside it | at most 10 uA | 0.026 uA at 1.2 V | 0.61 uA | ff_hot, 1.32 V | standby |
+| wake-up into the 2.4 GHz state, enable rising to within 0.5 dB of the settled gain | at most 200 ns | 82 ns | 93 ns | ss_cold | wake24 |
+| wake-up into the 5.2 GHz state | at most 200 ns | 79 ns | 92 ns | ss_cold | wake52 |
 | gain in power-down at 2.44 and 5.25 GHz, either band_sel | at most -10 dB | -36.2 dB | -36.2 dB | tt | offgain |
 | S11 in power-down, 2.40 to 2.48 GHz | | -3.9 dB | -3.0 dB | ff_cold | offgain |
 | S11 in power-down, 5.15 to 5.35 GHz | | -0.92 dB | -0.92 dB | every corner | offgain |
@@ -125,11 +125,11 @@ Three blocks are drawn, each by a short gdstk script under layout/ that places t
 
 | block | size | extracted transistors | wiring | locked row, least corner | planted layout slip |
 |---|---|---|---|---|---|
-| lna_core | 96 um by 231 um | @@core_transistors@@ | @@core_wiring@@ | core_gain_2g4, @@core_gain@@ | riser_without_vias.patch, caught by LVS |
-| bias_mirror | 75.2 um by 127.9 um | 57, 8 of them dummies | @@mirror_wiring@@ | bias_gain_2g4, @@mirror_gain@@ | |
-| switch_driver | 60.7 um by 28.6 um | 22 | @@driver_wiring@@ | driver_gain_5g2, @@driver_gain@@ | divider_head_without_via.patch, caught by LVS |
+| lna_core | 96 um by 231 um | 270 | 447.3 fF | core_gain_2g4, 16.93 dB at ss_hot | riser_without_vias.patch, caught by LVS |
+| bias_mirror | 75.2 um by 127.9 um | 57, 8 of them dummies | 495.9 fF | bias_gain_2g4, 16.91 dB at ff_hot | |
+| switch_driver | 60.7 um by 28.6 um | 22 | 58.7 fF | driver_gain_5g2, 16.54 dB at ff_hot | divider_head_without_via.patch, caught by LVS |
 
-Each of the three configurations ends SIGNOFF PASS in @@ci_run@@, with no DRC violation and LVS matched. The figures are from its pex and spec checks.
+Each of the three configurations ends SIGNOFF PASS in `.ci/run` on a clean clone of commit 151000d, with no DRC violation and LVS matched. The figures are from its pex and spec checks.
 
 `layout/lna_core.py` draws `lna_core` with gdstk from the kit's PCells, placed one at a time. The core is 96 um by 231 um, mirrored about one vertical axis. The bank is one column of ten rows, a dummy unit at each end and the eight units between, each row with its cmim pair, the switch on the axis, the rhigh resistors and a substrate tap. The input pair and cascodes sit below the bank, each pair side by side across the axis with dummy poly at its ends, and a TopMetal1 riser on each side carries the cascode drains up to a TopMetal2 column over the bank's plates. Every port is labelled on metal in the top cell.
 
@@ -143,13 +143,13 @@ The schematic had estimated 40 fF of wiring on each output and none on the switc
 
 `model/corduo.va` is a Verilog-A model of `corduo` with the same ports, compiled by OpenVAF (`make model`) and loaded into ngspice. Each side is the half circuit of the differential mode: the bond wire, pad, Lg1, Cg and Lg2 as lumped elements with the Q-10 loss, the input device's gate resistance, Cgs and Cgd, the source's capacitance and the degeneration inductor, a drain current with its cubic term times a headroom factor of the output voltage, the cascode's delay, the stack's output admittance, a lossy reverse coupling, and the tank of each state selected smoothly by band_sel. The drain current, the cascode's current and the supply current are scaled by a lagged copy of enable, a first-order state whose time constant is fitted to the transistor wake-up at each corner, and in power-down the model holds the 2.4 GHz tank as the switch driver does. Every resistive element and the drain carry white noise, so the noise benches can run on the model too.
 
-The command bench `model` (`model/bench.py signal`) runs at every corner. It simulates the whole circuit, the gm stage (its three-port admittances in both states, its drain noise, a DC sweep of the gate at the quiescent output, and a short large-signal sweep at 2.44 GHz with each output carrying the swing that the tank gives) and the input match, all with `lna_core` extracted, fits the model's parameters to them with scipy, and then simulates the model. The cubic of the drain current comes from the DC sweep and its headroom term from the large-signal sweep, which brought the model's P1dB from 1.0 dB to 1.6 dB above the transistor record to within 0.3 dB of it. It prints `p1db_dbm` from a power sweep at 2.44 GHz in the 2.4 GHz state, `gain_error_db`, the larger of the band-centre gain differences against the transistors, and `fit_error_pct`, the worst fit error, which the project's row `model_fit` holds under 5%. The model's S11 lies within 0.4 dB of the transistors' at both band centres. The command bench `model_wake` (`model/bench.py wake`) fits the model the same way, runs the transistor wake-up in the 2.4 GHz state and the power-down gain, fits the lag to the wake-up, and prints `transistor_wake_ns` and `model_wake_ns`, `transistor_gain_off_db` and `model_gain_off_db` beside each other. It runs apart from `model`, so that the planted faults aimed at the model's rows rerun the fit and the model's sweeps without the transistor wake-up, which takes most of the time. In the same CI run the model wakes within 1% of the transistors at every corner (69.2 ns on the transistors and 68.7 ns on the model at tt), and its power-down gain reads 2.5 dB to 5.0 dB above the transistors' (-32.6 dB against -36.2 dB at tt), so it overstates the leakage of a signal through a powered-down corduo.
+The command bench `model` (`model/bench.py signal`) runs at every corner. It simulates the whole circuit, the gm stage (its three-port admittances in both states, its drain noise, a DC sweep of the gate at the quiescent output, and a short large-signal sweep at 2.44 GHz with each output carrying the swing that the tank gives) and the input match, all with the three drawn blocks extracted, fits the model's parameters to them with scipy, and then simulates the model. The cubic of the drain current comes from the DC sweep and its headroom term from the large-signal sweep, which brought the model's P1dB from 1.0 dB to 1.6 dB above the transistor record to within 0.3 dB of it. It prints `p1db_dbm` from a power sweep at 2.44 GHz in the 2.4 GHz state, `gain_error_db`, the larger of the band-centre gain differences against the transistors, and `fit_error_pct`, the worst fit error, which the project's row `model_fit` holds under 5%. At tt the model's S11 lies within 0.4 dB of the transistors' at both band centres. Where the match is deepest, -30.6 dB at 2.44 GHz at ff_hot, the two differ by 2.2 dB (model/corduo.lib). The command bench `model_wake` (`model/bench.py wake`) fits the model the same way, runs the transistor wake-up in the 2.4 GHz state and the power-down gain, fits the lag to the wake-up, and prints `transistor_wake_ns` and `model_wake_ns`, `transistor_gain_off_db` and `model_gain_off_db` beside each other. It runs apart from `model`, so that the planted faults aimed at the model's rows rerun the fit and the model's sweeps without the transistor wake-up, which takes most of the time. In the same CI run the model wakes within 0.5% of the transistors at every corner (81.8 ns on both at tt), and its power-down gain reads 2.3 dB to 4.7 dB above the transistors' (-32.7 dB against -36.2 dB at tt), so it overstates the leakage of a signal through a powered-down corduo.
 
 | record | command | result at tt |
 |---|---|---|
 | transistor P1dB, tt and ff_hot, with the model's beside it | `make p1db-record` | -14.95 dBm on the transistors, -14.75 dBm on the model (run on commit ba5d225; -15.59 and -15.32 dBm at ff_hot) |
-| 5.25 GHz blocker in the 2.4 GHz state | `make blocker` | 1 dB of desensitisation at -9.21 dBm on the model; the transistors lose 1.46 dB at -9.01 dBm |
-| isolation of the 5.2 GHz state split into the tank's selectivity, the gm ratio and the band droop, with the tank's loaded Q | `signoff sim records/corduo_records.toml isolation --corner CORNER --samples 0` | 13.92 dB, from 18.70 dB of selectivity at a loaded Q of 5.08, less 4.57 dB of gm ratio and 0.21 dB of droop |
+| 5.25 GHz blocker in the 2.4 GHz state | `make blocker` | 1 dB of desensitisation at -9.21 dBm on the model; the transistors lose 1.46 dB at -9.01 dBm (run on commit ba5d225) |
+| isolation of the 5.2 GHz state split into the tank's selectivity, the gm ratio and the band droop, with the tank's loaded Q | `signoff sim records/corduo_records.toml isolation --corner CORNER --samples 0` | 14.02 dB, from 18.76 dB of selectivity at a loaded Q of 5.11, less 4.54 dB of gm ratio and 0.20 dB of droop (run on commit 151000d) |
 
 In the make blocker run on commit ba5d225 the blocker sweep of 31 powers took 3.0 s of CPU on the model, and one transistor point of it 218 s. The records were run on commit ba5d225, before the bias mirror and the switch driver were drawn, with the core alone extracted and the mirror's earlier 5 um fingers, which gave 3.6% more core current. They have not been run again since.
 
@@ -165,8 +165,8 @@ Each planted fault is a patch under tests/faults/ that signoff applies to a copy
 | divider_head_without_via.patch | the switch driver's lower divider resistor drawn without the Via1 on its head, so it hangs open from sw_bias | LVS, `signoff/switch_driver.toml` |
 | driver_outputs_swapped.patch | the switch driver's sw_gate and sw_bias wired in the wrong order, so the bank stays off in the 2.4 GHz state | gain_2g4, transistors |
 | degeneration_to_pin_ground.patch | the n-side degeneration tied to the ground pin rather than vss_chip, a top-level slip that no block simulation sees | model_agreement, model against transistors |
-| copy_left_on_reference.patch | the vcas branch's sink left on iref in power-down, so it copies the reference and its diode's pull-up carries 50 uA from the pin | standby_current |
-| cascode_pulldown_inverted.patch | the vcas pull-down driven by enable rather than its inverse, so it holds the cascodes off whenever corduo should amplify | gain_2g4 |
+| copy_left_on_reference.patch | the vcas branch's sink left on iref in power-down, in the mirror's schematic and drawing alike, so it copies the reference and its diode's pull-up carries 50 uA from the pin | standby_current |
+| cascode_pulldown_inverted.patch | the vcas pull-down driven by enable rather than its inverse, in the mirror's schematic and drawing alike, so it holds the cascodes off whenever corduo should amplify | gain_2g4 |
 
 tap_resistor_narrow.patch, the centre-tap resistor a tenth as wide, is kept as a listed miss. With the headroom term fitted at 2.44 GHz the model's P1dB falls to -22.42 dBm at ff_hot on that slip, under the limit, but the model bench fails on the slipped circuit at ss_hot and ss_cold, so signoff does not count the slip as caught (the faults section of the CI run on commit 952f2e3). `signoff/pending` gives the reason.
 
