@@ -6,10 +6,10 @@ import os
 
 import gdstk
 
-from kit import (ACTIV, CONT, EXTBLOCK, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2,
-                 VIA1, VIA2, VIA3, Drawing, boxes, check_resistor, kit_cell, kit_library, label)
+from kit import (ACTIV, CONT, EXTBLOCK, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1,
+                 TOPMETAL2, VIA1, VIA2, VIA3, Drawing, boxes, check_resistor, kit_cell, kit_library, label)
 
-PSD, NWELL = (14, 0), (31, 0)
+PSD = (14, 0)
 
 # drawn units: kit device, width, length, fingers, as in the schematic
 UNITS = {
