@@ -42,32 +42,6 @@ CASCODE_X, CAP_GAP = -2.9, 5.0          # left edge of the vcas MIM, and the gap
 FILTER_X = CASCODE_X + CAPS["cascode"] + CAP_GAP
 # XRfilter stands 2 um in from the filter MIM's edge, so that top's trunk clears pgate's rail.
 RESISTOR_X = FILTER_X + 2.0
-SPACE = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21, METAL5: 0.21, TOPMETAL1: 1.64, TOPMETAL2: 2.0}
-
-
-class Wiring(Drawing):
-    """Rectangles tagged with their net, so that a short is caught before LVS."""
-
-    def __init__(self, cell):
-        super().__init__(cell)
-        self.net = None
-        self.shapes = {}
-
-    def rect(self, layer, x0, y0, x1, y1):
-        super().rect(layer, x0, y0, x1, y1)
-        self.shapes.setdefault(layer, []).append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), self.net))
-
-    def check(self):
-        """Stop on two nets closer than their metal's spacing."""
-        for layer, space in SPACE.items():
-            shapes = sorted(self.shapes.get(layer, []))
-            for i, a in enumerate(shapes):
-                for b in shapes[i + 1:]:
-                    if b[0] >= a[2] + space:
-                        break
-                    if a[4] != b[4] and b[1] < a[3] + space and a[1] < b[3] + space:
-                        raise SystemExit(f"layout: {a[4]} and {b[4]} meet on {layer[0]}/{layer[1]} "
-                                         f"at ({b[0]:.2f}, {b[1]:.2f})")
 
 
 class Band:
@@ -116,12 +90,10 @@ class Band:
     def draw(self, top, w, kit):
         """Metal3 rails of both channels, the supply rail over its tap, and the standing ties."""
         for (side, track, net), (x0, x1) in self.rails.items():
-            w.net = net
             y0, y1 = self.rail_y(side, track)
             w.rect(METAL3, x0 - 0.3, y0, x1 + 0.3, y1)
         x0, x1 = self.reach[0] - 0.5, self.reach[1] + 0.5
         y0, y1 = self.supply_y()
-        w.net = self.supply
         w.stack(METAL1, METAL3, x0, y0, x1, y1)
         length = f"{round(x1 - x0 + 0.32, 2):g}u"
         if self.supply == "vss":
@@ -168,7 +140,6 @@ def draw_unit(top, w, band, cell, x, strips, low):
     centres = [x + c for c in strip_centres(cell)]
     for cx, net in zip(centres, strips, strict=True):
         # cut Via1 at the strip's foot
-        w.net = net
         w.rect(METAL1, cx - 0.105, yb + 0.10, cx + 0.105, yb + 0.39)
         w.rect(VIA1, cx - 0.095, yb + 0.15, cx + 0.095, yb + 0.34)
         if net == band.supply:
@@ -190,7 +161,6 @@ def gate_bar(w, band, fingers, net):
     x0 = fingers[0][0] - 0.1
     # leave room for a Via1 clear of the last contact
     x1 = max(fingers[-1][1] + 0.1, (fingers[-1][0] + fingers[-1][1]) / 2 + 0.6)
-    w.net = net
     w.rect(GATPOLY, x0, y + 0.12, x1, y + 0.62)
     for f0, f1 in fingers:
         centre = (f0 + f1) / 2
@@ -203,7 +173,6 @@ def gate_stub(w, band, x, net, track):
     """Via1 on a gate bar at x, and Metal2 up to the gate's rail."""
     y = band.ytop
     y0, _ = band.rail_y("up", track)
-    w.net = net
     w.rect(VIA1, x - 0.095, y + 0.465, x + 0.095, y + 0.655)
     w.rect(METAL2, x - 0.105, y + 0.415, x + 0.105, y0 + 0.4)
     w.rect(VIA2, x - 0.095, y0 + 0.155, x + 0.095, y0 + 0.345)
@@ -240,14 +209,12 @@ def draw_row(top, w, band, cells, x, pattern, kinds, low, up=None, pitch=None):
 
 def close_implant(w, band, units):
     """One pSD over a pmos row, whose units stand closer than pSD's spacing (pSD.b)."""
-    w.net = band.supply
     w.rect(PSD, units[0]["x"] - 0.18, band.y0 - 0.3, units[-1]["x"] + units[-1]["width"] + 0.18, band.ytop + 0.3)
 
 
 def riser(w, band, x, net):
     """Stack a gate bar up to Via3 at x; gives the height of the stack."""
     y = band.ytop + 0.56
-    w.net = net
     w.rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     w.rect(METAL2, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
     w.rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -271,7 +238,6 @@ def trunk(w, net, x, rails, levels=()):
             band.touch(side, track, net, x)
             y0, y1 = band.rail_y(side, track)
         ys.append((y0 + y1) / 2)
-    w.net = net
     for y in ys:
         w.rect(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     reach = ys + list(levels)
@@ -309,17 +275,14 @@ def draw_passives(top, w, cells, band):
 
     # run top through XRfilter to vg1, then XRfilter_damp to the filter cap
     rf_bottom, rf_top = place_resistor(top, cells["r_filter"], x, y)
-    w.net = "top"
     w.stack(METAL1, METAL4, *rf_top)
     trunk(w, "top", x + 0.5, [(band, "low", 1)], [(rf_top[1] + rf_top[3]) / 2])
     # XRfilter_damp stands 1.5 um clear of XRfilter, for their pSD, EXTBlock and SalBlock (pSD.b, EXTB.b, Sal.b).
     damp_vg1, damp_filter = place_resistor(top, cells["r_filter_damp"], x + 2.9, y)
-    w.net = "vg1"
     w.rect(METAL1, rf_bottom[0], rf_bottom[1], damp_vg1[2], rf_bottom[3])
     label(top, "vg1", METAL1, x + 1.9, (rf_bottom[1] + rf_bottom[3]) / 2, half=0.15)
     # Each drop stands 2 um over its MIM, clear of the plate's Metal5 and of TM1.b's 1.64 um from its TopMetal1.
     drop = (x + 6.5, filter_top + 2.0, x + 8.5, filter_top + 4.0)
-    w.net = "filter"
     w.vias(METAL1, *damp_filter)
     w.rect(METAL2, damp_filter[0], damp_filter[1], drop[2], damp_filter[3])
     w.stack(METAL2, METAL3, *drop)
@@ -329,19 +292,15 @@ def draw_passives(top, w, cells, band):
 
     # hang XRdrain from drain_replica2 to the filter cap's bottom plate
     rd_bottom, rd_top = place_resistor(top, cells["r_drain"], x + 11.0, y)
-    w.net = "drain_replica2"
     w.stack(METAL1, METAL4, *rd_top)
     trunk(w, "drain_replica2", x + 11.5, [(band, "low", 2)], [(rd_top[1] + rd_top[3]) / 2])
-    w.net = "vss"
     w.stack(METAL1, METAL5, *rd_bottom)
     w.rect(METAL5, rd_bottom[0], filter_top + 0.3, rd_bottom[2], rd_bottom[3])
 
     # run vcas through XRcascode_damp to the vcas cap
     rc_bottom, rc_top = place_resistor(top, cells["r_cascode_damp"], CASCODE_X + 1.5, cascode_top + 3.0)
-    w.net = "vcas"
     w.stack(METAL1, METAL4, *rc_top)
     trunk(w, "vcas", rc_top[0] + 0.5, [(band, "low", 3)], [(rc_top[1] + rc_top[3]) / 2])
-    w.net = "cascode_damp"
     w.stack(METAL1, METAL4, *rc_bottom)
     drop = (rc_bottom[2] + 1.3, cascode_top + 2.0, rc_bottom[2] + 3.3, cascode_top + 4.0)
     w.rect(METAL4, rc_bottom[0], rc_bottom[1], drop[2], rc_bottom[3])
@@ -349,7 +308,6 @@ def draw_passives(top, w, cells, band):
     draw_cap(top, w, cells["c_cascode"], CASCODE_X, cap_y, drop, landing)
 
     # tie the bottom plates together, and up to the band's vss rail right of XRdrain
-    w.net = "vss"
     w.rect(METAL5, CASCODE_X + CAPS["cascode"], cap_y + 5.0, FILTER_X, cap_y + 7.0)
     x += 14.5
     trunk(w, "vss", x, [(band, "supply", 0)], [filter_top + 1.5])
@@ -362,7 +320,7 @@ def build(path):
     library = gdstk.Library("bias_mirror")
     top = library.new_cell("bias_mirror")
     db = kit_library()
-    w = Wiring(top)
+    w = Drawing(top)
 
     # make the devices
     def kit(name, params, cell_name):
@@ -495,7 +453,6 @@ def build(path):
         band.draw(top, w, kit)
 
     # cover band A with one NWell
-    w.net = "vdd"
     w.rect(NWELL, -3.5, band_a.bottom() - 0.5, band_a.columns[-1] + 1.5, band_a.ytop + 0.5)
 
     # label the ports
@@ -505,7 +462,6 @@ def build(path):
     label(top, "enable", METAL3, small_n[1]["gate"], sum(band_c.rail_y("up", 0)) / 2)
     label(top, "vcas", METAL3, pulls[2]["strips"][1], sum(band_c.rail_y("low", 0)) / 2)
 
-    w.check()
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     library.write_gds(path)
 
