@@ -49,5 +49,9 @@ def view(path, root="."):
     cells = drawn(path, root)
     if not cells:
         return "every block from its schematic"
-    names = cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
-    return f"{names} extracted"
+    return f"{words(cells)} extracted"
+
+
+def words(names):
+    """Names as a list in words, such as 'a, b and c'."""
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]

@@ -12,6 +12,10 @@ import time
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import configuration  # noqa: E402
+
 CONFIG = Path("signoff/corduo.toml")
 FOLDER = Path("build/crossings")
 NAME = "corduo_crossings"
@@ -143,8 +147,8 @@ def document_text(document, left_out, found, values, command, seconds):
     corners = [corner["name"] for corner in CORNERS]
     drawn = [cell["name"] for cell in document.get("cell", []) if cell.get("layout")]
     # signoff's values name the top level's view, so the drawn cells are read from the configuration
-    names = drawn[0] if len(drawn) == 1 else ", ".join(drawn[:-1]) + " and " + drawn[-1] if drawn else ""
-    view = (names + " drawn and extracted, the other blocks from their schematics") if drawn else "every block from its schematic"
+    view = (configuration.words(drawn) + " drawn and extracted, the other blocks from their schematics") if drawn \
+        else "every block from its schematic"
     lines = [
         "Corner crossings",
         "================",

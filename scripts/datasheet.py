@@ -21,7 +21,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from measure import MeasureError, gain  # noqa: E402
-from measure import ngspice, noise, provenance  # noqa: E402
+from measure import configuration, ngspice, noise, provenance  # noqa: E402
 from post_noise import read_run as read_noise_run  # noqa: E402
 
 # band edges, the other band's centre, and the rows of each state
@@ -108,13 +108,8 @@ def run_view(run):
     tools = {}
     for cell, tool in extracted:
         tools.setdefault(tool, []).append(cell)
-    drawn = " and ".join(f"{_names(cells)} extracted by {tool}" for tool, cells in tools.items())
+    drawn = " and ".join(f"{configuration.words(cells)} extracted by {tool}" for tool, cells in tools.items())
     return f"{drawn}, other blocks schematic"
-
-
-def _names(cells):
-    """Cell names as a list in words."""
-    return cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
 
 
 def run_conditions(run, corner):

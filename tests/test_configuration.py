@@ -43,3 +43,9 @@ def test_view_names_the_cells_drawn(tmp_path):
     assert configuration.view("one.toml", tmp_path) == "core extracted"
     assert configuration.drawn("three.toml", tmp_path) == ["core", "mirror", "driver"]
     assert configuration.view("three.toml", tmp_path) == "core, mirror and driver extracted"
+
+
+def test_words_lists_names():
+    print("listing names in words")
+    assert configuration.words(["core"]) == "core"
+    assert configuration.words(["core", "mirror"]) == "core and mirror"
