@@ -14,7 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import configuration  # noqa: E402
+from measure.configuration import words  # noqa: E402
 
 CONFIG = Path("signoff/corduo.toml")
 FOLDER = Path("build/crossings")
@@ -147,7 +147,7 @@ def document_text(document, left_out, found, values, command, seconds):
     corners = [corner["name"] for corner in CORNERS]
     drawn = [cell["name"] for cell in document.get("cell", []) if cell.get("layout")]
     # signoff's values name the top level's view, so the drawn cells are read from the configuration
-    view = (configuration.words(drawn) + " drawn and extracted, the other blocks from their schematics") if drawn \
+    view = (words(drawn) + " drawn and extracted, the other blocks from their schematics") if drawn \
         else "every block from its schematic"
     lines = [
         "Corner crossings",
