@@ -1076,7 +1076,7 @@ iterations within 1%. Device evaluation, not steps or the matrix, sets the time.
 25 um mirror's cost lower, at 7% in wake24 and 24% in bandswitch at tt (section "Fewer and wider
 fingers"). The pmos units are now single 50 um
 fingers and the nmos mirror has 10 um fingers, which leaves 57 transistors, and wake24 at ss_hot
-takes 174 s of CPU against 147 s for the view of e897071 (core alone extracted, the mirror's old
+takes 174 s of CPU against 147 s (``signoff sim`` on df01a68) for the view of e897071 (core alone extracted, the mirror's old
 schematic), the two side by side. The wider fingers cost 3.6% of core current and 0.2 dB of
 gain_2g4 at ss_hot (section "Drawing the bias mirror").
 

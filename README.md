@@ -135,7 +135,7 @@ Each of the three configurations ends SIGNOFF PASS in `.ci/run` on a clean clone
 
 The schematic had estimated 40 fF of wiring on each output and none on the switch nodes. Extraction with capacitance only (`signoff extract signoff/lna_core.toml lna_core`) finds 37.8 fF on each output (23.5 fF to vss, 9.3 fF to the cascode's source node, 2.75 fF to vcas, 2.0 fF to the switch nodes) and 5.6 to 5.9 fF on each switch node, of which 2.3 fF is the cmim's bottom plate over the substrate. The first drawing carried 67 fF on each output and 8.8 fF on each node, which put the 5.2 GHz state at 4.78 GHz. The design notes give the steps that re-centred it at 5.24 GHz. The layout fault is `tests/faults/riser_without_vias.patch`, a riser drawn without its TopVia2 cuts.
 
-`layout/bias_mirror.py` draws the mirror in bands. The pmos units stand in two rows of single 50 um fingers, each with a dummy at both ends: the feed row D F F F P F F F P F F F D, with the two diode units (P) among the nine feed units (F), and the vcas row D F P F F P F F P F F P F D, the vcas feed and its diode in the ratio of two to one. The reference, sink and vcas sink stand in one common-centroid row D R S C S R D of 10 um units, and the four replica devices side by side between dummies, with the replica cascode beside them. An ntap stands beside each end of each pmos row, and ptaps under the nmos rows, within the kit's latch-up distance. The pmos units are single 50 um fingers because Magic extracts each finger as a device that every bench simulates. With the 5 um fingers of the first drawing the mirror extracted to 271 transistors, and CI could not carry them. The wider fingers lower the core current by 3.6% and gain_2g4 at ss_hot by about 0.2 dB (design notes, "Fewer and wider fingers"). The extracted mirror moves the core current at tt by 11.7 nA against its schematic, because it adds capacitance only.
+`layout/bias_mirror.py` draws the mirror in bands. The pmos units stand in two rows of single 50 um fingers, each with a dummy at both ends: the feed row D F F F P F F F P F F F D, with the two diode units (P) among the nine feed units (F), and the vcas row D F P F F P F F P F F P F D, the vcas feed and its diode in the ratio of two to one. The reference, sink and vcas sink stand in one common-centroid row D R S C S R D of 10 um units, and the four replica devices side by side between dummies, with the replica cascode beside them. An ntap stands beside each end of each pmos row, and ptaps under the nmos rows, within the kit's latch-up distance. The pmos units are single 50 um fingers because Magic extracts each finger as a device that every bench simulates. With the 5 um fingers of the first drawing the mirror extracted to 271 transistors (`signoff extract` of the drawing on 47ff663), and CI could not carry them. The wider fingers lower the core current by 3.6% and gain_2g4 at ss_hot by about 0.2 dB (design notes, "Fewer and wider fingers"). The extracted mirror moves the core current at tt by 11.7 nA against its schematic, because it adds capacitance only (an operating-point deck run by `signoff sim` at tt on 92e2976, design notes).
 
 `layout/switch_driver.py` draws the driver's fifteen logic devices in an nmos row over the vss rail and a pmos row in one NWell under the vdd rail, wired through ten Metal3 tracks between them, with sw_gate and sw_bias on 1 um tracks. The divider's two rhigh resistors lie side by side in one orientation between two dummy rhigh, so that their ratio, which sets sw_bias at half the supply, holds under a gradient. XRdelay and XCdelay stand beside them.
 
@@ -217,7 +217,7 @@ Every bench drives rf_p and rf_n from two anti-phase 50 ohm sources (a bench bal
 | model | p1db_dbm, gain_error_db, fit_error_pct, from the blocks' fit and the model's own runs | 28 s | 10 |
 | model_wake | the wake-up and off-state gain of transistors and model, from the blocks' fit, the lag's fit and the model's own runs | 1 min 26 s | 10 |
 
-The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner ss_hot --samples 0` on this machine, four benches running side by side, on commit f95de23 with lna_core, bias_mirror and switch_driver drawn and extracted. wake_signal was timed again on commit 8e4e81a, beside the faults section of a sign-off run, after its run was shortened and given KLU. Every one is under its `minutes`, each run's time limit in signoff/corduo.toml. bandswitch, offbias, wake24, wake52 and wake_signal solve with KLU, which took 11% to 53% off their runs with the same figures, and 15% off wake_signal's at ss_hot once the three blocks were extracted. stability keeps the default solver, because with KLU its operating point failed at ss_cold, and so do the noise benches, whose .noise KLU breaks. Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic. Drawing the bias mirror and the switch driver turned their 45 schematic devices into 79 extracted transistors, 349 in the whole circuit, which costs about 18% in each transient (wake24 at ss_hot, against the view before they were drawn, the two side by side). Three benches were shortened to pay for it, without a figure that needs what was cut: the ring-down takes 10 ps steps and kicks 40 ns apart, the off-state tone run starts from the settled 2.4 GHz state rather than a supply ramp, and the wake-signal run powers down 150 ns after enable and stops 10 ns later, where the switch has closed. With these, the CPU times above add up to 1611 s, against 1722 s for the same benches with the core alone extracted, timed under a different load (design notes, "Every row with three drawn blocks").
+The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner ss_hot --samples 0` on this machine, four benches running side by side, on commit f95de23 with lna_core, bias_mirror and switch_driver drawn and extracted. wake_signal was timed again on commit 8e4e81a, beside the faults section of a sign-off run, after its run was shortened and given KLU. Every one is under its `minutes`, each run's time limit in signoff/corduo.toml. bandswitch, offbias, wake24, wake52 and wake_signal solve with KLU, which took 11% to 53% off their runs with the same figures, and 15% off wake_signal's at ss_hot once the three blocks were extracted. stability keeps the default solver, because with KLU its operating point failed at ss_cold, and so do the noise benches, whose .noise KLU breaks. Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic. Drawing the bias mirror and the switch driver turned their 45 schematic devices into 79 extracted transistors, 349 in the whole circuit, which costs about 18% in each transient (wake24 at ss_hot by `signoff sim` on df01a68, 174 s of CPU against 147 s for the view before they were drawn, the two side by side). Three benches were shortened to pay for it, without a figure that needs what was cut: the ring-down takes 10 ps steps and kicks 40 ns apart, the off-state tone run starts from the settled 2.4 GHz state rather than a supply ramp, and the wake-signal run powers down 150 ns after enable and stops 10 ns later, where the switch has closed. With these, the CPU times above add up to 1611 s, against 1722 s for the same benches with the core alone extracted, timed under a different load (design notes, "Every row with three drawn blocks").
 
 The bandswitch run is void when the residual of its tone fit comes within 20 dB of the smaller tone, and a state still drifting by more than 0.1 dB reads its whole length as its settling time. The stability run voids its ring-down figure and counts the response when any response to a kick was not quiet before the kick, or does not fall over each of the last two 10 ns windows while above its floor.
 
