@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Vband band_drive 0 dc {vdd}
 Rband band_drive band_sel 50
 Venable enable 0 dc {vdd}
-Xdriver band_sel enable sw_gate sw_bias vdd 0 switch_driver
+Xdriver band_sel enable sw_gate sw_bias trap_gate trap_bias vdd 0 switch_driver
 
 .control
 set num_threads=1

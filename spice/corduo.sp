@@ -2,7 +2,7 @@
 
 * lumped inductors outside the core
 * The model bench reads these two values too.
-.param degeneration_l=0.28n tank_l=2.5n tank_k=0.5
+.param degeneration_l=0.28n tank_l=2.5n tank_k=0.5 trap_l=8n trap_k=0.5
 
 .subckt corduo rf_p rf_n out_p out_n band_sel enable iref vdd vss
 * package wires
@@ -18,14 +18,17 @@ Xdegeneration_p source_p vss_chip ind_q10 l={degeneration_l}  ; 0.28 nH, sets th
 Xdegeneration_n source_n vss_chip ind_q10 l={degeneration_l}  ; as Xdegeneration_p
 
 * core and tank
-Xcore gate_p gate_n source_p source_n out_p out_n vcas sw_gate sw_bias vss_chip lna_core
+Xcore gate_p gate_n source_p source_n out_p out_n trap_p trap_n vcas sw_gate sw_bias trap_gate trap_bias vss_chip lna_core
 Xtank out_p tap out_n tank_q10 l={tank_l} k={tank_k}
+
+* trap inductors, beside the tank
+Xtrap out_p trap_p out_n trap_n pair_q10 l={trap_l} k={trap_k}  ; 8 nH a side, the least 5.25 GHz gain it costs for about 8 dB of notch
 * The centre tap carries no differential current, so its resistor damps the common mode alone.
 * It keeps the common-mode K near 4.5 GHz above 1.2 with the low-loss inductors, for a 70 mV drop at 9.3 mA.
 XRtap tap vdd_chip vss_chip rppd w=36.7u l=0.8u b=0               ; 7.5 ohm, K 1.24 at ff, 1.32 V, -40 C against 1.15 with 5 ohm
 
 * band switching and bias
-Xdriver band_sel enable sw_gate sw_bias vdd_chip vss_chip switch_driver
+Xdriver band_sel enable sw_gate sw_bias trap_gate trap_bias vdd_chip vss_chip switch_driver
 Xbias iref enable vg1 vcas vdd_chip vss_chip bias_mirror
 
 * supply decoupling

@@ -46,3 +46,21 @@ Rextra_n y_n tap {inductor_variant == 1 ? low_extra_r_per_henry * l : 1e6}
 Rshunt_p out_p tap {inductor_variant == 1 ? low_shunt_per_henry * l : shunt_per_henry * l}
 Rshunt_n out_n tap {inductor_variant == 1 ? low_shunt_per_henry * l : shunt_per_henry * l}
 .ends
+
+* Coupled pair of lumped inductors
+* Two separate windings of self inductance l / (1 + k) coupled by k, so the differential
+* inductance is l a side. The loss of each is fitted at the differential inductance.
+.subckt pair_q10 a_p b_p a_n b_n l=8n k=0.5
+Lhalf_p a_p x_p {l / (1 + k)}
+Lhalf_n x_n a_n {l / (1 + k)}
+* wind both the same way round, so differential current aids
+Kpair Lhalf_p Lhalf_n {k}
+Rseries_p x_p y_p {inductor_variant == 1 ? low_series_per_henry * l : series_per_henry * l}
+Rseries_n y_n x_n {inductor_variant == 1 ? low_series_per_henry * l : series_per_henry * l}
+Lextra_p y_p b_p {inductor_variant == 1 ? low_extra_per_henry * l : 1e-18}
+Rextra_p y_p b_p {inductor_variant == 1 ? low_extra_r_per_henry * l : 1e6}
+Lextra_n b_n y_n {inductor_variant == 1 ? low_extra_per_henry * l : 1e-18}
+Rextra_n b_n y_n {inductor_variant == 1 ? low_extra_r_per_henry * l : 1e6}
+Rshunt_p a_p b_p {inductor_variant == 1 ? low_shunt_per_henry * l : shunt_per_henry * l}
+Rshunt_n a_n b_n {inductor_variant == 1 ? low_shunt_per_henry * l : shunt_per_henry * l}
+.ends

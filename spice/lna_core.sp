@@ -1,6 +1,6 @@
 * LNA core with the switched tank bank
 
-.subckt lna_core gate_p gate_n source_p source_n out_p out_n vcas sw_gate sw_bias vss
+.subckt lna_core gate_p gate_n source_p source_n out_p out_n trap_p trap_n vcas sw_gate sw_bias trap_gate trap_bias vss
 * input pair
 XM1A drain_p gate_p source_p vss sg13_lv_nmos w=320u l=0.13u ng=80 ad=60.8p as=62p pd=350.4u ps=359u   ; gm/ID 11.6 at 4.7 mA, sets the 50 ohm real part with Ls; ten times the bias replica
 XM1B drain_n gate_n source_n vss sg13_lv_nmos w=320u l=0.13u ng=80 ad=60.8p as=62p pd=350.4u ps=359u   ; as XM1A
@@ -18,6 +18,14 @@ Xunit5 out_p out_n unit5_node_a unit5_node_b unit5_gate sw_gate sw_bias vss swit
 Xunit6 out_p out_n unit6_node_a unit6_node_b unit6_gate sw_gate sw_bias vss switch_unit
 Xunit7 out_p out_n unit7_node_a unit7_node_b unit7_gate sw_gate sw_bias vss switch_unit
 Xunit8 out_p out_n unit8_node_a unit8_node_b unit8_gate sw_gate sw_bias vss switch_unit
+
+* fixed capacitance of the 5.2 GHz state
+* The trap's inductors sit in parallel with the tank at 5.25 GHz, so the tank needs more capacitance there.
+XCfixed_p out_p vss cap_cmim w=9.9u l=9.9u      ; 150 fF, retunes the 5.2 GHz state for the trap
+XCfixed_n out_n vss cap_cmim w=9.9u l=9.9u      ; as XCfixed_p
+
+* cross-band trap, one more row of the bank
+Xtrap trap_p trap_n trap_node_a trap_node_b trap_switch_gate trap_gate trap_bias vss trap_unit
 
 * dummy units at the ends of the bank
 * Every port is tied to vss, so they carry no signal and only give the end units drawn neighbours.
@@ -43,4 +51,20 @@ XRgate sw_gate gate vss rhigh w=0.5u l=11u b=0         ; 36 kohm, 23 times the g
 * They replace a lossy trim cmim, whose capacitance held the extracted 5.25 GHz state low.
 XRa sw_bias node_a vss rhigh w=0.5u l=12.2u b=0        ; 40 kohm
 XRb sw_bias node_b vss rhigh w=0.5u l=12.2u b=0        ; as XRa
+.ends
+
+.subckt trap_unit trap_p trap_n node_a node_b gate trap_gate trap_bias vss
+* series capacitors
+* Tuned with the 8 nH trap inductors to 2.36 GHz rather than 2.44 GHz, because the cmim corners
+* move the notch by 5% either way and a notch above 2.44 GHz cancels part of the tank inductance.
+XCa trap_p node_a cap_cmim w=19.4u l=19.4u      ; 0.57 pF, series resonant with 8 nH at 2.36 GHz
+XCb trap_n node_b cap_cmim w=19.4u l=19.4u      ; as XCa
+
+* switch at the virtual ground
+XM node_a gate node_b vss sg13_lv_nmos w=110u l=0.13u ng=40     ; Ron 6 ohm, about 1 dB of the notch against a 1 ohm switch
+
+* bias resistors
+XRgate trap_gate gate vss rhigh w=0.5u l=11u b=0    ; 36 kohm, as the bank's gates
+XRa trap_bias node_a vss rhigh w=0.5u l=6.1u b=0    ; 20 kohm, each node carries about 0.6 pF, so 40 kohm would be too slow
+XRb trap_bias node_b vss rhigh w=0.5u l=6.1u b=0    ; as XRa
 .ends

@@ -13,7 +13,7 @@ Iref vdd iref 100u
 Vband band_sel 0 dc 0
 Venable enable vdd 0
 Xbias iref enable vg1 vcas vdd 0 bias_mirror
-Xdriver band_sel enable sw_gate sw_bias vdd 0 switch_driver
+Xdriver band_sel enable sw_gate sw_bias trap_gate trap_bias vdd 0 switch_driver
 Xcore gate_p gate_n 0 0 out_p out_n vcas sw_gate sw_bias 0 lna_core
 Vgate_p gate_p vg1 dc 0 ac 1
 Vgate_n gate_n vg1 dc 0
