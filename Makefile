@@ -170,7 +170,7 @@ p1db-record: layout model
 	done; wait
 	$(PYTHON) records/record_p1db.py build/records $(P1DB_CORNERS)
 
-# 5.2 GHz blocker record in the 2.4 GHz state at tt: the model's sweep, one transistor point
+# blocker records at tt, each state under the other band's tone: the model's sweep, one transistor point
 # The command times include signoff's extraction of the drawn blocks.
 BLOCKER_OUT := build/records
 BLOCKER_RUNS := records/corduo_records.toml --corner tt --samples 0
@@ -181,9 +181,16 @@ blocker: layout model
 	  signoff sim $(BLOCKER_RUNS) blocker --out $(BLOCKER_OUT)/blocker_tt
 	/usr/bin/time -f "%U %S" -o $(BLOCKER_OUT)/blocker_spot.cpu \
 	  signoff sim $(BLOCKER_RUNS) blocker_spot --out $(BLOCKER_OUT)/blocker_spot_tt
-	PYTHONPATH=. $(PYTHON) records/blocker_summary.py \
+	PYTHONPATH=. $(PYTHON) records/blocker_summary.py --state low \
 	  $(BLOCKER_OUT)/blocker_tt/spec/blocker/tt $(BLOCKER_OUT)/blocker_spot_tt/spec/blocker_spot/tt \
 	  --model-cpu $(BLOCKER_OUT)/blocker_model.cpu --spot-cpu $(BLOCKER_OUT)/blocker_spot.cpu --out $(BLOCKER_OUT)
+	/usr/bin/time -f "%U %S" -o $(BLOCKER_OUT)/blocker_5g2_model.cpu \
+	  signoff sim $(BLOCKER_RUNS) blocker_5g2 --out $(BLOCKER_OUT)/blocker_5g2_tt
+	/usr/bin/time -f "%U %S" -o $(BLOCKER_OUT)/blocker_5g2_spot.cpu \
+	  signoff sim $(BLOCKER_RUNS) blocker_spot_5g2 --out $(BLOCKER_OUT)/blocker_spot_5g2_tt
+	PYTHONPATH=. $(PYTHON) records/blocker_summary.py --state high \
+	  $(BLOCKER_OUT)/blocker_5g2_tt/spec/blocker_5g2/tt $(BLOCKER_OUT)/blocker_spot_5g2_tt/spec/blocker_spot_5g2/tt \
+	  --model-cpu $(BLOCKER_OUT)/blocker_5g2_model.cpu --spot-cpu $(BLOCKER_OUT)/blocker_5g2_spot.cpu --out $(BLOCKER_OUT)
 
 clean:
 	rm -rf build

@@ -19,6 +19,9 @@ OSDI = ROOT / "build" / "model" / "corduo.osdi"
 CENTRE_LOW = 2.44e9
 CENTRE_HIGH = 5.25e9
 
+# bands of the isolation that the bench prints for model and transistors, Hz
+BANDS = {"low": (2.40e9, 2.48e9), "high": (5.15e9, 5.35e9)}
+
 # fitted range of the DC sweep of the gate at the quiescent output
 SWING_LIMIT = 0.15
 
@@ -140,6 +143,21 @@ def admittances(folder):
             # a source's current flows out of the circuit at its plus node; each side sees 0.5 V
             columns.append([-vectors[name] / 0.5 for name in names])
         measured[state] = np.array(columns).transpose(2, 1, 0)
+    return frequency, measured
+
+
+def trap_admittances(folder):
+    """Admittance of one side's trap port in each state, the trap port alone driven."""
+    measured = {}
+    frequency = None
+    for state in fit.STATES:
+        scale, vectors = ngspice.read_table(folder / f"{fit.TRAP_PORT}_{state}.txt", ["i(vtrap_p)"])
+        if frequency is None:
+            frequency = scale
+        elif scale.shape != frequency.shape or not np.allclose(scale, frequency):
+            raise MeasureError(f"{fit.TRAP_PORT}_{state}.txt: frequencies differ from the other state")
+        # a source's current flows out of the circuit at its plus node; each side sees 0.5 V
+        measured[state] = -vectors["i(vtrap_p)"] / 0.5
     return frequency, measured
 
 
@@ -365,7 +383,7 @@ def fit_corner(folder):
     run_deck(folder, "circuit.sp", ["quiescent.txt", "ac_low.txt", "ac_high.txt"])
     quiescent = ngspice.read_printed(folder / "quiescent.txt",
                              ["out_quiescent", "gate_source", "supply_current", "reference_voltage",
-                              "degeneration_l", "tank_l"])
+                              "degeneration_l", "tank_l", "trap_l"])
     (folder / "quiescent.spice").write_text(f".param out_quiescent={quiescent['out_quiescent']:.6g}\n")
 
     # blocks
@@ -373,7 +391,7 @@ def fit_corner(folder):
     ratio = swing_ratio(folder)
     steps = large_signal_steps(ratio, quiescent["out_quiescent"])
     write_large_signal(folder, steps, np.angle(ratio))
-    run_deck(folder, "gm_stage.sp", [f"{p}_{s}.txt" for p in fit.PORTS for s in fit.STATES]
+    run_deck(folder, "gm_stage.sp", [f"{p}_{s}.txt" for p in fit.PORTS + (fit.TRAP_PORT,) for s in fit.STATES]
              + ["dc_sweep.txt", "large_signal.txt"])
     run_deck(folder, "gm_noise.sp", ["noise.txt"])
     run_deck(folder, "input_match.sp", ["match_rf.txt", "match_gate.txt"])
@@ -392,9 +410,10 @@ def fit_corner(folder):
     drain, headroom_error = fit.fit_headroom(cubic, quiescent["out_quiescent"], paths, gate[2:], out[2:], rest)
     match_frequency, match_measured = match_admittances(folder)
     match, match_error = fit.fit_match(match_frequency, match_measured)
+    trap, trap_error = fit.fit_trap(*trap_admittances(folder))
     # A poor fit is printed, not refused, so that the model's row judges it.
     errors = {"gm_stage": device_error, "input_match": match_error, "drain_current": cubic_error,
-              "large_signal": headroom_error}
+              "large_signal": headroom_error, "trap": trap_error}
     for name, error in errors.items():
         log(f"{name.replace('_', ' ')} fitted within {100 * error:.2f}%")
         print(f"fit_error_{name}_pct = {100 * error:.3f}")
@@ -412,6 +431,7 @@ def fit_corner(folder):
         gate_r=device.gate_r, gate_source_c=device.gate_source_c, gate_drain_c=device.gate_drain_c,
         cascode_tau=device.cascode_tau, feedback_c=device.feedback_c, body_gm=device.body_gm,
         stack_g=device.stack_g, stack_c=device.stack_c, source_c=device.source_c, feedback_r=device.feedback_r,
+        output_c=device.output_c,
         degeneration_l=quiescent["degeneration_l"],
         quiescent_current=drain.quiescent_current, g1=drain.g1, g2=drain.g2, g3=drain.g3,
         out_quiescent=drain.out_quiescent, out_slope=drain.out_slope, knee_offset=drain.knee_offset,
@@ -419,6 +439,8 @@ def fit_corner(folder):
         low_shunt_g=device.shunt_g["low"], low_bank_r=device.bank_r["low"], low_bank_c=device.bank_c["low"],
         high_shunt_g=device.shunt_g["high"], high_bank_r=device.bank_r["high"], high_bank_c=device.bank_c["high"],
         tank_l=quiescent["tank_l"],
+        trap_l=quiescent["trap_l"], low_trap_r=trap["low"][0], low_trap_c=trap["low"][1],
+        high_trap_r=trap["high"][0], high_trap_c=trap["high"][1],
         supply_current=quiescent["supply_current"],
         reference_r=quiescent["reference_voltage"] / 100e-6,
         mid_g=fit.MID_G,
@@ -477,6 +499,11 @@ def signal(folder):
         transistor = gain.at_frequency(frequency, transistor_gain, centre)
         modelled = gain.at_frequency(frequency, model_gain, centre)
         band = "2g4" if state == "low" else "5g2"
+        other = CENTRE_HIGH if state == "low" else CENTRE_LOW
+        low, high = BANDS[state]
+        for name, curve in (("transistor", transistor_gain), ("model", model_gain)):
+            isolation = gain.band_min(frequency, curve, low, high) - gain.at_frequency(frequency, curve, other)
+            print(f"{name}_isolation_{band}_db = {isolation:.4f}")
         print(f"transistor_gain_{band}_db = {transistor:.4f}")
         print(f"model_gain_{band}_db = {modelled:.4f}")
         print(f"transistor_s11_{band}_db = {gain.at_frequency(frequency, transistor_s11, centre):.4f}")

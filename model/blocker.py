@@ -2,30 +2,56 @@
 
 import os
 import resource
+import sys
+from dataclasses import dataclass
 
 import numpy as np
 
 from measure import MeasureError, checks, compression, ngspice, post, tones
 from model import bench
 
-# small tone and blocker, Hz and dBm
-SIGNAL_FREQUENCY = bench.CENTRE_LOW
-BLOCKER_FREQUENCY = bench.CENTRE_HIGH
-SIGNAL_DBM = -40.0
-BLOCKER_DBM = np.arange(-35.0, -4.99, 1.0)
 
-# mixing products and blocker harmonics, fitted with the two tones
-# The 2.81 GHz product lies 0.37 GHz from the small tone, so a 4 ns window left to two tones would
-# lend it a share of the small tone's amplitude. The blocker's harmonics are fitted too, because
-# past -10 dBm they outgrow the residual that the void rule allows.
-PRODUCTS = [
-    BLOCKER_FREQUENCY - SIGNAL_FREQUENCY,
-    abs(2 * SIGNAL_FREQUENCY - BLOCKER_FREQUENCY),
-    BLOCKER_FREQUENCY + SIGNAL_FREQUENCY,
-    2 * BLOCKER_FREQUENCY - SIGNAL_FREQUENCY,
-]
-HARMONICS = [2 * BLOCKER_FREQUENCY, 3 * BLOCKER_FREQUENCY]
-FITTED = [SIGNAL_FREQUENCY, BLOCKER_FREQUENCY] + PRODUCTS + HARMONICS
+@dataclass(frozen=True)
+class Direction:
+    """One direction of the record: the state the amplifier is in and the two tones, Hz and dBm."""
+    state: str
+    label: str
+    band_level: float
+    signal_frequency: float
+    blocker_frequency: float
+    blocker_dbm: tuple
+    record: str
+
+    @property
+    def fitted(self):
+        """The small tone, the blocker, their mixing products and the blocker's harmonics.
+
+        The product 2 x 2.44 - 5.25 GHz or 2 x 2.44 GHz lies 0.37 GHz from the small tone, so a
+        4 ns window left to two tones would lend it a share of the small tone's amplitude. The
+        blocker's harmonics are fitted too, because past -10 dBm they outgrow the residual that the
+        void rule allows.
+        """
+        signal, blocker = self.signal_frequency, self.blocker_frequency
+        products = [abs(blocker - signal), abs(2 * signal - blocker), blocker + signal, abs(2 * blocker - signal)]
+        return [signal, blocker] + products + [2 * blocker, 3 * blocker]
+
+
+# band_level is band_sel as a share of the supply: low selects 2.4 GHz
+# The 2.44 GHz blocker stops at -11 dBm, because past it the model's output carries products
+# that leave the small tone's fit void.
+DIRECTIONS = {
+    "low": Direction("low", "2.4 GHz state", 0.0, bench.CENTRE_LOW, bench.CENTRE_HIGH,
+                     tuple(np.arange(-35.0, -4.99, 1.0)), "blocker.txt"),
+    "high": Direction("high", "5.2 GHz state", 1.0, bench.CENTRE_HIGH, bench.CENTRE_LOW,
+                      tuple(np.arange(-35.0, -10.99, 1.0)), "blocker_5g2.txt"),
+}
+
+# small tone and the 2.4 GHz state's tones, Hz and dBm
+SIGNAL_DBM = -40.0
+SIGNAL_FREQUENCY = DIRECTIONS["low"].signal_frequency
+BLOCKER_FREQUENCY = DIRECTIONS["low"].blocker_frequency
+BLOCKER_DBM = np.array(DIRECTIONS["low"].blocker_dbm)
+FITTED = DIRECTIONS["low"].fitted
 
 # steps: the first without a blocker, then one per blocker power
 STEP_SECONDS = 12e-9
@@ -39,8 +65,6 @@ POINTS_PER_PERIOD = 24
 # a fit whose residual comes within this of the small tone is void, dB
 RESIDUAL_MARGIN_DB = 20.0
 
-RECORD = "blocker.txt"
-
 
 def log(message):
     print(f"blocker: {message}", flush=True)
@@ -52,13 +76,15 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def write_drive(folder, powers):
+def write_drive(folder, powers, direction=DIRECTIONS["low"]):
     """Blocker EMF against time: no blocker in the first step, then one step per power."""
     amplitudes = [0.0] + [compression.peak_emf(power) for power in powers]
     pwl = bench.staircase(amplitudes, STEP_SECONDS)
-    step = 1 / (max(FITTED) * POINTS_PER_PERIOD)
+    step = 1 / (max(direction.fitted) * POINTS_PER_PERIOD)
     lines = [
-        f".param signal_frequency={SIGNAL_FREQUENCY:.6g} blocker_frequency={BLOCKER_FREQUENCY:.6g}",
+        f".param band_level={direction.band_level:g}",
+        f".param signal_frequency={direction.signal_frequency:.6g} "
+        f"blocker_frequency={direction.blocker_frequency:.6g}",
         f".param signal_peak={compression.peak_emf(SIGNAL_DBM):.6g}",
         f".param step_time={step:.6g} stop_time={len(amplitudes) * STEP_SECONDS:.6g}",
         f"Vblocker blocker 0 pwl({pwl})",
@@ -125,7 +151,17 @@ def write_record(path, powers, drops, comments):
     path.write_text("\n".join(lines) + "\n")
 
 
+def direction_of(arguments):
+    """The direction that the command's one argument names, low or high."""
+    if len(arguments) != 1 or arguments[0] not in DIRECTIONS:
+        raise MeasureError(f"expected one argument, the amplifier's state ({' or '.join(DIRECTIONS)}), "
+                           f"got {' '.join(arguments) or 'none'}")
+    return DIRECTIONS[arguments[0]]
+
+
 def main():
+    direction = direction_of(sys.argv[1:])
+    powers = np.array(direction.blocker_dbm)
     folder = bench.run_folder()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
 
@@ -135,9 +171,10 @@ def main():
     fit_cpu = child_cpu_seconds() - start_cpu
 
     # run the model's sweep
-    log(f"running the model: {SIGNAL_DBM:g} dBm at {SIGNAL_FREQUENCY / 1e9:g} GHz, "
-        f"blocker at {BLOCKER_FREQUENCY / 1e9:g} GHz from {BLOCKER_DBM[0]:g} to {BLOCKER_DBM[-1]:g} dBm")
-    write_drive(folder, BLOCKER_DBM)
+    log(f"running the model in the {direction.label}: {SIGNAL_DBM:g} dBm at "
+        f"{direction.signal_frequency / 1e9:g} GHz, blocker at {direction.blocker_frequency / 1e9:g} GHz "
+        f"from {powers[0]:g} to {powers[-1]:g} dBm")
+    write_drive(folder, powers, direction)
     start_cpu = child_cpu_seconds()
     bench.run_deck(folder, "model_blocker.sp", ["blocker_sweep.txt"])
     model_cpu = child_cpu_seconds() - start_cpu
@@ -147,25 +184,26 @@ def main():
     time, vectors = ngspice.read_table(folder / "blocker_sweep.txt", names)
     output = vectors["v(out_p)"] - vectors["v(out_n)"]
     emf = vectors["v(emf_p)"] - vectors["v(emf_n)"]
-    windows = step_windows(BLOCKER_DBM.size + 1)
+    windows = step_windows(powers.size + 1)
     if time[-1] < windows[-1][1] * (1 - 1e-9):
         raise MeasureError(f"the sweep ends at {time[-1]:.4g} s, before its last step")
-    gains = np.array([signal_gain_db(time, emf, output, start, stop) for start, stop in windows])
+    gains = np.array([signal_gain_db(time, emf, output, start, stop, direction.fitted)
+                      for start, stop in windows])
     swings = np.array([peak_in_window(time, vectors["gate_source_p"], start, stop) for start, stop in windows])
     drops = gains[0] - gains[1:]
-    for power, drop, swing in zip(BLOCKER_DBM, drops, swings[1:]):
+    for power, drop, swing in zip(powers, drops, swings[1:]):
         log(f"blocker {power:6.1f} dBm: gain drop {drop:7.4f} dB, gate-source peak {swing:.4f} V")
 
     # record and figures
-    write_record(folder / RECORD, BLOCKER_DBM, drops, [
-        f"corduo model at {corner}, 2.4 GHz state: {SIGNAL_DBM:g} dBm at {SIGNAL_FREQUENCY / 1e9:g} GHz "
-        f"under a blocker at {BLOCKER_FREQUENCY / 1e9:g} GHz",
+    write_record(folder / direction.record, powers, drops, [
+        f"corduo model at {corner}, {direction.label}: {SIGNAL_DBM:g} dBm at "
+        f"{direction.signal_frequency / 1e9:g} GHz under a blocker at {direction.blocker_frequency / 1e9:g} GHz",
         f"small-signal gain {gains[0]:.4f} dB, without the blocker",
         "written by model/blocker.py",
         "blocker power (dBm), drop of the small tone's gain (dB)",
     ])
-    desense = desense_power(BLOCKER_DBM, gains)
-    swing_at_desense = float(np.interp(desense, BLOCKER_DBM, swings[1:]))
+    desense = desense_power(powers, gains)
+    swing_at_desense = float(np.interp(desense, powers, swings[1:]))
     if swings.max() > bench.SWING_LIMIT:
         log(f"the gate-source swing reaches {swings.max():.3f} V, past the {bench.SWING_LIMIT} V "
             f"of the model's fitted DC sweep")

@@ -22,6 +22,7 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, enable, iref, vdd, vss);
   electrical inner_p, inner_n, source_p, source_n, mid_p, mid_n, bank_p, bank_n;
   electrical bond_x_p, bond_x_n, lg1_x_p, lg1_x_n, lg2_x_p, lg2_x_n;
   electrical ls_x_p, ls_x_n, tank_x_p, tank_x_n, feedback_x_p, feedback_x_n;
+  electrical trap_x_p, trap_x_n, trap_p, trap_n, trap_node_p, trap_node_n;
 
   // inductor loss, Q of 10 at both band centres
   parameter real band_low = 2.44e9;
@@ -63,7 +64,9 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, enable, iref, vdd, vss);
   parameter real drain_noise = 0 from [0:inf);
 
   // output of the core per side and state, fitted to its output admittance
-  // shunt conductance, and a series resistance and capacitance for the bank
+  // a fixed capacitance, and per state a shunt conductance and a series resistance and
+  // capacitance for the bank
+  parameter real output_c = 0 from [0:inf);
   parameter real low_shunt_g = 0.2e-3 from [0:inf);
   parameter real low_bank_r = 3 from [0:inf);
   parameter real low_bank_c = 1.46e-12 from (0:inf);
@@ -73,6 +76,14 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, enable, iref, vdd, vss);
 
   // tank inductance of one side in the differential mode
   parameter real tank_l = 2.5e-9 from (0:inf);
+
+  // cross-band trap of one side: its inductor, then a series resistance and capacitance to the
+  // virtual ground, fitted to the core's trap port when open (low) and closed (high)
+  parameter real trap_l = 8e-9 from (0:inf);
+  parameter real low_trap_r = 100 from [0:inf);
+  parameter real low_trap_c = 70e-15 from (0:inf);
+  parameter real high_trap_r = 3 from [0:inf);
+  parameter real high_trap_c = 0.57e-12 from (0:inf);
 
   // supply and reference
   parameter real supply_current = 10e-3 from [0:inf);
@@ -85,7 +96,7 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, enable, iref, vdd, vss);
 
   real series_per_henry, shunt_per_henry, cascode_g, mid_c;
   real enabled, on;
-  real high, shunt_g, bank_r, bank_c;
+  real select, high, shunt_g, bank_r, bank_c, closed, trap_r, trap_c;
   real u_p, u_n, headroom_p, headroom_n, current_p, current_n, headroom_slope;
 
   // slope of the headroom term against the output at the quiescent point, per volt
@@ -121,10 +132,16 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, enable, iref, vdd, vss);
     on = V(lag, vss);
 
     // select the band smoothly, and hold the 2.4 GHz state in power-down as the switch driver does
-    high = enabled * 0.5 * (1 + tanh((V(band_sel, vss) - 0.5 * V(vdd, vss)) / 0.03));
+    select = 0.5 * (1 + tanh((V(band_sel, vss) - 0.5 * V(vdd, vss)) / 0.03));
+    high = enabled * select;
     shunt_g = low_shunt_g + high * (high_shunt_g - low_shunt_g);
     bank_r = low_bank_r + high * (high_bank_r - low_bank_r);
     bank_c = low_bank_c + high * (high_bank_c - low_bank_c);
+
+    // close the trap in the 5.2 GHz state and in power-down, as the switch driver does
+    closed = 1 - enabled * (1 - select);
+    trap_r = low_trap_r + closed * (high_trap_r - low_trap_r);
+    trap_c = low_trap_c + closed * (high_trap_c - low_trap_c);
 
     // bond wire and pad
     `lossy_inductor(rf_p, bond_x_p, pad_p, bond_l)
@@ -202,6 +219,8 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, enable, iref, vdd, vss);
     // carries no DC current and the supply current in power-down is the reference's alone.
     `conductance(out_p, vdd, shunt_g)
     `conductance(out_n, vdd, shunt_g)
+    I(out_p, vss) <+ output_c * ddt(V(out_p, vss));
+    I(out_n, vss) <+ output_c * ddt(V(out_n, vss));
     `resistor(out_p, bank_p, max(bank_r, 1e-3))
     `resistor(out_n, bank_n, max(bank_r, 1e-3))
     I(bank_p, vss) <+ ddt(bank_c * V(bank_p, vss));
@@ -210,6 +229,15 @@ module corduo(rf_p, rf_n, out_p, out_n, band_sel, enable, iref, vdd, vss);
     // tank, one side to the supply
     `lossy_inductor(out_p, tank_x_p, vdd, tank_l)
     `lossy_inductor(out_n, tank_x_n, vdd, tank_l)
+
+    // trap of each side, its inductor to the core's trap port
+    // Its capacitance goes to vdd, where the output sits at DC, so that a change of state moves no charge.
+    `lossy_inductor(out_p, trap_x_p, trap_p, trap_l)
+    `lossy_inductor(out_n, trap_x_n, trap_n, trap_l)
+    `resistor(trap_p, trap_node_p, max(trap_r, 1e-3))
+    `resistor(trap_n, trap_node_n, max(trap_r, 1e-3))
+    I(trap_node_p, vdd) <+ ddt(trap_c * V(trap_node_p, vdd));
+    I(trap_node_n, vdd) <+ ddt(trap_c * V(trap_node_n, vdd));
 
     // supply and reference
     I(vdd, vss) <+ on * supply_current;

@@ -16,8 +16,9 @@ QUALITY = 10
 SERIES_PER_HENRY = 2 * np.pi * BAND_LOW * BAND_HIGH / (QUALITY * (BAND_LOW + BAND_HIGH))
 SHUNT_PER_HENRY = 2 * np.pi * QUALITY * (BAND_LOW + BAND_HIGH)
 
-# ports of one side of the gm stage
+# ports of one side of the gm stage, and its trap port, which drives the trap alone
 PORTS = ("gate", "source", "out")
+TRAP_PORT = "trap"
 STATES = ("low", "high")
 
 # conductance that holds the model's node mid with the cascode off, S
@@ -79,6 +80,7 @@ class Device:
     stack_c: float
     source_c: float
     feedback_r: float
+    output_c: float
     shunt_g: dict
     bank_r: dict
     bank_c: dict
@@ -104,7 +106,7 @@ def _gm_nodal(frequency, g1, device, state):
     _transconductance(nodal, MID, SOURCE, INNER, SOURCE, g1)
     _transconductance(nodal, MID, SOURCE, None, SOURCE, device.body_gm)
     _transconductance(nodal, OUT, MID, None, MID, cascode_g)
-    _admit(nodal, OUT, None, device.shunt_g[state])
+    _admit(nodal, OUT, None, device.shunt_g[state] + 1j * omega * device.output_c)
     _admit(nodal, OUT, BANK, 1 / max(device.bank_r[state], 1e-3))
     _admit(nodal, BANK, None, 1j * omega * device.bank_c[state])
     return nodal
@@ -145,8 +147,8 @@ def drain_paths(frequency, g1, device, state):
                       drain=complex(nodal[OUT, inside] @ from_drain))
 
 
-_DEVICE_START = [6.0, 560.0, 60.0, 6.0, 5.0, 5.0, 0.1, 1.0, 50.0, 100.0]
-_DEVICE_SCALE = [1.0, 1e-15, 1e-15, 1e-12, 1e-15, 1e-3, 1e-3, 1e-15, 1e-15, 1.0]
+_DEVICE_START = [6.0, 560.0, 60.0, 6.0, 5.0, 5.0, 0.1, 1.0, 50.0, 100.0, 100.0]
+_DEVICE_SCALE = [1.0, 1e-15, 1e-15, 1e-12, 1e-15, 1e-3, 1e-3, 1e-15, 1e-15, 1.0, 1e-15]
 _DEVICE_COUNT = len(_DEVICE_START)
 _OUTPUT_START = {"low": [0.2, 3.0, 1400.0], "high": [0.2, 0.5, 200.0]}
 _OUTPUT_SCALE = [1e-3, 1.0, 1e-15]
@@ -187,12 +189,49 @@ def fit_device(frequency, measured, g1):
         return np.concatenate(parts)
 
     start = _DEVICE_START + _OUTPUT_START["low"] + _OUTPUT_START["high"]
-    lower = [0.01, 1.0, 0.0, 0.01, 0.0, -100.0, 0.0, 0.0, 0.0, 0.0] + [0.0, 0.0, 1.0] * 2
-    upper = [1e3, 1e5, 1e4, 1e3, 1e3, 1e3, 1e3, 1e3, 1e4, 1e4] + [1e3, 1e3, 1e5] * 2
+    lower = [0.01, 1.0, 0.0, 0.01, 0.0, -100.0, 0.0, 0.0, 0.0, 0.0, 0.0] + [0.0, 0.0, 1.0] * 2
+    upper = [1e3, 1e5, 1e4, 1e3, 1e3, 1e3, 1e3, 1e3, 1e4, 1e4, 1e4] + [1e3, 1e3, 1e5] * 2
     result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac")
     if not result.success:
         raise MeasureError(f"gm stage fit did not converge: {result.message}")
     return _device_from(result.x), float(np.abs(residual(result.x)).max())
+
+
+# cross-band trap
+
+def trap_port(frequency, resistance, capacitance):
+    """Admittance of one side's trap port: a series resistance and capacitance to ground."""
+    omega = 2 * np.pi * np.asarray(frequency, float)
+    return 1 / (resistance + 1 / (1j * omega * capacitance))
+
+
+def fit_trap(frequency, measured):
+    """Fit a series resistance and capacitance to the trap port of each state.
+
+    measured[state] is the admittance of one side's trap port against frequency, in S. Returns
+    {state: (resistance, capacitance)} and the largest error, relative to each state's largest value.
+    """
+    frequency = checks.scale(frequency, "frequency")
+    fitted, worst = {}, 0.0
+    for state in STATES:
+        admittance = np.asarray(measured.get(state, []), complex)
+        if admittance.shape != frequency.shape or not np.all(np.isfinite(admittance)):
+            raise MeasureError(f"trap admittance of the {state} state: expected {frequency.size} finite values")
+        weight = np.abs(admittance).max()
+        # start from the impedance at the lowest frequency
+        impedance = 1 / admittance[0]
+        start = [max(impedance.real, 0.1), -1e15 / (2 * np.pi * frequency[0] * impedance.imag)]
+
+        def residual(vector, admittance=admittance, weight=weight):
+            error = (trap_port(frequency, vector[0], vector[1] * 1e-15) - admittance) / weight
+            return np.concatenate([error.real, error.imag])
+
+        result = least_squares(residual, start, bounds=([0.0, 1.0], [1e5, 1e5]), x_scale="jac")
+        if not result.success:
+            raise MeasureError(f"trap fit of the {state} state did not converge: {result.message}")
+        fitted[state] = (float(result.x[0]), float(result.x[1] * 1e-15))
+        worst = max(worst, float(np.abs(residual(result.x)).max()))
+    return fitted, worst
 
 
 # input match

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, ngspice, post
+from model import blocker
 
 
 def say(text):
@@ -49,12 +50,12 @@ def drop_at(powers, drops, power):
     return float(np.interp(power, powers, drops))
 
 
-def check_spot_power(spot_dbm, desense_dbm):
+def check_spot_power(spot_dbm, desense_dbm, deck="records/blocker_spot.sp"):
     """The spot run must sit at the model's 1 dB point rounded to 0.5 dB."""
     expected = round(desense_dbm * 2) / 2
     if abs(spot_dbm - expected) > 0.05:
         raise MeasureError(f"the transistor run has {spot_dbm:.2f} dBm of blocker, but the model's 1 dB point "
-                           f"{desense_dbm:.2f} dBm rounds to {expected:g} dBm: set blocker_dbm in records/blocker_spot.sp")
+                           f"{desense_dbm:.2f} dBm rounds to {expected:g} dBm: set blocker_dbm in {deck}")
     return expected
 
 
@@ -65,7 +66,11 @@ def main(arguments=None):
     parser.add_argument("--model-cpu", type=Path, required=True)
     parser.add_argument("--spot-cpu", type=Path, required=True)
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--state", choices=sorted(blocker.DIRECTIONS), default="low",
+                        help="the amplifier's state: low for 2.4 GHz, high for 5.2 GHz")
     options = parser.parse_args(arguments)
+    direction = blocker.DIRECTIONS[options.state]
+    suffix = "" if options.state == "low" else "_5g2"
 
     # read both runs
     say(f"reading {options.model_run} and {options.spot_run}")
@@ -74,15 +79,16 @@ def main(arguments=None):
                                  ["small_signal_gain_db", "desense_1db_dbm", "gate_source_at_desense_v", "model_cpu_s"])
     spot = ngspice.read_printed(options.spot_run / "post.log",
                                 ["blocker_dbm", "gain_clear_db", "gain_blocked_db", "desense_db", "gate_source_peak_v"])
-    powers, drops = read_curve(options.model_run / "blocker.txt")
-    check_spot_power(spot["blocker_dbm"], model["desense_1db_dbm"])
+    powers, drops = read_curve(options.model_run / direction.record)
+    check_spot_power(spot["blocker_dbm"], model["desense_1db_dbm"], f"records/blocker_spot{suffix}.sp")
     model_drop = drop_at(powers, drops, spot["blocker_dbm"])
 
     # write the record and its summary
     options.out.mkdir(parents=True, exist_ok=True)
-    shutil.copy(options.model_run / "blocker.txt", options.out / "blocker.txt")
+    shutil.copy(options.model_run / direction.record, options.out / direction.record)
     lines = [
-        "corduo 5.25 GHz blocker, 2.4 GHz state, tt: -40 dBm at 2.44 GHz",
+        f"corduo {direction.blocker_frequency / 1e9:g} GHz blocker, {direction.label}, tt: "
+        f"{blocker.SIGNAL_DBM:g} dBm at {direction.signal_frequency / 1e9:g} GHz",
         f"model small-signal gain             {model['small_signal_gain_db']:.3f} dB",
         f"model 1 dB desensitisation          {model['desense_1db_dbm']:.2f} dBm",
         f"model gate-source peak there        {model['gate_source_at_desense_v']:.4f} V",
@@ -96,7 +102,7 @@ def main(arguments=None):
         f"transistor command CPU time         {read_cpu(options.spot_cpu):.1f} s",
         "CPU times are user plus system seconds; the command times include signoff's extraction of lna_core",
     ]
-    (options.out / "blocker_summary.txt").write_text("\n".join(lines) + "\n")
+    (options.out / f"blocker_summary{suffix}.txt").write_text("\n".join(lines) + "\n")
     for line in lines:
         say(line)
 

@@ -15,17 +15,17 @@ def load_post():
     return post_runner.load_script("records/post_blocker_spot.py")
 
 
-def two_tone_run(gain, stop=20e-9, drift=0.0, extra=()):
+def two_tone_run(gain, stop=20e-9, drift=0.0, extra=(), direction=blocker.DIRECTIONS["low"]):
     """EMF and output of a small tone and a blocker, the output at gain (dB) with extra tones added."""
-    step = 1 / (max(blocker.FITTED) * 24)
+    step = 1 / (max(direction.fitted) * 24)
     time = np.arange(0.0, stop + step / 2, step)
     signal = compression.peak_emf(blocker.SIGNAL_DBM)
     block = compression.peak_emf(-10.0)
-    emf = signal * np.sin(2 * np.pi * blocker.SIGNAL_FREQUENCY * time) \
-        + block * np.sin(2 * np.pi * blocker.BLOCKER_FREQUENCY * time)
+    emf = signal * np.sin(2 * np.pi * direction.signal_frequency * time) \
+        + block * np.sin(2 * np.pi * direction.blocker_frequency * time)
     scale = 10 ** ((gain + drift * time / stop) / 20)
-    output = scale * signal * np.cos(2 * np.pi * blocker.SIGNAL_FREQUENCY * time + 0.3) \
-        + 0.5 * block * np.sin(2 * np.pi * blocker.BLOCKER_FREQUENCY * time)
+    output = scale * signal * np.cos(2 * np.pi * direction.signal_frequency * time + 0.3) \
+        + 0.5 * block * np.sin(2 * np.pi * direction.blocker_frequency * time)
     for frequency, amplitude in extra:
         output = output + amplitude * np.sin(2 * np.pi * frequency * time)
     return time, emf, output
@@ -133,8 +133,8 @@ def test_record_reads_back(tmp_path):
     assert np.loadtxt(path).tolist() == [[-35.0, 0.002], [-34.0, 0.0031]]
 
 
-def write_table(path, time, emf, output):
-    gate = 0.6 + 0.1 * np.sin(2 * np.pi * blocker.BLOCKER_FREQUENCY * time)
+def write_table(path, time, emf, output, direction=blocker.DIRECTIONS["low"]):
+    gate = 0.6 + 0.1 * np.sin(2 * np.pi * direction.blocker_frequency * time)
     rows = np.column_stack([time, emf / 2, -emf / 2, output / 2, -output / 2, gate, np.zeros(time.size)])
     header = "time v(emf_p) v(emf_n) v(out_p) v(out_n) v(xdut.gate_p) v(xdut.source_p)"
     np.savetxt(path, rows, header=header, comments="", fmt="%.9e")
@@ -150,6 +150,45 @@ def test_spot_post_reads_a_settled_run(tmp_path):
     assert compression.available_dbm(blocker_emf) == pytest.approx(-10.0, abs=0.01)
 
 
+def test_spot_post_reads_a_settled_run_of_the_5g2_state(tmp_path):
+    print("5.25 GHz tone at 17 dB under a 2.44 GHz blocker, whose second harmonic lies 0.37 GHz away")
+    post = load_post()
+    direction = blocker.DIRECTIONS["high"]
+    small = 10 ** (17.0 / 20) * compression.peak_emf(blocker.SIGNAL_DBM)
+    time, emf, output = two_tone_run(17.0, stop=40e-9, direction=direction,
+                                     extra=[(2 * direction.blocker_frequency, 0.3 * small)])
+    write_table(tmp_path / "run.txt", time, emf, output, direction)
+    gain, blocker_emf, swing = post.settled_gain(tmp_path / "run.txt", direction)
+    assert gain == pytest.approx(17.0, abs=1e-3)
+    assert swing == pytest.approx(0.1, abs=1e-3)
+    assert compression.available_dbm(blocker_emf) == pytest.approx(-10.0, abs=0.01)
+
+
+def test_the_two_directions_swap_the_tones():
+    low, high = blocker.DIRECTIONS["low"], blocker.DIRECTIONS["high"]
+    assert (low.band_level, high.band_level) == (0.0, 1.0)
+    assert high.fitted[:2] == [low.fitted[1], low.fitted[0]]
+    assert sorted(high.fitted[2:6]) == pytest.approx(sorted(low.fitted[2:6]))
+    assert high.fitted[6:] == pytest.approx([4.88e9, 7.32e9])
+    assert blocker.FITTED == low.fitted and blocker.BLOCKER_DBM.tolist() == list(low.blocker_dbm)
+
+
+def test_the_state_is_named_once():
+    assert blocker.direction_of(["high"]) is blocker.DIRECTIONS["high"]
+    for arguments in ([], ["5g2"], ["low", "high"]):
+        with pytest.raises(MeasureError, match="expected one argument"):
+            blocker.direction_of(arguments)
+
+
+def test_drive_sets_the_band_and_the_tones_of_the_5g2_state(tmp_path):
+    blocker.write_drive(tmp_path, np.array([-30.0, -20.0]), blocker.DIRECTIONS["high"])
+    text = (tmp_path / "blocker_drive.spice").read_text()
+    assert ".param band_level=1\n" in text
+    assert "signal_frequency=5.25e+09 blocker_frequency=2.44e+09" in text
+    step = float(re.search(r"step_time=(\S+)", text).group(1))
+    assert step == pytest.approx(1 / (24 * (2 * 5.25e9 - 2.44e9)))
+
+
 def test_spot_post_refuses_a_drifting_run(tmp_path):
     print("gain still rising 0.4 dB over the run, so about 0.1 dB between the halves of its last 20 ns")
     post = load_post()
@@ -163,14 +202,14 @@ def load_summary():
     return post_runner.load_script("records/blocker_summary.py")
 
 
-def write_summary_runs(tmp_path, model_log, spot_log):
+def write_summary_runs(tmp_path, model_log, spot_log, record="blocker.txt"):
     model, spot = tmp_path / "model", tmp_path / "spot"
     model.mkdir(parents=True)
     spot.mkdir()
     (model / "command.log").write_text(model_log)
     (spot / "post.log").write_text(spot_log)
     powers = np.arange(-35.0, -4.99, 1.0)
-    blocker.write_record(model / "blocker.txt", powers, 0.002 * np.exp((powers + 35.0) / 4.3), ["model at tt"])
+    blocker.write_record(model / record, powers, 0.002 * np.exp((powers + 35.0) / 4.3), ["model at tt"])
     for name in ("model.cpu", "spot.cpu"):
         (tmp_path / name).write_text("26.1 0.8\n")
     return ["--model-cpu", str(tmp_path / "model.cpu"), "--spot-cpu", str(tmp_path / "spot.cpu"),
@@ -191,6 +230,17 @@ def test_summary_reads_both_runs(tmp_path):
     assert "model 1 dB desensitisation          -9.18 dBm" in text
     assert "transistor gain drop                1.459 dB" in text
     assert "model command CPU time, fit too     26.9 s" in text
+
+
+def test_summary_of_the_5g2_state_reads_its_own_record(tmp_path):
+    summary = load_summary()
+    arguments = write_summary_runs(tmp_path, MODEL_LOG, SPOT_LOG, record="blocker_5g2.txt")
+    summary.main(["--state", "high"] + arguments)
+    text = (tmp_path / "out" / "blocker_summary_5g2.txt").read_text()
+    assert text.startswith("corduo 2.44 GHz blocker, 5.2 GHz state, tt: -40 dBm at 5.25 GHz")
+    assert (tmp_path / "out" / "blocker_5g2.txt").is_file()
+    with pytest.raises(MeasureError, match="no blocker record"):
+        summary.main(arguments)
 
 
 def test_summary_fails_on_a_missing_or_garbled_figure(tmp_path):

@@ -12,7 +12,7 @@ FREQUENCY = np.linspace(1e9, 7e9, 31)
 def known_device():
     return fit.Device(gate_r=3.0, gate_source_c=420e-15, gate_drain_c=90e-15, cascode_tau=7e-12,
                       feedback_c=6e-15, body_gm=9e-3, stack_g=0.15e-3, stack_c=1.1e-15,
-                      source_c=80e-15, feedback_r=300.0,
+                      source_c=80e-15, feedback_r=300.0, output_c=150e-15,
                       shunt_g={"low": 0.1e-3, "high": 0.3e-3}, bank_r={"low": 2.8, "high": 0.5},
                       bank_c={"low": 1.45e-12, "high": 0.2e-12})
 
@@ -30,6 +30,23 @@ def test_input_match_fit_recovers_its_elements():
     assert error < 1e-6
     for name, value in zip(fit.MATCH_NAMES, values):
         assert found[name] == pytest.approx(value, rel=1e-4), name
+
+
+def test_trap_fit_recovers_each_state():
+    print("fitting the trap port of each state to its own admittance")
+    known = {"low": (40.0, 66e-15), "high": (3.2, 0.57e-12)}
+    measured = {state: fit.trap_port(FREQUENCY, *values) for state, values in known.items()}
+    found, error = fit.fit_trap(FREQUENCY, measured)
+    assert error < 1e-6
+    for state, (resistance, capacitance) in known.items():
+        assert found[state][0] == pytest.approx(resistance, rel=1e-4), state
+        assert found[state][1] == pytest.approx(capacitance, rel=1e-4), state
+
+
+def test_trap_fit_refuses_a_missing_state():
+    measured = {"low": fit.trap_port(FREQUENCY, 40.0, 66e-15)}
+    with pytest.raises(MeasureError):
+        fit.fit_trap(FREQUENCY, measured)
 
 
 def test_input_match_fit_refuses_garbled_input():

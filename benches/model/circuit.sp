@@ -9,6 +9,7 @@ corduo operating point and band-centre gains on the transistors
 * read the lumped inductors of the top level
 Bdegeneration degeneration_probe 0 v = degeneration_l
 Btank tank_probe 0 v = tank_l
+Btrap trap_probe 0 v = trap_l
 
 * supply, reference, balun and band
 Vdd vdd 0 {vdd}
@@ -31,7 +32,8 @@ let supply_current = -i(Vdd)
 let reference_voltage = v(iref)
 let degeneration_l = v(degeneration_probe)
 let tank_l = v(tank_probe)
-print out_quiescent gate_source supply_current reference_voltage degeneration_l tank_l > quiescent.txt
+let trap_l = v(trap_probe)
+print out_quiescent gate_source supply_current reference_voltage degeneration_l tank_l trap_l > quiescent.txt
 let supply = v(vdd)
 set supply_volts = "$&supply"
 destroy

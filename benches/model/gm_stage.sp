@@ -15,13 +15,16 @@ Vband band_sel 0 dc 0
 Venable enable vdd 0
 Xbias iref enable vg1 vcas vdd 0 bias_mirror
 Xdriver band_sel enable sw_gate sw_bias trap_gate trap_bias vdd 0 switch_driver
-Xcore gate_p gate_n source_p source_n out_p out_n vcas sw_gate sw_bias 0 lna_core
+Xcore gate_p gate_n source_p source_n out_p out_n trap_p trap_n vcas sw_gate sw_bias trap_gate trap_bias 0 lna_core
 Vgate_p gate_p gate_tone_p dc 0 ac 0
 Vgate_n gate_n gate_tone_n dc 0 ac 0
 Vsource_p source_p 0 dc 0 ac 0
 Vsource_n source_n 0 dc 0 ac 0
 Vout_p out_p out_tone_p dc {out_quiescent} ac 0
 Vout_n out_n out_tone_n dc {out_quiescent} ac 0
+* The trap's ports sit at the output's level, as its inductors hold them in the whole circuit.
+Vtrap_p trap_p 0 dc {out_quiescent} ac 0
+Vtrap_n trap_n 0 dc {out_quiescent} ac 0
 
 * tones of the large-signal sweep, in anti-phase on the two sides
 * large_signal.spice holds the peak of each tone against time in Vgate_amplitude and
@@ -49,13 +52,15 @@ foreach state low high
   else
     alter Vband dc = 0
   end
-  foreach port gate source out
+  foreach port gate source out trap
     alter Vgate_p acmag = 0
     alter Vgate_n acmag = 0
     alter Vsource_p acmag = 0
     alter Vsource_n acmag = 0
     alter Vout_p acmag = 0
     alter Vout_n acmag = 0
+    alter Vtrap_p acmag = 0
+    alter Vtrap_n acmag = 0
     strcmp other $port gate
     if $other = 0
       alter Vgate_p acmag = 0.5
@@ -74,8 +79,14 @@ foreach state low high
       alter Vout_n acmag = 0.5
       alter @Vout_n[acphase] = 180
     end
+    strcmp other $port trap
+    if $other = 0
+      alter Vtrap_p acmag = 0.5
+      alter Vtrap_n acmag = 0.5
+      alter @Vtrap_n[acphase] = 180
+    end
     ac lin 43 1.8e9 6e9
-    wrdata {$port}_{$state}.txt i(Vgate_p) i(Vsource_p) i(Vout_p)
+    wrdata {$port}_{$state}.txt i(Vgate_p) i(Vsource_p) i(Vout_p) i(Vtrap_p)
     destroy
   end
 end

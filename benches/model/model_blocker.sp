@@ -1,4 +1,4 @@
-corduo model: 2.44 GHz tone under a stepped 5.25 GHz blocker, 2.4 GHz state
+corduo model: small tone under a stepped blocker of the other band
 
 .include header.spice
 .include parameters.spice
@@ -13,12 +13,12 @@ Nmodel rf_p rf_n out_p out_n band_sel enable iref vdd vss corduo_fitted
 * supply, reference and band
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
-Vband band_drive 0 dc 0
+Vband band_drive 0 dc {band_level * vdd}
 Venable enable_drive vdd 0
 
 * small tone and blocker, half the EMF a side in anti-phase
 * blocker_drive.spice holds the blocker's peak EMF against time in Vblocker, the small tone's peak
-* EMF, both frequencies and the run's time step and length.
+* EMF, both frequencies, the band's level and the run's time step and length.
 Bsource_p emf_p 0 v = 0.5 * (signal_peak * sin(2 * pi * signal_frequency * time)
 + + v(blocker) * sin(2 * pi * blocker_frequency * time))
 Bsource_n emf_n 0 v = -0.5 * (signal_peak * sin(2 * pi * signal_frequency * time)
