@@ -13,14 +13,6 @@ STOP = 230e-9
 # each deck's band: name and selected tone
 BANDS = {"24": ("2.4 GHz", 0), "52": ("5.2 GHz", 1)}
 
-# settled window at the end of the run, and the short windows of the settling fit, s
-SETTLED = 20e-9
-SHORT = 2e-9
-
-# settled within 0.5 dB; a run whose settled window drifts more than 0.1 dB is not settled
-SETTLE_DB = 0.5
-DRIFT_DB = 0.1
-
 # the powered-down operating point: core gates near vss, the reference on its diode, and the
 # driver holding the switches on with sw_bias at vss
 GATE_LIMIT = 0.05
@@ -61,28 +53,17 @@ def main():
     emf = vectors["v(emf_p)"] - vectors["v(emf_n)"]
     output = vectors["v(out_p)"] - vectors["v(out_n)"]
 
-    # settled gains, with the void rule on the residual
-    gains, response = tones.tone_gains(time, emf, output, TONES, STOP - SETTLED, STOP)
-    residual_margin = tones.check_residual(response)
-    chosen, other = gains[selected], gains[1 - selected]
+    # settled gain and settling from enable, with the void rule on the residual
+    result = tones.band_settling(time, emf, output, TONES, selected, ENABLE, STOP)
+    chosen, other = result.gains[selected], result.gains[1 - selected]
     print(f"{name}: woke into the {band} state: selected gain {chosen:.2f} dB, other band {other:.2f} dB, "
-          f"residual {residual_margin:.1f} dB under the smaller tone")
+          f"residual {result.residual_margin:.1f} dB under the smaller tone")
     if not chosen > other:
         raise MeasureError(f"the {band} gain {chosen:.2f} dB is not above the other band's {other:.2f} dB, "
                            f"so the run did not wake into the {band} state")
-
-    # settling from enable, unless the settled window still drifts
-    first = tones.tone_gains(time, emf, output, TONES, STOP - SETTLED, STOP - SETTLED / 2)[0][selected]
-    last = tones.tone_gains(time, emf, output, TONES, STOP - SETTLED / 2, STOP)[0][selected]
-    if abs(last - first) > DRIFT_DB:
-        print(f"{name}: selected gain drifts {last - first:+.2f} dB over the settled window, "
-              f"so the figure is the run's length after enable, a lower bound")
-        wake = (STOP - ENABLE) * 1e9
-    else:
-        seconds, settled = tones.gain_settling(time, emf, output, TONES, selected, ENABLE, STOP, chosen, SETTLE_DB, SHORT)
-        if not settled:
-            print(f"{name}: gain still outside {SETTLE_DB} dB at the end of the run, so the figure is a lower bound")
-        wake = seconds * 1e9
+    if not result.settled:
+        print(f"{name}: {result.reason}, so the figure is the run's length after enable, a lower bound")
+    wake = result.seconds * 1e9
     print(f"wake_ns = {wake:.2f}")
 
 

@@ -8,6 +8,13 @@ from measure import MeasureError, checks, settling
 
 POINTS_PER_PERIOD = 20
 
+# settling of a band's gain: a settled window at the end, short windows from the event, and the
+# tolerance; a settled window whose halves differ by more than DRIFT_DB is not settled
+SETTLED_SECONDS = 20e-9
+WINDOW_SECONDS = 2e-9
+SETTLE_DB = 0.5
+DRIFT_DB = 0.1
+
 
 @dataclass
 class ToneFit:
@@ -16,6 +23,16 @@ class ToneFit:
     phases: np.ndarray
     offset: float
     residual_rms: float
+
+
+@dataclass
+class BandSettling:
+    gains: np.ndarray
+    residual_margin: float
+    drift: float
+    seconds: float
+    settled: bool
+    reason: str
 
 
 def fit_tones(time, signal, frequencies, start, stop, points_per_period=POINTS_PER_PERIOD):
@@ -110,12 +127,52 @@ def gain_settling(time, emf, output, frequencies, selected, start, stop, settled
     """Time from start until the selected tone's gain, fitted over windows of the given length,
     stays within tolerance_db of settled_gain, and whether it did before stop.
 
-    Each window's gain is placed at the window's end, so the figure is never early.
+    Each window's gain is placed at the window's end, so the figure is never early. The last
+    window ends at stop, also when rounding or a part window would carry it past stop.
     """
     window = checks.number(window, "window", positive=True)
-    ends = np.arange(start + window, stop + window / 2, window)
+    ends = np.minimum(np.arange(start + window, stop + window / 2, window), stop)
     if ends.size < 2:
         raise MeasureError("fewer than two settling windows between start and stop")
     gains = np.array([tone_gains(time, emf, output, frequencies, end - window, end)[0][selected] for end in ends])
     return settling.settling_time(np.concatenate([[start], ends]), np.concatenate([[gains[0]], gains]),
                                   start, settled_gain, tolerance_db)
+
+
+def band_settling(time, emf, output, frequencies, selected, start, stop, tolerance_db=SETTLE_DB, drift_db=DRIFT_DB,
+                  settled_seconds=SETTLED_SECONDS, window=WINDOW_SECONDS):
+    """Settling of the selected tone's gain from start against its gain over the settled window that ends at stop.
+
+    Returns every tone's gain in dB over the settled window, whose fit must pass check_residual, the
+    selected gain's drift between the window's halves, and the time from start until the gain of the
+    short windows stays within tolerance_db of the settled gain. When the drift exceeds drift_db or
+    the gain is still outside at stop, the time is stop - start, settled is False and reason says why:
+    the figure is a lower bound.
+    """
+    frequencies = checks.vector(frequencies, "frequencies", allow_complex=False)
+    if selected not in range(frequencies.size):
+        raise MeasureError(f"selected tone {selected!r} is not one of the {frequencies.size} tones")
+    start = checks.number(start, "start")
+    stop = checks.number(stop, "stop")
+    settled_seconds = checks.number(settled_seconds, "settled_seconds", positive=True)
+    if stop - settled_seconds < start:
+        raise MeasureError(f"the settled window of {settled_seconds:.4g} s before {stop:.4g} s begins before the start")
+
+    # fit the settled window and check its residual
+    gains, response = tone_gains(time, emf, output, frequencies, stop - settled_seconds, stop)
+    margin = check_residual(response)
+
+    # compare the settled window's halves
+    middle = stop - settled_seconds / 2
+    first = tone_gains(time, emf, output, frequencies, stop - settled_seconds, middle)[0][selected]
+    last = tone_gains(time, emf, output, frequencies, middle, stop)[0][selected]
+    drift = float(last - first)
+    if abs(drift) > drift_db:
+        return BandSettling(gains, margin, drift, stop - start, False,
+                            f"the selected gain drifts {drift:+.2f} dB over the settled window")
+
+    # time the short windows
+    seconds, settled = gain_settling(time, emf, output, frequencies, selected, start, stop, gains[selected],
+                                     tolerance_db, window)
+    reason = "" if settled else f"the selected gain is still outside {tolerance_db:g} dB at the end"
+    return BandSettling(gains, margin, drift, seconds, settled, reason)

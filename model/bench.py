@@ -49,14 +49,11 @@ WINDOW_SECONDS = 4e-9
 # gain read 0.33 dB under the AC sweep's and P1dB 0.5 dB high. 192 points agree within 0.01 dB.
 POINTS_PER_PERIOD = 192
 
-# wake-up: one tone at 2.44 GHz, enable rising at 0, the gain of 2 ns fits settled within
-# 0.5 dB of that of the last 20 ns, which must drift less than 0.1 dB over its two halves
+# wake-up: one tone at 2.44 GHz, enable rising at 0, settled as the wake benches settle
 # The wake24 bench fits a second tone at 5.25 GHz too. One tone lets this run take 20 ps steps.
 TONES = [CENTRE_LOW]
-WAKE_SETTLED_SECONDS = 20e-9
-WAKE_WINDOW_SECONDS = 2e-9
-WAKE_SETTLE_DB = 0.5
-WAKE_DRIFT_DB = 0.1
+WAKE_WINDOW_SECONDS = tones.WINDOW_SECONDS
+WAKE_SETTLE_DB = tones.SETTLE_DB
 
 # fit of the lag's time constant: the model's wake time within 1% of the transistors'
 WAKE_MATCH = 0.01
@@ -240,25 +237,16 @@ def check_powered_down(path, limits):
 
 
 def wake_seconds(time, emf, output, start, label):
-    """Time from start until the 2.44 GHz gain of short fits stays within WAKE_SETTLE_DB of the
-    gain of the last WAKE_SETTLED_SECONDS, and that settled gain in dB.
+    """Time from start until the 2.44 GHz gain settles, as tones.band_settling times it up to the
+    run's end, and that settled gain in dB.
 
     A run whose residual voids the fit, whose settled window drifts or that never settles fails,
     because its figure would be a bound, not a time.
     """
-    stop = float(time[-1])
-    settled, response = tones.tone_gains(time, emf, output, TONES, stop - WAKE_SETTLED_SECONDS, stop)
-    tones.check_residual(response)
-    first = tones.tone_gains(time, emf, output, TONES, stop - WAKE_SETTLED_SECONDS, stop - WAKE_SETTLED_SECONDS / 2)[0][0]
-    last = tones.tone_gains(time, emf, output, TONES, stop - WAKE_SETTLED_SECONDS / 2, stop)[0][0]
-    if abs(last - first) > WAKE_DRIFT_DB:
-        raise MeasureError(f"{label}: the 2.44 GHz gain drifts {last - first:+.2f} dB over the settled window")
-    # Half a window off the end keeps the last window's end inside the run against rounding.
-    seconds, done = tones.gain_settling(time, emf, output, TONES, 0, start, stop - WAKE_WINDOW_SECONDS / 2,
-                                        settled[0], WAKE_SETTLE_DB, WAKE_WINDOW_SECONDS)
-    if not done:
-        raise MeasureError(f"{label}: the 2.44 GHz gain is still outside {WAKE_SETTLE_DB} dB at the end of the run")
-    return seconds, float(settled[0])
+    result = tones.band_settling(time, emf, output, TONES, 0, start, float(time[-1]))
+    if not result.settled:
+        raise MeasureError(f"{label}: {result.reason}, so the wake time would be a bound")
+    return result.seconds, float(result.gains[0])
 
 
 def wake_table(path, label):
