@@ -1,15 +1,10 @@
 """Bandswitch post on a run with known gains and settling"""
 
-import os
-import re
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).parent.parent
+import post_runner
+
 TONES = (2.44e9, 5.25e9)
 TIME_CONSTANT = 20e-9
 
@@ -38,11 +33,7 @@ def write_run(folder, time_constants):
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post_bandswitch.py")],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
-    return done, figures
+    return post_runner.run_post("post_bandswitch.py", folder)
 
 
 def expected_ns(before, after, constant):

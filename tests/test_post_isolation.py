@@ -1,15 +1,12 @@
 """Isolation split of the 5.2 GHz state on made-up tanks"""
 
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).parent.parent / "records"))
-import post_isolation  # noqa: E402
+import post_runner
+from model.fit import lossy_inductor
 
-from model.fit import lossy_inductor  # noqa: E402
+post_isolation = post_runner.load_script("records/post_isolation.py")
 
 CENTRE = 5.25e9
 OTHER = 2.44e9

@@ -1,15 +1,9 @@
 """Compression post on sweeps of a known cubic stage"""
 
-import os
-import re
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).parent.parent
+import post_runner
 
 # staircase of the deck: -40 dBm for 60 ns, then -30 to -8 dBm, each rising in 1 ns and held 19 ns
 LEVELS = [-40] + list(range(-30, -7))
@@ -77,22 +71,14 @@ def output_peak(state, level):
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    print(f"running post_p1db on {folder}")
-    return subprocess.run([sys.executable, str(ROOT / "records" / "post_p1db.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-
-
-def figures(output):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
+    return post_runner.run_post("records/post_p1db.py", folder)
 
 
 def test_known_compression_points_and_voltages(tmp_path):
     write_sweep(tmp_path, "2g4")
     write_sweep(tmp_path, "5g2")
-    result = run_post(tmp_path)
+    result, found = run_post(tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    found = figures(result.stdout)
 
     for state in ("2g4", "5g2"):
         assert found[f"gain_small_{state}_db"] == pytest.approx(fundamental_gain_db(state, -40), abs=0.005)
@@ -111,22 +97,22 @@ def test_known_compression_points_and_voltages(tmp_path):
 def test_sweep_that_never_compresses_fails(tmp_path):
     write_sweep(tmp_path, "2g4", compresses=False)
     write_sweep(tmp_path, "5g2")
-    result = run_post(tmp_path)
+    result, found = run_post(tmp_path)
     assert result.returncode != 0
     assert "no compression point" in result.stderr
-    assert "p1db_2g4_dbm" not in figures(result.stdout)
+    assert "p1db_2g4_dbm" not in found
 
 
 def test_gain_drifting_inside_its_steps_fails(tmp_path):
     write_sweep(tmp_path, "2g4", drift_db_per_ns=0.03)
     write_sweep(tmp_path, "5g2")
-    result = run_post(tmp_path)
+    result, _ = run_post(tmp_path)
     assert result.returncode != 0
     assert "drifts" in result.stderr
 
 
 def test_missing_table_fails(tmp_path):
     write_sweep(tmp_path, "2g4")
-    result = run_post(tmp_path)
+    result, _ = run_post(tmp_path)
     assert result.returncode != 0
     assert "sweep52.txt" in result.stderr

@@ -4,10 +4,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).parent.parent
-sys.path.insert(0, str(ROOT / "records"))
+import post_runner
 
-import record_p1db  # noqa: E402
+ROOT = Path(__file__).parent.parent
+record_p1db = post_runner.load_script("records/record_p1db.py")
 
 CORNERS = ["tt", "ff_hot"]
 

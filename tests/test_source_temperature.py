@@ -1,14 +1,14 @@
 """Noise figure with the source at 290 K, through ngspice and the noise post"""
 
-import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import post_runner
 
 ROOT = Path(__file__).parent.parent
 CASE = ROOT / "tests" / "cases" / "pads_hot_noise.sp"
@@ -43,15 +43,12 @@ def run_case(folder, circuit_celsius):
         pytest.fail(f"ngspice did not report a run at {circuit_celsius} C")
 
     # same post as the noise benches, 2.40 to 2.48 GHz
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    post = subprocess.run([sys.executable, str(ROOT / "benches" / "post_noise.py"), "24"],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    post, figures = post_runner.run_post("post_noise.py", folder, "24")
     if post.returncode != 0:
         pytest.fail(f"post_noise failed: {post.stdout}{post.stderr}")
-    found = re.findall(r"^nf_db = (\S+)$", post.stdout, re.M)
-    if len(found) != 1:
+    if len(re.findall(r"^nf_db = (\S+)$", post.stdout, re.M)) != 1:
         pytest.fail(f"post_noise printed no single nf_db: {post.stdout}")
-    return float(found[0])
+    return figures["nf_db"]
 
 
 @pytest.mark.parametrize("circuit_celsius", [-40, 85])
