@@ -2,6 +2,7 @@
 """Typical-corner results table"""
 
 import argparse
+import itertools
 import math
 import re
 import subprocess
@@ -34,9 +35,9 @@ FIGURES = {
     "wake52": [("wake_ns", "ns")],
     "wake_signal": [("node_min_v", "V"), ("gate_node_max_v", "V")],
 }
-# a bench run at several supplies shows its largest figure, because its one row is a maximum
-LARGEST_OVER_SUPPLIES = {"standby"}
 PAIR = re.compile(r"(\w+)=([-+0-9.eE]+|nan|inf)")
+# the words and units of a row's conditions, at = {vdd = [...]}, in the table
+CONDITIONS = {"vdd": ("vdd", "V"), "temp": ("temp", "C")}
 
 
 class ConfigurationError(Exception):
@@ -92,31 +93,84 @@ def bounds_at(rows, corner):
     return bounds
 
 
+def sweeps_at(rows, corner):
+    """The conditions that each figure, (bench, name), is run at, from the at tables of the rows
+    that hold at one corner without mismatch samples, as a set of sorted (name, value) tuples."""
+    sweeps = {}
+    for row in rows:
+        if row.get("samples") or corner not in row.get("corners", [corner]) or not row.get("at"):
+            continue
+        names = sorted(row["at"])
+        values = [row["at"][name] if isinstance(row["at"][name], list) else [row["at"][name]] for name in names]
+        points = {tuple(zip(names, map(float, combination))) for combination in itertools.product(*values)}
+        bench, _, name = row["figure"].partition(".")
+        sweeps.setdefault((bench, name), set()).update(points)
+    return sweeps
+
+
+def read_points(text, bench, corner):
+    """Each figure's values by their conditions from the run lines of signoff sim.
+
+    A run line is "BENCH CORNER: name=value, ...", or "BENCH CORNER vdd=1.32: ..." for a point of a
+    row's at table, whose conditions become a sorted (name, value) tuple.
+    """
+    points = {}
+    for line in text.splitlines():
+        head, _, figures = line.partition(": ")
+        words = head.split(" ")
+        if words[:2] != [bench, corner] or not all(re.fullmatch(r"\w+=[-+0-9.eE]+", word) for word in words[2:]):
+            continue
+        conditions = tuple(sorted((name, float(value)) for name, value in (word.split("=") for word in words[2:])))
+        for name, value in PAIR.findall(figures):
+            points.setdefault(name.lower(), {})[conditions] = float(value)
+    return points
+
+
+def condition_text(conditions):
+    """Words for a point's conditions, such as "vdd 1.32 V"."""
+    words = []
+    for name, value in conditions:
+        label, unit = CONDITIONS.get(name, (name, ""))
+        words.append(f"{label} {value:g}{' ' + unit if unit else ''}")
+    return ", ".join(words)
+
+
 def simulate(bench, corner):
-    """One bench at one corner through signoff sim; its figures by name."""
+    """One bench at one corner through signoff sim; its figures' values by their conditions."""
     print(f"results: running {bench} at {corner}", flush=True)
     done = subprocess.run(["signoff", "sim", str(CONFIGURATION), bench, "--corner", corner, "--samples", "0"],
                           capture_output=True, text=True)
-    # read the run's line, "BENCH CORNER: name=value, ...", or one a supply, "BENCH CORNER vdd=V: ..."
-    values = {}
-    for line in done.stdout.splitlines():
-        head, _, figures = line.partition(": ")
-        if head == f"{bench} {corner}" or bench in LARGEST_OVER_SUPPLIES and re.fullmatch(rf"{bench} {corner} vdd=[0-9.]+", head):
-            for name, value in PAIR.findall(figures):
-                values[name.lower()] = max(float(value), values.get(name.lower(), float("-inf")))
     print(f"results: {bench} finished with exit code {done.returncode}", flush=True)
-    return bench, done.returncode, values, done.stdout + done.stderr
+    return bench, done.returncode, read_points(done.stdout, bench, corner), done.stdout + done.stderr
 
 
 def number(value, unit):
     return f"{value:.4g}{' ' + unit if unit else ''}"
 
 
-def table(outcomes, bounds, corner):
-    """The table's lines, the figures not measured and the rows that fail, from the benches' outcomes."""
+def worst(points, binding):
+    """The point of a sweep nearest to failing its tightest bound, or the largest without a bound.
+
+    A NaN anywhere in the sweep is the sweep's figure, so that it fails.
+    """
+    for conditions, value in points.items():
+        if math.isnan(value):
+            return conditions, value
+    if binding:
+        return min(points.items(), key=lambda point: min(bound.margin(point[1]) for bound in binding))
+    return max(points.items(), key=lambda point: point[1])
+
+
+def table(outcomes, bounds, corner, sweeps=None):
+    """The table's lines, the figures not measured and the rows that fail, from the benches' outcomes.
+
+    A figure run at several conditions (sweeps, from sweeps_at) is measured only when every point
+    was read. It shows its worst point with that point's conditions, such as its supply.
+    """
+    sweeps = sweeps or {}
     lines = ["| bench | figure | value | limit | margin | rows |", "|---|---|---|---|---|---|"]
     goals, missing, failing = [], [], []
-    for bench, code, values, _ in outcomes:
+    for bench, code, readings, _ in outcomes:
         for name, unit in FIGURES.get(bench, []):
             binding = [bound for bound in bounds.get((bench, name), []) if not bound.stretch]
             for bound in bounds.get((bench, name), []):
@@ -125,11 +179,15 @@ def table(outcomes, bounds, corner):
                                              f"the bench prints '{unit}'")
             limit = "; ".join(dict.fromkeys(bound.text() for bound in binding))
             rows = ", ".join(dict.fromkeys(bound.row for bound in binding))
-            if code != 0 or name not in values:
+            # take the run's points, every point of a sweep
+            points = readings.get(name, {})
+            expected = sweeps.get((bench, name), {()})
+            if code != 0 or not points or not expected <= set(points):
                 missing.append(f"{bench}.{name}")
                 lines.append(f"| {bench} | {name} | not measured | {limit} | | {rows} |")
                 continue
-            value = values[name]
+            conditions, value = worst({point: points[point] for point in expected}, binding)
+            shown = number(value, unit) + (f" at {condition_text(conditions)}" if conditions else "")
             # the tightest bound gives the margin
             margin = ""
             if binding:
@@ -139,11 +197,11 @@ def table(outcomes, bounds, corner):
                 if not distance >= 0 or math.isnan(value):
                     margin += f", FAILS {tightest.row}"
                     failing.append(f"{bench}.{name} ({tightest.row})")
-            lines.append(f"| {bench} | {name} | {number(value, unit)} | {limit} | {margin} | {rows} |")
+            lines.append(f"| {bench} | {name} | {shown} | {limit} | {margin} | {rows} |")
             for bound in bounds.get((bench, name), []):
                 if bound.stretch:
                     met = "met" if bound.margin(value) >= 0 else "not met"
-                    goals.append(f"{bound.row}: {bench}.{name} {bound.text()}, {number(value, unit)}, {met}")
+                    goals.append(f"{bound.row}: {bench}.{name} {bound.text()}, {shown}, {met}")
     return lines, goals, missing, failing
 
 
@@ -155,20 +213,22 @@ def main():
     options = parser.parse_args()
 
     try:
-        bounds = bounds_at(load_rows(CONFIGURATION), options.corner)
+        rows = load_rows(CONFIGURATION)
+        bounds, sweeps = bounds_at(rows, options.corner), sweeps_at(rows, options.corner)
     except ConfigurationError as error:
         sys.exit(f"results: {error}")
     with ThreadPoolExecutor(options.jobs) as pool:
         outcomes = list(pool.map(lambda bench: simulate(bench, options.corner), options.benches))
 
     try:
-        lines, goals, missing, failing = table(outcomes, bounds, options.corner)
+        lines, goals, missing, failing = table(outcomes, bounds, options.corner, sweeps)
     except ConfigurationError as error:
         sys.exit(f"results: {error}")
     print(f"\ncorduo at {options.corner}, {configuration.view(CONFIGURATION)}, from signoff sim\n")
     print(f"Limits are the rows of {CONFIGURATION} and the files that it includes, those that hold at "
           f"{options.corner}. Rows judged over mismatch samples are left out, because this table runs none. "
-          "A figure with no row shows no limit.\n")
+          "A figure with no row shows no limit. A figure that a row runs at several supplies (its at table) "
+          "is the worst of them against its limit, and names the supply that gave it.\n")
     print("\n".join(lines))
     if goals:
         print("\nStretch goals, which gate nothing:")

@@ -66,7 +66,8 @@ def configuration(tmp_path, monkeypatch):
 
 
 def outcome(bench, values, code=0):
-    return bench, code, values, ""
+    """A bench's outcome whose figures were each read once, at no conditions."""
+    return bench, code, {name: {(): value} for name, value in values.items()}, ""
 
 
 def test_rows_come_from_the_configuration_and_its_includes(configuration):
@@ -138,6 +139,65 @@ def test_row_in_another_unit_fails(configuration):
         results.table([outcome("power", {"supply_mw": 12.31})], bounds, "tt")
 
 
+SUPPLY_ROW = """
+[[spec]]
+name = "standby_current"
+figure = "standby.standby_ua"
+max = 10
+unit = "uA"
+at = {vdd = [1.08, 1.2, 1.32]}
+"""
+
+# the run lines of signoff sim for a row run at three supplies
+STANDBY_RUN = """standby tt vdd=1.08: standby_ua=0.01931
+standby tt vdd=1.2: standby_ua=0.02357
+standby tt vdd=1.32: standby_ua=0.02866
+row standby_current, met on the schematic: 0.02866 uA (at most 10) at tt vdd=1.32
+"""
+
+
+def test_run_lines_are_read_with_their_supplies():
+    points = results.read_points(STANDBY_RUN + "ac24 tt: gain_db=19.9\n", "standby", "tt")
+    assert points == {"standby_ua": {(("vdd", 1.08),): 0.01931, (("vdd", 1.2),): 0.02357, (("vdd", 1.32),): 0.02866}}
+    assert results.read_points("ac24 tt: gain_db=19.9, s11_db=-15\n", "ac24", "tt") == \
+        {"gain_db": {(): 19.9}, "s11_db": {(): -15.0}}
+
+
+def test_figure_of_a_supply_sweep_names_its_supply(configuration):
+    print("the standby figure is the worst of three supplies and names the supply that gave it")
+    Path("own.toml").write_text(OWN + SUPPLY_ROW)
+    rows = results.load_rows(configuration)
+    sweeps = results.sweeps_at(rows, "tt")
+    assert sweeps == {("standby", "standby_ua"): {(("vdd", 1.08),), (("vdd", 1.2),), (("vdd", 1.32),)}}
+    outcome_of_run = ("standby", 0, results.read_points(STANDBY_RUN, "standby", "tt"), "")
+    lines, _, missing, failing = results.table([outcome_of_run], results.bounds_at(rows, "tt"), "tt", sweeps)
+    print("\n".join(lines))
+    assert "| standby | standby_ua | 0.02866 uA at vdd 1.32 V | at most 10 uA | 9.971 uA | standby_current |" in lines
+    assert missing == [] and failing == []
+
+
+def test_supply_sweep_with_a_supply_missing_is_not_measured(configuration):
+    Path("own.toml").write_text(OWN + SUPPLY_ROW)
+    rows = results.load_rows(configuration)
+    cut = "".join(line + "\n" for line in STANDBY_RUN.splitlines() if "vdd=1.2:" not in line)
+    outcome_of_run = ("standby", 0, results.read_points(cut, "standby", "tt"), "")
+    lines, _, missing, _ = results.table([outcome_of_run], results.bounds_at(rows, "tt"), "tt",
+                                         results.sweeps_at(rows, "tt"))
+    assert missing == ["standby.standby_ua"]
+    assert "| standby | standby_ua | not measured | at most 10 uA | | standby_current |" in lines
+
+
+def test_supply_sweep_shows_the_point_nearest_its_lower_bound(configuration):
+    Path("own.toml").write_text(OWN + SUPPLY_ROW.replace("standby_current", "gain_supplies")
+                                .replace("standby.standby_ua", "ac24.gain_db").replace("max = 10", "min = 16")
+                                .replace('"uA"', '"dB"'))
+    rows = results.load_rows(configuration)
+    readings = {"gain_db": {(("vdd", 1.08),): 18.1, (("vdd", 1.2),): 19.9, (("vdd", 1.32),): 20.6}}
+    lines, _, _, _ = results.table([("ac24", 0, readings, "")], results.bounds_at(rows, "tt"), "tt",
+                                   results.sweeps_at(rows, "tt"))
+    assert any(line.startswith("| ac24 | gain_db | 18.1 dB at vdd 1.08 V |") for line in lines)
+
+
 @pytest.mark.parametrize("text, message", [
     ("include = \"missing.toml\"\n", "missing.toml: no such configuration"),
     ("include = \"own.toml\"\n", "includes itself"),
@@ -156,6 +216,8 @@ def test_project_configuration_bounds_the_typical_figures(monkeypatch):
     bounds = results.bounds_at(results.load_rows(results.CONFIGURATION), "tt")
     assert [bound.value for bound in bounds["ac24", "gain_db"] if not bound.stretch] == [16.0]
     assert ("driver", "static_ma") in bounds
+    sweeps = results.sweeps_at(results.load_rows(results.CONFIGURATION), "tt")
+    assert sweeps[("standby", "standby_ua")] == {(("vdd", 1.08),), (("vdd", 1.2),), (("vdd", 1.32),)}
     for bench, figures in results.FIGURES.items():
         for name, unit in figures:
             assert all(bound.unit == unit for bound in bounds.get((bench, name), [])), f"{bench}.{name}"
