@@ -17,7 +17,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac24 ac52 noise24 noise52 power stability bandswitch offbias driver standby offgain wake24 wake52 wake_signal
 
-.PHONY: all venv gmid model model-params results check test signoff pending offcap crossings layout layout-png datasheet sparams p1db-record blocker clean
+.PHONY: all venv gmid model model-params results check test signoff pending offcap crossings layout layout-png datasheet sparams p1db-record wake-reference-record blocker clean
 
 all: venv gmid model results
 
@@ -33,7 +33,7 @@ $(VENV_READY): requirements.txt
 	cp requirements.txt $@
 
 # every target that runs Python, or signoff's Python posts, waits for the environment
-results test signoff crossings datasheet sparams p1db-record blocker model-params: | $(VENV_READY)
+results test signoff crossings datasheet sparams p1db-record wake-reference-record blocker model-params: | $(VENV_READY)
 
 # gm/ID tables that the sizes come from
 gmid: build/gmid/nmos_l0.13u_tt.csv
@@ -169,6 +169,28 @@ p1db-record: layout model
 	    echo $$? > build/records/model_$$corner.status ) & \
 	done; wait
 	$(PYTHON) records/record_p1db.py build/records $(P1DB_CORNERS)
+
+# wake-up into the 2.4 GHz state with the reference stopped in power-down, at every corner, outside
+# CI, beside the wake24 bench, whose reference runs through power-down, into build/records
+# Two corners run side by side, one ngspice thread each. WAKE_REFERENCE_RECORDS and
+# WAKE_REFERENCE_SIGNOFF name the configurations, such as copies with a block as schematic.
+WAKE_REFERENCE_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+WAKE_REFERENCE_RECORDS ?= records/corduo_records.toml
+WAKE_REFERENCE_SIGNOFF ?= signoff/corduo.toml
+
+wake-reference-record: layout model
+	mkdir -p build/records
+	@printf '%s\n' $(WAKE_REFERENCE_CORNERS) | xargs -P 2 -I CORNER sh -c '\
+	  for run in "$(WAKE_REFERENCE_RECORDS) wake_reference" "$(WAKE_REFERENCE_SIGNOFF) wake24"; do \
+	    set -- $$run; out=build/records/$$2_CORNER; \
+	    echo "wake-reference-record: signoff sim $$1 $$2 --corner CORNER --samples 0"; \
+	    rm -rf $$out; \
+	    /usr/bin/time -f "%U s user CPU, %e s wall" -o $$out.time \
+	      signoff sim $$1 $$2 --corner CORNER --samples 0 --out $$out > $$out.log 2>&1; \
+	    echo $$? > $$out.status; \
+	  done'
+	$(PYTHON) records/record_wake_reference.py build/records $(WAKE_REFERENCE_CORNERS) \
+	  --command "make wake-reference-record WAKE_REFERENCE_RECORDS=$(WAKE_REFERENCE_RECORDS) WAKE_REFERENCE_SIGNOFF=$(WAKE_REFERENCE_SIGNOFF)"
 
 # 5.2 GHz blocker record in the 2.4 GHz state at tt: the model's sweep, one transistor point
 # The command times include signoff's extraction of the drawn blocks.
