@@ -180,6 +180,8 @@ WAKE_REFERENCE_SIGNOFF ?= signoff/corduo.toml
 
 wake-reference-record: layout model
 	mkdir -p build/records
+	PYTHONPATH=. $(PYTHON) -c 'from measure import provenance; print(provenance.described("."))' \
+	  > build/records/wake_reference.commit
 	@printf '%s\n' $(WAKE_REFERENCE_CORNERS) | xargs -P 2 -I CORNER sh -c '\
 	  for run in "$(WAKE_REFERENCE_RECORDS) wake_reference" "$(WAKE_REFERENCE_SIGNOFF) wake24"; do \
 	    set -- $$run; out=build/records/$$2_CORNER; \
@@ -190,6 +192,8 @@ wake-reference-record: layout model
 	    echo $$? > $$out.status; \
 	  done'
 	$(PYTHON) records/record_wake_reference.py build/records $(WAKE_REFERENCE_CORNERS) \
+	  --records $(WAKE_REFERENCE_RECORDS) --signoff $(WAKE_REFERENCE_SIGNOFF) \
+	  --commit "$$(cat build/records/wake_reference.commit)" \
 	  --command "make wake-reference-record WAKE_REFERENCE_RECORDS=$(WAKE_REFERENCE_RECORDS) WAKE_REFERENCE_SIGNOFF=$(WAKE_REFERENCE_SIGNOFF)"
 
 # 5.2 GHz blocker record in the 2.4 GHz state at tt: the model's sweep, one transistor point
