@@ -49,7 +49,7 @@ Ports
      - CMOS level, 1 amplifies and 0 powers down
    * - iref
      - input
-     - 100 uA reference current into the bias mirror, drawn from vdd, kept running in power-down
+     - 100 uA reference current into the bias mirror, drawn from vdd, and it may stop in power-down
    * - vdd
      - supply
      - supply at the package pin
@@ -524,7 +524,8 @@ analysis, from ``signoff sim records/corduo_records.toml isolation`` at every co
 Power-down
 ----------
 
-Set enable low to power corduo down, and keep the 100 uA reference running into iref. The bias
+Set enable low to power corduo down. The 100 uA reference into iref may keep running or stop in
+power-down, if you start it again no later than enable. The bias
 mirror then cuts its copies from iref and holds vg1 and vcas at vss, and the switch driver holds
 the 2.4 GHz state with its divider cut, so the supply carries only leakage. You may change
 band_sel while corduo is powered down. When enable rises, corduo takes the state that band_sel
@@ -577,7 +578,46 @@ largest of an operating point with enable low and of transients 2 us after a sup
 2 us after entry from the 5.2 GHz state, at 1.08, 1.2 and 1.32 V at every corner. Leakage is
 largest at ff, 1.32 V and 85 C. In power-down the input is not matched, and the 5.2 GHz band
 reflects nearly all of its power. Every figure comes from the run named under Results, with the
-three blocks extracted.
+three blocks extracted and the reference running through power-down.
+
+A stopped reference adds little to the wake-up. The wake-up record with the reference stopped
+starts from an operating point with enable low and iref at 0, and steps iref from 0 to 100 uA
+together with enable through an ideal source with a 1 ns edge. It is timed as wake24 is, beside a
+wake24 run on the same circuit at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up into the 2.4 GHz state, reference stopped
+     - Same, reference running (wake24)
+     - Supply current in power-down, reference stopped
+   * - tt
+     - 82.03 ns
+     - 80.24 ns
+     - 0.02754 uA at 1.2 V
+   * - ss_hot
+     - 77.38 ns
+     - 75.58 ns
+     - 0.05868 uA at 1.08 V
+   * - ss_cold
+     - 99.33 ns
+     - 99.07 ns
+     - 0.0009 uA at 1.08 V
+   * - ff_cold
+     - 74.49 ns
+     - 72.56 ns
+     - 0.0427 uA at 1.32 V
+   * - ff_hot
+     - 61.49 ns
+     - 59.49 ns
+     - 0.5864 uA at 1.08 V
+
+These figures come from ``make wake-reference-record`` on a2f43c6, outside CI, on the first cut of
+the cross-band trap, with lna_core and switch_driver simulated from their schematics and
+bias_mirror extracted, so they are not those of the run named under Results. The supply current
+with the reference stopped is that of the operating point, at the corner's supply. No run covers a
+reference that starts later than enable.
 
 Curves
 ------

@@ -1171,3 +1171,37 @@ With the changes above, ``.ci/run`` on a clean clone of 151000d (empty HOME, 8 c
 1068 s for the sign-off of every row of ``signoff/corduo.toml`` and 87 s for its four faults, with
 the three drawn blocks' own configurations and pytest beside it. All four configurations ended
 SIGNOFF PASS.
+
+Repairs of the settling posts and the wake-up record
+----------------------------------------------------
+
+Three copies of the settled window
+    The bandswitch post, the wake post and the model bench's wake time each fitted the last 20 ns,
+    compared its halves and timed the 2 ns fits with ``measure.tones.gain_settling`` in their own
+    words. The model bench ended its windows half a window before the run's end, because its last
+    window could pass the last sample by rounding, and the posts did not. One function,
+    ``measure.tones.band_settling``, now does all three, with ``gain_settling`` ending its last
+    window at the stop itself. A drifting or unsettled gain gives the posts a lower bound and the
+    model bench an error, as before. The posts gave the same figures to every printed digit on
+    their test cases and on a bandswitch and a wake24 run at tt of the first cut of the trap
+    (00e7bd3, lna_core and switch_driver as schematic), 71.29, 45.94 and 59.52 ns, and 80.24 ns.
+    The model's wake time read the same to 1e-6 ns on its test cases.
+
+A sweep's figure without its supply
+    The tt results table took the largest standby current over the three supplies of its row from
+    a list of benches in the script, and printed the 1.32 V reading with no supply. The script now
+    reads the supplies from the row's ``at`` table, shows the point nearest its limit with its
+    supply, and counts a figure whose supply is missing from the run as not measured. On standby
+    alone at tt, on 700f6ff with lna_core and switch_driver as schematic, it printed 0.03868 uA at
+    vdd 1.32 V.
+
+A reference kept running for a speed it did not buy
+    The README asked you to keep the reference running because corduo wakes faster from it. The
+    wake-up record with iref stepped from 0 to 100 uA together with enable (``make
+    wake-reference-record`` on a2f43c6, first cut of the trap, lna_core and switch_driver as
+    schematic) woke 0.26 ns (ss_cold) to 2.00 ns (ff_hot) later than wake24 at each corner, and drew
+    0.0009 to 0.5864 uA in power-down at the operating point. The README and the datasheet now say
+    that the reference may stop in power-down if it starts no later than enable. The first
+    operating point iteration of that deck reports a singular matrix at an internal node of a
+    mirror pmos and the rhigh resistors' vmax warning, as wake24 does at ss_hot, and dynamic gmin
+    stepping then converged in every run, which the post checks.

@@ -77,7 +77,7 @@ The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at 
 | out_p, out_n | output | tank nodes on chip, wired straight to the mixer input (150 fF and 2 kohm a side), DC near vdd |
 | band_sel | input | CMOS level, 0 selects 2.4 GHz and 1 selects 5.2 GHz |
 | enable | input | CMOS level, 1 amplifies and 0 powers down |
-| iref | input | 100 uA reference current into the bias mirror, drawn from vdd, kept running in power-down |
+| iref | input | 100 uA reference current into the bias mirror, drawn from vdd, and it may stop in power-down (see Power-down) |
 | vdd | supply | 1.08 V to 1.32 V at the package pin |
 | vss | ground | package ground |
 
@@ -100,7 +100,7 @@ In the 5.2 GHz state the switches are off and their nodes sit at half the supply
 
 ## Power-down
 
-Set enable low to power corduo down between frames. Keep the 100 uA reference running, because the IP takes it to vss through its own reference diode and wakes faster from a reference that never stopped. In power-down the bias mirror cuts the gates of its copies from iref and holds them at vss, pulls its PMOS mirror gates to vdd, and pulls vg1 and vcas to vss, so the core carries no current. The switch driver holds the 2.4 GHz state with its divider cut, the switches on and their nodes at vss. No power-down device sits in series with a bias current, so the on state keeps every figure it had. The operating point record (`signoff sim records/corduo_records.toml operating_point --corner ss_hot --samples 0 --schematic`) gives M1 0.21484 V across it against a saturation voltage of 0.18746 V, the same before and after the power-down was added.
+Set enable low to power corduo down between frames. The 100 uA reference may keep running or stop in power-down. A running reference goes to vss through the IP's own reference diode, and a stopped one that you start no later than enable added 0.26 to 2.00 ns to the wake-up in the record below. In power-down the bias mirror cuts the gates of its copies from iref and holds them at vss, pulls its PMOS mirror gates to vdd, and pulls vg1 and vcas to vss, so the core carries no current. The switch driver holds the 2.4 GHz state with its divider cut, the switches on and their nodes at vss. No power-down device sits in series with a bias current, so the on state keeps every figure it had. The operating point record (`signoff sim records/corduo_records.toml operating_point --corner ss_hot --samples 0 --schematic`) gives M1 0.21484 V across it against a saturation voltage of 0.18746 V, the same before and after the power-down was added.
 
 You may change band_sel while corduo is powered down. When enable rises, the driver takes the selected state in the same order as a band change, so a wake-up into 5.2 GHz charges the switch nodes before the switches open, and a -22 dBm signal at 5.25 GHz may be present throughout.
 
@@ -113,7 +113,19 @@ You may change band_sel while corduo is powered down. When enable rises, the dri
 | S11 in power-down, 2.40 to 2.48 GHz | | -3.9 dB | -3.0 dB | ff_cold | offgain |
 | S11 in power-down, 5.15 to 5.35 GHz | | -0.92 dB | -0.92 dB | every corner | offgain |
 
-Each figure is from the same CI run as the results above, with the three blocks extracted. The standby figure is the largest of an operating point with enable low and of transients 2 us after a supply ramp and 2 us after entry from the 5.2 GHz state, at 1.08, 1.2 and 1.32 V. The bench refuses a run whose three readings differ by more than 10% and more than 10 nA, because the transient's supply current wanders by a few nA from step to step (design notes). In power-down the input is not matched, and the 5.2 GHz band reflects nearly all of its power.
+Each figure is from the same CI run as the results above, with the three blocks extracted, and with the reference running through power-down. The standby figure is the largest of an operating point with enable low and of transients 2 us after a supply ramp and 2 us after entry from the 5.2 GHz state, at 1.08, 1.2 and 1.32 V. The bench refuses a run whose three readings differ by more than 10% and more than 10 nA, because the transient's supply current wanders by a few nA from step to step (design notes). In power-down the input is not matched, and the 5.2 GHz band reflects nearly all of its power.
+
+The wake-up record with the reference stopped starts from an operating point with enable low and iref at 0, and steps iref from 0 to 100 uA together with enable at 10 ns, through an ideal source with a 1 ns edge (records/wake_reference.sp). Its post times the 2.4 GHz gain with the same settling function as wake24, and gives the supply current at that operating point, where the supply feeds nothing but corduo. `make wake-reference-record` runs it at every corner outside CI, with wake24 beside it, into build/records/wake_reference.txt.
+
+| corner | wake-up, reference stopped | wake-up, reference running (wake24) | difference | supply current in power-down, reference stopped, at the corner's supply |
+|---|---|---|---|---|
+| tt | 82.03 ns | 80.24 ns | +1.79 ns | 0.02754 uA at 1.2 V |
+| ss_hot | 77.38 ns | 75.58 ns | +1.80 ns | 0.05868 uA at 1.08 V |
+| ss_cold | 99.33 ns | 99.07 ns | +0.26 ns | 0.0009 uA at 1.08 V |
+| ff_cold | 74.49 ns | 72.56 ns | +1.93 ns | 0.0427 uA at 1.32 V |
+| ff_hot | 61.49 ns | 59.49 ns | +2.00 ns | 0.5864 uA at 1.08 V |
+
+These runs are `make wake-reference-record` on a2f43c6, on the first cut of the cross-band trap, with lna_core and switch_driver simulated from their schematics and bias_mirror extracted (the two configurations given to it through WAKE_REFERENCE_RECORDS and WAKE_REFERENCE_SIGNOFF were records/corduo_records.toml and signoff/corduo.toml without the layout keys of those two blocks). That is why their wake24 figures differ from the CI run's above. The record covers a reference that starts with enable. No run covers one that starts later than enable, so start it no later. The supply current with the reference stopped comes from the operating point alone, not from the standby bench's transients and three supplies.
 
 ## Drawn blocks
 
@@ -150,6 +162,7 @@ The command bench `model` (`model/bench.py signal`) runs at every corner. It sim
 | transistor P1dB, tt and ff_hot, with the model's beside it | `make p1db-record` | -14.95 dBm on the transistors, -14.75 dBm on the model (run on commit ba5d225; -15.59 and -15.32 dBm at ff_hot) |
 | 5.25 GHz blocker in the 2.4 GHz state | `make blocker` | 1 dB of desensitisation at -9.21 dBm on the model; the transistors lose 1.46 dB at -9.01 dBm (run on commit ba5d225) |
 | isolation of the 5.2 GHz state split into the tank's selectivity, the gm ratio and the band droop, with the tank's loaded Q | `signoff sim records/corduo_records.toml isolation --corner CORNER --samples 0` | 14.02 dB, from 18.76 dB of selectivity at a loaded Q of 5.11, less 4.54 dB of gm ratio and 0.20 dB of droop (run on commit 151000d) |
+| wake-up into the 2.4 GHz state with the reference stopped in power-down, at every corner, beside wake24 | `make wake-reference-record` | 82.03 ns against 80.24 ns with the reference running, 0.02754 uA in power-down (run on commit a2f43c6, first cut of the trap, see Power-down) |
 
 In the make blocker run on commit ba5d225 the blocker sweep of 31 powers took 3.0 s of CPU on the model, and one transistor point of it 218 s. The records were run on commit ba5d225, before the bias mirror and the switch driver were drawn, with the core alone extracted and the mirror's earlier 5 um fingers, which gave 3.6% more core current. They have not been run again since.
 
@@ -185,7 +198,7 @@ make check
 
 | target | what it does |
 |---|---|
-| `make` | makes build/venv, builds the gm/ID tables, draws the three blocks, compiles the model and prints the tt results table from `signoff sim` of each bench, each figure beside its limit and margin from the rows of signoff/corduo.toml and the limits that it includes |
+| `make` | makes build/venv, builds the gm/ID tables, draws the three blocks, compiles the model and prints the tt results table from `signoff sim` of each bench, each figure beside its limit and margin from the rows of signoff/corduo.toml and the limits that it includes. A figure that a row runs at several supplies, such as the standby current, is the worst of them and names the supply that gave it |
 | `make layout` | draws lna_core, bias_mirror and switch_driver into build/gds/, each from its own script under layout/ |
 | `make layout-png` | writes the layout pictures doc/lna_core_layout.png, doc/bias_mirror_layout.png and doc/switch_driver_layout.png |
 | `make crossings` | runs ac24, ac52, noise24, noise52 and stability at four process-against-passives crossings and writes doc/crossings.rst |
@@ -194,6 +207,7 @@ make check
 | `make model-params` | runs the model bench at the five corners, two at a time, into build/model-params, and writes the fitted parameters into model/corduo.lib, one section a corner (about 4.5 minutes, 7.5 CPU minutes) |
 | `make p1db-record` | runs the transistor power sweeps at 2.44 GHz and 5.25 GHz at tt and ff_hot, the three drawn blocks extracted, and the model at the same corners, into build/records/p1db.txt (about 13 and 21 CPU minutes) |
 | `make blocker` | runs the model's 5.25 GHz blocker sweep in the 2.4 GHz state at tt and one transistor run at its 1 dB point, into build/records/blocker.txt and blocker_summary.txt |
+| `make wake-reference-record` | runs the wake-up into the 2.4 GHz state with the reference stopped in power-down and wake24 beside it at the five corners, two corners at a time, into build/records/wake_reference.txt (about 9.4 CPU minutes). WAKE_REFERENCE_RECORDS and WAKE_REFERENCE_SIGNOFF name the two configurations |
 | `make sparams` | writes build/sparams/corduo_2g4_CORNER.s4p, corduo_5g2_CORNER.s4p and their 100 ohm differential two-ports at all five corners, with the three drawn blocks extracted, from the AC runs of the stability bench alone (the `sparams` record), two corners at a time (about 20 s); each header names the corner, the view, the command and the commit |
 | `make datasheet` | draws the datasheet's plots from the run in DATASHEET_RUN (default build/signoff/corduo) and the records in build/records; their footers name the command and commit of the run, the commit from the git repository that holds the run unless DATASHEET_COMMIT names it |
 
