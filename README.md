@@ -1,6 +1,6 @@
 # corduo
 
-corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN bands on IHP SG13G2, with sg13_lv devices at 1.2 V. It is a differential cascode with inductive source degeneration and one tuned tank. A bank of cap_cmim capacitors, switched by sg13_lv NMOS devices, moves the tank between the two bands, so only the selected band is amplified and a strong signal in the other band sees no gain. An enable input powers it down to under a microamp and wakes it in under 100 ns. The input match is dual-tuned and fixed at 100 ohm differential, after the dual-band LNA of Danson, Plett and Tait, "Using MEMS Capacitive Switches in Tunable RF Amplifiers", Section 3.1. Its three blocks of transistors, the core (input pair, cascodes and switch bank), the bias mirror and the switch driver, are drawn, DRC and LVS clean, and every figure below is simulated with all three extracted.
+corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN bands on IHP SG13G2, with sg13_lv devices at 1.2 V. It is a differential cascode with inductive source degeneration and one tuned tank. A bank of cap_cmim capacitors, switched by sg13_lv NMOS devices, moves the tank between the two bands, so only the selected band is amplified and a strong signal in the other band sees no gain. In the 5.2 GHz state a series trap across the outputs, an 8 nH coupled inductor pair in series with a cmim pair switched at its virtual ground, is closed and tuned near 2.36 GHz, so the 2.4 GHz band is notched there as well as left untuned. In the 2.4 GHz state the trap is open and its nodes sit at half the supply. An enable input powers it down to under a microamp and wakes it in under 100 ns. The input match is dual-tuned and fixed at 100 ohm differential, after the dual-band LNA of Danson, Plett and Tait, "Using MEMS Capacitive Switches in Tunable RF Amplifiers", Section 3.1. Its three blocks of transistors, the core (input pair, cascodes and switch bank), the bias mirror and the switch driver, are drawn, DRC and LVS clean, and every figure below is simulated with all three extracted.
 
 ```
               corduo
@@ -8,10 +8,13 @@ corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN b
                             Lg2 to vg1                                       |                  |
  rf_n --wire--pad--Lg1--Cg--+----------- M1B gate                  out_p ---tank half      tank half--- out_n
                                                                      |                                |
-   lna_core (drawn): M1A/M1B with Ls to vss_chip, cascodes M2A/M2B at vcas, eight switch units
+                                                                   out_p --Lt--+    trap    +--Lt-- out_n   (8 nH pair, coupled)
+                                                                         trap_p --Ct--switch--Ct-- trap_n
+   lna_core (drawn): M1A/M1B with Ls to vss_chip, cascodes M2A/M2B at vcas, eight switch units, a fixed cmim pair, the trap row
  band_sel, enable --> switch_driver (drawn) --> sw_gate (not band_sel, turn-off delayed), sw_bias (0 V or half the supply)
+                                           --> trap_gate (closed unless enabled in 2.4 GHz, opened late), trap_bias (0 V or half the supply)
  iref, enable ------> bias_mirror (drawn) ----> vg1 (replica of one core side at a tenth), vcas (replica of M2 over an rppd)
- enable low: copies cut from iref, vg1 and vcas at vss, driver held in the 2.4 GHz state with its divider cut
+ enable low: copies cut from iref, vg1 and vcas at vss, driver held in the 2.4 GHz state with its dividers cut and the trap closed
  vss --wire-- vss_chip, with damped decoupling to vdd_chip
 ```
 
@@ -74,7 +77,7 @@ The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at 
 | port | direction | description |
 |---|---|---|
 | rf_p, rf_n | input | RF input at the package pins, 100 ohm differential, AC coupled inside |
-| out_p, out_n | output | tank nodes on chip, wired straight to the mixer input (150 fF and 2 kohm a side), DC near vdd |
+| out_p, out_n | output | tank nodes on chip, wired straight to the mixer input (150 fF and 2 kohm a side), DC near vdd; the trap's inductors hang from them inside |
 | band_sel | input | CMOS level, 0 selects 2.4 GHz and 1 selects 5.2 GHz |
 | enable | input | CMOS level, 1 amplifies and 0 powers down |
 | iref | input | 100 uA reference current into the bias mirror, drawn from vdd, and it may stop in power-down (see Power-down) |
@@ -87,20 +90,20 @@ The bond wires of the RF inputs, supply and ground are inside `corduo`, so you c
 
 | block | file | contents | view in sign-off |
 |---|---|---|---|
-| `lna_core` | spice/lna_core.sp | input pair, cascodes, eight differential switch units with their rhigh gate and node resistors, a dummy unit at each end of the bank | drawn by layout/lna_core.py, extracted |
-| `switch_driver` | spice/switch_driver.sp | band_sel gated by enable, a delayed turn-off of the switch gates, and a switched mid-supply rhigh divider onto sw_bias | drawn by layout/switch_driver.py, extracted |
+| `lna_core` | spice/lna_core.sp | input pair, cascodes, eight differential switch units with their rhigh gate and node resistors, a fixed cmim pair for the 5.2 GHz state, the trap row (its cmim pair, its switch at the virtual ground and its rhigh resistors), a dummy unit at each end of the bank | drawn by layout/lna_core.py, extracted |
+| `switch_driver` | spice/switch_driver.sp | band_sel gated by enable, a delayed turn-off of the switch gates, and a switched mid-supply rhigh divider onto sw_bias; the trap's own logic, which closes it at once and opens it after a delay of its own, and a second divider onto trap_bias, cut by its own PMOS while the trap is closed | drawn by layout/switch_driver.py, extracted |
 | `bias_mirror` | spice/bias_mirror.sp | long NMOS and PMOS mirrors of iref, a cascoded replica of one core side at a tenth of its width for vg1, a weak-inversion feed and replica of M2 over an rppd for vcas, filter caps with common-mode damping, and the power-down devices beside each bias node | drawn by layout/bias_mirror.py, extracted |
 | `input_match` | spice/input_match.sp | bond wire, pad, series Lg1 and Cg, shunt Lg2 to vg1, one side | schematic |
-| `ind_q10`, `tank_q10` | spice/ind_q10.sp | lumped inductor with Q of 10 at both band centres, its low-loss variant, and the coupled tank | model |
-| `corduo` | spice/corduo.sp | top level: tank, degeneration, package wires, supply decoupling | schematic |
+| `ind_q10`, `tank_q10`, `pair_q10` | spice/ind_q10.sp | lumped inductor with Q of 10 at both band centres, its low-loss variant, the coupled tank and the trap's coupled pair | model |
+| `corduo` | spice/corduo.sp | top level: tank, the trap's inductor pair, degeneration, package wires, supply decoupling | schematic |
 
 Every device is sized from gm/ID tables that `scripts/gmid.py` builds from ngspice sweeps of the kit's sg13_lv devices (`make gmid` writes them into build/gmid). The reason for each size is beside the device.
 
-In the 5.2 GHz state the switches are off and their nodes sit at half the supply, which keeps the node junctions reverse biased under the tank's swing. On a change into that state the driver charges the nodes first and opens the switches about 40 ns later, so a strong 5.2 GHz signal cannot pull a node below vss. Each unit's nodes and gate are named at the core level (`unit1_node_a`, `unit1_node_b`, `unit1_gate` and so on) in the schematic and in the layout, so you probe the same net in either view.
+In the 5.2 GHz state the switches are off and their nodes sit at half the supply, which keeps the node junctions reverse biased under the tank's swing. On a change into that state the driver charges the nodes first and opens the switches about 40 ns later, so a strong 5.2 GHz signal cannot pull a node below vss. The trap works the other way round. Its switch is closed in the 5.2 GHz state and in power-down, with its nodes at vss, and open only in the 2.4 GHz state with corduo enabled. On a change into 2.4 GHz, or a wake-up into it, the driver's second divider charges the trap nodes to half the supply through 20 kohm first, and the trap opens after a delay of its own, so a -22 dBm signal at 2.44 GHz cannot pull an open trap node below vss. On a change into 5.2 GHz or on power-down the trap closes at once. Each unit's nodes and gate are named at the core level (`unit1_node_a`, `unit1_node_b`, `unit1_gate` and so on, and `trap_node_a`, `trap_node_b`, `trap_switch_gate`) in the schematic and in the layout, so you probe the same net in either view.
 
 ## Power-down
 
-Set enable low to power corduo down between frames. The 100 uA reference may keep running or stop in power-down. A running reference goes to vss through the IP's own reference diode, and a stopped one that you start no later than enable added 0.26 to 2.00 ns to the wake-up in the record below. In power-down the bias mirror cuts the gates of its copies from iref and holds them at vss, pulls its PMOS mirror gates to vdd, and pulls vg1 and vcas to vss, so the core carries no current. The switch driver holds the 2.4 GHz state with its divider cut, the switches on and their nodes at vss. No power-down device sits in series with a bias current, so the on state keeps every figure it had. The operating point record (`signoff sim records/corduo_records.toml operating_point --corner ss_hot --samples 0 --schematic`) gives M1 0.21484 V across it against a saturation voltage of 0.18746 V, the same before and after the power-down was added.
+Set enable low to power corduo down between frames. The 100 uA reference may keep running or stop in power-down. A running reference goes to vss through the IP's own reference diode, and a stopped one that you start no later than enable added 0.26 to 2.00 ns to the wake-up in the record below. In power-down the bias mirror cuts the gates of its copies from iref and holds them at vss, pulls its PMOS mirror gates to vdd, and pulls vg1 and vcas to vss, so the core carries no current. The switch driver holds the 2.4 GHz state with its dividers cut, the switches on and their nodes at vss, and the trap closed with its nodes at vss. No power-down device sits in series with a bias current, so the on state keeps every figure it had. The operating point record (`signoff sim records/corduo_records.toml operating_point --corner ss_hot --samples 0 --schematic`) gives M1 0.21484 V across it against a saturation voltage of 0.18746 V, the same before and after the power-down was added.
 
 You may change band_sel while corduo is powered down. When enable rises, the driver takes the selected state in the same order as a band change, so a wake-up into 5.2 GHz charges the switch nodes before the switches open, and a -22 dBm signal at 5.25 GHz may be present throughout.
 
@@ -153,9 +156,9 @@ The schematic had estimated 40 fF of wiring on each output and none on the switc
 
 ## Model
 
-`model/corduo.va` is a Verilog-A model of `corduo` with the same ports, compiled by OpenVAF (`make model`) and loaded into ngspice. Each side is the half circuit of the differential mode: the bond wire, pad, Lg1, Cg and Lg2 as lumped elements with the Q-10 loss, the input device's gate resistance, Cgs and Cgd, the source's capacitance and the degeneration inductor, a drain current with its cubic term times a headroom factor of the output voltage, the cascode's delay, the stack's output admittance, a lossy reverse coupling, and the tank of each state selected smoothly by band_sel. The drain current, the cascode's current and the supply current are scaled by a lagged copy of enable, a first-order state whose time constant is fitted to the transistor wake-up at each corner, and in power-down the model holds the 2.4 GHz tank as the switch driver does. Every resistive element and the drain carry white noise, so the noise benches can run on the model too.
+`model/corduo.va` is a Verilog-A model of `corduo` with the same ports, compiled by OpenVAF (`make model`) and loaded into ngspice. Each side is the half circuit of the differential mode: the bond wire, pad, Lg1, Cg and Lg2 as lumped elements with the Q-10 loss, the input device's gate resistance, Cgs and Cgd, the source's capacitance and the degeneration inductor, a drain current with its cubic term times a headroom factor of the output voltage, the cascode's delay, the stack's output admittance, a lossy reverse coupling, the tank of each state selected smoothly by band_sel, and on each output the trap's inductor in series with a resistance and a capacitance fitted in each state, closed in the 5.2 GHz state and in power-down as the driver closes it. The drain current, the cascode's current and the supply current are scaled by a lagged copy of enable, a first-order state whose time constant is fitted to the transistor wake-up at each corner, and in power-down the model holds the 2.4 GHz tank as the switch driver does. Every resistive element and the drain carry white noise, so the noise benches can run on the model too.
 
-The command bench `model` (`model/bench.py signal`) runs at every corner. It simulates the whole circuit, the gm stage (its three-port admittances in both states, its drain noise, a DC sweep of the gate at the quiescent output, and a short large-signal sweep at 2.44 GHz with each output carrying the swing that the tank gives) and the input match, all with the three drawn blocks extracted, fits the model's parameters to them with scipy, and then simulates the model. The cubic of the drain current comes from the DC sweep and its headroom term from the large-signal sweep, which brought the model's P1dB from 1.0 dB to 1.6 dB above the transistor record to within 0.3 dB of it. It prints `p1db_dbm` from a power sweep at 2.44 GHz in the 2.4 GHz state, `gain_error_db`, the larger of the band-centre gain differences against the transistors, and `fit_error_pct`, the worst fit error, which the project's row `model_fit` holds under 5%. At tt the model's S11 lies within 0.4 dB of the transistors' at both band centres. Where the match is deepest, -30.6 dB at 2.44 GHz at ff_hot, the two differ by 2.2 dB (model/corduo.lib). The command bench `model_wake` (`model/bench.py wake`) fits the model the same way, runs the transistor wake-up in the 2.4 GHz state and the power-down gain, fits the lag to the wake-up, and prints `transistor_wake_ns` and `model_wake_ns`, `transistor_gain_off_db` and `model_gain_off_db` beside each other. It runs apart from `model`, so that the planted faults aimed at the model's rows rerun the fit and the model's sweeps without the transistor wake-up, which takes most of the time. In the same CI run the model wakes within 0.5% of the transistors at every corner (81.8 ns on both at tt), and its power-down gain reads 2.3 dB to 4.7 dB above the transistors' (-32.7 dB against -36.2 dB at tt), so it overstates the leakage of a signal through a powered-down corduo.
+The command bench `model` (`model/bench.py signal`) runs at every corner. It simulates the whole circuit, the gm stage (its three-port admittances in both states, the admittance of its trap port in both states, its drain noise, a DC sweep of the gate at the quiescent output, and a short large-signal sweep at 2.44 GHz with each output carrying the swing that the tank gives) and the input match, all with the three drawn blocks extracted, fits the model's parameters to them with scipy, and then simulates the model. The cubic of the drain current comes from the DC sweep and its headroom term from the large-signal sweep, which brought the model's P1dB from 1.0 dB to 1.6 dB above the transistor record to within 0.3 dB of it. It prints `p1db_dbm` from a power sweep at 2.44 GHz in the 2.4 GHz state, `gain_error_db`, the larger of the band-centre gain differences against the transistors, the isolation of transistors and model side by side in both states (`transistor_isolation_5g2_db` beside `model_isolation_5g2_db`, and the same for 2.4 GHz), and `fit_error_pct`, the worst fit error, which the project's row `model_fit` holds under 5%. At tt the model's S11 lies within 0.4 dB of the transistors' at both band centres. Where the match is deepest, -30.6 dB at 2.44 GHz at ff_hot, the two differ by 2.2 dB (model/corduo.lib). The command bench `model_wake` (`model/bench.py wake`) fits the model the same way, runs the transistor wake-up in the 2.4 GHz state and the power-down gain, fits the lag to the wake-up, and prints `transistor_wake_ns` and `model_wake_ns`, `transistor_gain_off_db` and `model_gain_off_db` beside each other. It runs apart from `model`, so that the planted faults aimed at the model's rows rerun the fit and the model's sweeps without the transistor wake-up, which takes most of the time. In the same CI run the model wakes within 0.5% of the transistors at every corner (81.8 ns on both at tt), and its power-down gain reads 2.3 dB to 4.7 dB above the transistors' (-32.7 dB against -36.2 dB at tt), so it overstates the leakage of a signal through a powered-down corduo.
 
 | record | command | result at tt |
 |---|---|---|
