@@ -1,4 +1,4 @@
-corduo off-state bias of the switch nodes
+corduo off-state bias of the switch and trap nodes
 
 .include ../spice/corduo.sp
 .include fixture.sp
@@ -72,5 +72,26 @@ let gate_drain = v(xdut.xcore.unit1_gate) - v(xdut.xcore.unit1_node_a)
 let gate_source = v(xdut.xcore.unit1_gate) - v(xdut.xcore.unit1_node_b)
 let output = v(out_p) - v(out_n)
 wrdata tone.txt node_a node_b gate gate_drain gate_source output
+
+* tone of -22 dBm at 2.44 GHz from the settled 5.2 GHz state, into 2.4 GHz at 5 ns
+* The trap opens 38 to 105 ns after the change, and its figures need 50 ns of open trap, so the
+* run stops at 170 ns. The 5.2 GHz state at the start is the operating point. Steps of 20 ps put
+* 20 points in each period, so a peak is read within 1.2%.
+* reset reads the deck again and drops every earlier alter, so the supply and reference are held again.
+reset
+alter @Vdd[pwl] = [ 0 $supply_volts 1u $supply_volts ]
+alter @Iref[pwl] = [ 0 100u 1u 100u ]
+alter @Vsource_p[sin] = [ 0 35.5m 2.44e9 0 0 0 ]
+alter @Vsource_n[sin] = [ 0 35.5m 2.44e9 0 0 180 ]
+alter @Vband[pwl] = [ 0 $supply_volts 5n $supply_volts 5.1n 0 ]
+save xdut.vss_chip xdut.xcore.trap_node_a xdut.xcore.trap_node_b xdut.xcore.trap_switch_gate out_p out_n
+tran 20p 170n 0 20p
+let node_a = v(xdut.xcore.trap_node_a) - v(xdut.vss_chip)
+let node_b = v(xdut.xcore.trap_node_b) - v(xdut.vss_chip)
+let gate = v(xdut.xcore.trap_switch_gate) - v(xdut.vss_chip)
+let gate_drain = v(xdut.xcore.trap_switch_gate) - v(xdut.xcore.trap_node_a)
+let gate_source = v(xdut.xcore.trap_switch_gate) - v(xdut.xcore.trap_node_b)
+let output = v(out_p) - v(out_n)
+wrdata trap.txt node_a node_b gate gate_drain gate_source output
 .endc
 .end

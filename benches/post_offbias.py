@@ -1,4 +1,4 @@
-"""Settling of the off-state bias, and the switch voltages under a tone"""
+"""Settling of the off-state bias, and the switch and trap voltages under a tone"""
 
 import numpy as np
 
@@ -13,10 +13,14 @@ STOP = 900e-9
 # band change of the tone run, s
 TONE_CHANGE = 50e-9
 
+# band change of the trap run, into 2.4 GHz, and its end, s
+TRAP_CHANGE = 5e-9
+TRAP_STOP = 170e-9
+
 # the switch counts as off once its gate is under this share of its level at the change
 GATE_OFF = 0.1
 
-# least tone run left after the switch opens, s
+# least tone run left after the switch or the trap opens, s
 OPEN_WINDOW = 50e-9
 
 # settled within 5% of the final value
@@ -60,10 +64,22 @@ def main():
     swing = float(np.max(np.abs(vectors["output"][time >= TONE_CHANGE])))
     print(f"offbias: largest differential output {swing:.3f} V under the tone")
 
+    # trap voltages under the 2.44 GHz tone, from the change into 2.4 GHz on
+    # The trap switch is on until it opens, with its nodes charging from vss, which the figures leave out.
+    time, vectors = ngspice.read_table(folder / "trap.txt", names)
+    if time[-1] < TRAP_STOP * (1 - 1e-6):
+        raise MeasureError(f"the trap run ends at {time[-1]:.4g} s, before {TRAP_STOP:.4g} s")
+    trap_open = switch.off_switch(time, vectors, TRAP_CHANGE, GATE_OFF, OPEN_WINDOW, "change into 2.4 GHz")
+    print(f"offbias: the trap opened {1e9 * (trap_open.opened - TRAP_CHANGE):.1f} ns after the change into 2.4 GHz")
+    swing = float(np.max(np.abs(vectors["output"][time >= trap_open.opened])))
+    print(f"offbias: largest differential output {swing:.3f} V under the 2.44 GHz tone with the trap open")
+
     for name, value in figures.items():
         print(f"{name} = {value:.2f}")
     print(f"node_min_v = {switch_off.least_node:.4f}")
     print(f"gate_node_max_v = {switch_off.largest_gate:.4f}")
+    print(f"trap_node_min_v = {trap_open.least_node:.4f}")
+    print(f"trap_gate_node_max_v = {trap_open.largest_gate:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,10 @@
-"""Voltages across the off switch through a wake-up and a power-down under a tone"""
+"""Voltages across the off switch through a wake-up and a power-down under a tone, and across the
+open trap through a wake-up into the 2.4 GHz state under a tone"""
 
 import numpy as np
 
 from measure import MeasureError, ngspice, post, switch
-from post_wake import check_powered_down
+from post_wake import GATE_LIMIT, SWITCH_GATE_SHARE, check_powered_down
 
 # events of the run, s
 ENABLE = 10e-9
@@ -15,6 +16,40 @@ GATE_OFF = 0.1
 
 # least time that the switch is open before power-down is entered again, s
 OPEN_WINDOW = 50e-9
+
+# events of the trap run, s
+TRAP_ENABLE = 5e-9
+TRAP_STOP = 170e-9
+
+
+def check_trap_powered_down(folder):
+    """Refuse a trap run whose operating point is not powered down with the trap closed."""
+    op = ngspice.read_printed(folder / "trap_op.txt", ["supply", "vg1", "vcas", "trap_gate", "trap_bias"])
+    if abs(op["vg1"]) > GATE_LIMIT or abs(op["vcas"]) > GATE_LIMIT:
+        raise MeasureError(f"the trap run's operating point has vg1 {op['vg1']:.3f} V and vcas {op['vcas']:.3f} V, "
+                           f"not powered down")
+    if op["trap_gate"] < SWITCH_GATE_SHARE * op["supply"] or abs(op["trap_bias"]) > GATE_LIMIT:
+        raise MeasureError(f"the trap run's operating point has trap_gate {op['trap_gate']:.3f} V and trap_bias "
+                           f"{op['trap_bias']:.3f} V on a {op['supply']:.3f} V supply, not the closed trap")
+    print(f"wake_signal: trap run from a powered-down operating point, trap_gate {op['trap_gate']:.3f} V, "
+          f"trap_bias {op['trap_bias']:.4f} V")
+
+
+def open_trap(folder):
+    """Least node and largest gate-to-node voltage of the trap from its opening after the wake-up on."""
+    check_trap_powered_down(folder)
+    names = ["node_a", "node_b", "gate", "gate_drain", "gate_source", "output"]
+    time, vectors = ngspice.read_table(folder / "trap.txt", names)
+    if time[-1] < TRAP_STOP * (1 - 1e-6):
+        raise MeasureError(f"the trap run ends at {time[-1]:.4g} s, before {TRAP_STOP:.4g} s")
+
+    # take the open trap's extremes
+    # Before it opens the trap switch is on, with its nodes charging from vss, which the figures leave out.
+    trap_open = switch.off_switch(time, vectors, TRAP_ENABLE, GATE_OFF, OPEN_WINDOW, "wake-up into 2.4 GHz")
+    swing = float(np.max(np.abs(vectors["output"][time >= trap_open.opened])))
+    print(f"wake_signal: the trap opened {1e9 * (trap_open.opened - TRAP_ENABLE):.1f} ns after enable rising, "
+          f"largest differential output {swing:.3f} V under the 2.44 GHz tone with the trap open")
+    return trap_open
 
 
 def main():
@@ -60,8 +95,13 @@ def main():
         swing = float(np.max(np.abs(vectors["output"][inside])))
         print(f"wake_signal: {span}: least node {least:.5f} V, largest gate to node {largest:.4f} V, "
               f"largest differential output {swing:.3f} V")
+
+    # the open trap through a wake-up into the 2.4 GHz state
+    trap_open = open_trap(folder)
     print(f"node_min_v = {switch_off.least_node:.4f}")
     print(f"gate_node_max_v = {switch_off.largest_gate:.4f}")
+    print(f"trap_node_min_v = {trap_open.least_node:.4f}")
+    print(f"trap_gate_node_max_v = {trap_open.largest_gate:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-corduo off switch through a wake-up and a power-down under a 5.25 GHz tone
+corduo off switch and open trap through wake-ups under a tone
 
 .include ../spice/corduo.sp
 .include fixture.sp
@@ -52,5 +52,36 @@ let gate_drain = v(xdut.xcore.unit1_gate) - v(xdut.xcore.unit1_node_a)
 let gate_source = v(xdut.xcore.unit1_gate) - v(xdut.xcore.unit1_node_b)
 let output = v(out_p) - v(out_n)
 wrdata tone.txt node_a node_b gate gate_drain gate_source output
+
+* wake into the 2.4 GHz state under -22 dBm at 2.44 GHz
+* The operating point is a long power-down with 2.4 GHz selected, and enable rises at 5 ns. The
+* trap opens 38 to 105 ns after enable, and its figures need 50 ns of open trap, so the run
+* stops at 170 ns. Steps of 20 ps put 20 points in each period, so a peak is read within 1.2%.
+set supply_volts = "$&supply"
+reset
+alter @Vsource_p[sin] = [ 0 35.5m 2.44e9 0 0 0 ]
+alter @Vsource_n[sin] = [ 0 35.5m 2.44e9 0 0 180 ]
+alter Vband dc = 0
+alter @Venable[pwl] = [ 0 0 5n 0 5.1n $supply_volts ]
+save vdd xdut.vg1 xdut.vcas xdut.trap_gate xdut.trap_bias xdut.vss_chip
+save xdut.xcore.trap_node_a xdut.xcore.trap_node_b xdut.xcore.trap_switch_gate out_p out_n
+tran 20p 170n 0 20p
+
+* record the operating point that the run starts from
+let supply = v(vdd)[0]
+let vg1 = v(xdut.vg1)[0]
+let vcas = v(xdut.vcas)[0]
+let trap_gate = v(xdut.trap_gate)[0]
+let trap_bias = v(xdut.trap_bias)[0]
+print supply vg1 vcas trap_gate trap_bias > trap_op.txt
+
+* trap voltages over vss_chip
+let node_a = v(xdut.xcore.trap_node_a) - v(xdut.vss_chip)
+let node_b = v(xdut.xcore.trap_node_b) - v(xdut.vss_chip)
+let gate = v(xdut.xcore.trap_switch_gate) - v(xdut.vss_chip)
+let gate_drain = v(xdut.xcore.trap_switch_gate) - v(xdut.xcore.trap_node_a)
+let gate_source = v(xdut.xcore.trap_switch_gate) - v(xdut.xcore.trap_node_b)
+let output = v(out_p) - v(out_n)
+wrdata trap.txt node_a node_b gate gate_drain gate_source output
 .endc
 .end

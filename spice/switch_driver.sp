@@ -46,35 +46,38 @@ XMN2 sw_bias band_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p p
 * request the open trap, enable and not band_sel
 * The trap opens only in the 2.4 GHz state with corduo enabled. It closes at once on a change into
 * the 5.2 GHz state and on power-down, with its nodes pulled to vss.
-XMN8 select_bar band_sel vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; drives two small gates
-XMP8 select_bar band_sel vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; as XMN8
+XMN8 select_bar band_sel vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; drives 4 um of gate
+XMP8 select_bar band_sel vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; twice XMN8 for the weaker hole mobility
 XMN9 request_bar select_bar trap_stack vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; two in series match a 1 um pull-down
 XMN9_enable trap_stack enable vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; as XMN9
-XMP9 request_bar select_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; closes the trap within a nanosecond
+XMP9 request_bar select_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; cuts XMP15 and turns XMN15 on within a nanosecond
 XMP9_enable request_bar enable vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; as XMP9
-XMN10 request request_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; drives two small gates
-XMP10 request request_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; as XMN10
+XMN10 request request_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; drives 5 um of gate
+XMP10 request request_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; as XMP8
 
 * delay the opening of the trap
 * The trap nodes must reach mid-supply before the trap opens, because the open nodes follow the
 * output and a node near 0 V would forward-bias its junctions. XMP11 resets the delay at once.
-XRtrap_delay request_bar trap_slow vss rhigh w=0.5u l=19.5u b=0  ; 58 kohm, as XRdelay
-XCtrap_delay trap_slow vss cap_cmim w=29u l=29u  ; 1.25 pF, near four time constants of the trap nodes
+* XCtrap_delay hangs from vdd, so that trap_slow follows a supply ramp and a power-up into the
+* 2.4 GHz state gets the whole delay too.
+XRtrap_delay request_bar trap_slow vss rhigh w=0.5u l=19.5u b=0  ; 58 kohm, as XRdelay, so the delay tracks the rhigh node resistors
+XCtrap_delay trap_slow vdd cap_cmim w=29u l=29u  ; 1.25 pF, opens 55 ns after the request at tt and 92 ns at ss, -40 C, about four node time constants
 XMP11 trap_slow request vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; charges XCtrap_delay within a few ns
 XMN12 trap_late trap_slow vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; small, its input ramps slowly
 XMP12 trap_late trap_slow vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; as XMN12
 
 * drive the trap gate, not (request and its delayed copy)
-XMN13 trap_gate request trap_series vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; one gate resistor, no speed needed
+* The gate rises at once on a change into the 5.2 GHz state or power-down, and falls after the delay.
+XMN13 trap_gate request trap_series vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; one 36 kohm gate resistor, no speed needed
 XMN14 trap_series trap_late vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; as XMN13
-XMP13 trap_gate request vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; closes the trap at once
+XMP13 trap_gate request vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; closes the trap within 0.4 ns, its 36 kohm sets the rest
 XMP14 trap_gate trap_late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; holds the gate high through the delay
 
 * divide the supply to mid-supply on trap_bias, or pull it to vss
 * A divider of its own, cut by XMP15 whenever the trap is closed, so that the two dividers never
 * conduct together and neither drives the other's nodes through a pass device.
 XMP15 trap_top request_bar vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; about 200 ohm, as XMP6
-XRT_trap trap_top trap_bias vss rhigh w=1u l=3.4u b=0  ; 5 kohm, as XRT
+XRT_trap trap_top trap_bias vss rhigh w=1u l=3.4u b=0  ; 5 kohm, as XRT, 2.5 kohm beside the 20 kohm node resistors
 XRL_trap trap_bias vss vss rhigh w=1u l=3.4u b=0  ; as XRT_trap
-XMN15 trap_bias request_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; discharges the trap nodes through their 20 kohm
+XMN15 trap_bias request_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; discharges the trap nodes through their 20 kohm, as XMN2
 .ends

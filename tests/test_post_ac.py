@@ -1,4 +1,4 @@
-"""AC post against a run whose EMF is not 1 V"""
+"""AC post against a run whose EMF is not 1 V, and the open trap's margin under the other band's tone"""
 
 import os
 import re
@@ -12,8 +12,13 @@ import pytest
 ROOT = Path(__file__).parent.parent
 
 
-def write_run(folder, emf_volts, gain, load_ohm):
-    """An ac.txt table as ac24 writes it: a flat gain and a resistive input of load_ohm differential."""
+# -22 dBm into 100 ohm, peak differential EMF, V
+TONE_EMF = 71.0e-3
+
+
+def write_run(folder, emf_volts, gain, load_ohm, trap_transfer=(0.5, 0.5), trap_bias=(0.6, 0.6)):
+    """An ac.txt table as ac24 writes it: a flat gain and a resistive input of load_ohm differential,
+    and trap nodes with flat transfers from the differential EMF, with the trap's bias beside it."""
     frequency = np.linspace(1e9, 7e9, 61)
     emf_p, emf_n = emf_volts / 2, -emf_volts / 2
     # 100 ohm differential source into the load
@@ -22,7 +27,9 @@ def write_run(folder, emf_volts, gain, load_ohm):
         "v(out_p)": gain * emf_volts / 2, "v(out_n)": -gain * emf_volts / 2,
         "v(rf_p)": input_volts / 2, "v(rf_n)": -input_volts / 2,
         "v(emf_p)": emf_p, "v(emf_n)": emf_n,
+        "trap_a": trap_transfer[0] * emf_volts, "trap_b": -trap_transfer[1] * emf_volts,
     }
+    (folder / "trap_op.txt").write_text(f"trap_bias_a = {trap_bias[0]:.10e}\ntrap_bias_b = {trap_bias[1]:.10e}\n")
     header = "frequency " + " ".join(f"{name} {name}" for name in columns)
     rows = [f"{f:.9e} " + " ".join(f"{value:.9e} 0" for value in columns.values()) for f in frequency]
     (folder / "ac.txt").write_text(header + "\n" + "\n".join(rows) + "\n")
@@ -53,3 +60,40 @@ def test_run_without_its_emf_fails(tmp_path):
     code, figures, done = run_post(tmp_path, "24")
     assert code != 0 and "v(emf_n)" in done.stderr
     assert not figures
+
+
+# unequal nodes in both orders, so that a worst taken from one node only shows
+@pytest.mark.parametrize("transfer, bias", [((2.0, 0.5), (0.6, 0.6)), ((0.5, 2.0), (0.6, 0.6)), ((1.0, 1.0), (0.6, 0.1))])
+def test_trap_margin_is_the_least_node_bias_less_its_swing(tmp_path, transfer, bias):
+    print(f"post_ac on trap transfers {transfer} and biases {bias} V")
+    write_run(tmp_path, 2.0, gain=10.0, load_ohm=300.0, trap_transfer=transfer, trap_bias=bias)
+    code, figures, done = run_post(tmp_path, "24")
+    assert code == 0, done.stderr
+    expected = min(volts - TONE_EMF * gain for volts, gain in zip(bias, transfer))
+    assert figures["trap_tone_min_v"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_run_without_the_trap_bias_fails(tmp_path):
+    write_run(tmp_path, 1.0, gain=10.0, load_ohm=300.0)
+    (tmp_path / "trap_op.txt").unlink()
+    code, figures, done = run_post(tmp_path, "24")
+    assert code != 0 and "trap_op.txt" in done.stderr
+    assert not figures
+
+
+def test_run_without_a_trap_node_fails(tmp_path):
+    write_run(tmp_path, 1.0, gain=10.0, load_ohm=300.0)
+    text = (tmp_path / "ac.txt").read_text().replace("trap_b trap_b", "other other")
+    (tmp_path / "ac.txt").write_text(text)
+    code, figures, done = run_post(tmp_path, "24")
+    assert code != 0 and "trap_b" in done.stderr
+    assert not figures
+
+
+def test_five_gigahertz_state_has_no_trap_figure(tmp_path):
+    # The trap is closed in the 5.2 GHz state, so ac52 writes no trap columns.
+    write_run(tmp_path, 1.0, gain=10.0, load_ohm=300.0)
+    (tmp_path / "trap_op.txt").unlink()
+    code, figures, done = run_post(tmp_path, "52")
+    assert code == 0, done.stderr
+    assert "trap_tone_min_v" not in figures and "gain_db" in figures

@@ -1,4 +1,4 @@
-"""Off-state bias post on runs with known settling and switch voltages"""
+"""Off-state bias post on runs with known settling, switch and trap voltages"""
 
 import os
 import re
@@ -14,6 +14,8 @@ MID = 0.6
 TIME_CONSTANT = 10e-9
 TONE_CHANGE = 50e-9
 SWING = 0.4
+TRAP_CHANGE = 5e-9
+TRAP_STOP = 170e-9
 
 
 def write_settle(folder, log="Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"):
@@ -51,6 +53,26 @@ def write_tone(folder, opens_after, stop=250e-9):
                header="time node_a node_b gate gate_drain gate_source output", comments="")
 
 
+def write_trap(folder, opens_after, swings=(0.3, 0.2), stop=TRAP_STOP):
+    """Trap gate falls opens_after the change into 2.4 GHz; nodes swing about MID with their own swings once open.
+
+    Before the opening the nodes dip to -0.2 V under the on switch, which the figures must leave out.
+    """
+    time = np.linspace(0, stop, int(round(stop / 20e-12)) + 1)
+    opened = TRAP_CHANGE + opens_after
+    gate = np.where(time < opened, 1.2, 0.0)
+    carrier = np.sin(2 * np.pi * 2.44e9 * time)
+    before = (time >= TRAP_CHANGE) & (time < opened)
+    node_a = np.where(time < opened, 0.0, MID + swings[0] * carrier)
+    node_b = np.where(time < opened, 0.0, MID - swings[1] * carrier)
+    node_a[before] = -0.2
+    node_b[before] = -0.2
+    output = 4 * carrier
+    rows = np.column_stack([time, node_a, node_b, gate, gate - node_a, gate - node_b, output])
+    np.savetxt(folder / "trap.txt", rows, fmt="%.9e",
+               header="time node_a node_b gate gate_drain gate_source output", comments="")
+
+
 def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
     print(f"running post_offbias on {folder}")
@@ -65,6 +87,7 @@ def figures(output):
 def test_known_settling_and_switch_voltages(tmp_path):
     write_settle(tmp_path)
     write_tone(tmp_path, opens_after=40e-9)
+    write_trap(tmp_path, opens_after=60e-9)
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stdout + done.stderr
     found = figures(done.stdout)
@@ -76,6 +99,48 @@ def test_known_settling_and_switch_voltages(tmp_path):
     # least node MID - SWING, largest gate-to-node MID + SWING once off
     assert found["node_min_v"] == pytest.approx(MID - SWING, abs=0.01)
     assert found["gate_node_max_v"] == pytest.approx(MID + SWING, abs=0.01)
+
+    # the open trap: least node MID less the larger swing, largest gate-to-node MID and the larger swing
+    assert found["trap_node_min_v"] == pytest.approx(MID - 0.3, abs=0.01)
+    assert found["trap_gate_node_max_v"] == pytest.approx(MID + 0.3, abs=0.01)
+
+
+# unequal swings in both orders, so that a worst taken from one node only shows
+@pytest.mark.parametrize("swings", [(0.5, 0.2), (0.2, 0.5)])
+def test_worst_of_the_open_trap(tmp_path, swings):
+    write_settle(tmp_path)
+    write_tone(tmp_path, opens_after=40e-9)
+    write_trap(tmp_path, opens_after=100e-9, swings=swings)
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = figures(done.stdout)
+    assert found["trap_node_min_v"] == pytest.approx(MID - 0.5, abs=0.01)
+    assert found["trap_gate_node_max_v"] == pytest.approx(MID + 0.5, abs=0.01)
+
+
+# a trap that never opens, one that opens 40 ns before the run ends, and a run cut short
+@pytest.mark.parametrize("options, message", [
+    ({"opens_after": 200e-9}, "never fell"),
+    ({"opens_after": 125e-9}, "after the switch opened"),
+    ({"opens_after": 60e-9, "stop": 160e-9}, "before"),
+])
+def test_trap_run_without_an_open_trap_window_fails(tmp_path, options, message):
+    write_settle(tmp_path)
+    write_tone(tmp_path, opens_after=40e-9)
+    write_trap(tmp_path, **options)
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert message in done.stdout + done.stderr
+    assert not figures(done.stdout)
+
+
+def test_missing_trap_run_fails(tmp_path):
+    write_settle(tmp_path)
+    write_tone(tmp_path, opens_after=40e-9)
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "trap.txt" in done.stdout + done.stderr
+    assert not figures(done.stdout)
 
 
 # a gate that never falls, and one that falls 20 ns before the run ends
@@ -98,6 +163,7 @@ def test_tone_run_from_a_failed_operating_point_fails(tmp_path):
     print("running post_offbias on a log whose operating point fell back to a transient one")
     write_settle(tmp_path, log="Warning: source stepping failed\nNote: Transient op started\n")
     write_tone(tmp_path, opens_after=40e-9)
+    write_trap(tmp_path, opens_after=60e-9)
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "did not converge" in done.stdout + done.stderr
