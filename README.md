@@ -137,7 +137,7 @@ The schematic had estimated 40 fF of wiring on each output and none on the switc
 
 `layout/bias_mirror.py` draws the mirror in bands. The pmos units stand in two rows of single 50 um fingers, each with a dummy at both ends: the feed row D F F F P F F F P F F F D, with the two diode units (P) among the nine feed units (F), and the vcas row D F P F F P F F P F F P F D, the vcas feed and its diode in the ratio of two to one. The reference, sink and vcas sink stand in one common-centroid row D R S C S R D of 10 um units, and the four replica devices side by side between dummies, with the replica cascode beside them. An ntap stands beside each end of each pmos row, and ptaps under the nmos rows, within the kit's latch-up distance. The pmos units are single 50 um fingers because Magic extracts each finger as a device that every bench simulates. With the 5 um fingers of the first drawing the mirror extracted to 271 transistors (`signoff extract` of the drawing on 47ff663), and CI could not carry them. The wider fingers lower the core current by 3.6% and gain_2g4 at ss_hot by about 0.2 dB (design notes, "Fewer and wider fingers"). The extracted mirror moves the core current at tt by 11.7 nA against its schematic, because it adds capacitance only (an operating-point deck run by `signoff sim` at tt on 92e2976, design notes).
 
-`layout/switch_driver.py` draws the driver's fifteen logic devices in an nmos row over the vss rail and a pmos row in one NWell under the vdd rail, wired through ten Metal3 tracks between them, with sw_gate and sw_bias on 1 um tracks. The divider's two rhigh resistors lie side by side in one orientation between two dummy rhigh, so that their ratio, which sets sw_bias at half the supply, holds under a gradient. XRdelay and XCdelay stand beside them.
+`layout/switch_driver.py` draws the driver's 32 logic devices, the bank's and the trap's, in an nmos row over the vss rail and a pmos row in one NWell under the vdd rail, wired through eighteen Metal3 tracks between them, with sw_gate, sw_bias, trap_gate and trap_bias on 1 um tracks. The two dividers' four rhigh resistors lie side by side in one orientation between two dummy rhigh, so that each pair's ratio, which sets sw_bias or trap_bias at half the supply, holds under a gradient. XRdelay and XRtrap_delay stand beside them, and XCtrap_delay, its bottom plate on vdd, and XCdelay beyond.
 
 ## Model
 
@@ -162,7 +162,7 @@ Each planted fault is a patch under tests/faults/ that signoff applies to a copy
 | patch | slip | caught by |
 |---|---|---|
 | riser_without_vias.patch | the cascode risers drawn without their TopVia2 cuts | LVS, `signoff/lna_core.toml` |
-| divider_head_without_via.patch | the switch driver's lower divider resistor drawn without the Via1 on its head, so it hangs open from sw_bias | LVS, `signoff/switch_driver.toml` |
+| divider_head_without_via.patch | the switch driver's lower divider resistors drawn without the Via1 on their heads, so they hang open from sw_bias and trap_bias | LVS, `signoff/switch_driver.toml` |
 | driver_outputs_swapped.patch | the switch driver's sw_gate and sw_bias wired in the wrong order, so the bank stays off in the 2.4 GHz state | gain_2g4, transistors |
 | degeneration_to_pin_ground.patch | the n-side degeneration tied to the ground pin rather than vss_chip, a top-level slip that no block simulation sees | model_agreement, model against transistors |
 | copy_left_on_reference.patch | the vcas branch's sink left on iref in power-down, in the mirror's schematic and drawing alike, so it copies the reference and its diode's pull-up carries 50 uA from the pin | standby_current |
