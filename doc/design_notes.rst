@@ -1171,3 +1171,142 @@ With the changes above, ``.ci/run`` on a clean clone of 151000d (empty HOME, 8 c
 1068 s for the sign-off of every row of ``signoff/corduo.toml`` and 87 s for its four faults, with
 the three drawn blocks' own configurations and pytest beside it. All four configurations ended
 SIGNOFF PASS.
+
+Trap logic of the switch driver
+===============================
+
+The cross-band trap across the outputs is closed in the 5.2 GHz state and in power-down, and
+open in the 2.4 GHz state. Open, its nodes follow the output one to one, so they need a reverse
+bias of their own before the trap switch opens, as the bank's nodes do in the 5.2 GHz state. The
+driver therefore gives the trap two outputs with logic of their own, not the complement of
+sw_gate and sw_bias. That complement would open the trap at once on a change into 2.4 GHz with
+its nodes at vss, and leave it open in power-down.
+
+What the driver does
+--------------------
+
+============================ ============================================== ====================================
+event                        trap_gate                                      trap_bias
+============================ ============================================== ====================================
+change into 2.4 GHz, enabled falls after the trap's own delay                 mid-supply at once, from its divider
+wake-up into 2.4 GHz         falls after the trap's own delay                 mid-supply at once, from its divider
+change into 5.2 GHz          rises at once, within 0.4 ns                     pulled to vss at once
+power-down                   rises at once, within 0.5 ns                     pulled to vss at once
+============================ ============================================== ====================================
+
+You get the open trap only when enable is high and band_sel selects 2.4 GHz: request is
+enable and not band_sel. The delay cell copies the bank's (58 kohm rhigh, a cmim, a reset PMOS),
+with 1.25 pF, so that the trap opens after about four time constants of its nodes, which carry
+about 0.6 pF each behind 20 kohm. The rhigh of the delay tracks the rhigh node resistors over the
+corners. The mid-supply comes from a second divider of 5 kohm and 5 kohm, cut by its own PMOS
+whenever the trap is closed, as the bank's divider is cut in the 2.4 GHz state. The two dividers
+never conduct together, so the driver's static current stays that of one divider. A pass device
+from one shared divider would have had about 0.54 V of gate drive at ss_cold.
+
+In block benches of the driver and one trap row (a supply of 1.2 V or 1.08 V, no tone), the trap
+gate fell through half the supply 55.2 ns after the request at tt and 92.5 ns at ss_cold, when
+the nodes stood at 94.6% and 95.6% of their final bias. The switch gate behind its 36 kohm fell
+under 10% of its level at 63.7 ns and 104.1 ns. On a change into 5.2 GHz the trap gate rose
+through half the supply in 0.25 ns at tt and 0.37 ns at ss_cold, and on power-down from the
+2.4 GHz state in under 0.5 ns at tt, with trap_bias under 25 mV within 0.2 ns.
+
+Figures
+-------
+
+Each figure below is ``signoff sim signoff/corduo.toml BENCH --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 --schematic -j 2`` on commit fa0a1da, every block as
+its schematic, because the drawings of the core and of the driver were then out of date against
+their schematics (the core's drawing has no trap row yet). The trap opened (its switch gate under
+10% of its level) 38.3 ns to 104.7 ns after the change into 2.4 GHz and 37.7 ns to 103.7 ns after
+enable rising, latest at ss_cold.
+
+========================================= ======= ======= ======= ======= =======
+figure                                    tt      ss_hot  ss_cold ff_cold ff_hot
+========================================= ======= ======= ======= ======= =======
+trap_junction_change, V (at least 0)      0.1657  0.2359  0.2041  0.1063  0.1180
+trap_oxide_change, V (at most 1.32)       0.9170  0.7328  0.7727  1.0829  0.8381
+trap_junction_wake, V (at least 0)        0.1417  0.2192  0.2056  0.1247  0.1808
+trap_oxide_wake, V (at most 1.32)         0.9186  0.7337  0.7704  1.0916  0.8483
+trap_junction_tone, V (at least 0)        0.5362  0.4790  0.4821  0.5934  0.4714
+offbias_junction, V                       0.2548  0.2002  0.1803  0.3193  0.2372
+offbias_oxide, V                          0.8318  0.7773  0.8135  0.8721  0.7180
+wake_junction, V                          0.2689  0.2083  0.1807  0.3638  0.3021
+wake_oxide, V                             0.8488  0.7843  0.8106  0.8964  0.7317
+settle_to_2g4, ns (at most 200)           59.52           95.40
+wake_2g4, ns (at most 200)                76.42           94.33
+driver_current, mA (at most 0.15)         0.1129
+========================================= ======= ======= ======= ======= =======
+
+trap_junction_tone is the trap node's DC bias less its peak swing under -22 dBm at 5.25 GHz in
+the 2.4 GHz state, the swing from ac24's AC transfer of the differential EMF to the node. At tt
+the node swings by 39 mV on a bias of 0.575 V. driver_current is the same command at tt alone
+(0.112915 mA, 0.112914 mA in the other state). The settling rows stay within 200 ns with the
+trap's delay. In the wake-up at ss_cold the 2.4 GHz gain read 8.2 dB in the 2 ns fit just before
+the trap opened, about 100 ns after enable, and 17.4 dB 8 ns later.
+
+Two scratch configurations ran beside these: signoff/corduo.toml with the core's and the
+driver's layout entries left out, so that the mirror stays extracted, and the same with the
+driver's kept. On the first, at 9e55ad6, the trap's figures at tt, ss_cold and ss_hot lie within
+0.004 V of the table, and the wake-up figures move with the extracted mirror: wake_2g4 read
+80.28 ns at tt and 94.85 ns at ss_cold, wake_junction 0.1892 V at ss_cold. On the second, on fa0a1da with the drawn driver extracted, wake_2g4 read 97.81 ns at
+ss_cold and trap_junction_change 0.2054 V.
+
+The trap's runs join two existing transients rather than adding one: offbias goes on with a
+170 ns change into 2.4 GHz under the 2.44 GHz tone, and wake_signal with a 170 ns wake-up into
+2.4 GHz under it, each in 20 ps steps, which put 20 points in each period. The trap opens at
+most 105 ns after its event and the posts need 50 ns of open trap. At ss_hot, on the first scratch
+configuration (``signoff sim`` side by side on 00e7bd3 and on 9e55ad6), offbias took 87.4 s of user CPU before and 112.6 s after, and wake_signal
+59.2 s and 91.5 s. The existing figures of both benches agreed to the fourth digit.
+
+The planted slip ``tests/faults/trap_bias_at_vss.patch`` wires the core's trap_bias pin to vss at
+the top level, so the open trap's nodes sit at vss. On a patched copy of fa0a1da, ``signoff sim
+signoff/corduo.toml ac24 --corner tt --samples 0 --schematic`` read trap_junction_tone
+-0.0426 V. Its [[fault]] aims at that row, because ac24 is the shortest bench that sees it and a
+fault reruns its row at every corner.
+
+Failures met
+------------
+
+Trap delay skipped at power-up. The first cut hung XCtrap_delay from vss. On a supply ramp into
+the 2.4 GHz state with enable tied to the supply, the delay node then started at 0 V, and the
+trap opened at 10 ns with its nodes at 0.12 V (block bench, tt). The cap now hangs from vdd, so
+that the delay node follows the ramp, and the trap opened at 69 ns with its nodes at 0.52 V. The
+bank's XCdelay still hangs from vss, and the same block bench showed sw_gate at vss throughout a
+supply ramp into the 5.2 GHz state, so the bank's switches open while their nodes charge. No
+row holds a tone through a supply ramp, and this change leaves it as it was.
+
+Alters lost on reset. ngspice's ``reset`` reads the deck again and drops every earlier
+``alter``. The first draft of the trap run in offbias set only the tone and band_sel after its
+``reset``, so it would have started from the supply ramp of the deck and not from the held
+supply. A probe deck of two sources showed it before any run, and the trap run now holds the
+supply and reference again after its ``reset``.
+
+Title of two lines. The first draft of wake_signal's title ran over two lines, and ngspice read
+the second as an element: ``unknown parameter (ghz)``, and the run was void. The title is one
+line now.
+
+Pmos row placed on the old last track. In the drawing, the pmos row stood 1.3 um over sw_bias,
+the last track before the trap's were added. With four tracks above it, the row overlapped
+trap_gate and trap_bias: LVS found the two ports shorted and DRC found Metal3 and Via2 errors.
+The row now stands over whichever track is last. The next ``signoff run
+signoff/switch_driver.toml`` ended SIGNOFF PASS.
+
+Divider slip no longer applied. ``tests/faults/divider_head_without_via.patch`` removed a line of
+the old divider loop, which the drawing of two dividers replaced. It is made again against the
+new loop, where the same one line draws the Via1 on the head of both lower resistors, XRL and
+XRL_trap, so the slip now leaves both open. LVS catches it.
+
+Drawing
+-------
+
+``layout/switch_driver.py`` adds the trap's 17 devices to the two rows, eight Metal3 tracks
+(trap_gate and trap_bias 1 um wide), XRtrap_delay beside XRdelay, the two dividers side by side
+in one orientation between two dummies (dummy, XRT, XRL, XRT_trap, XRL_trap, dummy), and
+XCtrap_delay with its Metal5 bottom plate on vdd, reached by the vdd rail past the resistors. The
+bank's slow passes under XCtrap_delay in Metal3 to XCdelay beyond it. The block measures 118.2 um
+by 31.8 um (60.7 um by 28.6 um before), most of it the two caps. ``signoff run
+signoff/switch_driver.toml -j 2`` on fa0a1da ended SIGNOFF PASS: DRC, LVS, driver_gain_5g2 at
+every corner (least 14.757 dB at ff_hot, the same as the schematic driver, because the trap's
+cost to the 5.2 GHz gain is the core's until its bank is retuned) and the divider slip caught.
+Magic extracts 41 transistors, one per finger, and 159.8 fF of wiring, of which 22.7 fF on slow
+(2.3% of XCdelay's 1 pF) and 18.6 fF on trap_slow (1.5% of XCtrap_delay's 1.25 pF).

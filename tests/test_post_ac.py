@@ -97,3 +97,15 @@ def test_five_gigahertz_state_has_no_trap_figure(tmp_path):
     code, figures, done = run_post(tmp_path, "52")
     assert code == 0, done.stderr
     assert "trap_tone_min_v" not in figures and "gain_db" in figures
+
+
+def test_trap_margin_of_a_simulated_node(run_deck):
+    # Each output side carries 10 x 0.375 V for 1 V of differential EMF, and each node follows it
+    # through 53 ohm against 20 kohm: a swing of 3.75 x 71.0 mV on a bias of 0.6 V.
+    folder = run_deck("trap_transfer.sp")
+    code, figures, done = run_post(folder, "24")
+    assert code == 0, done.stderr
+    reactance = 1 / (2 * np.pi * 5.25e9 * 0.57e-12)
+    follows = 20e3 / abs(20e3 - 1j * reactance)
+    assert figures["trap_tone_min_v"] == pytest.approx(0.6 - TONE_EMF * 3.75 * follows, abs=1e-4)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(7.5), abs=1e-3)
