@@ -1194,7 +1194,7 @@ change into 5.2 GHz          rises at once, within 0.4 ns                     pu
 power-down                   rises at once, within 0.5 ns                     pulled to vss at once
 ============================ ============================================== ====================================
 
-You get the open trap only when enable is high and band_sel selects 2.4 GHz: request is
+You get the open trap only when enable is high and band_sel selects 2.4 GHz, so the request is
 enable and not band_sel. The delay cell copies the bank's (58 kohm rhigh, a cmim, a reset PMOS),
 with 1.25 pF, so that the trap opens after about four time constants of its nodes, which carry
 about 0.6 pF each behind 20 kohm. The rhigh of the delay tracks the rhigh node resistors over the
@@ -1251,7 +1251,7 @@ driver's kept. On the first, at 9e55ad6, the trap's figures at tt, ss_cold and s
 80.28 ns at tt and 94.85 ns at ss_cold, wake_junction 0.1892 V at ss_cold. On the second, on fa0a1da with the drawn driver extracted, wake_2g4 read 97.81 ns at
 ss_cold and trap_junction_change 0.2054 V.
 
-The trap's runs join two existing transients rather than adding one: offbias goes on with a
+The trap's runs join two existing transients rather than adding one. offbias goes on with a
 170 ns change into 2.4 GHz under the 2.44 GHz tone, and wake_signal with a 170 ns wake-up into
 2.4 GHz under it, each in 20 ps steps, which put 20 points in each period. The trap opens at
 most 105 ns after its event and the posts need 50 ns of open trap. At ss_hot, on the first scratch
@@ -1261,7 +1261,8 @@ configuration (``signoff sim`` side by side on 00e7bd3 and on 9e55ad6), offbias 
 The planted slip ``tests/faults/trap_bias_at_vss.patch`` wires the core's trap_bias pin to vss at
 the top level, so the open trap's nodes sit at vss. On a patched copy of fa0a1da, ``signoff sim
 signoff/corduo.toml ac24 --corner tt --samples 0 --schematic`` read trap_junction_tone
--0.0426 V. Its [[fault]] aims at that row, because ac24 is the shortest bench that sees it and a
+-0.0426 V, and the same command for offbias read trap_junction_change -0.3287 V under the
+2.44 GHz tone. Its [[fault]] aims at that row, because ac24 is the shortest bench that sees it and a
 fault reruns its row at every corner.
 
 Failures met
@@ -1305,7 +1306,7 @@ in one orientation between two dummies (dummy, XRT, XRL, XRT_trap, XRL_trap, dum
 XCtrap_delay with its Metal5 bottom plate on vdd, reached by the vdd rail past the resistors. The
 bank's slow passes under XCtrap_delay in Metal3 to XCdelay beyond it. The block measures 118.2 um
 by 31.8 um (60.7 um by 28.6 um before), most of it the two caps. ``signoff run
-signoff/switch_driver.toml -j 2`` on fa0a1da ended SIGNOFF PASS: DRC, LVS, driver_gain_5g2 at
+signoff/switch_driver.toml -j 2`` on fa0a1da ended SIGNOFF PASS, with DRC, LVS, driver_gain_5g2 at
 every corner (least 14.757 dB at ff_hot, the same as the schematic driver, because the trap's
 cost to the 5.2 GHz gain is the core's until its bank is retuned) and the divider slip caught.
 Magic extracts 41 transistors, one per finger, and 159.8 fF of wiring, of which 22.7 fF on slow
