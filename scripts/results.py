@@ -18,7 +18,7 @@ CONFIGURATION = Path("signoff/corduo.toml")
 
 # the figures of each bench that the table shows, with their units
 FIGURES = {
-    "ac24": [("gain_db", "dB"), ("isolation_db", "dB"), ("s11_db", "dB")],
+    "ac24": [("gain_db", "dB"), ("isolation_db", "dB"), ("s11_db", "dB"), ("trap_tone_min_v", "V")],
     "ac52": [("gain_db", "dB"), ("isolation_db", "dB"), ("s11_db", "dB")],
     "noise24": [("nf_db", "dB")],
     "noise52": [("nf_db", "dB")],
@@ -26,13 +26,15 @@ FIGURES = {
     "stability": [("k_min", ""), ("delta_max", ""), ("ringdown_db", "dB"), ("unsettled_responses", "")],
     "bandswitch": [("margin_db", "dB"), ("settle_powerup_ns", "ns"), ("settle_to52_ns", "ns"), ("settle_to24_ns", "ns")],
     "offbias": [("mid_settle_powerup_ns", "ns"), ("node_settle_powerup_ns", "ns"), ("mid_settle_to52_ns", "ns"),
-                ("node_settle_to52_ns", "ns"), ("node_min_v", "V"), ("gate_node_max_v", "V")],
+                ("node_settle_to52_ns", "ns"), ("node_min_v", "V"), ("gate_node_max_v", "V"), ("trap_node_min_v", "V"),
+                ("trap_gate_node_max_v", "V")],
     "driver": [("static_ma", "mA")],
     "standby": [("standby_ua", "uA")],
     "offgain": [("gain_db", "dB"), ("s11_2g4_db", "dB"), ("s11_5g2_db", "dB")],
     "wake24": [("wake_ns", "ns")],
     "wake52": [("wake_ns", "ns")],
-    "wake_signal": [("node_min_v", "V"), ("gate_node_max_v", "V")],
+    "wake_signal": [("node_min_v", "V"), ("gate_node_max_v", "V"), ("trap_node_min_v", "V"),
+                    ("trap_gate_node_max_v", "V")],
 }
 # a bench run at several supplies shows its largest figure, because its one row is a maximum
 LARGEST_OVER_SUPPLIES = {"standby"}

@@ -10,6 +10,7 @@ corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN b
                                                                      |                                |
    lna_core (drawn): M1A/M1B with Ls to vss_chip, cascodes M2A/M2B at vcas, eight switch units
  band_sel, enable --> switch_driver (drawn) --> sw_gate (not band_sel, turn-off delayed), sw_bias (0 V or half the supply)
+                                           --> trap_gate (low, the trap open, only when enabled at 2.4 GHz, after a delay), trap_bias (0 V or half the supply)
  iref, enable ------> bias_mirror (drawn) ----> vg1 (replica of one core side at a tenth), vcas (replica of M2 over an rppd)
  enable low: copies cut from iref, vg1 and vcas at vss, driver held in the 2.4 GHz state with its divider cut
  vss --wire-- vss_chip, with damped decoupling to vdd_chip
@@ -88,7 +89,7 @@ The bond wires of the RF inputs, supply and ground are inside `corduo`, so you c
 | block | file | contents | view in sign-off |
 |---|---|---|---|
 | `lna_core` | spice/lna_core.sp | input pair, cascodes, eight differential switch units with their rhigh gate and node resistors, a dummy unit at each end of the bank | drawn by layout/lna_core.py, extracted |
-| `switch_driver` | spice/switch_driver.sp | band_sel gated by enable, a delayed turn-off of the switch gates, and a switched mid-supply rhigh divider onto sw_bias | drawn by layout/switch_driver.py, extracted |
+| `switch_driver` | spice/switch_driver.sp | band_sel gated by enable, a delayed turn-off of the switch gates, and a switched mid-supply rhigh divider onto sw_bias, and for the cross-band trap enable and not band_sel, a delayed opening of the trap gate, and a second switched divider onto trap_bias | drawn by layout/switch_driver.py, extracted |
 | `bias_mirror` | spice/bias_mirror.sp | long NMOS and PMOS mirrors of iref, a cascoded replica of one core side at a tenth of its width for vg1, a weak-inversion feed and replica of M2 over an rppd for vcas, filter caps with common-mode damping, and the power-down devices beside each bias node | drawn by layout/bias_mirror.py, extracted |
 | `input_match` | spice/input_match.sp | bond wire, pad, series Lg1 and Cg, shunt Lg2 to vg1, one side | schematic |
 | `ind_q10`, `tank_q10` | spice/ind_q10.sp | lumped inductor with Q of 10 at both band centres, its low-loss variant, and the coupled tank | model |
