@@ -88,11 +88,12 @@ def test_bounds_hold_at_their_corners_without_samples(configuration):
 def test_table_gives_limit_and_margin(configuration):
     bounds = results.bounds_at(results.load_rows(configuration), "tt")
     lines, goals, missing, failing = results.table(
-        [outcome("ac24", {"gain_db": 19.92, "isolation_db": 22.7, "s11_db": -15.46}),
+        [outcome("ac24", {"gain_db": 19.92, "isolation_db": 22.7, "s11_db": -15.46, "trap_tone_min_v": 0.5362}),
          outcome("noise24", {"nf_db": 2.65}), outcome("power", {"supply_mw": 12.31})], bounds, "tt")
     print("\n".join(lines))
     assert "| ac24 | gain_db | 19.92 dB | at least 16 dB | 3.92 dB | gain_2g4 |" in lines
     assert "| ac24 | isolation_db | 22.7 dB |  |  |  |" in lines
+    assert "| ac24 | trap_tone_min_v | 0.5362 V |  |  |  |" in lines
     assert "| noise24 | nf_db | 2.65 dB | at most 5 dB | 2.35 dB | nf_2g4 |" in lines
     assert "| power | supply_mw | 12.31 mW | at most 14 mW | 1.69 mW | supply_power |" in lines
     assert goals == ["nf_2g4_stretch: noise24.nf_db at most 3.5 dB, 2.65 dB, met"]
