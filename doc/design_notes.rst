@@ -1201,7 +1201,7 @@ about 0.6 pF each behind 20 kohm. The rhigh of the delay tracks the rhigh node r
 corners. The mid-supply comes from a second divider of 5 kohm and 5 kohm, cut by its own PMOS
 whenever the trap is closed, as the bank's divider is cut in the 2.4 GHz state. The two dividers
 never conduct together, so the driver's static current stays that of one divider. A pass device
-from one shared divider would have had about 0.54 V of gate drive at ss_cold.
+from one shared divider would have had only about half the supply as gate drive.
 
 In block benches of the driver and one trap row (a supply of 1.2 V or 1.08 V, no tone), the trap
 gate fell through half the supply 55.2 ns after the request at tt and 92.5 ns at ss_cold, when
