@@ -20,9 +20,10 @@ Xunit7 out_p out_n unit7_node_a unit7_node_b unit7_gate sw_gate sw_bias vss swit
 Xunit8 out_p out_n unit8_node_a unit8_node_b unit8_gate sw_gate sw_bias vss switch_unit
 
 * fixed capacitance of the 5.2 GHz state
-* The trap's inductors sit in parallel with the tank at 5.25 GHz, so the tank needs more capacitance there.
-XCfixed_p out_p vss cap_cmim w=9.9u l=9.9u      ; 150 fF, retunes the 5.2 GHz state for the trap
-XCfixed_n out_n vss cap_cmim w=9.9u l=9.9u      ; as XCfixed_p
+* The closed trap is inductive at 5.25 GHz and sits in parallel with the tank, so the tank needs
+* more capacitance there. A fixed cmim has no switch loss, so the units shrink by as much.
+XCfixed_p out_p vss cap_cmim w=10.4u l=10.4u    ; 165 fF, the 5.2 GHz state low on the schematic and high drawn, each over 16 dB of band gain
+XCfixed_n out_n vss cap_cmim w=10.4u l=10.4u    ; as XCfixed_p
 
 * cross-band trap, one more row of the bank
 Xtrap trap_p trap_n trap_node_a trap_node_b trap_switch_gate trap_gate trap_bias vss trap_unit
@@ -35,8 +36,8 @@ Xdummy_high vss vss dummy_high_node_a dummy_high_node_b dummy_high_gate vss vss 
 
 .subckt switch_unit out_p out_n node_a node_b gate sw_gate sw_bias vss
 * series capacitors
-XCa out_p node_a cap_cmim w=10.65u l=10.65u      ; 172 fF, eight give 1.37 pF a side, the 2.4 GHz state a little high, where ss, 85 C gains most
-XCb out_n node_b cap_cmim w=10.65u l=10.65u      ; as XCa
+XCa out_p node_a cap_cmim w=9.65u l=9.65u        ; 143 fF, cut from 172 fF for the fixed cmim and the open trap; the 2.4 GHz state a little high, where ss, 85 C gains most
+XCb out_n node_b cap_cmim w=9.65u l=9.65u        ; as XCa
 
 * switch at the virtual ground
 * Five 2.6 um fingers. Six gave the best on-state Q for each fF of node capacitance in the
@@ -55,13 +56,13 @@ XRb sw_bias node_b vss rhigh w=0.5u l=12.2u b=0        ; as XRa
 
 .subckt trap_unit trap_p trap_n node_a node_b gate trap_gate trap_bias vss
 * series capacitors
-* Tuned with the 8 nH trap inductors to 2.36 GHz rather than 2.44 GHz, because the cmim corners
+* Tuned with the 9 nH trap inductors to 2.36 GHz rather than 2.44 GHz, because the cmim corners
 * move the notch by 5% either way and a notch above 2.44 GHz cancels part of the tank inductance.
-XCa trap_p node_a cap_cmim w=19.4u l=19.4u      ; 0.57 pF, series resonant with 8 nH at 2.36 GHz
-XCb trap_n node_b cap_cmim w=19.4u l=19.4u      ; as XCa
+XCa trap_p node_a cap_cmim w=18.3u l=18.3u      ; 0.51 pF, series resonant with 9 nH at 2.36 GHz
+XCb trap_n node_b cap_cmim w=18.3u l=18.3u      ; as XCa
 
 * switch at the virtual ground
-XM node_a gate node_b vss sg13_lv_nmos w=110u l=0.13u ng=40     ; Ron 6 ohm, about 1 dB of the notch against a 1 ohm switch
+XM node_a gate node_b vss sg13_lv_nmos w=110u l=0.13u ng=40 ad=20.9p as=21.73p pd=125.2u ps=131.3u  ; Ron 6 ohm, about 1 dB of the notch against a 1 ohm switch; 2.75 um fingers
 
 * bias resistors
 XRgate trap_gate gate vss rhigh w=0.5u l=11u b=0    ; 36 kohm, as the bank's gates
