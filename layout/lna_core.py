@@ -15,10 +15,14 @@ LENGTH = 0.13
 INPUT_WIDTH, INPUT_FINGERS = 320, 80        # XM1A, XM1B
 CASCODE_WIDTH, CASCODE_FINGERS = 78, 30     # XM2A, XM2B
 SWITCH_WIDTH, SWITCH_FINGERS = 13, 5        # XM of each unit
-BANK_CAP = 10.65                            # XCa, XCb side
-GATE_RESISTOR = (0.5, 11)                   # XRgate width, length
+BANK_CAP = 9.65                             # XCa, XCb side
+GATE_RESISTOR = (0.5, 11)                   # XRgate width, length, in the units and the trap
 NODE_RESISTOR = (0.5, 12.2)                 # XRa, XRb width, length
 UNITS = 8
+TRAP_SWITCH_WIDTH, TRAP_SWITCH_FINGERS = 110, 20   # XM of the trap
+TRAP_CAP = 18.3                             # XCa, XCb side of the trap
+TRAP_NODE_RESISTOR = (0.5, 6.1)             # XRa, XRb of the trap
+FIXED_CAP = 10.4                            # XCfixed_p, XCfixed_n side
 
 # floor plan, in um; the p half lies at x < 0 and the n half mirrors it
 ROW_PITCH = 20.0          # one switch unit a row, with a dummy row at each end
@@ -35,6 +39,18 @@ RISER_X = (18.25, 20.75)  # TopMetal1 from the cascode drains to the bank
 DROP_X = (28.5, 31.0)     # stack from the dummy top plates to vss
 CASCODE_X, CASCODE_Y = 12.7, -14.6   # inner edge and foot of the cascode Activ
 INPUT_X = 2.5                        # inner edge of the input pair Activ
+FIXED_X = 25.0                       # inner edge of the fixed cap, beside the first unit
+TRAP_PITCH = 28.0                    # trap row, above the upper dummy
+TRAP_GATE_RESISTOR_Y = 13.5          # lower end of the trap's Rgate body, over its switch
+TRAP_BIAS_X = (25.0, 25.8)           # trap_bias Metal3 column, beyond the trap cap plates
+
+# the two kinds of bank row
+# The trap row is drawn as a unit with its own devices. Its switch fingers are twice as long,
+# so its caps and node resistors move out by the difference.
+UNIT_ROW = {"switch": "switch", "cap": "bank_cap", "side": BANK_CAP, "resistor": "node_resistor",
+            "resistor_length": NODE_RESISTOR[1], "shift": 0.0, "gate_y": GATE_RESISTOR_Y}
+TRAP_ROW = {"switch": "trap_switch", "cap": "trap_cap", "side": TRAP_CAP, "resistor": "trap_node_resistor",
+            "resistor_length": TRAP_NODE_RESISTOR[1], "shift": 1.45, "gate_y": TRAP_GATE_RESISTOR_Y}
 
 
 def transistor_strips(cell):
@@ -136,9 +152,8 @@ def _metal2_columns(d, strips, x_left, cut_bottom, cut_top, end):
         d.rect(METAL2, centre - 0.145, min(cut_bottom, end), centre + 0.145, max(cut_top, end))
 
 
-def draw_switch(top, cells, y_row):
+def draw_switch(top, device, y_row, gate_y):
     """Switch transistor on the axis, fingers across, node_a strips left and node_b right."""
-    device = cells["switch"]
     # rotated a quarter turn, so the PCell's x becomes y
     strips = transistor_strips(device)
     finger = strips[0][1][1]
@@ -168,13 +183,18 @@ def draw_switch(top, cells, y_row):
         d.rect(CONT, finger / 2 + 0.26, centre - 0.08, finger / 2 + 0.42, centre + 0.08)
     d.rect(METAL1, finger / 2 + 0.21, g0 + 0.025, finger / 2 + 0.47, g1 - 0.025)
     # run the gate to Rgate
-    d.rect(METAL1, finger / 2 + 0.21, g1 - 0.1, finger / 2 + 0.47, y_row + GATE_RESISTOR_Y - 0.15)
-    d.rect(METAL1, -0.25, y_row + GATE_RESISTOR_Y - 0.56, finger / 2 + 0.47, y_row + GATE_RESISTOR_Y - 0.15)
+    d.rect(METAL1, finger / 2 + 0.21, g1 - 0.1, finger / 2 + 0.47, y_row + gate_y - 0.15)
+    d.rect(METAL1, -0.25, y_row + gate_y - 0.56, finger / 2 + 0.47, y_row + gate_y - 0.15)
 
 
-def draw_bank_row(top, cells, row, dummy, finger):
-    """One switch unit, or a dummy whose every port is vss."""
-    y = row * ROW_PITCH
+def draw_bank_row(top, cells, y, kind, name, dummy=False):
+    """One switch unit or the trap, or a dummy unit whose every port is vss."""
+    trap = kind is TRAP_ROW
+    finger = boxes(cells[kind["switch"]], METAL1)[0][1][1]
+    cap_x = CAP_X + kind["shift"]
+    resistor_x = NODE_RESISTOR_X + kind["shift"]
+    gate_y = kind["gate_y"]
+    side_length = kind["side"]
     centre = Drawing(top)
 
     # lay the vss band and tap
@@ -186,41 +206,56 @@ def draw_bank_row(top, cells, row, dummy, finger):
         d.vias(METAL1, -VSS_X[1], y + ROW_BAND[0], -VSS_X[0], y + ROW_BAND[1])
 
     # place Rgate on the axis
-    top.add(gdstk.Reference(cells["gate_resistor"], (-0.25, y + GATE_RESISTOR_Y)))
-    pad = y + GATE_RESISTOR_Y + GATE_RESISTOR[1] + 0.15
+    top.add(gdstk.Reference(cells["gate_resistor"], (-0.25, y + gate_y)))
+    pad = y + gate_y + GATE_RESISTOR[1] + 0.15
     if dummy:
         centre.rect(METAL1, -0.23, pad - 0.05, 0.23, y + ROW_PITCH + ROW_BAND[1])
     else:
         centre.rect(METAL1, -0.23, pad - 0.05, 0.23, pad + 0.36)
         centre.rect(VIA1, -0.095, pad + 0.04, 0.095, pad + 0.23)
         centre.rect(METAL2, -0.3, pad - 0.1, 0.3, pad + 0.41)
-        centre.rect(VIA2, -0.095, pad + 0.04, 0.095, pad + 0.23)
+        if trap:
+            label(top, "trap_gate", METAL2, 0, pad + 0.135, 0.09)
+        else:
+            centre.rect(VIA2, -0.095, pad + 0.04, 0.095, pad + 0.23)
 
-    draw_switch(top, cells, y)
+    draw_switch(top, cells[kind["switch"]], y, gate_y)
+    # the trap's plates carry trap_p and trap_n, the units' the out columns
+    plate_x = (cap_x + (side_length - OUT_WIDTH) / 2, cap_x + (side_length + OUT_WIDTH) / 2)
     for side in (-1, 1):
         d = Drawing(top, side)
         # join the node spine to the bottom plate
-        stack = (-(CAP_X - 0.7), y + SWITCH_Y + 0.9, -(finger / 2 + 0.2), y + SWITCH_Y + 2.46)
+        stack = (-(cap_x - 0.7), y + SWITCH_Y + 0.9, -(finger / 2 + 0.2), y + SWITCH_Y + 2.46)
         d.rect(METAL2, stack[0], stack[1], -(finger / 2 - 0.1), stack[3])
         d.stack(METAL2, METAL4, *stack)
         d.vias(METAL4, *stack)
-        d.rect(METAL5, -(CAP_X - 0.5), *stack[1:])
+        d.rect(METAL5, -(cap_x - 0.5), *stack[1:])
 
-        # place the bank capacitor
-        cap_left = -(CAP_X + BANK_CAP)
-        place(top, cells["bank_cap"], (cap_left, y + CAP_Y), side)
-        plate = (cap_left + 0.335, y + CAP_Y + 0.335, -CAP_X - 0.335, y + CAP_Y + BANK_CAP - 0.335)
-        d.vias(TOPMETAL1, -OUT_X[1], plate[1], -OUT_X[0], plate[3])
+        # place the series capacitor
+        cap_left = -(cap_x + side_length)
+        place(top, cells[kind["cap"]], (cap_left, y + CAP_Y), side)
+        plate = (cap_left + 0.335, y + CAP_Y + 0.335, -cap_x - 0.335, y + CAP_Y + side_length - 0.335)
+        d.vias(TOPMETAL1, -plate_x[1], plate[1], -plate_x[0], plate[3])
+        if trap:
+            d.rect(TOPMETAL2, -plate_x[1], plate[1], -plate_x[0], plate[3])
+            label(top, "trap_" + "pn"[side > 0], TOPMETAL2, side * sum(plate_x) / 2, y + CAP_Y + side_length / 2, 1.0)
 
         # place Ra or Rb under the capacitor
         ry = y + NODE_RESISTOR_Y
-        place(top, cells["node_resistor"], (-NODE_RESISTOR_X, ry), side, rotation=math.pi / 2)
-        near = -NODE_RESISTOR_X + 0.28
+        place(top, cells[kind["resistor"]], (-resistor_x, ry), side, rotation=math.pi / 2)
+        near = -resistor_x + 0.28
         d.rect(METAL1, near - 0.15, ry + 0.1, near + 0.15, ry + 0.4)
         d.rect(VIA1, near - 0.095, ry + 0.155, near + 0.095, ry + 0.345)
         d.rect(METAL2, near - 0.15, y + SWITCH_Y + 2.0, near + 0.15, ry + 0.4)
-        far = -NODE_RESISTOR_X - NODE_RESISTOR[1] - 0.28
-        if dummy:
+        far = -resistor_x - kind["resistor_length"] - 0.28
+        if trap:
+            # run trap_bias out under the plate to its own column
+            column = -sum(TRAP_BIAS_X) / 2
+            d.rect(METAL1, column - 0.15, ry + 0.1, far + 0.15, ry + 0.4)
+            d.rect(VIA1, column - 0.095, ry + 0.155, column + 0.095, ry + 0.345)
+            d.rect(METAL2, -TRAP_BIAS_X[1], ry - 0.07, -TRAP_BIAS_X[0], ry + 0.57)
+            d.rect(VIA2, column - 0.095, ry + 0.155, column + 0.095, ry + 0.345)
+        elif dummy:
             d.rect(METAL1, -VSS_X[1], ry + 0.1, far + 0.15, ry + 0.4)
             d.vias(METAL1, -VSS_X[1], ry + 0.0, -VSS_X[0], ry + 0.5)
             d.rect(METAL2, -VSS_X[1], ry + 0.0, -VSS_X[0], ry + 0.5)
@@ -241,20 +276,36 @@ def draw_bank_row(top, cells, row, dummy, finger):
     # name the unit's nodes and gate as the schematic does
     # Benches probe these nets, and the extracted netlist keeps a named net's name.
     if not dummy:
-        left, right = -(CAP_X - 0.7), -(finger / 2 - 0.1)
-        net_name(top, f"unit{row}_node_a", METAL2, (left + right) / 2, y + SWITCH_Y + 1.68)
-        net_name(top, f"unit{row}_node_b", METAL2, -(left + right) / 2, y + SWITCH_Y + 1.68)
-        net_name(top, f"unit{row}_gate", METAL1, 0.5, y + GATE_RESISTOR_Y - 0.35)
+        left, right = -(cap_x - 0.7), -(finger / 2 - 0.1)
+        net_name(top, f"{name}_node_a", METAL2, (left + right) / 2, y + SWITCH_Y + 1.68)
+        net_name(top, f"{name}_node_b", METAL2, -(left + right) / 2, y + SWITCH_Y + 1.68)
+        gate = "trap_switch_gate" if trap else f"{name}_gate"
+        net_name(top, gate, METAL1, finger / 2 - 0.8, y + gate_y - 0.35)
 
 
-def narrow_top_plate(cell):
+def draw_fixed_caps(top, cells, y):
+    """The fixed cmims beside the first unit, top plate on out, bottom plate on vss."""
+    for side in (-1, 1):
+        d = Drawing(top, side)
+        cap_left = -(FIXED_X + FIXED_CAP)
+        place(top, cells["fixed_cap"], (cap_left, y + CAP_Y), side)
+        plate = (cap_left + 0.335, y + CAP_Y + 0.335, -FIXED_X - 0.335, y + CAP_Y + FIXED_CAP - 0.335)
+        # join the top plate to the riser's tab in TopMetal2
+        d.rect(TOPMETAL2, plate[0], y + CAP_Y, -RISER_X[0], plate[3])
+        d.vias(TOPMETAL1, *plate)
+        # take the bottom plate out to the vss column
+        d.rect(METAL5, -VSS_X[1], y + CAP_Y + 1.0, cap_left + 1.0, y + CAP_Y + 3.5)
+        d.stack(METAL2, METAL5, -VSS_X[1], y + CAP_Y + 1.0, -VSS_X[0], y + CAP_Y + 3.5)
+
+
+def narrow_top_plate(cell, side):
     """Keep the cap's TopMetal1 and Vmim cuts only in a strip under the out column."""
     # The kit draws TopMetal1 over the whole plate, and its edges near the edge of the Metal5
     # bottom plate fringe to the substrate. A strip in the middle fringes to the bottom plate,
     # which only adds to the cap. Fewer Vmim cuts leave some spreading resistance in the top plate.
-    # keep the two columns of cuts nearest the middle
+    # keep the columns of cuts within 1.3 um of the middle, two or three of them
     cuts = boxes(cell, VMIM)
-    columns = sorted({round(box[0][0], 3) for box in cuts}, key=lambda x: abs(x + 0.21 - BANK_CAP / 2))[:2]
+    columns = [x for x in {round(box[0][0], 3) for box in cuts} if abs(x + 0.21 - side / 2) < 1.3]
     x0, x1 = min(columns) - 0.42, max(columns) + 0.42 + 0.42
     drop = [p for p in cell.polygons if (p.layer, p.datatype) == TOPMETAL1]
     for p in cell.polygons:
@@ -285,20 +336,29 @@ def build(path):
         "cascode": kit("nmos", {"w": um(CASCODE_WIDTH), "l": um(LENGTH), "ng": str(CASCODE_FINGERS)}, "cascode_device"),
         "switch": kit("nmos", {"w": um(SWITCH_WIDTH), "l": um(LENGTH), "ng": str(SWITCH_FINGERS)}, "switch_device"),
         "bank_cap": kit("cmim", {"w": um(BANK_CAP), "l": um(BANK_CAP)}, "bank_cap"),
+        "trap_switch": kit("nmos", {"w": um(TRAP_SWITCH_WIDTH), "l": um(LENGTH), "ng": str(TRAP_SWITCH_FINGERS)},
+                           "trap_switch_device"),
+        "trap_cap": kit("cmim", {"w": um(TRAP_CAP), "l": um(TRAP_CAP)}, "trap_cap"),
+        "trap_node_resistor": kit("rhigh", {"w": um(TRAP_NODE_RESISTOR[0]), "l": um(TRAP_NODE_RESISTOR[1]), "b": "0"},
+                                  "trap_node_resistor"),
+        "fixed_cap": kit("cmim", {"w": um(FIXED_CAP), "l": um(FIXED_CAP)}, "fixed_cap"),
         "gate_resistor": kit("rhigh", {"w": um(GATE_RESISTOR[0]), "l": um(GATE_RESISTOR[1]), "b": "0"}, "gate_resistor"),
         "node_resistor": kit("rhigh", {"w": um(NODE_RESISTOR[0]), "l": um(NODE_RESISTOR[1]), "b": "0"}, "node_resistor"),
         "tap": kit("ptap1", {"w": "1u", "l": "1u"}, "tap"),
         "long_tap": kit("ptap1", {"w": "40u", "l": "1u"}, "long_tap"),
     }
-    narrow_top_plate(cells["bank_cap"])
-    check_resistor(cells["gate_resistor"])
-    check_resistor(cells["node_resistor"])
+    narrow_top_plate(cells["bank_cap"], BANK_CAP)
+    narrow_top_plate(cells["trap_cap"], TRAP_CAP)
+    for name in ("gate_resistor", "node_resistor", "trap_node_resistor"):
+        check_resistor(cells[name])
     # draw the bank, a dummy row at each end
     rows = UNITS + 2
     for row in range(rows):
-        draw_bank_row(top, cells, row, row in (0, rows - 1), SWITCH_WIDTH / SWITCH_FINGERS)
-    # close the bank with a last band
-    y = rows * ROW_PITCH
+        draw_bank_row(top, cells, row * ROW_PITCH, UNIT_ROW, f"unit{row}", dummy=row in (0, rows - 1))
+    # draw the trap above the upper dummy, and close the column with a last band
+    trap_y = rows * ROW_PITCH
+    draw_bank_row(top, cells, trap_y, TRAP_ROW, "trap")
+    y = trap_y + TRAP_PITCH
     centre = Drawing(top)
     centre.rect(METAL1, -VSS_X[1], y + ROW_BAND[0], VSS_X[1], y + ROW_BAND[1])
     top.add(gdstk.Reference(cells["tap"], (-0.5, y + ROW_BAND[0])))
@@ -312,9 +372,16 @@ def build(path):
         d = Drawing(top, side)
         d.rect(METAL3, -SW_BIAS_X[1], first + NODE_RESISTOR_Y - 0.07, -SW_BIAS_X[0], join + 0.8)
         d.vias(METAL3, -SW_BIAS_X[1], join, -SW_BIAS_X[0], join + 0.8)
-        d.rect(METAL2, -VSS_X[1], -30.0, -VSS_X[0], rows * ROW_PITCH + ROW_BAND[1])
+        d.rect(METAL2, -VSS_X[1], -30.0, -VSS_X[0], y + ROW_BAND[1])
+        d.vias(METAL1, -VSS_X[1], trap_y + ROW_BAND[0], -VSS_X[0], trap_y + ROW_BAND[1])
         d.vias(METAL1, -VSS_X[1], y + ROW_BAND[0], -VSS_X[0], y + ROW_BAND[1])
+        # join the trap_bias columns over the trap caps
+        trap_join = trap_y + CAP_Y + TRAP_CAP + 1.5
+        d.rect(METAL3, -TRAP_BIAS_X[1], trap_y + NODE_RESISTOR_Y - 0.07, -TRAP_BIAS_X[0], trap_join + 0.8)
+        d.vias(METAL3, -TRAP_BIAS_X[1], trap_join, -TRAP_BIAS_X[0], trap_join + 0.8)
     centre.rect(METAL4, -SW_BIAS_X[1], join, SW_BIAS_X[1], join + 0.8)
+    centre.rect(METAL4, -TRAP_BIAS_X[1], trap_join, TRAP_BIAS_X[1], trap_join + 0.8)
+    label(top, "trap_bias", METAL4, 0, trap_join + 0.4, 0.3)
     label(top, "sw_gate", METAL3, 0, (first + last) / 2 + pad, 0.15)
     label(top, "sw_bias", METAL4, 0, join + 0.4, 0.3)
     label(top, "vss", METAL2, -sum(VSS_X) / 2, ROW_BAND[0] - 2.0, 0.6)
@@ -338,6 +405,9 @@ def build(path):
         place(top, cells["long_tap"], (x_left + 0.5, tap_y), side)
         d.rect(METAL1, -VSS_X[1], tap_y, x_left + 0.5, tap_y + 1.0)
         d.vias(METAL1, -VSS_X[1], tap_y, -VSS_X[0], tap_y + 1.0)
+
+    # hang the fixed caps on the first unit's row, off the riser's tab
+    draw_fixed_caps(top, cells, first)
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     library.write_gds(path)

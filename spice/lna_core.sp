@@ -62,7 +62,7 @@ XCa trap_p node_a cap_cmim w=18.3u l=18.3u      ; 0.51 pF, series resonant with 
 XCb trap_n node_b cap_cmim w=18.3u l=18.3u      ; as XCa
 
 * switch at the virtual ground
-XM node_a gate node_b vss sg13_lv_nmos w=110u l=0.13u ng=40 ad=20.9p as=21.73p pd=125.2u ps=131.3u  ; Ron 6 ohm, about 1 dB of the notch against a 1 ohm switch; 2.75 um fingers
+XM node_a gate node_b vss sg13_lv_nmos w=110u l=0.13u ng=20 ad=20.9p as=22.55p pd=117.6u ps=129.2u  ; Ron 6 ohm, about 1 dB of the notch against a 1 ohm switch; 5.5 um fingers keep its row short
 
 * bias resistors
 XRgate trap_gate gate vss rhigh w=0.5u l=11u b=0    ; 36 kohm, as the bank's gates
