@@ -22,7 +22,7 @@ Xunit8 out_p out_n unit8_node_a unit8_node_b unit8_gate sw_gate sw_bias vss swit
 * fixed capacitance of the 5.2 GHz state
 * The closed trap is inductive at 5.25 GHz and sits in parallel with the tank, so the tank needs
 * more capacitance there. A fixed cmim has no switch loss, so the units shrink by as much.
-XCfixed_p out_p vss cap_cmim w=10.4u l=10.4u    ; 165 fF, the 5.2 GHz state low on the schematic and high drawn, each over 16 dB of band gain
+XCfixed_p out_p vss cap_cmim w=10.4u l=10.4u    ; 165 fF, the 5.2 GHz state high on the schematic and low drawn, each over 16 dB of band gain
 XCfixed_n out_n vss cap_cmim w=10.4u l=10.4u    ; as XCfixed_p
 
 * cross-band trap, one more row of the bank
