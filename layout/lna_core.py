@@ -22,7 +22,7 @@ UNITS = 8
 TRAP_SWITCH_WIDTH, TRAP_SWITCH_FINGERS = 110, 20   # XM of the trap
 TRAP_CAP = 18.3                             # XCa, XCb side of the trap
 TRAP_NODE_RESISTOR = (0.5, 6.1)             # XRa, XRb of the trap
-FIXED_CAP = 10.4                            # XCfixed_p, XCfixed_n side
+FIXED_CAP = 10.4                            # XCfixed_p, XCfixed_n side; XRfixed_p, XRfixed_n as XRgate
 
 # floor plan, in um; the p half lies at x < 0 and the n half mirrors it
 ROW_PITCH = 20.0          # one switch unit a row, with a dummy row at each end
@@ -40,6 +40,8 @@ DROP_X = (28.5, 31.0)     # stack from the dummy top plates to vss
 CASCODE_X, CASCODE_Y = 12.7, -14.6   # inner edge and foot of the cascode Activ
 INPUT_X = 2.5                        # inner edge of the input pair Activ
 FIXED_X = 25.0                       # inner edge of the fixed cap, beside the first unit
+FIXED_BAR_Y = 15.6                   # fixed_node Metal4 bar over the first unit's row, and Rfixed
+FIXED_RESISTOR_X = 35.0              # near end of Rfixed, beyond the fixed cap
 TRAP_PITCH = 28.0                    # trap row, above the upper dummy
 TRAP_GATE_RESISTOR_Y = 13.5          # lower end of the trap's Rgate body, over its switch
 TRAP_BIAS_X = (25.0, 25.8)           # trap_bias Metal3 column, beyond the trap cap plates
@@ -284,7 +286,8 @@ def draw_bank_row(top, cells, y, kind, name, dummy=False):
 
 
 def draw_fixed_caps(top, cells, y):
-    """The fixed cmims beside the first unit, top plate on out, bottom plate on vss."""
+    """The fixed cmims beside the first unit, top plates on out, bottom plates joined across."""
+    bar = (y + FIXED_BAR_Y - 0.3, y + FIXED_BAR_Y + 0.9)
     for side in (-1, 1):
         d = Drawing(top, side)
         cap_left = -(FIXED_X + FIXED_CAP)
@@ -293,9 +296,19 @@ def draw_fixed_caps(top, cells, y):
         # join the top plate to the riser's tab in TopMetal2
         d.rect(TOPMETAL2, plate[0], y + CAP_Y, -RISER_X[0], plate[3])
         d.vias(TOPMETAL1, *plate)
-        # take the bottom plate out to the vss column
-        d.rect(METAL5, -VSS_X[1], y + CAP_Y + 1.0, cap_left + 1.0, y + CAP_Y + 3.5)
-        d.stack(METAL2, METAL5, -VSS_X[1], y + CAP_Y + 1.0, -VSS_X[0], y + CAP_Y + 3.5)
+        # bring the bottom plate up to the Metal4 bar across the axis
+        d.rect(METAL5, cap_left + 1.0, y + CAP_Y + FIXED_CAP - 1.0, -FIXED_X - 1.0, bar[1])
+        d.vias(METAL4, cap_left + 1.0, bar[0], -FIXED_X - 1.0, bar[1])
+        d.rect(METAL4, -FIXED_RESISTOR_X - 0.3, bar[0], 0, bar[1])
+        # hold the bar at vss through Rfixed, out to the vss column
+        ry = y + FIXED_BAR_Y
+        place(top, cells["gate_resistor"], (-FIXED_RESISTOR_X, ry), side, rotation=math.pi / 2)
+        near = -FIXED_RESISTOR_X + 0.28
+        d.stack(METAL1, METAL4, near - 0.3, bar[0], near + 0.3, bar[1])
+        far = -FIXED_RESISTOR_X - GATE_RESISTOR[1] - 0.28
+        d.rect(METAL1, -VSS_X[1], ry + 0.1, far + 0.15, ry + 0.4)
+        d.vias(METAL1, -VSS_X[1], ry + 0.0, -VSS_X[0], ry + 0.5)
+    net_name(top, "fixed_node", METAL4, 0, sum(bar) / 2)
 
 
 def narrow_top_plate(cell, side):
@@ -406,7 +419,7 @@ def build(path):
         d.rect(METAL1, -VSS_X[1], tap_y, x_left + 0.5, tap_y + 1.0)
         d.vias(METAL1, -VSS_X[1], tap_y, -VSS_X[0], tap_y + 1.0)
 
-    # hang the fixed caps on the first unit's row, off the riser's tab
+    # hang the fixed caps on the first unit's row, off the riser's tabs
     draw_fixed_caps(top, cells, first)
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)

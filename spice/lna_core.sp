@@ -22,8 +22,12 @@ Xunit8 out_p out_n unit8_node_a unit8_node_b unit8_gate sw_gate sw_bias vss swit
 * fixed capacitance of the 5.2 GHz state
 * The closed trap is inductive at 5.25 GHz and sits in parallel with the tank, so the tank needs
 * more capacitance there. A fixed cmim has no switch loss, so the units shrink by as much.
-XCfixed_p out_p vss cap_cmim w=10.4u l=10.4u    ; 165 fF, the 5.2 GHz state high on the schematic and low drawn, each over 16 dB of band gain
-XCfixed_n out_n vss cap_cmim w=10.4u l=10.4u    ; as XCfixed_p
+* The pair meets at the virtual ground, as a unit's caps do through their switch. Caps from the
+* outputs to vss loaded the common mode and took its K under 1 near 13 GHz.
+XCfixed_p out_p fixed_node cap_cmim w=10.4u l=10.4u    ; 165 fF, the 5.2 GHz state high on the schematic and low drawn, each over 16 dB of band gain
+XCfixed_n out_n fixed_node cap_cmim w=10.4u l=10.4u    ; as XCfixed_p
+XRfixed_p fixed_node vss vss rhigh w=0.5u l=11u b=0    ; 36 kohm, holds the middle at vss without loading the common mode
+XRfixed_n fixed_node vss vss rhigh w=0.5u l=11u b=0    ; as XRfixed_p, drawn mirrored
 
 * cross-band trap, one more row of the bank
 Xtrap trap_p trap_n trap_node_a trap_node_b trap_switch_gate trap_gate trap_bias vss trap_unit
