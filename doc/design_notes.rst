@@ -1497,3 +1497,66 @@ gain_2g4       16.49, 17.70   17.85, 19.07   19.27, 18.16   21.77, 20.54
 The 5.2 GHz state's isolation holds 17 dB at every crossing in both views. The schematic's
 gain_5g2 at ss_bcs_hot, 15.91 dB, is the one figure under 16 dB, because the schematic's 5.2 GHz
 state sits high and the bcs caps move it higher.
+
+The trap in the model and the blocker in the 5.2 GHz state
+===========================================================
+
+The model carries the trap as the circuit does: on each output the trap's inductor, the
+differential inductance of the coupled pair, in series with a resistance and a capacitance to
+the virtual ground. The model bench drives the core's trap port alone in each state and fits that
+series pair to its admittance, a few ohms and the whole Ct when closed, and the open switch's
+small capacitance when open. The model closes the trap in the 5.2 GHz state and in power-down, as
+the switch driver does. The trap's capacitance hangs from vdd, where the outputs sit at DC, so
+that a change of state moves no charge. A fixed output capacitance per side takes up the fixed
+cmim pair, which belongs to neither state.
+
+Schematic core beyond the model's stack
+---------------------------------------
+
+The first fit of the trap circuit gave a gm stage fit error of 19.67% at tt, all of it in one
+entry, the source's current per volt at the output. That run had lna_core as its schematic. The
+same fit on f0d9996, with no trap and the core again as its schematic, gives the same 19.67%
+(``signoff sim`` of a copy of signoff/corduo.toml with lna_core and switch_driver as schematics,
+model at tt). Without wiring, the schematic's coupling from output to source has a positive
+imaginary part, which the model's stack admittance, a conductance and a capacitance of at least
+zero, cannot take. The drawn core adds about 1 fF of wiring from output to source, and the fit
+then holds, so nothing was changed. With the drawn trap core extracted, the model bench at tt
+gives a fit error of 2.30%, the trap's own fit 0.89%, and a model_agreement of 0.23 dB
+(``signoff sim signoff/corduo.toml model --corner tt --samples 0``, on the circuit of
+bb0fa58). It prints the isolation of both side by side, 21.07 dB on the
+transistors and 21.14 dB on the model in the 5.2 GHz state, and 26.06 dB against 25.98 dB in the
+2.4 GHz state.
+
+Blocker in the 5.2 GHz state
+----------------------------
+
+``make blocker`` now records both directions. The new one holds band_sel high and sweeps a
+2.44 GHz blocker from -35 dBm to -11 dBm under a -40 dBm tone at 5.25 GHz on the model, then runs
+the transistors once with the blocker at the model's 1 dB point rounded to 0.5 dB
+(records/blocker_spot_5g2.sp). Past -11 dBm the model's output carries products that leave the
+small tone's fit void, and at -7 dBm the model's transient stopped with a time step too small, so
+the sweep ends at -11 dBm. The 2.44 GHz blocker's second harmonic lies 0.37 GHz from the small
+tone, and the fit takes it out with the other products.
+
+The model loses 1 dB of gain at a blocker of -12.99 dBm. At -13.0 dBm the transistors lose
+1.59 dB with the trap and 1.86 dB without it, on today's design before the trap (f0d9996).
+
+======================================== ============= ===============
+figure, tt                               with the trap before the trap
+======================================== ============= ===============
+model 1 dB desensitisation               -12.99 dBm
+transistor gain without the blocker      19.29 dB      21.91 dB
+transistor gain with -13.0 dBm blocker   17.70 dB      20.05 dB
+transistor gain drop                     1.59 dB       1.86 dB
+transistor gate-source peak              0.1156 V      0.1172 V
+transistor run's CPU time                247 s         222 s
+======================================== ============= ===============
+
+The blocker desensitises the 5.2 GHz state mostly at the input. Its gate-source swing is nearly
+the same with and without the trap, and the trap takes off only the share that the output's swing
+at 2.44 GHz added. Both transistor runs are ``signoff sim records/corduo_records.toml
+blocker_spot_5g2 --corner tt --samples 0``, with the three blocks extracted, the first on the circuit of
+bb0fa58, the second on a work tree of f0d9996 given the same deck and post. The model sweep is
+``signoff sim records/corduo_records.toml blocker_5g2 --corner tt --samples 0`` on the circuit of
+bb0fa58. The transistors lose about 0.6 dB more than the model at that power,
+as in the 2.4 GHz state's record, where the model's gate network reads the blocker low.

@@ -4,9 +4,9 @@ corduo 5.25 GHz tone under a 2.44 GHz blocker, 5.2 GHz state, one blocker power
 .include ../benches/fixture.sp
 
 * blocker power, the model's 1 dB desensitisation at tt rounded to 0.5 dB
-* The model gave MODEL dBm in `signoff sim records/corduo_records.toml blocker_5g2 --corner tt --samples 0`.
+* The model gave -12.99 dBm in `signoff sim records/corduo_records.toml blocker_5g2 --corner tt --samples 0`.
 * Each side carries half of the peak EMF of each tone, P = Vpeak^2 / (8 x 100 ohm).
-.param blocker_dbm=-9 blocker_on=1
+.param blocker_dbm=-13 blocker_on=1
 .param signal_dbm=-40
 .param signal_side={0.5 * sqrt(0.8 * pow(10, signal_dbm / 10))}
 .param blocker_side={blocker_on * 0.5 * sqrt(0.8 * pow(10, blocker_dbm / 10))}

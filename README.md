@@ -1,6 +1,6 @@
 # corduo
 
-corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN bands on IHP SG13G2, with sg13_lv devices at 1.2 V. It is a differential cascode with inductive source degeneration and one tuned tank. A bank of cap_cmim capacitors, switched by sg13_lv NMOS devices, moves the tank between the two bands, so only the selected band is amplified and a strong signal in the other band sees no gain. In the 5.2 GHz state a series trap across the outputs, an 8 nH coupled inductor pair in series with a cmim pair switched at its virtual ground, is closed and tuned near 2.36 GHz, so the 2.4 GHz band is notched there as well as left untuned. In the 2.4 GHz state the trap is open and its nodes sit at half the supply. An enable input powers it down to under a microamp and wakes it in under 100 ns. The input match is dual-tuned and fixed at 100 ohm differential, after the dual-band LNA of Danson, Plett and Tait, "Using MEMS Capacitive Switches in Tunable RF Amplifiers", Section 3.1. Its three blocks of transistors, the core (input pair, cascodes and switch bank), the bias mirror and the switch driver, are drawn, DRC and LVS clean, and every figure below is simulated with all three extracted.
+corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN bands on IHP SG13G2, with sg13_lv devices at 1.2 V. It is a differential cascode with inductive source degeneration and one tuned tank. A bank of cap_cmim capacitors, switched by sg13_lv NMOS devices, moves the tank between the two bands, so only the selected band is amplified and a strong signal in the other band sees no gain. In the 5.2 GHz state a series trap across the outputs, a 9 nH coupled inductor pair in series with a cmim pair switched at its virtual ground, is closed and tuned near 2.36 GHz, so the 2.4 GHz band is notched there as well as left untuned. In the 2.4 GHz state the trap is open and its nodes sit at half the supply. An enable input powers it down to under a microamp and wakes it in under 100 ns. The input match is dual-tuned and fixed at 100 ohm differential, after the dual-band LNA of Danson, Plett and Tait, "Using MEMS Capacitive Switches in Tunable RF Amplifiers", Section 3.1. Its three blocks of transistors, the core (input pair, cascodes and switch bank), the bias mirror and the switch driver, are drawn, DRC and LVS clean, and every figure below is simulated with all three extracted.
 
 ```
               corduo
@@ -8,7 +8,7 @@ corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN b
                             Lg2 to vg1                                       |                  |
  rf_n --wire--pad--Lg1--Cg--+----------- M1B gate                  out_p ---tank half      tank half--- out_n
                                                                      |                                |
-                                                                   out_p --Lt--+    trap    +--Lt-- out_n   (8 nH pair, coupled)
+                                                                   out_p --Lt--+    trap    +--Lt-- out_n   (9 nH pair, coupled)
                                                                          trap_p --Ct--switch--Ct-- trap_n
    lna_core (drawn): M1A/M1B with Ls to vss_chip, cascodes M2A/M2B at vcas, eight switch units, a fixed cmim pair, the trap row
  band_sel, enable --> switch_driver (drawn) --> sw_gate (not band_sel, turn-off delayed), sw_bias (0 V or half the supply)
