@@ -1185,7 +1185,7 @@ The schematic figures come from ``signoff sim`` on a scratch copy of ``signoff/c
 lna_core and switch_driver as schematic. The drawn figures come from a scratch copy with lna_core
 and bias_mirror drawn and extracted and switch_driver as schematic, because the driver's drawing
 predates its trap outputs. Each ran ac24, ac52, noise24 and noise52 at one corner at a time, two
-at once, on commit aa70f6f. The figures marked "today" are those of the CI run on 151000d, with all
+at once, on commit 25169ed. The figures marked "today" are those of the CI run on 151000d, with all
 three blocks extracted and no trap. The tuning between these runs used a scratch copy that joined
 the core extracted on 151000d with the trap row, the fixed cmims and a few fF of estimated wiring
 as schematic. Its 5.2 GHz figures fell within 0.6 dB of the drawn ones.
@@ -1198,8 +1198,9 @@ device                              size                                 reason
 =================================== ==================================== =====================================================
 unit cmims XCa, XCb                 9.65 um square, 143 fF (172 fF)      the fixed cmims and the open trap add about 230 fF a
                                                                          side in the 2.4 GHz state
-fixed cmims XCfixed_p, XCfixed_n    10.4 um square, 165 fF, out to vss   the closed trap is inductive at 5.25 GHz and sits in
-                                                                         parallel with the tank
+fixed cmims XCfixed_p, XCfixed_n    10.4 um square, 165 fF, each output  the closed trap is inductive at 5.25 GHz and sits in
+                                    to fixed_node                        parallel with the tank
+fixed_node resistors XRfixed_p, _n  rhigh 0.5 by 11 um, 36 kohm each     hold fixed_node at vss for DC only
 trap inductors Xtrap (corduo.sp)    9 nH a side, pair_q10, k 0.5         between 8 nH, which costs more 5.25 GHz gain, and
                                                                          10 nH, which rejects less
 trap cmims XCa, XCb                 18.3 um square, 0.51 pF              series resonant with 9 nH at 2.36 GHz, low, since the
@@ -1227,9 +1228,22 @@ The schematic has no wiring loads, so it puts the 5.2 GHz state's peak at 5.54 G
 the drawn core puts it at 5.09 GHz. Before the trap the two were 5.99 and 5.24 GHz (ac52 at tt on
 151000d, schematic and drawn). A fixed cmim of 150 fF centred the drawn state, but left the
 schematic's gain_5g2 at 14.76 dB at ff_hot (00e7bd3). A fixed cmim of 165 fF holds the band gain over
-16 dB in both views, 16.17 dB on the schematic at ff_hot and 16.61 dB drawn at ss_hot. The drawn
-state sits a little low, which also keeps the drawn s11_5g2 at ff_hot at -11.87 dB, against
+16 dB in both views, 16.17 dB on the schematic at ff_hot and 16.60 dB drawn at ss_hot. The drawn
+state sits a little low, which also keeps the drawn s11_5g2 at ff_hot at -11.88 dB, against
 -11.39 dB today. The scratch copy read -10.77 dB there with the first cut's 150 fF and 8 nH.
+
+Fixed cmims to vss took the common-mode K under 1
+-------------------------------------------------
+
+The first cut took each output to vss through its fixed cmim. Those 165 fF load the common mode
+as well as the differential one, and with the low-loss inductors the stability bench found the
+common-mode K at 0.77 near 13.4 GHz at tt on the schematic (0.78 on 00e7bd3), against 1.30
+before the trap. A scratch copy without the fixed cmims, and one with a single cmim from out_p to
+out_n, each gave 1.30 again. The two cmims now meet at fixed_node, as a unit's caps meet through
+its switch. fixed_node sits at the virtual ground, so its two 36 kohm rhigh to vss carry no
+differential signal and give the common mode only a high resistance. The band figures moved by
+under 0.02 dB, and the drawing joins the bottom plates with a Metal4 bar over the first unit's
+row.
 
 Trap switch too long for a row
 ------------------------------
@@ -1275,30 +1289,30 @@ Each cell gives the schematic figure, the drawn figure and today's, in dB.
 ============== ===================== ===================== ===================== ===================== =====================
 row            tt                    ss_hot                ss_cold               ff_cold               ff_hot
 ============== ===================== ===================== ===================== ===================== =====================
-gain_2g4       19.86, 20.59, 19.71   18.66, 17.58, 16.93   20.23, 19.12, 18.58   18.97, 20.26, 19.45   17.17, 18.35, 17.40
-gain_5g2       18.08, 18.59, 21.72   18.39, 16.61, 20.69   19.37, 17.85, 22.13   17.25, 20.14, 22.23   16.17, 18.18, 20.46
+gain_2g4       19.86, 20.59, 19.71   18.66, 17.58, 16.93   20.23, 19.12, 18.58   18.97, 20.27, 19.45   17.17, 18.35, 17.40
+gain_5g2       18.08, 18.58, 21.72   18.39, 16.60, 20.69   19.37, 17.84, 22.13   17.25, 20.14, 22.23   16.17, 18.17, 20.46
 nf_2g4         2.67, 2.66, 2.67      2.93, 2.92, 2.94      1.98, 1.98, 1.99      2.42, 2.41, 2.41      3.52, 3.50, 3.50
 nf_5g2         2.23, 2.33, 2.30      2.75, 2.88, 2.83      1.81, 1.89, 1.86      1.74, 1.81, 1.78      2.70, 2.82, 2.78
-isolation_2g4  22.44, 26.05, 22.67   22.75, 24.74, 21.45   23.57, 25.41, 22.28   20.20, 24.23, 20.97   19.49, 23.56, 20.03
-isolation_5g2  20.58, 21.09, 14.02   20.17, 18.33, 14.08   20.19, 18.61, 14.45   17.79, 21.08, 13.84   17.68, 20.02, 13.40
+isolation_2g4  22.44, 26.06, 22.67   22.75, 24.73, 21.45   23.57, 25.40, 22.28   20.20, 24.23, 20.97   19.49, 23.57, 20.03
+isolation_5g2  20.58, 21.08, 14.02   20.17, 18.31, 14.08   20.19, 18.59, 14.45   17.79, 21.07, 13.84   17.68, 20.02, 13.40
 s11_2g4        -18.53, -15.61,       -14.02, -13.75,       -14.25, -13.49,       -16.27, -16.92,       -13.49, -20.03,
                -15.51                -13.32                -13.13                -17.73                -20.29
-s11_5g2        -10.68, -15.79,       -11.89, -18.16,       -13.20, -19.67,       -9.91, -12.28,        -8.86, -11.87,
+s11_5g2        -10.68, -15.80,       -11.89, -18.15,       -13.20, -19.66,       -9.91, -12.29,        -8.86, -11.88,
                -13.97                -16.66                -17.09                -11.62                -11.39
 ============== ===================== ===================== ===================== ===================== =====================
 
 With the core drawn, every row holds its limit at every corner, the 5.2 GHz state's isolation is
-at least 18.33 dB and its band gain at least 16.61 dB. The worst figure of each row is better than
+at least 18.31 dB and its band gain at least 16.60 dB. The worst figure of each row is better than
 today's except nf_5g2 (see "The trap's cost in 5.2 GHz noise"). nf_2g4 reads 3.4951 dB at ff_hot
 against 3.5034 dB today.
 
 With 12 mismatch samples on the same drawn copy (``signoff sim ... ac24 --corner ss_hot,ff_hot
---samples 12``, on 2b9b0e7, whose circuit is that of aa70f6f), gain_2g4_mismatch_hot reads
-17.47 dB at ss_hot against 16.86 dB today, and gain_5g2_mismatch_hot 16.52 dB at ss_hot.
+--samples 12``, and the same for ac52, on 25169ed), gain_2g4_mismatch_hot reads 17.48 dB at
+ss_hot against 16.86 dB today, and gain_5g2_mismatch_hot 16.52 dB at ss_hot.
 
-``signoff run signoff/lna_core.toml`` on aa70f6f ended SIGNOFF PASS: DRC clean, LVS matched, the
+``signoff run signoff/lna_core.toml`` on 25169ed ended SIGNOFF PASS: DRC clean, LVS matched, the
 riser fault caught, and core_gain_2g4 at 20.59 dB at tt, 17.58 dB at ss_hot, 19.12 dB at ss_cold,
-20.26 dB at ff_cold and 18.35 dB at ff_hot. The drawing is 96 um by 259.2 um (24886 um^2), and
+20.27 dB at ff_cold and 18.35 dB at ff_hot. The drawing is 96 um by 259.2 um (24886 um^2), and
 Magic extracts 290 transistor fingers from it, 20 of them the trap's.
 
 Trap at the cap corners
@@ -1308,16 +1322,16 @@ A trap tuned to 2.44 GHz would resonate near 2.57 GHz at the bcs cap corner and 
 tank's inductance (the design review's T1). Tuned to 2.36 GHz, the drawn 5.2 GHz state's gain
 curve dips at 2.39 GHz at tt, 2.28 GHz with wcs caps and 2.52 GHz with bcs caps. The crossings of
 process against passives ran ac24 and ac52 only, from a configuration that the crossings script's
-own functions wrote from each scratch copy, with ``signoff sim`` at each crossing, on aa70f6f.
+own functions wrote from each scratch copy, with ``signoff sim`` at each crossing, on 25169ed.
 Each cell gives the schematic figure and the drawn figure, in dB, and the crossings record on
 3acb226 gives today's.
 
 ============== ============== ============== ============== ==============
 row            ss_bcs_hot     ss_bcs_cold    ff_wcs_hot     ff_wcs_cold
 ============== ============== ============== ============== ==============
-isolation_5g2  17.77, 20.07   17.76, 20.57   20.03, 18.23   20.07, 18.94
-gain_5g2       15.91, 17.89   16.81, 19.26   18.65, 16.93   19.78, 18.73
-gain_2g4       16.49, 17.70   17.85, 19.07   19.27, 18.16   21.77, 20.54
+isolation_5g2  17.77, 20.06   17.76, 20.56   20.03, 18.22   20.07, 18.93
+gain_5g2       15.91, 17.88   16.81, 19.25   18.65, 16.92   19.78, 18.72
+gain_2g4       16.49, 17.70   17.85, 19.07   19.27, 18.15   21.77, 20.54
 ============== ============== ============== ============== ==============
 
 The 5.2 GHz state's isolation holds 17 dB at every crossing in both views. The schematic's
