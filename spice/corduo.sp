@@ -22,9 +22,9 @@ Xcore gate_p gate_n source_p source_n out_p out_n trap_p trap_n vcas sw_gate sw_
 Xtank out_p tap out_n tank_q10 l={tank_l} k={tank_k}
 
 * trap inductors, beside the tank
-Xtrap out_p trap_p out_n trap_n pair_q10 l={trap_l} k={trap_k}  ; 9 nH a side, between 8 nH (more notch, less 5.25 GHz gain) and 10 nH (the reverse)
 * The pair is coupled by 0.3, not 0.5 as the tank, because the trap's common-mode resonance
-* with 3 nH took the drawn core's common-mode K to 1.00 near 13 GHz with the low-loss inductors.
+* with their 3 nH took the drawn core's common-mode K to 1.00 near 13 GHz with the low-loss inductors.
+Xtrap out_p trap_p out_n trap_n pair_q10 l={trap_l} k={trap_k}  ; 9 nH a side, between 8 nH (more notch, less 5.25 GHz gain) and 10 nH (the reverse)
 * The centre tap carries no differential current, so its resistor damps the common mode alone.
 * It keeps the common-mode K near 4.5 GHz above 1.2 with the low-loss inductors, for a 70 mV drop at 9.3 mA.
 XRtap tap vdd_chip vss_chip rppd w=36.7u l=0.8u b=0               ; 7.5 ohm, K 1.24 at ff, 1.32 V, -40 C against 1.15 with 5 ohm
