@@ -1185,7 +1185,7 @@ The schematic figures come from ``signoff sim`` on a scratch copy of ``signoff/c
 lna_core and switch_driver as schematic. The drawn figures come from a scratch copy with lna_core
 and bias_mirror drawn and extracted and switch_driver as schematic, because the driver's drawing
 predates its trap outputs. Each ran ac24, ac52, noise24 and noise52 at one corner at a time, two
-at once, on commit 25169ed. The figures marked "today" are those of the CI run on 151000d, with all
+at once, on commit 119a976. The figures marked "today" are those of the CI run on 151000d, with all
 three blocks extracted and no trap. The tuning between these runs used a scratch copy that joined
 the core extracted on 151000d with the trap row, the fixed cmims and a few fF of estimated wiring
 as schematic. Its 5.2 GHz figures fell within 0.6 dB of the drawn ones.
@@ -1237,13 +1237,26 @@ Fixed cmims to vss took the common-mode K under 1
 
 The first cut took each output to vss through its fixed cmim. Those 165 fF load the common mode
 as well as the differential one, and with the low-loss inductors the stability bench found the
-common-mode K at 0.77 near 13.4 GHz at tt on the schematic (0.78 on 00e7bd3), against 1.30
-before the trap. A scratch copy without the fixed cmims, and one with a single cmim from out_p to
+common-mode K at 0.77 near 13.4 GHz at tt on the schematic (0.78 on 00e7bd3), against 1.31
+at tt today. A scratch copy without the fixed cmims, and one with a single cmim from out_p to
 out_n, each gave 1.30 again. The two cmims now meet at fixed_node, as a unit's caps meet through
 its switch. fixed_node sits at the virtual ground, so its two 36 kohm rhigh to vss carry no
 differential signal and give the common mode only a high resistance. The band figures moved by
 under 0.02 dB, and the drawing joins the bottom plates with a Metal4 bar over the first unit's
 row.
+
+The trap's common-mode resonance took K to 1.00
+-----------------------------------------------
+
+With the fixed cmims joined, the drawn copy still gave a common-mode K of 1.004 at ff_cold and
+1.077 at tt and ss_cold, near 13.4 GHz with the low-loss inductors (stability at every corner, on
+25169ed), against 1.26 at worst today. With the trap inductors replaced by 10 Mohm in a scratch
+copy, ff_cold read 1.27 again, so the trap's common mode is the cause, although the schematic did
+not show it. The pair's common-mode inductance, l (1 - k) / (1 + k), is 3 nH at k = 0.5, and it
+resonates with the trap's cmims in series with their nodes' capacitance. Coupled by 0.3, the pair
+keeps its 9 nH in the differential mode and has 4.8 nH in the common mode, and ff_cold read
+1.22. Coupled by 0.75 it read 0.95. The pair is now coupled by 0.3, which a drawn pair must give,
+with its two windings set apart rather than interleaved as the tank's.
 
 Trap switch too long for a row
 ------------------------------
@@ -1307,10 +1320,16 @@ today's except nf_5g2 (see "The trap's cost in 5.2 GHz noise"). nf_2g4 reads 3.4
 against 3.5034 dB today.
 
 With 12 mismatch samples on the same drawn copy (``signoff sim ... ac24 --corner ss_hot,ff_hot
---samples 12``, and the same for ac52, on 25169ed), gain_2g4_mismatch_hot reads 17.48 dB at
-ss_hot against 16.86 dB today, and gain_5g2_mismatch_hot 16.52 dB at ss_hot.
+--samples 12``, and the same for ac52, on 25169ed, before the trap pair's coupling changed, which
+moved no band figure by more than 0.001 dB), gain_2g4_mismatch_hot reads 17.48 dB at ss_hot
+against 16.86 dB today, and gain_5g2_mismatch_hot 16.52 dB at ss_hot.
 
-``signoff run signoff/lna_core.toml`` on 25169ed ended SIGNOFF PASS: DRC clean, LVS matched, the
+The stability bench on the drawn copy (every corner, on 320d0f7, whose circuit is that of
+119a976) gives stability_k 1.316 at tt, 1.384 at ss_hot, 1.250 at ss_cold, 1.222 at ff_cold and
+1.327 at ff_hot, against 1.31 at tt and 1.26 at worst (ff_cold) today. delta_max is 0.9957,
+the ring-down drop 60 dB and no response is unsettled, at every corner.
+
+``signoff run signoff/lna_core.toml`` on 119a976 ended SIGNOFF PASS: DRC clean, LVS matched, the
 riser fault caught, and core_gain_2g4 at 20.59 dB at tt, 17.58 dB at ss_hot, 19.12 dB at ss_cold,
 20.27 dB at ff_cold and 18.35 dB at ff_hot. The drawing is 96 um by 259.2 um (24886 um^2), and
 Magic extracts 290 transistor fingers from it, 20 of them the trap's.
@@ -1322,7 +1341,7 @@ A trap tuned to 2.44 GHz would resonate near 2.57 GHz at the bcs cap corner and 
 tank's inductance (the design review's T1). Tuned to 2.36 GHz, the drawn 5.2 GHz state's gain
 curve dips at 2.39 GHz at tt, 2.28 GHz with wcs caps and 2.52 GHz with bcs caps. The crossings of
 process against passives ran ac24 and ac52 only, from a configuration that the crossings script's
-own functions wrote from each scratch copy, with ``signoff sim`` at each crossing, on 25169ed.
+own functions wrote from each scratch copy, with ``signoff sim`` at each crossing, on 119a976.
 Each cell gives the schematic figure and the drawn figure, in dB, and the crossings record on
 3acb226 gives today's.
 
