@@ -58,8 +58,10 @@ TONES = [CENTRE_LOW]
 WAKE_WINDOW_SECONDS = tones.WINDOW_SECONDS
 WAKE_SETTLE_DB = tones.SETTLE_DB
 
-# fit of the lag's time constant: the model's wake time within 1% of the transistors'
-WAKE_MATCH = 0.01
+# fit of the lag's time constant: the model's wake time within 0.3% of the transistors'
+# The row model_wake_agreement allows 1%. A fit that stopped at 1% read 0.89% at ss_cold once the
+# trap's late opening shaped the wake-up, so the fit goes on to a third of the row's limit.
+WAKE_MATCH = 0.003
 WAKE_ITERATIONS = 8
 # A first-order lag settles within 0.5 dB after ln(1 / (1 - 10^(-0.5/20))) = 2.88 time constants.
 WAKE_TAU_PER_WAKE = 1 / np.log(1 / (1 - 10 ** (-WAKE_SETTLE_DB / 20)))
