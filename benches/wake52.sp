@@ -6,7 +6,9 @@ corduo wake-up into the 5.2 GHz state
 * solve with KLU
 * KLU took 11% to 53% off the transient benches' runs at ss_hot with the same figures to three
 * digits or better. The noise benches keep the default solver, because KLU breaks .noise.
-.options klu
+* The transient solves to a relative tolerance of 1e-3 rather than the configuration's 1e-4. On
+* wake24 at ss_cold that took 18% off the CPU time, with the wake time 98.83 ns against 98.84 ns.
+.options klu reltol=1e-3
 
 * steady supply and reference
 Vdd vdd 0 {vdd}

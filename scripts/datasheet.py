@@ -288,7 +288,7 @@ def plot_gain(curves, corners, rows, out):
     axes.set_ylim(bottom=max(axes.get_ylim()[0], -30))
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("gain, differential output over source EMF (dB)")
-    axes.set_title("corduo gain in both band states (dotted: the specification's limits)", fontsize=9)
+    axes.set_title("corduo gain in both band states, the trap closed in the 5.2 GHz state (dotted: limits)", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="lower center")
     figure.tight_layout(rect=(0, 0.05, 1, 1))

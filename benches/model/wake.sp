@@ -5,7 +5,8 @@ corduo wake-up and off-state gain on the transistors, 2.4 GHz state
 .include corduo.sp
 .include fixture.sp
 * KLU halves the run at ss_hot (143 s against 285 s) and gives the same wake time to 0.01 ns.
-.options reltol=1e-4 klu
+* The transient solves to a relative tolerance of 1e-3, as the transient benches do.
+.options reltol=1e-3 klu
 
 * supply, reference and band
 Vdd vdd 0 {vdd}
