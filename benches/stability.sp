@@ -86,6 +86,8 @@ foreach state 0 1
   reset
   alter Cblock_p = 1e-18
   alter Cblock_n = 1e-18
+  * The ring-down solves to a relative tolerance of 1e-3, as the other transient benches do.
+  option reltol=1e-3
   if $state = 1
     alter Vband dc = $supply_volts
   else
