@@ -5,7 +5,10 @@ corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN b
 SG13G2, built from sg13_lv devices at 1.2 V. It is a differential cascode with inductive source
 degeneration and one tuned tank. A bank of cap_cmim capacitors, switched by sg13_lv NMOS
 devices, moves the tank between the two bands, so only the selected band is amplified and a
-strong signal in the other band sees no gain. The input match is dual-tuned and fixed at 100 ohm
+strong signal in the other band sees no gain. In the 5.2 GHz state a series trap across the
+outputs, a 9 nH coupled inductor pair in series with a cmim pair switched at its virtual ground,
+is closed and tuned near 2.36 GHz, so the 2.4 GHz band is notched there as well as left
+untuned. In the 2.4 GHz state the trap is open with its nodes at half the supply. The input match is dual-tuned and fixed at 100 ohm
 differential, so you need no matching network of your own. An enable input powers corduo down
 between frames and wakes it within a defined time.
 
@@ -16,13 +19,16 @@ between frames and wakes it within a defined time.
                                Lg2 to vg1                                       |                  |
     rf_n --wire--pad--Lg1--Cg--+----------- M1B gate                  out_p ---tank half      tank half--- out_n
                                                                         |                                |
-      lna_core (drawn): M1A/M1B with Ls to vss_chip, cascodes M2A/M2B at vcas, eight switch units
+                                                                      out_p --Lt--+    trap    +--Lt-- out_n   (9 nH pair, coupled)
+                                                                            trap_p --Ct--switch--Ct-- trap_n
+      lna_core (drawn): M1A/M1B with Ls to vss_chip, cascodes M2A/M2B at vcas, eight switch units, a fixed cmim pair, the trap row
     band_sel, enable --> switch_driver (drawn) --> sw_gate (not band_sel, turn-off delayed), sw_bias (0 V or half the supply)
+                                              --> trap_gate (closed unless enabled in 2.4 GHz, opened late), trap_bias (0 V or half the supply)
     iref, enable ------> bias_mirror (drawn) ----> vg1 (replica of one core side at a tenth), vcas (replica of M2 over an rppd)
-    enable low: copies cut from iref, vg1 and vcas at vss, driver held in the 2.4 GHz state with its divider cut
+    enable low: copies cut from iref, vg1 and vcas at vss, driver held in the 2.4 GHz state with its dividers cut and the trap closed
     vss --wire-- vss_chip, with damped decoupling to vdd_chip
 
-The three blocks of transistors, the core (input pair, cascodes and switch bank), the bias mirror
+The three blocks of transistors, the core (input pair, cascodes, switch bank and trap row), the bias mirror
 and the switch driver, are drawn, DRC and LVS clean, and every transistor figure in this datasheet
 is simulated with all three extracted.
 
@@ -126,7 +132,7 @@ Results
 -------
 
 The figures come from ``signoff run signoff/corduo.toml`` in ``.ci/run`` on a clean clone of the
-commit 151000d, the run whose results the README gives. The typical
+commit ddabcc0, the run whose results the README gives. The typical
 column is the tt corner and the worst column names the corner that gave it. A row held at tt
 alone has no worst figure. Every row holds at every corner unless the table says otherwise.
 
@@ -151,23 +157,23 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
    * - gain_2g4
      - gain over 2.40 to 2.48 GHz
      - at least 16 dB
-     - 19.71 dB
-     - 16.93 dB
+     - 20.59 dB
+     - 17.58 dB
      - ss_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - gain_5g2
      - gain over 5.15 to 5.35 GHz
      - at least 14 dB
-     - 21.72 dB
-     - 20.46 dB
-     - ff_hot
+     - 18.58 dB
+     - 16.60 dB
+     - ss_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - nf_2g4
      - noise figure over 2.40 to 2.48 GHz
      - at most 5.0 dB
-     - 2.67 dB
+     - 2.66 dB
      - 3.50 dB
      - ff_hot
      - extracted blocks
@@ -175,48 +181,48 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
    * - nf_5g2
      - noise figure over 5.15 to 5.35 GHz
      - at most 5.0 dB
-     - 2.30 dB
-     - 2.83 dB
+     - 2.33 dB
+     - 2.88 dB
      - ss_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - isolation_2g4
      - 2.4 GHz state, in-band gain less gain at 5.25 GHz
      - at least 10 dB
-     - 22.67 dB
-     - 20.03 dB
+     - 26.06 dB
+     - 23.57 dB
      - ff_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - isolation_5g2
      - 5.2 GHz state, in-band gain less gain at 2.44 GHz
      - at least 10 dB
-     - 14.02 dB
-     - 13.40 dB
-     - ff_hot
+     - 21.08 dB
+     - 18.31 dB
+     - ss_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - s11_2g4
      - S11 over 2.40 to 2.48 GHz
      - at most -6 dB
-     - -15.51 dB
-     - -13.13 dB
+     - -15.61 dB
+     - -13.49 dB
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - s11_5g2
      - S11 over 5.15 to 5.35 GHz
      - at most -6 dB
-     - -13.97 dB
-     - -11.39 dB
+     - -15.80 dB
+     - -11.88 dB
      - ff_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - p1db_2g4
      - input 1 dB compression at 2.44 GHz, 2.4 GHz state
      - at least -22 dBm
-     - -14.77 dBm
-     - -16.06 dBm
+     - -15.50 dBm
+     - -16.62 dBm
      - ss_cold
      - model, fitted to the extracted blocks
      - ``signoff run signoff/corduo.toml``
@@ -239,8 +245,8 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
    * - function
      - the same margin at every corner
      - at least 0 dB
-     - 4.07 dB
-     - 1.30 dB
+     - 4.86 dB
+     - 2.10 dB
      - ss_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
@@ -248,7 +254,7 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - least Rollett K, 0.1 to 20 GHz
      - at least 1
      - 1.31
-     - 1.26
+     - 1.22
      - ff_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
@@ -280,23 +286,23 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 2.4 GHz gain, 12 mismatch samples
      - at least 16 dB
      -
-     - 19.61 dB
-     - tt only
+     - 20.43 dB
+     - tt
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - gain_5g2_mismatch
      - 5.2 GHz gain, 12 mismatch samples
      - at least 14 dB
      -
-     - 21.68 dB
-     - tt only
+     - 18.46 dB
+     - tt
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - gain_2g4_mismatch_hot
      - 2.4 GHz gain, 12 mismatch samples at ss_hot and ff_hot
      - at least 16 dB
      -
-     - 16.86 dB
+     - 17.47 dB
      - ss_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
@@ -304,15 +310,15 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
      - 5.2 GHz gain, 12 mismatch samples at ss_hot and ff_hot
      - at least 14 dB
      -
-     - 20.38 dB
-     - ff_hot
+     - 16.51 dB
+     - ss_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - settle_powerup
      - power-up until the 2.4 GHz gain is within 0.5 dB
      - at most 200 ns
      - 73 ns
-     - 91 ns
+     - 103 ns
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
@@ -327,16 +333,16 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
    * - settle_to_2g4
      - band change until the 2.4 GHz gain is within 0.5 dB
      - at most 200 ns
-     - 17 ns
-     - 32 ns
+     - 62 ns
+     - 100 ns
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - offbias_mid_powerup
      - sw_bias within 5% after power-up
      - at most 200 ns
-     - 35 ns
-     - 78 ns
+     - 50 ns
+     - 79 ns
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
@@ -351,33 +357,57 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
    * - offbias_mid_change
      - sw_bias within 5% after a change into 5.2 GHz
      - at most 200 ns
-     - 50 ns
-     - 60 ns
-     - ss_hot
+     - 49 ns
+     - 49 ns
+     - tt
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - offbias_nodes_change
      - switch nodes within 5% after a change into 5.2 GHz
      - at most 200 ns
-     - 60 ns
-     - 98 ns
+     - 57 ns
+     - 94 ns
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - offbias_junction
      - least switch-node voltage under -22 dBm at 5.25 GHz
      - at least 0 V
-     - 0.114 V
-     - 0.052 V
-     - ss_cold
+     - 0.234 V
+     - 0.196 V
+     - ff_hot
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - offbias_oxide
      - largest voltage across the off switch's oxide, same tone
      - at most 1.32 V
-     - 0.978 V
-     - 1.071 V
+     - 0.863 V
+     - 0.971 V
      - ff_cold
+     - extracted blocks
+     - ``signoff run signoff/corduo.toml``
+   * - trap_junction_change
+     - least voltage of either trap node over vss while the trap is open, after a change into 2.4 GHz under -22 dBm at 2.44 GHz
+     - at least 0 V
+     - 0.103 V
+     - 0.103 V
+     - tt
+     - extracted blocks
+     - ``signoff run signoff/corduo.toml``
+   * - trap_oxide_change
+     - largest voltage across the open trap switch's oxide, same change
+     - at most 1.32 V
+     - 0.974 V
+     - 1.058 V
+     - ff_cold
+     - extracted blocks
+     - ``signoff run signoff/corduo.toml``
+   * - trap_junction_tone
+     - least trap-node bias less its peak swing under -22 dBm at 5.25 GHz in the 2.4 GHz state, from ac24's transfer
+     - at least 0 V
+     - 0.482 V
+     - 0.422 V
+     - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - driver_current
@@ -391,9 +421,9 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
    * - model_agreement
      - model against transistors, band-centre gain
      - at most 1 dB
-     - 0.17 dB
-     - 0.20 dB
-     - ss_hot
+     - 0.23 dB
+     - 0.23 dB
+     - tt
      - model and extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - model_fit
@@ -407,80 +437,96 @@ view that was simulated. That label is listed in ``signoff/pending`` as a fault 
    * - model_wake_agreement
      - model's wake-up into the 2.4 GHz state against the transistors'
      - at most 1%
-     - 0.03%
-     - 0.48%
-     - ss_cold
+     - 0.10%
+     - 0.13%
+     - ff_cold
      - model and extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - standby_current
      - current into vdd with enable low, iref fed beside it, at 1.08, 1.2 and 1.32 V
      - at most 10 uA
-     - 0.026 uA at 1.2 V
-     - 0.61 uA
+     - 0.031 uA at 1.2 V
+     - 0.70 uA
      - ff_hot, 1.32 V
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - wake_2g4
      - enable rising until the 2.4 GHz gain is within 0.5 dB
      - at most 200 ns
-     - 82 ns
-     - 93 ns
+     - 83 ns
+     - 99 ns
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - wake_5g2
      - enable rising until the 5.2 GHz gain is within 0.5 dB
      - at most 200 ns
-     - 79 ns
-     - 92 ns
+     - 81 ns
+     - 90 ns
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - gain_off
      - gain in power-down at 2.44 and 5.25 GHz, either band_sel
      - at most -10 dB
-     - -36.2 dB
-     - -36.2 dB
-     - tt
+     - -47.5 dB
+     - -46.0 dB
+     - ff_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - wake_junction
      - least switch-node voltage while waking into 5.2 GHz under -22 dBm at 5.25 GHz
      - at least 0 V
-     - 0.140 V
-     - 0.064 V
+     - 0.255 V
+     - 0.205 V
      - ss_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - wake_oxide
      - largest voltage across the off switch's oxide, same wake-up
      - at most 1.32 V
-     - 1.004 V
-     - 1.108 V
+     - 0.888 V
+     - 1.008 V
+     - ff_cold
+     - extracted blocks
+     - ``signoff run signoff/corduo.toml``
+   * - trap_junction_wake
+     - least voltage of either trap node over vss while the trap is open, after a wake-up into 2.4 GHz under -22 dBm at 2.44 GHz
+     - at least 0 V
+     - 0.097 V
+     - 0.097 V
+     - tt
+     - extracted blocks
+     - ``signoff run signoff/corduo.toml``
+   * - trap_oxide_wake
+     - largest voltage across the open trap switch's oxide, same wake-up
+     - at most 1.32 V
+     - 0.978 V
+     - 1.071 V
      - ff_cold
      - extracted blocks
      - ``signoff run signoff/corduo.toml``
    * - core_gain_2g4
      - gain over 2.40 to 2.48 GHz, the drawn core's own configuration
      - at least 16 dB
-     - 19.71 dB
-     - 16.93 dB
+     - 20.59 dB
+     - 17.58 dB
      - ss_hot
      - extracted lna_core, other blocks schematic
      - ``signoff run signoff/lna_core.toml``
    * - bias_gain_2g4
      - gain over 2.40 to 2.48 GHz, the drawn bias mirror's own configuration
      - at least 16 dB
-     - 19.48 dB
-     - 16.91 dB
+     - 19.86 dB
+     - 17.17 dB
      - ff_hot
      - extracted bias_mirror, other blocks schematic
      - ``signoff run signoff/bias_mirror.toml``
    * - driver_gain_5g2
      - gain over 5.15 to 5.35 GHz, the drawn switch driver's own configuration
      - at least 14 dB
-     - 17.39 dB
-     - 16.54 dB
+     - 18.08 dB
+     - 16.17 dB
      - ff_hot
      - extracted switch_driver, other blocks schematic
      - ``signoff run signoff/switch_driver.toml``
@@ -498,28 +544,28 @@ The stretch goals are printed and gate nothing.
      - Met
    * - nf_2g4_stretch
      - noise figure at most 3.5 dB, tt only
-     - 2.67 dB
+     - 2.66 dB
      -
      - tt only
      - yes
    * - isolation_2g4_stretch
      - isolation at least 15 dB
-     - 22.67 dB
-     - 20.03 dB
+     - 26.06 dB
+     - 23.57 dB
      - ff_hot
      - yes
    * - isolation_5g2_stretch
      - isolation at least 15 dB
-     - 14.02 dB
-     - 13.40 dB
-     - ff_hot
-     - no
+     - 21.08 dB
+     - 18.31 dB
+     - ss_hot
+     - yes
 
-The 5.2 GHz state misses its isolation goal because the tank's loaded Q of 4.7 to 5.3 lets it
-fall only 18 dB to 19 dB at 2.44 GHz, and the input stage delivers 4.2 dB to 4.8 dB more current
-there. The goal needs a loaded Q of 5.6 to 6.0, and the Q-10 inductors and the mixer's 2 kohm
-alone cap it at 7.0, which leaves the core less loss than it has. The design notes give the
-analysis, from ``signoff sim records/corduo_records.toml isolation`` at every corner.
+The 5.2 GHz state meets its isolation goal with the cross-band trap closed. Before the trap it
+read 13.40 dB at worst, because a single Q-10 tank at 5.25 GHz falls only 18 dB to 19 dB at
+2.44 GHz and the input stage delivers 4.2 dB to 4.8 dB more current there. The design notes give
+that analysis, from ``signoff sim records/corduo_records.toml isolation`` at every corner, and
+the trap's tuning at both cmim corners.
 
 Power-down
 ----------
@@ -527,10 +573,12 @@ Power-down
 Set enable low to power corduo down. The 100 uA reference into iref may keep running or stop in
 power-down, if you start it again no later than enable. The bias
 mirror then cuts its copies from iref and holds vg1 and vcas at vss, and the switch driver holds
-the 2.4 GHz state with its divider cut, so the supply carries only leakage. You may change
-band_sel while corduo is powered down. When enable rises, corduo takes the state that band_sel
-selects, with the switch nodes charged before the switches open, so a -22 dBm signal at 5.25 GHz
-may be present through the wake-up.
+the 2.4 GHz state with its dividers cut and the trap closed, so the supply carries only leakage.
+You may change band_sel while corduo is powered down. When enable rises, corduo takes the state
+that band_sel selects, with the switch nodes charged before the switches open, so a -22 dBm
+signal at 5.25 GHz may be present through the wake-up. A wake-up into 2.4 GHz charges the trap's
+nodes to half the supply before the trap opens, so a -22 dBm signal at 2.44 GHz may be present
+through it too.
 
 .. list-table::
    :header-rows: 1
@@ -541,24 +589,24 @@ may be present through the wake-up.
      - Worst corner
      - Bench
    * - standby current into vdd, iref fed beside it
-     - 0.026 uA at 1.2 V
-     - 0.61 uA
+     - 0.031 uA at 1.2 V
+     - 0.70 uA
      - ff_hot, 1.32 V
      - standby
    * - wake-up time into the 2.4 GHz state
-     - 82 ns
-     - 93 ns
+     - 83 ns
+     - 99 ns
      - ss_cold
      - wake24
    * - wake-up time into the 5.2 GHz state
-     - 79 ns
-     - 92 ns
+     - 81 ns
+     - 90 ns
      - ss_cold
      - wake52
    * - gain in power-down at 2.44 and 5.25 GHz
-     - -36.2 dB
-     - -36.2 dB
-     - tt
+     - -47.5 dB
+     - -46.0 dB
+     - ff_cold
      - offgain
    * - S11 in power-down, 2.40 to 2.48 GHz
      - -3.9 dB
@@ -625,7 +673,7 @@ Curves
 ``scripts/datasheet.py`` draws these plots from the output of the runs themselves, through the
 project's ``measure`` package, and checks each in-band figure that it computes against the one
 that signoff wrote in the run's ``spec/values.csv``. The plots below were drawn from the whole run
-of ``signoff run signoff/corduo.toml`` in ``.ci/run`` on a clean clone of commit 151000d, the run
+of ``signoff run signoff/corduo.toml`` in ``.ci/run`` on a clean clone of commit ddabcc0, the run
 that the results above come from, with ``make datasheet RECORDS=required`` and DATASHEET_RUN set
 to that clone's build/signoff/corduo. You can also draw them from ``signoff sim`` runs of ac24,
 ac52, noise24 and noise52, one a bench and corner, with the command named::
@@ -642,8 +690,10 @@ script from the five corners. The dotted lines are the specification's limits ov
 .. image:: datasheet_gain.png
    :alt: gain against frequency in both band states
 
-The gain is the differential output voltage over the source EMF. At ss_hot the 2.4 GHz state loses
-most gain, and at ff_hot the 5.2 GHz state does.
+The gain is the differential output voltage over the source EMF. At ss_hot both states lose most
+gain. In the 5.2 GHz state the closed trap notches the response near 2.3 GHz. Below the notch the
+trap is capacitive and tunes the tank to a second peak near 2.0 GHz, 9 dB at tt, which lies
+outside both bands and 10 dB under the 5.2 GHz band's gain.
 
 .. image:: datasheet_noise.png
    :alt: noise figure against frequency in both band states
@@ -697,6 +747,12 @@ loses 1.05 dB, so the transistors' 1 dB point lies about 0.5 dB lower, near -9.7
 
 The curve is from the ``make blocker`` run on commit ba5d225. Beyond about -7 dBm the model's gate
 swing passes the range of its fitted cubic, so that part of the curve is an extrapolation.
+
+In the 5.2 GHz state, with the trap closed, a 2.44 GHz blocker against a -40 dBm tone at 5.25 GHz
+takes 1 dB of gain at -12.99 dBm on the model at tt. One transistor run at -13.0 dBm loses
+1.59 dB, and 1.86 dB on the design before the trap. These are the two benches that ``make
+blocker`` runs for that state, run by ``signoff sim`` on the circuit of bb0fa58 (design notes,
+"Blocker in the 5.2 GHz state").
 
 S-parameters
 ------------
@@ -821,7 +877,7 @@ DRC deck, LVS matched by Magic and Netgen, and one locked gain row with that blo
      - Size
      - Picture
    * - lna_core
-     - 96 um by 231 um
+     - 96 um by 259.2 um
      - .. image:: lna_core_layout.png
           :alt: lna_core layout
    * - bias_mirror
@@ -829,16 +885,16 @@ DRC deck, LVS matched by Magic and Netgen, and one locked gain row with that blo
      - .. image:: bias_mirror_layout.png
           :alt: bias_mirror layout
    * - switch_driver
-     - 60.7 um by 28.6 um
+     - 118.2 um by 31.8 um
      - .. image:: switch_driver_layout.png
           :alt: switch_driver layout
 
 The core is mirrored about one vertical axis, with the switch bank in one column of ten rows over
-the input pair and cascodes. In the bias mirror the diode and feed units of each pmos mirror are
+the input pair and cascodes and the trap row above it, drawn like a unit. In the bias mirror the diode and feed units of each pmos mirror are
 interdigitated as single 50 um fingers, the reference, sink and vcas sink stand in one
 common-centroid row, and the four replica devices stand together, each row with a dummy at both
-ends. In the switch driver the divider's two rhigh resistors lie side by side in one orientation
-between dummies, so that sw_bias stays at half the supply under a gradient.
+ends. In the switch driver the two dividers' four rhigh resistors lie side by side in one orientation
+between dummies, so that sw_bias and trap_bias stay at half the supply under a gradient.
 
 Notes
 -----

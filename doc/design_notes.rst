@@ -1585,11 +1585,53 @@ transistor gate-source peak              0.1156 V      0.1172 V
 transistor run's CPU time                247 s         222 s
 ======================================== ============= ===============
 
-The blocker desensitises the 5.2 GHz state mostly at the input. Its gate-source swing is nearly
-the same with and without the trap, and the trap takes off only the share that the output's swing
-at 2.44 GHz added. Both transistor runs are ``signoff sim records/corduo_records.toml
+The gate-source swing is nearly the same with and without the trap, so the blocker acts on the
+input stage in both designs. The runs do not split the 0.27 dB between the two designs into its
+causes. Both transistor runs are ``signoff sim records/corduo_records.toml
 blocker_spot_5g2 --corner tt --samples 0``, with the three blocks extracted, the first on the circuit of
 bb0fa58, the second on a work tree of f0d9996 given the same deck and post. The model sweep is
 ``signoff sim records/corduo_records.toml blocker_5g2 --corner tt --samples 0`` on the circuit of
 bb0fa58. The transistors lose about 0.6 dB more than the model at that power,
 as in the 2.4 GHz state's record, where the model's gate network reads the blocker low.
+
+CI time with the trap
+=====================
+
+With the trap drawn into the core and the driver, ``.ci/run`` on a clean clone took 1859 s on
+8 cores (b6b9097), over the 25 minutes that CI may take: 1561 s of spec and 261 s of faults. The
+drawn blocks now extract to 388 transistors against 349, and offbias and wake_signal each carry
+the trap's run. Three things were shortened or found to need nothing. The segments of bandswitch,
+wake24 and wake52 cannot be cut, because each must run past the 200 ns of its row and a settled
+window, or a run that never settles would read under its limit. The 9.5 ps steps of bandswitch and
+wake24 cannot grow, because the posts refuse a step over a twentieth of the upper tone's period
+(a run of wake24 at 12.5 ps stopped there). A run of wake24 at ss_cold solved to a relative
+tolerance of 1e-3 rather than the configuration's 1e-4 took 173 s of CPU against 210 s, side by
+side, and read 98.83 ns against 98.84 ns.
+
+The transient benches bandswitch, offbias, wake24, wake52 and wake_signal, and the transistor
+wake-up of model_wake, now solve to 1e-3, and on ddabcc0 the ring-down of stability too. On
+bf9907c, against b6b9097, no figure of ac24, ac52, noise24, noise52, power, standby, stability, model_fit,
+model_agreement or p1db_2g4 moved, and the ring-down's tolerance on ddabcc0 moved no figure
+against bf9907c. These moved on bf9907c.
+
+======================================== ========================== ===========================
+figures                                  largest move               direction
+======================================== ========================== ===========================
+settle and wake times                    0.16 ns (wake_5g2, tt)     either way
+bandswitch margin                        0.011 dB                   either way
+offbias_junction, wake_junction          8.7 mV (ss_cold)           up, the less cautious way
+offbias_oxide, wake_oxide                7.9 mV (ss_cold)           down, the less cautious way
+trap_junction and trap_oxide rows        6.3 mV                     either way
+model_wake_agreement                     0.056 points               either way
+======================================== ========================== ===========================
+
+The tone runs read a peak within 1.2% to 1.4% from their step alone, so the voltage rows carry an
+error of that size either way. Every such row keeps at least 0.096 V to its limit. The commit
+message of bf9907c says the figures are the same, which holds for the times and the margin but
+not for these voltages.
+
+With these, CI took 1558 s on bf9907c (spec 1291 s, faults 214 s) and 1459 s (spec 1187 s, faults 227 s) on ddabcc0, with 9304 s of CPU. That is 41 s under
+the 25 minutes on this machine, so one more long transient, or a slower machine, takes CI past it.
+The faults section is mostly the copy left on the reference, whose slip reruns the standby bench
+at every corner and supply. The standby bench keeps the configuration's tolerance, because its
+figure is a current of a few nA read from transients whose agreement the post checks.

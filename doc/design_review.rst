@@ -252,3 +252,63 @@ shows it now.
        patch makes its slip in the mirror's schematic and in its drawing alike, because every
        bench simulates the drawn mirror.
      - Both slips caught in the faults section of ``signoff run signoff/corduo.toml``.
+
+Review of the cross-band trap plan
+----------------------------------
+
+The plan of the switched 2.44 GHz trap was reviewed by reading, before any circuit work, by a
+reviewer given the specification, the whole plan and the circuit as built, hunting failures of the
+trap in ordinary operation, band changes, power-down and wake-up under -22 dBm, and the budgets.
+T1 was checked by a half-circuit calculation with the cmim scaled by 0.9 and 1.1, and T2 to T4
+against the netlists of the driver and the core. No requirement was eased. The table keeps each
+case, what was built, and the run or test that shows it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Shown by
+   * - T1
+     - high
+     - Ct is a cmim and Lt a fixed model, so at the cmim corner that makes Ct small a trap tuned
+       to 2.44 GHz resonates near 2.57 GHz. At 2.44 GHz it is then capacitive and cancels part
+       of the tank's inductance, for about 3 dB of isolation rather than 8 dB.
+     - The trap is tuned below 2.44 GHz at tt, so that at either cmim corner it stays near
+       the band. Ct is 0.51 pF, an 18.3 um cmim, for 9 nH a side, series resonant at 2.36 GHz at tt. The drawn 5.2 GHz state's gain dips at 2.39 GHz at tt, 2.28 GHz with the wcs caps and 2.52 GHz with the bcs caps.
+     - ``isolation_5g2_stretch`` at every corner (the locked 15 dB, aimed at 17 dB), at least 18.31 dB (ss_hot) in the CI run on ddabcc0. ac52 at the four crossings of process against passives, with the core drawn, gives at least 18.22 dB at ff_wcs_hot (design notes, "Trap at the cap corners").
+   * - T2
+     - high
+     - A trap gate that is the complement of sw_gate opens the trap at once on a change into
+       2.4 GHz with its nodes at vss, where a -22 dBm tone at 2.44 GHz takes them to about
+       -0.4 V. Into 5.2 GHz it would close only after the bank's delay, and in power-down it
+       would be open.
+     - trap_gate and trap_bias come from logic of their own in the switch driver: the trap opens
+       only when enable is high and band_sel selects 2.4 GHz, after a delay cell of its own, and
+       closes at once on a change into 5.2 GHz and on power-down. A delay cell of its own, 58 kohm rhigh into 1.25 pF from vdd with a reset PMOS, opens the trap 38 to 105 ns after the request, when its nodes stand near 95% of their bias.
+     - ``trap_junction_change``, ``trap_oxide_change``, ``trap_junction_wake`` and ``trap_oxide_wake`` at every corner, from offbias and wake_signal with -22 dBm at 2.44 GHz: least node voltage 0.097 V, largest oxide voltage 1.071 V, in the CI run on ddabcc0. The planted slip ``tests/faults/trap_bias_at_vss.patch`` is caught by ``trap_junction_tone``.
+   * - T3
+     - medium
+     - Steering the one mid-supply divider to two sets of nodes needs pass devices at
+       mid-supply with about 0.54 V of gate drive at ss_cold, slow enough to cost the bank's
+       junction margins.
+     - A second divider onto trap_bias, cut by its own PMOS whenever the trap is closed. The
+       two dividers never conduct together. The second divider is 5 kohm over 5 kohm of rhigh, drawn beside the bank's between two dummies.
+     - ``driver_current`` 0.113 mA at tt against at most 0.15 mA, and ``offbias_junction`` and ``wake_junction`` at least 0.196 V and 0.205 V, against 0.052 V and 0.064 V before the trap, in the CI run on ddabcc0.
+   * - T4
+     - medium
+     - A trap node carries about 0.6 pF against a bank node's 0.18 pF. With 40 kohm node
+       resistors and a delay of five time constants the trap would stay closed past the 200 ns
+       of the 2.4 GHz settling and wake-up rows.
+     - Trap node resistors of 20 kohm, each node carrying about 0.58 pF, and the delay above, about four of their time constants.
+     - ``settle_to_2g4`` at most 100 ns and ``wake_2g4`` at most 99 ns, both at ss_cold, in the CI run on ddabcc0, with the trap's rows met.
+   * - T5
+     - medium
+     - Two new -22 dBm transients at five corners would add about 40 CPU minutes to CI.
+     - The change into 2.4 GHz under the 2.44 GHz tone joins offbias, the wake-up into 2.4 GHz
+       joins wake_signal, and the 5.25 GHz tone on the open trap is judged from ac24's transfer
+       to a trap node. The trap's runs take 20 ps steps, 20 points in each period of 2.44 GHz, and stop at 170 ns, which leaves at least the 50 ns of open trap that their posts require.
+     - The clean-clone CI time in the README, 1459 s (24.3 minutes, 9304 s of CPU) on 8 cores, with the time of each bench's run.

@@ -20,57 +20,64 @@ corduo is a band-switched low-noise amplifier for the 2.4 GHz and 5.2 GHz WLAN b
 
 ## Results
 
-The figures below are from `signoff run signoff/corduo.toml` in `.ci/run` on a clean clone of commit 151000d with an empty HOME, with all three drawn blocks, `lna_core`, `bias_mirror` and `switch_driver`, extracted (capacitance only), `input_match` as its schematic of lumped parts, inductors as lumped Q-10 models and estimated pad loads. The typical column is the tt corner (1.2 V, 27 C), the worst column names the corner that gave it, and the margin is the worst figure's distance from the specification's limit. signoff's own tables for this configuration label every figure "schematic", which is not the view that was simulated (see `signoff/pending`). The model's rows come from the model and model_wake benches of that run, which fit the model to the extracted blocks at each corner. In that run all four configurations end SIGNOFF PASS, all six planted faults are caught, and `.ci/run` took 1202 s on 8 cores, with pytest's 360 tests beside the sign-off.
+The figures below are from `signoff run signoff/corduo.toml` in `.ci/run` on a clean clone of commit ddabcc0 with an empty HOME, with all three drawn blocks, `lna_core`, `bias_mirror` and `switch_driver`, extracted (capacitance only), `input_match` as its schematic of lumped parts, inductors as lumped Q-10 models and estimated pad loads. The typical column is the tt corner (1.2 V, 27 C), the worst column names the corner that gave it, and the margin is the worst figure's distance from the specification's limit. signoff's own tables for this configuration label every figure "schematic", which is not the view that was simulated (see `signoff/pending`). The model's rows come from the model and model_wake benches of that run, which fit the model to the extracted blocks at each corner. In that run all four configurations end SIGNOFF PASS, all seven planted faults are caught, and `.ci/run` took 1459 s (24.3 minutes, 9304 s of CPU) on 8 cores, with pytest's 412 tests beside the sign-off.
 
 | figure | limit | typical | worst | worst corner | margin |
 |---|---|---|---|---|---|
-| gain, 2.40 to 2.48 GHz | at least 16 dB | 19.71 dB | 16.93 dB | ss_hot | 0.93 dB |
-| gain, 5.15 to 5.35 GHz | at least 14 dB | 21.72 dB | 20.46 dB | ff_hot | 6.46 dB |
-| noise figure, 2.4 GHz band | at most 5.0 dB | 2.67 dB | 3.50 dB | ff_hot | 1.50 dB |
-| noise figure, 5.2 GHz band | at most 5.0 dB | 2.30 dB | 2.83 dB | ss_hot | 2.17 dB |
-| isolation, 2.4 GHz state | at least 10 dB | 22.67 dB | 20.03 dB | ff_hot | 10.03 dB |
-| isolation, 5.2 GHz state | at least 10 dB | 14.02 dB | 13.40 dB | ff_hot | 3.40 dB |
-| S11, 2.4 GHz band | at most -6 dB | -15.51 dB | -13.13 dB | ss_cold | 7.13 dB |
-| S11, 5.2 GHz band | at most -6 dB | -13.97 dB | -11.39 dB | ff_hot | 5.39 dB |
+| gain, 2.40 to 2.48 GHz | at least 16 dB | 20.59 dB | 17.58 dB | ss_hot | 1.58 dB |
+| gain, 5.15 to 5.35 GHz | at least 14 dB | 18.58 dB | 16.60 dB | ss_hot | 2.60 dB |
+| noise figure, 2.4 GHz band | at most 5.0 dB | 2.66 dB | 3.50 dB | ff_hot | 1.50 dB |
+| noise figure, 5.2 GHz band | at most 5.0 dB | 2.33 dB | 2.88 dB | ss_hot | 2.12 dB |
+| isolation, 2.4 GHz state | at least 10 dB | 26.06 dB | 23.57 dB | ff_hot | 13.57 dB |
+| isolation, 5.2 GHz state | at least 10 dB | 21.08 dB | 18.31 dB | ss_hot | 8.31 dB |
+| S11, 2.4 GHz band | at most -6 dB | -15.61 dB | -13.49 dB | ss_cold | 7.49 dB |
+| S11, 5.2 GHz band | at most -6 dB | -15.80 dB | -11.88 dB | ff_hot | 5.88 dB |
 | supply power | at most 14 mW | 11.87 mW | | tt only | 15% |
-| bandswitch margin (function) | at least 0 dB | 4.07 dB | 1.30 dB | ss_hot | 1.30 dB |
-| least Rollett K | at least 1 | 1.31 | 1.26 | ff_cold | 26% |
+| bandswitch margin (function) | at least 0 dB | 4.86 dB | 2.10 dB | ss_hot | 2.10 dB |
+| least Rollett K | at least 1 | 1.31 | 1.22 | ff_cold | 22% |
 | largest delta | at most 1 | 0.996 | 0.996 | every corner | |
 | ring-down drop | at least 0 dB | 60 dB | 60 dB | every corner | |
 | unsettled ring-down responses | 0 | 0 | 0 | every corner | |
-| 2.4 GHz gain, 12 mismatch samples | at least 16 dB | | 19.61 dB | tt | 3.61 dB |
-| 5.2 GHz gain, 12 mismatch samples | at least 14 dB | | 21.68 dB | tt | 7.68 dB |
-| input P1dB at 2.44 GHz, model | at least -22 dBm | -14.77 dBm | -16.06 dBm | ss_cold | 5.94 dB |
-| model against transistors, band-centre gain | at most 1 dB | 0.17 dB | 0.20 dB | ss_hot | 0.80 dB |
+| 2.4 GHz gain, 12 mismatch samples | at least 16 dB | | 20.43 dB | tt | 4.43 dB |
+| 5.2 GHz gain, 12 mismatch samples | at least 14 dB | | 18.46 dB | tt | 4.46 dB |
+| input P1dB at 2.44 GHz, model | at least -22 dBm | -15.50 dBm | -16.62 dBm | ss_cold | 5.38 dB |
+| model against transistors, band-centre gain | at most 1 dB | 0.23 dB | 0.23 dB | tt | 0.77 dB |
 
 The project adds rows of its own, held at every corner unless the table says otherwise.
 
 | figure | limit | typical | worst | worst corner |
 |---|---|---|---|---|
-| 2.4 GHz gain, 12 mismatch samples at ss_hot and ff_hot | at least 16 dB | | 16.86 dB | ss_hot |
-| 5.2 GHz gain, 12 mismatch samples at ss_hot and ff_hot | at least 14 dB | | 20.38 dB | ff_hot |
-| settling of power-up, to within 0.5 dB | at most 200 ns | 73 ns | 91 ns | ss_cold |
+| 2.4 GHz gain, 12 mismatch samples at ss_hot and ff_hot | at least 16 dB | | 17.47 dB | ss_hot |
+| 5.2 GHz gain, 12 mismatch samples at ss_hot and ff_hot | at least 14 dB | | 16.51 dB | ss_hot |
+| settling of power-up, to within 0.5 dB | at most 200 ns | 73 ns | 103 ns | ss_cold |
 | settling of a change into 5.2 GHz | at most 200 ns | 48 ns | 80 ns | ss_cold |
-| settling of a change into 2.4 GHz | at most 200 ns | 17 ns | 32 ns | ss_cold |
-| sw_bias settling after power-up, to within 5% | at most 200 ns | 35 ns | 78 ns | ss_cold |
+| settling of a change into 2.4 GHz, with the trap's delay | at most 200 ns | 62 ns | 100 ns | ss_cold |
+| sw_bias settling after power-up, to within 5% | at most 200 ns | 50 ns | 79 ns | ss_cold |
 | switch-node settling after power-up | at most 200 ns | 56 ns | 85 ns | ss_cold |
-| sw_bias settling after a change into 5.2 GHz | at most 200 ns | 50 ns | 60 ns | ss_hot |
-| switch-node settling after a change into 5.2 GHz | at most 200 ns | 60 ns | 98 ns | ss_cold |
-| least switch-node voltage under -22 dBm at 5.25 GHz | at least 0 V | 0.114 V | 0.052 V | ss_cold |
-| largest voltage across the off switch's oxide, same tone | at most 1.32 V | 0.978 V | 1.071 V | ff_cold |
+| sw_bias settling after a change into 5.2 GHz | at most 200 ns | 49 ns | 49 ns | tt |
+| switch-node settling after a change into 5.2 GHz | at most 200 ns | 57 ns | 94 ns | ss_cold |
+| least switch-node voltage under -22 dBm at 5.25 GHz | at least 0 V | 0.234 V | 0.196 V | ff_hot |
+| largest voltage across the off switch's oxide, same tone | at most 1.32 V | 0.863 V | 0.971 V | ff_cold |
+| least trap-node voltage after a change into 2.4 GHz under -22 dBm at 2.44 GHz | at least 0 V | 0.103 V | 0.103 V | tt |
+| largest voltage across the open trap switch's oxide, same change | at most 1.32 V | 0.974 V | 1.058 V | ff_cold |
+| least trap-node bias less its swing under -22 dBm at 5.25 GHz, 2.4 GHz state, from ac24 | at least 0 V | 0.482 V | 0.422 V | ss_cold |
 | switch driver static current | at most 0.15 mA | 0.113 mA | | tt only |
 | model's fit to the transistor blocks | at most 5% | 2.30% | 3.10% | ss_cold |
-| model's wake-up into the 2.4 GHz state against the transistors' | at most 1% | 0.03% | 0.48% | ss_cold |
-| standby current into vdd, enable low, at 1.08, 1.2 and 1.32 V | at most 10 uA | 0.026 uA at 1.2 V | 0.61 uA | ff_hot, 1.32 V |
-| wake-up into the 2.4 GHz state, to within 0.5 dB | at most 200 ns | 82 ns | 93 ns | ss_cold |
-| wake-up into the 5.2 GHz state, to within 0.5 dB | at most 200 ns | 79 ns | 92 ns | ss_cold |
-| gain in power-down at 2.44 and 5.25 GHz, either band_sel | at most -10 dB | -36.2 dB | -36.2 dB | tt |
-| least switch-node voltage while waking into 5.2 GHz under -22 dBm at 5.25 GHz | at least 0 V | 0.140 V | 0.064 V | ss_cold |
-| largest voltage across the off switch's oxide, same wake-up | at most 1.32 V | 1.004 V | 1.108 V | ff_cold |
+| model's wake-up into the 2.4 GHz state against the transistors' | at most 1% | 0.10% | 0.13% | ff_cold |
+| standby current into vdd, enable low, at 1.08, 1.2 and 1.32 V | at most 10 uA | 0.031 uA at 1.2 V | 0.70 uA | ff_hot, 1.32 V |
+| wake-up into the 2.4 GHz state, to within 0.5 dB | at most 200 ns | 83 ns | 99 ns | ss_cold |
+| wake-up into the 5.2 GHz state, to within 0.5 dB | at most 200 ns | 81 ns | 90 ns | ss_cold |
+| gain in power-down at 2.44 and 5.25 GHz, either band_sel | at most -10 dB | -47.5 dB | -46.0 dB | ff_cold |
+| least switch-node voltage while waking into 5.2 GHz under -22 dBm at 5.25 GHz | at least 0 V | 0.255 V | 0.205 V | ss_cold |
+| largest voltage across the off switch's oxide, same wake-up | at most 1.32 V | 0.888 V | 1.008 V | ff_cold |
+| least trap-node voltage while waking into 2.4 GHz under -22 dBm at 2.44 GHz | at least 0 V | 0.097 V | 0.097 V | tt |
+| largest voltage across the open trap switch's oxide, same wake-up | at most 1.32 V | 0.978 V | 1.071 V | ff_cold |
 
-`signoff run signoff/lna_core.toml` in the same run judges `core_gain_2g4` on the drawn core with the other blocks as schematics (labelled layout there): 19.71 dB at tt and 16.93 dB at ss_hot, the same figures as gain_2g4 above, because the drawn mirror and driver carry only DC into ac24. The least 2.4 GHz gain fell from 17.13 dB to 16.93 dB when the bias mirror was drawn, because its pmos units became single 50 um fingers, which lowered the core current by 3.6% (design notes, "Fewer and wider fingers").
+`signoff run signoff/lna_core.toml` in the same run judges `core_gain_2g4` on the drawn core with the other blocks as schematics (labelled layout there): CORE_TT dB at tt and CORE_SS dB at ss_hot, the same figures as gain_2g4 above, because the drawn mirror and driver carry only DC into ac24. The least 2.4 GHz gain rose from 16.93 dB to CORE_SS dB with the trap, because the retuned bank moved part of the 2.4 GHz state's capacitance into the fixed cmim pair, which has no switch loss (design notes, "Open trap pulled the 2.4 GHz state low").
 
-The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at tt is 2.67 dB against the 3.5 dB goal, and the 2.4 GHz state's isolation is 20.03 dB at worst against 15 dB. The 5.2 GHz state's isolation misses its 15 dB goal, at 13.40 dB worst and 14.02 dB at tt, because the tank's loaded Q of 4.7 to 5.3 lets it fall only 18 to 19 dB at 2.44 GHz, and the input stage delivers 4.2 to 4.8 dB more current there. The Q-10 inductors and the mixer's 2 kohm alone cap the loaded Q at 7.0, and the core's own loss leaves less than the 5.6 to 6.0 that 15 dB needs (isolation record on commit 0cf7d9e, design notes). The input P1dB row is judged on the Verilog-A model, fitted at each corner to the extracted blocks. The transistor record `make p1db-record` (run on commit ba5d225, before the mirror and driver were drawn) gives -14.95 dBm at tt and -15.59 dBm at ff_hot, 0.20 dB and 0.27 dB under the model of that commit, and the design notes give the record. `signoff/pending` holds the missed stretch goal, one row on the tool and one planted slip that signoff does not count as caught. The ring-down drop reads 60 dB wherever the response falls under its floor of 1e-3 of the first peak. At the four crossings of process against passives every binding row holds too, with the three blocks drawn (`make crossings` on commit 3acb226, doc/crossings.rst).
+Against the CI run on commit 151000d, before the trap, the worst figure of every row holds or improves except these, each still within its limit. nf_5g2 reads 2.88 dB at ss_hot against 2.83 dB, the closed trap's own loss at 5.25 GHz, and three recorded attempts moved it by under 0.01 dB (design notes, "The trap's cost in 5.2 GHz noise"). The 2.4 GHz state's settling and wake-up now include the trap's delay, which lets its nodes reach half the supply before it opens: settle_to_2g4 100 ns against 32 ns, settle_powerup 103 ns against 91 ns and wake_2g4 99 ns against 93 ns, all at ss_cold. The least Rollett K is 1.22 at ff_cold against 1.26, from the trap's common-mode resonance near 13 GHz (design notes). The model's P1dB reads -16.62 dBm at ss_cold against -16.06 dBm, the standby current 0.70 uA at ff_hot and 1.32 V against 0.61 uA, with the driver's trap logic and the trap row added (the leakage was not split by device), and the 5.2 GHz gain 16.60 dB against 20.46 dB at worst, the price of the notch, with 2.60 dB over its limit.
+
+The stretch goals are printed and gate nothing. The noise figure at 2.44 GHz at tt is NF24TT dB against the 3.5 dB goal, and the 2.4 GHz state's isolation is ISO24W dB at worst against 15 dB. The 5.2 GHz state's isolation meets its 15 dB goal with the trap, at ISO5W dB at worst (ss_hot) and ISO5TT dB at tt, against 13.40 dB and 14.02 dB before it. A single Q-10 tank at 5.25 GHz falls only 18 to 19 dB at 2.44 GHz, and the degenerated input stage delivers 4.2 to 4.8 dB more current there, so no sizing of the tank alone reached 15 dB (isolation record on commit 0cf7d9e, design notes). The closed trap, series resonant near 2.36 GHz, shorts the outputs across the 2.4 GHz band, and it stays near the band at both cmim corners (design notes, "Trap at the cap corners"). The input P1dB row is judged on the Verilog-A model, fitted at each corner to the extracted blocks. The transistor record `make p1db-record` (run on commit ba5d225, before the mirror and driver were drawn) gives -14.95 dBm at tt and -15.59 dBm at ff_hot, 0.20 dB and 0.27 dB under the model of that commit, and the design notes give the record. `signoff/pending` holds one row on the tool and one planted slip that signoff does not count as caught. The ring-down drop reads 60 dB wherever the response falls under its floor of 1e-3 of the first peak. At the four crossings of process against passives every binding row holds too, with the three blocks drawn (`make crossings` on commit 3acb226, doc/crossings.rst).
 
 ## Ports
 
@@ -109,10 +116,10 @@ You may change band_sel while corduo is powered down. When enable rises, the dri
 
 | figure | limit | typical | worst | worst corner | run |
 |---|---|---|---|---|---|
-| standby current into vdd, iref fed beside it | at most 10 uA | 0.026 uA at 1.2 V | 0.61 uA | ff_hot, 1.32 V | standby |
-| wake-up into the 2.4 GHz state, enable rising to within 0.5 dB of the settled gain | at most 200 ns | 82 ns | 93 ns | ss_cold | wake24 |
-| wake-up into the 5.2 GHz state | at most 200 ns | 79 ns | 92 ns | ss_cold | wake52 |
-| gain in power-down at 2.44 and 5.25 GHz, either band_sel | at most -10 dB | -36.2 dB | -36.2 dB | tt | offgain |
+| standby current into vdd, iref fed beside it | at most 10 uA | 0.031 uA at 1.2 V | 0.70 uA | ff_hot, 1.32 V | standby |
+| wake-up into the 2.4 GHz state, enable rising to within 0.5 dB of the settled gain, the trap opened late | at most 200 ns | 83 ns | 99 ns | ss_cold | wake24 |
+| wake-up into the 5.2 GHz state | at most 200 ns | 81 ns | 90 ns | ss_cold | wake52 |
+| gain in power-down at 2.44 and 5.25 GHz, either band_sel | at most -10 dB | -47.5 dB | -46.0 dB | ff_cold | offgain |
 | S11 in power-down, 2.40 to 2.48 GHz | | -3.9 dB | -3.0 dB | ff_cold | offgain |
 | S11 in power-down, 5.15 to 5.35 GHz | | -0.92 dB | -0.92 dB | every corner | offgain |
 
@@ -140,13 +147,13 @@ Three blocks are drawn, each by a short gdstk script under layout/ that places t
 
 | block | size | extracted transistors | wiring | locked row, least corner | planted layout slip |
 |---|---|---|---|---|---|
-| lna_core | 96 um by 231 um | 270 | 447.3 fF | core_gain_2g4, 16.93 dB at ss_hot | riser_without_vias.patch, caught by LVS |
-| bias_mirror | 75.2 um by 127.9 um | 57, 8 of them dummies | 495.9 fF | bias_gain_2g4, 16.91 dB at ff_hot | |
-| switch_driver | 60.7 um by 28.6 um | 22 | 58.7 fF | driver_gain_5g2, 16.54 dB at ff_hot | divider_head_without_via.patch, caught by LVS |
+| lna_core | 96 um by 259.2 um | 290 | 515.4 fF | core_gain_2g4, 17.58 dB at ss_hot | riser_without_vias.patch, caught by LVS |
+| bias_mirror | 75.2 um by 127.9 um | 57, 8 of them dummies | 495.9 fF | bias_gain_2g4, 17.17 dB at ff_hot | |
+| switch_driver | 118.2 um by 31.8 um | 41 | 159.8 fF | driver_gain_5g2, 16.17 dB at ff_hot | divider_head_without_via.patch, caught by LVS |
 
-Each of the three configurations ends SIGNOFF PASS in `.ci/run` on a clean clone of commit 151000d, with no DRC violation and LVS matched. The figures are from its pex and spec checks.
+Each of the three configurations ends SIGNOFF PASS in `.ci/run` on a clean clone of commit ddabcc0, with no DRC violation and LVS matched. The figures are from its pex and spec checks.
 
-`layout/lna_core.py` draws `lna_core` with gdstk from the kit's PCells, placed one at a time. The core is 96 um by 231 um, mirrored about one vertical axis. The bank is one column of ten rows, a dummy unit at each end and the eight units between, each row with its cmim pair, the switch on the axis, the rhigh resistors and a substrate tap. The input pair and cascodes sit below the bank, each pair side by side across the axis with dummy poly at its ends, and a TopMetal1 riser on each side carries the cascode drains up to a TopMetal2 column over the bank's plates. Every port is labelled on metal in the top cell.
+`layout/lna_core.py` draws `lna_core` with gdstk from the kit's PCells, placed one at a time. The core is 96 um by 259.2 um, mirrored about one vertical axis. The bank is one column of eleven rows, a dummy unit at each end and the eight units between, each row with its cmim pair, the switch on the axis, the rhigh resistors and a substrate tap, and the trap row above the upper dummy, drawn like a unit with its 18.3 um cmim pair and its 110 um switch in 20 fingers of 5.5 um, so that the row stays as short as a unit's. The fixed cmim pair of the 5.2 GHz state sits beside the first unit, its bottom plates joined across the axis to a node held at vss through two rhigh. The input pair and cascodes sit below the bank, each pair side by side across the axis with dummy poly at its ends, and a TopMetal1 riser on each side carries the cascode drains up to a TopMetal2 column over the bank's plates. Every port is labelled on metal in the top cell.
 
 The schematic had estimated 40 fF of wiring on each output and none on the switch nodes. Extraction with capacitance only (`signoff extract signoff/lna_core.toml lna_core`) finds 37.8 fF on each output (23.5 fF to vss, 9.3 fF to the cascode's source node, 2.75 fF to vcas, 2.0 fF to the switch nodes) and 5.6 to 5.9 fF on each switch node, of which 2.3 fF is the cmim's bottom plate over the substrate. The first drawing carried 67 fF on each output and 8.8 fF on each node, which put the 5.2 GHz state at 4.78 GHz. The design notes give the steps that re-centred it at 5.24 GHz. The layout fault is `tests/faults/riser_without_vias.patch`, a riser drawn without its TopVia2 cuts.
 
@@ -158,16 +165,17 @@ The schematic had estimated 40 fF of wiring on each output and none on the switc
 
 `model/corduo.va` is a Verilog-A model of `corduo` with the same ports, compiled by OpenVAF (`make model`) and loaded into ngspice. Each side is the half circuit of the differential mode: the bond wire, pad, Lg1, Cg and Lg2 as lumped elements with the Q-10 loss, the input device's gate resistance, Cgs and Cgd, the source's capacitance and the degeneration inductor, a drain current with its cubic term times a headroom factor of the output voltage, the cascode's delay, the stack's output admittance, a lossy reverse coupling, the tank of each state selected smoothly by band_sel, and on each output the trap's inductor in series with a resistance and a capacitance fitted in each state, closed in the 5.2 GHz state and in power-down as the driver closes it. The drain current, the cascode's current and the supply current are scaled by a lagged copy of enable, a first-order state whose time constant is fitted to the transistor wake-up at each corner, and in power-down the model holds the 2.4 GHz tank as the switch driver does. Every resistive element and the drain carry white noise, so the noise benches can run on the model too.
 
-The command bench `model` (`model/bench.py signal`) runs at every corner. It simulates the whole circuit, the gm stage (its three-port admittances in both states, the admittance of its trap port in both states, its drain noise, a DC sweep of the gate at the quiescent output, and a short large-signal sweep at 2.44 GHz with each output carrying the swing that the tank gives) and the input match, all with the three drawn blocks extracted, fits the model's parameters to them with scipy, and then simulates the model. The cubic of the drain current comes from the DC sweep and its headroom term from the large-signal sweep, which brought the model's P1dB from 1.0 dB to 1.6 dB above the transistor record to within 0.3 dB of it. It prints `p1db_dbm` from a power sweep at 2.44 GHz in the 2.4 GHz state, `gain_error_db`, the larger of the band-centre gain differences against the transistors, the isolation of transistors and model side by side in both states (`transistor_isolation_5g2_db` beside `model_isolation_5g2_db`, and the same for 2.4 GHz), and `fit_error_pct`, the worst fit error, which the project's row `model_fit` holds under 5%. At tt the model's S11 lies within 0.4 dB of the transistors' at both band centres. Where the match is deepest, -30.6 dB at 2.44 GHz at ff_hot, the two differ by 2.2 dB (model/corduo.lib). The command bench `model_wake` (`model/bench.py wake`) fits the model the same way, runs the transistor wake-up in the 2.4 GHz state and the power-down gain, fits the lag to the wake-up, and prints `transistor_wake_ns` and `model_wake_ns`, `transistor_gain_off_db` and `model_gain_off_db` beside each other. It runs apart from `model`, so that the planted faults aimed at the model's rows rerun the fit and the model's sweeps without the transistor wake-up, which takes most of the time. In the same CI run the model wakes within 0.5% of the transistors at every corner (81.8 ns on both at tt), and its power-down gain reads 2.3 dB to 4.7 dB above the transistors' (-32.7 dB against -36.2 dB at tt), so it overstates the leakage of a signal through a powered-down corduo.
+The command bench `model` (`model/bench.py signal`) runs at every corner. It simulates the whole circuit, the gm stage (its three-port admittances in both states, the admittance of its trap port in both states, its drain noise, a DC sweep of the gate at the quiescent output, and a short large-signal sweep at 2.44 GHz with each output carrying the swing that the tank gives) and the input match, all with the three drawn blocks extracted, fits the model's parameters to them with scipy, and then simulates the model. The cubic of the drain current comes from the DC sweep and its headroom term from the large-signal sweep, which brought the model's P1dB from 1.0 dB to 1.6 dB above the transistor record to within 0.3 dB of it. It prints `p1db_dbm` from a power sweep at 2.44 GHz in the 2.4 GHz state, `gain_error_db`, the larger of the band-centre gain differences against the transistors, the isolation of transistors and model side by side in both states (`transistor_isolation_5g2_db` beside `model_isolation_5g2_db`, and the same for 2.4 GHz), and `fit_error_pct`, the worst fit error, which the project's row `model_fit` holds under 5%. At tt the model's S11 lies within 0.4 dB of the transistors' at both band centres. Where the match is deepest, -30.6 dB at 2.44 GHz at ff_hot, the two differ by 2.2 dB (model/corduo.lib). The command bench `model_wake` (`model/bench.py wake`) fits the model the same way, runs the transistor wake-up in the 2.4 GHz state and the power-down gain, fits the lag to the wake-up, and prints `transistor_wake_ns` and `model_wake_ns`, `transistor_gain_off_db` and `model_gain_off_db` beside each other. It runs apart from `model`, so that the planted faults aimed at the model's rows rerun the fit and the model's sweeps without the transistor wake-up, which takes most of the time. In the same CI run the model wakes within 0.14% of the transistors at every corner (82.34 ns against 82.42 ns at tt), and its power-down gain reads 0.5 dB to 3.7 dB above the transistors' (-45.1 dB against -47.5 dB at tt), so it overstates the leakage of a signal through a powered-down corduo.
 
 | record | command | result at tt |
 |---|---|---|
 | transistor P1dB, tt and ff_hot, with the model's beside it | `make p1db-record` | -14.95 dBm on the transistors, -14.75 dBm on the model (run on commit ba5d225; -15.59 and -15.32 dBm at ff_hot) |
 | 5.25 GHz blocker in the 2.4 GHz state | `make blocker` | 1 dB of desensitisation at -9.21 dBm on the model; the transistors lose 1.46 dB at -9.01 dBm (run on commit ba5d225) |
-| isolation of the 5.2 GHz state split into the tank's selectivity, the gm ratio and the band droop, with the tank's loaded Q | `signoff sim records/corduo_records.toml isolation --corner CORNER --samples 0` | 14.02 dB, from 18.76 dB of selectivity at a loaded Q of 5.11, less 4.54 dB of gm ratio and 0.20 dB of droop (run on commit 151000d) |
+| 2.44 GHz blocker in the 5.2 GHz state, the trap closed | `make blocker` | 1 dB of desensitisation at -12.99 dBm on the model; the transistors lose 1.59 dB at -13.0 dBm, against 1.86 dB before the trap (runs by `signoff sim` of its two benches on the circuit of bb0fa58, see the design notes) |
+| isolation of the 5.2 GHz state split into the tank's selectivity, the gm ratio and the band droop, with the tank's loaded Q | `signoff sim records/corduo_records.toml isolation --corner CORNER --samples 0` | 14.02 dB, from 18.76 dB of selectivity at a loaded Q of 5.11, less 4.54 dB of gm ratio and 0.20 dB of droop (run on commit 151000d, before the trap) |
 | wake-up into the 2.4 GHz state with the reference stopped in power-down, at every corner, beside wake24 | `make wake-reference-record` | 82.03 ns against 80.24 ns with the reference running, 0.02754 uA in power-down (run on commit a2f43c6, first cut of the trap, see Power-down) |
 
-In the make blocker run on commit ba5d225 the blocker sweep of 31 powers took 3.0 s of CPU on the model, and one transistor point of it 218 s. The records were run on commit ba5d225, before the bias mirror and the switch driver were drawn, with the core alone extracted and the mirror's earlier 5 um fingers, which gave 3.6% more core current. They have not been run again since.
+In the make blocker run on commit ba5d225 the blocker sweep of 31 powers took 3.0 s of CPU on the model, and one transistor point of it 218 s. The records were run on commit ba5d225, before the bias mirror and the switch driver were drawn, with the core alone extracted and the mirror's earlier 5 um fingers, which gave 3.6% more core current. The P1dB record and the 2.4 GHz state's blocker record have not been run again since. The 5.2 GHz state's blocker record was run once on the circuit of bb0fa58, with the trap drawn and all three blocks extracted, by its two benches (`signoff sim records/corduo_records.toml blocker_5g2 --corner tt --samples 0`, then `blocker_spot_5g2`), and its transistor point took 247 s of CPU. The same point on the design before the trap (f0d9996) lost 1.86 dB, with nearly the same gate-source swing (0.1172 V against 0.1156 V), so the blocker acts on the input stage with or without the trap. make blocker as a whole has not been run on the trap.
 
 You can take the model into your own receiver simulation without the kit. `model/corduo.lib` holds its fitted parameters, one section a corner, each a `.model corduo_model corduo` card with the corner's supply and temperature and the band-centre gains of transistors and model beside it. `make model-params` writes it from the model bench at the five corners, and `tests/test_model_lib.py` simulates the model from that file alone at tt and ff_hot against the figures written there. The datasheet's section "Behavioural model" shows the lines that load it.
 
@@ -181,6 +189,7 @@ Each planted fault is a patch under tests/faults/ that signoff applies to a copy
 | divider_head_without_via.patch | the switch driver's lower divider resistors drawn without the Via1 on their heads, so they hang open from sw_bias and trap_bias | LVS, `signoff/switch_driver.toml` |
 | driver_outputs_swapped.patch | the switch driver's sw_gate and sw_bias wired in the wrong order, so the bank stays off in the 2.4 GHz state | gain_2g4, transistors |
 | degeneration_to_pin_ground.patch | the n-side degeneration tied to the ground pin rather than vss_chip, a top-level slip that no block simulation sees | model_agreement, model against transistors |
+| trap_bias_at_vss.patch | the core's trap_bias pin wired to vss_chip at the top level, so the open trap's nodes sit at vss and a tone pulls them below it | trap_junction_tone, transistors |
 | copy_left_on_reference.patch | the vcas branch's sink left on iref in power-down, in the mirror's schematic and drawing alike, so it copies the reference and its diode's pull-up carries 50 uA from the pin | standby_current |
 | cascode_pulldown_inverted.patch | the vcas pull-down driven by enable rather than its inverse, in the mirror's schematic and drawing alike, so it holds the cascodes off whenever corduo should amplify | gain_2g4 |
 
@@ -209,7 +218,7 @@ make check
 | `make model` | compiles model/corduo.va into build/model/corduo.osdi |
 | `make model-params` | runs the model bench at the five corners, two at a time, into build/model-params, and writes the fitted parameters into model/corduo.lib, one section a corner (about 4.5 minutes, 7.5 CPU minutes) |
 | `make p1db-record` | runs the transistor power sweeps at 2.44 GHz and 5.25 GHz at tt and ff_hot, the three drawn blocks extracted, and the model at the same corners, into build/records/p1db.txt (about 13 and 21 CPU minutes) |
-| `make blocker` | runs the model's 5.25 GHz blocker sweep in the 2.4 GHz state at tt and one transistor run at its 1 dB point, into build/records/blocker.txt and blocker_summary.txt |
+| `make blocker` | runs the model's 5.25 GHz blocker sweep in the 2.4 GHz state at tt and one transistor run at its 1 dB point, into build/records/blocker.txt and blocker_summary.txt, then the same for a 2.44 GHz blocker in the 5.2 GHz state, into blocker_5g2.txt and blocker_summary_5g2.txt |
 | `make wake-reference-record` | runs the wake-up into the 2.4 GHz state with the reference stopped in power-down and wake24 beside it at the five corners, two corners at a time, into build/records/wake_reference.txt (about 9.4 CPU minutes). WAKE_REFERENCE_RECORDS and WAKE_REFERENCE_SIGNOFF name the two configurations |
 | `make sparams` | writes build/sparams/corduo_2g4_CORNER.s4p, corduo_5g2_CORNER.s4p and their 100 ohm differential two-ports at all five corners, with the three drawn blocks extracted, from the AC runs of the stability bench alone (the `sparams` record), two corners at a time (about 20 s); each header names the corner, the view, the command and the commit |
 | `make datasheet` | draws the datasheet's plots from the run in DATASHEET_RUN (default build/signoff/corduo) and the records in build/records; their footers name the command and commit of the run, the commit from the git repository that holds the run unless DATASHEET_COMMIT names it |
@@ -218,23 +227,23 @@ make check
 
 Every bench drives rf_p and rf_n from two anti-phase 50 ohm sources (a bench balun), loads each output with 150 fF and 2 kohm to vdd, draws iref from vdd, and drives band_sel through 50 ohm. The balun's resistors are noiseless in the noise benches, and the noise post adds the source's part at 290 K from the gain of each side, because this ngspice puts a resistor given its own temperature 300 K too hot. The measurements from ngspice output (mixed-mode S-parameters with scikit-rf, gain, Rollett K and delta, noise figure, worst picks, ring-down, tone fits and settling times) are in the `measure` package, with tests in tests/.
 
-| bench | figures | CPU time at ss_hot, three blocks extracted | minutes |
+| bench | figures | time at ss_hot in the CI run | minutes |
 |---|---|---|---|
-| ac24, ac52 | gain_db, isolation_db, s11_db | 5.3 s, 5.9 s | 2 |
-| noise24, noise52 | nf_db, from one noise run driven from each side | 5.7 s, 5.9 s | 2 |
-| power | supply_mw, the larger of the two states | 37 s | 3 |
-| driver | static_ma, the switch driver's own current | 1.8 s | 1 |
-| stability | k_min, delta_max, ringdown_db, unsettled_responses | 3 min 20 s | 15 |
-| bandswitch | margin_db, settle_powerup_ns, settle_to52_ns, settle_to24_ns, from two tones at -40 dBm through a supply ramp and a change of band each way | 7 min 29 s | 20 |
-| offbias | settling of sw_bias and of the switch nodes after power-up and after a change into 5.2 GHz, and the least node voltage and largest gate voltage of the off switch under -22 dBm at 5.25 GHz | 4 min 29 s | 15 |
-| standby | standby_ua, the current into the vdd pin with enable low, from an operating point, 2 us after a supply ramp and 2 us after entry from the 5.2 GHz state | 36 s for its three supplies | 5 |
-| offgain | gain_db with enable low at 2.44 and 5.25 GHz, both band_sel levels, and the input match in power-down | 6.2 s | 2 |
-| wake24, wake52 | wake_ns, from enable rising after a long power-down, with band_sel changed while powered down, from two tones at -40 dBm | 2 min 42 s, 2 min 28 s | 10 |
-| wake_signal | node_min_v and gate_node_max_v of the off switch while it is open, through a wake-up into 5.2 GHz and a power-down under -22 dBm at 5.25 GHz | 2 min 45 s | 10 |
-| model | p1db_dbm, gain_error_db, fit_error_pct, from the blocks' fit and the model's own runs | 28 s | 10 |
-| model_wake | the wake-up and off-state gain of transistors and model, from the blocks' fit, the lag's fit and the model's own runs | 1 min 26 s | 10 |
+| ac24, ac52 | gain_db, isolation_db, s11_db, and in ac24 trap_tone_min_v, the open trap's node bias less its swing under -22 dBm at 5.25 GHz from the AC transfer to the node | 9 s, 8 s | 2 |
+| noise24, noise52 | nf_db, from one noise run driven from each side | 6 s, 5 s | 2 |
+| power | supply_mw, the larger of the two states | 33 s at tt | 3 |
+| driver | static_ma, the switch driver's own current | 1 s at tt | 1 |
+| stability | k_min, delta_max, ringdown_db, unsettled_responses | 4 min 17 s | 15 |
+| bandswitch | margin_db, settle_powerup_ns, settle_to52_ns, settle_to24_ns, from two tones at -40 dBm through a supply ramp and a change of band each way | 8 min 17 s | 20 |
+| offbias | settling of sw_bias and of the switch nodes after power-up and after a change into 5.2 GHz, the least node voltage and largest gate voltage of the off switch under -22 dBm at 5.25 GHz, and the same of the open trap after a change into 2.4 GHz under -22 dBm at 2.44 GHz | 4 min 25 s | 15 |
+| standby | standby_ua, the current into the vdd pin with enable low, from an operating point, 2 us after a supply ramp and 2 us after entry from the 5.2 GHz state | 19 s for each supply | 5 |
+| offgain | gain_db with enable low at 2.44 and 5.25 GHz, both band_sel levels, and the input match in power-down | 4 s | 2 |
+| wake24, wake52 | wake_ns, from enable rising after a long power-down, with band_sel changed while powered down, from two tones at -40 dBm | 2 min 30 s, 2 min 26 s | 10 |
+| wake_signal | node_min_v and gate_node_max_v of the off switch while it is open, through a wake-up into 5.2 GHz and a power-down under -22 dBm at 5.25 GHz, and the same of the open trap through a wake-up into 2.4 GHz under -22 dBm at 2.44 GHz | 2 min 58 s | 10 |
+| model | p1db_dbm, gain_error_db, fit_error_pct, and the isolation of transistors and model, from the blocks' fit and the model's own runs | 37 s | 10 |
+| model_wake | the wake-up and off-state gain of transistors and model, from the blocks' fit, the lag's fit and the model's own runs | 1 min 32 s | 10 |
 
-The times are the user CPU time of `signoff sim signoff/corduo.toml BENCH --corner ss_hot --samples 0` on this machine, four benches running side by side, on commit f95de23 with lna_core, bias_mirror and switch_driver drawn and extracted. wake_signal was timed again on commit 8e4e81a, beside the faults section of a sign-off run, after its run was shortened and given KLU. Every one is under its `minutes`, each run's time limit in signoff/corduo.toml. bandswitch, offbias, wake24, wake52 and wake_signal solve with KLU, which took 11% to 53% off their runs with the same figures, and 15% off wake_signal's at ss_hot once the three blocks were extracted. stability keeps the default solver, because with KLU its operating point failed at ss_cold, and so do the noise benches, whose .noise KLU breaks. Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic. Drawing the bias mirror and the switch driver turned their 45 schematic devices into 79 extracted transistors, 349 in the whole circuit, which costs about 18% in each transient (wake24 at ss_hot by `signoff sim` on df01a68, 174 s of CPU against 147 s for the view before they were drawn, the two side by side). Three benches were shortened to pay for it, without a figure that needs what was cut: the ring-down takes 10 ps steps and kicks 40 ns apart, the off-state tone run starts from the settled 2.4 GHz state rather than a supply ramp, and the wake-signal run powers down 150 ns after enable and stops 10 ns later, where the switch has closed. With these, the CPU times above add up to 1611 s, against 1722 s for the same benches with the core alone extracted, timed under a different load (design notes, "Every row with three drawn blocks").
+The times are the wall time of each bench's run at ss_hot in the clean-clone CI run on commit ddabcc0, from its run folder's first and last file, with up to eight runs side by side, one ngspice thread each. They are wall times, not CPU times. Every one is under its `minutes`, each run's time limit in signoff/corduo.toml. In that run the spec section took 1187 s, the faults section 227 s and the whole of `.ci/run` 1459 s (24.3 minutes, 9304 s of CPU). The trap's runs joined offbias and wake_signal rather than adding transients, and they take 20 ps steps, 20 points in each period of 2.44 GHz. bandswitch, offbias, wake24, wake52, wake_signal and the transistor wake-up of model_wake solve with KLU and a relative tolerance of 1e-3, where the configuration sets 1e-4 for every other run. The looser tolerance took about a fifth off their CPU time. Against the CI run on b6b9097, which solved them to 1e-4, it moved the settling and wake-up times by at most 0.16 ns and the bandswitch margin by at most 0.011 dB, but the peak voltages of the -22 dBm runs by up to 9 mV: the junction figures rose by up to 8.7 mV (offbias_junction at ss_cold, 0.2021 V to 0.2108 V) and the oxide figures fell by up to 7.9 mV, which is the less cautious way, and the trap's figures moved by up to 6.3 mV either way (design notes, "CI time with the trap"). Every such row keeps at least 0.096 V to its limit. stability keeps the default solver, because with KLU its operating point failed at ss_cold, and so do the noise benches, whose .noise KLU breaks. Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic. The three drawn blocks extract to 388 transistors, 290 in the core, 57 in the mirror and 41 in the driver. Three benches were shortened earlier without a figure that needs what was cut: the ring-down takes 10 ps steps and kicks 40 ns apart, the off-state tone run starts from the settled 2.4 GHz state rather than a supply ramp, and the wake-signal run powers down 150 ns after enable and stops 10 ns later, where the switch has closed.
 
 The bandswitch run is void when the residual of its tone fit comes within 20 dB of the smaller tone, and a state still drifting by more than 0.1 dB reads its whole length as its settling time. The stability run voids its ring-down figure and counts the response when any response to a kick was not quiet before the kick, or does not fall over each of the last two 10 ns windows while above its floor.
 
