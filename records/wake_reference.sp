@@ -6,7 +6,8 @@ corduo wake-up into the 2.4 GHz state with the reference stopped in power-down
 * solve with KLU
 * KLU took 11% to 53% off the transient benches' runs at ss_hot with the same figures to three
 * digits or better. The noise benches keep the default solver, because KLU breaks .noise.
-.options klu
+* The transient solves to a relative tolerance of 1e-3, as wake24 does, so the two compare alike.
+.options klu reltol=1e-3
 
 * steady supply
 Vdd vdd 0 {vdd}
