@@ -1632,6 +1632,9 @@ not for these voltages.
 
 With these, CI took 1558 s on bf9907c (spec 1291 s, faults 214 s) and 1459 s (spec 1187 s, faults 227 s) on ddabcc0, with 9304 s of CPU. That is 41 s under
 the 25 minutes on this machine, so one more long transient, or a slower machine, takes CI past it.
+It did once already: the same code on 521de0d, whose change against ddabcc0 is documents alone,
+took 1641 s (spec 1356 s, faults 244 s) in the next clean-clone run. CI under 25 minutes is not
+held with margin, and the time is not yet met reliably.
 The faults section is mostly the copy left on the reference, whose slip reruns the standby bench
 at every corner and supply. The standby bench keeps the configuration's tolerance, because its
 figure is a current of a few nA read from transients whose agreement the post checks.

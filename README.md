@@ -243,7 +243,7 @@ Every bench drives rf_p and rf_n from two anti-phase 50 ohm sources (a bench bal
 | model | p1db_dbm, gain_error_db, fit_error_pct, and the isolation of transistors and model, from the blocks' fit and the model's own runs | 37 s | 10 |
 | model_wake | the wake-up and off-state gain of transistors and model, from the blocks' fit, the lag's fit and the model's own runs | 1 min 32 s | 10 |
 
-The times are the wall time of each bench's run at ss_hot in the clean-clone CI run on commit ddabcc0, from its run folder's first and last file, with up to eight runs side by side, one ngspice thread each. They are wall times, not CPU times. Every one is under its `minutes`, each run's time limit in signoff/corduo.toml. In that run the spec section took 1187 s, the faults section 227 s and the whole of `.ci/run` 1459 s (24.3 minutes, 9304 s of CPU). The trap's runs joined offbias and wake_signal rather than adding transients, and they take 20 ps steps, 20 points in each period of 2.44 GHz. bandswitch, offbias, wake24, wake52, wake_signal and the transistor wake-up of model_wake solve with KLU and a relative tolerance of 1e-3, where the configuration sets 1e-4 for every other run. The looser tolerance took about a fifth off their CPU time. Against the CI run on b6b9097, which solved them to 1e-4, it moved the settling and wake-up times by at most 0.16 ns and the bandswitch margin by at most 0.011 dB, but the peak voltages of the -22 dBm runs by up to 9 mV: the junction figures rose by up to 8.7 mV (offbias_junction at ss_cold, 0.2021 V to 0.2108 V) and the oxide figures fell by up to 7.9 mV, which is the less cautious way, and the trap's figures moved by up to 6.3 mV either way (design notes, "CI time with the trap"). Every such row keeps at least 0.096 V to its limit. stability keeps the default solver, because with KLU its operating point failed at ss_cold, and so do the noise benches, whose .noise KLU breaks. Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic. The three drawn blocks extract to 388 transistors, 290 in the core, 57 in the mirror and 41 in the driver. Three benches were shortened earlier without a figure that needs what was cut: the ring-down takes 10 ps steps and kicks 40 ns apart, the off-state tone run starts from the settled 2.4 GHz state rather than a supply ramp, and the wake-signal run powers down 150 ns after enable and stops 10 ns later, where the switch has closed.
+The times are the wall time of each bench's run at ss_hot in the clean-clone CI run on commit ddabcc0, from its run folder's first and last file, with up to eight runs side by side, one ngspice thread each. They are wall times, not CPU times. Every one is under its `minutes`, each run's time limit in signoff/corduo.toml. In that run the spec section took 1187 s, the faults section 227 s and the whole of `.ci/run` 1459 s (24.3 minutes, 9304 s of CPU). The next clean-clone run, on 521de0d with the same code and only documents changed, took 1641 s (27.4 minutes), over the 25 minutes that CI may take, so CI's time is not yet held under 25 minutes. The trap's runs joined offbias and wake_signal rather than adding transients, and they take 20 ps steps, 20 points in each period of 2.44 GHz. bandswitch, offbias, wake24, wake52, wake_signal and the transistor wake-up of model_wake solve with KLU and a relative tolerance of 1e-3, where the configuration sets 1e-4 for every other run. The looser tolerance took about a fifth off their CPU time. Against the CI run on b6b9097, which solved them to 1e-4, it moved the settling and wake-up times by at most 0.16 ns and the bandswitch margin by at most 0.011 dB, but the peak voltages of the -22 dBm runs by up to 9 mV: the junction figures rose by up to 8.7 mV (offbias_junction at ss_cold, 0.2021 V to 0.2108 V) and the oxide figures fell by up to 7.9 mV, which is the less cautious way, and the trap's figures moved by up to 6.3 mV either way (design notes, "CI time with the trap"). Every such row keeps at least 0.096 V to its limit. stability keeps the default solver, because with KLU its operating point failed at ss_cold, and so do the noise benches, whose .noise KLU breaks. Magic extracts each finger as its own transistor, so the extracted core runs about ten times slower than its schematic. The three drawn blocks extract to 388 transistors, 290 in the core, 57 in the mirror and 41 in the driver. Three benches were shortened earlier without a figure that needs what was cut: the ring-down takes 10 ps steps and kicks 40 ns apart, the off-state tone run starts from the settled 2.4 GHz state rather than a supply ramp, and the wake-signal run powers down 150 ns after enable and stops 10 ns later, where the switch has closed.
 
 The bandswitch run is void when the residual of its tone fit comes within 20 dB of the smaller tone, and a state still drifting by more than 0.1 dB reads its whole length as its settling time. The stability run voids its ring-down figure and counts the response when any response to a kick was not quiet before the kick, or does not fall over each of the last two 10 ns windows while above its floor.
 
